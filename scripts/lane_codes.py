@@ -1,0 +1,110 @@
+"""First-cut lane codes from block runs."""
+
+import numpy as np
+
+from scripts.measure import MeasurementError, crossings
+
+CODES = 64
+PERIOD_PS = 1000.0
+UI_PS = 500.0
+
+
+def wrap(value, period):
+    """Value folded into [-period/2, period/2)."""
+    return (value + period / 2) % period - period / 2
+
+
+# channel pulse
+
+def pulse_cursors(time, response, launch):
+    """Peak delay after launch, main cursor and the cursors one UI either side."""
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
+    after = time >= launch
+    if not after.any():
+        raise MeasurementError("pulse record ends before the launch")
+    peak = np.argmax(np.where(after, response, -np.inf))
+    peak_time = time[peak]
+    if peak_time + UI_PS * 1e-12 > time[-1]:
+        raise MeasurementError("pulse record ends before the first post-cursor")
+    main = response[peak]
+    if main <= 0:
+        raise MeasurementError("pulse response has no positive peak")
+    post = float(np.interp(peak_time + UI_PS * 1e-12, time, response))
+    pre = float(np.interp(peak_time - UI_PS * 1e-12, time, response))
+    return {"peak_delay_ps": (peak_time - launch) * 1e12, "main": float(main), "h1": post, "pre": pre}
+
+
+# interpolator
+
+def phase_table(time, reference, output, level, code_starts, dwell):
+    """Delay of output's last rising edge in each code's window after the reference edge before it.
+
+    code_starts[c] is the time at which code c is applied; the code is held for dwell.
+    Returns delays in ps, unwrapped so that they rise with the code where the table is monotonic.
+    """
+    reference_edges = crossings(time, reference, level, rising=True)
+    output_edges = crossings(time, output, level, rising=True)
+    delays = []
+    for start in code_starts:
+        window = output_edges[(output_edges > start) & (output_edges < start + dwell)]
+        if window.size == 0:
+            raise MeasurementError(f"no output edge in the window at {start:.3e} s")
+        edge = window[-1]
+        before = reference_edges[reference_edges < edge]
+        if before.size == 0:
+            raise MeasurementError("no reference edge before the output edge")
+        delays.append((edge - before[-1]) * 1e12)
+    delays = np.array(delays)
+    return np.concatenate([[delays[0]], delays[0] + np.cumsum(wrap(np.diff(delays), PERIOD_PS))])
+
+
+def data_code(table_ps, target_ps):
+    """Code whose delay lands nearest the target, modulo one UI, and its error in ps."""
+    table_ps = np.asarray(table_ps, dtype=float)
+    if table_ps.size != CODES:
+        raise MeasurementError(f"phase table has {table_ps.size} codes, expected {CODES}")
+    errors = wrap(table_ps - target_ps, UI_PS)
+    code = int(np.argmin(np.abs(errors)))
+    return code, float(errors[code])
+
+
+def edge_code(data):
+    return (data + CODES // 4) % CODES
+
+
+# slicer trim
+
+def trip_point(inputs, decisions):
+    """Input at which the decisions change from mostly 0 to mostly 1 on a rising sweep."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=float)
+    if inputs.size != decisions.size or inputs.size < 4:
+        raise MeasurementError("sweep too short")
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasurementError("sweep inputs must rise")
+    ones = np.cumsum(decisions[::-1])[::-1]
+    zeros = np.cumsum(1 - decisions)
+    # split where zeros below and ones above are both most numerous
+    score = np.concatenate([[0], zeros]) + np.concatenate([ones, [0]])
+    split = int(np.argmax(score))
+    if split == 0 or split == inputs.size:
+        raise MeasurementError("sweep does not cross the trip point")
+    return 0.5 * (inputs[split - 1] + inputs[split])
+
+
+def trim_value(threshold, trip_zero, lsb):
+    """Signed trim step that moves the trip point from trip_zero to threshold."""
+    if lsb <= 0:
+        raise MeasurementError("DAC step must be positive")
+    value = int(round((threshold - trip_zero) / lsb))
+    if abs(value) > 31:
+        raise MeasurementError(f"trim of {value} steps is beyond the DAC range")
+    return value
+
+
+def code_bits(value):
+    """Sign and magnitude bits, code5 first."""
+    sign = 1 if value > 0 else 0
+    magnitude = abs(value)
+    return [sign] + [(magnitude >> bit) & 1 for bit in range(4, -1, -1)]

@@ -1,0 +1,147 @@
+"""Lane measurements."""
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+# simulator output
+
+def read_table(path, columns, header=False):
+    """Read an ngspice wrdata file into an array with the given column count."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    rows = []
+    lines = text.splitlines()
+    if header:
+        if not lines or len(lines[0].split()) != columns:
+            raise MeasurementError(f"{path}: header does not name {columns} columns")
+        lines = lines[1:]
+    for number, line in enumerate(lines, 1 + header):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: not a number row") from error
+        if len(values) != columns:
+            raise MeasurementError(f"{path}:{number}: {len(values)} columns, expected {columns}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: no data")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    return table
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level in one direction, linearly interpolated."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, signal, instants):
+    """Signal values at the given instants."""
+    instants = np.asarray(instants)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasurementError("sampling instant outside the record")
+    return np.interp(instants, time, signal)
+
+
+# bit comparison
+
+def compare_bits(sent, received, max_latency):
+    """Best alignment of received bits against sent bits.
+
+    received[k] is compared with sent[k + offset] for every offset in
+    0..max_latency, over the received bits that have a sent partner.
+    Returns (errors, bits compared, offset) for the offset with fewest errors.
+    """
+    sent = np.asarray(sent, dtype=np.int8)
+    received = np.asarray(received, dtype=np.int8)
+    if received.size == 0 or sent.size == 0:
+        raise MeasurementError("no bits to compare")
+    if np.any((received != 0) & (received != 1)) or np.any((sent != 0) & (sent != 1)):
+        raise MeasurementError("bits must be 0 or 1")
+    best = None
+    for offset in range(max_latency + 1):
+        count = min(received.size, sent.size - offset)
+        if count <= 0:
+            break
+        errors = int(np.count_nonzero(received[:count] != sent[offset:offset + count]))
+        if best is None or errors < best[0]:
+            best = (errors, count, offset)
+    if best is None:
+        raise MeasurementError("no offset leaves bits to compare")
+    return best
+
+
+def edge_errors(data, edges):
+    """Edge samples between two equal data bits that differ from them.
+
+    edges[k] is the sample taken between data[k] and data[k + 1].
+    """
+    data = np.asarray(data, dtype=np.int8)
+    edges = np.asarray(edges, dtype=np.int8)
+    if edges.size != data.size - 1 or data.size < 2:
+        raise MeasurementError("edge record must be one shorter than the data record")
+    equal = data[:-1] == data[1:]
+    return int(np.count_nonzero(equal & (edges != data[:-1]))), int(np.count_nonzero(equal))
+
+
+# eye
+
+def first_postcursor(samples, bits):
+    """Least-squares main cursor, first post-cursor and offset of sampled bits."""
+    samples = np.asarray(samples, dtype=float)
+    symbols = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    if samples.size != symbols.size or samples.size < 4:
+        raise MeasurementError("samples and bits must match and hold at least four bits")
+    basis = np.column_stack([symbols[1:], symbols[:-1], np.ones(samples.size - 1)])
+    (main, h1, offset), *_ = np.linalg.lstsq(basis, samples[1:], rcond=None)
+    return main, h1, offset
+
+
+def dfe_eye(samples, bits, h1):
+    """Vertical eye after removing h1 times the previous symbol.
+
+    samples[k] is the differential voltage at the sampling instant of bits[k].
+    Returns the eye height in the units of samples, negative when closed.
+    """
+    samples = np.asarray(samples, dtype=float)
+    bits = np.asarray(bits, dtype=np.int8)
+    if samples.size != bits.size or samples.size < 2:
+        raise MeasurementError("samples and bits must match")
+    corrected = samples[1:] - h1 * (2.0 * bits[:-1] - 1.0)
+    current = bits[1:]
+    if not current.any() or current.all():
+        raise MeasurementError("the eye needs both ones and zeros")
+    return float(corrected[current == 1].min() - corrected[current == 0].max())
+
+
+# energy
+
+def energy_per_bit(time, current, vdd, start, stop, bits):
+    """Supply energy between start and stop divided by the bits in that window, in joules."""
+    if bits <= 0 or stop <= start:
+        raise MeasurementError("empty energy window")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("energy window outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, current)
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+    return vdd * charge / bits

@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from scripts import lane_codes
+from scripts.measure import MeasurementError
+
+
+def test_pulse_cursors_of_known_pulse():
+    time = np.arange(0, 10e-9, 1e-12)
+    launch = 1e-9
+    peak = launch + 2.3e-9
+    response = 0.14 * np.exp(-((time - peak) / 0.4e-9) ** 2)
+    cursors = lane_codes.pulse_cursors(time, response, launch)
+    assert cursors["peak_delay_ps"] == pytest.approx(2300, abs=1)
+    assert cursors["main"] == pytest.approx(0.14, rel=1e-6)
+    assert cursors["h1"] == pytest.approx(0.14 * np.exp(-(0.5 / 0.4) ** 2), rel=1e-3)
+    assert cursors["pre"] == pytest.approx(cursors["h1"], rel=1e-3)
+
+
+def test_pulse_cursors_post_not_pre():
+    time = np.arange(0, 10e-9, 1e-12)
+    response = np.interp(time, [0, 2e-9, 3e-9, 3.5e-9, 6e-9], [0, 0, 0.1, 0.04, 0])
+    cursors = lane_codes.pulse_cursors(time, response, 1e-9)
+    assert cursors["h1"] == pytest.approx(0.04, abs=1e-4)
+    assert cursors["pre"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_pulse_without_peak_fails():
+    time = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        lane_codes.pulse_cursors(time, -np.ones_like(time), 1e-9)
+
+
+def square(time, delay, period=1e-9, rise=20e-12):
+    phase = (time - delay) % period
+    return np.clip(np.minimum(phase, period / 2 - phase + rise) / rise, 0, 1) * 1.8
+
+
+def test_phase_table_recovers_delays_and_wrap():
+    step = 1e-12
+    dwell = 4e-9
+    codes = 64
+    time = np.arange(0, codes * dwell + 2e-9, step)
+    reference = square(time, 0.0)
+    delays = (100 + 15.625 * np.arange(codes)) * 1e-12
+    output = np.zeros_like(time)
+    starts = np.arange(codes) * dwell
+    for code, start in enumerate(starts):
+        inside = (time >= start) & (time < start + dwell)
+        output[inside] = square(time[inside], delays[code])
+    table = lane_codes.phase_table(time, reference, output, 0.9, starts, dwell)
+    assert np.diff(table) == pytest.approx(np.full(codes - 1, 15.625), abs=1.5)
+    assert table[0] == pytest.approx(100, abs=2)
+    assert table[-1] - table[0] > 900
+
+
+def test_data_code_picks_nearest_modulo_ui():
+    table = 100 + 15.625 * np.arange(64)
+    code, error = lane_codes.data_code(table, 100 + 15.625 * 10 + 500 + 2)
+    assert (code, round(error)) == (10, -2)
+    code, _ = lane_codes.data_code(table, 100 + 15.625 * 40 - 1000)
+    assert code in (8, 40)
+
+
+def test_data_code_needs_full_table():
+    with pytest.raises(MeasurementError):
+        lane_codes.data_code(np.arange(10.0), 0)
+
+
+def test_edge_code_is_a_quarter_period_later():
+    assert lane_codes.edge_code(0) == 16
+    assert lane_codes.edge_code(50) == 2
+
+
+def test_trip_point_of_clean_and_noisy_sweeps():
+    inputs = np.linspace(-0.05, 0.05, 101)
+    assert lane_codes.trip_point(inputs, inputs > 0.012) == pytest.approx(0.0125, abs=1e-3)
+    noisy = (inputs > -0.02).astype(int)
+    noisy[[20, 25]] = 1
+    noisy[[60]] = 0
+    assert lane_codes.trip_point(inputs, noisy) == pytest.approx(-0.0205, abs=1e-3)
+
+
+def test_trip_point_needs_a_crossing():
+    inputs = np.linspace(-0.05, 0.05, 101)
+    with pytest.raises(MeasurementError):
+        lane_codes.trip_point(inputs, np.ones(101))
+    with pytest.raises(MeasurementError):
+        lane_codes.trip_point(inputs[::-1], inputs[::-1] > 0)
+
+
+def test_trim_value_signs():
+    assert lane_codes.trim_value(0.060, 0.002, 0.004) == 14 + 1 - 1
+    assert lane_codes.trim_value(-0.060, 0.002, 0.004) == -16 + 0
+    with pytest.raises(MeasurementError):
+        lane_codes.trim_value(0.2, 0.0, 0.004)
+
+
+def test_code_bits_sign_magnitude():
+    assert lane_codes.code_bits(5) == [1, 0, 0, 1, 0, 1]
+    assert lane_codes.code_bits(-5) == [0, 0, 0, 1, 0, 1]
+    assert lane_codes.code_bits(-31) == [0, 1, 1, 1, 1, 1]

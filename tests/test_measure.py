@@ -1,0 +1,178 @@
+import numpy as np
+import pytest
+
+from scripts import measure
+from scripts.prbs import prbs7
+
+
+# bit comparison
+
+def test_known_latency_and_errors():
+    sent = prbs7(200)
+    received = sent[13:13 + 150].copy()
+    received[[5, 40, 99]] ^= 1
+    errors, bits, offset = measure.compare_bits(sent, received, 40)
+    assert (errors, bits, offset) == (3, 150, 13)
+
+
+def test_error_free_at_zero_latency():
+    sent = prbs7(160)
+    assert measure.compare_bits(sent, sent[:140], 10) == (0, 140, 0)
+
+
+def test_inverted_stream_is_all_errors():
+    sent = prbs7(160)
+    errors, bits, _ = measure.compare_bits(sent, 1 - sent[4:134], 10)
+    assert errors > bits // 3
+
+
+def test_comparison_rejects_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.compare_bits([0, 1, 1], [], 2)
+    with pytest.raises(measure.MeasurementError):
+        measure.compare_bits([0, 1, 1], [0, 2], 2)
+
+
+# edge alignment
+
+def test_aligned_edges_have_no_errors():
+    data = prbs7(127)
+    edges = data[:-1].copy()
+    assert measure.edge_errors(data, edges)[0] == 0
+
+
+def test_slipped_edge_stream_is_caught():
+    data = prbs7(127)
+    slipped = data[1:].copy()
+    slipped = np.concatenate([slipped[1:], [0]])
+    errors, equal_pairs = measure.edge_errors(data, slipped)
+    assert equal_pairs > 50
+    assert errors > 10
+
+
+def test_edges_at_transitions_are_not_judged():
+    data = np.array([0, 1, 0, 1, 1])
+    edges = np.array([1, 0, 0, 1])
+    assert measure.edge_errors(data, edges) == (0, 1)
+    assert measure.edge_errors(data, np.array([1, 0, 0, 0])) == (1, 1)
+
+
+def test_edge_record_length_checked():
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_errors([0, 1, 1], [0, 1, 1])
+
+
+# eye
+
+def synthetic_channel(bits, main, h1, other, offset=0.0):
+    symbols = 2.0 * bits - 1.0
+    samples = main * symbols + offset
+    samples[1:] += h1 * symbols[:-1]
+    samples[2:] += other * symbols[:-2]
+    return samples
+
+
+def test_eye_of_known_channel():
+    bits = prbs7(127)
+    samples = synthetic_channel(bits, 0.140, 0.060, 0.020)
+    assert measure.dfe_eye(samples, bits, 0.060) == pytest.approx(2 * (0.140 - 0.020), abs=1e-9)
+
+
+def test_eye_without_dfe_is_smaller():
+    bits = prbs7(127)
+    samples = synthetic_channel(bits, 0.140, 0.060, 0.020)
+    assert measure.dfe_eye(samples, bits, 0.0) == pytest.approx(2 * (0.140 - 0.080), abs=1e-9)
+
+
+def test_eye_with_wrong_sign_of_h1_closes():
+    bits = prbs7(127)
+    samples = synthetic_channel(bits, 0.140, 0.060, 0.020)
+    assert measure.dfe_eye(samples, bits, -0.060) == pytest.approx(2 * (0.140 - 0.140), abs=1e-9)
+
+
+def test_eye_scales_with_signal():
+    bits = prbs7(127)
+    small = measure.dfe_eye(synthetic_channel(bits, 0.1, 0.03, 0.0), bits, 0.03)
+    large = measure.dfe_eye(synthetic_channel(bits, 0.2, 0.06, 0.0), bits, 0.06)
+    assert large == pytest.approx(2 * small)
+
+
+def test_postcursor_fit():
+    bits = prbs7(127)
+    main, h1, offset = measure.first_postcursor(synthetic_channel(bits, 0.14, 0.06, 0.0, 0.01), bits)
+    assert (main, h1, offset) == pytest.approx((0.14, 0.06, 0.01), abs=1e-9)
+
+
+def test_eye_needs_both_values():
+    with pytest.raises(measure.MeasurementError):
+        measure.dfe_eye(np.ones(10), np.ones(10, dtype=int), 0.0)
+
+
+# sampling helpers
+
+def test_rising_and_falling_crossings():
+    time = np.linspace(0, 4e-9, 4001)
+    clock = np.where((time % 1e-9) < 0.5e-9, 1.8, 0.0)
+    rising = measure.crossings(time, clock, 0.9, rising=True)
+    falling = measure.crossings(time, clock, 0.9, rising=False)
+    assert rising[0] == pytest.approx(1e-9, abs=2e-12)
+    assert falling[0] == pytest.approx(0.5e-9, abs=2e-12)
+
+
+def test_sampling_outside_record_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [2.0])
+
+
+# energy
+
+def test_energy_of_known_current():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.full_like(time, 10e-3)
+    energy = measure.energy_per_bit(time, current, 1.8, 10e-9, 60e-9, 100)
+    assert energy == pytest.approx(1.8 * 10e-3 * 50e-9 / 100)
+
+
+def test_energy_window_is_respected():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.where(time < 50e-9, 0.0, 20e-3)
+    assert measure.energy_per_bit(time, current, 1.8, 0, 40e-9, 80) == pytest.approx(0, abs=1e-18)
+    assert measure.energy_per_bit(time, current, 1.8, 60e-9, 100e-9, 80) == pytest.approx(1.8 * 20e-3 * 40e-9 / 80)
+
+
+def test_energy_rejects_empty_window():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.energy_per_bit(time, time, 1.8, 5e-10, 5e-10, 1)
+
+
+# simulator files
+
+def test_table_reads_numbers(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.0 1.0\n 1e-9 2.0\n")
+    assert measure.read_table(path, 2).shape == (2, 2)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "absent.txt", 2)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.0 1.0\n 1e-9 nonsense\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(path, 2)
+    path.write_text(" 0.0 1.0\n 1e-9\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(path, 2)
+
+
+def test_table_with_header(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n 0.0 1.0\n 1e-9 2.0\n")
+    assert measure.read_table(path, 2, header=True)[1, 1] == 2.0
+    path.write_text("time\n 0.0 1.0\n 1e-9 2.0\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(path, 2, header=True)
