@@ -29,4 +29,4 @@ channel-plot: setup
 	$(PYTHON) scripts/plot_channel.py
 
 eye-plot: setup
-	$(PYTHON) scripts/plot_eye.py build/signoff/rx.sim.lane/spec/lane/tt/lane/eye.txt doc/figures/eye_tt.png
+	$(PYTHON) scripts/plot_eye.py build/signoff/rx.sim.lane/spec/lane/tt/lane doc/figures/eye_tt.png "transistor lane at tt, schematic (make lane)"

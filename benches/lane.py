@@ -11,19 +11,19 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from scripts import lane_codes, measure, pwl  # noqa: E402
+from scripts import lane_codes, measure, pi_table, pwl  # noqa: E402
 from scripts.prbs import prbs7  # noqa: E402
 
 UI = 500e-12
 PERIOD = 1e-9
 CLOCK_EDGE = 50e-12 / 0.6
 CLOCK_START = 1.1e-9
-SETTLE_BITS = 24
-SENT_BITS = 127 + 68
+SETTLE_BITS = 20
+COMPARED_BITS = 140
+WORD_LATENCY = 8e-9
 PRBS_SEED = 0x5B
 WORD_BITS = 10
-WORD_SAMPLE = 2.5e-9
-SLICER_CODES = {"zero": 0, "up": 16, "down": -16}
+SLICER_CODES = {"zero": 0, "up": 12, "down": -12}
 CODE_NAMES = ["dcode", "ecode", "epcode", "emcode", "opcode", "omcode", "eecode", "oecode"]
 
 
@@ -43,7 +43,8 @@ class Corner:
             raise SystemExit(f"lane: {error.args[0]} is not set; run the bench through signoff")
 
     def preamble(self, title, parents=()):
-        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
+        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}",
+                 ".option klu reltol=1e-3"]
         lines += [f".include {ROOT}/{path}" for path in parents]
         lines.append(f".include {ROOT}/channel/channel.spice")
         return lines
@@ -54,6 +55,9 @@ class Corner:
 def run_deck(corner, name, lines):
     folder = os.path.join(corner.folder, name)
     os.makedirs(folder, exist_ok=True)
+    # the HSPICE-compatible parser expands the kit's parameterised devices in linear time
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\n")
     path = os.path.join(folder, "deck.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines + [".end", ""]))
@@ -90,11 +94,11 @@ def driver_lines(bits, launch, idle_after=False):
 
 
 def clock_lines(vdd):
+    """Bench quadrature clocks through 50 ohm, ck0 rising at CLOCK_START."""
     lines = []
-    for phase in (0, 90, 180, 270):
-        delay = CLOCK_START + phase / 360 * PERIOD
-        lines += [f"Vck{phase} cksrc{phase} 0 PULSE(0 {vdd} {delay:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
-                  f"{PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})",
+    for phase, low, high, delay in ((0, 0, vdd, 0), (90, 0, vdd, 250e-12), (180, vdd, 0, 0), (270, vdd, 0, 250e-12)):
+        lines += [f"Vck{phase} cksrc{phase} 0 PULSE({low} {high} {CLOCK_START + delay:.4e} {CLOCK_EDGE:.4e} "
+                  f"{CLOCK_EDGE:.4e} {PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})",
                   f"Rck{phase} cksrc{phase} ck{phase} 50"]
     return lines
 
@@ -114,7 +118,7 @@ def pulse_run(corner):
               "Xbias bias_ctle bias_dac vdd 0 bias",
               "Xctle padp padn ctlep ctlen bias_ctle vdd 0 ctle"]
     lines += slicer_loads()
-    lines += control("tran 2p 16n", ["v(ctlep)", "v(ctlen)"], "pulse.txt")
+    lines += control("tran 5p 16n 0 10p", ["v(ctlep)", "v(ctlen)"], "pulse.txt")
     folder = run_deck(corner, "pulse", lines)
     table = read_vectors(os.path.join(folder, "pulse.txt"), 2)
     time = table[:, 0]
@@ -137,51 +141,22 @@ def slicer_loads():
 
 
 def interpolator_run(corner):
-    dwell = 4 * PERIOD
-    start = CLOCK_START + 6 * PERIOD
-    lines = corner.preamble("lane interpolator tables", ["circuits/slicer_pair.spice", "circuits/edge_slicer.spice"])
-    lines += supply_lines(corner.vdd) + clock_lines(corner.vdd)
-    for name, offset in (("d", 0), ("e", 16)):
-        for bit in range(6):
-            points = []
-            level = None
-            for code in range(65):
-                value = corner.vdd * (((code + offset) % 64 >> bit) & 1)
-                edge = start + code * dwell - 0.3 * PERIOD
-                if level is None:
-                    points.append((0.0, value))
-                elif value != level:
-                    points += [(edge, level), (edge + CLOCK_EDGE, value)]
-                level = value
-            text = " ".join(f"{time:.5e} {value:.4f}" for time, value in points)
-            lines.append(f"V{name}code{bit} {name}code{bit} 0 PWL({text})")
-    dcodes = " ".join(f"dcode{bit}" for bit in range(5, -1, -1))
-    ecodes = " ".join(f"ecode{bit}" for bit in range(5, -1, -1))
-    zeros = " ".join(["0"] * 6)
-    lines += ["Vcm cm 0 1.2",
-              "Xbias bias_ctle bias_dac vdd 0 bias",
-              f"Xdata ck0 ck90 ck180 ck270 {dcodes} theta thetab vdd 0 interpolator",
-              f"Xedge ck0 ck90 ck180 ck270 {ecodes} etheta ethetab vdd 0 interpolator",
-              f"Xeven cm cm theta {zeros} {zeros} 0 0 0 bias_dac even vdd 0 slicer_pair",
-              f"Xodd cm cm thetab {zeros} {zeros} 0 0 0 bias_dac odd vdd 0 slicer_pair",
-              f"Xeedge cm cm etheta {zeros} bias_dac eedge vdd 0 edge_slicer",
-              f"Xoedge cm cm ethetab {zeros} bias_dac oedge vdd 0 edge_slicer"]
-    stop = start + 65 * dwell
-    lines += control(f"tran 2p {stop:.4e}", ["v(ck0)", "v(theta)", "v(etheta)"], "phase.txt")
-    folder = run_deck(corner, "interpolator", lines)
-    table = read_vectors(os.path.join(folder, "phase.txt"), 3)
-    starts = start + np.arange(64) * dwell
+    """Phase tables of both interpolators from the code sweep of the pi bench, one code a period."""
+    with open(os.path.join(ROOT, "benches", "pi.sp")) as handle:
+        body = [line for line in handle.read().splitlines()[1:] if line.strip().lower() != ".end"]
+    folder = run_deck(corner, "interpolator", corner.preamble("lane interpolator tables") + body)
+    waves = pi_table.read_waves(os.path.join(folder, pi_table.WAVES),
+                                ["reference", "data_out", "edge_out", "data_code", "edge_code", "supply"])
     tables = {}
-    for name, column in (("data", 2), ("edge", 3)):
-        delays = lane_codes.phase_table(table[:, 0], table[:, 1], table[:, column], corner.vdd / 2, starts, dwell)
-        tables[name] = delays
-        np.savetxt(os.path.join(folder, f"{name}_table.txt"), np.column_stack([np.arange(64), delays]), fmt="%.2f")
+    for name in ("data", "edge"):
+        first_code, run, period_ps = pi_table.measure_sweep(waves, f"{name}_out", f"{name}_code")
+        tables[name] = pi_table.write_table(os.path.join(folder, f"{name}_table.txt"), first_code, run, period_ps)
     return tables
 
 
 def slicer_run(corner, name, value, common_mode):
     cycles = 240
-    span = 0.12
+    span = 0.24
     start = CLOCK_START + 4 * PERIOD
     bits = lane_codes.code_bits(value)
     codes = " ".join("high" if bit else "0" for bit in bits)
@@ -193,7 +168,7 @@ def slicer_run(corner, name, value, common_mode):
               f"Bn inn 0 V={common_mode:.4f}-0.5*v(diff)",
               "Xbias bias_ctle bias_dac vdd 0 bias",
               f"Xslicer inp inn ck0 {codes} bias_dac decision vdd 0 edge_slicer"]
-    lines += control(f"tran 5p {stop:.4e}", ["v(ck0)", "v(diff)", "v(decision)"], "trip.txt")
+    lines += control(f"tran 10p {stop:.4e} 0 20p", ["v(ck0)", "v(diff)", "v(decision)"], "trip.txt")
     folder = run_deck(corner, f"slicer_{name}", lines)
     table = read_vectors(os.path.join(folder, "trip.txt"), 3)
     time = table[:, 0]
@@ -206,7 +181,7 @@ def slicer_run(corner, name, value, common_mode):
 
 # whole lane
 
-def lane_run(corner, codes, sent, launch):
+def lane_run(corner, codes, sent, launch, stop):
     lines = corner.preamble("lane transistor deck", ["circuits/slicer_pair.spice", "circuits/edge_slicer.spice",
                                                      "circuits/rx_lane.spice"])
     lines += supply_lines(corner.vdd) + clock_lines(corner.vdd)
@@ -217,22 +192,30 @@ def lane_run(corner, codes, sent, launch):
     data = " ".join(f"data{bit}" for bit in range(9, -1, -1))
     edges = " ".join(f"edge{bit}" for bit in range(9, -1, -1))
     lines += [f"Xlane padp padn ck0 ck90 ck180 ck270 {' '.join(pins)} 0 0 0 {data} {edges} word_clock vdd 0 rx_lane"]
-    stop = launch + (sent.size + 2) * UI
     vectors = ["v(xlane.ctlep)", "v(xlane.ctlen)", "v(xlane.theta)", "v(xlane.thetab)", "v(word_clock)",
                "i(Vdd)"] + [f"v(data{bit})" for bit in range(10)] + [f"v(edge{bit})" for bit in range(10)]
-    lines += control(f"tran 2p {stop:.4e}", vectors, "lane.txt")
+    lines += control(f"tran 5p {stop:.4e} 0 20p", vectors, "lane.txt")
     folder = run_deck(corner, "lane", lines)
     return read_vectors(os.path.join(folder, "lane.txt"), len(vectors)), folder
 
 
 def words(table, vdd):
     time = table[:, 0]
-    clock_edges = measure.crossings(time, table[:, 5], vdd / 2, rising=True)
-    instants = clock_edges + WORD_SAMPLE
-    instants = instants[instants < time[-1]]
+    # the outputs are stable around the falling edge of word_clock
+    instants = measure.crossings(time, table[:, 5], vdd / 2, rising=False)
     data = np.concatenate([measure.sample(time, table[:, 7 + bit], instants)[:, None] for bit in range(10)], axis=1)
     edge = np.concatenate([measure.sample(time, table[:, 17 + bit], instants)[:, None] for bit in range(10)], axis=1)
     return (data > vdd / 2).astype(int).ravel(), (edge > vdd / 2).astype(int).ravel(), instants
+
+
+def save_traces(path, time, signal, instants, previous):
+    """Two-UI traces of the CTLE output centred on each sampling instant, with the previous bit."""
+    offsets = np.linspace(-UI, UI, 81)
+    rows = []
+    for instant, bit in zip(instants, previous):
+        values = measure.sample(time, signal, instant + offsets)
+        rows.append(np.concatenate([[bit], values]))
+    np.savetxt(path, np.array(rows), fmt="%.5g")
 
 
 def main():
@@ -255,8 +238,8 @@ def main():
     log(f"slicer trip {trips['zero'] * 1e3:.2f} mV at code 0, DAC step {lsb * 1e3:.2f} mV")
 
     # first-cut codes
-    launch = CLOCK_START + 8 * PERIOD
-    target = launch + cursors["peak_delay_ps"] * 1e-12 - CLOCK_START
+    launch = CLOCK_START + 2 * PERIOD
+    target = launch + cursors["peak_delay_ps"] * 1e-12 - (CLOCK_START + CLOCK_EDGE / 2)
     data_code, phase_error = lane_codes.data_code(tables["data"], target * 1e12)
     codes = {}
     codes["dcode"] = [(data_code >> bit) & 1 for bit in range(5, -1, -1)]
@@ -276,10 +259,13 @@ def main():
         f"trims +h1 {plus}, -h1 {minus}, edge {zero}")
 
     # transistor lane
-    sent = prbs7(SETTLE_BITS + SENT_BITS, seed=PRBS_SEED)
-    table, folder = lane_run(corner, codes, sent, launch)
+    arrival = launch + cursors["peak_delay_ps"] * 1e-12
+    settle = arrival + SETTLE_BITS * UI
+    stop = settle + WORD_LATENCY + COMPARED_BITS * UI
+    sent = prbs7(int(np.ceil((stop - launch) / UI)) + 4, seed=PRBS_SEED)
+    table, folder = lane_run(corner, codes, sent, launch, stop)
     received, edge_bits, instants = words(table, corner.vdd)
-    settled = instants > launch + (SETTLE_BITS + 8) * UI
+    settled = instants > settle + WORD_LATENCY
     first_word = int(np.argmax(settled))
     received = received[first_word * WORD_BITS:]
     edge_bits = edge_bits[first_word * WORD_BITS:]
@@ -301,6 +287,7 @@ def main():
     _, h1_fit, _ = measure.first_postcursor(samples, sampled_bits)
     eye = measure.dfe_eye(samples, sampled_bits, h1_fit)
     np.savetxt(os.path.join(folder, "eye.txt"), np.column_stack([clocks[keep], samples, sampled_bits]))
+    save_traces(os.path.join(folder, "eye_traces.txt"), time, differential, clocks[keep], sent[index[keep] - 1])
 
     # energy over the compared bits
     start, stop = clocks[keep][0], clocks[keep][-1]

@@ -1,5 +1,6 @@
 """Eye plot of a lane run"""
 
+import os
 import sys
 
 import matplotlib
@@ -8,34 +9,40 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, __file__.rsplit("/scripts/", 1)[0])
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from scripts import measure  # noqa: E402
 
+UI_PS = 500.0
 
-def main(source, target):
-    table = measure.read_table(source, 3)
-    samples = table[:, 1] * 1e3
-    bits = table[:, 2].astype(int)
-    _, h1, _ = measure.first_postcursor(samples, bits)
-    corrected = samples[1:] - h1 * (2 * bits[:-1] - 1)
-    current = bits[1:]
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for value, colour in ((1, "tab:blue"), (0, "tab:red")):
-        chosen = corrected[current == value]
-        axes.plot(np.flatnonzero(current == value), chosen, ".", color=colour, label=f"bit {value}")
-    eye = corrected[current == 1].min() - corrected[current == 0].max()
-    axes.axhline(corrected[current == 1].min(), color="grey", linewidth=0.8)
-    axes.axhline(corrected[current == 0].max(), color="grey", linewidth=0.8)
-    axes.set_xlabel("bit")
-    axes.set_ylabel("CTLE output after h1 (mV)")
-    axes.set_title(f"DFE-corrected samples, eye {eye:.0f} mV, h1 {h1:.0f} mV")
-    axes.legend(loc="right")
+
+def main(folder, target, title):
+    samples = measure.read_table(os.path.join(folder, "eye.txt"), 3)
+    traces = measure.read_table(os.path.join(folder, "eye_traces.txt"), 82)
+    values = samples[:, 1] * 1e3
+    bits = samples[:, 2].astype(int)
+    _, h1, _ = measure.first_postcursor(values, bits)
+    eye = measure.dfe_eye(values, bits, h1)
+    offsets = np.linspace(-UI_PS, UI_PS, traces.shape[1] - 1)
+
+    # remove h1 of the previous bit from each trace
+    figure, (raw, corrected) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90, sharey=True)
+    for previous, trace in zip(traces[:, 0], traces[:, 1:] * 1e3):
+        colour = "tab:blue" if previous else "tab:orange"
+        raw.plot(offsets, trace, color=colour, linewidth=0.4, alpha=0.5)
+        corrected.plot(offsets, trace - h1 * (2 * previous - 1), color=colour, linewidth=0.4, alpha=0.5)
+    for axes in (raw, corrected):
+        axes.axvline(0, color="grey", linewidth=0.8)
+        axes.set_xlabel("time from sampling clock (ps)")
+    raw.set_ylabel("CTLE output (mV differential)")
+    raw.set_title("CTLE output, by previous bit")
+    corrected.set_title(f"after h1 = {h1:.0f} mV, eye {eye:.0f} mV")
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
     print(f"plot_eye: wrote {target}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_eye.py EYE_TABLE PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plot_eye.py RUN_FOLDER PNG TITLE")
+    main(*sys.argv[1:])

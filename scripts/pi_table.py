@@ -1,0 +1,202 @@
+"""Phase interpolator tables and output pulse checks from a code sweep."""
+
+import os
+import sys
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from scripts.lane_codes import CODES, wrap
+from scripts.measure import MeasurementError, crossings, read_table
+
+WAVES = "pi_waves.txt"
+GLITCH_WAVES = "pi_glitch_waves.txt"
+GLITCH_SETTLE_S = 4e-9
+SHORTEST_PULSE_PS = 300.0
+PERIOD_TOLERANCE_PS = 150.0
+
+
+# simulator output
+
+def read_waves(path, names):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by vector name."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    missing = [name for name in ["time", *names] if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: no column for {', '.join(missing)}")
+    table = read_table(path, len(header), header=True)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return {name: table[:, header.index(name)] for name in ["time", *names]}
+
+
+# phase table
+
+def edge_codes(time, output, code, level):
+    """Rising output edges and the code each one shows.
+
+    The interpolator registers its code on its own rising output edge, so an edge shows the code that
+    was applied at the edge before it. The first edge has no known code and is dropped.
+    """
+    edges = crossings(time, output, level, rising=True)
+    if edges.size < 2:
+        raise MeasurementError("fewer than two rising output edges")
+    registered = np.rint(np.interp(edges[:-1], time, code)).astype(int)
+    return edges[1:], registered
+
+
+def delays_ps(reference_edges, edges):
+    """Delay of each edge from the latest reference edge before it, in ps."""
+    index = np.searchsorted(reference_edges, edges) - 1
+    if np.any(index < 0):
+        raise MeasurementError("an output edge comes before the first reference edge")
+    return (edges - reference_edges[index]) * 1e12
+
+
+def sweep(codes, delays):
+    """The last run of 65 edges whose codes count up by one through all 64 codes and back to the first.
+
+    Returns the first code of the run and the 65 delays in the order of the run.
+    """
+    codes = np.asarray(codes)
+    span = CODES + 1
+    for start in range(len(codes) - span, -1, -1):
+        run = codes[start:start + span]
+        if np.all((run - run[0]) % CODES == np.arange(span) % CODES):
+            return int(run[0]), np.asarray(delays[start:start + span], dtype=float)
+    raise MeasurementError("the record holds no sweep through all 64 codes and back to its first code")
+
+
+def unwrap_ps(table, period_ps):
+    """Table unwrapped so that each step is the nearest one modulo the period."""
+    table = np.asarray(table, dtype=float)
+    return np.concatenate([[table[0]], table[0] + np.cumsum(wrap(np.diff(table), period_ps))])
+
+
+def by_code(first_code, run):
+    """Delays of codes 0 to 63 from a run that starts at first_code."""
+    return np.roll(np.asarray(run, dtype=float)[:CODES], first_code)
+
+
+def figures(first_code, run, period_ps):
+    """INL against the best-fit line over codes 0 to 63 and the smallest of the run's 64 steps, in degrees.
+
+    The run holds 65 delays, codes first_code to first_code+64 modulo 64, so its steps include 63 to 0.
+    """
+    run = np.asarray(run, dtype=float)
+    if run.shape != (CODES + 1,) or not np.all(np.isfinite(run)):
+        raise MeasurementError(f"a sweep needs {CODES + 1} finite delays")
+    if not period_ps > 0:
+        raise MeasurementError("the clock period must be positive")
+    degrees = 360.0 / period_ps
+    phase = unwrap_ps(by_code(first_code, run), period_ps) * degrees
+    codes = np.arange(CODES)
+    slope, offset = np.polyfit(codes, phase, 1)
+    inl = float(np.max(np.abs(phase - (slope * codes + offset))))
+    steps = wrap(np.diff(run), period_ps) * degrees
+    return inl, float(steps.min()), steps
+
+
+def measure_sweep(waves, output, code):
+    """First code, the 65 delays of the sweep and the clock period of one interpolator's record."""
+    level = 0.5 * float(np.median(waves["supply"]))
+    reference_edges = crossings(waves["time"], waves["reference"], level, rising=True)
+    if reference_edges.size < 3:
+        raise MeasurementError("fewer than three reference edges")
+    period_ps = float(np.mean(np.diff(reference_edges))) * 1e12
+    edges, codes = edge_codes(waves["time"], waves[output], waves[code], level)
+    first_code, run = sweep(codes, delays_ps(reference_edges, edges))
+    return first_code, run, period_ps
+
+
+def write_table(path, first_code, run, period_ps):
+    """Codes 0 to 63 and their delays, unwrapped from code 0 upwards."""
+    table = unwrap_ps(by_code(first_code, run), period_ps)
+    with open(path, "w") as handle:
+        handle.write("# code delay_ps (rising ck0 crossing to rising output crossing, unwrapped from code 0)\n")
+        for code, delay in enumerate(table):
+            handle.write(f"{code} {delay:.2f}\n")
+    return table
+
+
+def power_mw(waves, current):
+    """Mean supply power over the record after its first tenth, in mW."""
+    time = waves["time"]
+    keep = time >= time[0] + 0.1 * (time[-1] - time[0])
+    energy = np.trapezoid(waves[current][keep] * waves["supply"][keep], time[keep])
+    return energy / (time[keep][-1] - time[keep][0]) * 1e3
+
+
+def table_main(folder):
+    names = ["reference", "data_out", "edge_out", "data_code", "edge_code", "supply", "data_current", "edge_current"]
+    waves = read_waves(os.path.join(folder, WAVES), names)
+    print(f"pi_table: read {len(waves['time'])} points from {WAVES}")
+    for name in ("data", "edge"):
+        first_code, run, period_ps = measure_sweep(waves, f"{name}_out", f"{name}_code")
+        inl, min_step, _ = figures(first_code, run, period_ps)
+        path = os.path.join(folder, f"pi_{name}_table.txt")
+        table = write_table(path, first_code, run, period_ps)
+        print(f"pi_table: {name} table written to {path}, code 0 at {table[0]:.1f} ps")
+        print(f"{name}_inl_deg = {inl:.3f}")
+        print(f"{name}_min_step_deg = {min_step:.3f}")
+        print(f"{name}_delay_code0_ps = {table[0]:.2f}")
+        print(f"{name}_power_mw = {power_mw(waves, f'{name}_current'):.3f}")
+
+
+# output pulses
+
+def pulse_faults(time, output, level, start, period_ps):
+    """Pulses narrower than SHORTEST_PULSE_PS and rising-edge intervals off the period, after start."""
+    rising = crossings(time, output, level, rising=True)
+    falling = crossings(time, output, level, rising=False)
+    rising, falling = rising[rising > start], falling[falling > start]
+    if rising.size < 2 or falling.size < 2:
+        raise MeasurementError("the output does not toggle after the start")
+    edges = np.sort(np.concatenate([rising, falling]))
+    kinds = np.isin(edges, rising)
+    faults = int(np.sum(kinds[1:] == kinds[:-1]))
+    faults += int(np.sum(np.diff(edges) * 1e12 < SHORTEST_PULSE_PS))
+    intervals = np.diff(rising) * 1e12
+    faults += int(np.sum(np.abs(intervals - period_ps) > PERIOD_TOLERANCE_PS))
+    return faults
+
+
+def runts_main(folder):
+    names = ["reference", "output", "output_b", "supply"]
+    waves = read_waves(os.path.join(folder, GLITCH_WAVES), names)
+    print(f"pi_table: read {len(waves['time'])} points from {GLITCH_WAVES}")
+    level = 0.5 * float(np.median(waves["supply"]))
+    reference_edges = crossings(waves["time"], waves["reference"], level, rising=True)
+    if reference_edges.size < 3:
+        raise MeasurementError("fewer than three reference edges")
+    period_ps = float(np.mean(np.diff(reference_edges))) * 1e12
+    start = waves["time"][0] + GLITCH_SETTLE_S
+    total = 0
+    for output in ("output", "output_b"):
+        faults = pulse_faults(waves["time"], waves[output], level, start, period_ps)
+        print(f"pi_table: {output} has {faults} runt or missing/extra edges")
+        total += faults
+    print(f"runts = {total}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("table", "runts"):
+        print("usage: pi_table.py table|runts", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        (table_main if argv[1] == "table" else runts_main)(folder)
+    except MeasurementError as error:
+        print(f"pi_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
