@@ -28,7 +28,8 @@ CODE_NAMES = ["dcode", "ecode", "epcode", "emcode", "opcode", "omcode", "eecode"
 
 
 def log(message):
-    print(f"lane: {message}", flush=True)
+    sys.stdout.write(f"lane: {message}\n")
+    sys.stdout.flush()
 
 
 class Corner:
@@ -155,15 +156,29 @@ def interpolator_run(corner):
 
 
 def slicer_run(corner, name, value, common_mode):
-    cycles = 240
+    """Trip point of one slicer with its DAC at a code, from a slow sweep with the previous decision stirred."""
+    steps = 160
     span = 0.24
+    stir = 0.1
     start = CLOCK_START + 4 * PERIOD
     bits = lane_codes.code_bits(value)
     codes = " ".join("high" if bit else "0" for bit in bits)
+
+    # sweep levels on even cycles, a large level of alternating sign on odd cycles
+    levels = []
+    for step in range(steps):
+        levels.append(-span / 2 + span * step / (steps - 1))
+        levels.append(stir if step % 2 == 0 else -stir)
+    points = [(0.0, levels[0])]
+    for cycle, level in enumerate(levels):
+        change = start + cycle * PERIOD - PERIOD / 4
+        points += [(change, points[-1][1]), (change + CLOCK_EDGE, level)]
+    text = " ".join(f"{time:.5e} {level:.5f}" for time, level in points[1:])
+    stop = start + len(levels) * PERIOD
+
     lines = corner.preamble(f"lane slicer trip {name}", ["circuits/edge_slicer.spice"])
     lines += supply_lines(corner.vdd) + clock_lines(corner.vdd)
-    stop = start + cycles * PERIOD
-    lines += [f"Vdiff diff 0 PWL(0 {-span / 2} {start:.4e} {-span / 2} {stop:.4e} {span / 2})",
+    lines += [f"Vdiff diff 0 PWL(0 {levels[0]:.5f} {text})",
               f"Bp inp 0 V={common_mode:.4f}+0.5*v(diff)",
               f"Bn inn 0 V={common_mode:.4f}-0.5*v(diff)",
               "Xbias bias_ctle bias_dac vdd 0 bias",
@@ -172,10 +187,16 @@ def slicer_run(corner, name, value, common_mode):
     folder = run_deck(corner, f"slicer_{name}", lines)
     table = read_vectors(os.path.join(folder, "trip.txt"), 3)
     time = table[:, 0]
+
+    # judge each sweep level at the end of its evaluation
     falling = measure.crossings(time, table[:, 1], corner.vdd / 2, rising=False)
-    falling = falling[(falling > start) & (falling < stop)]
-    inputs = np.interp(falling - 250e-12, time, table[:, 2])
-    decisions = np.interp(falling, time, table[:, 3]) > corner.vdd / 2
+    sweep_ends = start + np.arange(0, len(levels), 2) * PERIOD + PERIOD / 2
+    index = np.searchsorted(falling, sweep_ends - PERIOD / 4)
+    if np.any(index >= falling.size):
+        raise measure.MeasurementError("slicer sweep ends before its last evaluation")
+    judged = falling[index]
+    inputs = measure.sample(time, table[:, 2], judged - PERIOD / 4)
+    decisions = measure.sample(time, table[:, 3], judged + PERIOD / 8) > corner.vdd / 2
     return lane_codes.trip_point(inputs, decisions.astype(int))
 
 

@@ -93,7 +93,10 @@ arithmetic. Each is kept here with its state.
        can then show code 0 for a moment, and the output gets a runt or an extra edge.
      - The code is registered inside the interpolator on its own output clock, so the mixer sees one clean
        code step.
-     - See the interpolator notes for the run that steps the code with skewed bits.
+     - Fixed. The code is converted to Gray code and registered on the interpolator's own output, so a
+       one-code step changes one register bit. The pi_glitch bench steps the code by one and two codes
+       through 15/16, 31/32, 47/48 and the wrap, with each step's bits spread over 200 ps, and counts 0 runts
+       or extra edges at tt, ss and ff. A copy of the cell without the register counted 7.
    * - R2
      - Trimmed edge slicers with small residuals of opposite sign and 1 mV of noise rarely give 16 unanimous
        words, so the idle hold never engages and the frequency register drifts by about 3000 ppm before data
@@ -106,7 +109,10 @@ arithmetic. Each is kept here with its state.
      - The 16 kohm divider charges the two 10 nF coupling capacitors with a 72 us time constant, so
        calibration and training start before the input common mode has settled.
      - The termination precharges its centre tap through a low resistance while mute is high.
-     - See the termination notes for the run from discharged coupling capacitors.
+     - Fixed in part. An 18 ohm switched divider precharges the coupling capacitors while mute is high. The
+       termination_precharge bench starts from discharged capacitors and settles within 10 mV in 4.5 us at
+       ss. The bench's own 50 ohm per side keeps even an ideal precharge above 1.77 us, so the sequencer must
+       hold mute for 4.5 us before calibration. That rule waits for the logic and is in the pending list.
    * - R4
      - With the typical budget every h1 code from 0 to 80 mV is error-free in 2000 bits, so a search that
        keeps the first best score returns h1 = 0 with a third of the margin.

@@ -87,7 +87,9 @@ def trip_point(inputs, decisions):
     zeros = np.cumsum(1 - decisions)
     # split where zeros below and ones above are both most numerous
     score = np.concatenate([[0], zeros]) + np.concatenate([ones, [0]])
-    split = int(np.argmax(score))
+    # a band where the decision follows the previous one ties many splits, so take their middle
+    best = np.flatnonzero(score == score.max())
+    split = int(best[(best.size - 1) // 2])
     if split == 0 or split == inputs.size:
         raise MeasurementError("sweep does not cross the trip point")
     return 0.5 * (inputs[split - 1] + inputs[split])

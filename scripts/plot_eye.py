@@ -25,7 +25,7 @@ def main(folder, target, title):
     offsets = np.linspace(-UI_PS, UI_PS, traces.shape[1] - 1)
 
     # remove h1 of the previous bit from each trace
-    figure, (raw, corrected) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90, sharey=True)
+    figure, (raw, corrected) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=72, sharey=True)
     for previous, trace in zip(traces[:, 0], traces[:, 1:] * 1e3):
         colour = "tab:blue" if previous else "tab:orange"
         raw.plot(offsets, trace, color=colour, linewidth=0.4, alpha=0.5)

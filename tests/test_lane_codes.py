@@ -81,6 +81,15 @@ def test_trip_point_of_clean_and_noisy_sweeps():
     assert lane_codes.trip_point(inputs, noisy) == pytest.approx(-0.0205, abs=1e-3)
 
 
+def test_trip_point_in_the_middle_of_a_hysteresis_band():
+    inputs = np.linspace(-0.03, 0.03, 41)
+    band = np.abs(inputs) < 0.0074
+    decisions = (inputs > 0).astype(int)
+    decisions[band] = np.arange(band.sum()) % 2
+    assert lane_codes.trip_point(inputs, decisions) == pytest.approx(0.0, abs=1.6e-3)
+    assert lane_codes.trip_point(inputs + 0.01, decisions) == pytest.approx(0.01, abs=1.6e-3)
+
+
 def test_trip_point_needs_a_crossing():
     inputs = np.linspace(-0.05, 0.05, 101)
     with pytest.raises(MeasurementError):

@@ -93,3 +93,96 @@ matching thetab delay. Equal chains first gave 90 ps of setup margin for the odd
 the even edge, because the theta chain carries fifteen flops. Six inverters on each chain now match them, and
 the half-period step from late thetab to late theta has 313 ps of slack at ss. The captures are still taken on
 the theta or thetab edge that follows the sampling edge, as the retiming of the design review requires.
+
+## Slicer path
+
+### Trim DAC nodes switched onto the integration nodes
+
+The first trim DAC put a static steering switch and its sink node onto dacp or dacn. Any single bit moved the
+threshold by 8 to 35 mV with the wrong sign, and bits 0 to 3 gave the same shift, because about 1 fF of
+switched node charge outweighs the 0.2 fC that a 4 uA LSB delivers in the 60 ps window. Every DAC node is now
+attached to both integration nodes in the same way for every code.
+
+### Source-switched mirrors were too slow
+
+Mirrors switched at their sources delivered 15 to 25% of an ideal clocked current, because their channel takes
+about 100 ps to form, and the LSB at ff fell to 0.54 of tt. The mirrors now stay on and steer their current
+into the integration node while the clock is high and into vdd while it is low. The LSB is 4.0 mV at tt,
+3.4 mV at ff and 4.9 mV at ss (single slicer with its DAC, 1.25 V common mode).
+
+### Offset at magnitude zero that depended on the sign bit
+
+With NOR enables and floating mirror sources, code 0 and code 32 sat at -3.8 and +3.8 mV at tt. The steering
+DAC has no floating source in the current path, and both codes now read within 0.1 mV of zero.
+
+### Integration node precharge
+
+With 1 um precharge devices the integration nodes ended precharge 30 to 60 mV below vdd while the DAC still
+drew current, and the full-scale threshold moved by up to 36 mV with the previous decision at ss. The
+integration nodes now have 2 um precharge devices, and the remaining dependence is below 3 mV.
+
+### Tail too narrow at ss
+
+A 1 um tail left the outputs at 0.62 and 1.56 V at the end of the high phase with a 20 mV input at ss. The
+tail is 2.4 um, which resolves 20 mV in 287 ps at ss with a 1.1 V input common mode.
+
+### Shared bias line droop
+
+In the two-pair slicer_path bench at ff, the odd plus slicer at +h1 decided 1 with zero input, because the
+mirror drains follow the integration nodes to ground at the end of each evaluation and pulled the bias line
+down by 0.2 V. Each trim DAC now carries 0.5 pF of MOS decoupling, and the droop is about 70 mV without the bias
+block's own capacitance.
+
+### Slow select path
+
+An AOI22 override with stacked pfets after a clocked-inverter latch gave 520 ps from select to out at ss, and
+the latch node was still at mid-level when the latch closed. The mux now uses a transmission-gate latch, a
+transmission-gate override and a NAND-NAND data mux, and the select delay is 302 ps at ss (slicer_path).
+
+## Interpolator
+
+### S-shaped phase curve of the plain thermometer
+
+Equal mixer units gave an S-shaped curve of plus and minus 14 to 20 ps in each quadrant at every corner, which
+is 5 to 7 degrees. A sine predistortion of the unit weights brings it to about plus and minus 7 ps. Every unit
+stays inside one model bin, because a prototype whose units crossed the 5 um bin boundary showed a 13 ps kink
+at ff.
+
+### Mixing bow depends on the unit p/n ratio
+
+A pfet/nfet ratio of 2.7 flattened the tt quadrant but bowed the ss quadrant by +68 ps and made it
+non-monotonic, because the units fight while one phase has switched and the other has not. A ratio of 2.0
+keeps the bow within -15 ps at ff and +8 ps at ss.
+
+### Late enables at the slow corner
+
+The first full sweep at ss gave 6.1 degrees of INL with a zig-zag of up to 17 ps in the odd quadrants. The
+thermometer enables there rise through four-high pfet stacks and settled about 600 ps after the output edge,
+so an update still moved the next edge. The stacks were widened by their depth and the register outputs made
+stronger. The ss sweep now gives 3.3 degrees (pi bench).
+
+### Parameterised helper subcircuits
+
+2000 devices in a parameterised helper subcircuit took 61 s to expand against 3.8 s without parameters, so
+every helper in the interpolator has fixed sizes.
+
+## Lane bench
+
+### Print step that forced a 2 ps time step
+
+The first lane decks used `tran 2p`, and ngspice takes the print step as the largest internal step when no
+maximum is given. The whole lane then ran at 2 ps steps. The decks now give a 20 ps maximum step and let the
+simulator refine around edges.
+
+### Expansion time of the kit's devices
+
+A deck with the whole lane spent 478 s expanding its netlist before the first time point (plain ngspice,
+tt). The time grew with the square of the device count: 1000 kit transistors took 19.6 s and 2000 took 71 s.
+With `set ngbehavior=hsa`, which the sign-off runs also use, 1000 transistors take 1.5 s and the whole lane 13 s.
+Every ngspice run of the lane bench gets that setting in a .spiceinit of its own folder.
+
+### Interpolator tables from a slow sweep
+
+The first lane bench swept each interpolator code for four periods over 260 ns, with slicers as clock loads,
+and the run had not finished after ten minutes. The lane bench now runs the pi bench's own sweep, one code a
+period, and reads it with the same code as the pi bench.

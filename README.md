@@ -1,0 +1,76 @@
+# hornbill-rx
+
+hornbill-rx is a 2 Gb/s NRZ receiver lane for SKY130 at 1.8 V. It takes a serial line at the pads and hands
+10 data bits and 10 edge bits at 200 MHz to the link logic, for a storage host link that must leave idle and carry
+data again within microseconds. The lane is half rate, with a one-tap loop-unrolled DFE and a bang-bang CDR that
+steers two CMOS phase interpolators over 1 GHz quadrature clocks from the bench.
+
+Three choices shape it:
+
+- Half-rate clocking gives each StrongARM slicer a whole 1 ns period, 500 ps to evaluate and 500 ps to reset.
+- The h1 tap is unrolled, because a slicer plus a feedback summer cannot close inside one 500 ps UI. Two slicers
+  per phase decide at +h1 and -h1, and a mux picks one with the previous bit from the other phase.
+- The quadrature clocks come from the bench, where a PLL would be in a product.
+
+## Block diagram
+
+```
+ bench driver --10 nF--channel (RLGC ladder + T line)--+ padp/padn (200 fF pad and ESD)
+                                                       |
+    termination (2 x 50 ohm res_high_po, CM, mute) ----+
+                                                       |
+                                 ctle (degenerated NMOS pair)
+                                                       |  ctle outputs, where the eye is measured
+      +---------------+---------------+----------------+---------------+
+  even +h1/-h1    odd +h1/-h1     even edge        odd edge
+  slicer_pair     slicer_pair     edge_slicer      edge_slicer
+  (2 slicers, 2 trim DACs, 2 SR latches, select mux with select latch)
+      |   each mux selects on the other phase's bit     |
+      +---------------+--------- deserializer (4 x 1:5) + divider --> data[9:0] edge[9:0] word_clock
+ ck0/90/180/270 (bench, 1 GHz) --> data interpolator --> theta, theta+180 (data slicers)
+                               --> edge interpolator --> theta+90, theta+270 (edge slicers), 16 codes later
+```
+
+## Results
+
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads), not from
+an extracted layout and not from the model. The run that made each figure is named beside it.
+
+RESULTS_TABLE
+
+A short transistor run proves no low error rate: the lane figure counts the bits that were simulated. The
+lane's codes come from a first-cut calculation in the lane bench (pulse response, interpolator tables and slicer
+trip points measured at the same corner), because the training logic and the model do not exist yet.
+
+## Getting started
+
+You need ngspice 45, Python 3 with pip, GNU make, and `signoff`, the project's sign-off command, which must be
+on your PATH. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN,
+because the rows and parts listed in signoff/pending are not met or not built yet.
+
+Two commands do all the set-up on a fresh machine and run the work:
+
+```
+make lane            # the transistor lane at the typical corner (CORNER=ss or ff for the others)
+make check           # the tests, the whole sign-off run, and the list of open items
+```
+
+`make lane` installs the Python packages it needs, measures the blocks at the corner, computes the codes, runs
+the whole transistor lane with one PRBS7 period after settling, and prints the errors, the bits compared, the
+edge errors, the eye at the CTLE output, the energy per bit and the codes. `make figures` redraws the channel
+loss plot and the eye plot from the last typical-corner lane run.
+
+## Repository
+
+| folder | contents |
+| --- | --- |
+| circuits/ | one block a file, hand-written SPICE with the reason for each size beside the device |
+| channel/ | the channel model (host trace and 1 m cable) and the link with coupling capacitors and pads |
+| benches/ | ngspice decks and the lane bench script |
+| scripts/ | Python measurement code (PRBS, bit comparison, eye, energy, pulse against FFT, phase tables) |
+| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
+| doc/ | design review table, design notes and figures |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+
+The design review and its coverage are in doc/design_review.rst, and every design failure met so far, with its
+cause and fix, is in doc/design-notes.md.
