@@ -87,7 +87,7 @@ Xbit4_raise_inv_p raise4 raise4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 
 * integration node while the clock is high and into vdd while it is low, so the
 * steering node hardly moves. Both integration nodes carry the same switches for
 * every code, because any node switched onto them shifts the threshold by tens of mV.
-* l=3.2 rather than 2.7, a lone 0.42 um device runs about 20 % strong in the slicer
+* l=2.2 rather than 1.85, a lone 0.42 um device runs about 20 % strong in the slicer
 Xmirror_lower0 lower0_steer bias lower0_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmirror_raise0 raise0_steer bias raise0_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * static enables in the sources, half the mirror width
@@ -100,7 +100,7 @@ Xsteer_raise0 dacn clock raise0_steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 Xdump_raise0 vdd clock_b raise0_steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1 sinks, 2 units
-* w=0.42 l=2.7 per unit takes about 3 uA from the w=1 l=1 diode, 4 mV at tt
+* w=0.42 l=1.85 per unit takes about 5 uA from the w=1 l=1 diode, 4 mV at tt
 Xmirror_lower1 lower1_steer bias lower1_source vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.85 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmirror_raise1 raise1_steer bias raise1_source vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.85 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xenable_lower1 lower1_source lower1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
