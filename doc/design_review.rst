@@ -21,8 +21,7 @@ comes later.
        edge, before the even output is captured at 1000 ps, so bits are lost where the two speculative slicers
        disagree.
      - A D-latch on each mux select, transparent while the mux's own sampling clock is high.
-     - The lane's PRBS rows (prbs_errors_tt run at tt, every corner run and recorded). Row select_hold_ff on
-       the slicer_path bench.
+     - The lane's PRBS rows at tt, ss and ff, and row select_hold_ff on the slicer_path bench.
    * - DR2
      - high
      - Codes read from a training at 1000 ppm are right only at the instant they are read, so a 0 ppm deck
@@ -51,7 +50,7 @@ comes later.
      - medium
      - Half-period retiming from the edge clocks never lands on theta, so edge samples slip a period.
      - The even edge latch is captured by theta, the odd edge latch by theta+180 and then theta.
-     - Row edge_alignment (lane edge_errors), run at every corner.
+     - Row edge_alignment (lane edge_errors) at tt, ss and ff.
    * - DR7
      - medium
      - A sending far end reaches about 70 mV at the CTLE output through the mute, and out-of-band gaps are
@@ -72,7 +71,7 @@ comes later.
      - low
      - Untrimmed res_high_po moves the termination +17% at ss and -15% at ff, not 10%.
      - The plan gives the true spread.
-     - Lane rows at ss and ff.
+     - Lane rows at ss and ff, which carry the PRBS with the untrimmed termination.
 
 Second review
 -------------
@@ -96,7 +95,8 @@ arithmetic. Each is kept here with its state.
      - Fixed. The code is converted to Gray code and registered on the interpolator's own output, so a
        one-code step changes one register bit. The pi_glitch bench steps the code by one and two codes
        through 15/16, 31/32, 47/48 and the wrap, with each step's bits spread over 200 ps, and counts 0 runts
-       or extra edges at tt, ss and ff. A copy of the cell without the register counted 7.
+       or extra edges at tt, ss and ff (``signoff sim signoff/rx.toml pi_glitch``). No row reads it, so the
+       sign-off run does not run it. A copy of the cell without the register counted 7 at tt.
    * - R2
      - Trimmed edge slicers with small residuals of opposite sign and 1 mV of noise rarely give 16 unanimous
        words, so the idle hold never engages and the frequency register drifts by about 3000 ppm before data

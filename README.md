@@ -36,7 +36,40 @@ Three choices shape it:
 Every figure below is from the schematic (transistors with junction areas and estimated wire loads), not from
 an extracted layout and not from the model. The run that made each figure is named beside it.
 
-RESULTS_TABLE
+The figures come from the sign-off run that `make check` makes (`signoff run signoff/rx.toml`), except where a
+row names `signoff sim`.
+
+| figure | tt | ss | ff | limit | run |
+| --- | --- | --- | --- | --- | --- |
+| PRBS7 bit errors, transistor lane | 0 | 0 | 0 | 0 | lane |
+| bits compared after settling | 140 | 140 | 140 | at least 127 | lane |
+| edge samples between equal bits that differ from them | 0 | 0 | 0 | 0 | lane |
+| DFE-corrected vertical eye at the CTLE output (mV) | 370 | 427 | 300 | at least 80 at ss | lane |
+| energy per bit, clock buffers included (pJ) | 8.58 | 6.91 | 10.83 | at most 25 at tt | lane |
+| CTLE pulse main cursor / h1 (mV) | 215 / 5 | 261 / 15 | 177 / 4 | | lane |
+| 20 mV resolved into the selected output (ps) | | 509 | 296 | at most 750 at ss | slicer_path |
+| mux-to-mux select delay (ps) | | 302 | 174 | at most 350 at ss | slicer_path |
+| hold margin of the selected output (ps) | | 224 | 121 | at least 0 at ff | slicer_path |
+| data interpolator INL (degrees) | 3.00 | 3.27 | 4.25 | at most 15 | pi |
+| edge interpolator INL (degrees) | 3.43 | 3.08 | 4.18 | at most 15 | pi |
+| smallest phase step, data / edge (degrees) | 4.42 / 4.27 | 4.50 / 4.10 | 3.83 / 3.09 | at least 0 | pi |
+| interpolator output runts and extra edges in code steps | 0 | 0 | 0 | | `signoff sim ... pi_glitch` |
+
+| figure | value | run |
+| --- | --- | --- |
+| channel insertion loss at 1 GHz | 14.71 dB (limit at least 14 dB) | channel, tt |
+| channel pulse response against the inverse FFT of its S21 | 0.063% of the peak | channel, tt |
+| CTLE peaking at 1 GHz over DC | 9.44 dB | `signoff sim signoff/rx.toml frontend_ac --corner tt` |
+| termination, differential | 99.96 ohm | same |
+| input common mode settled from discharged coupling capacitors | 4.5 us at ss | `signoff sim signoff/rx.toml termination_precharge --corner ss` |
+
+The sign-off run ends in SIGNOFF OPEN, and the CI run that made these figures took 1220 s on 8 cores. The
+corrected eye is judged on the schematic, while the specification binds it with extracted slicers, so the
+slicer-pair layout stays in the pending list. No model, logic or flow figure exists yet.
+
+![Eye at the CTLE output](doc/figures/eye_tt.png)
+
+![Channel loss](doc/figures/channel_loss.png)
 
 A short transistor run proves no low error rate: the lane figure counts the bits that were simulated. The
 lane's codes come from a first-cut calculation in the lane bench (pulse response, interpolator tables and slicer
