@@ -287,6 +287,8 @@ def main():
     table, folder = lane_run(corner, codes, sent, launch, stop)
     received, edge_bits, instants = words(table, corner.vdd)
     settled = instants > settle + WORD_LATENCY
+    if not settled.any():
+        raise measure.MeasurementError("the lane record holds no word after settling")
     first_word = int(np.argmax(settled))
     received = received[first_word * WORD_BITS:]
     edge_bits = edge_bits[first_word * WORD_BITS:]
