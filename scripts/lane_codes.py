@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from scripts.measure import MeasurementError, crossings
+from scripts.measure import MeasurementError
 
 CODES = 64
 PERIOD_PS = 1000.0
@@ -36,28 +36,6 @@ def pulse_cursors(time, response, launch):
 
 
 # interpolator
-
-def phase_table(time, reference, output, level, code_starts, dwell):
-    """Delay of output's last rising edge in each code's window after the reference edge before it.
-
-    code_starts[c] is the time at which code c is applied; the code is held for dwell.
-    Returns delays in ps, unwrapped so that they rise with the code where the table is monotonic.
-    """
-    reference_edges = crossings(time, reference, level, rising=True)
-    output_edges = crossings(time, output, level, rising=True)
-    delays = []
-    for start in code_starts:
-        window = output_edges[(output_edges > start) & (output_edges < start + dwell)]
-        if window.size == 0:
-            raise MeasurementError(f"no output edge in the window at {start:.3e} s")
-        edge = window[-1]
-        before = reference_edges[reference_edges < edge]
-        if before.size == 0:
-            raise MeasurementError("no reference edge before the output edge")
-        delays.append((edge - before[-1]) * 1e12)
-    delays = np.array(delays)
-    return np.concatenate([[delays[0]], delays[0] + np.cumsum(wrap(np.diff(delays), PERIOD_PS))])
-
 
 def data_code(table_ps, target_ps):
     """Code whose delay lands nearest the target, modulo one UI, and its error in ps."""

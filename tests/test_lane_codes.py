@@ -31,29 +31,6 @@ def test_pulse_without_peak_fails():
         lane_codes.pulse_cursors(time, -np.ones_like(time), 1e-9)
 
 
-def square(time, delay, period=1e-9, rise=20e-12):
-    phase = (time - delay) % period
-    return np.clip(np.minimum(phase, period / 2 - phase + rise) / rise, 0, 1) * 1.8
-
-
-def test_phase_table_recovers_delays_and_wrap():
-    step = 1e-12
-    dwell = 4e-9
-    codes = 64
-    time = np.arange(0, codes * dwell + 2e-9, step)
-    reference = square(time, 0.0)
-    delays = (100 + 15.625 * np.arange(codes)) * 1e-12
-    output = np.zeros_like(time)
-    starts = np.arange(codes) * dwell
-    for code, start in enumerate(starts):
-        inside = (time >= start) & (time < start + dwell)
-        output[inside] = square(time[inside], delays[code])
-    table = lane_codes.phase_table(time, reference, output, 0.9, starts, dwell)
-    assert np.diff(table) == pytest.approx(np.full(codes - 1, 15.625), abs=1.5)
-    assert table[0] == pytest.approx(100, abs=2)
-    assert table[-1] - table[0] > 900
-
-
 def test_data_code_picks_nearest_modulo_ui():
     table = 100 + 15.625 * np.arange(64)
     code, error = lane_codes.data_code(table, 100 + 15.625 * 10 + 500 + 2)

@@ -186,3 +186,13 @@ Every ngspice run of the lane bench gets that setting in a .spiceinit of its own
 The first lane bench swept each interpolator code for four periods over 260 ns, with slicers as clock loads,
 and the run had not finished after ten minutes. The lane bench now runs the pi bench's own sweep, one code a
 period, and reads it with the same code as the pi bench.
+
+### Slicer decision memory in the trip runs
+
+The first trip runs swept the slicer input upward across 240 cycles and read 9.8 mV of offset at code 0 at tt
+for a slicer without mismatch. A sweep with the previous decision stirred by +-100 mV on alternate cycles showed
+a band from about -7 to +8 mV in which the decision follows the previous one, so the upward sweep had read the
+edge of that band. The trip runs now stir the previous decision, and the trip point is the middle of the band
+(lane_codes.trip_point takes the middle of the tied splits). The lane's trims at code 0 then read within one
+sweep step of zero at every corner. The memory itself is a property of the slicer that the offset bench must
+still account for.
