@@ -1,0 +1,404 @@
+#!/usr/bin/env python3
+"""Offset trim bench"""
+
+import os
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from scripts import offset_trim  # noqa: E402
+from scripts.measure import MeasurementError  # noqa: E402
+
+NS = 1e-9
+PERIOD = 1 * NS
+CLOCK_START = 1.1 * NS
+CLOCK_EDGE = 50e-12 / 0.6
+FIRST_RISE = CLOCK_START + CLOCK_EDGE / 2
+SLICERS = ["even_edge", "odd_edge", "even_plus", "odd_plus", "even_minus", "odd_minus"]
+# clock phase of each slicer after theta, in periods
+PHASE = {"even_plus": 0.0, "even_minus": 0.0, "even_edge": 0.25, "odd_plus": 0.5, "odd_minus": 0.5,
+         "odd_edge": 0.75}
+CLOCK = {0.0: "ck0", 0.25: "ck90", 0.5: "ck180", 0.75: "ck270"}
+OUTPUT = {"even_plus": "even_data", "even_minus": "even_data", "odd_plus": "odd_data", "odd_minus": "odd_data",
+          "even_edge": "even_edge", "odd_edge": "odd_edge"}
+
+# Every evaluation at one code gives the same decision in a transient run, because the kit's devices add
+# no noise there. Three decisions a step still outvote a slicer whose decision memory makes it alternate
+# at its trip point, where the logic needs its long vote against noise.
+VOTES = 3
+WATCH_PARK = 8
+MAX_REPEATS = 4
+# A code step settles for 300 ps, votes and reads. The step starts 300 ps before a theta rise, so
+# the last decision of the slowest phase is read just before the next step.
+CODE_SETTLE = 0.29 * NS
+STEP = (VOTES + 1) * PERIOD
+# decisions are read late in the period after each evaluation, before the next one resolves
+READ_START = 0.78 * NS
+READ_STOP = 0.93 * NS
+
+# check sweep at the pads, bisected per slicer
+SWEEP_RANGE = 0.032
+SWEEP_RESOLUTION = 0.0006
+MAX_LEVELS = 16
+# The stir must flip a slicer near its trip, yet the CTLE's peaking leaves a fifth of a step at the
+# slicer 450 ps later. A small stir around the level keeps that tail near 1 mV, and its sign alternates.
+STIR = 0.008
+# settled windows at zero input and at a known level give the CTLE's gain at low frequency
+WINDOW_SETTLE = 2 * NS
+WINDOW_LENGTH = 1 * NS
+GAIN_LEVEL = 0.02
+# the first slicer of a check pair samples 450 ps after the level changes, the second 950 ps after
+LEVEL_LEAD = 0.45 * NS
+
+
+def log(message):
+    sys.stdout.write(f"offset: {message}\n")
+    sys.stdout.flush()
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = os.environ["SIGNOFF_DIR"]
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as error:
+            raise SystemExit(f"offset: {error.args[0]} is not set; run the bench through signoff")
+        self.seed = os.environ.get("SIGNOFF_SEED", "none")
+
+
+# circuit
+
+def circuit_lines(corner):
+    vdd = corner.vdd
+    common_mode = 2 * vdd / 3
+    lines = [f"* offset trim, corner {corner.name}, seed {corner.seed}",
+             f".include {corner.header}", f".include {corner.netlist}", ".option klu reltol=1e-3",
+             f".include {ROOT}/circuits/slicer_pair.spice", f".include {ROOT}/circuits/edge_slicer.spice",
+             "", "* supply", f"Vdd vdd 0 {vdd}", ""]
+
+    # clocks through 50 ohm, theta rising at CLOCK_START
+    lines.append("* quadrature clocks, 1 GHz through 50 ohm")
+    for phase, low, high, delay in ((0, 0, vdd, 0), (90, 0, vdd, 250e-12), (180, vdd, 0, 0),
+                                    (270, vdd, 0, 250e-12)):
+        lines += [f"Vck{phase} cksrc{phase} 0 PULSE({low} {high} {CLOCK_START + delay:.4e} {CLOCK_EDGE:.4e} "
+                  f"{CLOCK_EDGE:.4e} {PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})",
+                  f"Rck{phase} cksrc{phase} ck{phase} 50"]
+
+    # driver, 50 ohm a side at the termination's common mode
+    lines += ["", "* bench driver, a 30 ps edge, 50 ohm a side, DC coupled at 2/3 vdd",
+              "Vlevel level_source 0 DC 0",
+              "Rshape level_source shape 1k",
+              "Cshape shape 0 30f",
+              f"Bdrivep sourcep 0 V={common_mode:.5f}+0.5*v(shape)",
+              f"Bdriven sourcen 0 V={common_mode:.5f}-0.5*v(shape)",
+              "Rdrivep sourcep padp 50", "Rdriven sourcen padn 50"]
+
+    # static controls behind 1 kohm, set by alter from the control loop
+    lines += ["", "* controls and trim codes from the logic, 1 kohm each"]
+    controls = [("mute", vdd), ("force_select", vdd), ("force_value", vdd)]
+    for slicer in SLICERS:
+        controls += [(f"{slicer}{bit}", 0.0) for bit in range(5, -1, -1)]
+    for name, value in controls:
+        lines += [f"Vc_{name} c_{name} 0 DC {value}", f"Rc_{name} c_{name} {name} 1k"]
+
+    # front end and the six slicers as the lane connects them
+    def pins(slicer):
+        return " ".join(f"{slicer}{bit}" for bit in range(5, -1, -1))
+
+    lines += ["", "* front end",
+              "Xtermination padp padn mute vdd 0 termination",
+              "Xbias bias_ctle bias_dac vdd 0 bias",
+              "Xctle padp padn ctlep ctlen bias_ctle vdd 0 ctle",
+              "", "* data slicers, each mux selects on the other phase",
+              f"Xeven ctlep ctlen ck0 {pins('even_plus')} {pins('even_minus')} odd_data force_select force_value "
+              "bias_dac even_data vdd 0 slicer_pair",
+              f"Xodd ctlep ctlen ck180 {pins('odd_plus')} {pins('odd_minus')} even_data force_select force_value "
+              "bias_dac odd_data vdd 0 slicer_pair",
+              "", "* edge slicers",
+              f"Xeven_edge ctlep ctlen ck90 {pins('even_edge')} bias_dac even_edge vdd 0 edge_slicer",
+              f"Xodd_edge ctlep ctlen ck270 {pins('odd_edge')} bias_dac odd_edge vdd 0 edge_slicer",
+              "", "* deserializer inputs, estimate",
+              "Cload_even_data even_data 0 5f", "Cload_odd_data odd_data 0 5f",
+              "Cload_even_edge even_edge 0 5f", "Cload_odd_edge odd_edge 0 5f"]
+    return lines
+
+
+# control script
+
+def read_offsets(slicer, step_start):
+    """Start and end of the read windows of the voted evaluations, after a step start."""
+    windows = []
+    for rise in vote_rises(slicer, step_start):
+        windows.append((rise + READ_START - step_start, rise + READ_STOP - step_start))
+    return windows
+
+
+def vote_rises(slicer, step_start):
+    """Clock rises of a slicer in the vote periods of a step, one period after the codes change."""
+    first = FIRST_RISE + PHASE[slicer] * PERIOD
+    count = int(np.ceil((step_start + CODE_SETTLE - first) / PERIOD - 1e-9))
+    return [first + (count + index) * PERIOD for index in range(VOTES)]
+
+
+def set_value(slicer, vector, vdd):
+    """Control lines that write a signed trim value in sign and magnitude to a slicer's code sources."""
+    lines = [f"if {vector} lt 0", "  let sign_bit = 0", f"  let magnitude = -{vector}", "else",
+             "  let sign_bit = 1", f"  let magnitude = {vector}", "end",
+             f"let level_bit = sign_bit*{vdd}", f"alter Vc_{slicer}5 dc = $&level_bit"]
+    for bit in range(4, -1, -1):
+        lines += [f"let code_bit = floor(magnitude/{2 ** bit})", f"let magnitude = magnitude - code_bit*{2 ** bit}",
+                  f"let level_bit = code_bit*{vdd}", f"alter Vc_{slicer}{bit} dc = $&level_bit"]
+    return lines
+
+
+def read_decision(output, start, stop, target, vdd):
+    """Control lines that judge a saved output over a window after the step start."""
+    return [f"let window = (time ge step_start+{start:.4e}) * (time le step_start+{stop:.4e})",
+            f"let {target} = (mean(v({output})*window)/mean(window)) gt {vdd / 2}"]
+
+
+def trim_lines(corner, step_start):
+    vdd = corner.vdd
+    groups = [("edge", ["even_edge", "odd_edge"], ["even_plus", "odd_plus"], 1),
+              ("plus", ["even_plus", "odd_plus"], ["even_edge"], 1),
+              ("minus", ["even_minus", "odd_minus"], ["even_edge"], 0)]
+    lines = [f"let step_start = {step_start:.6e}", "let repeats = 0",
+             "let watch_ones = 0", "let watch_zeros = 0"]
+    for slicer in SLICERS:
+        lines += [f"let value_{slicer} = 0"]
+
+    for group, searched, watch, force_value in groups:
+        lines += ["", f"* search the {group} slicers", f"alter Vc_force_value dc = {force_value * vdd}"]
+
+        # park the watch and the slicers not searched
+        if group == "edge":
+            lines += [f"let park = {WATCH_PARK}"] + set_value("even_plus", "park", vdd) + set_value("odd_plus", "park", vdd)
+            lines += set_value("even_minus", "value_even_minus", vdd) + set_value("odd_minus", "value_odd_minus", vdd)
+        elif group == "plus":
+            lines += [f"let park = value_even_edge + {WATCH_PARK}", "if park gt 31", "  let park = 31", "end"]
+            lines += set_value("even_edge", "park", vdd)
+        for slicer in searched:
+            lines += [f"let result_{slicer} = 0"]
+        lines += ["let bit = 5", "while bit ge 0"]
+
+        # apply the trial codes
+        for slicer in searched:
+            lines += [f"  let trial_{slicer} = result_{slicer} + 2^bit",
+                      f"  let value_{slicer} = trial_{slicer} - 32",
+                      f"  if value_{slicer} lt -31", f"    let value_{slicer} = -31", "  end"]
+            lines += ["  " + line for line in set_value(slicer, f"value_{slicer}", vdd)]
+
+        # run the step
+        lines += ["  let step_stop = step_start + " + f"{STEP:.4e}", "  stop when time = $&step_stop", "  resume"]
+
+        # vote the searched slicers, and watch the parked ones
+        for slicer in searched:
+            lines += [f"  let ones_{slicer} = 0"]
+            for start, stop in read_offsets(slicer, step_start):
+                lines += ["  " + line for line in read_decision(OUTPUT[slicer], start, stop, "one", vdd)]
+                lines += [f"  let ones_{slicer} = ones_{slicer} + one"]
+        lines += ["  let toggled = 0"]
+        for slicer in watch:
+            windows = read_offsets(slicer, step_start)
+            lines += ["  " + line for line in read_decision(OUTPUT[slicer], *windows[0], "first", vdd)]
+            for start, stop in windows[1:]:
+                lines += ["  " + line for line in read_decision(OUTPUT[slicer], start, stop, "later", vdd)]
+                lines += ["  if later ne first", "    let toggled = 1", "  end"]
+
+        # repeat a disturbed step, or keep each trial bit while the slicer still decides 1
+        lines += ["  if toggled gt 0 and repeats lt " + f"{MAX_REPEATS}",
+                  "    let repeats = repeats + 1", "    echo watch_repeat $&bit", "  else"]
+        for slicer in searched:
+            lines += [f"    if ones_{slicer}*2 gt {VOTES}", f"      let result_{slicer} = trial_{slicer}", "    end"]
+        lines += ["    let bit = bit - 1", "  end", "  let step_start = step_stop", "end"]
+
+        # close the group with the kept codes
+        for slicer in searched:
+            lines += [f"let value_{slicer} = result_{slicer} - 32", f"if value_{slicer} lt -31",
+                      f"  let value_{slicer} = -31", "end"]
+            lines += set_value(slicer, f"value_{slicer}", vdd)
+            lines += [f"echo trim_code {slicer} $&value_{slicer}"]
+    return lines
+
+
+def check_lines(corner, step_start):
+    vdd = corner.vdd
+    # the first level changes LEVEL_LEAD before a theta rise
+    align = (FIRST_RISE - LEVEL_LEAD - (step_start + 2 * (WINDOW_SETTLE + WINDOW_LENGTH))) % PERIOD
+    lines = ["", "* restore the parked slicer, unmute, and hold zero input"]
+    lines += set_value("even_edge", "value_even_edge", vdd)
+    lines += ["alter Vc_mute dc = 0", f"alter Vc_force_value dc = {vdd}",
+              f"let zero_start = step_start + {WINDOW_SETTLE:.4e}", f"let zero_stop = zero_start + {WINDOW_LENGTH:.4e}",
+              "echo zero_window $&zero_start $&zero_stop", "stop when time = $&zero_stop", "resume",
+              "", "* hold a known level",
+              f"alter Vlevel dc = {GAIN_LEVEL}",
+              f"let gain_start = zero_stop + {WINDOW_SETTLE:.4e}", f"let gain_stop = gain_start + {WINDOW_LENGTH:.4e}",
+              "echo gain_window $&gain_start $&gain_stop",
+              f"let level_time = gain_stop + {align:.4e}",
+              "stop when time = $&level_time", "resume", "let stir_sign = 1"]
+
+    # each pass bisects two slicers that sample half a period apart
+    passes = [("plus", ["even_plus", "odd_plus"], 1, 0.0),
+              ("edge", ["even_edge", "odd_edge"], 1, 0.25 * PERIOD),
+              ("minus", ["even_minus", "odd_minus"], 0, 0.75 * PERIOD)]
+    for name, pair, force_value, shift in passes:
+        lines += ["", f"* check the {name} slicers"]
+        if shift:
+            lines += [f"let level_time = level_time + {shift:.4e}", "stop when time = $&level_time", "resume"]
+        lines += [f"alter Vc_force_value dc = {force_value * vdd}"]
+        for slicer in pair:
+            lines += [f"let low_{slicer} = {-SWEEP_RANGE}", f"let high_{slicer} = {SWEEP_RANGE}"]
+        lines += ["let levels = 0", "let going = 1", "while going gt 0"]
+
+        # bisect the wider bracket
+        first, second = pair
+        lines += [f"  if (high_{first} - low_{first}) ge (high_{second} - low_{second})",
+                  f"    let width = high_{first} - low_{first}",
+                  f"    let level = (high_{first} + low_{first})/2", "  else",
+                  f"    let width = high_{second} - low_{second}",
+                  f"    let level = (high_{second} + low_{second})/2", "  end",
+                  f"  if width lt {SWEEP_RESOLUTION} or levels ge {MAX_LEVELS}", "    let going = 0", "  else"]
+
+        # hold the level for a period, then stir around it for a period
+        lines += ["    alter Vlevel dc = $&level", f"    echo check_level {name} $&level_time $&level",
+                  f"    let stir_time = level_time + {PERIOD:.4e}", "    stop when time = $&stir_time", "    resume",
+                  f"    let stir = level + stir_sign*{STIR}", "    alter Vlevel dc = $&stir",
+                  "    let stir_sign = -stir_sign",
+                  "    let step_start = level_time",
+                  f"    let level_time = level_time + {2 * PERIOD:.4e}", "    stop when time = $&level_time", "    resume"]
+
+        # narrow each bracket that holds the level
+        for index, slicer in enumerate(pair):
+            offset = LEVEL_LEAD + index * PERIOD / 2
+            lines += ["    " + line for line in read_decision(OUTPUT[slicer], offset + READ_START,
+                                                              offset + READ_STOP, "one", vdd)]
+            lines += [f"    if level gt low_{slicer} and level lt high_{slicer}",
+                      "      if one gt 0", f"        let high_{slicer} = level", "      else",
+                      f"        let low_{slicer} = level", "      end", "    end"]
+        lines += ["    let levels = levels + 1", "  end", "end"]
+        for slicer in pair:
+            lines += [f"echo check_bracket {slicer} $&low_{slicer} $&high_{slicer}"]
+    return lines
+
+
+def deck(corner):
+    vectors = ["v(ctlep)", "v(ctlen)"] + [f"v({clock})" for clock in CLOCK.values()]
+    vectors += [f"v({output})" for output in ("even_data", "odd_data", "even_edge", "odd_edge")]
+    step_start = FIRST_RISE + 2 * PERIOD - 0.3 * NS
+    longest = (step_start + (18 + MAX_REPEATS) * STEP + 2 * (WINDOW_SETTLE + WINDOW_LENGTH)
+               + 3 * (MAX_LEVELS + 2) * 2 * PERIOD + 4 * PERIOD)
+    lines = circuit_lines(corner)
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"save {' '.join(vectors)}", f"let first_stop = {step_start:.6e}", "stop when time = $&first_stop",
+              f"tran 10p {longest:.4e} 0 50p"]
+    lines += trim_lines(corner, step_start)
+    lines += check_lines(corner, step_start)
+    lines += ["", f"wrdata offset.txt {' '.join(vectors)}", "rusage totcputime", "quit", ".endc", ".end", ""]
+    return "\n".join(lines), [vector[2:-1] for vector in vectors]
+
+
+# run
+
+def run(corner, text):
+    folder = os.path.join(corner.folder, "offset")
+    os.makedirs(folder, exist_ok=True)
+    # the HSPICE-compatible parser expands the kit's parameterised devices in linear time
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\n")
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write(text)
+    log("trim and check run started")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, "ngspice.log"), "w") as handle:
+        handle.write(output)
+    failed = result.returncode != 0 or any(
+        marker in output for marker in ("Error", "error:", "Transient op failed", "timestep too small",
+                                        "can't find", "Can't"))
+    if failed:
+        tail = "\n".join(output.splitlines()[-20:])
+        raise SystemExit(f"offset: run failed (exit {result.returncode})\n{tail}")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log(f"run finished in {cpu:.1f} CPU seconds, peak {after.ru_maxrss / 1024:.0f} MB")
+    return folder, output, cpu
+
+
+def measure(corner, folder, output, names):
+    codes, levels, windows, repeats = offset_trim.parse_log(output, SLICERS)
+    waves = offset_trim.read_waves(os.path.join(folder, "offset.txt"), names)
+    time = waves["time"]
+    ctle = waves["ctlep"] - waves["ctlen"]
+    threshold = corner.vdd / 2
+
+    # settled CTLE output at zero input and at the known level
+    zero_output = offset_trim.window_mean(time, ctle, *windows["zero"])
+    level_output = offset_trim.window_mean(time, ctle, *windows["gain"])
+    gain = (level_output - zero_output) / GAIN_LEVEL
+    log(f"CTLE output {zero_output * 1e3:.2f} mV at zero input, low-frequency gain {gain:.3f}")
+
+    residuals = {}
+    for slicer in SLICERS:
+        clock = waves[CLOCK[PHASE[slicer]]]
+
+        # decision at each check level of this slicer's pass
+        group = slicer.split("_")[1]
+        lead = LEVEL_LEAD + (PERIOD / 2 if slicer.startswith("odd") else 0.0)
+        inputs, decisions = [], []
+        for pass_name, start, level in levels:
+            if pass_name != group:
+                continue
+            rise = offset_trim.rising_crossing(time, clock, threshold, start + lead - 0.2 * NS,
+                                               start + lead + 0.2 * NS)
+            inputs.append(level)
+            decisions.append(offset_trim.decision(time, waves[OUTPUT[slicer]], rise + READ_START,
+                                                  rise + READ_STOP, threshold))
+        try:
+            trip = offset_trim.trip_point(inputs, decisions)
+        except MeasurementError as error:
+            raise MeasurementError(f"{slicer}: {error} within {SWEEP_RANGE * 1e3:.0f} mV at the pads") from error
+        residuals[slicer] = offset_trim.residual(trip, zero_output, level_output, GAIN_LEVEL)
+        log(f"{slicer}: code {codes[slicer]}, {len(inputs)} levels, trip {trip * 1e3:.2f} mV at the pads, "
+            f"residual {residuals[slicer] * 1e3:.2f} mV at the CTLE output")
+    return codes, residuals, repeats
+
+
+def _rises(time, clock, threshold):
+    above = clock > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = clock[index], clock[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def main():
+    corner = Corner()
+    log(f"corner {corner.name}, {corner.vdd} V, seed {corner.seed}")
+    text, names = deck(corner)
+    folder, output, cpu = run(corner, text)
+    try:
+        codes, residuals, repeats = measure(corner, folder, output, names)
+        name, value = offset_trim.worst(residuals)
+    except MeasurementError as error:
+        raise SystemExit(f"offset: {error}")
+    log(f"worst residual {value * 1e3:.2f} mV on {name}")
+    print(f"residual_mv = {abs(value) * 1e3:.2f}")
+    for slicer in SLICERS:
+        print(f"{slicer}_residual_mv = {residuals[slicer] * 1e3:.2f}")
+    for slicer in SLICERS:
+        print(f"{slicer}_code = {codes[slicer]}")
+    print(f"watch_repeats = {repeats}")
+    print(f"cpu_seconds = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

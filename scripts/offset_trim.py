@@ -1,0 +1,169 @@
+"""Offset trim measurements"""
+
+import re
+
+import numpy as np
+
+from scripts.measure import MeasurementError, read_table
+
+TRIM_LINE = re.compile(r"^trim_code (\w+) (-?\d+)$")
+LEVEL_LINE = re.compile(r"^check_level (\w+) (\S+) (\S+)$")
+WINDOW_LINE = re.compile(r"^(zero|gain)_window (\S+) (\S+)$")
+REPEAT_LINE = re.compile(r"^watch_repeat (\d+)$")
+
+
+def sign_magnitude(value):
+    """Trim value to code bits, code5 first, as the logic writes them (a set sign bit raises the threshold)."""
+    value = int(value)
+    if value < -31 or value > 31:
+        raise MeasurementError(f"trim value {value} outside -31 to 31")
+    sign = 0 if value < 0 else 1
+    magnitude = abs(value)
+    return [sign] + [(magnitude >> bit) & 1 for bit in range(4, -1, -1)]
+
+
+def decision(time, signal, start, stop, threshold):
+    """Mean of a logic signal over a window, judged against a threshold."""
+    if stop <= start:
+        raise MeasurementError("empty decision window")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("decision window outside the record")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        grid = np.linspace(start, stop, 5)
+        return int(np.mean(np.interp(grid, time, signal)) > threshold)
+    return int(np.mean(signal[inside]) > threshold)
+
+
+def rising_crossing(time, clock, level, start, stop):
+    """The one rising crossing of a clock inside a window."""
+    above = clock > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = clock[index], clock[index + 1]
+    instants = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    inside = instants[(instants >= start) & (instants <= stop)]
+    if inside.size != 1:
+        raise MeasurementError(f"{inside.size} rising clock edges between {start:.4e} and {stop:.4e} s")
+    return float(inside[0])
+
+
+def trip_point(inputs, decisions):
+    """Input at which the decisions change from 0 to 1, from samples in any order."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions)
+    if inputs.size != decisions.size or inputs.size < 2:
+        raise MeasurementError("too few samples for a trip point")
+    if not np.all(np.isfinite(inputs)):
+        raise MeasurementError("inputs that are not finite")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasurementError("decisions must be 0 or 1")
+    order = np.argsort(inputs, kind="stable")
+    inputs = inputs[order]
+    decisions = decisions[order].astype(float)
+
+    # split where zeros below and ones above are both most numerous
+    ones = np.cumsum(decisions[::-1])[::-1]
+    zeros = np.cumsum(1 - decisions)
+    score = np.concatenate([[0], zeros]) + np.concatenate([ones, [0]])
+    best = np.flatnonzero(score == score.max())
+    split = int(best[(best.size - 1) // 2])
+    if split == 0 or split == inputs.size:
+        raise MeasurementError("the samples do not cross the trip point")
+    return 0.5 * (inputs[split - 1] + inputs[split])
+
+
+def window_mean(time, signal, start, stop):
+    """Time average of a signal over a window."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasurementError("averaging window empty or outside the record")
+    grid = np.linspace(start, stop, 201)
+    return float(np.mean(np.interp(grid, time, signal)))
+
+
+def residual(trip_level, zero_output, level_output, level):
+    """Trip point at the CTLE output, less the CTLE output at zero input.
+
+    trip_level is the driver's differential at the trip. The CTLE is linear over the sweep, so its output at
+    the trip follows from its settled outputs at zero input and at one known level.
+    """
+    values = (trip_level, zero_output, level_output, level)
+    if not all(np.isfinite(value) for value in values):
+        raise MeasurementError("trip or window level is not finite")
+    if level == 0:
+        raise MeasurementError("the gain level must not be zero")
+    gain = (level_output - zero_output) / level
+    if gain <= 0:
+        raise MeasurementError(f"CTLE gain {gain:.3f} is not positive")
+    return float(gain * trip_level)
+
+
+def worst(residuals):
+    """Name and value of the residual of largest magnitude."""
+    if not residuals:
+        raise MeasurementError("no residuals")
+    for name, value in residuals.items():
+        if value is None or not np.isfinite(value):
+            raise MeasurementError(f"residual of {name} is not finite")
+    name = max(residuals, key=lambda key: abs(residuals[key]))
+    return name, residuals[name]
+
+
+def parse_log(text, slicers):
+    """Trim codes, check levels, zero window and watch repeats from the bench's control output."""
+    codes = {}
+    levels = []
+    windows = {}
+    repeats = 0
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("trim_code"):
+            match = TRIM_LINE.match(line)
+            if not match:
+                raise MeasurementError(f"garbled trim line: {line}")
+            codes[match.group(1)] = int(match.group(2))
+        elif line.startswith("check_level"):
+            match = LEVEL_LINE.match(line)
+            if not match:
+                raise MeasurementError(f"garbled level line: {line}")
+            try:
+                levels.append((match.group(1), float(match.group(2)), float(match.group(3))))
+            except ValueError as error:
+                raise MeasurementError(f"garbled level line: {line}") from error
+        elif line.startswith("zero_window") or line.startswith("gain_window"):
+            match = WINDOW_LINE.match(line)
+            if not match:
+                raise MeasurementError(f"garbled window line: {line}")
+            try:
+                windows[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+            except ValueError as error:
+                raise MeasurementError(f"garbled window line: {line}") from error
+        elif line.startswith("watch_repeat"):
+            match = REPEAT_LINE.match(line)
+            if not match:
+                raise MeasurementError(f"garbled watch line: {line}")
+            repeats += 1
+    missing = [name for name in slicers if name not in codes]
+    if missing:
+        raise MeasurementError(f"no trim code for {', '.join(missing)}")
+    for name in ("zero", "gain"):
+        if name not in windows:
+            raise MeasurementError(f"no {name} window")
+    if not levels:
+        raise MeasurementError("no check levels")
+    return codes, levels, windows, repeats
+
+
+def read_waves(path, names):
+    """Saved vectors by name, from a wrdata file with a header."""
+    table = read_table(path, len(names) + 1, header=True)
+    waves = {"time": table[:, 0]}
+    for column, name in enumerate(names, 1):
+        waves[name] = table[:, column]
+    step = np.diff(waves["time"])
+    if np.any(step < 0):
+        raise MeasurementError(f"{path}: time does not rise")
+
+    # drop the repeated point that a resumed transient writes at its stop
+    keep = np.concatenate([[True], step > 0])
+    return {name: values[keep] for name, values in waves.items()}
