@@ -1,0 +1,106 @@
+// h1 threshold search
+module h1_search #(
+  parameter int SETTLE_CYCLES = 8
+) (
+  input  logic              logic_clock,
+  input  logic              logic_reset_n,
+  input  logic              start,
+  input  logic [7:0]        dwell_cycles,
+  input  logic              errors,
+  input  logic signed [5:0] even_plus,
+  input  logic signed [5:0] even_minus,
+  input  logic signed [5:0] odd_plus,
+  input  logic signed [5:0] odd_minus,
+  output logic              busy,
+  output logic              done,
+  output logic              fault,
+  output logic signed [5:0] h1,
+  output logic signed [5:0] upper,
+  output logic signed [5:0] lower
+);
+
+  logic       downward;
+  logic       settling;
+  logic [7:0] cycle_count;
+  logic       seen;
+
+  // Next code outward, and whether any slicer's trim would leave -31 to 31
+  logic signed [6:0] next_h1;
+  logic              next_out_of_reach;
+
+  function automatic logic reach(input logic signed [5:0] offset, input logic signed [6:0] shift);
+    logic signed [7:0] value;
+    value = 8'(offset) + 8'(shift);
+    return (value > 8'sd31) || (value < -8'sd31);
+  endfunction
+
+  assign next_h1 = downward ? 7'(h1) - 7'sd1 : 7'(h1) + 7'sd1;
+  assign next_out_of_reach = reach(even_plus, next_h1) || reach(odd_plus, next_h1) ||
+                             reach(even_minus, -next_h1) || reach(odd_minus, -next_h1);
+
+  always_ff @(posedge logic_clock or negedge logic_reset_n) begin
+    if (!logic_reset_n) begin
+      busy        <= 1'b0;
+      done        <= 1'b0;
+      fault       <= 1'b0;
+      h1          <= '0;
+      upper       <= '0;
+      lower       <= '0;
+      downward    <= 1'b0;
+      settling    <= 1'b1;
+      cycle_count <= '0;
+      seen        <= 1'b0;
+    end else if (start) begin
+      busy        <= 1'b1;
+      done        <= 1'b0;
+      fault       <= 1'b0;
+      h1          <= '0;
+      upper       <= '0;
+      lower       <= '0;
+      downward    <= 1'b0;
+      settling    <= 1'b1;
+      cycle_count <= '0;
+      seen        <= 1'b0;
+    end else if (busy) begin
+      if (settling) begin
+        // Let the checker see only bits sliced at this code
+        if (cycle_count == 8'(SETTLE_CYCLES - 1)) begin
+          settling    <= 1'b0;
+          cycle_count <= '0;
+          seen        <= 1'b0;
+        end else begin
+          cycle_count <= cycle_count + 8'd1;
+        end
+      end else if (cycle_count != dwell_cycles - 8'd1) begin
+        cycle_count <= cycle_count + 8'd1;
+        seen        <= seen | errors;
+      end else begin
+        cycle_count <= '0;
+        settling    <= 1'b1;
+        if (!(seen || errors) && !next_out_of_reach) begin
+          // Step outward from a clean code
+          h1 <= 6'(next_h1);
+        end else begin
+          // Mark the first code with errors, or the last code within reach
+          if (!downward) begin
+            upper    <= (seen || errors) ? h1 : 6'(next_h1);
+            downward <= 1'b1;
+            h1       <= -6'sd1;
+            if ((seen || errors) && (h1 == 6'sd0)) begin
+              fault <= 1'b1;
+              busy  <= 1'b0;
+              done  <= 1'b1;
+              h1    <= '0;
+            end
+          end else begin
+            lower <= (seen || errors) ? h1 : 6'(next_h1);
+            h1    <= 6'((7'(upper) + 7'((seen || errors) ? h1 : 6'(next_h1))) >>> 1);
+            busy  <= 1'b0;
+            done  <= 1'b1;
+          end
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,32 @@
+// 2:1 word step
+module word_step (
+  input  logic        word_clock,
+  input  logic        word_reset_n,
+  input  logic        logic_clock,
+  input  logic [9:0]  word_data,
+  input  logic [9:0]  word_edge,
+  output logic [19:0] word_pair_data,
+  output logic [19:0] word_pair_edge
+);
+
+  logic [9:0] word_first_data;
+  logic [9:0] word_first_edge;
+
+  // The deserialiser's words are stable at the falling edge of word_clock. The pair is loaded while
+  // logic_clock is low, so it is steady from 3 ns before each rising edge of logic_clock to 7 ns after it.
+  always_ff @(negedge word_clock or negedge word_reset_n) begin
+    if (!word_reset_n) begin
+      word_first_data <= '0;
+      word_first_edge <= '0;
+      word_pair_data  <= '0;
+      word_pair_edge  <= '0;
+    end else if (logic_clock) begin
+      word_first_data <= word_data;
+      word_first_edge <= word_edge;
+    end else begin
+      word_pair_data <= {word_data, word_first_data};
+      word_pair_edge <= {word_edge, word_first_edge};
+    end
+  end
+
+endmodule

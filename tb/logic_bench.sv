@@ -1,0 +1,600 @@
+// Logic bench around the lane model
+
+`timescale 1ps / 1fs
+
+module logic_bench;
+  import model_parameters::*;
+
+  localparam real US = 1.0e6;
+  localparam int TRACK_BITS = 4000;
+
+  // Sequencer states
+  localparam int PRECHARGE = 1;
+  localparam int CALIBRATE = 2;
+  localparam int ACTIVITY  = 3;
+  localparam int ACQUIRE   = 4;
+  localparam int SHIFT     = 5;
+  localparam int H1_SEARCH = 6;
+  localparam int TRACK     = 8;
+  localparam int IDLE      = 9;
+  localparam int WAKE      = 10;
+  localparam int FAULT     = 15;
+
+  // Registers
+  localparam logic [4:0] CONTROL     = 5'h00;
+  localparam logic [4:0] ACQUIRE_US  = 5'h04;
+  localparam logic [4:0] STATUS      = 5'h10;
+  localparam logic [4:0] CALIBRATION = 5'h11;
+  localparam logic [4:0] CODES       = 5'h12;
+  localparam logic [4:0] EVEN_TRIMS  = 5'h13;
+  localparam logic [4:0] ODD_TRIMS   = 5'h14;
+  localparam logic [4:0] EDGE_TRIMS  = 5'h15;
+  localparam logic [4:0] PHASE       = 5'h17;
+  localparam logic [4:0] FREQUENCY   = 5'h18;
+
+  // Far end
+  int   pattern = PATTERN_IDLE;
+  real  ppm = 0.0;
+  real  start_ps = 0.0;
+  real  stop_ps = 1.0e15;
+  int   line_count;
+  int   line_symbol;
+  real  line_launch_ps;
+  logic line_bit;
+
+  far_end far (
+    .pattern(pattern), .ppm(ppm), .start_ps(start_ps), .stop_ps(stop_ps), .line_count(line_count),
+    .line_symbol(line_symbol), .line_launch_ps(line_launch_ps), .line_bit(line_bit));
+
+  // Lane model and logic
+  logic [5:0]  dcode, ecode, epcode, emcode, opcode, omcode, eecode, oecode;
+  logic        mute, force_select, force_value;
+  logic        word_clock;
+  logic [9:0]  word_data, word_edge;
+  logic        reset_n = 1'b1;
+  logic        logic_clock;
+  logic [19:0] logic_word;
+  logic        logic_trained;
+  logic [4:0]  address = '0;
+  logic        write = 1'b0;
+  logic [15:0] write_data = '0;
+  logic [15:0] read_data;
+
+  rx_lane_model lane (
+    .line_count(line_count), .line_symbol(line_symbol), .line_launch_ps(line_launch_ps),
+    .dcode(dcode), .ecode(ecode), .epcode(epcode), .emcode(emcode), .opcode(opcode), .omcode(omcode),
+    .eecode(eecode), .oecode(oecode), .mute(mute), .force_select(force_select), .force_value(force_value),
+    .word_clock(word_clock), .word_data(word_data), .word_edge(word_edge));
+
+  rx_logic dut (
+    .reset_n(reset_n), .word_clock(word_clock), .word_data(word_data), .word_edge(word_edge),
+    .dcode(dcode), .ecode(ecode), .epcode(epcode), .emcode(emcode), .opcode(opcode), .omcode(omcode),
+    .eecode(eecode), .oecode(oecode), .mute(mute), .force_select(force_select), .force_value(force_value),
+    .logic_clock(logic_clock), .logic_word(logic_word), .logic_trained(logic_trained),
+    .logic_address(address), .logic_write(write), .logic_write_data(write_data), .logic_read_data(read_data));
+
+  // Received words
+  logic check_enable = 1'b0;
+  logic check_alternate = 1'b0;
+
+  logic_checker words (
+    .logic_clock(logic_clock), .logic_word(logic_word), .enable(check_enable), .alternate(check_alternate));
+
+  // Results
+  int     failures = 0;
+  longint bits_checked = 0;
+  int     calibration_fault_flagged = 0;
+  string  case_name = "cold_plus";
+
+  task automatic check(string name, bit condition, string detail);
+    if (condition) begin
+      $display("check %-24s pass  %s", name, detail);
+    end else begin
+      failures++;
+      $display("check %-24s FAIL  %s", name, detail);
+    end
+  endtask
+
+  // Register access on the logic clock
+  task automatic write_register(logic [4:0] where, logic [15:0] value);
+    @(negedge logic_clock);
+    address    = where;
+    write_data = value;
+    write      = 1'b1;
+    @(negedge logic_clock);
+    write = 1'b0;
+  endtask
+
+  task automatic read_register(logic [4:0] where, output logic [15:0] value);
+    @(negedge logic_clock);
+    address = where;
+    #1;
+    value = read_data;
+  endtask
+
+  function automatic int state();
+    return int'(dut.state);
+  endfunction
+
+  function automatic real now_us();
+    return $realtime / US;
+  endfunction
+
+  // Wait for a state, at most until an absolute time
+  task automatic wait_state(int wanted, real until_us, output bit reached);
+    reached = 0;
+    while (now_us() < until_us) begin
+      @(negedge logic_clock);
+      if (state() == wanted) begin
+        reached = 1;
+        break;
+      end
+    end
+  endtask
+
+  task automatic wait_us(real span_us);
+    #(span_us * US);
+  endtask
+
+  // Signed value of a sign-and-magnitude trim code
+  function automatic int trim_value(logic [5:0] code);
+    return code[5] ? int'(code[4:0]) : -int'(code[4:0]);
+  endfunction
+
+  function automatic real magnitude(real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
+
+  // Trim value that puts a slicer's threshold nearest zero
+  function automatic int ideal_trim(int slicer);
+    int best;
+    best = -31;
+    for (int value = -31; value <= 31; value++)
+      if (magnitude(trip_mv[slicer] + dac_mv[value + 31]) < magnitude(trip_mv[slicer] + dac_mv[best + 31]))
+        best = value;
+    return best;
+  endfunction
+
+  // Check the six calibrated trims against the model's trip points
+  task automatic check_trims(int h1_code);
+    logic [15:0] even_trims, odd_trims, edge_trims;
+    int values[6];
+    int worst;
+    string text;
+    read_register(EVEN_TRIMS, even_trims);
+    read_register(ODD_TRIMS, odd_trims);
+    read_register(EDGE_TRIMS, edge_trims);
+    values[EVEN_PLUS]  = trim_value(even_trims[5:0]) - h1_code;
+    values[EVEN_MINUS] = trim_value(even_trims[13:8]) + h1_code;
+    values[ODD_PLUS]   = trim_value(odd_trims[5:0]) - h1_code;
+    values[ODD_MINUS]  = trim_value(odd_trims[13:8]) + h1_code;
+    values[EVEN_EDGE]  = trim_value(edge_trims[5:0]);
+    values[ODD_EDGE]   = trim_value(edge_trims[13:8]);
+    worst = 0;
+    text = "";
+    for (int slicer = 0; slicer < 6; slicer++) begin
+      text = {text, $sformatf(" %0d/%0d", values[slicer], ideal_trim(slicer))};
+      if (int'(magnitude(values[slicer] - ideal_trim(slicer))) > worst)
+        worst = int'(magnitude(values[slicer] - ideal_trim(slicer)));
+    end
+    check("calibrated_trims", worst <= 1, {"found/ideal", text});
+  endtask
+
+  // Count the checked words and judge them
+  task automatic judge_words(string name, longint wanted);
+    bits_checked += words.bits;
+    check(name, words.errors == 0 && words.bits >= wanted,
+          $sformatf("%0d errors in %0d bits, at least %0d wanted", words.errors, words.bits, wanted));
+  endtask
+
+  task automatic check_bits(string name, bit alternate, longint wanted);
+    check_alternate = alternate;
+    words.restart();
+    check_enable = 1'b1;
+    wait (words.bits >= wanted);
+    @(negedge logic_clock);
+    check_enable = 1'b0;
+    judge_words(name, wanted);
+  endtask
+
+  // Precharge and mute from reset
+  real mute_rise_ps = -1.0;
+  real calibration_start_ps = -1.0;
+  real calibration_end_ps = -1.0;
+  bit  mute_dropped = 0;
+  logic [5:0] first_edge_code = '0;
+
+  always @(posedge mute)
+    if (mute_rise_ps < 0.0)
+      mute_rise_ps = $realtime;
+
+  always @(eecode or oecode)
+    if (mute_rise_ps >= 0.0 && calibration_start_ps < 0.0)
+      calibration_start_ps = $realtime;
+
+  always @(negedge logic_clock) begin
+    if (calibration_end_ps < 0.0 && dut.calibration_done)
+      calibration_end_ps = $realtime;
+    if (mute_rise_ps >= 0.0 && calibration_end_ps < 0.0 && !mute)
+      mute_dropped = 1;
+  end
+
+  task automatic check_precharge();
+    check("precharge_wait", mute_rise_ps >= 0.0 && calibration_start_ps - mute_rise_ps >= 6.0 * US && !mute_dropped,
+          $sformatf("mute from %.2f us, calibration from %.2f us, mute held %0d", mute_rise_ps / US,
+                    calibration_start_ps / US, !mute_dropped));
+  endtask
+
+  // Wide-gear frequency swing over the last 2 us before the shift
+  int wide_low = 0;
+  int wide_high = 0;
+  int wide_cycles = 0;
+
+  always @(negedge logic_clock) begin
+    if (state() == ACQUIRE && dut.acquire_us != 8'd0) begin
+      if (real'(dut.control.elapsed_us) >= real'(dut.acquire_us) - 2.0) begin
+        if (wide_cycles == 0 || int'(dut.frequency) < wide_low)
+          wide_low = int'(dut.frequency);
+        if (wide_cycles == 0 || int'(dut.frequency) > wide_high)
+          wide_high = int'(dut.frequency);
+        wide_cycles++;
+      end
+    end
+  end
+
+  // Phase error after the gear shift
+  real shift_ps = -1.0;
+  real shift_worst_ps = 0.0;
+  real settle_sum_ps = 0.0;
+  int  settle_count = 0;
+  int  shift_cycles = 0;
+  int  shift_frequency = 0;
+
+  always @(negedge logic_clock) begin
+    if (shift_ps < 0.0 && dut.narrow && state() == SHIFT) begin
+      shift_ps = $realtime;
+      shift_cycles = 0;
+      shift_frequency = int'(dut.frequency);
+    end
+    if (shift_ps >= 0.0 && shift_cycles < 1024) begin
+      shift_cycles++;
+      if (magnitude(lane.sample_offset_ps) > shift_worst_ps)
+        shift_worst_ps = magnitude(lane.sample_offset_ps);
+    end
+  end
+
+  task automatic check_shift();
+    $display("logic bench: wide-gear frequency from %.4f to %.4f codes a cycle before the shift, %.4f after it",
+             wide_low / 16384.0, wide_high / 16384.0, real'(shift_frequency) / 16384.0);
+    check("gear_shift_phase", shift_ps >= 0.0 && shift_worst_ps <= 100.0,
+          $sformatf("shift at %.2f us, worst sampling offset %.1f ps in 1024 cycles after it", shift_ps / US,
+                    shift_worst_ps));
+  endtask
+
+  // Lock while trained
+  int lock_losses = 0;
+  int trained_cycles = 0;
+
+  always @(negedge logic_clock) begin
+    if (!logic_trained) begin
+      trained_cycles = 0;
+    end else begin
+      trained_cycles++;
+      if (trained_cycles > 128 && !dut.locked)
+        lock_losses++;
+    end
+  end
+
+  // Start the far end once calibration is over
+  localparam real DATA_START_US = 12.0;
+
+  task automatic write_control(logic [15:0] bits);
+    // keep auto_start set
+    write_register(CONTROL, bits | 16'h0001);
+  endtask
+
+  task automatic train(real offset_ppm, int wanted_pattern, real data_us, real limit_us, output bit reached);
+    real release_us;
+    ppm = offset_ppm;
+    pattern = wanted_pattern;
+    start_ps = data_us * US;
+    release_us = now_us();
+    wait_state(TRACK, release_us + limit_us, reached);
+    @(negedge logic_clock);
+    check("trained", reached && logic_trained,
+          $sformatf("trained at %.2f us, %.2f us after the far end started", now_us(), now_us() - data_us));
+  endtask
+
+  // Cold training at a frequency offset
+  task automatic cold_training(real offset_ppm);
+    bit reached;
+    logic [15:0] codes;
+    train(offset_ppm, PATTERN_PRBS7, DATA_START_US, 100.0, reached);
+    check_precharge();
+    if (!reached)
+      return;
+    check_shift();
+    read_register(CODES, codes);
+    check_trims($signed(codes[13:8]));
+    check("h1_code", $signed(codes[13:8]) >= 5 && $signed(codes[13:8]) <= 11,
+          $sformatf("h1 code %0d", $signed(codes[13:8])));
+    check_bits("tracking_bits", 0, TRACK_BITS);
+  endtask
+
+  // Calibration that cannot reach one slicer's trip point
+  task automatic unreachable();
+    bit reached;
+    logic [15:0] status, calibration;
+    wait_state(FAULT, 30.0, reached);
+    read_register(STATUS, status);
+    read_register(CALIBRATION, calibration);
+    calibration_fault_flagged = (reached && status[7:4] == 4'd1 && calibration[5:0] == 6'b000010) ? 1 : 0;
+    $display("logic bench: status %h, slicer faults %b, flagged %0d", status, calibration[5:0],
+             calibration_fault_flagged);
+    check("never_trained", !logic_trained && state() == FAULT, $sformatf("state %0d", state()));
+  endtask
+
+  // Calibration of a slicer near a code boundary, or disturbed by bursts
+  task automatic calibration_only(bit bursts);
+    bit reached;
+    logic [15:0] status, calibration;
+    real begin_us;
+    wait_state(CALIBRATE, 20.0, reached);
+    begin_us = now_us();
+    if (bursts) begin
+      // Send PRBS7 bursts of 200 ns through the mute
+      pattern = PATTERN_PRBS7;
+      for (int burst = 0; burst < 2; burst++) begin
+        start_ps = (begin_us + 0.6 + 1.0 * burst) * US;
+        stop_ps = start_ps + 0.2 * US;
+        wait_us(1.0);
+      end
+    end
+    wait_state(ACTIVITY, begin_us + 10.0, reached);
+    read_register(STATUS, status);
+    read_register(CALIBRATION, calibration);
+    check("calibration_finished", reached && calibration[5:0] == '0,
+          $sformatf("calibrated in %.2f us, state %0d, slicer faults %b", calibration_end_ps / US - begin_us,
+                    state(), calibration[5:0]));
+    if (bursts)
+      check("disturbed_steps_repeated", calibration[15:8] >= 2 && calibration[15:8] <= 4,
+            $sformatf("%0d steps repeated for two bursts", calibration[15:8]));
+    else
+      check("no_step_repeated", calibration[15:8] == 0 && calibration_end_ps / US - begin_us <= 5.0,
+            $sformatf("%0d steps repeated, %.2f us", calibration[15:8], calibration_end_ps / US - begin_us));
+    check_trims(int'(dut.h1_initial));
+    check_precharge();
+  endtask
+
+  // Idle while tracking, and data back 10 us after the wake command
+  task automatic idle_and_wake();
+    bit reached;
+    logic [15:0] entered[6], later[6];
+    logic [4:0] kept[6] = '{EVEN_TRIMS, ODD_TRIMS, EDGE_TRIMS, CODES, PHASE, FREQUENCY};
+    real wake_us;
+    real frequency_drift;
+    bit held;
+    int unchanged;
+    train(1000.0, PATTERN_PRBS7, DATA_START_US, 100.0, reached);
+    if (!reached)
+      return;
+    check_bits("bits_before_idle", 0, TRACK_BITS);
+
+    // Enter idle by command, then stop the far end
+    write_control(16'h0004);
+    wait_state(IDLE, now_us() + 1.0, reached);
+    check("idle_entered", reached, $sformatf("state %0d", state()));
+    for (int index = 0; index < 6; index++)
+      read_register(kept[index], entered[index]);
+    stop_ps = $realtime + 1.0 * US;
+    wait_us(20.0);
+
+    // Wake with the far end still idle
+    unchanged = 0;
+    for (int index = 0; index < 6; index++) begin
+      read_register(kept[index], later[index]);
+      unchanged += (later[index] == entered[index]);
+    end
+    check("codes_held_in_idle", unchanged == 6, $sformatf("%0d of 6 code registers unchanged", unchanged));
+    write_control(16'h0008);
+    wake_us = now_us();
+    start_ps = (wake_us + 10.0) * US;
+    stop_ps = 1.0e15;
+    wait_us(9.9);
+    frequency_drift = (real'($signed(dut.frequency)) - real'($signed({entered[5], 2'b00}))) / 16384.0;
+    held = dut.hold;
+    check("hold_while_far_end_idle", held && !logic_trained && magnitude(frequency_drift) < 0.02,
+          $sformatf("hold %0d, trained %0d, frequency moved %.4f codes a cycle", held, logic_trained,
+                    frequency_drift));
+
+    // Data returns
+    wait_state(TRACK, wake_us + 10.0 + 5.0, reached);
+    @(negedge logic_clock);
+    check("tracking_after_wake", reached && logic_trained,
+          $sformatf("trained %.2f us after the far end returned", now_us() - wake_us - 10.0));
+    unchanged = 0;
+    for (int index = 0; index < 3; index++) begin
+      read_register(kept[index], later[index]);
+      unchanged += (later[index] == entered[index]);
+    end
+    check("trims_kept_after_wake", unchanged == 3, $sformatf("%0d of 3 trim registers unchanged", unchanged));
+    check_bits("bits_after_wake", 0, TRACK_BITS);
+  endtask
+
+  // D10.2 while tracking
+  task automatic d10_tracking();
+    bit reached;
+    int holds;
+    real switch_us;
+    train(1000.0, PATTERN_PRBS7, DATA_START_US, 100.0, reached);
+    if (!reached)
+      return;
+    check_bits("bits_before_d10", 0, TRACK_BITS);
+
+    // Send 200 words of D10.2, checking all but the first and last of them
+    pattern = PATTERN_D10_2;
+    switch_us = now_us();
+    wait_us(0.1);
+    fork
+      check_bits("d10_bits", 1, 1600);
+      begin
+        holds = 0;
+        repeat (80) begin
+          @(negedge logic_clock);
+          holds += dut.hold;
+        end
+      end
+    join
+    while (now_us() < switch_us + 1.0)
+      @(negedge logic_clock);
+    pattern = PATTERN_PRBS7;
+    check("no_hold_on_d10", holds == 0 && logic_trained, $sformatf("%0d cycles held, trained %0d", holds,
+                                                                  logic_trained));
+    wait_us(0.2);
+    check_bits("bits_after_d10", 0, TRACK_BITS);
+  endtask
+
+  // Cold start on D10.2
+  task automatic d10_cold();
+    bit reached;
+    real acquire_start;
+    // Acquire for 10 us, so the loop runs on D10.2 alone for longer than the wide gear needs
+    wait_state(PRECHARGE, 1.0, reached);
+    write_register(ACQUIRE_US, 16'h640a);
+    ppm = 1000.0;
+    pattern = PATTERN_D10_2;
+    start_ps = DATA_START_US * US;
+    wait_state(ACQUIRE, 40.0, reached);
+    check("activity_on_d10", reached, $sformatf("acquisition from %.2f us", now_us()));
+    if (!reached)
+      return;
+    acquire_start = now_us();
+    wait_us(6.0);
+    check_bits("d10_bits_acquired", 1, 2000);
+    check("d10_sampling_offset", magnitude(lane.sample_offset_ps) < 125.0 && dut.locked,
+          $sformatf("sampling %.1f ps from the pulse peak, locked %0d", lane.sample_offset_ps, dut.locked));
+
+    // Continue on PRBS7 before the h1 search
+    while (now_us() < acquire_start + 9.0)
+      @(negedge logic_clock);
+    pattern = PATTERN_PRBS7;
+    wait_state(TRACK, now_us() + 100.0, reached);
+    @(negedge logic_clock);
+    check("trained_after_d10", reached && logic_trained, $sformatf("trained at %.2f us", now_us()));
+    if (reached)
+      check_bits("tracking_bits", 0, TRACK_BITS);
+  endtask
+
+  // Gear shift from a settled wide gear
+  task automatic settled_shift(real offset_ppm);
+    bit reached;
+    wait_state(PRECHARGE, 1.0, reached);
+    // acquire for 12 us, so the wide gear reaches its limit cycle before the shift
+    write_register(ACQUIRE_US, 16'h640c);
+    train(offset_ppm, PATTERN_PRBS7, DATA_START_US, 100.0, reached);
+    if (!reached)
+      return;
+    check_shift();
+    check_bits("tracking_bits", 0, TRACK_BITS);
+  endtask
+
+  // Far end idle for 50 us after calibration
+  task automatic late_data();
+    bit reached;
+    bit early;
+    real data_us;
+    wait_state(ACTIVITY, 20.0, reached);
+    data_us = now_us() + 50.0;
+    ppm = -1000.0;
+    pattern = PATTERN_PRBS7;
+    start_ps = data_us * US;
+    early = 0;
+    while (now_us() < data_us) begin
+      @(negedge logic_clock);
+      early |= (state() != ACTIVITY) || logic_trained;
+    end
+    check("waits_for_activity", !early, $sformatf("state %0d at %.2f us", state(), now_us()));
+    wait_state(TRACK, data_us + 100.0, reached);
+    @(negedge logic_clock);
+    check("trained_after_idle", reached && logic_trained,
+          $sformatf("trained %.2f us after the far end started", now_us() - data_us));
+    if (reached)
+      check_bits("tracking_bits", 0, TRACK_BITS);
+  endtask
+
+  // Trace of the sequencer and the h1 search
+  bit trace = 0;
+  int last_state = -1;
+  int last_h1 = 99;
+
+  always @(negedge logic_clock) begin
+    if (trace && state() != last_state) begin
+      $display("trace %9.3f us  state %0d  fault %0d  code %0d  frequency %0d  hold %0d", now_us(), state(),
+               dut.fault_code, dut.logic_code_target, dut.frequency, dut.hold);
+      last_state = state();
+    end
+    if (trace && state() == H1_SEARCH && int'(dut.h1_applied) != last_h1) begin
+      $display("trace %9.3f us  h1 %0d  upper %0d  lower %0d  errors %0d", now_us(), dut.h1_applied,
+               dut.h1_upper, dut.h1_lower, dut.error_count);
+      last_h1 = int'(dut.h1_applied);
+    end
+  end
+
+  // Loop state every 0.5 us
+  always begin
+    #(0.5 * US);
+    if (trace)
+      $display("trace %9.3f us  loop  code %0d  frequency %0d  offset %.1f ps  locked %0d  hold %0d  probe %0d  narrow %0d",
+               now_us(), dut.logic_code_target, dut.frequency, lane.sample_offset_ps, dut.locked, dut.hold,
+               dut.probe_force, dut.narrow);
+  end
+
+  // The checker's inputs are read where the logic reads them
+  always @(posedge logic_clock) begin
+    if (trace && state() == H1_SEARCH && dut.word_errors != 0)
+      $display("trace %9.3f us  word %b  errors %0d  offset %.1f ps  codes %b %b", now_us(), dut.word_pair_data,
+               dut.word_errors, lane.sample_offset_ps, epcode, emcode);
+  end
+
+  // Cases
+  initial begin
+    bit reached;
+    logic [15:0] value;
+    load();
+    void'($value$plusargs("case=%s", case_name));
+    trace = $test$plusargs("trace");
+    $display("logic bench: case %s", case_name);
+
+    // Assert the reset on an edge, so that every register sees it before the clocks run
+    #1;
+    reset_n = 1'b0;
+    #(100_000.0);
+    reset_n = 1'b1;
+
+    case (case_name)
+      "cold_plus":   cold_training(1000.0);
+      "cold_minus":  cold_training(-1000.0);
+      "unreachable": unreachable();
+      "boundary":    calibration_only(0);
+      "bursts":      calibration_only(1);
+      "idle_wake":   idle_and_wake();
+      "d10_track":   d10_tracking();
+      "d10_cold":    d10_cold();
+      "late_data":   late_data();
+      "shift_plus":  settled_shift(1000.0);
+      "shift_minus": settled_shift(-1000.0);
+      default: begin
+        $display("logic bench: unknown case %s", case_name);
+        failures++;
+      end
+    endcase
+
+    check("lock_kept", lock_losses == 0, $sformatf("%0d cycles unlocked while trained", lock_losses));
+    $display("failures = %0d", failures);
+    $display("bits_checked = %0d", bits_checked);
+    $display("calibration_fault_flagged = %0d", calibration_fault_flagged);
+    $display("simulated_us = %.2f", now_us());
+    $finish;
+  end
+
+endmodule

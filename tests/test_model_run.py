@@ -1,0 +1,100 @@
+import os
+
+import pytest
+
+from scripts import model_run, sv_build
+from scripts.measure import MeasurementError
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+# bench output
+
+def test_parse_reads_the_figures():
+    figures = model_run.parse(case("model_bench_train.txt"), ["train_us"])
+    assert figures["train_us"] == pytest.approx(43.54)
+    assert figures["trained_us"] == pytest.approx(43.54)
+    assert figures["model_failures"] == 0
+
+
+def test_parse_fails_on_a_failed_bench():
+    with pytest.raises(MeasurementError, match="1 failures"):
+        model_run.parse(case("model_bench_failed.txt"), ["wake_us"])
+
+
+def test_parse_fails_on_a_garbled_figure():
+    with pytest.raises(MeasurementError, match="train_us"):
+        model_run.parse(case("model_bench_garbled.txt"), ["train_us"])
+
+
+def test_parse_fails_without_the_failure_count():
+    with pytest.raises(MeasurementError, match="model_failures"):
+        model_run.parse("train_us = 40.0\n", ["train_us"])
+
+
+def test_parse_fails_on_a_missing_or_repeated_figure():
+    with pytest.raises(MeasurementError, match="wake_us"):
+        model_run.parse(case("model_bench_train.txt"), ["wake_us"])
+    with pytest.raises(MeasurementError, match="twice"):
+        model_run.parse("train_us = 1\ntrain_us = 2\nmodel_failures = 0\n", ["train_us"])
+
+
+@pytest.mark.parametrize("order", [(1000.0, -1000.0), (-1000.0, 1000.0)])
+def test_worst_takes_the_larger_in_either_order(order):
+    values = {1000.0: 43.5, -1000.0: 51.2}
+    results = {ppm: {"train_us": values[ppm]} for ppm in order}
+    assert model_run.worst(results, "train_us") == (51.2, -1000.0)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        model_run.worst({}, "train_us")
+
+
+# eye
+
+def test_eye_of_known_samples():
+    figures = model_run.eye_figures(os.path.join(CASES, "model_eye_known.txt"))
+    assert figures["eye_mv"] == pytest.approx(160.0)
+    assert figures["eye_samples"] == 12
+
+
+def test_eye_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_run.eye_figures(tmp_path / "none.txt")
+
+
+def test_eye_of_one_level_fails(tmp_path):
+    path = tmp_path / "eye.txt"
+    path.write_text("1000 60 1 -20\n1500 100 1 20\n2000 80 1 20\n")
+    with pytest.raises(MeasurementError):
+        model_run.eye_figures(path)
+
+
+# build commands
+
+def test_verilator_command_is_single_job_without_native_tuning():
+    command, binary = sv_build.build_command("top", ["a.sv"], "/tmp/build")
+    assert command[:2] == ["verilator", "--binary"]
+    assert command[command.index("-j") + 1] == "1"
+    assert "--timing" in command
+    assert not any("march" in item for item in command)
+    assert binary == "/tmp/build/top"
+
+
+def test_icarus_command_and_run_line():
+    command, binary = sv_build.build_command("top", ["a.sv"], "/tmp/build", simulator="icarus")
+    assert command[:2] == ["iverilog", "-g2012"]
+    assert sv_build.run_command(binary, ["params=x"]) == ["vvp", "-n", "/tmp/build/top.vvp", "+params=x"]
+
+
+def test_unknown_simulator_and_missing_source_fail(tmp_path):
+    with pytest.raises(sv_build.BuildError):
+        sv_build.build_command("top", ["a.sv"], "/tmp/build", simulator="nokit")
+    with pytest.raises(sv_build.BuildError, match="missing source"):
+        sv_build.build("top", [str(tmp_path / "none.sv")], str(tmp_path / "build"))
