@@ -37,6 +37,16 @@ cpole_slicers_p pole_outp 0 60f
 cpole_slicers_n pole_outn 0 60f
 cpole_short xctle_pole.source_p xctle_pole.source_n 1u
 
+* copy of termination and CTLE driven at the pads, for the pad capacitance
+* Its pads are held at the centre tap voltage, so no current flows at DC.
+vcap_supply cap_vdd 0 {vdd}
+vcap_p cap_padp 0 dc {2*vdd/3} ac 0.5
+vcap_n cap_padn 0 dc {2*vdd/3} ac 0.5 180
+xcap_termination cap_padp cap_padn mute cap_vdd 0 termination
+xcap_ctle cap_padp cap_padn cap_outp cap_outn bias_ctle cap_vdd 0 ctle
+ccap_slicers_p cap_outp 0 60f
+ccap_slicers_n cap_outn 0 60f
+
 .control
 
 * operating point, mute low
@@ -75,6 +85,26 @@ echo "peak_gain_db = $&peak_gain"
 echo "peak_freq_ghz = $&peak_freq_ghz"
 echo "gain_1ghz_db = $&gain_1ghz"
 echo "peaking_db = $&peaking"
+
+* pad capacitance of termination and CTLE at 1 GHz, each pad
+let pad_admittance_p = -i(vcap_p)/v(cap_padp)
+let pad_admittance_n = -i(vcap_n)/v(cap_padn)
+let pad_cap_p = imag(pad_admittance_p[near_index])/(2*3.14159265*real(frequency[near_index]))*1e15
+let pad_cap_n = imag(pad_admittance_n[near_index])/(2*3.14159265*real(frequency[near_index]))*1e15
+let pad_cap = pad_cap_p
+if pad_cap_n > pad_cap_p
+  let pad_cap = pad_cap_n
+end
+echo "pad_cap_p_ff = $&pad_cap_p"
+echo "pad_cap_n_ff = $&pad_cap_n"
+echo "pad_cap_ff = $&pad_cap"
+
+* differential return loss at 1 GHz against 100 ohm, pads included
+let line_current = (v(drive_p) - v(line_p))/50
+let input_impedance = (v(padp) - v(padn))/line_current
+let reflection = (input_impedance - 100)/(input_impedance + 100)
+let return_loss = db(reflection[near_index])
+echo "return_loss_db = $&return_loss"
 
 * termination resistance at 1 MHz
 let source_current = (v(drive_p) - v(line_p))/50

@@ -1,12 +1,12 @@
 * Slicer offset trim
 .option num_threads=1
-.param vcm=1.25 vin=0 vprior=0.1 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
+.param vcm=1.55 vin=0 vprior=0.1 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
 
 * supply
 Vsupply vdd 0 {vdd}
 
-* trim reference, 20 uA into a w=1 l=1 diode as in the bias block
-Ireference vdd bias 20u
+* trim reference, 32 uA into a w=1 l=1 diode as in the bias block
+Ireference vdd bias 32u
 Xreference bias bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sampling clock, 1 GHz with 50 ps edges through 100 ohm

@@ -38,7 +38,9 @@ while index > 0
   let index = index - 1
 end
 let settle_time_us = time[index]*1e6
+let precharge_ma = -i(vdd)[points-1]*1e3
 echo "final_cm_v = $&final_cm"
+echo "precharge_ma = $&precharge_ma"
 echo "settle_us = $&settle_time_us"
 .endc
 .end

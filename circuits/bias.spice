@@ -1,9 +1,10 @@
 * Lane bias reference
 .subckt bias bias_ctle bias_dac vdd vss
 
-* trim DAC reference, 20 uA at tt
-* 39 kohm drops vdd minus the 1.01 V diode voltage
-Xdac_resistor vdd bias_dac vss sky130_fd_pr__res_high_po w=1 l=119.6
+* trim DAC reference, 32 uA at tt
+* 21 kohm drops vdd minus the 1.14 V diode voltage. The current sets the trim LSB, which must
+* reach past the conditional eyes and stay at or below 10 mV at every corner.
+Xdac_resistor vdd bias_dac vss sky130_fd_pr__res_high_po w=1 l=62
 * w=1 l=1 diode is the unit the trim DAC mirrors
 Xdac_diode bias_dac bias_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -18,35 +18,32 @@ Xcentre_decap centre vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2
 * small first stage keeps the mute port load low
 Xbuffer_1n mute_n1 mute vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbuffer_1p mute_n1 mute vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* drives 290 um of switch nfet gates
+* drives 170 um of precharge nfet gates, about 0.3 pF
 Xbuffer_2n mute_on mute_n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbuffer_2p mute_on mute_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* drives 2.75 mm of switch pfet gates, about 4 pF
+* drives 1.24 mm of precharge and mute pfet gates, about 2 pF
 Xbuffer_3n mute_off mute_on vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xbuffer_3p mute_off mute_on vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* mute switches, padp to mute_mid to padn
-* the pfet carries the switch at a 1.2 V common mode, 10 ohm each at ss
-Xswitch_pp padp mute_off mute_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=100 m=100
-Xswitch_pn mute_mid mute_off padn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=100 m=100
-* the nfet only helps while the pads are still low during precharge
-Xswitch_np padp mute_on mute_mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=20 m=20
-Xswitch_nn mute_mid mute_on padn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=20 m=20
+* mute switch across the pads
+* Sized for calibration alone, when the far end is idle and the mute only holds the pads
+* together. 40 um short them with about 220 ohm at tt and add about 20 fF to each pad.
+* No nfet, because at the 2/3 vdd pad level it would add capacitance for little conductance.
+Xmute_switch padp mute_off padn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=4 m=4
 
-* precharge of the coupling capacitors while muted
-* The 16 kohm divider alone needs about 72 us to charge 2 x 10 nF of AC coupling, so an
-* 18 ohm switched divider holds mute_mid at 2/3 vdd while mute is high. It draws 22 mA then.
-* 5 ohm top switch, a sixth of the top leg
-Xprecharge_p precharge_top mute_off vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=75 m=75
-* 9 ohm bottom switch, the same share of the bottom leg
-Xprecharge_n precharge_bottom mute_on vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18
-* termination units, nine in parallel on top and nine pairs below
-Xprecharge_top precharge_top mute_mid vss sky130_fd_pr__res_high_po w=6 l=2.41 mult=9 m=9
-Xprecharge_bottom_1 mute_mid precharge_low vss sky130_fd_pr__res_high_po w=6 l=2.41 mult=9 m=9
-Xprecharge_bottom_2 precharge_low precharge_bottom vss sky130_fd_pr__res_high_po w=6 l=2.41 mult=9 m=9
-* Ties mute_mid to the centre tap once the precharge is off. Without it the switch gates kick
-* mute_mid up to about vdd when mute falls.
-Xmid_hold mute_mid centre vss sky130_fd_pr__res_high_po w=1 l=30
+* precharge of the coupling capacitors through the centre tap
+* The 16 kohm divider alone needs about 72 us to charge 2 x 10 nF of AC coupling. While mute
+* is high a switched divider of about 6.5 ohm holds the centre tap near 2/3 vdd and draws
+* 62 mA at tt. The pads reach it through the 25 ohm of the two legs, so no precharge device
+* loads a pad. The switches set the ratio within 35 mV over the corners, and the 16 kohm
+* divider removes the rest after mute falls.
+* 120 x 10 um top switch and 34 x 5 um bottom switch, each about a third of its leg
+Xprecharge_p precharge_top mute_off vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=120 m=120
+Xprecharge_n precharge_bottom mute_on vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=34 m=34
+* 30 termination units on top and 30 pairs below set the 1:2 ratio
+Xprecharge_top precharge_top centre vss sky130_fd_pr__res_high_po w=6 l=2.41 mult=30 m=30
+Xprecharge_bottom_1 centre precharge_low vss sky130_fd_pr__res_high_po w=6 l=2.41 mult=30 m=30
+Xprecharge_bottom_2 precharge_low precharge_bottom vss sky130_fd_pr__res_high_po w=6 l=2.41 mult=30 m=30
 
 * wire estimate
 Cwire_padp padp vss 10f

@@ -7,9 +7,9 @@ Xsign_inv_n sign_b code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0
 Xsign_inv_p sign_b code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * clock inverter for the dump switches
-* 0.84 um drives the ten dump gates within a few ps of the clock edge
-Xclock_inv_n clock_b clock vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xclock_inv_p clock_b clock vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* 1.68 um drives the 10 um of dump gates within a few ps of the clock edge
+Xclock_inv_n clock_b clock vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xclock_inv_p clock_b clock vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * bit 0 enables
 * minimum size, lower = code and not sign, raise = code and sign
@@ -87,10 +87,10 @@ Xbit4_raise_inv_p raise4 raise4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 
 * integration node while the clock is high and into vdd while it is low, so the
 * steering node hardly moves. Both integration nodes carry the same switches for
 * every code, because any node switched onto them shifts the threshold by tens of mV.
-* l=2.2 rather than 1.85, a lone 0.42 um device runs about 20 % strong in the slicer
-Xmirror_lower0 lower0_steer bias lower0_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmirror_raise0 raise0_steer bias raise0_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* static enables in the sources, half the mirror width
+* l=2.2 rather than 1.85, a lone narrow device runs about 20 % strong in the slicer
+Xmirror_lower0 lower0_steer bias lower0_source vss sky130_fd_pr__nfet_01v8 w=0.63 l=2.2 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+Xmirror_raise0 raise0_steer bias raise0_source vss sky130_fd_pr__nfet_01v8 w=0.63 l=2.2 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+* static enables in the sources, half the mirror width and at least the minimum
 Xenable_lower0 lower0_source lower0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xenable_raise0 raise0_source raise0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * steer and dump switches equal, so the steering node holds its level across the edge
@@ -100,47 +100,47 @@ Xsteer_raise0 dacn clock raise0_steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 Xdump_raise0 vdd clock_b raise0_steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1 sinks, 2 units
-* w=0.42 l=1.85 per unit takes about 5 uA from the w=1 l=1 diode, 4 mV at tt
-Xmirror_lower1 lower1_steer bias lower1_source vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.85 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xmirror_raise1 raise1_steer bias raise1_source vss sky130_fd_pr__nfet_01v8 w=0.84 l=1.85 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xenable_lower1 lower1_source lower1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xenable_raise1 raise1_source raise1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* w=0.63 l=1.85 per unit takes about 11 uA from the 32 uA w=1 l=1 diode, about 8 mV at tt
+Xmirror_lower1 lower1_steer bias lower1_source vss sky130_fd_pr__nfet_01v8 w=1.26 l=1.85 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xmirror_raise1 raise1_steer bias raise1_source vss sky130_fd_pr__nfet_01v8 w=1.26 l=1.85 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xenable_lower1 lower1_source lower1 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+Xenable_raise1 raise1_source raise1 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 Xsteer_lower1 dacp clock lower1_steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdump_lower1 vdd clock_b lower1_steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsteer_raise1 dacn clock raise1_steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdump_raise1 vdd clock_b raise1_steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 2 sinks, 4 units
-Xmirror_lower2 lower2_steer bias lower2_source vss sky130_fd_pr__nfet_01v8 w=1.68 l=1.85 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xmirror_raise2 raise2_steer bias raise2_source vss sky130_fd_pr__nfet_01v8 w=1.68 l=1.85 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xenable_lower2 lower2_source lower2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xenable_raise2 raise2_source raise2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xsteer_lower2 dacp clock lower2_steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdump_lower2 vdd clock_b lower2_steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsteer_raise2 dacn clock raise2_steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdump_raise2 vdd clock_b raise2_steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmirror_lower2 lower2_steer bias lower2_source vss sky130_fd_pr__nfet_01v8 w=2.52 l=1.85 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xmirror_raise2 raise2_steer bias raise2_source vss sky130_fd_pr__nfet_01v8 w=2.52 l=1.85 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xenable_lower2 lower2_source lower2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xenable_raise2 raise2_source raise2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xsteer_lower2 dacp clock lower2_steer vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xdump_lower2 vdd clock_b lower2_steer vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xsteer_raise2 dacn clock raise2_steer vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xdump_raise2 vdd clock_b raise2_steer vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * bit 3 sinks, 8 units
-* 0.6 um steering switches keep the code 7 to 8 step positive at every corner
-Xmirror_lower3 lower3_steer bias lower3_source vss sky130_fd_pr__nfet_01v8 w=3.36 l=1.85 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-Xmirror_raise3 raise3_steer bias raise3_source vss sky130_fd_pr__nfet_01v8 w=3.36 l=1.85 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-Xenable_lower3 lower3_source lower3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xenable_raise3 raise3_source raise3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xsteer_lower3 dacp clock lower3_steer vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xdump_lower3 vdd clock_b lower3_steer vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xsteer_raise3 dacn clock raise3_steer vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xdump_raise3 vdd clock_b raise3_steer vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Steering switches carry about 10 units a um from bit 2 up. With 0.8 um on bit 4 at twice
+* the unit current, bit 4 came out weaker than bits 0 to 3 together.
+Xmirror_lower3 lower3_steer bias lower3_source vss sky130_fd_pr__nfet_01v8 w=5.04 l=1.85 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+Xmirror_raise3 raise3_steer bias raise3_source vss sky130_fd_pr__nfet_01v8 w=5.04 l=1.85 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+Xenable_lower3 lower3_source lower3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xenable_raise3 raise3_source raise3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xsteer_lower3 dacp clock lower3_steer vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xdump_lower3 vdd clock_b lower3_steer vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xsteer_raise3 dacn clock raise3_steer vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xdump_raise3 vdd clock_b raise3_steer vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * bit 4 sinks, 16 units
-* 0.8 um steering switches keep the code 15 to 16 step positive at every corner
-Xmirror_lower4 lower4_steer bias lower4_source vss sky130_fd_pr__nfet_01v8 w=6.72 l=1.85 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-Xmirror_raise4 raise4_steer bias raise4_source vss sky130_fd_pr__nfet_01v8 w=6.72 l=1.85 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-Xenable_lower4 lower4_source lower4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-Xenable_raise4 raise4_source raise4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-Xsteer_lower4 dacp clock lower4_steer vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-Xdump_lower4 vdd clock_b lower4_steer vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-Xsteer_raise4 dacn clock raise4_steer vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-Xdump_raise4 vdd clock_b raise4_steer vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xmirror_lower4 lower4_steer bias lower4_source vss sky130_fd_pr__nfet_01v8 w=10.08 l=1.85 nf=1 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
+Xmirror_raise4 raise4_steer bias raise4_source vss sky130_fd_pr__nfet_01v8 w=10.08 l=1.85 nf=1 ad=2.9232 as=2.9232 pd=20.74 ps=20.74
+Xenable_lower4 lower4_source lower4 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+Xenable_raise4 raise4_source raise4 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+Xsteer_lower4 dacp clock lower4_steer vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+Xdump_lower4 vdd clock_b lower4_steer vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+Xsteer_raise4 dacn clock raise4_steer vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+Xdump_raise4 vdd clock_b raise4_steer vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * bias decoupling
 * About 0.5 pF of gate. The mirror drains follow the integration nodes to ground at the
