@@ -70,6 +70,55 @@ and the gain at +-400 mV 7.6% above the small-signal gain at ss (frontend_ac). A
 mode at 0.75 vdd brought the expansion down to 1.5%. The centre tap stays at 2/3 vdd as planned until the lane
 shows that it matters.
 
+### CTLE that removed h1
+
+The first CTLE, with 705 ohm of degeneration and 340 ohm loads, gave a main cursor of 215.3 mV, h1 of 5.1 mV
+and h2 of -9.9 mV at tt (pulse run of the termination and CTLE with the six slicers as loads). It
+over-equalised and left the DFE nothing to cancel, so a DFE of the wrong polarity still passed. A sweep of the
+degeneration at tt with the zero kept near 165 MHz gave the largest DFE-corrected eye with h1 left and h2 near
+zero at 266 ohm (283.6 mV with 200 ohm loads). 200 ohm left h2 at +11 mV and 314 ohm at -2.8 mV. A zero at
+130 MHz gave a larger eye but negative h2 and h3, so it was not kept. The loads were then cut from 340 to
+160 ohm, so that the +h1 conditional eye plus three sigma of offset fits inside 31 codes of the trim DAC. The
+pulse run then gives main 154.2, h1 26.7 and other ISI 34.9 mV at tt, and 170.1, 35.2 and 39.8 mV at ss. The
+slow corner has the largest swing, because the res_high_po loads rise 17% there.
+
+### Trim DAC bit 4 weaker than bits 0 to 3
+
+At a 40 uA reference with 0.8 um bit 4 steering switches, code +8 tripped at 39.8 mV, +16 at 71.5 mV and +31
+at 154.9 mV at tt. Bit 4 was worth about 73 mV against about 85 mV for bits 0 to 3 together. The steering and
+dump switches now scale with the bit weight above bit 1 (0.6, 1.2 and 2.4 um for bits 2 to 4), and the 15 to
+16 step is +10 to +31 mV over the corners.
+
+### Trim DAC step depends on how many DACs share the bias line (open)
+
+Code -31 tripped at -186 mV with 15 DACs on one bias block at 30 uA, at -231.5 mV with 11 DACs at 35 uA, and
+at -252 mV with 7 DACs at 32 uA. The mirror drains fall with the integration nodes at every evaluation and
+kick bias_dac through their gate-drain capacitance, and the diode restores it slowly. This cause is inferred
+and was not probed. The 32 uA reference gives 7.7 to 8.4 mV a code with 7 DACs, close to the lane's 6. A
+trip run with one DAC on its own bias block reads a larger step than the lane applies.
+
+### A higher output common mode shrinks the trim step
+
+The smaller CTLE loads lift the slicer common mode from 1.29 to 1.56 V, and the old DAC then gave 3.1 mV a
+code against 4.0 mV at 1.25 V. The DAC reference was raised from 20 to 32 uA and the mirrors widened by half.
+
+### Mute and precharge on the pads
+
+The first termination carried 1 mm mute pfets, 100 um nfets and an 18 ohm precharge divider on the pads. An AC
+probe at tt gave 292 fF of differential capacitance, 584 fF on each pad, against 200 fF of pad and ESD. The
+precharge now drives the centre tap through a 6.5 ohm switched divider, and the mute is a single 40 um pfet
+across the pads (about 220 ohm at tt), sized for calibration alone. Termination and CTLE now add 80 to 85 fF to
+each pad, and the differential return loss at 1 GHz is -27.1 dB at tt and -20.7 dB at ss (frontend_ac). The
+common mode settles from discharged coupling capacitors in 5.35 us at ss (termination_precharge).
+
+### Precharge divider ratio and current (open)
+
+The first centre-tap divider, with an 80 x 10 um pfet and 23 x 5 um nfet, held the common mode at 1.224 V at ss
+against 1.14 V. The 120 and 34 unit sizing brings it within 35 mV over the corners. The divider now draws 62 mA
+at tt and 81 mA at ff while mute is high, against 22 mA before, because the legs' 25 ohm sit in its path. Mute
+also shorts the pads during calibration, so the current flows for the whole calibration as well. A 10 ohm
+divider would draw about 40 mA but settle in 5.7 us at ss.
+
 ## Deserializer and divider
 
 ### Power above the plan
@@ -196,3 +245,43 @@ edge of that band. The trip runs now stir the previous decision, and the trip po
 (lane_codes.trip_point takes the middle of the tied splits). The lane's trims at code 0 then read within one
 sweep step of zero at every corner. The memory itself is a property of the slicer that the offset bench must
 still account for.
+
+## Logic and model
+
+### Select latch race in the model
+
+The first model mux had no delay, so when the select latch opened on theta the mux output changed in the same
+time step as the deserializer capture on that edge. Verilator then captured the old decision with the next
+bit's select, which is the DR1 race. Open loop at data code 63 and h1 code 13 it gave 79 errors in 20,000 bits
+while the noise-free eye was still +135 mV, and the closed-loop h1 search settled on code 1. The model mux now
+has 250 ps from the sampling edge to the select latch and 100 ps from select to output. Errors then appear only
+where the eye closes, and the search finds the range -10 to 24 and takes code 7. Icarus orders the race the
+other way, so an Icarus test of the model alone does not catch it.
+
+### Gear-shift assertion that fired on a good shift
+
+The first gear-shift assertion compared the phase register with a path extrapolated from the loaded
+frequency. It fired at -8 codes while the true sampling offset stayed within 36.6 ps. The assertion now bounds
+the run of equal votes to 48 in the 1023 cycles after a shift.
+
+### Gear-shift fault that no case catches (open)
+
+A copy of the logic whose shift keeps the wide gear's frequency instead of the 64-cycle mean passed every case
+of the logic bench. The plan expects the wide gear's frequency to swing about 0.25 codes a cycle, but on the
+model it swings 0.031 codes a cycle once settled, well inside the narrow gear's Kp of 0.125. After 3 us of
+acquisition it is still ramping (-0.59 against -0.64 codes a cycle settled). The logic fault therefore plants
+a different slip, the pattern-based idle rule that DR19 removed, which the D10.2 cases catch.
+
+### Registers without an edge on their reset
+
+Verilator zero-initialises registers, so the word-clock reset never saw an edge and the Gray code jumped two
+bits at the first word clock, which the model's step check flagged. The benches now build with random initial
+values and assert the reset on an edge. The model's code checks arm after 100 interpolator edges, because the
+logic's reset load is itself a step of more than one code.
+
+### Icarus 13 defects
+
+`$countones` of a one-bit vector returned 12, a `case` on a string stopped vvp with an operand width mismatch,
+`$isunknown` of a concatenation always returned 1, and function arguments named `before` or `after` are a
+syntax error. The logic and model avoid all four. The 1e6-bit run took 1534 CPU s in Icarus and 14.8 s in
+Verilator, so the long model runs use Verilator and Icarus runs the reset test.
