@@ -41,13 +41,15 @@ STEP = (VOTES + 1) * PERIOD
 READ_START = 0.78 * NS
 READ_STOP = 0.93 * NS
 
-# check sweep at the pads, bisected per slicer
-SWEEP_RANGE = 0.032
-SWEEP_RESOLUTION = 0.0006
-MAX_LEVELS = 16
-# The stir must flip a slicer near its trip, yet the CTLE's peaking leaves a fifth of a step at the
-# slicer 450 ps later. A small stir around the level keeps that tail near 1 mV, and its sign alternates.
-STIR = 0.008
+# Check sweep of the driver's open-circuit differential, bisected per slicer. A stir before each
+# level sets the previous decision, and each slicer is bisected twice, once after a stir above the
+# level and once after a stir below it. The mean of the two trips is free of the decision memory and
+# of the CTLE's tail after the stir, which shift the two trips by equal amounts in opposite directions.
+SWEEP_RANGE = 0.048
+SWEEP_RESOLUTION = 0.003
+MAX_LEVELS = 30
+STIR = 0.04
+CONDITIONS = {"above": 1, "below": -1}
 # settled windows at zero input and at a known level give the CTLE's gain at low frequency
 WINDOW_SETTLE = 2 * NS
 WINDOW_LENGTH = 1 * NS
@@ -229,6 +231,19 @@ def trim_lines(corner, step_start):
     return lines
 
 
+def widest(pair, target):
+    """Control lines that set width and a target level to the middle of the widest bracket of the condition."""
+    lines = ["let width = 0"]
+    for condition, sign in CONDITIONS.items():
+        lines += [f"if condition eq {sign}"]
+        for slicer in pair:
+            lines += [f"  if (high_{slicer}_{condition} - low_{slicer}_{condition}) gt width",
+                      f"    let width = high_{slicer}_{condition} - low_{slicer}_{condition}",
+                      f"    let {target} = (high_{slicer}_{condition} + low_{slicer}_{condition})/2", "  end"]
+        lines += ["end"]
+    return lines
+
+
 def check_lines(corner, step_start):
     vdd = corner.vdd
     # the first level changes LEVEL_LEAD before a theta rise
@@ -243,7 +258,7 @@ def check_lines(corner, step_start):
               f"let gain_start = zero_stop + {WINDOW_SETTLE:.4e}", f"let gain_stop = gain_start + {WINDOW_LENGTH:.4e}",
               "echo gain_window $&gain_start $&gain_stop",
               f"let level_time = gain_stop + {align:.4e}",
-              "stop when time = $&level_time", "resume", "let stir_sign = 1"]
+              "stop when time = $&level_time", "resume"]
 
     # each pass bisects two slicers that sample half a period apart
     passes = [("plus", ["even_plus", "odd_plus"], 1, 0.0),
@@ -255,37 +270,50 @@ def check_lines(corner, step_start):
             lines += [f"let level_time = level_time + {shift:.4e}", "stop when time = $&level_time", "resume"]
         lines += [f"alter Vc_force_value dc = {force_value * vdd}"]
         for slicer in pair:
-            lines += [f"let low_{slicer} = {-SWEEP_RANGE}", f"let high_{slicer} = {SWEEP_RANGE}"]
-        lines += ["let levels = 0", "let going = 1", "while going gt 0"]
+            for condition in CONDITIONS:
+                lines += [f"let low_{slicer}_{condition} = {-SWEEP_RANGE}",
+                          f"let high_{slicer}_{condition} = {SWEEP_RANGE}"]
+        lines += ["let levels = 0", "let pending = 0", "let condition = 1", "let level = 0"]
 
-        # bisect the wider bracket
-        first, second = pair
-        lines += [f"  if (high_{first} - low_{first}) ge (high_{second} - low_{second})",
-                  f"    let width = high_{first} - low_{first}",
-                  f"    let level = (high_{first} + low_{first})/2", "  else",
-                  f"    let width = high_{second} - low_{second}",
-                  f"    let level = (high_{second} + low_{second})/2", "  end",
-                  f"  if width lt {SWEEP_RESOLUTION} or levels ge {MAX_LEVELS}", "    let going = 0", "  else"]
+        # stir for the first level, a period ahead
+        lines += widest(pair, "next_level")
+        lines += [f"let stir = next_level + condition*{STIR}", "alter Vlevel dc = $&stir",
+                  f"let level_time = level_time + {PERIOD:.4e}", "stop when time = $&level_time", "resume",
+                  "let going = 1", "while going gt 0", "  let step_start = level_time"]
 
-        # hold the level for a period, then stir around it for a period
-        lines += ["    alter Vlevel dc = $&level", f"    echo check_level {name} $&level_time $&level",
-                  f"    let stir_time = level_time + {PERIOD:.4e}", "    stop when time = $&stir_time", "    resume",
-                  f"    let stir = level + stir_sign*{STIR}", "    alter Vlevel dc = $&stir",
-                  "    let stir_sign = -stir_sign",
-                  "    let step_start = level_time",
-                  f"    let level_time = level_time + {2 * PERIOD:.4e}", "    stop when time = $&level_time", "    resume"]
+        # hold the level of this cycle's condition for a period
+        lines += ["  " + line for line in widest(pair, "level")]
+        lines += [f"  let active = width ge {SWEEP_RESOLUTION}", "  alter Vlevel dc = $&level",
+                  "  if active gt 0", f"    echo check_level {name} $&level_time $&level $&condition", "  end",
+                  f"  let stir_time = level_time + {PERIOD:.4e}", "  stop when time = $&stir_time", "  resume",
+                  "  let condition = -condition"]
 
-        # narrow each bracket that holds the level
+        # narrow the brackets with the level of the cycle before, read by now
+        lines += ["  if pending gt 0"]
         for index, slicer in enumerate(pair):
-            offset = LEVEL_LEAD + index * PERIOD / 2
+            offset = LEVEL_LEAD + index * PERIOD / 2 - 2 * PERIOD
             lines += ["    " + line for line in read_decision(OUTPUT[slicer], offset + READ_START,
                                                               offset + READ_STOP, "one", vdd)]
-            lines += [f"    if level gt low_{slicer} and level lt high_{slicer}",
-                      "      if one gt 0", f"        let high_{slicer} = level", "      else",
-                      f"        let low_{slicer} = level", "      end", "    end"]
-        lines += ["    let levels = levels + 1", "  end", "end"]
+            for condition, sign in CONDITIONS.items():
+                lines += [f"    if condition eq {sign}",
+                          f"      if previous_level gt low_{slicer}_{condition} and "
+                          f"previous_level lt high_{slicer}_{condition}",
+                          "        if one gt 0", f"          let high_{slicer}_{condition} = previous_level",
+                          "        else", f"          let low_{slicer}_{condition} = previous_level", "        end",
+                          "      end", "    end"]
+        lines += ["  end"]
+
+        # stir for the next cycle, which takes the other condition
+        lines += ["  " + line for line in widest(pair, "next_level")]
+        lines += [f"  let stir = next_level + condition*{STIR}", "  alter Vlevel dc = $&stir",
+                  "  let pending = active", "  let previous_level = level", "  let levels = levels + active",
+                  f"  let going = ((width ge {SWEEP_RESOLUTION}) or (pending gt 0)) and (levels lt {MAX_LEVELS})",
+                  f"  let level_time = level_time + {2 * PERIOD:.4e}", "  stop when time = $&level_time", "  resume",
+                  "end"]
         for slicer in pair:
-            lines += [f"echo check_bracket {slicer} $&low_{slicer} $&high_{slicer}"]
+            for condition in CONDITIONS:
+                lines += [f"echo check_bracket {slicer} {condition} $&low_{slicer}_{condition} "
+                          f"$&high_{slicer}_{condition}"]
     return lines
 
 
@@ -353,22 +381,25 @@ def measure(corner, folder, output, names):
         # decision at each check level of this slicer's pass
         group = slicer.split("_")[1]
         lead = LEVEL_LEAD + (PERIOD / 2 if slicer.startswith("odd") else 0.0)
-        inputs, decisions = [], []
-        for pass_name, start, level in levels:
+        inputs, decisions, conditions = [], [], []
+        for pass_name, start, level, condition in levels:
             if pass_name != group:
                 continue
             rise = offset_trim.rising_crossing(time, clock, threshold, start + lead - 0.2 * NS,
                                                start + lead + 0.2 * NS)
             inputs.append(level)
+            conditions.append(condition)
             decisions.append(offset_trim.decision(time, waves[OUTPUT[slicer]], rise + READ_START,
                                                   rise + READ_STOP, threshold))
         try:
-            trip = offset_trim.trip_point(inputs, decisions)
+            trip, trips = offset_trim.conditional_trip(inputs, decisions, conditions)
         except MeasurementError as error:
             raise MeasurementError(f"{slicer}: {error} within {SWEEP_RANGE * 1e3:.0f} mV at the pads") from error
         residuals[slicer] = offset_trim.residual(trip, zero_output, level_output, GAIN_LEVEL)
-        log(f"{slicer}: code {codes[slicer]}, {len(inputs)} levels, trip {trip * 1e3:.2f} mV at the pads, "
-            f"residual {residuals[slicer] * 1e3:.2f} mV at the CTLE output")
+        memory = offset_trim.residual(trips["below"] - trips["above"], zero_output, level_output, GAIN_LEVEL)
+        log(f"{slicer}: code {codes[slicer]}, {len(inputs)} levels, trip {trip * 1e3:.2f} mV at the driver, "
+            f"residual {residuals[slicer] * 1e3:.2f} mV at the CTLE output, "
+            f"{memory * 1e3:.2f} mV between the trips after a stir above and below")
     return codes, residuals, repeats
 
 

@@ -7,7 +7,7 @@ import numpy as np
 from scripts.measure import MeasurementError, read_table
 
 TRIM_LINE = re.compile(r"^trim_code (\w+) (-?\d+)$")
-LEVEL_LINE = re.compile(r"^check_level (\w+) (\S+) (\S+)$")
+LEVEL_LINE = re.compile(r"^check_level (\w+) (\S+) (\S+) (-?1)$")
 WINDOW_LINE = re.compile(r"^(zero|gain)_window (\S+) (\S+)$")
 REPEAT_LINE = re.compile(r"^watch_repeat (\d+)$")
 
@@ -73,6 +73,18 @@ def trip_point(inputs, decisions):
     return 0.5 * (inputs[split - 1] + inputs[split])
 
 
+def conditional_trip(inputs, decisions, conditions):
+    """Mean of the trips after a previous decision forced high and forced low, with both trips."""
+    conditions = np.asarray(conditions)
+    if conditions.size != np.asarray(inputs).size:
+        raise MeasurementError("one condition a sample is needed")
+    trips = {}
+    for name, sign in (("above", 1), ("below", -1)):
+        chosen = conditions == sign
+        trips[name] = trip_point(np.asarray(inputs, dtype=float)[chosen], np.asarray(decisions)[chosen])
+    return 0.5 * (trips["above"] + trips["below"]), trips
+
+
 def window_mean(time, signal, start, stop):
     """Time average of a signal over a window."""
     if stop <= start or start < time[0] or stop > time[-1]:
@@ -127,7 +139,8 @@ def parse_log(text, slicers):
             if not match:
                 raise MeasurementError(f"garbled level line: {line}")
             try:
-                levels.append((match.group(1), float(match.group(2)), float(match.group(3))))
+                levels.append((match.group(1), float(match.group(2)), float(match.group(3)),
+                               int(match.group(4))))
             except ValueError as error:
                 raise MeasurementError(f"garbled level line: {line}") from error
         elif line.startswith("zero_window") or line.startswith("gain_window"):
