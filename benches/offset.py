@@ -168,6 +168,9 @@ def read_decision(output, start, stop, target, vdd):
 
 
 def trim_lines(corner, step_start):
+    # While muted the input stays at zero, so a slicer near its trip point decides after its own last
+    # decision, and the code that the search keeps carries the slicer's decision memory. The trim leaves
+    # it there as the logic does, and the check measures it as part of the residual.
     vdd = corner.vdd
     groups = [("edge", ["even_edge", "odd_edge"], ["even_plus", "odd_plus"], 1),
               ("plus", ["even_plus", "odd_plus"], ["even_edge"], 1),
