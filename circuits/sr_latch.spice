@@ -1,8 +1,11 @@
 * NAND set-reset latch
 .subckt sr_latch s r q qb vdd vss
 
+* Both inputs rest high, the hold state, while the slicer precharges, so the
+* latch must be driven by the slicer's non-inverting buffers and never by inverters.
+
 * set side, q = nand(s, qb)
-* 1.5 um stack clears q one gate after qb rises, the slicer outputs see about 5 fF
+* 1.5 um stack clears q one gate after qb rises, each slicer buffer sees about 5 fF
 Xset_n_input q s set_stack vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xset_n_hold set_stack qb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * the input pfet lifts q alone, so it is the widest device
