@@ -173,7 +173,10 @@ integration nodes now have 2 um precharge devices, and the remaining dependence 
 ### Tail too narrow at ss
 
 A 1 um tail left the outputs at 0.62 and 1.56 V at the end of the high phase with a 20 mV input at ss. The
-tail is 2.4 um, which resolves 20 mV in 287 ps at ss with a 1.1 V input common mode.
+tail is now 3.5 um. With the output buffers, a 20 mV input reaches the buffered outputs 255 to 270 ps after
+the clock edge at ss with a 1.25 V input common mode, and 294 to 320 ps with 1.1 V (one slicer path with
+340 ohm sources, hand-run deck). The 1.1 V figure misses the plan's 300 ps, and the lane's slicers now sit
+near 1.5 V.
 
 ### Shared bias line droop
 
@@ -239,12 +242,36 @@ period, and reads it with the same code as the pi bench.
 ### Slicer decision memory in the trip runs
 
 The first trip runs swept the slicer input upward across 240 cycles and read 9.8 mV of offset at code 0 at tt
-for a slicer without mismatch. A sweep with the previous decision stirred by +-100 mV on alternate cycles showed
-a band from about -7 to +8 mV in which the decision follows the previous one, so the upward sweep had read the
-edge of that band. The trip runs now stir the previous decision, and the trip point is the middle of the band
-(lane_codes.trip_point takes the middle of the tied splits). The lane's trims at code 0 then read within one
-sweep step of zero at every corner. The memory itself is a property of the slicer that the offset bench must
-still account for.
+for a slicer without mismatch. A sweep with the previous decision stirred by +-100 mV on alternate cycles
+showed a band from about -7 to +8 mV in which the decision followed the previous one. The band came from the
+SR latch, not from the StrongARM. The latch's input devices loaded the two StrongARM outputs unequally,
+depending on the stored bit, and the same slicer and DAC with each output loaded by an equal inverter repeated
+its decision only at 0 mV. Each StrongARM output now drives two equal inverters inside the slicer, and the
+latch sits behind them, so the stored bit no longer reaches the StrongARM. The slicer_memory bench finds the
+trip points after a 1 and after a 0 by bisection. On the earlier circuits it read -8.26 and +8.61 mV at tt, a
+band of 16.9 mV. The buffered slicer reads 0.04 mV at tt and ss, which is the bench's resolution, and 0.12 mV
+at ff. The lane's trip runs still stir the previous decision.
+
+### Latch inputs at rest
+
+One inverter a side ahead of the NAND latch holds both latch inputs low through every precharge and forces
+both outputs high. The buffers therefore have two inverters a side, so the latch inputs rest high, the hold
+state, while the StrongARM precharges. A copy with one inverter a side read 1 on every decision in
+slicer_memory, which then printed memory_mv = 1000.
+
+### Reference settling in the memory bench
+
+The first memory bench tested its levels at 3 and 5 ns, while the trim reference was still settling under
+the DAC switching. With mismatch it read bands of up to 3.4 mV of either sign (tt, one sample at -3.44 mV).
+The same sample read 0.16 mV after 10 warm-up cycles and after 24, so the bench now runs 10 warm-up cycles of
++-100 mV before it tests.
+
+### Slicer offset sigma above the plan (open)
+
+Twelve fixed-seed samples of one slicer path at tt with the DAC at code 0 spread from -13.1 to +17.8 mV, a
+sigma of 10.9 mV against the plan's 8 mV. The circuits before the buffers gave 10.6 mV with the same seeds,
+so the StrongARM pair and its integration nodes set it. The trim DAC's 31 codes of about 8 mV still reach
+three sigma past both edges of each conditional eye. Widening the pair would lower it but moves the trim step.
 
 ## Logic and model
 
