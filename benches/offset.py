@@ -45,10 +45,12 @@ READ_STOP = 0.93 * NS
 # level sets the previous decision, and each slicer is bisected twice, once after a stir above the
 # level and once after a stir below it. The mean of the two trips is free of the decision memory and
 # of the CTLE's tail after the stir, which shift the two trips by equal amounts in opposite directions.
-SWEEP_RANGE = 0.048
+SWEEP_RANGE = 0.064
 SWEEP_RESOLUTION = 0.003
 MAX_LEVELS = 30
-STIR = 0.04
+# A 40 mV stir put one trip outside a 48 mV sweep at ss through the CTLE's tail. About 5 mV at the CTLE
+# output still sets the previous decision of the buffered slicer.
+STIR = 0.016
 CONDITIONS = {"above": 1, "below": -1}
 # settled windows at zero input and at a known level give the CTLE's gain at low frequency
 WINDOW_SETTLE = 2 * NS
@@ -397,7 +399,7 @@ def measure(corner, folder, output, names):
         try:
             trip, trips = offset_trim.conditional_trip(inputs, decisions, conditions)
         except MeasurementError as error:
-            raise MeasurementError(f"{slicer}: {error} within {SWEEP_RANGE * 1e3:.0f} mV at the pads") from error
+            raise MeasurementError(f"{slicer}: {error} within {SWEEP_RANGE * 1e3:.0f} mV at the driver") from error
         residuals[slicer] = offset_trim.residual(trip, zero_output, level_output, GAIN_LEVEL)
         memory = offset_trim.residual(trips["below"] - trips["above"], zero_output, level_output, GAIN_LEVEL)
         log(f"{slicer}: code {codes[slicer]}, {len(inputs)} levels, trip {trip * 1e3:.2f} mV at the driver, "
