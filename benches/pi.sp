@@ -15,23 +15,24 @@ Rck90 ck90_source ck90 50
 Rck180 ck180_source ck180 50
 Rck270 ck270_source ck270 50
 
-* code counters
-* The data code counts up one step per output period from sweep_start, through 63 and back to 0.
-* A step lasts 1015.625 ps, the output period while the code rises one code a period, so every code
-* change lands midway between two register edges. The edge code is the data code plus 16, 250 ps later.
+* Gray code counters
+* The data code counts up one step per output period from sweep_start, through 63 and back to 0, and
+* the sources send its Gray code (bit i of binary b is bit i of b xor b/2). A step lasts 1015.625 ps,
+* the output period while the code rises one code a period, so every code change lands midway between
+* two register edges. The edge code is the data code plus 16, 250 ps later.
 .param step=1015.625p sweep_start=4.0n edge_lag=250p
 .param edge_start={sweep_start+edge_lag}
-Vdcode0 dcode0_source 0 PULSE(0 {vdd} {sweep_start+1*step-edge/2} {edge} {edge} {1*step-edge} {2*step})
-Vdcode1 dcode1_source 0 PULSE(0 {vdd} {sweep_start+2*step-edge/2} {edge} {edge} {2*step-edge} {4*step})
-Vdcode2 dcode2_source 0 PULSE(0 {vdd} {sweep_start+4*step-edge/2} {edge} {edge} {4*step-edge} {8*step})
-Vdcode3 dcode3_source 0 PULSE(0 {vdd} {sweep_start+8*step-edge/2} {edge} {edge} {8*step-edge} {16*step})
-Vdcode4 dcode4_source 0 PULSE(0 {vdd} {sweep_start+16*step-edge/2} {edge} {edge} {16*step-edge} {32*step})
+Vdcode0 dcode0_source 0 PULSE(0 {vdd} {sweep_start+1*step-edge/2} {edge} {edge} {2*step-edge} {4*step})
+Vdcode1 dcode1_source 0 PULSE(0 {vdd} {sweep_start+2*step-edge/2} {edge} {edge} {4*step-edge} {8*step})
+Vdcode2 dcode2_source 0 PULSE(0 {vdd} {sweep_start+4*step-edge/2} {edge} {edge} {8*step-edge} {16*step})
+Vdcode3 dcode3_source 0 PULSE(0 {vdd} {sweep_start+8*step-edge/2} {edge} {edge} {16*step-edge} {32*step})
+Vdcode4 dcode4_source 0 PULSE(0 {vdd} {sweep_start+16*step-edge/2} {edge} {edge} {32*step-edge} {64*step})
 Vdcode5 dcode5_source 0 PULSE(0 {vdd} {sweep_start+32*step-edge/2} {edge} {edge} {32*step-edge} {64*step})
-Vecode0 ecode0_source 0 PULSE(0 {vdd} {edge_start+1*step-edge/2} {edge} {edge} {1*step-edge} {2*step})
-Vecode1 ecode1_source 0 PULSE(0 {vdd} {edge_start+2*step-edge/2} {edge} {edge} {2*step-edge} {4*step})
-Vecode2 ecode2_source 0 PULSE(0 {vdd} {edge_start+4*step-edge/2} {edge} {edge} {4*step-edge} {8*step})
-Vecode3 ecode3_source 0 PULSE(0 {vdd} {edge_start+8*step-edge/2} {edge} {edge} {8*step-edge} {16*step})
-Vecode4 ecode4_source 0 PULSE({vdd} 0 {edge_start+16*step-edge/2} {edge} {edge} {16*step-edge} {32*step})
+Vecode0 ecode0_source 0 PULSE(0 {vdd} {edge_start+1*step-edge/2} {edge} {edge} {2*step-edge} {4*step})
+Vecode1 ecode1_source 0 PULSE(0 {vdd} {edge_start+2*step-edge/2} {edge} {edge} {4*step-edge} {8*step})
+Vecode2 ecode2_source 0 PULSE(0 {vdd} {edge_start+4*step-edge/2} {edge} {edge} {8*step-edge} {16*step})
+Vecode3 ecode3_source 0 PULSE({vdd} 0 {edge_start+8*step-edge/2} {edge} {edge} {16*step-edge} {32*step})
+Vecode4 ecode4_source 0 PULSE({vdd} 0 {edge_start+32*step-edge/2} {edge} {edge} {32*step-edge} {64*step})
 Vecode5 ecode5_source 0 PULSE(0 {vdd} {edge_start+16*step-edge/2} {edge} {edge} {32*step-edge} {64*step})
 
 * logic drivers, about 500 ohm each
@@ -57,12 +58,39 @@ Vdd_edge vdd_edge 0 {vdd}
 Xdata ck0 ck90 ck180 ck270 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dout doutb vdd_data 0 interpolator
 Xedge ck0 ck90 ck180 ck270 ecode5 ecode4 ecode3 ecode2 ecode1 ecode0 eout eoutb vdd_edge 0 interpolator
 
-* slicer clock loads
-* A data output drives the clocks of one slicer pair plus wire, an edge output one edge slicer plus wire.
-Cdout dout 0 40f
-Cdoutb doutb 0 40f
-Ceout eout 0 25f
-Ceoutb eoutb 0 25f
+* next stages as in the lane
+* The slicers, select muxes and divider are the real cells. The trim DAC and deserializer clock pins
+* are capacitors that draw the same charge as the real cells, which agree at tt, ss and ff within 2%.
+* Six DACs and a deserializer would add about 1700 devices to the 2400 of the two interpolators.
+Vctlep ctlep 0 1.26
+Vctlen ctlen 0 1.24
+
+* theta, even slicer pair and deserializer
+Xdout_plus ctlep ctlen dout dout_plus_outp dout_plus_outn dout_plus_dacp dout_plus_dacn vdd 0 slicer
+Xdout_minus ctlep ctlen dout dout_minus_outp dout_minus_outn dout_minus_dacp dout_minus_dacn vdd 0 slicer
+Xdout_select 0 vdd 0 dout 0 0 dout_select_out vdd 0 select_mux
+Cdout_plus_dac dout 0 9.3f
+Cdout_minus_dac dout 0 9.3f
+Cdout_deserializer dout 0 8.5f
+
+* theta+180, odd slicer pair, divider and deserializer
+Xdoutb_plus ctlep ctlen doutb doutb_plus_outp doutb_plus_outn doutb_plus_dacp doutb_plus_dacn vdd 0 slicer
+Xdoutb_minus ctlep ctlen doutb doutb_minus_outp doutb_minus_outn doutb_minus_dacp doutb_minus_dacn vdd 0 slicer
+Xdoutb_select 0 vdd 0 doutb 0 0 doutb_select_out vdd 0 select_mux
+Xdoutb_divider doutb word_clock vdd 0 divider
+Cdoutb_plus_dac doutb 0 9.3f
+Cdoutb_minus_dac doutb 0 9.3f
+Cdoutb_deserializer doutb 0 3.0f
+
+* clock branches to the deserializer and divider, beyond the interpolator's 10 fF port estimate
+Cwire_dout dout 0 10f
+Cwire_doutb doutb 0 10f
+
+* theta+90 and theta+270, one edge slicer each
+Xeout_slicer ctlep ctlen eout eout_outp eout_outn eout_dacp eout_dacn vdd 0 slicer
+Xeoutb_slicer ctlep ctlen eoutb eoutb_outp eoutb_outn eoutb_dacp eoutb_dacn vdd 0 slicer
+Ceout_dac eout 0 9.3f
+Ceoutb_dac eoutb 0 9.3f
 
 .control
 set num_threads=1
@@ -76,8 +104,22 @@ let half = 0.5*v(vdd)[0]
 let reference = v(ck0)
 let data_out = v(dout)
 let edge_out = v(eout)
-let data_code = 32*(v(dcode5) gt half)+16*(v(dcode4) gt half)+8*(v(dcode3) gt half)+4*(v(dcode2) gt half)+2*(v(dcode1) gt half)+(v(dcode0) gt half)
-let edge_code = 32*(v(ecode5) gt half)+16*(v(ecode4) gt half)+8*(v(ecode3) gt half)+4*(v(ecode2) gt half)+2*(v(ecode1) gt half)+(v(ecode0) gt half)
+
+* binary codes from the Gray bits, b5 = g5 and bi = gi xor b(i+1)
+let data5 = v(dcode5) gt half
+let data4 = abs((v(dcode4) gt half)-data5)
+let data3 = abs((v(dcode3) gt half)-data4)
+let data2 = abs((v(dcode2) gt half)-data3)
+let data1 = abs((v(dcode1) gt half)-data2)
+let data0 = abs((v(dcode0) gt half)-data1)
+let data_code = 32*data5+16*data4+8*data3+4*data2+2*data1+data0
+let edge5 = v(ecode5) gt half
+let edge4 = abs((v(ecode4) gt half)-edge5)
+let edge3 = abs((v(ecode3) gt half)-edge4)
+let edge2 = abs((v(ecode2) gt half)-edge3)
+let edge1 = abs((v(ecode1) gt half)-edge2)
+let edge0 = abs((v(ecode0) gt half)-edge1)
+let edge_code = 32*edge5+16*edge4+8*edge3+4*edge2+2*edge1+edge0
 let supply = v(vdd)
 let data_current = -i(vdd_data)
 let edge_current = -i(vdd_edge)

@@ -1,4 +1,4 @@
-* Phase interpolator code steps with skewed bits
+* Phase interpolator code steps across the register edge
 
 * solver settings as in the pi sweep
 .option klu reltol=1e-3
@@ -14,84 +14,158 @@ Rck90 ck90_source ck90 50
 Rck180 ck180_source ck180 50
 Rck270 ck270_source ck270 50
 
-* code steps
-* One step a period, each at most two codes, through 15/16, 31/32, 47/48 and the wrap, up and down:
-* 13 14 15 16 17 15 16 14 16, up by two to 30, 31 32 33 31 33 32 30 32 31, up by two to 45,
-* 46 47 48 49 47 48 46 48, up by two to 62, 63 0 1 63 1 0 62 0 63 0.
-* The bits of a step change up to 200 ps apart (bit 5 last on odd steps, bit 4 last on even steps),
-* inside a window that starts 200, 400 or 550 ps after the expected register edge in turn.
+* Gray code steps
+* One Gray code a step, 1012.5 ps apart, from 13 up to 15, then 80 steps back and forth across
+* 15/16, up one code a step to 31, 80 steps across 31/32, and so on for 47/48 and 63/0. Steps in the
+* same direction fall 2025 ps apart, so against the bench clock they move 25 ps a time and cover a
+* whole period in 40 steps up and 40 steps down at each boundary. The register edge itself moves one
+* code with each load, so near its sampling instant the steps against it reach 45 ps (55 ps at ss).
+* The logic steps at most once a 5 ns word, and the bench steps once a period so that the sweep fits
+* in one run.
+* begin code sources, written by scripts/pi_glitch_codes.py
+.tran 10p 380.6250n 0 25p
 Vcode5 code5_source 0 PWL(
-+ 0.0000n 0 20.4671n 0 20.5504n {vdd} 22.3483n {vdd} 22.4317n 0 23.7140n 0
-+ 23.7973n {vdd} 25.5640n {vdd} 25.6473n 0 26.4983n 0 26.5816n {vdd} 27.3171n {vdd}
-+ 27.4004n 0 28.3483n 0 28.4317n {vdd} 51.8171n {vdd} 51.9004n 0 54.1983n 0
-+ 54.2816n {vdd} 54.6640n {vdd} 54.7473n 0 57.0140n 0 57.0973n {vdd} 57.8483n {vdd}
-+ 57.9317n 0 58.8171n 0 58.9004n {vdd} 60.1983n {vdd} 60.2816n 0
++ 0.00000n 0 103.18335n 0 103.26665n {vdd} 104.19585n {vdd} 104.27915n 0 105.20835n 0
++ 105.29165n {vdd} 106.22085n {vdd} 106.30415n 0 107.23335n 0 107.31665n {vdd} 108.24585n {vdd}
++ 108.32915n 0 109.25835n 0 109.34165n {vdd} 110.27085n {vdd} 110.35415n 0 111.28335n 0
++ 111.36665n {vdd} 112.29585n {vdd} 112.37915n 0 113.30835n 0 113.39165n {vdd} 114.32085n {vdd}
++ 114.40415n 0 115.33335n 0 115.41665n {vdd} 116.34585n {vdd} 116.42915n 0 117.35835n 0
++ 117.44165n {vdd} 118.37085n {vdd} 118.45415n 0 119.38335n 0 119.46665n {vdd} 120.39585n {vdd}
++ 120.47915n 0 121.40835n 0 121.49165n {vdd} 122.42085n {vdd} 122.50415n 0 123.43335n 0
++ 123.51665n {vdd} 124.44585n {vdd} 124.52915n 0 125.45835n 0 125.54165n {vdd} 126.47085n {vdd}
++ 126.55415n 0 127.48335n 0 127.56665n {vdd} 128.49585n {vdd} 128.57915n 0 129.50835n 0
++ 129.59165n {vdd} 130.52085n {vdd} 130.60415n 0 131.53335n 0 131.61665n {vdd} 132.54585n {vdd}
++ 132.62915n 0 133.55835n 0 133.64165n {vdd} 134.57085n {vdd} 134.65415n 0 135.58335n 0
++ 135.66665n {vdd} 136.59585n {vdd} 136.67915n 0 137.60835n 0 137.69165n {vdd} 138.62085n {vdd}
++ 138.70415n 0 139.63335n 0 139.71665n {vdd} 140.64585n {vdd} 140.72915n 0 141.65835n 0
++ 141.74165n {vdd} 142.67085n {vdd} 142.75415n 0 143.68335n 0 143.76665n {vdd} 144.69585n {vdd}
++ 144.77915n 0 145.70835n 0 145.79165n {vdd} 146.72085n {vdd} 146.80415n 0 147.73335n 0
++ 147.81665n {vdd} 148.74585n {vdd} 148.82915n 0 149.75835n 0 149.84165n {vdd} 150.77085n {vdd}
++ 150.85415n 0 151.78335n 0 151.86665n {vdd} 152.79585n {vdd} 152.87915n 0 153.80835n 0
++ 153.89165n {vdd} 154.82085n {vdd} 154.90415n 0 155.83335n 0 155.91665n {vdd} 156.84585n {vdd}
++ 156.92915n 0 157.85835n 0 157.94165n {vdd} 158.87085n {vdd} 158.95415n 0 159.88335n 0
++ 159.96665n {vdd} 160.89585n {vdd} 160.97915n 0 161.90835n 0 161.99165n {vdd} 162.92085n {vdd}
++ 163.00415n 0 163.93335n 0 164.01665n {vdd} 164.94585n {vdd} 165.02915n 0 165.95835n 0
++ 166.04165n {vdd} 166.97085n {vdd} 167.05415n 0 167.98335n 0 168.06665n {vdd} 168.99585n {vdd}
++ 169.07915n 0 170.00835n 0 170.09165n {vdd} 171.02085n {vdd} 171.10415n 0 172.03335n 0
++ 172.11665n {vdd} 173.04585n {vdd} 173.12915n 0 174.05835n 0 174.14165n {vdd} 175.07085n {vdd}
++ 175.15415n 0 176.08335n 0 176.16665n {vdd} 177.09585n {vdd} 177.17915n 0 178.10835n 0
++ 178.19165n {vdd} 179.12085n {vdd} 179.20415n 0 180.13335n 0 180.21665n {vdd} 181.14585n {vdd}
++ 181.22915n 0 182.15835n 0 182.24165n {vdd} 183.17085n {vdd} 183.25415n 0 184.18335n 0
++ 184.26665n {vdd} 297.58335n {vdd} 297.66665n 0 298.59585n 0 298.67915n {vdd} 299.60835n {vdd}
++ 299.69165n 0 300.62085n 0 300.70415n {vdd} 301.63335n {vdd} 301.71665n 0 302.64585n 0
++ 302.72915n {vdd} 303.65835n {vdd} 303.74165n 0 304.67085n 0 304.75415n {vdd} 305.68335n {vdd}
++ 305.76665n 0 306.69585n 0 306.77915n {vdd} 307.70835n {vdd} 307.79165n 0 308.72085n 0
++ 308.80415n {vdd} 309.73335n {vdd} 309.81665n 0 310.74585n 0 310.82915n {vdd} 311.75835n {vdd}
++ 311.84165n 0 312.77085n 0 312.85415n {vdd} 313.78335n {vdd} 313.86665n 0 314.79585n 0
++ 314.87915n {vdd} 315.80835n {vdd} 315.89165n 0 316.82085n 0 316.90415n {vdd} 317.83335n {vdd}
++ 317.91665n 0 318.84585n 0 318.92915n {vdd} 319.85835n {vdd} 319.94165n 0 320.87085n 0
++ 320.95415n {vdd} 321.88335n {vdd} 321.96665n 0 322.89585n 0 322.97915n {vdd} 323.90835n {vdd}
++ 323.99165n 0 324.92085n 0 325.00415n {vdd} 325.93335n {vdd} 326.01665n 0 326.94585n 0
++ 327.02915n {vdd} 327.95835n {vdd} 328.04165n 0 328.97085n 0 329.05415n {vdd} 329.98335n {vdd}
++ 330.06665n 0 330.99585n 0 331.07915n {vdd} 332.00835n {vdd} 332.09165n 0 333.02085n 0
++ 333.10415n {vdd} 334.03335n {vdd} 334.11665n 0 335.04585n 0 335.12915n {vdd} 336.05835n {vdd}
++ 336.14165n 0 337.07085n 0 337.15415n {vdd} 338.08335n {vdd} 338.16665n 0 339.09585n 0
++ 339.17915n {vdd} 340.10835n {vdd} 340.19165n 0 341.12085n 0 341.20415n {vdd} 342.13335n {vdd}
++ 342.21665n 0 343.14585n 0 343.22915n {vdd} 344.15835n {vdd} 344.24165n 0 345.17085n 0
++ 345.25415n {vdd} 346.18335n {vdd} 346.26665n 0 347.19585n 0 347.27915n {vdd} 348.20835n {vdd}
++ 348.29165n 0 349.22085n 0 349.30415n {vdd} 350.23335n {vdd} 350.31665n 0 351.24585n 0
++ 351.32915n {vdd} 352.25835n {vdd} 352.34165n 0 353.27085n 0 353.35415n {vdd} 354.28335n {vdd}
++ 354.36665n 0 355.29585n 0 355.37915n {vdd} 356.30835n {vdd} 356.39165n 0 357.32085n 0
++ 357.40415n {vdd} 358.33335n {vdd} 358.41665n 0 359.34585n 0 359.42915n {vdd} 360.35835n {vdd}
++ 360.44165n 0 361.37085n 0 361.45415n {vdd} 362.38335n {vdd} 362.46665n 0 363.39585n 0
++ 363.47915n {vdd} 364.40835n {vdd} 364.49165n 0 365.42085n 0 365.50415n {vdd} 366.43335n {vdd}
++ 366.51665n 0 367.44585n 0 367.52915n {vdd} 368.45835n {vdd} 368.54165n 0 369.47085n 0
++ 369.55415n {vdd} 370.48335n {vdd} 370.56665n 0 371.49585n 0 371.57915n {vdd} 372.50835n {vdd}
++ 372.59165n 0 373.52085n 0 373.60415n {vdd} 374.53335n {vdd} 374.61665n 0 375.54585n 0
++ 375.62915n {vdd} 376.55835n {vdd} 376.64165n 0 377.57085n 0 377.65415n {vdd} 378.58335n {vdd}
++ 378.66665n 0
 + )
 Vcode4 code4_source 0 PWL(
-+ 0.0000n 0 6.0671n 0 6.1504n {vdd} 8.4483n {vdd} 8.5316n 0 8.9740n 0
-+ 9.0573n {vdd} 10.2827n {vdd} 10.3660n 0 11.3084n 0 11.3917n {vdd} 20.6671n {vdd}
-+ 20.7504n 0 22.5483n 0 22.6317n {vdd} 23.5740n {vdd} 23.6573n 0 25.4240n 0
-+ 25.5073n {vdd} 26.6983n {vdd} 26.7817n 0 27.1771n 0 27.2604n {vdd} 28.5483n {vdd}
-+ 28.6317n 0 37.6271n 0 37.7104n {vdd} 39.4583n {vdd} 39.5417n 0 40.8140n 0
-+ 40.8973n {vdd} 41.7927n {vdd} 41.8760n 0 42.5983n 0 42.6817n {vdd} 51.6771n {vdd}
-+ 51.7604n 0 54.0583n 0 54.1416n {vdd} 54.8640n {vdd} 54.9473n 0 57.2140n 0
-+ 57.2973n {vdd} 57.7083n {vdd} 57.7917n 0 59.0171n 0 59.1004n {vdd} 60.0583n {vdd}
-+ 60.1416n 0
++ 0.00000n 0 5.98335n 0 6.06665n {vdd} 6.99585n {vdd} 7.07915n 0 8.00835n 0
++ 8.09165n {vdd} 9.02085n {vdd} 9.10415n 0 10.03335n 0 10.11665n {vdd} 11.04585n {vdd}
++ 11.12915n 0 12.05835n 0 12.14165n {vdd} 13.07085n {vdd} 13.15415n 0 14.08335n 0
++ 14.16665n {vdd} 15.09585n {vdd} 15.17915n 0 16.10835n 0 16.19165n {vdd} 17.12085n {vdd}
++ 17.20415n 0 18.13335n 0 18.21665n {vdd} 19.14585n {vdd} 19.22915n 0 20.15835n 0
++ 20.24165n {vdd} 21.17085n {vdd} 21.25415n 0 22.18335n 0 22.26665n {vdd} 23.19585n {vdd}
++ 23.27915n 0 24.20835n 0 24.29165n {vdd} 25.22085n {vdd} 25.30415n 0 26.23335n 0
++ 26.31665n {vdd} 27.24585n {vdd} 27.32915n 0 28.25835n 0 28.34165n {vdd} 29.27085n {vdd}
++ 29.35415n 0 30.28335n 0 30.36665n {vdd} 31.29585n {vdd} 31.37915n 0 32.30835n 0
++ 32.39165n {vdd} 33.32085n {vdd} 33.40415n 0 34.33335n 0 34.41665n {vdd} 35.34585n {vdd}
++ 35.42915n 0 36.35835n 0 36.44165n {vdd} 37.37085n {vdd} 37.45415n 0 38.38335n 0
++ 38.46665n {vdd} 39.39585n {vdd} 39.47915n 0 40.40835n 0 40.49165n {vdd} 41.42085n {vdd}
++ 41.50415n 0 42.43335n 0 42.51665n {vdd} 43.44585n {vdd} 43.52915n 0 44.45835n 0
++ 44.54165n {vdd} 45.47085n {vdd} 45.55415n 0 46.48335n 0 46.56665n {vdd} 47.49585n {vdd}
++ 47.57915n 0 48.50835n 0 48.59165n {vdd} 49.52085n {vdd} 49.60415n 0 50.53335n 0
++ 50.61665n {vdd} 51.54585n {vdd} 51.62915n 0 52.55835n 0 52.64165n {vdd} 53.57085n {vdd}
++ 53.65415n 0 54.58335n 0 54.66665n {vdd} 55.59585n {vdd} 55.67915n 0 56.60835n 0
++ 56.69165n {vdd} 57.62085n {vdd} 57.70415n 0 58.63335n 0 58.71665n {vdd} 59.64585n {vdd}
++ 59.72915n 0 60.65835n 0 60.74165n {vdd} 61.67085n {vdd} 61.75415n 0 62.68335n 0
++ 62.76665n {vdd} 63.69585n {vdd} 63.77915n 0 64.70835n 0 64.79165n {vdd} 65.72085n {vdd}
++ 65.80415n 0 66.73335n 0 66.81665n {vdd} 67.74585n {vdd} 67.82915n 0 68.75835n 0
++ 68.84165n {vdd} 69.77085n {vdd} 69.85415n 0 70.78335n 0 70.86665n {vdd} 71.79585n {vdd}
++ 71.87915n 0 72.80835n 0 72.89165n {vdd} 73.82085n {vdd} 73.90415n 0 74.83335n 0
++ 74.91665n {vdd} 75.84585n {vdd} 75.92915n 0 76.85835n 0 76.94165n {vdd} 77.87085n {vdd}
++ 77.95415n 0 78.88335n 0 78.96665n {vdd} 79.89585n {vdd} 79.97915n 0 80.90835n 0
++ 80.99165n {vdd} 81.92085n {vdd} 82.00415n 0 82.93335n 0 83.01665n {vdd} 83.94585n {vdd}
++ 84.02915n 0 84.95835n 0 85.04165n {vdd} 85.97085n {vdd} 86.05415n 0 86.98335n 0
++ 87.06665n {vdd} 200.38335n {vdd} 200.46665n 0 201.39585n 0 201.47915n {vdd} 202.40835n {vdd}
++ 202.49165n 0 203.42085n 0 203.50415n {vdd} 204.43335n {vdd} 204.51665n 0 205.44585n 0
++ 205.52915n {vdd} 206.45835n {vdd} 206.54165n 0 207.47085n 0 207.55415n {vdd} 208.48335n {vdd}
++ 208.56665n 0 209.49585n 0 209.57915n {vdd} 210.50835n {vdd} 210.59165n 0 211.52085n 0
++ 211.60415n {vdd} 212.53335n {vdd} 212.61665n 0 213.54585n 0 213.62915n {vdd} 214.55835n {vdd}
++ 214.64165n 0 215.57085n 0 215.65415n {vdd} 216.58335n {vdd} 216.66665n 0 217.59585n 0
++ 217.67915n {vdd} 218.60835n {vdd} 218.69165n 0 219.62085n 0 219.70415n {vdd} 220.63335n {vdd}
++ 220.71665n 0 221.64585n 0 221.72915n {vdd} 222.65835n {vdd} 222.74165n 0 223.67085n 0
++ 223.75415n {vdd} 224.68335n {vdd} 224.76665n 0 225.69585n 0 225.77915n {vdd} 226.70835n {vdd}
++ 226.79165n 0 227.72085n 0 227.80415n {vdd} 228.73335n {vdd} 228.81665n 0 229.74585n 0
++ 229.82915n {vdd} 230.75835n {vdd} 230.84165n 0 231.77085n 0 231.85415n {vdd} 232.78335n {vdd}
++ 232.86665n 0 233.79585n 0 233.87915n {vdd} 234.80835n {vdd} 234.89165n 0 235.82085n 0
++ 235.90415n {vdd} 236.83335n {vdd} 236.91665n 0 237.84585n 0 237.92915n {vdd} 238.85835n {vdd}
++ 238.94165n 0 239.87085n 0 239.95415n {vdd} 240.88335n {vdd} 240.96665n 0 241.89585n 0
++ 241.97915n {vdd} 242.90835n {vdd} 242.99165n 0 243.92085n 0 244.00415n {vdd} 244.93335n {vdd}
++ 245.01665n 0 245.94585n 0 246.02915n {vdd} 246.95835n {vdd} 247.04165n 0 247.97085n 0
++ 248.05415n {vdd} 248.98335n {vdd} 249.06665n 0 249.99585n 0 250.07915n {vdd} 251.00835n {vdd}
++ 251.09165n 0 252.02085n 0 252.10415n {vdd} 253.03335n {vdd} 253.11665n 0 254.04585n 0
++ 254.12915n {vdd} 255.05835n {vdd} 255.14165n 0 256.07085n 0 256.15415n {vdd} 257.08335n {vdd}
++ 257.16665n 0 258.09585n 0 258.17915n {vdd} 259.10835n {vdd} 259.19165n 0 260.12085n 0
++ 260.20415n {vdd} 261.13335n {vdd} 261.21665n 0 262.14585n 0 262.22915n {vdd} 263.15835n {vdd}
++ 263.24165n 0 264.17085n 0 264.25415n {vdd} 265.18335n {vdd} 265.26665n 0 266.19585n 0
++ 266.27915n {vdd} 267.20835n {vdd} 267.29165n 0 268.22085n 0 268.30415n {vdd} 269.23335n {vdd}
++ 269.31665n 0 270.24585n 0 270.32915n {vdd} 271.25835n {vdd} 271.34165n 0 272.27085n 0
++ 272.35415n {vdd} 273.28335n {vdd} 273.36665n 0 274.29585n 0 274.37915n {vdd} 275.30835n {vdd}
++ 275.39165n 0 276.32085n 0 276.40415n {vdd} 277.33335n {vdd} 277.41665n 0 278.34585n 0
++ 278.42915n {vdd} 279.35835n {vdd} 279.44165n 0 280.37085n 0 280.45415n {vdd} 281.38335n {vdd}
++ 281.46665n 0
 + )
 Vcode3 code3_source 0 PWL(
-+ 0.0000n {vdd} 5.9071n {vdd} 5.9904n 0 8.2884n 0 8.3716n {vdd} 9.0640n {vdd}
-+ 9.1473n 0 10.1227n 0 10.2060n {vdd} 11.3984n {vdd} 11.4817n 0 15.1109n 0
-+ 15.1942n {vdd} 20.5071n {vdd} 20.5904n 0 22.3883n 0 22.4717n {vdd} 23.6640n {vdd}
-+ 23.7473n 0 25.5140n 0 25.5973n {vdd} 26.5383n {vdd} 26.6217n 0 27.2671n 0
-+ 27.3504n {vdd} 28.3883n {vdd} 28.4717n 0 32.6165n 0 32.6998n {vdd} 37.7171n {vdd}
-+ 37.8004n 0 39.5483n 0 39.6317n {vdd} 40.6540n {vdd} 40.7373n 0 41.8827n 0
-+ 41.9660n {vdd} 42.4383n {vdd} 42.5217n 0 46.7008n 0 46.7842n {vdd} 51.7671n {vdd}
-+ 51.8504n 0 54.1484n 0 54.2317n {vdd} 54.7040n {vdd} 54.7873n 0 57.0540n 0
-+ 57.1373n {vdd} 57.7983n {vdd} 57.8817n 0 58.8571n 0 58.9404n {vdd} 60.1484n {vdd}
-+ 60.2317n 0
++ 0.00000n {vdd} 95.08335n {vdd} 95.16665n 0 192.28335n 0 192.36665n {vdd} 289.48335n {vdd}
++ 289.56665n 0
 + )
 Vcode2 code2_source 0 PWL(
-+ 0.0000n {vdd} 6.0471n {vdd} 6.1304n 0 8.4284n 0 8.5116n {vdd} 8.9140n {vdd}
-+ 8.9973n 0 10.2627n 0 10.3460n {vdd} 11.2484n {vdd} 11.3316n 0 13.0983n 0
-+ 13.1816n {vdd} 14.9609n {vdd} 15.0442n 0 17.3733n 0 17.4566n {vdd} 20.6471n {vdd}
-+ 20.7304n 0 22.5283n 0 22.6117n {vdd} 23.5140n {vdd} 23.5973n 0 25.3640n 0
-+ 25.4473n {vdd} 26.6783n {vdd} 26.7617n 0 27.1171n 0 27.2004n {vdd} 28.5283n {vdd}
-+ 28.6117n 0 30.3440n 0 30.4273n {vdd} 32.7565n {vdd} 32.8398n 0 34.6690n 0
-+ 34.7523n {vdd} 37.5671n {vdd} 37.6504n 0 39.3984n 0 39.4817n {vdd} 40.7940n {vdd}
-+ 40.8773n 0 41.7327n 0 41.8160n {vdd} 42.5784n {vdd} 42.6617n 0 44.9284n 0
-+ 45.0117n {vdd} 46.8408n {vdd} 46.9242n 0 48.7034n 0 48.7867n {vdd} 51.6171n {vdd}
-+ 51.7004n 0 53.9984n 0 54.0817n {vdd} 54.8440n {vdd} 54.9273n 0 57.1940n 0
-+ 57.2773n {vdd} 57.6484n {vdd} 57.7317n 0 58.9971n 0 59.0804n {vdd} 59.9984n {vdd}
-+ 60.0817n 0
++ 0.00000n 0 91.03335n 0 91.11665n {vdd} 99.13335n {vdd} 99.21665n 0 188.23335n 0
++ 188.31665n {vdd} 196.33335n {vdd} 196.41665n 0 285.43335n 0 285.51665n {vdd} 293.53335n {vdd}
++ 293.61665n 0
 + )
 Vcode1 code1_source 0 PWL(
-+ 0.0000n 0 4.1415n 0 4.2248n {vdd} 5.9571n {vdd} 6.0404n 0 8.3384n 0
-+ 8.4216n {vdd} 9.0140n {vdd} 9.0973n 0 10.1727n 0 10.2560n {vdd} 11.3483n {vdd}
-+ 11.4316n 0 11.9571n 0 12.0404n {vdd} 13.1983n {vdd} 13.2816n 0 14.3696n 0
-+ 14.4529n {vdd} 15.0609n {vdd} 15.1441n 0 16.2821n 0 16.3654n {vdd} 17.4733n {vdd}
-+ 17.5567n 0 18.1446n 0 18.2279n {vdd} 20.5571n {vdd} 20.6404n 0 22.4383n 0
-+ 22.5217n {vdd} 23.6140n {vdd} 23.6973n 0 25.4640n 0 25.5473n {vdd} 26.5883n {vdd}
-+ 26.6717n 0 27.2171n 0 27.3004n {vdd} 28.4383n {vdd} 28.5217n 0 29.5827n 0
-+ 29.6660n {vdd} 30.2540n {vdd} 30.3373n 0 31.4952n 0 31.5785n {vdd} 32.6665n {vdd}
-+ 32.7498n 0 33.3577n 0 33.4410n {vdd} 34.5790n {vdd} 34.6623n 0 35.7702n 0
-+ 35.8535n {vdd} 37.6671n {vdd} 37.7504n 0 39.4984n 0 39.5817n {vdd} 40.7040n {vdd}
-+ 40.7873n 0 41.8327n 0 41.9160n {vdd} 42.4883n {vdd} 42.5716n 0 43.6671n 0
-+ 43.7504n {vdd} 44.8383n {vdd} 44.9216n 0 45.5296n 0 45.6129n {vdd} 46.7508n {vdd}
-+ 46.8342n 0 47.9421n 0 48.0254n {vdd} 48.6133n {vdd} 48.6966n 0 49.8546n 0
-+ 49.9379n {vdd} 51.7171n {vdd} 51.8004n 0 54.0983n 0 54.1817n {vdd} 54.7540n {vdd}
-+ 54.8373n 0 57.1040n 0 57.1873n {vdd} 57.7484n {vdd} 57.8317n 0 58.9071n 0
-+ 58.9904n {vdd} 60.0983n {vdd} 60.1817n 0
++ 0.00000n {vdd} 3.95835n {vdd} 4.04165n 0 89.00835n 0 89.09165n {vdd} 93.05835n {vdd}
++ 93.14165n 0 97.10835n 0 97.19165n {vdd} 101.15835n {vdd} 101.24165n 0 186.20835n 0
++ 186.29165n {vdd} 190.25835n {vdd} 190.34165n 0 194.30835n 0 194.39165n {vdd} 198.35835n {vdd}
++ 198.44165n 0 283.40835n 0 283.49165n {vdd} 287.45835n {vdd} 287.54165n 0 291.50835n 0
++ 291.59165n {vdd} 295.55835n {vdd} 295.64165n 0
 + )
 Vcode0 code0_source 0 PWL(
-+ 0.0000n {vdd} 4.1915n {vdd} 4.2748n 0 5.2315n 0 5.3148n {vdd} 6.0071n {vdd}
-+ 6.0904n 0 7.1127n 0 7.1960n {vdd} 8.9440n {vdd} 9.0273n 0 19.3158n 0
-+ 19.3992n {vdd} 20.6071n {vdd} 20.6904n 0 21.1627n 0 21.2460n {vdd} 24.2727n {vdd}
-+ 24.3560n 0 27.1471n 0 27.2304n {vdd} 35.7002n {vdd} 35.7835n 0 36.4915n 0
-+ 36.5748n {vdd} 37.5971n {vdd} 37.6804n 0 38.8727n 0 38.9560n {vdd} 40.7540n {vdd}
-+ 40.8373n 0 51.0758n 0 51.1592n {vdd} 51.6471n {vdd} 51.7304n 0 52.9727n 0
-+ 53.0560n {vdd} 55.8627n {vdd} 55.9460n 0 58.9571n 0 59.0404n {vdd} 60.0283n {vdd}
-+ 60.1117n 0
++ 0.00000n {vdd} 4.97085n {vdd} 5.05415n 0 87.99585n 0 88.07915n {vdd} 90.02085n {vdd}
++ 90.10415n 0 92.04585n 0 92.12915n {vdd} 94.07085n {vdd} 94.15415n 0 96.09585n 0
++ 96.17915n {vdd} 98.12085n {vdd} 98.20415n 0 100.14585n 0 100.22915n {vdd} 102.17085n {vdd}
++ 102.25415n 0 185.19585n 0 185.27915n {vdd} 187.22085n {vdd} 187.30415n 0 189.24585n 0
++ 189.32915n {vdd} 191.27085n {vdd} 191.35415n 0 193.29585n 0 193.37915n {vdd} 195.32085n {vdd}
++ 195.40415n 0 197.34585n 0 197.42915n {vdd} 199.37085n {vdd} 199.45415n 0 282.39585n 0
++ 282.47915n {vdd} 284.42085n {vdd} 284.50415n 0 286.44585n 0 286.52915n {vdd} 288.47085n {vdd}
++ 288.55415n 0 290.49585n 0 290.57915n {vdd} 292.52085n {vdd} 292.60415n 0 294.54585n 0
++ 294.62915n {vdd} 296.57085n {vdd} 296.65415n 0
 + )
+* end code sources
 
 * logic drivers, about 500 ohm each
 Rcode5 code5_source code5 500
@@ -104,14 +178,35 @@ Rcode0 code0_source code0 500
 Vdd vdd 0 {vdd}
 Xdata ck0 ck90 ck180 ck270 code5 code4 code3 code2 code1 code0 out outb vdd 0 interpolator
 
-* slicer pair clock loads
-Cout out 0 40f
-Coutb outb 0 40f
+* next stages as in the lane and the pi bench
+Vctlep ctlep 0 1.26
+Vctlen ctlen 0 1.24
+
+* theta, even slicer pair and deserializer
+Xout_plus ctlep ctlen out out_plus_outp out_plus_outn out_plus_dacp out_plus_dacn vdd 0 slicer
+Xout_minus ctlep ctlen out out_minus_outp out_minus_outn out_minus_dacp out_minus_dacn vdd 0 slicer
+Xout_select 0 vdd 0 out 0 0 out_select_out vdd 0 select_mux
+Cout_plus_dac out 0 9.3f
+Cout_minus_dac out 0 9.3f
+Cout_deserializer out 0 8.5f
+
+* theta+180, odd slicer pair, divider and deserializer
+Xoutb_plus ctlep ctlen outb outb_plus_outp outb_plus_outn outb_plus_dacp outb_plus_dacn vdd 0 slicer
+Xoutb_minus ctlep ctlen outb outb_minus_outp outb_minus_outn outb_minus_dacp outb_minus_dacn vdd 0 slicer
+Xoutb_select 0 vdd 0 outb 0 0 outb_select_out vdd 0 select_mux
+Xoutb_divider outb word_clock vdd 0 divider
+Coutb_plus_dac outb 0 9.3f
+Coutb_minus_dac outb 0 9.3f
+Coutb_deserializer outb 0 3.0f
+
+* clock branches to the deserializer and divider, beyond the interpolator's 10 fF port estimate
+Cwire_out out 0 10f
+Cwire_outb outb 0 10f
 
 .control
 set num_threads=1
 save v(vdd) v(ck0) v(out) v(outb)
-tran 10p 63n 0 25p
+run
 let reference = v(ck0)
 let output = v(out)
 let output_b = v(outb)

@@ -15,6 +15,7 @@ WAVES = "pi_waves.txt"
 GLITCH_WAVES = "pi_glitch_waves.txt"
 GLITCH_SETTLE_S = 4e-9
 SHORTEST_PULSE_PS = 300.0
+PULSE_SWING = 0.1
 PERIOD_TOLERANCE_PS = 150.0
 
 
@@ -151,8 +152,93 @@ def table_main(folder):
 
 # output pulses
 
+def turning_points(time, output, swing):
+    """Alternating maxima and minima that each differ from the one before by at least swing.
+
+    Returns the index of each turning point and +1 for a maximum or -1 for a minimum.
+    """
+    if not swing > 0:
+        raise MeasurementError("the pulse swing must be positive")
+    output = np.asarray(output, dtype=float)
+    if output.size < 3 or output.shape != np.shape(time) or not np.all(np.isfinite(output)):
+        raise MeasurementError("the output record is too short, misshaped or not finite")
+    points, kinds = [], []
+    high = low = 0
+    direction = 0
+    for index in range(1, output.size):
+        value = output[index]
+        if value > output[high]:
+            high = index
+        if value < output[low]:
+            low = index
+
+        # confirm the highest point once the output has fallen swing below it
+        if direction >= 0 and output[high] - value >= swing:
+            points.append(high)
+            kinds.append(1)
+            direction = -1
+            low = high + int(np.argmin(output[high:index + 1]))
+
+        # confirm the lowest point once the output has risen swing above it
+        elif direction <= 0 and value - output[low] >= swing:
+            points.append(low)
+            kinds.append(-1)
+            direction = 1
+            high = low + int(np.argmax(output[low:index + 1]))
+    return np.array(points, dtype=int), np.array(kinds, dtype=int)
+
+
+def pulse_widths(time, output, swing):
+    """Time and width of every pulse, high or low, at half its height over the shallower neighbour.
+
+    A pulse is a turning point between two turning points of the other kind. Its width is taken
+    between the last crossing of the half-height level before it and the first one after it, so a
+    runt that never reaches vdd/2 has a width as well.
+    """
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    points, kinds = turning_points(time, output, swing)
+    starts, widths = [], []
+    for position in range(1, points.size - 1):
+        before, peak, after = points[position - 1:position + 2]
+        if kinds[position] > 0:
+            level = 0.5 * (output[peak] + max(output[before], output[after]))
+        else:
+            level = 0.5 * (output[peak] + min(output[before], output[after]))
+
+        # last crossing on the way to the peak and first one after it
+        rise = crossing_time(time, output, before, peak, level, last=True)
+        fall = crossing_time(time, output, peak, after, level, last=False)
+        starts.append(rise)
+        widths.append(fall - rise)
+    return np.array(starts), np.array(widths) * 1e12
+
+
+def crossing_time(time, output, start, stop, level, last):
+    """Interpolated time where output crosses level between indices start and stop."""
+    segment = output[start:stop + 1] - level
+    above = segment > 0
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    if change.size == 0:
+        raise MeasurementError("a pulse does not cross its own half height")
+    index = change[-1] if last else change[0]
+    first, second = segment[index], segment[index + 1]
+    fraction = first / (first - second)
+    return time[start + index] + fraction * (time[start + index + 1] - time[start + index])
+
+
+def narrow_pulses(time, output, supply, start):
+    """Times of pulses narrower than SHORTEST_PULSE_PS after start.
+
+    A pulse counts from PULSE_SWING of the supply upwards, whether or not it crosses vdd/2.
+    """
+    starts, widths = pulse_widths(time, output, PULSE_SWING * supply)
+    narrow = (starts > start) & (widths < SHORTEST_PULSE_PS)
+    return starts[narrow]
+
+
 def pulse_faults(time, output, level, start, period_ps):
-    """Pulses narrower than SHORTEST_PULSE_PS and rising-edge intervals off the period, after start."""
+    """Rising and falling crossings of level that do not alternate, and rising intervals off the period."""
     rising = crossings(time, output, level, rising=True)
     falling = crossings(time, output, level, rising=False)
     rising, falling = rising[rising > start], falling[falling > start]
@@ -161,7 +247,6 @@ def pulse_faults(time, output, level, start, period_ps):
     edges = np.sort(np.concatenate([rising, falling]))
     kinds = np.isin(edges, rising)
     faults = int(np.sum(kinds[1:] == kinds[:-1]))
-    faults += int(np.sum(np.diff(edges) * 1e12 < SHORTEST_PULSE_PS))
     intervals = np.diff(rising) * 1e12
     faults += int(np.sum(np.abs(intervals - period_ps) > PERIOD_TOLERANCE_PS))
     return faults
@@ -171,7 +256,8 @@ def runts_main(folder):
     names = ["reference", "output", "output_b", "supply"]
     waves = read_waves(os.path.join(folder, GLITCH_WAVES), names)
     print(f"pi_table: read {len(waves['time'])} points from {GLITCH_WAVES}")
-    level = 0.5 * float(np.median(waves["supply"]))
+    supply = float(np.median(waves["supply"]))
+    level = 0.5 * supply
     reference_edges = crossings(waves["time"], waves["reference"], level, rising=True)
     if reference_edges.size < 3:
         raise MeasurementError("fewer than three reference edges")
@@ -179,9 +265,15 @@ def runts_main(folder):
     start = waves["time"][0] + GLITCH_SETTLE_S
     total = 0
     for output in ("output", "output_b"):
+        narrow = narrow_pulses(waves["time"], waves[output], supply, start)
         faults = pulse_faults(waves["time"], waves[output], level, start, period_ps)
-        print(f"pi_table: {output} has {faults} runt or missing/extra edges")
-        total += faults
+        shown = ", ".join(f"{instant * 1e9:.3f}" for instant in narrow[:10])
+        print(f"pi_table: {output} has {narrow.size} pulses under {SHORTEST_PULSE_PS:.0f} ps"
+              + (f" (at {shown} ns)" if narrow.size else ""))
+        print(f"pi_table: {output} has {faults} missing, extra or off-period edges")
+        print(f"{output}_narrow_pulses = {narrow.size}")
+        print(f"{output}_edge_faults = {faults}")
+        total += narrow.size + faults
     print(f"runts = {total}")
 
 

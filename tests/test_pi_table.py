@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from scripts import pi_table
+from scripts import pi_glitch_codes, pi_table
 from scripts.measure import MeasurementError
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -201,9 +201,91 @@ def test_clean_clock_has_no_faults():
 def test_runt_and_missing_edge_are_counted():
     time = np.arange(0, 20e-9, 1e-12)
     runt = clock_like(time, extra_rising=[5.5e-9], extra_falling=[5.6e-9])
-    assert pi_table.pulse_faults(time, runt, VDD / 2, 2e-9, 1000.0) >= 1
+    narrow = pi_table.narrow_pulses(time, runt, VDD, 2e-9)
+    assert narrow.size >= 1
+    assert np.all((narrow > 5.2e-9) & (narrow < 5.9e-9))
     missing = clock_like(time, drop=[9])
     assert pi_table.pulse_faults(time, missing, VDD / 2, 2e-9, 1000.0) >= 1
+
+
+# narrow pulses of any height
+
+SLOW = 4e-9
+
+
+def clock_with(time, shapes):
+    """Clock of 2 ns phases (rising at 300 ps) plus triangular bumps given as (centre, height, base)."""
+    count = int(time[-1] / SLOW) + 1
+    wave = pulses(time, np.arange(count) * SLOW + 300e-12, np.arange(count) * SLOW + 2.3e-9)
+    for centre, height, base in shapes:
+        wave = wave + height * np.clip(1 - np.abs(time - centre) / (base / 2), 0, None)
+    return wave
+
+
+def test_clean_clock_has_no_narrow_pulses():
+    time = np.arange(0, 20e-9, 1e-12)
+    assert pi_table.narrow_pulses(time, clock_like(time), VDD, 2e-9).size == 0
+    assert pi_table.narrow_pulses(time, clock_with(time, []), VDD, 2e-9).size == 0
+
+
+def test_runt_that_never_reaches_half_supply_is_counted():
+    time = np.arange(0, 20e-9, 1e-12)
+    # 0.6 V high and 200 ps wide at its half height, inside a low phase
+    wave = clock_with(time, [(7.3e-9, 0.6, 400e-12)])
+    assert pi_table.pulse_faults(time, wave, VDD / 2, 2e-9, SLOW * 1e12) == 0
+    narrow = pi_table.narrow_pulses(time, wave, VDD, 2e-9)
+    assert narrow == pytest.approx([7.3e-9 - 100e-12], abs=2e-12)
+
+
+def test_runt_that_just_reaches_half_supply_is_counted():
+    time = np.arange(0, 20e-9, 1e-12)
+    wave = clock_with(time, [(11.3e-9, VDD / 2, 300e-12)])
+    narrow = pi_table.narrow_pulses(time, wave, VDD, 2e-9)
+    assert narrow == pytest.approx([11.3e-9 - 75e-12], abs=2e-12)
+
+
+def test_notch_in_a_high_phase_is_counted():
+    time = np.arange(0, 20e-9, 1e-12)
+    wave = clock_with(time, [(9.3e-9, -0.5, 200e-12)])
+    narrow = pi_table.narrow_pulses(time, wave, VDD, 2e-9)
+    assert narrow == pytest.approx([9.3e-9 - 50e-12], abs=2e-12)
+
+
+def test_width_is_taken_at_half_height():
+    time = np.arange(0, 20e-9, 1e-12)
+    # half-height widths of 280 ps and 320 ps, in both orders
+    for first, second in ((560e-12, 640e-12), (640e-12, 560e-12)):
+        wave = clock_with(time, [(7.3e-9, 0.8, first), (11.3e-9, 0.8, second)])
+        starts, widths = pi_table.pulse_widths(time, wave, 0.1 * VDD)
+        bumps = widths < 500.0
+        assert widths[bumps] == pytest.approx([first / 2 * 1e12, second / 2 * 1e12], abs=2.0)
+        narrow = pi_table.narrow_pulses(time, wave, VDD, 2e-9)
+        expected = 7.3e-9 - 140e-12 if first < second else 11.3e-9 - 140e-12
+        assert narrow == pytest.approx([expected], abs=2e-12)
+
+
+def test_wide_pulses_and_small_ripple_are_not_counted():
+    time = np.arange(0, 20e-9, 1e-12)
+    # a 0.6 V bump 400 ps wide at its half height, and 100 mV of ripple 50 ps wide
+    wave = clock_with(time, [(7.3e-9, 0.6, 800e-12), (9.3e-9, -0.1, 100e-12), (11.3e-9, 0.1, 100e-12)])
+    assert pi_table.narrow_pulses(time, wave, VDD, 2e-9).size == 0
+    starts, widths = pi_table.pulse_widths(time, clock_like(time), 0.1 * VDD)
+    assert widths == pytest.approx(np.full(widths.size, 500.0), abs=1.0)
+
+
+def test_garbled_pulse_records_fail():
+    time = np.arange(0, 4e-9, 1e-12)
+    wave = clock_like(time)
+    broken = wave.copy()
+    broken[1000] = np.nan
+    with pytest.raises(MeasurementError):
+        pi_table.narrow_pulses(time, broken, VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        pi_table.narrow_pulses(time, wave[:-1], VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        pi_table.narrow_pulses(time, wave, 0.0, 0.0)
+    with pytest.raises(MeasurementError):
+        pi_table.read_waves(os.path.join(CASES, "pi_glitch_waves_garbled.txt"), ["reference", "output"])
 
 
 def test_runts_main_reads_the_glitch_record(tmp_path, monkeypatch, capsys):
@@ -219,4 +301,40 @@ def test_runts_main_reads_the_glitch_record(tmp_path, monkeypatch, capsys):
     assert pi_table.main(["pi_table.py", "runts"]) == 0
     printed = capsys.readouterr().out
     count = int(printed.split("runts = ")[1].split()[0])
-    assert count >= 1
+    # the 100 ps runt and the 50 ps low phase before it, and the two periods that it splits
+    assert count == 4
+    assert "output_narrow_pulses = 2" in printed
+    assert "output_edge_faults = 2" in printed
+    assert "output_b_narrow_pulses = 0" in printed
+
+
+# glitch bench code steps
+
+def test_glitch_steps_cross_each_boundary_forty_times_each_way():
+    codes = pi_glitch_codes.sequence()
+    pi_glitch_codes.check(codes)
+    steps = list(zip(codes, codes[1:]))
+    # 40 steps each way in the sweep, and one more up on the way to the next boundary
+    for lower, upper in pi_glitch_codes.BOUNDARIES:
+        assert steps.count((lower, upper)) == 41
+        assert steps.count((upper, lower)) == 40
+    # one whole period against the register edge, in steps of 25 ps
+    assert 2 * pi_glitch_codes.STEP_PS - 2000.0 == pytest.approx(25.0)
+
+
+def test_glitch_step_check_rejects_multi_bit_steps():
+    pi_glitch_codes.check([31, 32, 31])
+    with pytest.raises(ValueError):
+        pi_glitch_codes.check([3, 1])
+    with pytest.raises(ValueError):
+        pi_glitch_codes.check([63, 0, 2])
+
+
+def test_glitch_deck_holds_the_generated_sources():
+    with open(pi_glitch_codes.DECK) as handle:
+        text = handle.read()
+    lines = pi_glitch_codes.block(pi_glitch_codes.sequence())
+    assert pi_glitch_codes.replace_block(text, lines) == text
+    # bit 5 of the Gray code moves only at 31/32 and 63/0, 81 times each, one point at vdd a change
+    source = text.split("Vcode5 ")[1].split("+ )")[0]
+    assert source.count("{vdd}") == 2 * 81
