@@ -51,6 +51,32 @@ def edge_code(data):
     return (data + CODES // 4) % CODES
 
 
+def gray(code):
+    """Gray code of a binary interpolator code, as the code pins take it."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise MeasurementError(f"interpolator code {code!r} is not an integer from 0 to {CODES - 1}")
+    code = int(code)
+    return code ^ (code >> 1)
+
+
+def binary(gray_code):
+    """Binary interpolator code of a Gray code."""
+    if isinstance(gray_code, bool) or not isinstance(gray_code, (int, np.integer)) or not 0 <= gray_code < CODES:
+        raise MeasurementError(f"Gray code {gray_code!r} is not an integer from 0 to {CODES - 1}")
+    code = int(gray_code)
+    shift = code >> 1
+    while shift:
+        code ^= shift
+        shift >>= 1
+    return code
+
+
+def pin_bits(code):
+    """Interpolator code pins, code5 first, in Gray code."""
+    value = gray(code)
+    return [(value >> bit) & 1 for bit in range(5, -1, -1)]
+
+
 # slicer trim
 
 def trip_point(inputs, decisions):

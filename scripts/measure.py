@@ -9,7 +9,7 @@ class MeasurementError(RuntimeError):
 
 # simulator output
 
-def read_table(path, columns, header=False):
+def read_table(path, columns, header=False, minimum_rows=2):
     """Read an ngspice wrdata file into an array with the given column count."""
     try:
         with open(path) as handle:
@@ -33,7 +33,7 @@ def read_table(path, columns, header=False):
         if len(values) != columns:
             raise MeasurementError(f"{path}:{number}: {len(values)} columns, expected {columns}")
         rows.append(values)
-    if len(rows) < 2:
+    if len(rows) < minimum_rows:
         raise MeasurementError(f"{path}: no data")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
@@ -89,17 +89,76 @@ def compare_bits(sent, received, max_latency):
     return best
 
 
-def edge_errors(data, edges):
-    """Edge samples between two equal data bits that differ from them.
+def edge_errors(data, edges, levels=None, clear=0.04, misplaced=None):
+    """Edge samples that contradict the data, the signal at their own instant, or their clock's place.
 
-    edges[k] is the sample taken between data[k] and data[k + 1].
+    edges[k] is the sample taken between data[k] and data[k + 1]. Between two equal
+    data bits it must equal them. levels[k] is the CTLE output at the edge slicer's
+    effective sampling instant of edges[k], and at a transition where it lies more
+    than clear from zero the sample must have its sign. A sample whose edge clock
+    is marked in misplaced is an error whatever its value. Returns (errors,
+    samples judged between equal bits, samples judged at transitions).
     """
     data = np.asarray(data, dtype=np.int8)
     edges = np.asarray(edges, dtype=np.int8)
     if edges.size != data.size - 1 or data.size < 2:
         raise MeasurementError("edge record must be one shorter than the data record")
+    if np.any((data != 0) & (data != 1)) or np.any((edges != 0) & (edges != 1)):
+        raise MeasurementError("data and edge samples must be 0 or 1")
     equal = data[:-1] == data[1:]
-    return int(np.count_nonzero(equal & (edges != data[:-1]))), int(np.count_nonzero(equal))
+    wrong = equal & (edges != data[:-1])
+    judged = np.zeros(edges.size, dtype=bool)
+
+    # judge transitions whose level is clear of zero by its sign
+    if levels is not None:
+        levels = np.asarray(levels, dtype=float)
+        if levels.shape != edges.shape:
+            raise MeasurementError("one level is needed for each edge sample")
+        if not np.all(np.isfinite(levels)):
+            raise MeasurementError("edge levels that are not finite")
+        if not clear > 0:
+            raise MeasurementError("the clearance from zero must be positive")
+        judged = ~equal & (np.abs(levels) > clear)
+        wrong |= judged & (edges != (levels > 0))
+
+    # count every sample of a misplaced edge clock
+    if misplaced is not None:
+        misplaced = np.asarray(misplaced, dtype=bool)
+        if misplaced.shape != edges.shape:
+            raise MeasurementError("one placement flag is needed for each edge sample")
+        wrong |= misplaced
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(equal)), int(np.count_nonzero(judged))
+
+
+def edge_instants(data_instants, data_phases, edge_clocks):
+    """Edge clock crossing nearest the middle of each pair of data sampling instants.
+
+    data_instants[k] is the sampling instant of data[k] and data_phases[k] the
+    clock phase that took it. Edge k takes the nearest crossing of the edge clock
+    of that phase, edge_clocks[data_phases[k]]. A pair with no such crossing
+    within one data step of its middle fails. Returns the crossings and their
+    offsets from the middles.
+    """
+    data_instants = np.asarray(data_instants, dtype=float)
+    data_phases = np.asarray(data_phases, dtype=int)
+    if data_instants.size < 2 or np.any(np.diff(data_instants) <= 0):
+        raise MeasurementError("data sampling instants must rise")
+    if data_phases.shape != data_instants.shape:
+        raise MeasurementError("one phase is needed for each data sampling instant")
+    if np.any(data_phases < 0) or np.any(data_phases >= len(edge_clocks)):
+        raise MeasurementError("a data phase has no edge clock")
+    middles = 0.5 * (data_instants[:-1] + data_instants[1:])
+    steps = np.diff(data_instants)
+    instants = np.empty(middles.size)
+    for k, middle in enumerate(middles):
+        crossings = np.asarray(edge_clocks[data_phases[k]], dtype=float)
+        if crossings.size == 0:
+            raise MeasurementError(f"edge clock phase {data_phases[k]} has no crossing")
+        nearest = crossings[np.argmin(np.abs(crossings - middle))]
+        if abs(nearest - middle) > steps[k]:
+            raise MeasurementError(f"no edge clock crossing near the edge sample after data sample {k}")
+        instants[k] = nearest
+    return instants, instants - middles
 
 
 # eye
@@ -130,6 +189,30 @@ def dfe_eye(samples, bits, h1):
     if not current.any() or current.all():
         raise MeasurementError("the eye needs both ones and zeros")
     return float(corrected[current == 1].min() - corrected[current == 0].max())
+
+
+def threshold_eye(samples, bits, previous, plus, minus):
+    """Vertical margin of the thresholds that the speculative slicers apply.
+
+    samples[k] is the differential voltage at the sampling instant of bits[k] and
+    previous[k] the decided bit before it. Each sample meets the +h1 slicer's
+    threshold plus after a decided 1 and the -h1 slicer's threshold minus after a
+    decided 0. Returns the smallest margin of the ones minus the largest of the
+    zeros, negative when some sample lies on the wrong side.
+    """
+    samples = np.asarray(samples, dtype=float)
+    bits = np.asarray(bits, dtype=np.int8)
+    previous = np.asarray(previous, dtype=np.int8)
+    if samples.size != bits.size or previous.size != bits.size or samples.size < 2:
+        raise MeasurementError("samples, bits and previous bits must match")
+    if np.any((bits != 0) & (bits != 1)) or np.any((previous != 0) & (previous != 1)):
+        raise MeasurementError("bits must be 0 or 1")
+    if not (np.all(np.isfinite(samples)) and np.isfinite(plus) and np.isfinite(minus)):
+        raise MeasurementError("samples and thresholds must be finite")
+    if not bits.any() or bits.all():
+        raise MeasurementError("the eye needs both ones and zeros")
+    margin = samples - np.where(previous == 1, plus, minus)
+    return float(margin[bits == 1].min() - margin[bits == 0].max())
 
 
 # energy

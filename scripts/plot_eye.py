@@ -18,24 +18,25 @@ UI_PS = 500.0
 def main(folder, target, title):
     samples = measure.read_table(os.path.join(folder, "eye.txt"), 3)
     traces = measure.read_table(os.path.join(folder, "eye_traces.txt"), 82)
+    plus, minus, _ = measure.read_table(os.path.join(folder, "thresholds.txt"), 3, minimum_rows=1)[0] * 1e3
     values = samples[:, 1] * 1e3
     bits = samples[:, 2].astype(int)
-    _, h1, _ = measure.first_postcursor(values, bits)
-    eye = measure.dfe_eye(values, bits, h1)
+    previous_bits = traces[:, 0].astype(int)
+    eye = measure.threshold_eye(values[1:], bits[1:], previous_bits[1:], plus, minus)
     offsets = np.linspace(-UI_PS, UI_PS, traces.shape[1] - 1)
 
-    # remove h1 of the previous bit from each trace
+    # subtract the threshold that the previous bit selects from each trace
     figure, (raw, corrected) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=72, sharey=True)
-    for previous, trace in zip(traces[:, 0], traces[:, 1:] * 1e3):
+    for previous, trace in zip(previous_bits, traces[:, 1:] * 1e3):
         colour = "tab:blue" if previous else "tab:orange"
         raw.plot(offsets, trace, color=colour, linewidth=0.4, alpha=0.5)
-        corrected.plot(offsets, trace - h1 * (2 * previous - 1), color=colour, linewidth=0.4, alpha=0.5)
+        corrected.plot(offsets, trace - (plus if previous else minus), color=colour, linewidth=0.4, alpha=0.5)
     for axes in (raw, corrected):
         axes.axvline(0, color="grey", linewidth=0.8)
-        axes.set_xlabel("time from sampling clock (ps)")
+        axes.set_xlabel("time from sampling instant (ps)")
     raw.set_ylabel("CTLE output (mV differential)")
     raw.set_title("CTLE output, by previous bit")
-    corrected.set_title(f"after h1 = {h1:.0f} mV, eye {eye:.0f} mV")
+    corrected.set_title(f"against thresholds {plus:.0f} / {minus:.0f} mV, eye {eye:.0f} mV")
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(target)

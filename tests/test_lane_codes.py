@@ -86,3 +86,34 @@ def test_code_bits_sign_magnitude():
     assert lane_codes.code_bits(5) == [1, 0, 0, 1, 0, 1]
     assert lane_codes.code_bits(-5) == [0, 0, 0, 1, 0, 1]
     assert lane_codes.code_bits(-31) == [0, 1, 1, 1, 1, 1]
+
+
+# Gray code pins
+
+def test_gray_of_known_codes():
+    assert [lane_codes.gray(code) for code in (0, 1, 2, 3, 4, 31, 32, 63)] == [0, 1, 3, 2, 6, 16, 48, 32]
+
+
+def test_gray_steps_change_one_pin():
+    for code in range(64):
+        step = lane_codes.gray(code) ^ lane_codes.gray((code + 1) % 64)
+        assert bin(step).count("1") == 1
+
+
+def test_gray_round_trip():
+    assert [lane_codes.binary(lane_codes.gray(code)) for code in range(64)] == list(range(64))
+    assert lane_codes.binary(48) == 32
+
+
+def test_pin_bits_are_gray_code5_first():
+    assert lane_codes.pin_bits(32) == [1, 1, 0, 0, 0, 0]
+    assert lane_codes.pin_bits(5) == [0, 0, 0, 1, 1, 1]
+    assert lane_codes.pin_bits(0) == [0] * 6
+
+
+def test_gray_rejects_codes_out_of_range():
+    for value in (-1, 64, 2.0, True, None):
+        with pytest.raises(MeasurementError):
+            lane_codes.gray(value)
+    with pytest.raises(MeasurementError):
+        lane_codes.binary(64)

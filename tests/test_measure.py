@@ -45,7 +45,7 @@ def test_slipped_edge_stream_is_caught():
     data = prbs7(127)
     slipped = data[1:].copy()
     slipped = np.concatenate([slipped[1:], [0]])
-    errors, equal_pairs = measure.edge_errors(data, slipped)
+    errors, equal_pairs, _ = measure.edge_errors(data, slipped)
     assert equal_pairs > 50
     assert errors > 10
 
@@ -53,13 +53,112 @@ def test_slipped_edge_stream_is_caught():
 def test_edges_at_transitions_are_not_judged():
     data = np.array([0, 1, 0, 1, 1])
     edges = np.array([1, 0, 0, 1])
-    assert measure.edge_errors(data, edges) == (0, 1)
-    assert measure.edge_errors(data, np.array([1, 0, 0, 0])) == (1, 1)
+    assert measure.edge_errors(data, edges) == (0, 1, 0)
+    assert measure.edge_errors(data, np.array([1, 0, 0, 0])) == (1, 1, 0)
 
 
 def test_edge_record_length_checked():
     with pytest.raises(measure.MeasurementError):
         measure.edge_errors([0, 1, 1], [0, 1, 1])
+
+
+def test_transitions_judged_by_level_sign():
+    data = np.array([0, 1, 0, 1, 1])
+    levels = np.array([0.05, -0.01, 0.2, 0.3])
+    assert measure.edge_errors(data, [1, 0, 1, 1], levels) == (0, 1, 2)
+    assert measure.edge_errors(data, [0, 1, 1, 1], levels) == (1, 1, 2)
+    assert measure.edge_errors(data, [1, 0, 0, 0], levels) == (2, 1, 2)
+
+
+def test_edge_levels_garbled():
+    data = np.array([0, 1, 0, 1, 1])
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_errors(data, [1, 0, 1, 1], [0.05, 0.1])
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_errors(data, [1, 0, 1, 1], [0.05, np.nan, 0.2, 0.3])
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_errors(data, [1, 0, 2, 1], [0.05, 0.1, 0.2, 0.3])
+
+
+# edge clock placement on a synthetic CTLE output
+
+EDGE_UI = 500e-12
+# cursors at half-UI offsets from -1.5 UI to +2 UI, so the crossings move with the bits around them
+EDGE_PULSE = [0.0, 0.01, 0.03, 0.10, 0.20, 0.12, 0.06, 0.05, 0.02, 0.0]
+EDGE_KNOTS = (np.arange(len(EDGE_PULSE)) - 4) * EDGE_UI / 2 - EDGE_UI / 2
+
+
+def synthetic_lane(bits):
+    time = np.arange(-4 * EDGE_UI, (len(bits) + 4) * EDGE_UI, 2e-12)
+    signal = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        signal += (2 * bit - 1) * np.interp(time - index * EDGE_UI, EDGE_KNOTS + EDGE_UI / 2, EDGE_PULSE)
+    return time, signal
+
+
+def edge_check(bits, clock_offset, slicer_offset=0.0):
+    """Edge errors with the edge clock clock_offset from its place and the slicer slicer_offset after it."""
+    time, signal = synthetic_lane(bits)
+    data_instants = np.arange(len(bits)) * EDGE_UI
+    phases = np.arange(len(bits)) % 2
+    crossings = [data_instants[phase::2] + EDGE_UI / 2 + clock_offset for phase in (0, 1)]
+    instants, offsets = measure.edge_instants(data_instants, phases, crossings)
+    levels = measure.sample(time, signal, instants)
+    edges = (measure.sample(time, signal, instants + slicer_offset) > 0).astype(int)
+    return measure.edge_errors(bits, edges, levels, 0.04, np.abs(offsets) > EDGE_UI / 4)
+
+
+def test_edge_clock_in_place_passes():
+    bits = prbs7(127)
+    errors, equal_pairs, transitions = edge_check(bits, 0.0)
+    assert errors == 0
+    assert equal_pairs > 50
+    assert transitions > 10
+
+
+def test_edge_clock_half_a_ui_off_fails():
+    bits = prbs7(127)
+    assert edge_check(bits, EDGE_UI / 2)[0] > 100
+    assert edge_check(bits, -EDGE_UI / 2)[0] > 100
+
+
+def test_edge_clock_slightly_off_passes():
+    bits = prbs7(127)
+    assert edge_check(bits, 20e-12)[0] == 0
+
+
+def test_edge_slicer_on_another_clock_fails():
+    bits = prbs7(127)
+    assert edge_check(bits, 0.0, EDGE_UI / 2)[0] > 5
+    assert edge_check(bits, 0.0, -EDGE_UI / 2)[0] > 5
+
+
+def test_misplaced_edge_samples_count_once():
+    data = np.array([0, 1, 0, 1, 1])
+    misplaced = np.array([False, True, False, True])
+    assert measure.edge_errors(data, [1, 0, 1, 0], None, 0.04, misplaced) == (2, 1, 0)
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_errors(data, [1, 0, 1, 0], None, 0.04, misplaced[:3])
+
+
+def test_edge_instants_pick_the_phase_of_each_pair():
+    data_instants = np.array([0.0, 500.0, 1000.0, 1500.0])
+    clocks = [np.array([240.0, 1240.0]), np.array([760.0, 1760.0])]
+    instants, offsets = measure.edge_instants(data_instants, [0, 1, 0, 1], clocks)
+    assert instants.tolist() == [240.0, 760.0, 1240.0]
+    assert offsets.tolist() == [-10.0, 10.0, -10.0]
+    instants, _ = measure.edge_instants(data_instants, [1, 0, 1, 0], clocks[::-1])
+    assert instants.tolist() == [240.0, 760.0, 1240.0]
+
+
+def test_edge_instants_need_a_crossing_near_each_pair():
+    data_instants = np.array([0.0, 500.0, 1000.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_instants(data_instants, [0, 1, 0], [np.array([250.0]), np.array([])])
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_instants(data_instants, [0, 1, 0], [np.array([250.0]), np.array([5000.0])])
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_instants(data_instants[::-1], [0, 1, 0], [np.array([250.0]), np.array([750.0])])
 
 
 # eye
@@ -101,6 +200,59 @@ def test_postcursor_fit():
     bits = prbs7(127)
     main, h1, offset = measure.first_postcursor(synthetic_channel(bits, 0.14, 0.06, 0.0, 0.01), bits)
     assert (main, h1, offset) == pytest.approx((0.14, 0.06, 0.01), abs=1e-9)
+
+
+def test_threshold_eye_of_known_channel():
+    bits = prbs7(127)
+    samples = synthetic_channel(bits, 0.140, 0.060, 0.020)
+    eye = measure.threshold_eye(samples[1:], bits[1:], bits[:-1], 0.060, -0.060)
+    assert eye == pytest.approx(2 * (0.140 - 0.020), abs=1e-9)
+    half = measure.threshold_eye(samples[1:], bits[1:], bits[:-1], 0.030, -0.030)
+    assert half == pytest.approx(2 * (0.140 - 0.030 - 0.020), abs=1e-9)
+
+
+def test_threshold_eye_ignores_a_common_offset():
+    bits = prbs7(127)
+    samples = synthetic_channel(bits, 0.140, 0.060, 0.020)
+    eye = measure.threshold_eye(samples[1:], bits[1:], bits[:-1], 0.075, -0.045)
+    assert eye == pytest.approx(2 * (0.140 - 0.020), abs=1e-9)
+
+
+def test_swapped_thresholds_shrink_the_eye():
+    bits = prbs7(127)
+    samples = synthetic_channel(bits, 0.140, 0.060, 0.020)
+    right = measure.threshold_eye(samples[1:], bits[1:], bits[:-1], 0.060, -0.060)
+    swapped = measure.threshold_eye(samples[1:], bits[1:], bits[:-1], -0.060, 0.060)
+    assert swapped == pytest.approx(2 * (0.140 - 0.120 - 0.020), abs=1e-9)
+    assert swapped < right - 0.2
+
+
+def test_threshold_eye_without_dfe():
+    bits = prbs7(127)
+    samples = synthetic_channel(bits, 0.140, 0.060, 0.020)
+    eye = measure.threshold_eye(samples[1:], bits[1:], bits[:-1], 0.010, 0.010)
+    assert eye == pytest.approx(2 * (0.140 - 0.060 - 0.020), abs=1e-9)
+
+
+def test_threshold_eye_takes_the_worst_in_either_order():
+    samples = np.array([0.20, 0.05, -0.15, -0.03])
+    bits = np.array([1, 1, 0, 0])
+    previous = np.array([0, 1, 1, 0])
+    forward = measure.threshold_eye(samples, bits, previous, 0.0, 0.0)
+    backward = measure.threshold_eye(samples[::-1], bits[::-1], previous[::-1], 0.0, 0.0)
+    assert forward == pytest.approx(0.08) and backward == pytest.approx(0.08)
+
+
+def test_threshold_eye_rejects_garbled_input():
+    bits = np.array([1, 0, 1, 0])
+    with pytest.raises(measure.MeasurementError):
+        measure.threshold_eye([0.1, -0.1, 0.1], bits, bits, 0.0, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.threshold_eye([0.1, -0.1, 0.1, -0.1], bits, [1, 0, 2, 0], 0.0, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.threshold_eye([0.1, -0.1, np.nan, -0.1], bits, bits, 0.0, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.threshold_eye([0.1, 0.1, 0.1, 0.1], np.ones(4, dtype=int), bits, 0.0, 0.0)
 
 
 def test_eye_needs_both_values():
