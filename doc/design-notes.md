@@ -213,6 +213,33 @@ thermometer enables there rise through four-high pfet stacks and settled about 6
 so an update still moved the next edge. The stacks were widened by their depth and the register outputs made
 stronger. The ss sweep now gives 3.3 degrees (pi bench).
 
+### Gray conversion ahead of the code register
+
+The first interpolator converted the binary code to Gray code ahead of its register, so the register stored
+the Gray code of whatever binary value sat on its pins at the edge. A 31 to 32 step whose bit 5 arrived after
+the edge loaded code 0 and gave theta an edge 484 ps early. The logic now sends Gray code, one code at each
+word clock edge, and the register takes it as it is, so a change across the edge loads the old or the new code.
+pi_glitch steps one Gray code at a time, 80 times back and forth across each of 15/16, 31/32, 47/48 and 63/0,
+with the change moving 25 ps against the bench clock at each step, and counts pulses narrower than 300 ps of
+any height on both outputs. It reads 0 at tt, ss and ff. A copy of the old cell driven with binary codes whose
+bit 5 switched 200 ps late counted 27 at tt over the 15/16 and 31/32 sweeps. Driven with all bits switching
+together, the same copy counted 0.
+
+### Code steps against the moving register edge (open)
+
+The register edge moves one code each time the register loads, so against the output edge itself the change
+times of pi_glitch are 42 to 46 ps apart near the sampling instant at tt and ff, and up to 55 ps at ss. A sweep
+of 12.5 ps or less would close that, at about twice the 25 to 31 minutes a corner that the bench takes now.
+
+### Clock loads of the phase tables
+
+The pi bench loaded each data output with 40 fF, while theta drives a slicer pair, the deserializer and the
+wires in the lane. The outputs now drive their real next stages (slicers, select muxes, the divider), with
+capacitors that draw the measured charge of the trim DACs and deserializer flops, about 81 fF on theta and
+33 fF on each edge output. At tt the data delay at code 0 grew from 484.5 to 496.3 ps and the edge delay fell
+from 479.6 to 478.5 ps, a 13 ps change of the data-to-edge skew. INL moved from 3.0 to 3.1 degrees (data) and
+from 3.4 to 3.5 degrees (edge).
+
 ### Parameterised helper subcircuits
 
 2000 devices in a parameterised helper subcircuit took 61 s to expand against 3.8 s without parameters, so
@@ -238,6 +265,38 @@ Every ngspice run of the lane bench gets that setting in a .spiceinit of its own
 The first lane bench swept each interpolator code for four periods over 260 ns, with slicers as clock loads,
 and the run had not finished after ten minutes. The lane bench now runs the pi bench's own sweep, one code a
 period, and reads it with the same code as the pi bench.
+
+### Cost of the lane deck
+
+Each corner's lane deck held 4.6 GB and took over 20 CPU minutes for about 195 bits. A `.save` of the vectors
+that the bench reads brought the peak to 3.56 GB, and the CPU time did not move. Short decks of 10 ns at tt
+with the same 4538 kit transistors showed where the rest goes.
+
+| deck, 10 ns at tt | CPU s | peak MB |
+| --- | --- | --- |
+| lane as it runs | 216 | 3584 |
+| bypass=1 | 189 | 3584 |
+| method=gear | 225 | 3584 |
+| maximum step 40 ps | 194 | 3584 |
+| interpolators replaced by ideal clocks (study only) | 99 | 1544 |
+| deserializer and divider removed (study only) | 151 | 2709 |
+
+Device evaluation takes the time, at about 4.2 Newton iterations a time point, and the interpolators take
+about half of it. The kit's per-instance model expansion takes about 0.8 MB a transistor, so the interpolators
+hold about 2.0 GB and the deserializer about 0.9 GB. No ngspice setting found lowers that. Bypass saved a fifth
+of the CPU time but moved the sampling instants by up to 2.7 ps and the eye by 1.6 mV, gear was slower, and a
+40 ps maximum step added rejected steps, so none of them was kept. The lane now prints cpu_s_per_bit and
+peak_memory_mb of its own whole-lane run (8.2 CPU s a bit and 3557 MB at tt on a loaded machine, before the
+front-end repairs).
+
+### Edge check that cannot see an edge clock at the data centre
+
+A sign check of each edge sample at its own clock crossing cannot catch an edge clock that sits at the data
+centre, because a slicer always agrees with the signal at its own instant. The lane therefore also places each
+edge clock crossing against the middle of its two data sampling instants, and a crossing more than a quarter
+UI from it counts every edge sample as an error. The sign check then catches samples taken away from the
+measured crossing, such as a slicer clocked from the wrong net. On the first lane it judged only 4 transitions
+at tt and ss and none at ff, because few transitions lie more than 40 mV from zero at the edge instant.
 
 ### Slicer decision memory in the trip runs
 
