@@ -34,18 +34,21 @@ comes later.
      - Calibration judged activity on the slicer under search, whose own noise toggles it near its trip point,
        so calibration restarted forever on many seeds.
      - Edge slicers are trimmed first, and one is parked 8 LSB from its trip point as the activity watch.
-     - Logic bench case with a slicer within 1 mV of a code boundary. Not yet run (no logic yet).
+     - Logic bench case boundary: the even edge slicer 0.5 mV from a code boundary with 1 mV rms noise
+       finishes calibration in 3.6 us with no step repeated.
    * - DR4
      - high
      - With the far end idle, edge residuals of opposite sign make every vote agree and the frequency register
        drifts away from the retained value.
-     - Hold both CDR registers while the words fully alternate. See also review case 2 below.
-     - Model wake bench and logic bench idle case. Not yet run.
+     - Replaced by DR19. Idle is told by amplitude, and the phase keeps adding the held frequency.
+     - Logic bench case idle_wake (far end idle while tracking, data back 10 us after the wake command), and
+       the model bench's wake with the far end returning 10 us after the command.
    * - DR5
      - high
      - A gear shift hands the wide gear's limit cycle to the narrow gear, and wake settles in 3 to 9 us.
      - Load the 64-cycle mean frequency at the shift and step Kp down. Wake halves Kp every 8 cycles.
-     - Model rows train and wake, logic bench gear-shift case. Not yet run.
+     - Model rows train and wake, logic bench cases shift_plus and shift_minus with the assertion on the
+       votes after each shift. No case catches a shift that keeps the wide gear's frequency (design notes).
    * - DR6
      - medium
      - Half-period retiming from the edge clocks never lands on theta, so edge samples slip a period.
@@ -56,7 +59,7 @@ comes later.
      - A sending far end reaches about 70 mV at the CTLE output through the mute, and out-of-band gaps are
        shorter than calibration.
      - Calibration needs 5 us of far-end idle, watched by the parked slicer. A disturbed step is repeated.
-     - Logic bench case with far-end bursts during calibration. Not yet run.
+     - Logic bench case bursts: two 200 ns bursts repeat two steps, and calibration ends in 4.0 us.
    * - DR8
      - medium
      - INL of both interpolators adds, and two interpolators that each meet 15 degrees can cost 50 mV of eye.
@@ -92,11 +95,9 @@ arithmetic. Each is kept here with its state.
        can then show code 0 for a moment, and the output gets a runt or an extra edge.
      - The code is registered inside the interpolator on its own output clock, so the mixer sees one clean
        code step.
-     - Fixed. The code is converted to Gray code and registered on the interpolator's own output, so a
-       one-code step changes one register bit. The pi_glitch bench steps the code by one and two codes
-       through 15/16, 31/32, 47/48 and the wrap, with each step's bits spread over 200 ps, and counts 0 runts
-       or extra edges at tt, ss and ff (``signoff sim signoff/rx.toml pi_glitch``). No row reads it, so the
-       sign-off run does not run it. A copy of the cell without the register counted 7 at tt.
+     - Fixed, then changed by DR14. The logic sends Gray code, one code at each word clock edge, and the cell
+       registers it as it is. pi_glitch reads 0 runts at tt, ss and ff (``signoff sim signoff/rx.toml
+       pi_glitch``).
    * - R2
      - Trimmed edge slicers with small residuals of opposite sign and 1 mV of noise rarely give 16 unanimous
        words, so the idle hold never engages and the frequency register drifts by about 3000 ppm before data
@@ -104,24 +105,126 @@ arithmetic. Each is kept here with its state.
      - While words fully alternate, ignore the votes and keep the retained frequency, with no unanimity
        condition. Restart the Kp steps at the first word that does not alternate. The wake bench gets a case
        with late data.
-     - Not built yet (logic). Listed in the pending list.
+     - Replaced by DR19, because the alternation rule froze the loop on D10.2 data. Idle is told by amplitude
+       through the +h1 slicers. Logic bench cases idle_wake, d10_track and d10_cold.
    * - R3
      - The 16 kohm divider charges the two 10 nF coupling capacitors with a 72 us time constant, so
        calibration and training start before the input common mode has settled.
      - The termination precharges its centre tap through a low resistance while mute is high.
-     - Fixed in part. An 18 ohm switched divider precharges the coupling capacitors while mute is high. The
-       termination_precharge bench starts from discharged capacitors and settles within 10 mV in 4.5 us at
-       ss. The bench's own 50 ohm per side keeps even an ideal precharge above 1.77 us, so the sequencer must
-       hold mute for 4.5 us before calibration. That rule waits for the logic and is in the pending list.
+     - Fixed. A 6.5 ohm switched divider drives the centre tap while mute is high, and termination_precharge
+       settles from discharged capacitors in 5.35 us at ss. The sequencer holds mute for 6 us (register
+       precharge_us), and the logic bench's cold cases show mute held 6.2 us before calibration.
    * - R4
      - With the typical budget every h1 code from 0 to 80 mV is error-free in 2000 bits, so a search that
        keeps the first best score returns h1 = 0 with a third of the margin.
      - The search must reach errors on both sides of the clean range and take its middle, and the code found
        is checked against the model's h1 at each corner.
-     - Not built yet (logic and model). Listed in the pending list.
+     - Fixed in the logic. The h1 search steps outward from code 0 to the first code with errors on each side
+       and takes the middle. On the typical model set it finds -10 to 24 and takes 7 (model h1 46.6 mV, 7.8
+       codes). The model bench prints the range beside the pulse run's h1 at each corner.
    * - R5
      - A far end that stays idle after calibration lets the sequencer train on all-zero bits, which a
        self-synchronising checker counts as error-free.
      - Start acquisition only after activity is detected, and count an all-zero word as errors. The logic
        bench gets a long-idle case.
-     - Not built yet (logic). Listed in the pending list.
+     - Fixed. Logic bench case late_data: 50 us of idle after calibration, never trained, trained 44.6 us after
+       data arrives.
+
+Review of the first lane
+------------------------
+
+The first lane was reviewed by reading its netlists, benches and measurement code, by a CI run, by an AC probe
+of the front end and by a short transient of the slicer path, all at tt. The changed plan was read once more
+afterwards, and the lane was also run with an independently written channel of the same loss. The findings
+and their state are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - DR11
+     - high
+     - The CTLE gave main 215 mV, h1 5 mV and h2 -10 mV at tt, so the DFE had nothing to cancel, swapped trim
+       codes still gave 0 errors, and the eye used a fitted h1. The conditional eye's edges lay beyond the
+       DAC's +-124 mV.
+     - Degeneration 266 ohm, loads 160 ohm, trim reference 32 uA (about 8 mV a code). The lane's eye is the
+       margin of the thresholds that the DACs apply, chosen by the decided previous bit.
+     - The lane prints main_mv, h1_mv, eye_mv and eye_nodfe_mv at every corner. The test of the threshold eye
+       with swapped thresholds sees the eye shrink from 240 to 0 mV.
+   * - DR12
+     - medium
+     - The mute and precharge switches put 584 fF on each pad.
+     - Precharge through the centre tap, a 40 um mute for calibration alone.
+     - frontend_ac prints pad_cap_ff (80 to 85 fF) and return_loss_db (-27.1 dB at tt, -20.7 dB at ss).
+       termination_precharge settles in 5.35 us at ss.
+   * - DR13
+     - high
+     - The SR latch loaded the StrongARM outputs by its stored bit, a decision memory of -8.3 to +8.6 mV.
+     - Two equal inverters on each StrongARM output inside the slicer.
+     - slicer_memory prints 0.04, 0.04 and 0.12 mV at tt, ss and ff. The offset row.
+   * - DR14
+     - high
+     - The Gray conversion ahead of the interpolator register could load code 0 on a 31 to 32 step.
+     - Gray code from the logic, registered as it is.
+     - pi_glitch, 0 runts at tt, ss and ff. A copy with the old conversion and bit 5 late counted 27 at tt.
+   * - DR15
+     - medium
+     - The phase tables were measured with about half of the lane's clock load.
+     - pi.sp loads each output with its real next stages.
+     - pi rows. The data delay moved 12 ps at tt.
+   * - DR16
+     - medium
+     - The edge check judged only samples between equal bits, so a misplaced edge clock passed.
+     - Transition samples clear of 40 mV are judged by sign, and an edge clock more than a quarter UI from the
+       middle of its two data instants counts every sample.
+     - Row edge_alignment. Tests with the edge clock half a UI off either way fail.
+   * - DR17
+     - medium
+     - Each lane deck held 4.6 GB and took over 20 CPU minutes.
+     - ``.save`` of the read vectors. No change of tolerance or method left the figures in place.
+     - The lane prints cpu_s_per_bit and peak_memory_mb. The memory fell to 3.56 GB, the CPU time did not.
+   * - DR18
+     - high
+     - Inverters ahead of a NAND latch hold both inputs low through precharge and force both outputs high.
+     - Two inverters a side, so the latch inputs rest high.
+     - slicer_memory reads each decision after the precharge, slicer_path, and the lane rows.
+   * - DR19
+     - high
+     - A hold on fully alternating words freezes the loop on D10.2, and a cold start on D10.2 never acquires.
+     - Idle told by amplitude through the +h1 slicers, and the phase keeps adding the held frequency.
+     - Logic bench cases d10_track and d10_cold. The logic fault brings back the old rule and is caught.
+   * - DR20
+     - medium
+     - The CTLE's peaking range still held the tuning that removed h1.
+     - Peaking chosen for the largest DFE-corrected eye with h1 left to the DFE.
+     - The lane prints main_mv and h1_mv at every corner.
+   * - DR21
+     - medium
+     - A fixed 21-code h1 sweep cannot span the clean range, and a large LSB breaks the offset row.
+     - Outward search to the first error on each side, LSB at most 10 mV.
+     - The model bench's h1 search at every corner, the offset row.
+   * - DR22
+     - medium
+     - A two-code Gray step can load a code outside the step.
+     - One code at each word clock edge.
+     - The model's code-step check on every run, and the logic's assertion.
+   * - DR23
+     - low
+     - Calibration is 18 sequential steps, longer than the plan's 4 us.
+     - Vote length chosen to end within the far end's idle.
+     - Logic bench cold cases, calibration in 3.6 to 4.0 us.
+   * - DR24
+     - low
+     - The common-mode time constant needs more than a 5 us precharge.
+     - A 6 us precharge step.
+     - termination_precharge at ss (5.35 us), the sequencer's 6 us.
+   * - DR25
+     - low
+     - The channel's return loss is 10.4 to 15.6 dB from 0.1 to 1 GHz, so its own reflections add ISI.
+     - Fit the ladder for at least 20 dB up to 2 GHz.
+     - Not done yet. Listed in the pending list.
