@@ -332,6 +332,39 @@ sigma of 10.9 mV against the plan's 8 mV. The circuits before the buffers gave 1
 so the StrongARM pair and its integration nodes set it. The trim DAC's 31 codes of about 8 mV still reach
 three sigma past both edges of each conditional eye. Widening the pair would lower it but moves the trim step.
 
+## Offset bench
+
+### Residual of one trim step
+
+The calibration keeps the largest code that still decides 1, so it leaves each trip point between zero and
+one step below zero, and nearly every residual of the offset bench is negative. On tt sample 4 the odd edge
+slicer's step from code 1 to 2 is 9.8 mV at the CTLE output, and at code 2 it trips at +0.3 mV, so the search
+keeps code 1 and leaves -10.4 mV (hand-run deck with the sample's header and netlist). The worst residuals of
+five samples a corner were 10.46, 9.30 and 9.00 mV at tt, ss and ff. The row holds while the largest step at
+the CTLE output stays below about 12 mV.
+
+### Trip judged at the sampling instant
+
+The first check sorted decisions by the CTLE output at each clock edge. After each stir the CTLE's peaking
+tail moved that output by about 4 mV at 450 ps, so the decisions did not sort and the run stopped with
+"samples do not cross" at tt. The check now bisects the driver level and refers the trip to the CTLE output
+through the settled low-frequency gain (0.30 to 0.34).
+
+### Conditional trips that differ (open)
+
+Each slicer is bisected twice, once after a stir above its level and once after a stir below it, and the trip
+is the mean of the two. With a 40 mV stir ss sample 1 put one trip outside the +-48 mV sweep, because the two
+trips sat 13 to 14 mV apart at the CTLE output, so the stir is now 16 mV and the sweep +-64 mV. The two
+conditional trips still differ by 0.6 to 11.5 mV on the buffered slicer, while slicer_memory reads 0.04 mV.
+The CTLE's tail after the stir and decision-dependent kickback into the shared CTLE outputs are the likely
+causes. Neither was isolated by a run. The mean is not biased by either to first order.
+
+### Cost of a sample (open)
+
+A sample takes 330 to 495 CPU s, because the circuit runs at 1.3 to 2.2 CPU s a ns and the 18 search steps and
+the check need about 160 ns. The ten samples at three corners therefore cost about three CPU hours of every
+sign-off run. A vote of one decision, a coarser bisection and a single conditional trip were not tried.
+
 ## Logic and model
 
 ### Select latch race in the model
