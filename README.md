@@ -1,9 +1,10 @@
 # hornbill-rx
 
-hornbill-rx is a 2 Gb/s NRZ receiver lane for SKY130 at 1.8 V. It takes a serial line at the pads and hands
-10 data bits and 10 edge bits at 200 MHz to the link logic, for a storage host link that must leave idle and carry
-data again within microseconds. The lane is half rate, with a one-tap loop-unrolled DFE and a bang-bang CDR that
-steers two CMOS phase interpolators over 1 GHz quadrature clocks from the bench.
+hornbill-rx is a 2 Gb/s NRZ receiver lane for SKY130 at 1.8 V. It takes a serial line at the pads and hands a
+20-bit word at 100 MHz to a storage host link that must leave idle and carry data again within microseconds.
+The lane is half rate, with a one-tap loop-unrolled DFE and a bang-bang CDR that steers two CMOS phase
+interpolators over 1 GHz quadrature clocks from the bench. Its 100 MHz logic calibrates the six slicers, finds
+the DFE threshold, runs the CDR loop filter and sequences reset, training, idle and wake.
 
 Three choices shape it:
 
@@ -17,69 +18,93 @@ Three choices shape it:
 ```
  bench driver --10 nF--channel (RLGC ladder + T line)--+ padp/padn (200 fF pad and ESD)
                                                        |
-    termination (2 x 50 ohm res_high_po, CM, mute) ----+
+    termination (2 x 50 ohm res_high_po, centre-tap precharge, mute) 
                                                        |
                                  ctle (degenerated NMOS pair)
                                                        |  ctle outputs, where the eye is measured
       +---------------+---------------+----------------+---------------+
   even +h1/-h1    odd +h1/-h1     even edge        odd edge
   slicer_pair     slicer_pair     edge_slicer      edge_slicer
-  (2 slicers, 2 trim DACs, 2 SR latches, select mux with select latch)
+  (2 buffered StrongARMs, 2 trim DACs, 2 SR latches, select mux with select latch)
       |   each mux selects on the other phase's bit     |
-      +---------------+--------- deserializer (4 x 1:5) + divider --> data[9:0] edge[9:0] word_clock
+      +---------------+--------- deserializer (4 x 1:5) + divider --> word_data[9:0] word_edge[9:0] word_clock
  ck0/90/180/270 (bench, 1 GHz) --> data interpolator --> theta, theta+180 (data slicers)
                                --> edge interpolator --> theta+90, theta+270 (edge slicers), 16 codes later
+                                          ^ dcode, ecode (Gray)      | 200 MHz words
+ rx_logic (SystemVerilog, 100 MHz): word_step, cdr_filter, offset_calibration, h1_search, prbs7,
+   sequencer, registers  --> six trim codes, mute, force_select, force_value, 20-bit word at 100 MHz
 ```
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads), not from
-an extracted layout and not from the model. The run that made each figure is named beside it.
+Figures marked schematic come from transistors with junction areas and estimated wire loads, not from an
+extracted layout. Figures marked model come from the real-number model with the logic closed around it. The
+run that made each figure is named beside it. `signoff sim` runs are `signoff sim signoff/rx.toml BENCH
+--corner X`.
 
-The figures come from the sign-off run that `make check` makes (`signoff run signoff/rx.toml`), except where a
-row names `signoff sim`.
+### Transistor lane and blocks
 
-| figure | tt | ss | ff | limit | run |
+| figure | tt | ss | ff | limit | source and run |
 | --- | --- | --- | --- | --- | --- |
-| PRBS7 bit errors, transistor lane | 0 | 0 | 0 | 0 | lane |
-| bits compared after settling | 140 | 140 | 140 | at least 127 | lane |
-| edge samples between equal bits that differ from them | 0 | 0 | 0 | 0 | lane |
-| DFE-corrected vertical eye at the CTLE output (mV) | 370 | 427 | 300 | at least 80 at ss | lane |
-| energy per bit, clock buffers included (pJ) | 8.58 | 6.91 | 10.83 | at most 25 at tt | lane |
-| CTLE pulse main cursor / h1 (mV) | 215 / 5 | 261 / 15 | 177 / 4 | | lane |
-| 20 mV resolved into the selected output (ps) | | 509 | 296 | at most 750 at ss | slicer_path |
-| mux-to-mux select delay (ps) | | 302 | 174 | at most 350 at ss | slicer_path |
-| hold margin of the selected output (ps) | | 224 | 121 | at least 0 at ff | slicer_path |
-| data interpolator INL (degrees) | 3.00 | 3.27 | 4.25 | at most 15 | pi |
-| edge interpolator INL (degrees) | 3.43 | 3.08 | 4.18 | at most 15 | pi |
-| smallest phase step, data / edge (degrees) | 4.42 / 4.27 | 4.50 / 4.10 | 3.83 / 3.09 | at least 0 | pi |
-| interpolator output runts and extra edges in code steps | 0 | 0 | 0 | | `signoff sim ... pi_glitch` |
+| PRBS7 bit errors | 0 | 0 | | 0 | schematic, `signoff sim` lane |
+| bits compared after settling | 140 | 140 | | at least 127 | same |
+| edge errors (equal bits, transition sign, clock placement) | 0 | 0 | | 0 | same |
+| DFE-corrected eye at the CTLE output, applied thresholds (mV) | 264.4 | 287.5 | | at least 80 at ss | same |
+| the same samples against the offset threshold alone (mV) | 219.1 | 226.0 | | | same |
+| CTLE pulse main cursor / h1 (mV) | 154.2 / 26.7 | 170.1 / 35.2 | 148.3 / 20.4 | | same (ff from the front-end pulse deck) |
+| energy per bit, clock buffers included (pJ) | 9.18 | 7.68 | | at most 25 at tt | same |
+| CPU s a bit / peak memory of the lane deck (MB) | 6.80 / 3592 | 6.92 / 3592 | | | same |
+| worst residual offset of six slicers after trim (mV) | 10.46 | 9.30 | 9.00 | at most 12 | schematic, offset bench, samples 1 to 10 |
+| slicer decision memory band (mV) | 0.04 | 0.04 | 0.12 | plan at most 2 | schematic, `signoff sim` slicer_memory |
+| 20 mV resolved into the selected output (ps) | | 498.7 | 288.9 | at most 750 at ss | schematic, `signoff sim` slicer_path |
+| mux-to-mux select delay (ps) | | 301.3 | 174.5 | at most 350 at ss | same |
+| hold margin of the selected output (ps) | | 224.0 | 120.4 | at least 0 at ff | same |
+| data / edge interpolator INL (degrees) | 3.08 / 3.54 | 3.26 / 3.08 | 4.59 / 4.55 | at most 15 | schematic, `signoff sim` pi |
+| smallest phase step, data / edge (degrees) | 4.48 / 3.92 | 4.29 / 4.39 | 3.50 / 2.46 | at least 0 | same |
+| interpolator runts in one-code Gray steps | 0 | 0 | 0 | | schematic, pi_glitch (45 minute limit) |
+| pad capacitance of termination and CTLE (fF) | 82.4 | 84.5 | 80.0 | plan at most 100 | schematic, `signoff sim` frontend_ac |
+| differential return loss at 1 GHz (dB) | -27.1 | -20.7 | -20.8 | | same |
+| CTLE peaking at 1 GHz over DC (dB) | 6.46 | 6.27 | 6.84 | | same |
+| input common mode settled from discharged coupling capacitors (us) | 4.81 | 5.35 | 4.32 | sequencer waits 6 | schematic, `signoff sim` termination_precharge |
+
+The lane's codes at these runs come from the first-cut calculation in the lane bench (pulse response,
+interpolator tables and slicer trip points at the same corner). A short transistor run proves no low error rate,
+so the lane figures give the bits simulated. At ff the lane was not rerun after the front-end repairs, and the
+sign-off run in CI gives its figures. The offset bench ran ten fixed-seed samples a corner, five of them through
+`signoff sim signoff/rx.toml offset --samples 5` and five with the same bench and seeds 6 to 10.
 
 | figure | value | run |
 | --- | --- | --- |
 | channel insertion loss at 1 GHz | 14.71 dB (limit at least 14 dB) | channel, tt |
 | channel pulse response against the inverse FFT of its S21 | 0.063% of the peak | channel, tt |
-| CTLE peaking at 1 GHz over DC | 9.44 dB | `signoff sim signoff/rx.toml frontend_ac --corner tt` |
-| termination, differential | 99.96 ohm | same |
-| input common mode settled from discharged coupling capacitors | 4.5 us at ss | `signoff sim signoff/rx.toml termination_precharge --corner ss` |
+| termination, differential | 99.96 ohm at tt, 117.05 at ss, 84.69 at ff | frontend_ac |
 
-The sign-off run ends in SIGNOFF OPEN, and the CI run that made these figures took 1220 s on 8 cores. The
-corrected eye is judged on the schematic, while the specification binds it with extracted slicers, so the
-slicer-pair layout stays in the pending list. No model, logic or flow figure exists yet.
+### Logic on the model
+
+| figure | value | limit | source and run |
+| --- | --- | --- | --- |
+| failed checks of the logic bench | 0 | 0 | model, typical set, `signoff sim` logic |
+| bits checked by the logic bench | 43768 | | same |
+| calibration fault flagged (slicer beyond the DAC's reach) | 1 | at least 1 | same |
+| unknown outputs after reset | 0 | 0 | Icarus, `signoff sim` reset |
+| cold training at +-1000 ppm (worse sign) | 56.58 us | at most 100 us | model, typical set, `scripts/model_run.py` |
+| wake from the worst of eight phases, far end back 10 us after the command | 0.047 us | at most 2 us (stretch 0.5) | same |
+| errors in 1e6 bits at 1000 ppm, narrow gear | 0 | 0 | same, an estimate with 2 ps rms jitter and 1 mV rms slicer noise |
+
+The model rows of the specification take the model's parameters from block runs at each corner. That bench is
+not joined to the lane script yet, so the figures above come from the model's hand-written typical parameter set
+(tests/cases/model_typical.txt) and the rows train, wake, ber_errors and ber_bits stay in the pending list.
 
 ![Eye at the CTLE output](doc/figures/eye_tt.png)
 
 ![Channel loss](doc/figures/channel_loss.png)
 
-A short transistor run proves no low error rate: the lane figure counts the bits that were simulated. The
-lane's codes come from a first-cut calculation in the lane bench (pulse response, interpolator tables and slicer
-trip points measured at the same corner), because the training logic and the model do not exist yet.
-
 ## Getting started
 
-You need ngspice 45, Python 3 with pip, GNU make, and `signoff`, the project's sign-off command, which must be
-on your PATH. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN,
-because the rows and parts listed in signoff/pending are not met or not built yet.
+You need ngspice 45, Python 3 with pip, GNU make, Verilator 5, Icarus Verilog 13, and `signoff`, the project's
+sign-off command, which must be on your PATH. Only a run whose last line reads SIGNOFF PASS is signed off.
+Today the run ends in SIGNOFF OPEN, because the rows and parts listed in signoff/pending are not met or not
+built yet.
 
 Two commands do all the set-up on a fresh machine and run the work:
 
@@ -90,8 +115,95 @@ make check           # the tests, the whole sign-off run, and the list of open i
 
 `make lane` installs the Python packages it needs, measures the blocks at the corner, computes the codes, runs
 the whole transistor lane with one PRBS7 period after settling, and prints the errors, the bits compared, the
-edge errors, the eye at the CTLE output, the energy per bit and the codes. `make figures` redraws the channel
-loss plot and the eye plot from the last typical-corner lane run.
+edge errors, the eye at the CTLE output against the applied thresholds, the energy per bit, the codes and the
+lane deck's CPU time and memory. `make figures` redraws the channel loss plot and the eye plot from the last
+typical-corner lane run.
+
+### Run cost
+
+The sign-off run is the longest part of CI. These are the costs of each bench a corner or sample, measured on
+this 8-core machine while other runs shared it.
+
+| bench | runs in a sign-off | CPU a run | peak memory |
+| --- | --- | --- | --- |
+| lane (block runs and the whole transistor lane) | 3 | 45 to 50 min (lane deck 16 min, interpolator tables 11 min) | 3.6 GB |
+| offset | 30 samples | 5.5 to 8 min | 0.7 GB |
+| pi | 3 | 10 to 12 min | 2.3 GB |
+| slicer_path | 2, and 1 for the circuit fault | 6 min | 0.7 GB |
+| logic (Verilator build 2.5 min) | 1, and 1 for the logic fault | 3 min | 0.9 GB |
+| reset, channel | 1 each | under 1 min | |
+
+The whole sign-off run therefore takes about 8 CPU hours, more than the 30 minutes that CI aims at on 8 cores.
+The offset samples and the lane's interpolator tables cost the most.
+
+## Logic
+
+The logic is synthesisable SystemVerilog in rtl/, one module a file, with the top rx_logic. Signals named
+`word_*` run on the 200 MHz word clock and `logic_*` on the 100 MHz logic clock, which the logic divides from the
+word clock. Each domain has its own reset, asserted asynchronously and released synchronously.
+
+| port | direction | width | domain |
+| --- | --- | --- | --- |
+| reset_n | in | 1 | asynchronous, active low |
+| word_clock | in | 1 | word (200 MHz) |
+| word_data, word_edge | in | 10 each | word, read at the falling edge, bit 0 earliest |
+| dcode, ecode | out | 6 each | word, Gray code, one step at each falling edge, ecode 16 codes after dcode |
+| epcode, emcode, opcode, omcode, eecode, oecode | out | 6 each | logic, sign (bit 5, 1 raises the threshold) and magnitude |
+| mute, force_select, force_value | out | 1 each | logic |
+| logic_clock | out | 1 | word_clock divided by two |
+| logic_word | out | 20 | logic, bit 0 earliest |
+| logic_trained | out | 1 | logic |
+| logic_address, logic_write, logic_write_data | in | 5, 1, 16 | logic |
+| logic_read_data | out | 16 | logic, combinational |
+
+The sequencer holds mute for the precharge time, calibrates the six slicers by successive approximation (the
+edge slicers first, then the +h1 and the -h1 pairs with the select forced, one slicer parked 8 codes off as the
+activity watch), waits for activity, acquires in the wide gear, shifts to the narrow gear with the 64-cycle mean
+frequency, searches h1 outward from code 0 to the first errors on each side, confirms and tracks. Idle is told
+by amplitude: one word read through the +h1 slicers alone is all zeros while the far end is idle, and still
+alternates on D10.2 data.
+
+| address | field | bits | reset | access |
+| --- | --- | --- | --- | --- |
+| 0x00 | auto_start | 0 | 1 | RW |
+| 0x00 | start, idle and wake commands | 1, 2, 3 | 0 | write 1 for a one-cycle pulse |
+| 0x00 | pattern_out (logic_word carries the PRBS7 generator) | 4 | 0 | RW |
+| 0x00 | clear_errors | 5 | 0 | write 1 for a one-cycle pulse |
+| 0x01 | wide_kp_shift, wide_ki_shift | 2:0, 6:3 | 0, 7 | RW |
+| 0x01 | narrow_kp_shift, narrow_ki_shift | 9:7, 13:10 | 3, 9 | RW |
+| 0x02 | precharge_us, calibration_timeout_us | 7:0, 15:8 | 6, 20 | RW |
+| 0x03 | activity_timeout_us | 15:0 | 1000 | RW |
+| 0x04 | acquire_us, h1_timeout_us | 7:0, 15:8 | 3, 100 | RW |
+| 0x05 | wake_timeout_us | 15:0 | 200 | RW |
+| 0x06 | vote_cycles, dwell_cycles | 7:0, 15:8 | 16, 100 | RW |
+| 0x07 | h1_initial (signed) | 5:0 | 6 | RW |
+| 0x10 | state, fault_code | 3:0, 7:4 | 0 | RO |
+| 0x10 | trained, locked, hold, narrow, calibration fault | 8 to 12 | 0 | RO |
+| 0x11 | slicer faults (even +h1, even -h1, odd +h1, odd -h1, even edge, odd edge) | 5:0 | 0 | RO |
+| 0x11 | steps repeated | 15:8 | 0 | RO |
+| 0x12 | data code (binary), h1 code (signed) | 5:0, 13:8 | 0 | RO |
+| 0x13 | epcode, emcode | 5:0, 13:8 | 0 | RO |
+| 0x14 | opcode, omcode | 5:0, 13:8 | 0 | RO |
+| 0x15 | eecode, oecode | 5:0, 13:8 | 0 | RO |
+| 0x16 | h1 upper and lower edges (signed) | 5:0, 13:8 | 0 | RO |
+| 0x17 | phase register | 15:0 | 0 | RO |
+| 0x18 | frequency register bits 17:2 (2^-12 codes a cycle) | 15:0 | 0 | RO |
+| 0x19 | PRBS error count (saturating) | 15:0 | 0 | RO |
+
+Every register is in the logic clock domain. States: 0 stop, 1 precharge, 2 calibrate, 3 wait for activity,
+4 acquire, 5 shift, 6 h1 search, 7 confirm, 8 track, 9 idle, 10 wake, 15 fault. Fault codes: 1 calibration out
+of reach, 2 calibration time-out, 3 no activity, 4 shift time-out, 5 no clean h1 code, 6 h1 time-out, 7 errors
+while confirming, 8 wake time-out.
+
+## Model
+
+The model in model/ is SystemVerilog with real numbers and the digital ports of rx_lane. The CTLE output at each
+sampling instant is the sum of the sent symbols times the pulse response at that instant less their launch
+times. Each slicer decides against its trip point plus the DAC step of its code plus seeded Gaussian noise, each
+interpolator is its measured phase table with 2 ps rms of seeded jitter, and the muxes, latches, divider and
+deserializer follow the netlists bit for bit. The far end (model/far_end.sv) sends PRBS7, D10.2 or idle at a
+frequency offset. scripts/model_params.py reads and writes the parameter file, and scripts/model_run.py builds
+the model bench with Verilator and runs its scenarios.
 
 ## Repository
 
@@ -99,9 +211,12 @@ loss plot and the eye plot from the last typical-corner lane run.
 | --- | --- |
 | circuits/ | one block a file, hand-written SPICE with the reason for each size beside the device |
 | channel/ | the channel model (host trace and 1 m cable) and the link with coupling capacitors and pads |
-| benches/ | ngspice decks and the lane bench script |
-| scripts/ | Python measurement code (PRBS, bit comparison, eye, energy, pulse against FFT, phase tables) |
-| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
+| benches/ | ngspice decks and the lane, offset, logic and reset bench scripts |
+| rtl/ | the logic, synthesisable SystemVerilog |
+| model/ | the real-number model of the lane and the far end |
+| tb/ | the logic bench, the model bench and the reset test |
+| scripts/ | Python measurement, model and build code |
+| tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review table, design notes and figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 
