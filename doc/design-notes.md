@@ -404,3 +404,22 @@ logic's reset load is itself a step of more than one code.
 `$isunknown` of a concatenation always returned 1, and function arguments named `before` or `after` are a
 syntax error. The logic and model avoid all four. The 1e6-bit run took 1534 CPU s in Icarus and 14.8 s in
 Verilator, so the long model runs use Verilator and Icarus runs the reset test.
+
+### Wake with late data loses lock under slicer noise (open)
+
+The model bench's wake with the far end returning 10 us after the wake command stopped on "lock lost while
+trained" in 2 of 8 starting phases, with tt parameters from the block runs. With the same parameters and the
+slicer noise set by hand it passed 8 of 8 phases at 1 and 2 mV rms and failed 2, 5 and 3 of 8 at 3, 4 and
+6 mV rms. The logic bench runs with 1 mV rms and does not see it. The cause lies in the logic's idle and wake
+handling and was not isolated.
+
+### Slicer noise from an operating point of the clocked slicer (open)
+
+A .noise run at the evaluation-phase operating point of the slicer (clock held high, zero input, latch nodes
+balanced) gave 15.0 mV rms at tt and 15.2 mV rms at ss, with the noise bandwidth set by an integration time of
+65 and 89 ps. At that operating point the integration nodes sit at 25 mV, the input pair is in deep triode and
+its gain to the integration nodes is only 0.01, so the figure is very likely pessimistic. On the circuits before
+the repairs the pair's own channel noise gave 5.5 mV of 9.5 mV, the DAC's steering switches 1.9 mV each and
+the latch devices about 1.6 mV each. This estimate and the block-run model bench that uses it are not in the
+tree yet.
+
