@@ -207,7 +207,8 @@ and their state are below.
      - medium
      - A fixed 21-code h1 sweep cannot span the clean range, and a large LSB breaks the offset row.
      - Outward search to the first error on each side, LSB at most 10 mV.
-     - The model bench's h1 search at every corner, the offset row.
+     - The logic bench's h1 search on the typical model set, and the offset row. The search on each corner's
+       block runs waits for the model bench and is in the pending list.
    * - DR22
      - medium
      - A two-code Gray step can load a code outside the step.
