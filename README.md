@@ -53,7 +53,7 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 | the same samples against the offset threshold alone (mV) | 219.1 | 226.0 | 205.8 | | same |
 | CTLE pulse main cursor / h1 (mV) | 154.2 / 26.7 | 170.1 / 35.2 | 148.3 / 20.4 | | same (ff from the front-end pulse deck) |
 | energy per bit, clock buffers included (pJ) | 9.18 | 7.68 | 11.91 | at most 25 at tt | same |
-| CPU s a bit / peak memory of the lane deck (MB) | 6.80 / 3592 | 6.92 / 3592 | | | same |
+| CPU s a bit / peak memory of the lane deck (MB) | 6.80 / 3592 | 6.92 / 3592 | 9.20 / 3592 | | same |
 | worst residual offset of six slicers after trim (mV) | 10.46 | 9.30 | 9.13 | at most 12 | schematic, offset bench, samples 1 to 10 |
 | slicer decision memory band (mV) | 0.04 | 0.04 | 0.12 | plan at most 2 | schematic, `signoff sim` slicer_memory |
 | 20 mV resolved into the selected output (ps) | | 498.7 | 288.9 | at most 750 at ss | schematic, `signoff sim` slicer_path |
