@@ -132,7 +132,7 @@ this 8-core machine while other runs shared it.
 | logic (Verilator build 2.5 min) | 1, and 1 for the logic fault | 3 min | 0.9 GB |
 | reset, channel | 1 each | under 1 min | |
 
-The whole sign-off run therefore takes about 8 CPU hours, more than the 30 minutes that CI aims at on 8 cores.
+The whole CI run took 4431 s on 8 cores (spec group 4059 s, faults 341 s), against the 30 minutes that CI aims at.
 The offset samples and the lane's interpolator tables cost the most.
 
 ## Logic
