@@ -11,7 +11,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from scripts import sv_build  # noqa: E402
+from scripts import model_params, sv_build  # noqa: E402
 
 TOP = "logic_bench"
 SOURCES = ["tb/logic_bench.sv", "tb/logic_checker.sv", "model/model_parameters.sv", "model/far_end.sv",
@@ -37,6 +37,7 @@ CASES = [
     ("late_data", "logic_typical.txt"),
     ("shift_plus", "logic_typical.txt"),
     ("shift_minus", "logic_typical.txt"),
+    ("wake_noise", "logic_wake_noise.txt"),
 ]
 
 # Parameter sets: the typical model set with each case's own slicer offsets, noise and mute leakage.
@@ -52,7 +53,14 @@ PARAMETER_SETS = {
     "logic_boundary.txt": ("even edge slicer 0.5 mV from a code boundary", None, "boundary", None),
     # a sending far end reaches about 70 mV through the mute, half the main cursor
     "logic_bursts.txt": ("far-end leakage of half the line signal through the mute", OFFSETS_MV, None, 0.5),
+    # the +h1 threshold about 3 sigma of noise above an idle line
+    "logic_wake_noise.txt": ("h1 of the lane's ff pulse run and 6 mV rms noise", OFFSETS_MV, "wake_noise", None),
 }
+
+# Cursors of the transistor lane's pulse run at ff (main 148.3 mV, h1 20.4 mV), the smallest h1 of the corners
+WAKE_NOISE_MAIN_MV = 148.3
+WAKE_NOISE_WIDTH_PS = 110.0
+WAKE_NOISE_MV = 6.0
 CASE_TIMEOUT = 600
 FIGURE = re.compile(r"^(failures|bits_checked|calibration_fault_flagged) = (\d+)\s*$")
 ASSERTION = re.compile(r"%Error|Assertion failed|^ERROR")
@@ -163,7 +171,10 @@ def write_cases():
                     trips[4] = -dac[31 + 2] + 0.5
                 values = [6] + trips
             elif record == "noise_mv":
-                values = [6] + [1.0] * 6
+                values = [6] + [WAKE_NOISE_MV if special == "wake_noise" else 1.0] * 6
+            elif record == "pulse_mv" and special == "wake_noise":
+                pulse = model_params.typical_pulse(main_mv=WAKE_NOISE_MAIN_MV, width_ps=WAKE_NOISE_WIDTH_PS)
+                values = [pulse.size] + list(pulse)
             elif record == "mute_leak" and leak is not None:
                 values = [leak]
             if len(values) == 1:

@@ -1,7 +1,8 @@
 // CDR loop filter
 module cdr_filter #(
   parameter int PROBE_LATENCY = 4,
-  parameter int SHIFT_RUN = 48
+  parameter int SHIFT_RUN = 48,
+  parameter int NOISE_ONES = 3
 ) (
   input  logic               logic_clock,
   input  logic               logic_reset_n,
@@ -85,15 +86,31 @@ module cdr_filter #(
   logic       judge;
   logic       low_zero;
   logic       high_zero;
+  logic       low_quiet;
+  logic       high_quiet;
+  logic       idle_word;
   logic       resume;
+
+  // Up to NOISE_ONES ones among the ten +h1 samples of a word are taken as slicer noise, so a few noisy
+  // decisions do not end a hold. D10.2 gives five ones a word and is never taken as idle.
+  function automatic logic quiet(input logic [9:0] samples);
+    logic [3:0] ones;
+    ones = '0;
+    for (int k = 0; k < 10; k++)
+      ones = ones + 4'(samples[k]);
+    return ones <= 4'(NOISE_ONES);
+  endfunction
 
   assign alternating = &transition;
   assign judge       = probe_force && (probe_age == 3'(PROBE_LATENCY));
   assign low_zero    = (word_pair_data[9:0] == '0);
   assign high_zero   = (word_pair_data[19:10] == '0);
+  assign low_quiet   = quiet(word_pair_data[9:0]);
+  assign high_quiet  = quiet(word_pair_data[19:10]);
+  assign idle_word   = judge && low_quiet && high_quiet;
   assign hold        = (idle_run >= 5'd16);
   assign active      = (active_run >= 5'd16);
-  assign resume      = judge && hold && !(low_zero && high_zero);
+  assign resume      = judge && hold && !(low_quiet && high_quiet);
 
   always_ff @(posedge logic_clock or negedge logic_reset_n) begin
     if (!logic_reset_n) begin
@@ -113,7 +130,7 @@ module cdr_filter #(
       end
     end else if (!judge) begin
       probe_age <= probe_age + 3'd1;
-    end else if (low_zero && high_zero) begin
+    end else if (low_quiet && high_quiet) begin
       idle_run   <= (idle_run > 5'd29) ? 5'd31 : idle_run + 5'd2;
       active_run <= '0;
     end else begin
@@ -219,8 +236,10 @@ module cdr_filter #(
           shift_pending <= 1'b0;
         end
 
-        // Restart the Kp steps after a hold
-        if (resume && narrow) begin
+        // Restart the Kp steps after a hold and on every idle word
+        // A hold broken by noise then cannot step Kp down to the narrow gear while the far end is
+        // still idle, which would end the wake before the far end returns.
+        if ((resume || idle_word) && narrow) begin
           kp_now       <= wide_kp_shift;
           ladder_count <= '0;
           ladder_long  <= 1'b0;

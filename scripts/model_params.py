@@ -153,22 +153,23 @@ def from_runs(time_s, response_v, launch_s, clock_phase_s, trip_v, dac_v, noise_
     return check(params)
 
 
-def typical_pulse(step_ps=5.0, span_ps=20000.0, delay_ps=5600.0, main_mv=140.0):
+def typical_pulse(step_ps=5.0, span_ps=20000.0, delay_ps=5600.0, main_mv=140.0, width_ps=180.0):
     """Gamma-kernel pulse with a slow tail, scaled to the main cursor.
 
     The shape (order 2.5, 180 ps, a 4 ns tail of 1.6%) was chosen by a grid search for h1 and the other ISI
-    each near 0.36 of the main cursor, the plan's typical split at the CTLE output.
+    each near 0.36 of the main cursor, the plan's typical split at the CTLE output. A narrower kernel gives
+    a smaller h1.
     """
     time = np.arange(0.0, span_ps - delay_ps, step_ps)
-    tail = 0.016 * np.exp(-time / 4000.0) * (1 - np.exp(-time / 180.0))
-    kernel = (time / 180.0) ** 1.5 * np.exp(-time / 180.0) + tail
+    tail = 0.016 * np.exp(-time / 4000.0) * (1 - np.exp(-time / width_ps))
+    kernel = (time / width_ps) ** 1.5 * np.exp(-time / width_ps) + tail
     kernel /= kernel.sum()
     pulse = np.convolve(kernel, np.ones(int(round(500.0 / step_ps))))[:time.size]
     pulse *= main_mv / pulse.max()
     return np.concatenate([np.zeros(int(round(delay_ps / step_ps))), pulse])
 
 
-def typical():
+def typical(noise_mv=1.0, main_mv=140.0, width_ps=180.0):
     """The typical set for the logic bench, values written by hand from the plan's typical figures."""
     codes = np.arange(CODES)
     values = np.arange(-31, 32)
@@ -180,10 +181,10 @@ def typical():
         "jitter_ps": 2.0,
         "mute_leak": 0.1,
         "pulse_step_ps": 5.0,
-        "pulse_mv": typical_pulse(),
-        # offsets of a few mV, as drawn by mismatch, and 1 mV rms of noise
+        "pulse_mv": typical_pulse(main_mv=main_mv, width_ps=width_ps),
+        # offsets of a few mV, as drawn by mismatch, and 1 mV rms of noise unless asked otherwise
         "trip_mv": np.array([4.0, -6.0, 2.5, -3.5, 5.5, -4.5]),
-        "noise_mv": np.ones(len(SLICERS)),
+        "noise_mv": np.full(len(SLICERS), float(noise_mv)),
         # 6 mV a code with 1% compression at full scale
         "dac_mv": 6.0 * values * (1.0 - 0.01 * np.abs(values) / 31.0),
         # one code of 15.625 ps with 3 ps of INL
@@ -212,12 +213,29 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write or check a lane model parameter file.")
     parser.add_argument("--typical", metavar="FILE", nargs="?", const=TYPICAL,
                         help="write the typical set (default tests/cases/model_typical.txt)")
+    parser.add_argument("--noise", metavar="MV", type=float,
+                        help="with --typical, this rms noise on every slicer in place of 1 mV")
+    parser.add_argument("--main", metavar="MV", type=float, help="with --typical, this main cursor")
+    parser.add_argument("--width", metavar="PS", type=float,
+                        help="with --typical, this pulse kernel width in place of 180 ps (narrower for a smaller h1)")
     parser.add_argument("--check", metavar="FILE", help="read a file and print its cursors")
     args = parser.parse_args(argv)
+    changes = {"noise": args.noise, "main": args.main, "width": args.width}
+    changes = {name: value for name, value in changes.items() if value is not None}
     try:
+        if changes and not args.typical:
+            raise MeasurementError(f"--{', --'.join(changes)} needs --typical FILE")
         if args.typical:
-            path = write(args.typical, typical(), "typical set written by scripts/model_params.py --typical from "
-                         "the plan's typical figures (hand-chosen, not measured)")
+            source = ("typical set written by scripts/model_params.py --typical from the plan's typical figures "
+                      "(hand-chosen, not measured)")
+            params = typical(noise_mv=args.noise or 1.0, main_mv=args.main or 140.0, width_ps=args.width or 180.0)
+            if changes:
+                options = " ".join(f"--{name} {value:g}" for name, value in changes.items())
+                main_mv, h1, _ = cursors(params)
+                source = (f"written by scripts/model_params.py --typical FILE {options}: the typical set with "
+                          f"{params['noise_mv'][0]:g} mV rms of noise on every slicer, main cursor {main_mv:.1f} mV "
+                          f"and h1 {h1:.1f} mV (hand-chosen, not measured)")
+            path = write(args.typical, params, source)
             print(f"model_params: wrote {path}")
         if args.check:
             params = read(args.check)

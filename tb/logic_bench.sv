@@ -375,6 +375,7 @@ module logic_bench;
     real frequency_drift;
     bit held;
     int unchanged;
+    int early;
     train(1000.0, PATTERN_PRBS7, DATA_START_US, 100.0, reached);
     if (!reached)
       return;
@@ -400,7 +401,16 @@ module logic_bench;
     wake_us = now_us();
     start_ps = (wake_us + 10.0) * US;
     stop_ps = 1.0e15;
-    wait_us(9.9);
+
+    // Stay in wake, untrained, until the far end returns
+    wait_state(WAKE, wake_us + 1.0, reached);
+    early = 0;
+    while (now_us() < wake_us + 9.9) begin
+      @(negedge logic_clock);
+      early += (state() != WAKE) || logic_trained;
+    end
+    check("wake_waits_for_far_end", reached && early == 0,
+          $sformatf("%0d cycles out of wake or trained while the far end was idle", early));
     frequency_drift = (real'($signed(dut.frequency)) - real'($signed({entered[5], 2'b00}))) / 16384.0;
     held = dut.hold;
     check("hold_while_far_end_idle", held && !logic_trained && magnitude(frequency_drift) < 0.02,
@@ -583,6 +593,7 @@ module logic_bench;
       "late_data":   late_data();
       "shift_plus":  settled_shift(1000.0);
       "shift_minus": settled_shift(-1000.0);
+      "wake_noise":  idle_and_wake();
       default: begin
         $display("logic bench: unknown case %s", case_name);
         failures++;

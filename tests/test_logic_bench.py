@@ -3,6 +3,8 @@ import os
 
 import pytest
 
+from scripts import model_params
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -87,6 +89,18 @@ def test_committed_sets_match_their_generator():
     assert boundary["noise_mv"][1:] == [1.0] * 6
     assert unreachable["trip_mv"][1 + 1] > max(dac)
     assert boundary["pulse_mv"] == pytest.approx(typical["pulse_mv"], rel=1e-5, abs=1e-5)
+
+
+def test_wake_noise_set_has_the_lane_ff_cursors_and_its_noise():
+    print("checking the wake_noise set's cursors, noise and offsets")
+    path = os.path.join(ROOT, "tests", "cases", "logic_wake_noise.txt")
+    params = model_params.read(path)
+    main, h1, _ = model_params.cursors(params)
+    assert main == pytest.approx(148.3, abs=0.1)
+    assert h1 == pytest.approx(20.4, abs=0.5)
+    assert list(params["noise_mv"]) == [6.0] * 6
+    assert list(params["trip_mv"]) == logic_bench.OFFSETS_MV
+    assert ("wake_noise", "logic_wake_noise.txt") in logic_bench.CASES
 
 
 # reset test output

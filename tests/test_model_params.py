@@ -84,6 +84,52 @@ def test_committed_typical_set_matches_its_generator():
         assert np.allclose(committed[name], fresh[name], rtol=1e-5, atol=1e-5)
 
 
+@pytest.mark.parametrize("noise", [3, 5, 10])
+def test_committed_noise_sets_match_their_generator(noise):
+    print(f"checking the typical set with {noise} mV rms of noise")
+    committed = model_params.read(os.path.join(CASES, f"model_noise_{noise}mv.txt"))
+    fresh = model_params.typical(noise)
+    assert np.allclose(committed["noise_mv"], [noise] * 6)
+    for name in model_params.LISTS:
+        assert np.allclose(committed[name], fresh[name], rtol=1e-5, atol=1e-5)
+
+
+@pytest.mark.parametrize("noise", [8, 10])
+def test_committed_ff_noise_sets_match_their_generator(noise):
+    print(f"checking the set with the lane's ff cursors and {noise} mV rms of noise")
+    committed = model_params.read(os.path.join(CASES, f"model_ff_noise_{noise}mv.txt"))
+    fresh = model_params.typical(noise, main_mv=148.3, width_ps=110.0)
+    for name in model_params.LISTS:
+        assert np.allclose(committed[name], fresh[name], rtol=1e-5, atol=1e-5)
+    main, h1, _ = model_params.cursors(committed)
+    assert (main, h1) == pytest.approx((148.3, 20.4), abs=0.5)
+
+
+def test_noise_option_changes_only_the_noise(tmp_path):
+    path = tmp_path / "noisy.txt"
+    assert model_params.main(["--typical", str(path), "--noise", "4"]) == 0
+    noisy = model_params.read(path)
+    typical = model_params.typical()
+    assert np.allclose(noisy["noise_mv"], 4.0)
+    assert np.allclose(noisy["trip_mv"], typical["trip_mv"])
+    assert np.allclose(noisy["pulse_mv"], typical["pulse_mv"], rtol=1e-5, atol=1e-5)
+    assert "4 mV rms" in path.read_text().splitlines()[1]
+
+
+@pytest.mark.parametrize("option", ["--noise", "--main", "--width"])
+def test_pulse_or_noise_without_a_file_fails(option):
+    assert model_params.main([option, "3"]) == 1
+
+
+def test_narrower_pulse_gives_a_smaller_h1():
+    typical_main, typical_h1, _ = model_params.cursors(model_params.typical())
+    narrow = {**model_params.typical(), "pulse_mv": model_params.typical_pulse(main_mv=148.3, width_ps=110.0)}
+    main, h1, _ = model_params.cursors(narrow)
+    assert typical_h1 == pytest.approx(46.6, abs=0.5)
+    assert main == pytest.approx(148.3, abs=0.1)
+    assert h1 == pytest.approx(20.4, abs=0.5)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         model_params.read(tmp_path / "none.txt")

@@ -82,12 +82,13 @@ so the lane figures give the bits simulated. The sign-off run of CI gave the sam
 
 | figure | value | limit | source and run |
 | --- | --- | --- | --- |
-| failed checks of the logic bench | 0 | 0 | model, typical set, `signoff sim` logic |
-| bits checked by the logic bench | 43768 | | same |
+| failed checks of the logic bench | 0 | 0 | model, typical set and its case variants, `signoff sim` logic |
+| bits checked by the logic bench | 51794 | | same |
 | calibration fault flagged (slicer beyond the DAC's reach) | 1 | at least 1 | same |
 | unknown outputs after reset | 0 | 0 | Icarus, `signoff sim` reset |
 | cold training at +-1000 ppm (worse sign) | 56.58 us | at most 100 us | model, typical set, `scripts/model_run.py` |
-| wake from the worst of eight phases, far end back 10 us after the command | 0.047 us | at most 2 us (stretch 0.5) | same |
+| wake from the worst of eight phases, far end back 10 us after the command | 0.092 us | at most 2 us (stretch 0.5) | same |
+| the same wake with 10 mV rms of noise on every slicer | 0.072 us | | model, tests/cases/model_noise_10mv.txt, `scripts/model_run.py` |
 | errors in 1e6 bits at 1000 ppm, narrow gear | 0 | 0 | same, an estimate with 2 ps rms jitter and 1 mV rms slicer noise |
 
 The model rows of the specification take the model's parameters from block runs at each corner. That bench is
@@ -129,7 +130,7 @@ this 8-core machine while other runs shared it.
 | offset | 30 samples | 5.5 to 8 min | 0.7 GB |
 | pi | 3 | 10 to 12 min | 2.3 GB |
 | slicer_path | 2, and 1 for the circuit fault | 6 min | 0.7 GB |
-| logic (Verilator build 2.5 min) | 1, and 1 for the logic fault | 3 min | 0.9 GB |
+| logic (Verilator build 2.5 to 3.5 min, twelve cases 26 s) | 1, and 1 for the logic fault | 3 min | 0.9 GB |
 | reset, channel | 1 each | under 1 min | |
 
 The whole CI run took 4431 s on 8 cores (spec group 4059 s, faults 341 s), against the 30 minutes that CI aims at.
@@ -159,8 +160,10 @@ The sequencer holds mute for the precharge time, calibrates the six slicers by s
 edge slicers first, then the +h1 and the -h1 pairs with the select forced, one slicer parked 8 codes off as the
 activity watch), waits for activity, acquires in the wide gear, shifts to the narrow gear with the 64-cycle mean
 frequency, searches h1 outward from code 0 to the first errors on each side, confirms and tracks. Idle is told
-by amplitude: one word read through the +h1 slicers alone is all zeros while the far end is idle, and still
-alternates on D10.2 data.
+by amplitude: a word read through the +h1 slicers alone holds no more than three ones (slicer noise) while the
+far end is idle, and still alternates, five ones a word, on D10.2 data. The filter holds its votes after 16 such
+words running and restarts its Kp steps at every idle word and at the first word after a hold, so a wake ends
+only once the far end is back.
 
 | address | field | bits | reset | access |
 | --- | --- | --- | --- | --- |

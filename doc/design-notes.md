@@ -405,13 +405,56 @@ logic's reset load is itself a step of more than one code.
 syntax error. The logic and model avoid all four. The 1e6-bit run took 1534 CPU s in Icarus and 14.8 s in
 Verilator, so the long model runs use Verilator and Icarus runs the reset test.
 
-### Wake with late data loses lock under slicer noise (open)
+### Wake with late data lost lock under slicer noise
 
 The model bench's wake with the far end returning 10 us after the wake command stopped on "lock lost while
-trained" in 2 of 8 starting phases, with tt parameters from the block runs. With the same parameters and the
-slicer noise set by hand it passed 8 of 8 phases at 1 and 2 mV rms and failed 2, 5 and 3 of 8 at 3, 4 and
-6 mV rms. The logic bench runs with 1 mV rms and does not see it. The cause lies in the logic's idle and wake
-handling and was not isolated.
+trained" in 2 of 8 starting phases, with tt parameters from the block runs, and in 2, 5 and 3 of 8 phases at 3, 4
+and 6 mV rms of slicer noise set by hand. Those parameters are not in the tree. On the typical set the same
+scenario passed at 3, 5 and 10 mV rms (tests/cases/model_noise_3mv.txt, 5mv and 10mv, `scripts/model_run.py
+--scenarios wake`), because there the +h1 threshold sits 42 mV above an idle line. With the pulse narrowed to the
+transistor lane's ff cursors (main 148.3 mV, h1 20.4 mV) it failed at 8 and 10 mV rms
+(tests/cases/model_ff_noise_8mv.txt and 10mv).
+
+A trace of the 8 mV run showed the cause. While the far end was idle, one +h1 sample in twenty above its
+threshold was enough to end a hold, because a held word had to be all zeros. Each break restarted the Kp steps,
+released the probe and let the votes of the idle line (1010 data against noisy edge slicers) reach the loop for
+about 13 cycles until 16 idle words were seen again. The Kp steps kept running through those gaps, so they
+reached the narrow gear, and in a cycle with neither hold nor probe the sequencer took the wake as finished. The
+lane went to track 0.25 us after the wake command with the far end still idle, was held in only 4 of the 982
+cycles before the far end returned, and its frequency register drifted by 0.115 codes a cycle (180 ppm). The
+narrow gear covers only 195 ppm, so the loop slipped and lock was lost 0.87 us after the far end returned.
+
+Two changes fix it, and the architecture's idle rules stay as they are:
+
+- A word read through the +h1 slicers counts as idle while at most three of its ten samples are ones
+  (parameter NOISE_ONES of cdr_filter). Slicer noise gives a few scattered ones, while D10.2 gives five a word
+  and a returning far end gives more. The hold still needs 16 idle words running and ends at the first word
+  that is not idle.
+- The Kp steps restart at every idle word as well as at the first word after a hold. Wake therefore cannot
+  reach the narrow gear, and end, while the probe still sees the far end idle.
+
+On the fixed logic the wake scenarios pass at every level run, with the worst phase clean after 0.092 us at
+1 mV, 0.052 us at 3 mV, 0.057 us at 5 mV and 0.072 us at 10 mV on the typical set, and 0.082 and 0.057 us at 8
+and 10 mV with the ff cursors. At 1 mV the worst phase was clean after 0.047 us before the change, because any
+one in a held word ended the hold, where now a word with four ones is needed. The logic bench case wake_noise
+(tests/cases/logic_wake_noise.txt, the ff cursors with 6 mV rms on every slicer and the bench's own offsets)
+runs the far end idle while tracking and back 10 us after the wake command. On the old logic it failed
+hold_while_far_end_idle with the frequency register 0.0488 codes a cycle off after 9.9 us of idle. The idle
+cases now also check that the lane stays in wake, untrained, until the far end returns. A sweep of the old
+and fixed logic over six noise seeds of that case gave these failed checks:
+
+| slicer noise, ff cursors | old logic | NOISE_ONES 1 | NOISE_ONES 2 | NOISE_ONES 3 |
+| --- | --- | --- | --- | --- |
+| 6 mV rms | 1 to 4 in every seed | 1 in one seed | 0 | 0 |
+| 8 mV rms | 3 or 4 in every seed | 1 in two seeds | 1 in two seeds | 0 |
+| 10 mV rms | 4 or 5 in every seed | 1 to 3 in four seeds | 1 in one seed | 0 |
+
+The sweep ran the case's binary directly with the model's +seed=1 to 6, outside the bench script, so it is not
+part of the logic bench. Every NOISE_ONES column includes the Kp restart. Three ones a word were kept because
+they left no failure at 10 mV, where the +h1 threshold of that set sits about 2 sigma above the idle line. With
+the Kp restart alone and words still judged on zeros, the lane stayed in wake but its frequency register still
+drifted, and the case failed at 5, 6 and 8 mV (seed 7 of the bench). The restart is kept beside the new idle
+judgement so that a hold broken by noise can never end a wake.
 
 ### Slicer noise from an operating point of the clocked slicer (open)
 
