@@ -334,7 +334,7 @@ def deck(corner):
               f"tran 10p {longest:.4e} 0 50p"]
     lines += trim_lines(corner, step_start)
     lines += check_lines(corner, step_start)
-    lines += ["", f"wrdata offset.txt {' '.join(vectors)}", "rusage totcputime", "quit", ".endc", ".end", ""]
+    lines += ["", f"wrdata offset.txt {' '.join(vectors)}", "rusage all", "quit", ".endc", ".end", ""]
     return "\n".join(lines), [vector[2:-1] for vector in vectors]
 
 
@@ -424,8 +424,12 @@ def main():
     try:
         codes, residuals, repeats = measure(corner, folder, output, names)
         name, value = offset_trim.worst(residuals)
+        counts = offset_trim.solver_counts(output)
     except MeasurementError as error:
         raise SystemExit(f"offset: {error}")
+
+    # report the solver's work, which unlike the CPU time does not depend on the machine's load
+    log(f"{counts['accepted']} time points, {counts['rejected']} rejected, {counts['iterations']} Newton iterations")
     log(f"worst residual {value * 1e3:.2f} mV on {name}")
     print(f"residual_mv = {abs(value) * 1e3:.2f}")
     for slicer in SLICERS:
@@ -434,6 +438,9 @@ def main():
         print(f"{slicer}_code = {codes[slicer]}")
     print(f"watch_repeats = {repeats}")
     print(f"cpu_seconds = {cpu:.1f}")
+    print(f"timepoints = {counts['accepted']}")
+    print(f"rejected_timepoints = {counts['rejected']}")
+    print(f"newton_iterations = {counts['iterations']}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,8 @@ TRIM_LINE = re.compile(r"^trim_code (\w+) (-?\d+)$")
 LEVEL_LINE = re.compile(r"^check_level (\w+) (\S+) (\S+) (-?1)$")
 WINDOW_LINE = re.compile(r"^(zero|gain)_window (\S+) (\S+)$")
 REPEAT_LINE = re.compile(r"^watch_repeat (\d+)$")
+SOLVER_COUNTS = {"Accepted timepoints": "accepted", "Rejected timepoints": "rejected",
+                 "Transient iterations": "iterations"}
 
 
 def sign_magnitude(value):
@@ -165,6 +167,22 @@ def parse_log(text, slicers):
     if not levels:
         raise MeasurementError("no check levels")
     return codes, levels, windows, repeats
+
+
+def solver_counts(text):
+    """Accepted and rejected time points and Newton iterations of the transient, from ngspice's rusage report."""
+    counts = {}
+    for line in text.splitlines():
+        label, equals, value = line.strip().partition(" = ")
+        if not equals or label not in SOLVER_COUNTS:
+            continue
+        if not re.fullmatch(r"\d+", value.strip()):
+            raise MeasurementError(f"garbled solver line: {line.strip()}")
+        counts[SOLVER_COUNTS[label]] = int(value)
+    missing = [label for label, key in SOLVER_COUNTS.items() if key not in counts]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)} in the ngspice report")
+    return counts
 
 
 def read_waves(path, names):

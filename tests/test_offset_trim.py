@@ -176,3 +176,25 @@ def test_read_waves_of_garbled_file_fails():
         offset_trim.read_waves(os.path.join(CASES, "offset_log_garbled.txt"), ["ctlep", "ctlen"])
     with pytest.raises(MeasurementError):
         offset_trim.read_waves(os.path.join(CASES, "no_such_file.txt"), ["ctlep"])
+
+
+# solver counts
+
+def test_solver_counts_of_a_run():
+    counts = offset_trim.solver_counts(read_case("offset_rusage.txt"))
+    print(f"solver counts {counts}")
+    assert counts == {"accepted": 12872, "rejected": 1243, "iterations": 63716}
+
+
+def test_solver_counts_without_a_line_fail():
+    text = "\n".join(line for line in read_case("offset_rusage.txt").splitlines()
+                     if not line.startswith("Accepted timepoints"))
+    with pytest.raises(MeasurementError):
+        offset_trim.solver_counts(text)
+    with pytest.raises(MeasurementError):
+        offset_trim.solver_counts("")
+
+
+def test_garbled_solver_counts_fail():
+    with pytest.raises(MeasurementError):
+        offset_trim.solver_counts(read_case("offset_rusage_garbled.txt"))

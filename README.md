@@ -126,7 +126,7 @@ this 8-core machine while other runs shared it.
 | bench | runs in a sign-off | CPU a run | peak memory |
 | --- | --- | --- | --- |
 | lane (block runs and the whole transistor lane) | 3 | 45 to 50 min (lane deck 16 min, interpolator tables 11 min) | 3.6 GB |
-| offset | 30 samples | 5.5 to 8 min | 0.7 GB |
+| offset | 30 samples | 5.5 to 8.5 min | 0.7 GB |
 | pi | 3 | 10 to 12 min | 2.3 GB |
 | slicer_path | 2, and 1 for the circuit fault | 6 min | 0.7 GB |
 | logic (Verilator build 2.5 min) | 1, and 1 for the logic fault | 3 min | 0.9 GB |

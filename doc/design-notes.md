@@ -361,9 +361,75 @@ causes. Neither was isolated by a run. The mean is not biased by either to first
 
 ### Cost of a sample (open)
 
-A sample takes 330 to 495 CPU s, because the circuit runs at 1.3 to 2.2 CPU s a ns and the 18 search steps and
-the check need about 160 ns. The ten samples at three corners therefore cost about three CPU hours of every
-sign-off run. A vote of one decision, a coarser bisection and a single conditional trip were not tried.
+A sample takes 330 to 505 CPU s. On tt sample 1 the run simulates 218 ns: 72 ns for the 18 search steps of
+four periods, 6 ns for the zero and gain windows and 137 ns for the three check passes of 20 levels each, at
+two periods a level. ngspice takes about 60 time points a ns at about 4.5 Newton iterations each, and device
+evaluation takes four fifths of the CPU time. Half of the time points lie within 30 ps after the start or the
+end of a clock edge, because ngspice restarts its step at a tenth of the previous one at each corner of the
+PULSE clocks. The same deck of tt sample 1 took 426 CPU s in one `signoff sim` run and 504 CPU s in another
+with more runs sharing the machine, so the bench now also prints its accepted and rejected time points and
+Newton iterations (13281, 1331 and 65774 for that deck).
+
+Short runs of tt sample 1, stopped after the edge slicers' search at 26.8 ns, each changed one thing:
+
+| change | time points accepted / rejected | Newton iterations | CPU s | trim codes |
+| --- | --- | --- | --- | --- |
+| none | 1504 / 161 | 7683 | 58.6 | even_edge -1, odd_edge 0 |
+| maximum step 100 ps | 1476 / 171 | 7574 | 59.5 | same |
+| method=gear | 1913 / 229 | 9113 | 63.9 | same |
+| bypass=1 | 1504 / 169 | 7708 | 45.2 | same |
+| bypass=1 trtol=14 | 1312 / 93 | 6653 | 39.3 | same |
+| bypass=1 and tanh clock edges without breakpoints (study only) | 707 / 222 | 6530 | 34.5 | odd_edge 1 |
+
+Whole runs then gave these residuals at the CTLE output, in mV. Samples 1 and 2 as they run come from
+`signoff sim`, and the other rows from the same deck run by hand with the sample's header and netlist, on a
+machine shared with other runs:
+
+| run | CPU s | even_edge | odd_edge | even_plus | odd_plus | even_minus | odd_minus | codes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt sample 1 as it runs | 426 | 0.00 | -4.30 | -0.61 | -7.37 | -3.38 | -1.84 | -1 0 -1 1 0 0 |
+| bypass=1 | 377 | -0.92 | -4.91 | -0.61 | -7.37 | -2.76 | -1.84 | same |
+| bypass=1 trtol=14 | 323 | 0.00 | -5.84 | -9.83 | -6.76 | -3.99 | -0.61 | even_plus -2 |
+| reltol=1e-4 | 974 | -0.31 | -4.30 | 0.31 | -7.69 | -3.38 | -1.23 | same |
+| tt sample 2 as it runs | 383 | -4.25 | -4.56 | -8.81 | -2.43 | -4.25 | -2.73 | 1 0 3 3 1 -1 |
+| reltol=1e-4 | 887 | -4.55 | -5.16 | -9.41 | -2.43 | -5.16 | -2.43 | same |
+| tt sample 4 as it runs | 432 | -3.37 | -10.42 | -1.84 | -6.44 | -4.29 | -5.52 | 1 1 1 0 0 1 |
+| reltol=1e-4 | 858 | -1.22 | -9.79 | -2.45 | -6.43 | -4.90 | -5.81 | same |
+
+Every change of the numerics moved some residuals, by up to 0.9 mV with bypass and up to 2.2 mV with the tighter
+reltol, while the codes stayed the same. In the two cases traced, the first decision that differed lay within
+0.1 mV of the slicer's trip at the CTLE output, and from there the bisection tested other levels. A decision at a given level
+also depends on the levels tested before it. On sample 1's odd_minus after a stir below, the run as it stands
+decided 1 at -4.92 mV at the CTLE output, and the bypass run with trtol=14 decided 0 at -3.64 mV. One flipped
+decision moves one conditional trip by 2 to 4 mV at the driver and the residual by 0.3 to 0.6 mV, and several
+can add up. The residual of a sample is therefore reproducible only to about 2 mV. The tighter reltol raised
+the worst residual of sample 2 from 8.81 to 9.41 mV and lowered that of sample 4 from 10.42 to 9.79 mV. No
+change of time step, tolerance, clock shape or level sequence can be shown to leave the residuals within
+0.2 mV, so none was kept and the bench simulates exactly as before.
+
+The other savings were ruled out without runs of their own:
+
+- The search votes three decisions a step. The logic votes vote_cycles words (16 at reset, 160 decisions of
+  each slicer) after four settling words and keeps a bit only on a strict majority, so the bench's vote is
+  already far shorter than the logic's. In samples 1 and 2, 3 of 72 slicer steps did not give three equal
+  decisions (101, 110 and 001). The bench kept the 101 step, which the logic's even-length vote would not keep
+  if the slicer alternated for the whole vote. Longer bench votes were not run.
+- Each check bracket needs six levels from 128 mV to 2 mV at the driver, 0.6 to 0.7 mV at the CTLE output.
+  One level fewer would leave 1.2 to 1.4 mV, so the resolution was kept.
+- Every device in the deck carries signal or is a real load of a slicer or of the CTLE. The kit draws each
+  instance's mismatch in netlist order, so a deck without some devices would also be a different sample.
+- The run saves only the ten vectors that the bench reads.
+
+A cheaper bench first needs a check whose residual does not depend on the order of the levels, so that a change
+of tolerance can be judged against it.
+
+### Helpers copied from the lane bench (open)
+
+benches/offset.py keeps its own copies of the lane bench's Corner class (the SIGNOFF_* environment), the
+quadrature clock sources, the supply line, the .spiceinit and the ngspice run. The copies have drifted. The
+lane run takes the CPU time of its own child and fails on "Error:" and "Simulation interrupted", while the
+offset run takes the difference of all children's CPU time and fails on "Error", "can't find" and "Can't".
+They are not merged yet.
 
 ## Logic and model
 
