@@ -44,11 +44,13 @@ set noinit
 
 * Transfer from open-circuit source to load, differential
 * The grid is uniform from 5 MHz so that channel_pulse.py can invert it
-* directly with a 200 ns period.
+* directly with a 200 ns period. bare_input is the channel's own input port,
+* from which channel_pulse.py takes the return loss.
 ac lin 4000 5meg 20g
 let link = v(padp) - v(padn)
 let bare = v(bare_outp) - v(bare_outn)
-wrdata channel_ac.txt link bare
+let bare_input = v(bare_inp) - v(bare_inn)
+wrdata channel_ac.txt link bare bare_input
 
 * Insertion loss at 1 GHz
 ac lin 1 1g 1g

@@ -1,4 +1,4 @@
-"""Channel pulse response against the inverse FFT of its S21."""
+"""Channel pulse check and return loss."""
 
 import os
 import sys
@@ -9,7 +9,10 @@ import numpy as np
 AC_FILE = "channel_ac.txt"
 TRAN_FILE = "channel_tran.txt"
 CIRCUITS = ("link", "bare")
+INPUT_PORT = "bare_input"
 TIME_STEP = 1e-12
+SOURCE_VOLTS = 1.0
+RETURN_LOSS_BAND = (0.1e9, 2e9)
 
 
 class PulseError(Exception):
@@ -40,17 +43,41 @@ def read_table(path):
     return names, data
 
 
-def read_ac(path):
-    """Return the frequency and the complex transfer of each circuit."""
+def read_ac(path, vectors=CIRCUITS):
+    """Return the frequency and each complex vector, by name."""
     names, data = read_table(path)
     frequency = data[:, 0]
     transfers = {}
-    for circuit in CIRCUITS:
-        columns = [index for index, name in enumerate(names) if name == circuit]
+    for vector in vectors:
+        columns = [index for index, name in enumerate(names) if name == vector]
         if len(columns) != 2:
-            raise PulseError(f"{path} lacks the real and imaginary columns of {circuit}")
-        transfers[circuit] = data[:, columns[0]] + 1j * data[:, columns[1]]
+            raise PulseError(f"{path} lacks the real and imaginary columns of {vector}")
+        transfers[vector] = data[:, columns[0]] + 1j * data[:, columns[1]]
     return frequency, transfers
+
+
+def return_loss(frequency, port_voltage, band=RETURN_LOSS_BAND, source=SOURCE_VOLTS):
+    """Return the worst return loss in dB over the band and its frequency.
+
+    port_voltage is the voltage at a port driven through its matched source
+    resistance by an open-circuit source of the given amplitude, so the
+    reflection is 2*V/source - 1. A perfect match reads 200 dB.
+    """
+    low, high = band
+    if len(frequency) != len(port_voltage) or len(frequency) < 2:
+        raise PulseError("the port voltage does not fit the frequency grid")
+    if frequency[0] > low or frequency[-1] < high:
+        raise PulseError(f"the AC grid ({frequency[0] / 1e9:.3g} to {frequency[-1] / 1e9:.3g} GHz) "
+                         f"does not cover {low / 1e9:.3g} to {high / 1e9:.3g} GHz")
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 2:
+        raise PulseError("too few frequency points in the return loss band")
+    reflection = np.abs(2 * port_voltage[inside] / source - 1)
+    if np.any(reflection > 1 + 1e-9):
+        raise PulseError("the port reflects more than it receives, so it is no passive matched port")
+    loss = -20 * np.log10(np.maximum(reflection, 1e-10))
+    worst = int(np.argmin(loss))
+    return float(loss[worst]), float(frequency[inside][worst])
 
 
 def read_tran(path):
@@ -130,6 +157,12 @@ def worst_error(folder):
     return max(errors.values()), errors
 
 
+def channel_return_loss(folder):
+    """Return the channel's worst return loss over the band and its frequency."""
+    frequency, vectors = read_ac(Path(folder) / AC_FILE, (INPUT_PORT,))
+    return return_loss(frequency, vectors[INPUT_PORT])
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
@@ -139,12 +172,16 @@ def main(argv=None):
     print(f"channel_pulse: reading {folder}")
     try:
         worst, errors = worst_error(folder)
+        loss, at = channel_return_loss(folder)
     except PulseError as error:
         print(f"channel_pulse: {error}", file=sys.stderr)
         return 1
     for circuit, value in errors.items():
         print(f"channel_pulse: {circuit} differs by {value:.3f}% of its peak")
+    low, high = RETURN_LOSS_BAND
+    print(f"channel_pulse: worst return loss from {low / 1e9:.1f} to {high / 1e9:.1f} GHz at {at / 1e9:.3f} GHz")
     print(f"pulse_error_pct = {worst:.4g}")
+    print(f"return_loss_db = {loss:.2f}")
     return 0
 
 

@@ -4,12 +4,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scripts.channel_pulse import PulseError, main, read_tran, worst_error
+from scripts.channel_pulse import PulseError, channel_return_loss, main, read_tran, return_loss, worst_error
 from scripts.pwl import driver_points
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 5e6 * np.arange(1, 4001)
 TIME_CONSTANTS = {"link": 150e-12, "bare": 300e-12}
+INPUT_LOAD = 75.0
 
 
 def pulse_source():
@@ -30,6 +31,12 @@ def low_pass_response(points, time, time_constant):
     return output
 
 
+def port_voltage(frequency, load):
+    """Voltage across a load driven by 1 V through 50 ohm."""
+    load = np.broadcast_to(np.asarray(load, dtype=complex), np.shape(frequency))
+    return load / (load + 50.0)
+
+
 def write_case(folder, scale=None, shift=None):
     """Write bench files for two RC low-passes, optionally spoiling one circuit's output."""
     scale = scale or {}
@@ -45,8 +52,10 @@ def write_case(folder, scale=None, shift=None):
         ac_columns += [transfer.real, transfer.imag]
         output = low_pass_response(points, time - shift.get(circuit, 0.0), time_constant)
         tran_columns += [source, scale.get(circuit, 1.0) * output]
+    port = port_voltage(FREQUENCY, INPUT_LOAD)
+    ac_columns += [port.real, port.imag]
     np.savetxt(folder / "channel_ac.txt", np.column_stack(ac_columns), fmt="%.10e",
-               header="frequency link link bare bare", comments="")
+               header="frequency link link bare bare bare_input bare_input", comments="")
     np.savetxt(folder / "channel_tran.txt", np.column_stack(tran_columns), fmt="%.10e",
                header="time source_link link source_bare bare", comments="")
     return folder
@@ -132,3 +141,85 @@ def test_step_is_no_pulse(tmp_path):
     np.savetxt(tran, data, fmt="%.10e", header="time source_link link source_bare bare", comments="")
     with pytest.raises(PulseError, match="baseline"):
         worst_error(tmp_path)
+
+
+# return loss
+
+@pytest.mark.parametrize("load,expected", [(75.0, 13.979), (50.0 * 1.1 / 0.9, 20.0), (50.0 * 0.9 / 1.1, 20.0),
+                                           (25.0, 9.542)])
+def test_resistor_return_loss(load, expected):
+    frequency = np.linspace(5e6, 3e9, 600)
+    loss, _ = return_loss(frequency, port_voltage(frequency, load))
+    print(f"{load:.2f} ohm: {loss:.3f} dB")
+    assert loss == pytest.approx(expected, abs=0.01)
+
+
+def test_inductor_worst_at_top_of_band():
+    frequency = np.linspace(5e6, 3e9, 600)
+    inductance = 1e-9
+    load = 50 + 2j * np.pi * frequency * inductance
+    loss, at = return_loss(frequency, port_voltage(frequency, load))
+    reactance = 2 * np.pi * 2e9 * inductance
+    expected = -20 * np.log10(reactance / abs(100 + 1j * reactance))
+    print(f"series 1 nH: {loss:.3f} dB at {at / 1e9:.3f} GHz")
+    assert at == pytest.approx(2e9)
+    assert loss == pytest.approx(expected, abs=0.01)
+
+
+def test_capacitor_worst_at_bottom_of_band():
+    frequency = np.linspace(5e6, 3e9, 600)
+    capacitance = 100e-12
+    load = 50 + 1 / (2j * np.pi * frequency * capacitance)
+    loss, at = return_loss(frequency, port_voltage(frequency, load))
+    reactance = 1 / (2 * np.pi * 0.1e9 * capacitance)
+    expected = -20 * np.log10(reactance / abs(100 - 1j * reactance))
+    print(f"series 100 pF: {loss:.3f} dB at {at / 1e9:.3f} GHz")
+    assert at == pytest.approx(0.1e9)
+    assert loss == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("first,second", [(0.3e9, 1.7e9), (1.7e9, 0.3e9)])
+def test_worst_of_two_dips(first, second):
+    frequency = np.linspace(5e6, 3e9, 600)
+    load = np.full(frequency.shape, 50.0, dtype=complex)
+    load[np.argmin(np.abs(frequency - first))] = 75.0
+    load[np.argmin(np.abs(frequency - second))] = 60.0
+    loss, at = return_loss(frequency, port_voltage(frequency, load))
+    assert loss == pytest.approx(13.979, abs=0.01)
+    assert at == pytest.approx(frequency[np.argmin(np.abs(frequency - first))])
+
+
+def test_reflections_outside_band_ignored():
+    frequency = np.linspace(5e6, 3e9, 600)
+    load = np.full(frequency.shape, 60.0, dtype=complex)
+    load[(frequency < 0.1e9) | (frequency > 2e9)] = 500.0
+    loss, _ = return_loss(frequency, port_voltage(frequency, load))
+    assert loss == pytest.approx(-20 * np.log10(10 / 110), abs=0.01)
+
+
+def test_short_grid_and_active_port_fail():
+    frequency = np.linspace(0.2e9, 3e9, 600)
+    with pytest.raises(PulseError, match="does not cover"):
+        return_loss(frequency, port_voltage(frequency, 60.0))
+    frequency = np.linspace(5e6, 1.5e9, 600)
+    with pytest.raises(PulseError, match="does not cover"):
+        return_loss(frequency, port_voltage(frequency, 60.0))
+    frequency = np.linspace(5e6, 3e9, 600)
+    with pytest.raises(PulseError, match="passive"):
+        return_loss(frequency, 2 * port_voltage(frequency, 60.0))
+
+
+def test_main_prints_return_loss(tmp_path, capsys):
+    assert main([str(write_case(tmp_path))]) == 0
+    lines = [line for line in capsys.readouterr().out.split("\n") if line.startswith("return_loss_db = ")]
+    assert len(lines) == 1 and float(lines[0].split("=")[1]) == pytest.approx(13.98, abs=0.01)
+
+
+def test_missing_input_port_fails(tmp_path):
+    write_case(tmp_path)
+    ac = tmp_path / "channel_ac.txt"
+    data = np.loadtxt(ac, skiprows=1)
+    np.savetxt(ac, data[:, :5], fmt="%.10e", header="frequency link link bare bare", comments="")
+    with pytest.raises(PulseError, match="bare_input"):
+        channel_return_loss(tmp_path)
+    assert main([str(tmp_path)]) != 0
