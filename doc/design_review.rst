@@ -227,5 +227,8 @@ and their state are below.
    * - DR25
      - low
      - The channel's return loss is 10.4 to 15.6 dB from 0.1 to 1 GHz, so its own reflections add ISI.
-     - Fit the ladder for at least 20 dB up to 2 GHz.
-     - Not done yet. Listed in the pending list.
+     - Each shunt arm of the ladder is the dual of its series arm, so the ladder stays at 50 ohm with the delay
+       taken out. Loss at 1 GHz 15.0 dB.
+     - The channel bench prints return_loss_db, the worst from 0.1 to 2 GHz between matched ports: 31.3 dB at
+       tt, and the pulse check 0.070%. pytest cases with resistive, inductive and capacitive ports check the
+       measurement.

@@ -14,10 +14,36 @@ which leaves 14.7 dB at 1 GHz and about 3 dB of extra loss at 3 GHz.
 
 ### Return loss of the short ladder
 
-With the delay taken out, the skin branches' internal inductance and the dielectric branches' capacitance are
-large against the short sections' L and C, so the channel's return loss is only about 10 dB from 50 to 300 MHz
-(ngspice .ac of the channel alone). More sections gained about 1 dB, so the short ladder was kept. The T line
-faces the receiver, so the first reflection from the pads sees exactly 50 ohm.
+With the delay taken out, the skin branches' internal inductance and the dielectric branches' capacitance were
+large against the short sections' own L and C. The first ladder's differential return loss was therefore 10.4,
+14.2 and 15.6 dB at 0.1, 0.5 and 1 GHz (ngspice .ac between matched 50 ohm ports). The delay cannot simply move
+back into the ladder. A numpy ABCD study of the same ladder with 40 ps sections, and with a dielectric
+conductance proportional to f, gave these figures.
+
+| delay held in the ladder | worst return loss, 0.1 to 2 GHz (dB) | loss at 1 GHz (dB) |
+| --- | --- | --- |
+| 0.5 ns | 9.1 | 13.3 |
+| 1 ns | 10.2 | 13.8 |
+| 2 ns | 12.6 | 14.3 |
+| 6 ns, 150 sections | 23.4 | 14.7 |
+
+Each shunt arm is now the dual of its series arm instead. Every series R-L pair has a shunt branch of 2500/R in
+series with L/2500, so the series impedance over the shunt admittance is (50 ohm)^2 at every frequency and the
+ladder is matched at any length. The loss then splits evenly between the two arms. The series weights are fitted
+by non-negative least squares, to sqrt(f) for the conductor loss and to f for the dielectric loss, on six corners
+from 6 MHz to 47 GHz. The segments keep their losses at 1 GHz (trace 1.3 dB conductor and 1.2 dB dielectric,
+cable 10 and 2.2 dB), and the first ladder's 6% allowance on the conductor loss is dropped. Rdc has no dual,
+because it would put a DC path from the pads to ground.
+
+| ngspice .ac of the channel alone between matched ports | first ladder | dual ladder |
+| --- | --- | --- |
+| insertion loss at 0.1, 0.5, 1 and 2 GHz (dB) | 3.58, 9.22, 14.71, 24.30 | 3.87, 9.82, 15.01, 24.01 |
+| return loss at 0.1, 0.5, 1 and 2 GHz (dB) | 10.4, 14.2, 15.6, 25.5 | 42.4, 44.7, 41.1, 31.3 |
+| worst return loss from 0.1 to 2 GHz (dB) | 10.3 | 31.3 |
+| pulse against the inverse FFT of S21, channel bench at tt (% of peak) | 0.063 | 0.070 |
+
+The figures of the dual ladder come from the channel bench's own AC run. Those of the first ladder come from the
+numpy model, which matched ngspice's return loss at the four frequencies and its loss at 1 GHz for both ladders.
 
 ### DC bin of the pulse comparison
 
