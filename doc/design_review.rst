@@ -152,8 +152,8 @@ and their state are below.
      - The CTLE gave main 215 mV, h1 5 mV and h2 -10 mV at tt, so the DFE had nothing to cancel, swapped trim
        codes still gave 0 errors, and the eye used a fitted h1. The conditional eye's edges lay beyond the
        DAC's +-124 mV.
-     - Degeneration 266 ohm, loads 160 ohm, trim reference 32 uA (about 8 mV a code). The lane's eye is the
-       margin of the thresholds that the DACs apply, chosen by the decided previous bit.
+     - Degeneration 217 ohm with 7.3 pF, loads 151 ohm, trim reference 32 uA (about 8 mV a code). The lane's
+       eye is the margin of the thresholds that the DACs apply, chosen by the decided previous bit.
      - The lane prints main_mv, h1_mv, eye_mv and eye_nodfe_mv at every corner. The test of the threshold eye
        with swapped thresholds sees the eye shrink from 240 to 0 mV.
    * - DR12
