@@ -201,8 +201,10 @@ and their state are below.
    * - DR20
      - medium
      - The CTLE's peaking range still held the tuning that removed h1.
-     - Peaking chosen for the largest DFE-corrected eye with h1 left to the DFE.
-     - The lane prints main_mv and h1_mv at every corner.
+     - Peaking chosen for the largest DFE-corrected eye with h1 left to the DFE, retuned with the refitted
+       channel (217 ohm, 7.3 pF, 151 ohm loads).
+     - The lane prints main_mv and h1_mv at every corner: h1 38.0, 46.6 and 29.0 mV at tt, ss and ff. At tt
+       the eye without the DFE is 28.7% below the eye with it (187.9 against 263.4 mV).
    * - DR21
      - medium
      - A fixed 21-code h1 sweep cannot span the clean range, and a large LSB breaks the offset row.

@@ -46,15 +46,15 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 
 | figure | tt | ss | ff | limit | source and run |
 | --- | --- | --- | --- | --- | --- |
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane (tt and ss `signoff sim`, ff the CI sign-off run) |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane (`signoff sim`) |
 | bits compared after settling | 140 | 140 | 140 | at least 127 | same |
 | edge errors (equal bits, transition sign, clock placement) | 0 | 0 | 0 | 0 | same |
-| DFE-corrected eye at the CTLE output, applied thresholds (mV) | 264.4 | 287.5 | 238.5 | at least 80 at ss | same |
-| the same samples against the offset threshold alone (mV) | 219.1 | 226.0 | 205.8 | | same |
-| CTLE pulse main cursor / h1 (mV) | 154.2 / 26.7 | 170.1 / 35.2 | 148.3 / 20.4 | | same (ff from the front-end pulse deck) |
-| energy per bit, clock buffers included (pJ) | 9.18 | 7.68 | 11.91 | at most 25 at tt | same |
-| CPU s a bit / peak memory of the lane deck (MB) | 6.80 / 3592 | 6.92 / 3592 | 9.20 / 3592 | | same |
-| worst residual offset of six slicers after trim (mV) | 10.46 | 9.30 | 9.13 | at most 12 | schematic, offset bench, samples 1 to 10 |
+| DFE-corrected eye at the CTLE output, applied thresholds (mV) | 263.4 | 277.4 | 263.8 | at least 80 at ss | same |
+| the same samples against the offset threshold alone (mV) | 187.9 | 189.8 | 219.3 | | same |
+| CTLE pulse main cursor / h1 (mV) | 155.6 / 38.0 | 166.9 / 46.6 | 156.7 / 29.0 | | same |
+| energy per bit, clock buffers included (pJ) | 9.49 | 7.68 | 11.79 | at most 25 at tt | same |
+| CPU s a bit / peak memory of the lane deck (MB) | 8.02 / 3592 | 7.29 / 3592 | 8.51 / 3592 | | same |
+| worst residual offset of six slicers after trim (mV) | 10.40 | 9.30 | 9.13 | at most 12 | schematic, offset bench, samples 1 to 10 |
 | slicer decision memory band (mV) | 0.04 | 0.04 | 0.12 | plan at most 2 | schematic, `signoff sim` slicer_memory |
 | 20 mV resolved into the selected output (ps) | | 498.7 | 288.9 | at most 750 at ss | schematic, `signoff sim` slicer_path |
 | mux-to-mux select delay (ps) | | 301.3 | 174.5 | at most 350 at ss | same |
@@ -62,20 +62,24 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 | data / edge interpolator INL (degrees) | 3.08 / 3.54 | 3.26 / 3.08 | 4.59 / 4.55 | at most 15 | schematic, `signoff sim` pi |
 | smallest phase step, data / edge (degrees) | 4.48 / 3.92 | 4.29 / 4.39 | 3.50 / 2.46 | at least 0 | same |
 | interpolator runts in one-code Gray steps | 0 | 0 | 0 | | schematic, pi_glitch (45 minute limit) |
-| pad capacitance of termination and CTLE (fF) | 82.4 | 84.5 | 80.0 | plan at most 100 | schematic, `signoff sim` frontend_ac |
-| differential return loss at 1 GHz (dB) | -27.1 | -20.7 | -20.8 | | same |
-| CTLE peaking at 1 GHz over DC (dB) | 6.46 | 6.27 | 6.84 | | same |
+| pad capacitance of termination and CTLE (fF) | 83.1 | 84.7 | 81.8 | plan at most 100 | schematic, `signoff sim` frontend_ac |
+| differential return loss at 1 GHz (dB) | -27.0 | -20.7 | -20.7 | | same |
+| CTLE peaking at 1 GHz over DC (dB) | 5.96 | 5.69 | 6.60 | | same |
 | input common mode settled from discharged coupling capacitors (us) | 4.81 | 5.35 | 4.32 | sequencer waits 6 | schematic, `signoff sim` termination_precharge |
 
 The lane's codes at these runs come from the first-cut calculation in the lane bench (pulse response,
 interpolator tables and slicer trip points at the same corner). A short transistor run proves no low error rate,
-so the lane figures give the bits simulated. The sign-off run of CI gave the same tt and ss figures. The offset bench ran ten fixed-seed samples a corner, five of them through
-`signoff sim signoff/rx.toml offset --samples 5` and five with the same bench and seeds 6 to 10.
+so the lane figures give the bits simulated. The lane and frontend_ac figures come from the refitted channel
+and the CTLE retuned for it (design notes), and CI has not run them yet. The offset bench ran ten fixed-seed
+samples a corner. At tt they come from `signoff sim signoff/rx.toml offset --samples 10` with the retuned CTLE.
+At ss and ff they come from the CTLE before it, five samples through `signoff sim signoff/rx.toml offset
+--samples 5` and five with the same bench and seeds 6 to 10.
 
 | figure | value | run |
 | --- | --- | --- |
-| channel insertion loss at 1 GHz | 14.71 dB (limit at least 14 dB) | channel, tt |
-| channel pulse response against the inverse FFT of its S21 | 0.063% of the peak | channel, tt |
+| channel insertion loss at 1 GHz | 15.01 dB (limit at least 14 dB) | channel, tt |
+| channel return loss between matched ports, worst from 0.1 to 2 GHz | 31.3 dB | channel, tt |
+| channel pulse response against the inverse FFT of its S21 | 0.070% of the peak | channel, tt |
 | termination, differential | 99.96 ohm at tt, 117.05 at ss, 84.69 at ff | frontend_ac |
 
 ### Logic on the model

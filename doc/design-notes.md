@@ -108,6 +108,75 @@ zero at 266 ohm (283.6 mV with 200 ohm loads). 200 ohm left h2 at +11 mV and 314
 pulse run then gives main 154.2, h1 26.7 and other ISI 34.9 mV at tt, and 170.1, 35.2 and 39.8 mV at ss. The
 slow corner has the largest swing, because the res_high_po loads rise 17% there.
 
+### DFE share too small after the first retune
+
+With the refitted channel, the CTLE of the first retune (266 ohm, 3.6 pF, 162 ohm loads) gave main 146.3 mV and
+h1 24.5 mV at tt (pulse run). The lane with the first channel had shown its eye without the DFE only 17% below
+the eye with it, so a wrong or missing DFE would have cost little eye. The degeneration was swept in copies of
+the lane's pulse deck (channel, termination, CTLE and the six slicers as loads) at tt, and the promising points at
+ss and ff. Each eye below is an estimate that sums the pulse cursors from 3 UI before to 23 UI after the peak
+over the lane's PRBS7 sequence, with the thresholds at plus and minus h1 (with the DFE) or at zero (without it).
+The share is how far the eye without the DFE lies below the eye with it. Figures are in mV.
+
+| degeneration (ohm / pF) | zero (MHz) | loads (ohm) | main | h1 | h2 | h3 | eye with DFE | eye without | share (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 184 / 3.6 | 237 | 162 | 149.1 | 33.2 | 10.4 | 8.1 | 221.8 | 164.8 | 25.7 |
+| 217 / 3.6 | 202 | 162 | 147.7 | 29.2 | 6.6 | 5.6 | 237.1 | 185.7 | 21.7 |
+| 266 / 3.6 | 165 | 162 | 146.3 | 24.5 | 2.1 | 2.3 | 253.1 | 208.0 | 17.8 |
+| 184 / 5.5 | 158 | 162 | 159.5 | 37.1 | 7.4 | 4.2 | 263.1 | 192.8 | 26.7 |
+| 217 / 5.5 | 135 | 162 | 158.7 | 34.3 | 4.1 | 1.3 | 275.7 | 207.0 | 24.9 |
+| 266 / 5.5 | 110 | 162 | 157.9 | 31.1 | 0.2 | -2.1 | 271.9 | 209.6 | 22.9 |
+| 184 / 7.3 | 119 | 162 | 166.2 | 42.8 | 7.4 | 1.9 | 283.5 | 198.0 | 30.2 |
+| 201 / 7.3 | 109 | 162 | 165.9 | 41.7 | 5.9 | 0.5 | 282.2 | 198.7 | 29.6 |
+| 217 / 7.3 | 101 | 162 | 165.7 | 40.8 | 4.6 | -0.8 | 280.7 | 199.2 | 29.0 |
+| 241 / 7.3 | 91 | 162 | 165.4 | 39.6 | 2.9 | -2.5 | 278.9 | 199.8 | 28.4 |
+| 266 / 7.3 | 82 | 162 | 165.2 | 38.5 | 1.5 | -4.0 | 277.5 | 200.4 | 27.8 |
+| 201 / 9.1 | 87 | 162 | 170.6 | 45.4 | 7.2 | -0.3 | 283.8 | 193.0 | 32.0 |
+| 217 / 9.1 | 81 | 162 | 170.4 | 44.7 | 6.1 | -1.5 | 283.1 | 193.7 | 31.6 |
+| 184 / 10.9 | 79 | 162 | 174.2 | 50.4 | 10.1 | 0.8 | 290.3 | 189.4 | 34.8 |
+| 217 / 10.9 | 67 | 162 | 173.9 | 49.3 | 8.3 | -1.3 | 288.4 | 191.0 | 33.8 |
+| 266 / 10.9 | 55 | 162 | 173.7 | 48.0 | 6.2 | -3.7 | 276.1 | 188.6 | 31.7 |
+| 217 / 7.3 | 101 | 151 | 155.6 | 38.0 | 4.2 | -0.8 | 263.5 | 187.5 | 28.8 |
+| 217 / 7.3 | 101 | 145 | 150.4 | 36.6 | 4.0 | -0.8 | 254.7 | 181.6 | 28.7 |
+
+| degeneration (ohm / pF), loads (ohm) | ss main / h1 / h2 | ss eye, share | ff main / h1 / h2 | ff eye, share |
+| --- | --- | --- | --- | --- |
+| 266 / 3.6, 162 | 161.5 / 32.4 / 2.1 | 282.7, 22.9% | 140.6 / 18.6 / 3.8 | 234.7, 13.8% |
+| 217 / 5.5, 162 | 172.4 / 43.0 / 6.2 | 289.9, 29.7% | 156.7 / 27.2 / 3.3 | 270.7, 18.9% |
+| 266 / 5.5, 162 | 171.8 / 40.7 / 3.0 | 286.5, 28.4% | 155.3 / 22.4 / -1.6 | 271.7, 14.2% |
+| 201 / 7.3, 162 | 178.5 / 50.7 / 9.5 | 297.9, 34.1% | 166.4 / 32.7 / 2.8 | 293.7, 22.2% |
+| 217 / 7.3, 162 | 178.3 / 50.1 / 8.5 | 297.4, 33.7% | 166.0 / 31.2 / 1.0 | 292.3, 20.9% |
+| 266 / 7.3, 162 | 178.0 / 48.5 / 6.1 | 293.8, 32.4% | 165.0 / 27.5 / -3.3 | 285.1, 17.9% |
+| 217 / 9.1, 162 | 182.3 / 55.6 / 11.3 | 299.5, 35.4% | 172.6 / 36.8 / 0.9 | 297.8, 24.7% |
+| 217 / 7.3, 151 | 166.9 / 46.6 / 7.8 | 278.0, 33.5% | 156.7 / 29.0 / 0.7 | 275.8, 20.4% |
+| 217 / 7.3, 145 | 161.1 / 44.8 / 7.5 | 268.3, 33.4% | 152.0 / 27.8 / 0.6 | 267.3, 20.2% |
+
+A larger degeneration capacitor lowers the zero and leaves more h1, but it also raises the main cursor, and
+with it the codes that the h1 search must reach. 7.3 pF gave 38 to 43 mV of h1 at tt. At that capacitance,
+less resistance raised h2 and more resistance turned h3 negative, so 217 ohm was kept. 9.1 pF and more raised h2
+to 6 to 11 mV and the main cursor to 170 to 182 mV. The loads were then cut from 162 to 151 ohm, which brings
+the main cursor back to 156 mV at tt. At ss the +h1 conditional eye then ends at main + h1 - other ISI =
+166.9 + 46.6 - 27.9 = 185.6 mV, and with three sigma of slicer offset (33 mV) the codes must reach 219 mV,
+against 31 codes of 8.24 mV (255 mV, the lane's DAC step at ss).
+
+The lane bench with this CTLE (`signoff sim`, schematic, first-cut codes) gave these figures.
+
+| lane | tt | ss | ff |
+| --- | --- | --- | --- |
+| errors / edge errors in 140 bits | 0 / 0 | 0 / 0 | 0 / 0 |
+| main / h1 of the pulse run (mV) | 155.6 / 38.0 | 166.9 / 46.6 | 156.7 / 29.0 |
+| eye with the DFE (mV) | 263.4 | 277.4 | 263.8 |
+| eye without the DFE (mV) | 187.9 | 189.8 | 219.3 |
+| eye without the DFE below the eye with it | 28.7% | 31.6% | 16.9% |
+| trim codes +h1 / -h1, DAC step (mV) | 5 / -5, 8.24 | 6 / -6, 8.24 | 4 / -4, 8.05 |
+| energy per bit (pJ) | 9.49 | 7.68 | 11.79 |
+
+The estimate came within 0.4 mV of both tt eyes, but gave 12 mV too much at ff. Only tt must show the eye
+without the DFE at least 20% below the eye with it, and ff, with the least h1, shows 16.9%. At tt and ff the
+codes must reach 203 and 200 mV against 255 and 250 mV. The trim DAC was not changed, and the offset bench at tt
+(ten samples, `signoff sim`) gave a worst residual of 10.40 mV against 10.46 mV before. The CTLE's peaking at
+1 GHz fell from 6.46 to 5.96 dB at tt, from 6.27 to 5.69 dB at ss and from 6.84 to 6.60 dB at ff (frontend_ac).
+
 ### Trim DAC bit 4 weaker than bits 0 to 3
 
 At a 40 uA reference with 0.8 um bit 4 steering switches, code +8 tripped at 39.8 mV, +16 at 71.5 mV and +31
