@@ -153,8 +153,8 @@ and their state are below.
      - The CTLE gave main 215 mV, h1 5 mV and h2 -10 mV at tt, so the DFE had nothing to cancel, swapped trim
        codes still gave 0 errors, and the eye used a fitted h1. The conditional eye's edges lay beyond the
        DAC's +-124 mV.
-     - Degeneration 266 ohm, loads 160 ohm, trim reference 32 uA (about 8 mV a code). The lane's eye is the
-       margin of the thresholds that the DACs apply, chosen by the decided previous bit.
+     - Degeneration 217 ohm with 7.3 pF, loads 151 ohm, trim reference 32 uA (about 8 mV a code). The lane's
+       eye is the margin of the thresholds that the DACs apply, chosen by the decided previous bit.
      - The lane prints main_mv, h1_mv, eye_mv and eye_nodfe_mv at every corner. The test of the threshold eye
        with swapped thresholds sees the eye shrink from 240 to 0 mV.
    * - DR12
@@ -202,8 +202,10 @@ and their state are below.
    * - DR20
      - medium
      - The CTLE's peaking range still held the tuning that removed h1.
-     - Peaking chosen for the largest DFE-corrected eye with h1 left to the DFE.
-     - The lane prints main_mv and h1_mv at every corner.
+     - Peaking chosen for the largest DFE-corrected eye with h1 left to the DFE, retuned with the refitted
+       channel (217 ohm, 7.3 pF, 151 ohm loads).
+     - The lane prints main_mv and h1_mv at every corner: h1 38.0, 46.6 and 29.0 mV at tt, ss and ff. At tt
+       the eye without the DFE is 28.7% below the eye with it (187.9 against 263.4 mV).
    * - DR21
      - medium
      - A fixed 21-code h1 sweep cannot span the clean range, and a large LSB breaks the offset row.
@@ -228,5 +230,8 @@ and their state are below.
    * - DR25
      - low
      - The channel's return loss is 10.4 to 15.6 dB from 0.1 to 1 GHz, so its own reflections add ISI.
-     - Fit the ladder for at least 20 dB up to 2 GHz.
-     - Not done yet. Listed in the pending list.
+     - Each shunt arm of the ladder is the dual of its series arm, so the ladder stays at 50 ohm with the delay
+       taken out. Loss at 1 GHz 15.0 dB.
+     - The channel bench prints return_loss_db, the worst from 0.1 to 2 GHz between matched ports: 31.3 dB at
+       tt, and the pulse check 0.070%. pytest cases with resistive, inductive and capacitive ports check the
+       measurement.
