@@ -197,8 +197,10 @@ def threshold_eye(samples, bits, previous, plus, minus):
     samples[k] is the differential voltage at the sampling instant of bits[k] and
     previous[k] the decided bit before it. Each sample meets the +h1 slicer's
     threshold plus after a decided 1 and the -h1 slicer's threshold minus after a
-    decided 0. Returns the smallest margin of the ones minus the largest of the
-    zeros, negative when some sample lies on the wrong side.
+    decided 0. plus and minus are single values or one value a sample, for lanes
+    whose phases apply their own thresholds. Returns the smallest margin of the
+    ones minus the largest of the zeros, negative when some sample lies on the
+    wrong side.
     """
     samples = np.asarray(samples, dtype=float)
     bits = np.asarray(bits, dtype=np.int8)
@@ -207,12 +209,26 @@ def threshold_eye(samples, bits, previous, plus, minus):
         raise MeasurementError("samples, bits and previous bits must match")
     if np.any((bits != 0) & (bits != 1)) or np.any((previous != 0) & (previous != 1)):
         raise MeasurementError("bits must be 0 or 1")
-    if not (np.all(np.isfinite(samples)) and np.isfinite(plus) and np.isfinite(minus)):
+    plus = np.asarray(plus, dtype=float)
+    minus = np.asarray(minus, dtype=float)
+    for thresholds in (plus, minus):
+        if thresholds.ndim > 1 or (thresholds.ndim == 1 and thresholds.size != samples.size):
+            raise MeasurementError("thresholds must be one value or one a sample")
+    if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(plus)) and np.all(np.isfinite(minus))):
         raise MeasurementError("samples and thresholds must be finite")
     if not bits.any() or bits.all():
         raise MeasurementError("the eye needs both ones and zeros")
     margin = samples - np.where(previous == 1, plus, minus)
     return float(margin[bits == 1].min() - margin[bits == 0].max())
+
+
+def eye_error_pct(model_eye, lane_eye):
+    """Model eye against the transistor lane's, in percent of the lane's."""
+    if not (np.isfinite(model_eye) and np.isfinite(lane_eye)):
+        raise MeasurementError("eye heights must be finite")
+    if lane_eye <= 0:
+        raise MeasurementError(f"the transistor eye is closed ({lane_eye:g}), so the model has nothing to match")
+    return float(100.0 * abs(model_eye - lane_eye) / lane_eye)
 
 
 # energy

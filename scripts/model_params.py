@@ -120,11 +120,12 @@ def read(path):
 # sets
 
 def from_runs(time_s, response_v, launch_s, clock_phase_s, trip_v, dac_v, noise_v, data_table_ps, edge_table_ps,
-              channel_delay_s=0.0, jitter_ps=2.0, mute_leak=0.1, step_ps=5.0):
+              channel_delay_s=0.0, jitter_ps=2.0, mute_leak=0.1, step_ps=5.0, first_launch_s=None):
     """Parameters from block runs: a pulse record, trip points, DAC table, noise and phase tables.
 
-    The pulse record is resampled from the launch onwards on a grid of step_ps. trip_v and noise_v hold the six
-    slicers in the order of SLICERS, and dac_v the threshold shift of the signed codes -31 to 31.
+    The pulse record is resampled from the launch onwards on a grid of step_ps. The far end launches its
+    first symbol at first_launch_s, or at the pulse record's launch when none is given. trip_v and noise_v
+    hold the six slicers in the order of SLICERS, and dac_v the threshold shift of the signed codes -31 to 31.
     """
     time_s = np.asarray(time_s, dtype=float)
     response_v = np.asarray(response_v, dtype=float)
@@ -138,7 +139,7 @@ def from_runs(time_s, response_v, launch_s, clock_phase_s, trip_v, dac_v, noise_
     pulse = np.interp(launch_s + grid * 1e-12, time_s, response_v, left=0.0)
     params = {
         "clock_phase_ps": clock_phase_s * 1e12,
-        "launch_ps": launch_s * 1e12,
+        "launch_ps": (launch_s if first_launch_s is None else first_launch_s) * 1e12,
         "channel_delay_ps": channel_delay_s * 1e12,
         "jitter_ps": float(jitter_ps),
         "mute_leak": float(mute_leak),

@@ -110,13 +110,19 @@ def run_scenario(binary, params, scenario, folder, names, **plusargs):
 
 # scenarios
 
+H1_FIGURES = ["h1_code", "h1_upper", "h1_lower", "h1_upper_errors", "h1_lower_errors"]
+
+
 def train(params, folder, binary=None):
-    """Cold training at both frequency offsets; train_us is the worse."""
+    """Cold training at both frequency offsets; train_us is the worse, with that run's h1 search."""
     binary = binary or build(folder)
-    results = {ppm: run_scenario(binary, params, "train", folder, ["train_us"], ppm=ppm) for ppm in TRAIN_PPM}
+    results = {ppm: run_scenario(binary, params, "train", folder, ["train_us", *H1_FIGURES], ppm=ppm)
+               for ppm in TRAIN_PPM}
     value, ppm = worst(results, "train_us")
-    return {"train_us": value, "train_worst_ppm": ppm, **{f"train_us_{ppm:+.0f}": results[ppm]["train_us"]
-                                                            for ppm in TRAIN_PPM}}
+    figures = {"train_us": value, "train_worst_ppm": ppm}
+    figures.update({f"train_us_{ppm:+.0f}": results[ppm]["train_us"] for ppm in TRAIN_PPM})
+    figures.update({name: int(results[ppm][name]) for name in H1_FIGURES})
+    return figures
 
 
 def wake(params, folder, binary=None):
@@ -162,7 +168,7 @@ def handover(params, folder, binary=None, bits=EYE_BITS):
     binary = binary or build(folder)
     codes = ["data_code", "edge_code", "trim_even_plus", "trim_even_minus", "trim_odd_plus", "trim_odd_minus",
              "trim_even_edge", "trim_odd_edge", "epcode", "emcode", "opcode", "omcode", "eecode", "oecode",
-             "h1_code", "held_errors", "held_bits"]
+             "h1_code", "h1_upper", "h1_lower", "h1_upper_errors", "h1_lower_errors", "held_errors", "held_bits"]
     names = codes + ["sampling_instant_ps", "sample_offset_ps", "eye_mv"]
     eye_path = os.path.join(os.path.abspath(folder), "handover_eye.txt")
     figures = run_scenario(binary, params, "handover", folder, names, ppm=0.0, bits=bits, eye=eye_path)

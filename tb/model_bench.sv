@@ -122,6 +122,32 @@ module model_bench;
     return 6'(binary ^ (binary >> 1));
   endfunction
 
+  // Record whether each side of the h1 search ended on errors or at the DAC's reach
+  bit h1_upper_errors = 0;
+  bit h1_lower_errors = 0;
+  always @(posedge logic_clock) begin
+    if (dut.search.start) begin
+      h1_upper_errors = 0;
+      h1_lower_errors = 0;
+    end else if (dut.search.busy && !dut.search.settling && dut.search.cycle_count == dut.search.dwell_cycles - 8'd1
+                 && (dut.search.seen || dut.search.errors || dut.search.next_out_of_reach)) begin
+      if (!dut.search.downward) h1_upper_errors = dut.search.seen || dut.search.errors;
+      else h1_lower_errors = dut.search.seen || dut.search.errors;
+    end
+  end
+
+  // Print the codes where the h1 search met errors on each side and the middle it took
+  task automatic report_h1();
+    logic [15:0] value;
+    read_register(CODES_REGISTER, value);
+    $display("h1_code = %0d", $signed(value[13:8]));
+    read_register(H1_RANGE, value);
+    $display("h1_upper = %0d", $signed(value[5:0]));
+    $display("h1_lower = %0d", $signed(value[13:8]));
+    $display("h1_upper_errors = %0d", h1_upper_errors);
+    $display("h1_lower_errors = %0d", h1_lower_errors);
+  endtask
+
   // Wait until the data has been clean for CLEAN_BITS after a reference instant; returns the clean instant
   task automatic wait_clean(real reference_ps, real limit_us, longint least_bits, output real clean_ps,
                             output bit done);
@@ -175,6 +201,7 @@ module model_bench;
     end
     $display("train_us = %.2f", clean_ps / US - RELEASE_US);
     $display("trained_us = %.2f", trained_ps / US - RELEASE_US);
+    report_h1();
   endtask
 
   // Wake from each of eight phase offsets, the far end returning before or 10 us after the wake command
@@ -293,11 +320,7 @@ module model_bench;
     data_code = int'($floor(mean_code + 0.5)) % CODES;
 
     // Read the h1 search result, the trims, and hold every code
-    read_register(CODES_REGISTER, value);
-    $display("h1_code = %0d", $signed(value[13:8]));
-    read_register(H1_RANGE, value);
-    $display("h1_upper = %0d", $signed(value[5:0]));
-    $display("h1_lower = %0d", $signed(value[13:8]));
+    report_h1();
     held_codes[0] = gray(data_code);
     held_codes[1] = gray((data_code + 16) % CODES);
     read_register(EVEN_TRIMS, value);

@@ -1,0 +1,498 @@
+"""Block runs for the lane model"""
+
+import os
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from scripts import lane_codes, measure, model_params, model_run, pi_table, pwl, slicer_model  # noqa: E402
+
+UI = 500e-12
+PERIOD = 1e-9
+CLOCK_EDGE = 50e-12 / 0.6
+CLOCK_START = 1.1e-9
+# the transistor lane deck launches its first bit two periods after the clocks start
+LANE_LAUNCH = CLOCK_START + 2 * PERIOD
+PULSE_LAUNCH = 3e-9
+APERTURE_LEVEL = 0.2
+APERTURE_OFFSETS_PS = np.arange(-150.0, 151.0, 5.0)
+SLICERS = model_params.SLICERS
+# clock of each slicer as a fraction of a period after theta, and its input group
+PHASES = {"even_plus": 0.0, "even_minus": 0.0, "odd_plus": 0.5, "odd_minus": 0.5, "even_edge": 0.25,
+          "odd_edge": 0.75}
+GROUPS = {"even_plus": "even", "even_minus": "even", "odd_plus": "odd", "odd_minus": "odd",
+          "even_edge": "even_edge", "odd_edge": "odd_edge"}
+CLOCKS = {0.0: "ck0", 0.25: "ck90", 0.5: "ck180", 0.75: "ck270"}
+
+# Trip sweeps. Each run holds the lane's six slicers on one bias block, and each sweep forces the pairs'
+# muxes to one slicer. A sweep is centred on the code's nominal shift and reaches a step of 6 to 10 mV a code.
+SWEEP_LEVELS = 60
+NOMINAL_STEP = 0.008
+HALF_SPAN = 0.010
+HALF_SPAN_PER_CODE = 0.002
+STIR_BEYOND = 0.02
+SWEEP_GUARD = 4
+TRIP_RUNS = {
+    "zero": [{"even_plus": 0, "odd_plus": 0, "even_edge": 0, "odd_edge": 0},
+             {"even_minus": 0, "odd_minus": 0, "even_edge": 1, "odd_edge": -1}],
+    "weights": [{"even_plus": 2, "odd_plus": -2, "even_edge": 4, "odd_edge": -4},
+                {"even_minus": 8, "odd_minus": -8, "even_edge": 16, "odd_edge": -16}],
+    "full": [{"even_plus": 31, "odd_plus": -31, "even_edge": 31, "odd_edge": -31}],
+}
+
+# Noise band. Offset calibration removes drift slower than the longest model run, the ber run with its
+# training.
+LONGEST_RUN_S = model_run.BER_BITS * UI + 200e-6
+NOISE_INPUT = 0.005
+
+# at most two ngspice runs at once, a whole lane deck holds several GB
+SIMULATORS = threading.BoundedSemaphore(2)
+
+
+def log(message):
+    sys.stdout.write(f"lane: {message}\n")
+    sys.stdout.flush()
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = os.environ["SIGNOFF_DIR"]
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as error:
+            raise SystemExit(f"lane: {error.args[0]} is not set; run the bench through signoff")
+        except ValueError as error:
+            raise SystemExit(f"lane: SIGNOFF_VDD is not a number ({error})")
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise SystemExit(f"lane: {path} does not exist")
+
+    def preamble(self, title, parents=(), channel=False, klu=True):
+        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}",
+                 ".option klu reltol=1e-3" if klu else ".option reltol=1e-3"]
+        lines += [f".include {ROOT}/{path}" for path in parents]
+        if channel:
+            lines.append(f".include {ROOT}/channel/channel.spice")
+        return lines
+
+
+# deck running
+
+def run_deck(corner, name, lines):
+    """Run one deck in its own folder; returns the folder and the child's CPU seconds and peak MB."""
+    folder = os.path.join(corner.folder, name)
+    os.makedirs(folder, exist_ok=True)
+    # the HSPICE-compatible parser expands the kit's parameterised devices in linear time
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\n")
+    path = os.path.join(folder, "deck.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines + [".end", ""]))
+    with SIMULATORS:
+        log(f"{name} run started")
+        log_path = os.path.join(folder, "ngspice.log")
+        with open(log_path, "w") as output:
+            child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
+                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            # wait on this child alone, so its rusage is its own
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+    with open(log_path) as handle:
+        text = handle.read()
+    failed = child.returncode != 0 or any(
+        marker in text
+        for marker in ("Error:", "error:", "Simulation interrupted", "Transient op failed", "timestep too small"))
+    if failed:
+        tail = "\n".join(text.splitlines()[-20:])
+        raise SystemExit(f"lane: {name} run failed (exit {child.returncode})\n{tail}")
+    cpu = usage.ru_utime + usage.ru_stime
+    peak_mb = usage.ru_maxrss / 1024.0
+    log(f"{name} run finished, {cpu:.0f} CPU s, peak {peak_mb:.0f} MB")
+    return folder, cpu, peak_mb
+
+
+def control(analysis, vectors, output):
+    """Control block that keeps only the vectors it writes."""
+    saved = [vector.replace("i(", "").replace(")", "#branch") if vector.startswith("i(") else vector
+             for vector in vectors]
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"save {' '.join(saved)}", analysis, f"wrdata {output} {' '.join(vectors)}", "quit", ".endc"]
+
+
+def read_vectors(path, count):
+    return measure.read_table(path, count + 1, header=True)
+
+
+# bench sources
+
+def driver_lines(bits, launch, idle_after=False):
+    """Bench driver behind 50 ohm a side into the channel, bit k crossing at launch + k UI."""
+    sources = pwl.driver_lines(bits, delay=0.0, settle=launch, idle_after=idle_after)
+    return sources.splitlines() + ["Rdrivep sourcep drvp 50", "Rdriven sourcen drvn 50",
+                                    "Xlink drvp drvn padp padn channel_link"]
+
+
+def clock_lines(vdd):
+    """Bench quadrature clocks through 50 ohm, ck0 rising at CLOCK_START."""
+    lines = []
+    for phase, low, high, delay in ((0, 0, vdd, 0), (90, 0, vdd, 250e-12), (180, vdd, 0, 0), (270, vdd, 0, 250e-12)):
+        lines += [f"Vck{phase} cksrc{phase} 0 PULSE({low} {high} {CLOCK_START + delay:.4e} {CLOCK_EDGE:.4e} "
+                  f"{CLOCK_EDGE:.4e} {PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})",
+                  f"Rck{phase} cksrc{phase} ck{phase} 50"]
+    return lines
+
+
+def supply_lines(vdd):
+    return [f"Vdd vdd 0 {vdd}", f"Vhigh high 0 {vdd}"]
+
+
+def pwl_text(points):
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def stepped(changes, first, edge=CLOCK_EDGE):
+    """PWL points of a level that starts at first and takes each (time, value) of changes in turn."""
+    points = [(0.0, first)]
+    for time, value in changes:
+        points += [(time, points[-1][1]), (time + edge, value)]
+    return points
+
+
+# pulse response
+
+def slicer_loads():
+    """The six slicers on the CTLE outputs, clocks held in reset."""
+    zeros = " ".join(["0"] * 6)
+    return [f"Xload_even ctlep ctlen 0 {zeros} {zeros} 0 0 0 bias_dac load_even vdd 0 slicer_pair",
+            f"Xload_odd ctlep ctlen 0 {zeros} {zeros} 0 0 0 bias_dac load_odd vdd 0 slicer_pair",
+            f"Xload_eedge ctlep ctlen 0 {zeros} bias_dac load_eedge vdd 0 edge_slicer",
+            f"Xload_oedge ctlep ctlen 0 {zeros} bias_dac load_oedge vdd 0 edge_slicer"]
+
+
+def pulse_run(corner):
+    """Pulse response of channel, termination and CTLE to one bit, with its cursors."""
+    lines = corner.preamble("lane pulse response", ["circuits/slicer_pair.spice", "circuits/edge_slicer.spice"],
+                            channel=True)
+    lines += supply_lines(corner.vdd)
+    lines += driver_lines([1], PULSE_LAUNCH, idle_after=True)
+    lines += ["Xtermination padp padn 0 vdd 0 termination",
+              "Xbias bias_ctle bias_dac vdd 0 bias",
+              "Xctle padp padn ctlep ctlen bias_ctle vdd 0 ctle"]
+    lines += slicer_loads()
+    lines += control("tran 5p 16n 0 10p", ["v(ctlep)", "v(ctlen)"], "pulse.txt")
+    folder, _, _ = run_deck(corner, "pulse", lines)
+    table = read_vectors(os.path.join(folder, "pulse.txt"), 2)
+    time = table[:, 0]
+    differential = table[:, 1] - table[:, 2]
+    baseline = np.median(differential[(time > PULSE_LAUNCH - 1.5e-9) & (time < PULSE_LAUNCH - 0.5e-9)])
+    response = differential - baseline
+    cursors = lane_codes.pulse_cursors(time, response, PULSE_LAUNCH)
+    cursors["common_mode"] = float(np.mean(0.5 * (table[:, 1] + table[:, 2])[time < PULSE_LAUNCH]))
+    cursors["offset"] = float(baseline)
+    np.savetxt(os.path.join(folder, "response.txt"), np.column_stack([time, response]))
+    return cursors, time, response
+
+
+# interpolators
+
+def interpolator_run(corner):
+    """Phase tables of both interpolators from the code sweep of the pi bench, one code a period.
+
+    Returns the tables in ps from the rising ck0 crossing, and the lag of that crossing behind the
+    crossing of its source.
+    """
+    with open(os.path.join(ROOT, "benches", "pi.sp")) as handle:
+        body = [line for line in handle.read().splitlines()[1:] if line.strip().lower() != ".end"]
+    folder, _, _ = run_deck(corner, "interpolator", corner.preamble("lane interpolator tables") + body)
+    waves = pi_table.read_waves(os.path.join(folder, pi_table.WAVES),
+                                ["reference", "data_out", "edge_out", "data_code", "edge_code", "supply"])
+    tables = {}
+    for name in ("data", "edge"):
+        first_code, run, period_ps = pi_table.measure_sweep(waves, f"{name}_out", f"{name}_code")
+        tables[name] = pi_table.write_table(os.path.join(folder, f"{name}_table.txt"), first_code, run, period_ps)
+
+    # the pi bench's ck0 source crosses half an edge after each period starts
+    level = 0.5 * float(np.median(waves["supply"]))
+    references = measure.crossings(waves["time"], waves["reference"], level)
+    lag = lane_codes.wrap(references - CLOCK_EDGE / 2, PERIOD)
+    if references.size < 3 or np.ptp(lag) > 2e-12:
+        raise measure.MeasurementError("ck0 crossings of the interpolator run do not repeat every period")
+    return tables, float(np.mean(lag))
+
+
+# slicers
+
+def aperture_run(corner, common_mode):
+    """Effective sampling instant of a slicer after its clock crossing, in seconds.
+
+    The input steps between -APERTURE_LEVEL and +APERTURE_LEVEL once a cycle, at
+    an offset from the clock crossing that rises over the sweep, so the decision
+    takes the new level while the step comes before the sampling instant.
+    """
+    start = CLOCK_START + 4 * PERIOD
+    offsets = APERTURE_OFFSETS_PS * 1e-12
+    ramp = 20e-12
+
+    # toggle the input once a cycle at the clock crossing plus the offset
+    crossing = CLOCK_EDGE / 2
+    level = -APERTURE_LEVEL
+    points = [(0.0, level)]
+    for cycle, offset in enumerate(offsets):
+        change = start + cycle * PERIOD + crossing + offset
+        points += [(change - ramp / 2, level), (change + ramp / 2, -level)]
+        level = -level
+    stop = start + len(offsets) * PERIOD
+
+    lines = corner.preamble("lane slicer aperture", ["circuits/edge_slicer.spice"])
+    lines += supply_lines(corner.vdd) + clock_lines(corner.vdd)
+    lines += [f"Vdiff diff 0 PWL({pwl_text(points)})",
+              f"Bp inp 0 V={common_mode:.4f}+0.5*v(diff)",
+              f"Bn inn 0 V={common_mode:.4f}-0.5*v(diff)",
+              "Xbias bias_ctle bias_dac vdd 0 bias",
+              "Xslicer inp inn ck0 0 0 0 0 0 0 bias_dac decision vdd 0 edge_slicer"]
+    lines += control(f"tran 2p {stop:.4e} 0 10p", ["v(ck0)", "v(diff)", "v(decision)"], "aperture.txt")
+    folder, _, _ = run_deck(corner, "aperture", lines)
+    table = read_vectors(os.path.join(folder, "aperture.txt"), 3)
+    time = table[:, 0]
+
+    # offset of each step from the clock crossing it meets
+    rising = measure.crossings(time, table[:, 1], corner.vdd / 2)
+    falling = measure.crossings(time, table[:, 1], corner.vdd / 2, rising=False)
+    nominal = start + np.arange(offsets.size) * PERIOD + crossing
+    index = np.searchsorted(rising, nominal - PERIOD / 4)
+    if np.any(index >= rising.size) or np.any(np.abs(rising[index] - nominal) > PERIOD / 4):
+        raise measure.MeasurementError("aperture run lacks a clock crossing for each step")
+    measured = nominal + offsets - rising[index]
+    after = np.searchsorted(falling, rising[index])
+    if np.any(after >= falling.size):
+        raise measure.MeasurementError("aperture run ends before its last evaluation")
+
+    # a decision that kept the level before the step came after the sampling instant
+    decisions = measure.sample(time, table[:, 3], falling[after] + PERIOD / 8) > corner.vdd / 2
+    before = np.sign(measure.sample(time, table[:, 2], rising[index] - PERIOD / 4)) > 0
+    kept = (decisions == before).astype(int)
+    return lane_codes.trip_point(measured, kept)
+
+
+def sweep_levels(code):
+    """Sweep levels and stir of one trip sweep at a code, in volts of differential input."""
+    centre = NOMINAL_STEP * code
+    half_span = HALF_SPAN + HALF_SPAN_PER_CODE * abs(code)
+    levels = centre + np.linspace(-half_span, half_span, SWEEP_LEVELS)
+    return levels, half_span + STIR_BEYOND
+
+
+def code_pins(name, values, times, vdd):
+    """PWL sources for one slicer's six code pins, code5 first, holding values[k] from times[k]."""
+    lines = []
+    nodes = []
+    for bit in range(6):
+        levels = [lane_codes.code_bits(value)[bit] * vdd for value in values]
+        node = f"{name}_code{5 - bit}"
+        points = stepped(list(zip(times[1:], levels[1:])), levels[0])
+        lines.append(f"V{node} {node} 0 PWL({pwl_text(points)})")
+        nodes.append(node)
+    return lines, " ".join(nodes)
+
+
+def trip_run(corner, name, sweeps, common_mode):
+    """Trip points of the lane's six slicers at the codes of each sweep, from slow sweeps with the previous
+    decision stirred. Returns a mapping from (slicer, code) to the trip in volts."""
+    start = CLOCK_START + 4 * PERIOD
+    cycles_per_sweep = SWEEP_GUARD + 2 * SWEEP_LEVELS
+    stop = start + len(sweeps) * cycles_per_sweep * PERIOD
+
+    # codes of every slicer in every sweep; a pair slicer not swept keeps its code from another sweep, or 0
+    codes = {}
+    for slicer in SLICERS:
+        held = [sweep[slicer] for sweep in sweeps if slicer in sweep] or [0]
+        codes[slicer] = [sweep.get(slicer, held[0]) for sweep in sweeps]
+    sweep_starts = [start + index * cycles_per_sweep * PERIOD for index in range(len(sweeps))]
+
+    # KLU stalled this deck with a collapsed time step at a clock edge, so it runs the default solver
+    lines = corner.preamble(f"lane slicer trips {name}", ["circuits/slicer_pair.spice", "circuits/edge_slicer.spice"],
+                            klu=False)
+    lines += supply_lines(corner.vdd) + clock_lines(corner.vdd)
+    lines += ["Xbias bias_ctle bias_dac vdd 0 bias", f"Vforce_select force_select 0 {corner.vdd}"]
+
+    # force the pairs to their +h1 slicers in sweeps that hold one, to -h1 otherwise
+    forced = [corner.vdd if "even_plus" in sweep else 0.0 for sweep in sweeps]
+    changes = list(zip(sweep_starts[1:], forced[1:]))
+    lines.append(f"Vforce_value force_value 0 PWL({pwl_text(stepped(changes, forced[0]))})")
+
+    # input of each group, a level before each of its clock edges and a stir after it
+    swept = {}
+    for group in ("even", "odd", "even_edge", "odd_edge"):
+        members = [slicer for slicer in SLICERS if GROUPS[slicer] == group]
+        phase = PHASES[members[0]]
+        changes = []
+        judged = []
+        for index, sweep in enumerate(sweeps):
+            slicer = next(member for member in members if member in sweep)
+            levels, stir = sweep_levels(sweep[slicer])
+            centre = NOMINAL_STEP * sweep[slicer]
+            cycle = sweep_starts[index] + SWEEP_GUARD * PERIOD + phase * PERIOD - PERIOD / 4
+            changes.append((cycle - SWEEP_GUARD * PERIOD, levels[0]))
+            for step, level in enumerate(levels):
+                changes.append((cycle + 2 * step * PERIOD, level))
+                changes.append((cycle + (2 * step + 1) * PERIOD, centre + (stir if step % 2 == 0 else -stir)))
+            judged.append((slicer, sweep[slicer], cycle + 2 * np.arange(SWEEP_LEVELS) * PERIOD, levels))
+        swept[group] = judged
+        points = stepped(changes[1:], changes[0][1])
+        lines += [f"Vdiff_{group} diff_{group} 0 PWL({pwl_text(points)})",
+                  f"Bp_{group} inp_{group} 0 V={common_mode:.4f}+0.5*v(diff_{group})",
+                  f"Bn_{group} inn_{group} 0 V={common_mode:.4f}-0.5*v(diff_{group})"]
+
+    # the six slicers on their lane clocks, codes changed at each sweep start
+    pins = {}
+    for slicer in SLICERS:
+        sources, pins[slicer] = code_pins(slicer, codes[slicer], [0.0] + sweep_starts[1:], corner.vdd)
+        lines += sources
+    lines += [f"Xeven inp_even inn_even ck0 {pins['even_plus']} {pins['even_minus']} 0 force_select force_value "
+              "bias_dac out_even vdd 0 slicer_pair",
+              f"Xodd inp_odd inn_odd ck180 {pins['odd_plus']} {pins['odd_minus']} 0 force_select force_value "
+              "bias_dac out_odd vdd 0 slicer_pair",
+              f"Xeven_edge inp_even_edge inn_even_edge ck90 {pins['even_edge']} bias_dac out_even_edge vdd 0 "
+              "edge_slicer",
+              f"Xodd_edge inp_odd_edge inn_odd_edge ck270 {pins['odd_edge']} bias_dac out_odd_edge vdd 0 "
+              "edge_slicer"]
+    vectors = ["v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(out_even)", "v(out_odd)", "v(out_even_edge)",
+               "v(out_odd_edge)"]
+    lines += control(f"tran 10p {stop:.4e} 0 20p", vectors, "trips.txt")
+    folder, _, _ = run_deck(corner, f"trips_{name}", lines)
+    table = read_vectors(os.path.join(folder, "trips.txt"), len(vectors))
+    time = table[:, 0]
+
+    # judge each level just before the next evaluation of its clock
+    trips = {}
+    for column, group in enumerate(("even", "odd", "even_edge", "odd_edge")):
+        phase = PHASES[next(slicer for slicer in SLICERS if GROUPS[slicer] == group)]
+        rising = measure.crossings(time, table[:, 1 + [0.0, 0.25, 0.5, 0.75].index(phase)], corner.vdd / 2)
+        for slicer, code, changes, levels in swept[group]:
+            index = np.searchsorted(rising, changes)
+            if np.any(index >= rising.size) or np.any(rising[np.minimum(index, rising.size - 1)] - changes
+                                                      > PERIOD / 2):
+                raise measure.MeasurementError(f"trip run {name} lacks a clock edge for each level of {slicer}")
+            decisions = measure.sample(time, table[:, 5 + column], rising[index] + 0.9 * PERIOD) > corner.vdd / 2
+            trips[(slicer, code)] = lane_codes.trip_point(levels, decisions.astype(int))
+    with open(os.path.join(folder, "trips_mv.txt"), "w") as handle:
+        for (slicer, code), trip in trips.items():
+            handle.write(f"{slicer} {code:+d} {trip * 1e3:.3f}\n")
+    return trips
+
+
+def trims(corner, common_mode):
+    """Trip points at code 0 and the DAC table of codes -31 to 31, from the runs of TRIP_RUNS."""
+    with ThreadPoolExecutor(max_workers=len(TRIP_RUNS)) as pool:
+        jobs = [pool.submit(trip_run, corner, name, sweeps, common_mode) for name, sweeps in TRIP_RUNS.items()]
+        trips = {}
+        for job in jobs:
+            trips.update(job.result())
+    zero = {slicer: trips[(slicer, 0)] for slicer in SLICERS}
+    measured = slicer_model.shifts({key: value for key, value in trips.items() if key[1] != 0}, zero)
+    table, weights = slicer_model.dac_table(measured)
+    return zero, table, weights, measured
+
+
+# noise
+
+def integration_run(corner, common_mode):
+    """Integration time of a slicer and the mean level of its integration nodes, from a transient."""
+    stop = CLOCK_START + 4 * PERIOD
+    lines = corner.preamble("lane slicer integration", ["circuits/edge_slicer.spice"])
+    lines += supply_lines(corner.vdd) + clock_lines(corner.vdd)
+    lines += [f"Vinp inp 0 {common_mode + NOISE_INPUT / 2:.5f}", f"Vinn inn 0 {common_mode - NOISE_INPUT / 2:.5f}",
+              "Xbias bias_ctle bias_dac vdd 0 bias",
+              "Xslicer inp inn ck0 0 0 0 0 0 0 bias_dac decision vdd 0 edge_slicer"]
+    vectors = ["v(ck0)", "v(xslicer.xslicer.strongarm_p)", "v(xslicer.xslicer.strongarm_n)", "v(xslicer.dacp)",
+               "v(xslicer.dacn)"]
+    lines += control(f"tran 1p {stop:.4e} 0 2p", vectors, "integration.txt")
+    folder, _, _ = run_deck(corner, "integration", lines)
+    table = read_vectors(os.path.join(folder, "integration.txt"), len(vectors))
+    return slicer_model.integration_window(table[:, 0], table[:, 1], 0.5 * (table[:, 2] + table[:, 3]),
+                                           0.5 * (table[:, 4] + table[:, 5]), corner.vdd)
+
+
+def noise_run(corner, common_mode):
+    """Input-referred rms noise of a slicer over its sampled band, with the pair as in its integration.
+
+    The clock is held high, so the tail conducts, and the integration nodes are held at their mean level
+    over the integration window. The output is the difference of the two drain currents.
+    """
+    integration, level = integration_run(corner, common_mode)
+    low, high = slicer_model.noise_band(LONGEST_RUN_S, integration)
+
+    # KLU breaks .noise, so this deck runs the default solver
+    lines = corner.preamble("lane slicer noise", klu=False)
+    lines += [f"Vdd vdd 0 {corner.vdd}", f"Vclock clock 0 {corner.vdd}",
+              f"Vinp inp 0 dc {common_mode:.5f} ac 1", f"Vinn inn 0 dc {common_mode:.5f}",
+              f"Vhold_p dacp 0 dc {level:.5f}", f"Vhold_n dacn 0 dc {level:.5f}",
+              "Hsense_p sense_p 0 Vhold_p 1k", "Hsense_n sense_n 0 Vhold_n 1k",
+              "Xslicer inp inn clock outp outn dacp dacn vdd 0 slicer"]
+    decades = int(np.ceil(np.log10(high))) + 1
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"noise v(sense_p, sense_n) Vinp dec 50 100 1e{decades}", "setplot noise1",
+              "wrdata density.txt inoise_spectrum", "quit", ".endc"]
+    folder, _, _ = run_deck(corner, "noise", lines)
+    table = read_vectors(os.path.join(folder, "density.txt"), 1)
+    rms = slicer_model.noise_rms(table[:, 0], table[:, 1], low, high)
+    return {"noise": rms, "integration": integration, "level": level, "low": low, "high": high}
+
+
+# all blocks
+
+def block_runs(corner):
+    """Pulse response, interpolator tables, aperture, slicer trips, DAC table and noise at the corner."""
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        table_job = pool.submit(interpolator_run, corner)
+        cursors, time, response = pulse_run(corner)
+        common_mode = cursors["common_mode"]
+        aperture_job = pool.submit(aperture_run, corner, common_mode)
+        noise_job = pool.submit(noise_run, corner, common_mode)
+        trim_job = pool.submit(trims, corner, common_mode)
+        aperture = aperture_job.result()
+        noise = noise_job.result()
+        zero, table, weights, measured = trim_job.result()
+        tables, clock_lag = table_job.result()
+    return {"cursors": cursors, "pulse_time": time, "pulse": response, "tables": tables, "clock_lag": clock_lag,
+            "aperture": aperture, "trips": zero, "dac": table, "weights": weights, "shifts": measured,
+            "noise": noise}
+
+
+def write_params(corner, blocks, path):
+    """Model parameters from the block runs, the far end launching as in the transistor lane deck."""
+    aperture_ps = blocks["aperture"] * 1e12
+    params = model_params.from_runs(
+        blocks["pulse_time"], blocks["pulse"], PULSE_LAUNCH, CLOCK_START + CLOCK_EDGE / 2 + blocks["clock_lag"],
+        [blocks["trips"][slicer] for slicer in SLICERS], blocks["dac"], [blocks["noise"]["noise"]] * len(SLICERS),
+        blocks["tables"]["data"] + aperture_ps, blocks["tables"]["edge"] + aperture_ps,
+        first_launch_s=LANE_LAUNCH)
+    source = (f"block runs at {corner.name}, {corner.vdd} V: pulse, interpolator tables plus the slicer aperture, "
+              "six slicer trips at code 0, DAC table from bit weights, slicer noise (schematic)")
+    return model_params.write(path, params, source)
+
+
+def report(blocks):
+    """Log the block figures."""
+    cursors = blocks["cursors"]
+    noise = blocks["noise"]
+    log(f"pulse peak {cursors['peak_delay_ps']:.0f} ps after launch, main {cursors['main'] * 1e3:.1f} mV, "
+        f"h1 {cursors['h1'] * 1e3:.1f} mV, common mode {cursors['common_mode']:.3f} V")
+    log(f"slicer aperture {blocks['aperture'] * 1e12:.1f} ps after the clock crossing, ck0 lags its source by "
+        f"{blocks['clock_lag'] * 1e12:.1f} ps")
+    log("trips at code 0 " + ", ".join(f"{slicer} {blocks['trips'][slicer] * 1e3:.2f}" for slicer in SLICERS)
+        + " mV")
+    log("DAC bit weights " + ", ".join(f"{code:+d} {value * 1e3:.2f}" for code, value in
+                                       sorted(blocks["weights"].items())) + " mV")
+    log(f"slicer integration {noise['integration'] * 1e12:.1f} ps at {noise['level']:.3f} V, noise band "
+        f"{noise['low']:.3g} to {noise['high']:.3g} Hz, {noise['noise'] * 1e3:.3f} mV rms")

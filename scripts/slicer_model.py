@@ -1,0 +1,149 @@
+"""Slicer figures for the lane model."""
+
+import numpy as np
+
+from scripts.measure import MeasurementError, crossings
+
+BIT_WEIGHTS = (1, 2, 4, 8, 16)
+FULL_SCALE = 31
+# The +-31 trips must match the sum of the five bit weights within half a mean code step.
+FULL_SCALE_TOLERANCE_STEPS = 0.5
+
+
+# noise
+
+def noise_rms(frequency, density, low, high):
+    """RMS of a noise density in V/sqrt(Hz) over low to high Hz.
+
+    The density is interpolated on a logarithmic frequency axis, and its square is integrated over the
+    band with the trapezoid rule on 2000 points a decade.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size != density.size or frequency.size < 2:
+        raise MeasurementError("noise record needs one density for each of at least two frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasurementError("noise record holds values that are not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("noise frequencies must be positive and rise")
+    if np.any(density < 0):
+        raise MeasurementError("noise density must not be negative")
+    if not 0 < low < high:
+        raise MeasurementError(f"noise band {low:g} to {high:g} Hz is empty")
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9):
+        raise MeasurementError(f"noise band {low:g} to {high:g} Hz lies outside the record "
+                               f"{frequency[0]:g} to {frequency[-1]:g} Hz")
+    points = max(int(np.ceil(2000 * np.log10(high / low))), 2)
+    grid = np.logspace(np.log10(low), np.log10(high), points)
+    values = np.interp(np.log10(grid), np.log10(frequency), density)
+    return float(np.sqrt(np.trapezoid(values ** 2, grid)))
+
+
+def integration_window(time, clock, latch_common, integration_common, vdd):
+    """Integration time of a StrongARM and the mean level of its integration nodes over it.
+
+    The window opens at the last rising clock crossing of vdd/2 and closes when the common mode of the
+    latch nodes has fallen by vdd/4, where the cross-coupled pfets start to conduct and regeneration takes
+    over. Returns the window length in seconds and the mean of integration_common over it in volts.
+    """
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    latch_common = np.asarray(latch_common, dtype=float)
+    integration_common = np.asarray(integration_common, dtype=float)
+    if not time.size == clock.size == latch_common.size == integration_common.size or time.size < 4:
+        raise MeasurementError("integration record needs matching columns")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("integration record time does not rise")
+    rises = crossings(time, clock, vdd / 2)
+    if rises.size == 0:
+        raise MeasurementError("integration record holds no rising clock")
+    opened = rises[-1]
+    after = time >= opened
+    fallen = crossings(time[after], latch_common[after], vdd - vdd / 4, rising=False)
+    if fallen.size == 0:
+        raise MeasurementError("latch nodes do not fall after the last clock edge")
+    closed = fallen[0]
+    grid = np.linspace(opened, closed, 200)
+    level = float(np.mean(np.interp(grid, time, integration_common)))
+    return float(closed - opened), level
+
+
+def noise_band(longest_run_s, integration_s):
+    """Band of the sampled slicer noise in Hz, from the longest model run to half the integration rate.
+
+    Offset calibration removes what is slower than the longest run, and a sampler that integrates for
+    T sees noise up to about 1/(2T).
+    """
+    if not longest_run_s > 0 or not integration_s > 0:
+        raise MeasurementError("run length and integration time must be positive")
+    low, high = 1.0 / longest_run_s, 0.5 / integration_s
+    if low >= high:
+        raise MeasurementError("the longest run is shorter than the integration time")
+    return low, high
+
+
+# trim DAC
+
+def shifts(trips, zero):
+    """Threshold shift of each measured code against the same slicer's trip at code 0.
+
+    trips maps (slicer, code) to a trip in volts and zero maps each slicer to its trip at code 0.
+    Returns a mapping from code to the list of shifts measured at that code.
+    """
+    result = {}
+    for (slicer, code), trip in trips.items():
+        if slicer not in zero:
+            raise MeasurementError(f"no code 0 trip for slicer {slicer}")
+        result.setdefault(code, []).append(trip - zero[slicer])
+    return result
+
+
+def dac_table(measured):
+    """Threshold shifts of the signed codes -31 to 31 in volts, built from the bit weights.
+
+    measured maps each code to a list of shifts, and must hold +-1, +-2, +-4, +-8, +-16 and +-31. Each sign
+    has its own bit weights, the mean shift at each weight. A positive code must raise the threshold and
+    a negative one lower it, so a DAC with its sign swapped fails. The shifts measured at +-31 must lie
+    within half the mean code step of the sum of that sign's weights.
+    """
+    wanted = [sign * weight for sign in (1, -1) for weight in (*BIT_WEIGHTS, FULL_SCALE)]
+    missing = [code for code in wanted if not measured.get(code)]
+    if missing:
+        raise MeasurementError(f"no trip shift measured at codes {', '.join(f'{code:+d}' for code in missing)}")
+    for code in wanted:
+        values = np.asarray(measured[code], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"trip shift at code {code:+d} is not finite")
+        if np.any(np.sign(values) != np.sign(code)):
+            raise MeasurementError(f"code {code:+d} moves the threshold the wrong way "
+                                   f"({', '.join(f'{value * 1e3:.2f}' for value in values)} mV)")
+
+    # sum the weights of each sign
+    weights = {code: float(np.mean(measured[code])) for code in wanted}
+    table = np.zeros(2 * FULL_SCALE + 1)
+    for magnitude in range(1, FULL_SCALE + 1):
+        for sign in (1, -1):
+            table[FULL_SCALE + sign * magnitude] = sum(weights[sign * weight] for weight in BIT_WEIGHTS
+                                                       if magnitude & weight)
+
+    # check the full-scale codes against their sums
+    step = (table[-1] - table[0]) / (2 * FULL_SCALE)
+    tolerance = FULL_SCALE_TOLERANCE_STEPS * step
+    for sign in (1, -1):
+        summed = table[FULL_SCALE + sign * FULL_SCALE]
+        for value in measured[sign * FULL_SCALE]:
+            if abs(value - summed) > tolerance:
+                raise MeasurementError(f"code {sign * FULL_SCALE:+d} trips {value * 1e3:.2f} mV from code 0, "
+                                       f"but its bit weights sum to {summed * 1e3:.2f} mV (tolerance "
+                                       f"{tolerance * 1e3:.2f} mV)")
+    if np.any(np.diff(table) <= 0):
+        worst = int(np.argmin(np.diff(table))) - FULL_SCALE
+        raise MeasurementError(f"DAC table falls from code {worst:+d} to {worst + 1:+d}")
+    return table, weights
+
+
+def applied_shift(table, code):
+    """Threshold shift of a signed code from a table of codes -31 to 31."""
+    if isinstance(code, bool) or int(code) != code or abs(code) > FULL_SCALE:
+        raise MeasurementError(f"trim code {code!r} is not an integer from -31 to 31")
+    return float(table[FULL_SCALE + int(code)])

@@ -1,0 +1,167 @@
+import numpy as np
+import pytest
+
+from scripts import slicer_model
+from scripts.measure import MeasurementError
+
+# bit weights of a DAC with 8 mV a code, a weak top bit and a lower side 10% stronger
+WEIGHTS = {1: 0.008, 2: 0.016, 4: 0.032, 8: 0.064, 16: 0.125}
+LOWER = {-code: -1.1 * value for code, value in WEIGHTS.items()}
+
+
+def measured(plus31=None, minus31=None):
+    shifts = {code: [value] for code, value in {**WEIGHTS, **LOWER}.items()}
+    shifts[31] = [plus31 if plus31 is not None else sum(WEIGHTS.values())]
+    shifts[-31] = [minus31 if minus31 is not None else sum(LOWER.values())]
+    return shifts
+
+
+# noise integration
+
+def test_white_noise_over_a_band():
+    frequency = np.logspace(2, 11, 451)
+    density = np.full(frequency.size, 10e-9)
+    # 10 nV/rtHz over 1 GHz is 316 uV
+    assert slicer_model.noise_rms(frequency, density, 1e3, 1e9) == pytest.approx(10e-9 * np.sqrt(1e9 - 1e3),
+                                                                                  rel=1e-3)
+
+
+def test_flicker_noise_grows_with_the_log_of_the_band():
+    frequency = np.logspace(2, 11, 451)
+    density = 1e-6 * np.sqrt(1e3 / frequency)
+    # 1 uV/rtHz at 1 kHz falling as 1/f in power gives 1e-9 V^2 a neper
+    expected = np.sqrt(1e-9 * np.log(1e9 / 1e3))
+    assert slicer_model.noise_rms(frequency, density, 1e3, 1e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_wider_band_gives_more_noise_and_halving_the_band_is_seen():
+    frequency = np.logspace(2, 11, 451)
+    density = np.full(frequency.size, 10e-9)
+    full = slicer_model.noise_rms(frequency, density, 1e3, 2e9)
+    half = slicer_model.noise_rms(frequency, density, 1e3, 1e9)
+    assert full / half == pytest.approx(np.sqrt(2), rel=1e-3)
+
+
+def test_band_outside_the_record_or_empty_fails():
+    frequency = np.logspace(3, 9, 61)
+    density = np.full(frequency.size, 10e-9)
+    with pytest.raises(MeasurementError, match="outside"):
+        slicer_model.noise_rms(frequency, density, 1e2, 1e9)
+    with pytest.raises(MeasurementError, match="empty"):
+        slicer_model.noise_rms(frequency, density, 1e6, 1e5)
+
+
+def test_garbled_noise_record_fails():
+    frequency = np.logspace(3, 9, 61)
+    with pytest.raises(MeasurementError):
+        slicer_model.noise_rms(frequency, np.full(60, 1e-9), 1e4, 1e8)
+    with pytest.raises(MeasurementError):
+        slicer_model.noise_rms(frequency[::-1], np.full(61, 1e-9), 1e4, 1e8)
+    density = np.full(61, 1e-9)
+    density[5] = np.nan
+    with pytest.raises(MeasurementError):
+        slicer_model.noise_rms(frequency, density, 1e4, 1e8)
+
+
+def test_noise_band_from_run_length_and_integration():
+    low, high = slicer_model.noise_band(0.7e-3, 100e-12)
+    assert low == pytest.approx(1 / 0.7e-3)
+    assert high == pytest.approx(5e9)
+    with pytest.raises(MeasurementError):
+        slicer_model.noise_band(0.0, 100e-12)
+
+
+# integration window
+
+def window_record(delay, vdd=1.8):
+    """Clock rising at 1 ns, latch nodes falling linearly from vdd at 1 V/ns from 1 ns + delay."""
+    time = np.linspace(0, 3e-9, 3001)
+    clock = np.where(time > 1e-9, vdd, 0.0)
+    latch = np.where(time > 1e-9 + delay, vdd - (time - 1e-9 - delay) * 1e9, vdd)
+    integration = np.where(time > 1e-9, vdd - (time - 1e-9) * 2e9, vdd)
+    return time, clock, latch, integration
+
+
+def test_integration_window_of_known_record():
+    time, clock, latch, integration = window_record(100e-12)
+    length, level = slicer_model.integration_window(time, clock, latch, integration, 1.8)
+    # the clock crosses half-way through its 1 ps step; the latch falls 0.45 V in 450 ps after 100 ps
+    assert length == pytest.approx(550e-12, abs=2e-12)
+    # integration nodes fall 2 V/ns, so their mean over 550 ps is 0.55 V below vdd
+    assert level == pytest.approx(1.8 - 0.55, abs=0.01)
+
+
+def test_integration_window_without_a_fall_fails():
+    time, clock, latch, integration = window_record(100e-12)
+    with pytest.raises(MeasurementError, match="do not fall"):
+        slicer_model.integration_window(time, clock, np.full(time.size, 1.8), integration, 1.8)
+    with pytest.raises(MeasurementError, match="no rising clock"):
+        slicer_model.integration_window(time, np.zeros(time.size), latch, integration, 1.8)
+
+
+# DAC table
+
+def test_dac_table_adds_the_bit_weights_of_each_sign():
+    table, weights = slicer_model.dac_table(measured())
+    assert table[31] == 0.0
+    assert slicer_model.applied_shift(table, 5) == pytest.approx(0.008 + 0.032)
+    assert slicer_model.applied_shift(table, -5) == pytest.approx(-1.1 * (0.008 + 0.032))
+    assert slicer_model.applied_shift(table, 31) == pytest.approx(sum(WEIGHTS.values()))
+    assert weights[-16] == pytest.approx(-0.1375)
+
+
+def test_dac_table_takes_the_mean_of_repeated_shifts():
+    shifts = measured()
+    shifts[2] = [0.015, 0.017]
+    table, _ = slicer_model.dac_table(shifts)
+    assert slicer_model.applied_shift(table, 2) == pytest.approx(0.016)
+
+
+def test_full_scale_far_from_the_sum_fails():
+    step = (sum(WEIGHTS.values()) - sum(LOWER.values())) / 62
+    slicer_model.dac_table(measured(plus31=sum(WEIGHTS.values()) + 0.4 * step))
+    with pytest.raises(MeasurementError, match="code \\+31"):
+        slicer_model.dac_table(measured(plus31=sum(WEIGHTS.values()) + 0.6 * step))
+    with pytest.raises(MeasurementError, match="code -31"):
+        slicer_model.dac_table(measured(minus31=sum(LOWER.values()) - 0.6 * step))
+
+
+def test_swapped_sign_is_caught():
+    shifts = {code: [-value[0]] for code, value in measured().items()}
+    with pytest.raises(MeasurementError, match="wrong way"):
+        slicer_model.dac_table(shifts)
+    # one bit with its sign swapped
+    shifts = measured()
+    shifts[4] = [-0.032]
+    with pytest.raises(MeasurementError, match="code \\+4"):
+        slicer_model.dac_table(shifts)
+
+
+def test_falling_table_fails():
+    shifts = measured(plus31=0.008 + 0.016 + 0.032 + 0.064 + 0.100)
+    shifts[16] = [0.100]
+    with pytest.raises(MeasurementError, match="falls from code \\+15"):
+        slicer_model.dac_table(shifts)
+
+
+def test_missing_code_fails():
+    shifts = measured()
+    del shifts[-8]
+    with pytest.raises(MeasurementError, match="-8"):
+        slicer_model.dac_table(shifts)
+
+
+def test_shifts_against_each_slicers_own_zero():
+    trips = {("even_plus", 2): 0.020, ("odd_plus", -2): -0.014}
+    zero = {"even_plus": 0.004, "odd_plus": 0.002}
+    assert slicer_model.shifts(trips, zero) == {2: [pytest.approx(0.016)], -2: [pytest.approx(-0.016)]}
+    with pytest.raises(MeasurementError):
+        slicer_model.shifts({("odd_edge", 1): 0.01}, zero)
+
+
+def test_applied_shift_range():
+    table, _ = slicer_model.dac_table(measured())
+    with pytest.raises(MeasurementError):
+        slicer_model.applied_shift(table, 32)
+    with pytest.raises(MeasurementError):
+        slicer_model.applied_shift(table, 2.5)
