@@ -156,9 +156,9 @@ def handover_codes(handover):
 
 def applied_thresholds(corner, values, common_mode):
     """Thresholds of the six slicers at their applied codes, measured in one trip run."""
-    sweeps = [{slicer: values[slicer] for slicer in ("even_plus", "odd_plus", "even_edge", "odd_edge")},
-              {slicer: values[slicer] for slicer in ("even_minus", "odd_minus", "even_edge", "odd_edge")}]
-    trips = model_blocks.trip_run(corner, "applied", sweeps, common_mode)
+    searches = [{slicer: values[slicer] for slicer in ("even_plus", "odd_plus", "even_edge", "odd_edge")},
+                {slicer: values[slicer] for slicer in ("even_minus", "odd_minus", "even_edge", "odd_edge")}]
+    trips = model_blocks.trip_run(corner, "applied", searches, common_mode)
     return {slicer: trips[(slicer, values[slicer])] for slicer in SLICERS}
 
 

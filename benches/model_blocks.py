@@ -31,14 +31,18 @@ GROUPS = {"even_plus": "even", "even_minus": "even", "odd_plus": "odd", "odd_min
           "even_edge": "even_edge", "odd_edge": "odd_edge"}
 CLOCKS = {0.0: "ck0", 0.25: "ck90", 0.5: "ck180", 0.75: "ck270"}
 
-# Trip sweeps. Each run holds the lane's six slicers on one bias block, and each sweep forces the pairs'
-# muxes to one slicer. A sweep is centred on the code's nominal shift and reaches a step of 6 to 10 mV a code.
-SWEEP_LEVELS = 60
+# Trip searches. Each run holds the lane's six slicers on one bias block, and each search forces the pairs'
+# muxes to one slicer. A search is centred on the code's nominal shift and reaches a step of 6 to 10 mV a
+# code. Each of its steps takes a stir cycle and two cycles at the level, and the decisions are read while
+# every phase holds a decision at the level.
+SEARCH_STEPS = 8
+SEARCH_GUARD = 8
+STEP_CYCLES = 3
+READ_AFTER = 2.7
 NOMINAL_STEP = 0.008
 HALF_SPAN = 0.010
 HALF_SPAN_PER_CODE = 0.002
 STIR_BEYOND = 0.02
-SWEEP_GUARD = 4
 TRIP_RUNS = {
     "zero": [{"even_plus": 0, "odd_plus": 0, "even_edge": 0, "odd_edge": 0},
              {"even_minus": 0, "odd_minus": 0, "even_edge": 1, "odd_edge": -1}],
@@ -157,10 +161,15 @@ def supply_lines(vdd):
 
 
 def pwl_text(points):
-    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+    return " ".join(f"{time:.12e} {value:.6g}" for time, value in points)
 
 
-def stepped(changes, first, edge=CLOCK_EDGE):
+# Level changes take the clock sources' own rounded edge, so that their corners fall on the clocks' time
+# points. Corners a few fs apart forced tiny steps and tripled the run time.
+SOURCE_EDGE = float(f"{CLOCK_EDGE:.4e}")
+
+
+def stepped(changes, first, edge=SOURCE_EDGE):
     """PWL points of a level that starts at first and takes each (time, value) of changes in turn."""
     points = [(0.0, first)]
     for time, value in changes:
@@ -284,12 +293,9 @@ def aperture_run(corner, common_mode):
     return lane_codes.trip_point(measured, kept)
 
 
-def sweep_levels(code):
-    """Sweep levels and stir of one trip sweep at a code, in volts of differential input."""
-    centre = NOMINAL_STEP * code
-    half_span = HALF_SPAN + HALF_SPAN_PER_CODE * abs(code)
-    levels = centre + np.linspace(-half_span, half_span, SWEEP_LEVELS)
-    return levels, half_span + STIR_BEYOND
+def search_range(code):
+    """Centre and half span of the trip search at a code, in volts of differential input."""
+    return NOMINAL_STEP * code, HALF_SPAN + HALF_SPAN_PER_CODE * abs(code)
 
 
 def code_pins(name, values, times, vdd):
@@ -305,19 +311,36 @@ def code_pins(name, values, times, vdd):
     return lines, " ".join(nodes)
 
 
-def trip_run(corner, name, sweeps, common_mode):
-    """Trip points of the lane's six slicers at the codes of each sweep, from slow sweeps with the previous
-    decision stirred. Returns a mapping from (slicer, code) to the trip in volts."""
-    start = CLOCK_START + 4 * PERIOD
-    cycles_per_sweep = SWEEP_GUARD + 2 * SWEEP_LEVELS
-    stop = start + len(sweeps) * cycles_per_sweep * PERIOD
+def trip_run(corner, name, searches, common_mode):
+    """Trip points of the lane's six slicers at the codes of each search, by successive approximation.
 
-    # codes of every slicer in every sweep; a pair slicer not swept keeps its code from another sweep, or 0
+    Each search maps the slicers it measures to their codes, at most one of each pair. The control block
+    stops the transient at each read, moves each input's level by the decision, and resumes. Returns a
+    mapping from (slicer, code) to the trip in volts.
+    """
+    groups = ("even", "odd", "even_edge", "odd_edge")
+    search_cycles = SEARCH_GUARD + STEP_CYCLES * SEARCH_STEPS
+    starts = [CLOCK_START + (4 + index * search_cycles) * PERIOD for index in range(len(searches))]
+    reads = [[start + (SEARCH_GUARD + STEP_CYCLES * step + READ_AFTER) * PERIOD for step in range(SEARCH_STEPS)]
+             for start in starts]
+    stop = reads[-1][-1] + 0.2 * PERIOD
+
+    # codes of every slicer in every search; a pair slicer not searched keeps its code from another search, or 0
     codes = {}
     for slicer in SLICERS:
-        held = [sweep[slicer] for sweep in sweeps if slicer in sweep] or [0]
-        codes[slicer] = [sweep.get(slicer, held[0]) for sweep in sweeps]
-    sweep_starts = [start + index * cycles_per_sweep * PERIOD for index in range(len(sweeps))]
+        held = [search[slicer] for search in searches if slicer in search] or [0]
+        codes[slicer] = [search.get(slicer, held[0]) for search in searches]
+
+    # slicer, code, centre and half span of each group in each search
+    plan = {}
+    for group in groups:
+        members = [slicer for slicer in SLICERS if GROUPS[slicer] == group]
+        plan[group] = []
+        for search in searches:
+            chosen = [slicer for slicer in members if slicer in search]
+            if len(chosen) != 1:
+                raise measure.MeasurementError(f"trip run {name} must search one slicer of group {group} at a time")
+            plan[group].append((chosen[0], search[chosen[0]], *search_range(search[chosen[0]])))
 
     # KLU stalled this deck with a collapsed time step at a clock edge, so it runs the default solver
     lines = corner.preamble(f"lane slicer trips {name}", ["circuits/slicer_pair.spice", "circuits/edge_slicer.spice"],
@@ -325,38 +348,31 @@ def trip_run(corner, name, sweeps, common_mode):
     lines += supply_lines(corner.vdd) + clock_lines(corner.vdd)
     lines += ["Xbias bias_ctle bias_dac vdd 0 bias", f"Vforce_select force_select 0 {corner.vdd}"]
 
-    # force the pairs to their +h1 slicers in sweeps that hold one, to -h1 otherwise
-    forced = [corner.vdd if "even_plus" in sweep else 0.0 for sweep in sweeps]
-    changes = list(zip(sweep_starts[1:], forced[1:]))
-    lines.append(f"Vforce_value force_value 0 PWL({pwl_text(stepped(changes, forced[0]))})")
+    # force the pairs to their +h1 slicers in searches that hold one, to -h1 otherwise
+    forced = [corner.vdd if "even_plus" in search else 0.0 for search in searches]
+    lines.append(f"Vforce_value force_value 0 PWL({pwl_text(stepped(list(zip(starts[1:], forced[1:])), forced[0]))})")
 
-    # input of each group, a level before each of its clock edges and a stir after it
-    swept = {}
-    for group in ("even", "odd", "even_edge", "odd_edge"):
-        members = [slicer for slicer in SLICERS if GROUPS[slicer] == group]
-        phase = PHASES[members[0]]
+    # input of each group, a level that the control block moves and a stir before each step
+    for group in groups:
+        phase = PHASES[next(slicer for slicer in SLICERS if GROUPS[slicer] == group)]
         changes = []
-        judged = []
-        for index, sweep in enumerate(sweeps):
-            slicer = next(member for member in members if member in sweep)
-            levels, stir = sweep_levels(sweep[slicer])
-            centre = NOMINAL_STEP * sweep[slicer]
-            cycle = sweep_starts[index] + SWEEP_GUARD * PERIOD + phase * PERIOD - PERIOD / 4
-            changes.append((cycle - SWEEP_GUARD * PERIOD, levels[0]))
-            for step, level in enumerate(levels):
-                changes.append((cycle + 2 * step * PERIOD, level))
-                changes.append((cycle + (2 * step + 1) * PERIOD, centre + (stir if step % 2 == 0 else -stir)))
-            judged.append((slicer, sweep[slicer], cycle + 2 * np.arange(SWEEP_LEVELS) * PERIOD, levels))
-        swept[group] = judged
-        points = stepped(changes[1:], changes[0][1])
-        lines += [f"Vdiff_{group} diff_{group} 0 PWL({pwl_text(points)})",
-                  f"Bp_{group} inp_{group} 0 V={common_mode:.4f}+0.5*v(diff_{group})",
-                  f"Bn_{group} inn_{group} 0 V={common_mode:.4f}-0.5*v(diff_{group})"]
+        for index, (_, _, centre, half_span) in enumerate(plan[group]):
+            stir = 2 * half_span + STIR_BEYOND
+            for step in range(SEARCH_STEPS):
+                begin = starts[index] + (SEARCH_GUARD + STEP_CYCLES * step + phase) * PERIOD
+                changes += [(begin - PERIOD / 4, stir if step % 2 == 0 else -stir), (begin + PERIOD / 2, 0.0)]
+        centre = plan[group][0][2]
+        lines += [f"Vlevel_{group} level_{group} 0 dc {centre:.6g}",
+                  f"Rlevel_{group} level_{group} smooth_{group} 1k",
+                  f"Clevel_{group} smooth_{group} 0 20f",
+                  f"Vstir_{group} stir_{group} 0 PWL({pwl_text(stepped(changes, 0.0))})",
+                  f"Bp_{group} inp_{group} 0 V={common_mode:.4f}+0.5*(v(smooth_{group})+v(stir_{group}))",
+                  f"Bn_{group} inn_{group} 0 V={common_mode:.4f}-0.5*(v(smooth_{group})+v(stir_{group}))"]
 
-    # the six slicers on their lane clocks, codes changed at each sweep start
+    # the six slicers on their lane clocks, codes changed at each search start
     pins = {}
     for slicer in SLICERS:
-        sources, pins[slicer] = code_pins(slicer, codes[slicer], [0.0] + sweep_starts[1:], corner.vdd)
+        sources, pins[slicer] = code_pins(slicer, codes[slicer], [0.0] + starts[1:], corner.vdd)
         lines += sources
     lines += [f"Xeven inp_even inn_even ck0 {pins['even_plus']} {pins['even_minus']} 0 force_select force_value "
               "bias_dac out_even vdd 0 slicer_pair",
@@ -366,25 +382,53 @@ def trip_run(corner, name, sweeps, common_mode):
               "edge_slicer",
               f"Xodd_edge inp_odd_edge inn_odd_edge ck270 {pins['odd_edge']} bias_dac out_odd_edge vdd 0 "
               "edge_slicer"]
-    vectors = ["v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(out_even)", "v(out_odd)", "v(out_even_edge)",
-               "v(out_odd_edge)"]
-    lines += control(f"tran 10p {stop:.4e} 0 20p", vectors, "trips.txt")
-    folder, _, _ = run_deck(corner, f"trips_{name}", lines)
-    table = read_vectors(os.path.join(folder, "trips.txt"), len(vectors))
-    time = table[:, 0]
 
-    # judge each level just before the next evaluation of its clock
+    # stop at each read, step each level by its decision and resume
+    control_lines = [".control", "set num_threads=1", "save " + " ".join(f"v(out_{group})" for group in groups)]
+    first = True
+    for index, search_reads in enumerate(reads):
+        for group in groups:
+            _, _, centre, half_span = plan[group][index]
+            control_lines += [f"let level_{group} = {centre:.9g}", f"let step_{group} = {half_span / 2:.9g}"]
+            if not first:
+                control_lines.append(f"alter vlevel_{group} dc = level_{group}")
+        for step, read in enumerate(search_reads):
+            control_lines += ["delete all", f"stop when time > {read:.9e}"]
+            control_lines.append(f"tran 10p {stop:.9e} 0 20p" if first else "resume")
+            first = False
+            for group in groups:
+                control_lines += [f"let decisions = v(out_{group})",
+                                  f"let decision = decisions[length(decisions) - 1]",
+                                  f"echo trip_search {index} {step} {group} $&decision",
+                                  f"if decision > {corner.vdd / 2:.4g}",
+                                  f"let level_{group} = level_{group} - step_{group}",
+                                  "else",
+                                  f"let level_{group} = level_{group} + step_{group}",
+                                  "end",
+                                  f"let step_{group} = step_{group} / 2",
+                                  f"alter vlevel_{group} dc = level_{group}"]
+    control_lines += ["delete all", "resume", "quit", ".endc"]
+    folder, _, _ = run_deck(corner, f"trips_{name}", lines + control_lines)
+
+    # decisions of each search from the log
+    decisions = {}
+    with open(os.path.join(folder, "ngspice.log")) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 5 and fields[0] == "trip_search":
+                try:
+                    key = (int(fields[1]), fields[3])
+                    decisions.setdefault(key, []).append((int(fields[2]), float(fields[4]) > corner.vdd / 2))
+                except ValueError as error:
+                    raise measure.MeasurementError(f"trip run {name} printed a garbled line: {line!r}") from error
     trips = {}
-    for column, group in enumerate(("even", "odd", "even_edge", "odd_edge")):
-        phase = PHASES[next(slicer for slicer in SLICERS if GROUPS[slicer] == group)]
-        rising = measure.crossings(time, table[:, 1 + [0.0, 0.25, 0.5, 0.75].index(phase)], corner.vdd / 2)
-        for slicer, code, changes, levels in swept[group]:
-            index = np.searchsorted(rising, changes)
-            if np.any(index >= rising.size) or np.any(rising[np.minimum(index, rising.size - 1)] - changes
-                                                      > PERIOD / 2):
-                raise measure.MeasurementError(f"trip run {name} lacks a clock edge for each level of {slicer}")
-            decisions = measure.sample(time, table[:, 5 + column], rising[index] + 0.9 * PERIOD) > corner.vdd / 2
-            trips[(slicer, code)] = lane_codes.trip_point(levels, decisions.astype(int))
+    for group in groups:
+        for index, (slicer, code, centre, half_span) in enumerate(plan[group]):
+            found = decisions.get((index, group), [])
+            if [step for step, _ in found] != list(range(SEARCH_STEPS)):
+                raise measure.MeasurementError(f"trip run {name} printed {len(found)} of {SEARCH_STEPS} decisions "
+                                               f"of search {index} for {slicer}")
+            trips[(slicer, code)] = slicer_model.search_trip(centre, half_span, [value for _, value in found])
     with open(os.path.join(folder, "trips_mv.txt"), "w") as handle:
         for (slicer, code), trip in trips.items():
             handle.write(f"{slicer} {code:+d} {trip * 1e3:.3f}\n")
@@ -394,7 +438,7 @@ def trip_run(corner, name, sweeps, common_mode):
 def trims(corner, common_mode):
     """Trip points at code 0 and the DAC table of codes -31 to 31, from the runs of TRIP_RUNS."""
     with ThreadPoolExecutor(max_workers=len(TRIP_RUNS)) as pool:
-        jobs = [pool.submit(trip_run, corner, name, sweeps, common_mode) for name, sweeps in TRIP_RUNS.items()]
+        jobs = [pool.submit(trip_run, corner, name, searches, common_mode) for name, searches in TRIP_RUNS.items()]
         trips = {}
         for job in jobs:
             trips.update(job.result())

@@ -1,11 +1,10 @@
-"""First-cut lane codes from block runs."""
+"""Lane codes and cursors from block runs."""
 
 import numpy as np
 
 from scripts.measure import MeasurementError
 
 CODES = 64
-PERIOD_PS = 1000.0
 UI_PS = 500.0
 
 
@@ -36,20 +35,6 @@ def pulse_cursors(time, response, launch):
 
 
 # interpolator
-
-def data_code(table_ps, target_ps):
-    """Code whose delay lands nearest the target, modulo one UI, and its error in ps."""
-    table_ps = np.asarray(table_ps, dtype=float)
-    if table_ps.size != CODES:
-        raise MeasurementError(f"phase table has {table_ps.size} codes, expected {CODES}")
-    errors = wrap(table_ps - target_ps, UI_PS)
-    code = int(np.argmin(np.abs(errors)))
-    return code, float(errors[code])
-
-
-def edge_code(data):
-    return (data + CODES // 4) % CODES
-
 
 def gray(code):
     """Gray code of a binary interpolator code, as the code pins take it."""
@@ -97,16 +82,6 @@ def trip_point(inputs, decisions):
     if split == 0 or split == inputs.size:
         raise MeasurementError("sweep does not cross the trip point")
     return 0.5 * (inputs[split - 1] + inputs[split])
-
-
-def trim_value(threshold, trip_zero, lsb):
-    """Signed trim step that moves the trip point from trip_zero to threshold."""
-    if lsb <= 0:
-        raise MeasurementError("DAC step must be positive")
-    value = int(round((threshold - trip_zero) / lsb))
-    if abs(value) > 31:
-        raise MeasurementError(f"trim of {value} steps is beyond the DAC range")
-    return value
 
 
 def code_bits(value):

@@ -82,6 +82,31 @@ def noise_band(longest_run_s, integration_s):
     return low, high
 
 
+# trip search
+
+def search_trip(centre, half_span, decisions):
+    """Trip point from a successive-approximation search over centre +- half_span.
+
+    The first level is the centre, and each decision (1 for an input above the trip) moves the next
+    level by half the step before it, the first step being half_span / 2. Returns the middle of the last
+    bracket. A search whose decisions all agree ran against an end of its range, so it fails.
+    """
+    decisions = [int(value) for value in decisions]
+    if len(decisions) < 2 or any(value not in (0, 1) for value in decisions):
+        raise MeasurementError("a trip search needs at least two decisions of 0 or 1")
+    if not half_span > 0:
+        raise MeasurementError("the search range must be positive")
+    if len(set(decisions)) == 1:
+        side = "below" if decisions[0] else "above"
+        raise MeasurementError(f"the trip lies {side} the search range {centre * 1e3:.1f} +- {half_span * 1e3:.1f} mV")
+    level = centre
+    step = half_span / 2
+    for value in decisions:
+        level += -step if value else step
+        step /= 2
+    return level
+
+
 # trim DAC
 
 def shifts(trips, zero):

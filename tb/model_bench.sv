@@ -383,15 +383,21 @@ module model_bench;
     end
   end
 
+  // Print each sequencer state change with +sequence
+  always @(dut.state) begin
+    if ($test$plusargs("sequence") && reset_n) $display("sequence %.3f us state %0d", now_us(), int'(dut.state));
+  end
+
   // Print the loop state at a period given by +trace=US
   initial begin
     real trace_us;
     if ($value$plusargs("trace=%f", trace_us)) begin
       forever begin
         #(trace_us * US);
-        $display("trace %.2f us state %0d trained %0d narrow %0d locked %0d phase %7.3f offset %7.1f h1 %0d errors %0d",
-                 now_us(), int'(dut.state), logic_trained, dut.narrow, dut.locked, dut.phase / 1024.0,
-                 lane.sample_offset_ps, dut.h1_applied, prbs_check.errors);
+        $write("trace %.2f us state %0d trained %0d narrow %0d locked %0d ", now_us(), int'(dut.state),
+               logic_trained, dut.narrow, dut.locked);
+        $display("phase %7.3f frequency %9.6f offset %7.1f h1 %0d errors %0d", dut.phase / 1024.0,
+                 real'(dut.frequency) / 16384.0, lane.sample_offset_ps, dut.h1_applied, prbs_check.errors);
       end
     end
   end

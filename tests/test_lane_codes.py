@@ -31,24 +31,6 @@ def test_pulse_without_peak_fails():
         lane_codes.pulse_cursors(time, -np.ones_like(time), 1e-9)
 
 
-def test_data_code_picks_nearest_modulo_ui():
-    table = 100 + 15.625 * np.arange(64)
-    code, error = lane_codes.data_code(table, 100 + 15.625 * 10 + 500 + 2)
-    assert (code, round(error)) == (10, -2)
-    code, _ = lane_codes.data_code(table, 100 + 15.625 * 40 - 1000)
-    assert code in (8, 40)
-
-
-def test_data_code_needs_full_table():
-    with pytest.raises(MeasurementError):
-        lane_codes.data_code(np.arange(10.0), 0)
-
-
-def test_edge_code_is_a_quarter_period_later():
-    assert lane_codes.edge_code(0) == 16
-    assert lane_codes.edge_code(50) == 2
-
-
 def test_trip_point_of_clean_and_noisy_sweeps():
     inputs = np.linspace(-0.05, 0.05, 101)
     assert lane_codes.trip_point(inputs, inputs > 0.012) == pytest.approx(0.0125, abs=1e-3)
@@ -73,13 +55,6 @@ def test_trip_point_needs_a_crossing():
         lane_codes.trip_point(inputs, np.ones(101))
     with pytest.raises(MeasurementError):
         lane_codes.trip_point(inputs[::-1], inputs[::-1] > 0)
-
-
-def test_trim_value_signs():
-    assert lane_codes.trim_value(0.060, 0.002, 0.004) == 14 + 1 - 1
-    assert lane_codes.trim_value(-0.060, 0.002, 0.004) == -16 + 0
-    with pytest.raises(MeasurementError):
-        lane_codes.trim_value(0.2, 0.0, 0.004)
 
 
 def test_code_bits_sign_magnitude():

@@ -243,6 +243,18 @@ def test_threshold_eye_takes_the_worst_in_either_order():
     assert forward == pytest.approx(0.08) and backward == pytest.approx(0.08)
 
 
+def test_threshold_eye_with_each_phase_its_own_thresholds():
+    bits = prbs7(127)
+    samples = synthetic_channel(bits, 0.140, 0.060, 0.020)
+    # the odd phase's +h1 slicer sits 30 mV high, which costs its ones 30 mV
+    odd = np.arange(bits.size - 1) % 2 == 1
+    plus = np.where(odd, 0.090, 0.060)
+    eye = measure.threshold_eye(samples[1:], bits[1:], bits[:-1], plus, -0.060)
+    assert eye == pytest.approx(2 * (0.140 - 0.020) - 0.030, abs=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.threshold_eye(samples[1:], bits[1:], bits[:-1], plus[:-1], -0.060)
+
+
 def test_threshold_eye_rejects_garbled_input():
     bits = np.array([1, 0, 1, 0])
     with pytest.raises(measure.MeasurementError):
@@ -328,3 +340,22 @@ def test_table_with_header(tmp_path):
     path.write_text("time\n 0.0 1.0\n 1e-9 2.0\n")
     with pytest.raises(measure.MeasurementError):
         measure.read_table(path, 2, header=True)
+
+
+# model agreement
+
+def test_eye_error_of_known_eyes():
+    assert measure.eye_error_pct(0.180, 0.200) == pytest.approx(10.0)
+    assert measure.eye_error_pct(0.220, 0.200) == pytest.approx(10.0)
+    # relative to the transistor eye, not the model's
+    assert measure.eye_error_pct(0.100, 0.200) == pytest.approx(50.0)
+    assert measure.eye_error_pct(0.200, 0.100) == pytest.approx(100.0)
+
+
+def test_eye_error_needs_an_open_transistor_eye():
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_error_pct(0.2, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_error_pct(0.2, -0.05)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_error_pct(np.nan, 0.2)

@@ -165,3 +165,41 @@ def test_applied_shift_range():
         slicer_model.applied_shift(table, 32)
     with pytest.raises(MeasurementError):
         slicer_model.applied_shift(table, 2.5)
+
+
+# trip search
+
+def search(trip, centre=0.0, half_span=0.010, steps=8):
+    """Decisions of an ideal slicer met by the successive-approximation search."""
+    level, step, decisions = centre, half_span / 2, []
+    for _ in range(steps):
+        decisions.append(int(level > trip))
+        level += -step if decisions[-1] else step
+        step /= 2
+    return decisions
+
+
+@pytest.mark.parametrize("trip", [0.0031, -0.0072, 0.0099 - 0.0001])
+def test_search_finds_a_known_trip(trip):
+    found = slicer_model.search_trip(0.0, 0.010, search(trip))
+    # eight steps over 20 mV leave a bracket of 78 uV
+    assert found == pytest.approx(trip, abs=0.010 / 128)
+
+
+def test_search_about_a_centre_and_both_signs():
+    assert slicer_model.search_trip(0.248, 0.072, search(0.231, 0.248, 0.072)) == pytest.approx(0.231, abs=6e-4)
+    assert slicer_model.search_trip(-0.248, 0.072, search(-0.262, -0.248, 0.072)) == pytest.approx(-0.262, abs=6e-4)
+
+
+def test_search_against_an_end_fails():
+    with pytest.raises(MeasurementError, match="below"):
+        slicer_model.search_trip(0.0, 0.010, search(-0.02))
+    with pytest.raises(MeasurementError, match="above"):
+        slicer_model.search_trip(0.0, 0.010, search(0.02))
+
+
+def test_garbled_search_fails():
+    with pytest.raises(MeasurementError):
+        slicer_model.search_trip(0.0, 0.010, [1, 0, 2, 1])
+    with pytest.raises(MeasurementError):
+        slicer_model.search_trip(0.0, 0.010, [1])
