@@ -3,13 +3,30 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG = signoff/rx.toml
 
-.PHONY: lane check test signoff pending figures channel-plot eye-plot setup
+.PHONY: lane model train wake check test signoff pending figures channel-plot eye-plot setup
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy matplotlib pytest
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# train and wake run the logic on the model with the parameter file that the model bench's last run at tt
+# wrote, and run that bench first when there is none
+MODEL_PARAMS = build/signoff/rx.sim.model/spec/model/tt/model_params.txt
+
+$(MODEL_PARAMS):
+	signoff sim $(CONFIG) model --corner tt
+
+train: setup $(MODEL_PARAMS)
+	$(PYTHON) scripts/plot_training.py $(MODEL_PARAMS) doc/figures/training_tt.png --folder build/training \
+		--title "cold training at +1000 ppm, model with the tt block runs (make train)"
+
+wake: setup $(MODEL_PARAMS)
+	$(PYTHON) scripts/model_run.py $(MODEL_PARAMS) --scenarios wake --folder build/wake
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -143,14 +143,20 @@ def lane_figures(corner, table, folder, sent, launch, settle, cursors, threshold
 def handover_codes(handover):
     """Pin codes of the transistor deck from the model's handover figures.
 
-    Binary interpolator codes drive the pins in Gray code, and each trim is sign and magnitude.
+    Binary interpolator codes drive the pins in Gray code. Each trim pin takes the logic's own sign and
+    magnitude bits, code5 first, so a trim of zero keeps the sign the logic gave it.
     """
     codes = {"dcode": lane_codes.pin_bits(handover["data_code"]),
              "ecode": lane_codes.pin_bits(handover["edge_code"])}
     values = {}
     for slicer in SLICERS:
+        raw = handover[TRIM_PINS[slicer]]
+        if not 0 <= raw < 64:
+            raise measure.MeasurementError(f"{TRIM_PINS[slicer]} = {raw} is not a 6-bit code")
+        codes[TRIM_PINS[slicer]] = [(raw >> bit) & 1 for bit in range(5, -1, -1)]
         values[slicer] = handover[f"trim_{slicer}"]
-        codes[TRIM_PINS[slicer]] = lane_codes.code_bits(values[slicer])
+        if (raw & 31) != abs(values[slicer]) or (values[slicer] > 0) != bool(raw & 32) and values[slicer] != 0:
+            raise measure.MeasurementError(f"{TRIM_PINS[slicer]} = {raw} does not hold the trim {values[slicer]}")
     return codes, values
 
 
@@ -213,26 +219,29 @@ def model_bench(corner):
         binary = build_job.result()
 
     # each scenario runs even when one before it failed, and any failure fails the bench
-    figures = {}
+    results = {}
     failed = []
     for name in ("train", "wake", "ber"):
         try:
-            figures.update(model_run.SCENARIOS[name](params, folder, binary))
+            results[name] = model_run.SCENARIOS[name](params, folder, binary)
         except measure.MeasurementError as error:
             log(f"{name} failed: {error}")
             failed.append(name)
 
     print_blocks(blocks)
-    if "train" in figures:
+    if "train" in results:
+        figures = results["train"]
         print(f"train_us = {figures['train_us']:.2f}")
         print(f"train_us_plus = {figures['train_us_+1000']:.2f}")
         print(f"train_us_minus = {figures['train_us_-1000']:.2f}")
         print("\n".join(h1_lines(figures, blocks["dac"])))
-    if "wake" in figures:
+    if "wake" in results:
+        figures = results["wake"]
         print(f"wake_us = {figures['wake_us']:.3f}")
         print(f"wake_us_data = {figures['wake_us_data']:.3f}")
         print(f"wake_us_return = {figures['wake_us_return']:.3f}")
-    if "ber" in figures:
+    if "ber" in results:
+        figures = results["ber"]
         for name in ("ber_errors", "ber_bits", "ber_slips"):
             print(f"{name} = {figures[name]}")
         print(f"ber_jitter_ps = {figures['ber_jitter_ps']:.2f}")

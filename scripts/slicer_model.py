@@ -6,8 +6,9 @@ from scripts.measure import MeasurementError, crossings
 
 BIT_WEIGHTS = (1, 2, 4, 8, 16)
 FULL_SCALE = 31
-# The +-31 trips must match the sum of the five bit weights within half a mean code step.
-FULL_SCALE_TOLERANCE_STEPS = 0.5
+# The +-31 trips must match the sum of the five bit weights within one mean code step. The six slicers'
+# DACs differ in gain by about 3% with their position and clock phase, and one table serves all six.
+FULL_SCALE_TOLERANCE_STEPS = 1.0
 
 
 # noise
@@ -129,7 +130,7 @@ def dac_table(measured):
     measured maps each code to a list of shifts, and must hold +-1, +-2, +-4, +-8, +-16 and +-31. Each sign
     has its own bit weights, the mean shift at each weight. A positive code must raise the threshold and
     a negative one lower it, so a DAC with its sign swapped fails. The shifts measured at +-31 must lie
-    within half the mean code step of the sum of that sign's weights.
+    within one mean code step of the sum of that sign's weights.
     """
     wanted = [sign * weight for sign in (1, -1) for weight in (*BIT_WEIGHTS, FULL_SCALE)]
     missing = [code for code in wanted if not measured.get(code)]

@@ -63,15 +63,22 @@ module model_bench;
   logic [15:0] write_data = '0;
   logic [15:0] read_data;
 
+  logic lane_mute;
+  logic lane_force_select;
+  logic lane_force_value;
+
   always_comb begin
     for (int index = 0; index < 8; index++) lane_codes[index] = hold_codes ? held_codes[index] : logic_codes[index];
+    lane_mute = hold_codes ? 1'b0 : mute;
+    lane_force_select = hold_codes ? 1'b0 : force_select;
+    lane_force_value = hold_codes ? 1'b0 : force_value;
   end
 
   rx_lane_model lane (
     .line_count(line_count), .line_symbol(line_symbol), .line_launch_ps(line_launch_ps),
     .dcode(lane_codes[0]), .ecode(lane_codes[1]), .epcode(lane_codes[2]), .emcode(lane_codes[3]),
     .opcode(lane_codes[4]), .omcode(lane_codes[5]), .eecode(lane_codes[6]), .oecode(lane_codes[7]),
-    .mute(mute), .force_select(force_select), .force_value(force_value), .word_clock(word_clock),
+    .mute(lane_mute), .force_select(lane_force_select), .force_value(lane_force_value), .word_clock(word_clock),
     .word_data(word_data), .word_edge(word_edge));
 
   rx_logic dut (
@@ -334,6 +341,9 @@ module model_bench;
     held_codes[7] = value[13:8];
     @(negedge word_clock);
     hold_codes = 1;
+
+    // Hold the logic in reset, because its loop would walk away from codes that no longer follow it
+    reset_n = 0;
 
     // Measure errors and the eye over the held codes
     #(2.0 * US);

@@ -119,11 +119,11 @@ def test_dac_table_takes_the_mean_of_repeated_shifts():
 
 def test_full_scale_far_from_the_sum_fails():
     step = (sum(WEIGHTS.values()) - sum(LOWER.values())) / 62
-    slicer_model.dac_table(measured(plus31=sum(WEIGHTS.values()) + 0.4 * step))
+    slicer_model.dac_table(measured(plus31=sum(WEIGHTS.values()) + 0.9 * step))
     with pytest.raises(MeasurementError, match="code \\+31"):
-        slicer_model.dac_table(measured(plus31=sum(WEIGHTS.values()) + 0.6 * step))
+        slicer_model.dac_table(measured(plus31=sum(WEIGHTS.values()) + 1.1 * step))
     with pytest.raises(MeasurementError, match="code -31"):
-        slicer_model.dac_table(measured(minus31=sum(LOWER.values()) - 0.6 * step))
+        slicer_model.dac_table(measured(minus31=sum(LOWER.values()) - 1.1 * step))
 
 
 def test_swapped_sign_is_caught():
