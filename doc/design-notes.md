@@ -413,13 +413,30 @@ slicer noise set by hand it passed 8 of 8 phases at 1 and 2 mV rms and failed 2,
 6 mV rms. The logic bench runs with 1 mV rms and does not see it. The cause lies in the logic's idle and wake
 handling and was not isolated.
 
-### Slicer noise from an operating point of the clocked slicer (open)
+### Slicer noise for the model
 
-A .noise run at the evaluation-phase operating point of the slicer (clock held high, zero input, latch nodes
-balanced) gave 15.0 mV rms at tt and 15.2 mV rms at ss, with the noise bandwidth set by an integration time of
-65 and 89 ps. At that operating point the integration nodes sit at 25 mV, the input pair is in deep triode and
-its gain to the integration nodes is only 0.01, so the figure is very likely pessimistic. On the circuits before
-the repairs the pair's own channel noise gave 5.5 mV of 9.5 mV, the DAC's steering switches 1.9 mV each and
-the latch devices about 1.6 mV each. This estimate and the block-run model bench that uses it are not in the
-tree yet.
+The model's slicer noise comes from a .noise run of the slicer with its input pair biased as in its
+integration phase. The clock is held high, so the tail conducts, the inputs sit at the CTLE output's common
+mode from the pulse run, and voltage sources hold the integration nodes at their mean level over the
+integration window of a transient with 5 mV of input. That window opens at the clock's crossing and closes
+when the latch nodes have fallen by vdd/4, where the cross-coupled pfets conduct and regeneration takes over.
+The output is the difference of the two drain currents, and the input-referred density is integrated from
+1/(0.7 ms), the longest model run, to 1/(2 T_int). Offset calibration removes drift slower than that run, and
+a sampler that integrates for T_int sees noise up to about 1/(2 T_int). The latch is off at that point and
+the DAC's sinks are off at code 0, so the figure is the input pair's. At tt it gives 0.520 mV rms, with
+T_int = 94.0 ps and the integration nodes at 1.182 V (model bench). An earlier run that held the integration
+nodes at 25 mV put the pair in deep triode with a gain of 0.01 and gave 15 mV rms.
 
+### Trip runs of the six slicers
+
+The model's trip points and DAC table come from runs that hold the lane's six slicers on one bias block, each
+on its own clock phase, because the DAC step depends on the DACs that share the bias line. A linear sweep of
+60 levels with a stir between them cost about 7 CPU s a ns, over half an hour a run. Each trip is now found
+by successive approximation in eight steps of three cycles, a stir and two at the level, with the control
+block stopping the transient at each read and moving the level. KLU stalled these decks with a collapsed
+time step at a clock edge, so they run the default solver. Corners of the level sources that fell a few fs
+from the clocks' own corners also slowed the run, so the sources use the clocks' rounded edge.
+
+At tt the +31 code shifted the even +h1 slicer by 252.0 mV and the even edge slicer by 259.2 mV, against
+252.3 mV summed from the bit weights. The DACs differ by about 3% with their position and clock phase, and
+one table serves all six slicers in the model, so the full-scale check allows one code step.
