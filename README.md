@@ -204,6 +204,24 @@ deserializer follow the netlists bit for bit. The far end (model/far_end.sv) sen
 frequency offset. scripts/model_params.py reads and writes the parameter file, and scripts/model_run.py builds
 the model bench with Verilator and runs its scenarios.
 
+benches/lane.py serves two benches. As the model bench (`--model`) it runs the block runs below at its corner
+through the sign-off header and netlist, writes the parameter file into its own run folder, and runs train,
+wake and ber. As the lane bench it runs the same block runs, trains the logic on the model at 0 ppm with the
+transistor deck's own launch time, clock phase and channel delay, and hands the rounded phase register and the
+six trims to the corner's whole transistor lane. The two benches share no files.
+
+| parameter | block run (benches/model_blocks.py) |
+| --- | --- |
+| pulse_mv | one bit through channel, termination and CTLE, with the six slicers as loads |
+| data_table_ps, edge_table_ps | the pi bench's code sweep, plus the slicer aperture from a stepped-input run |
+| trip_mv | the six slicers on one bias block at code 0, each trip found by successive approximation |
+| dac_mv | trips at the bit weights +-1 to +-16 summed for each sign, checked against the trips at +-31 within one code step |
+| noise_mv | .noise of the slicer biased as in its integration, from 1/(0.7 ms) to 1/(2 T_int) |
+
+`make train` trains the logic from cold on the model at +1000 ppm with the parameter file of the last model
+bench run at tt, prints the sequence with its times and draws doc/figures/training_tt.png. `make wake` runs
+the wake scenarios on the same file and prints the wake time.
+
 ## Repository
 
 | folder | contents |
