@@ -48,7 +48,8 @@ TRIP_RUNS = {
              {"even_minus": 0, "odd_minus": 0, "even_edge": 1, "odd_edge": -1}],
     "weights": [{"even_plus": 2, "odd_plus": -2, "even_edge": 4, "odd_edge": -4},
                 {"even_minus": 8, "odd_minus": -8, "even_edge": 16, "odd_edge": -16}],
-    "full": [{"even_plus": 31, "odd_plus": -31, "even_edge": 31, "odd_edge": -31}],
+    "full": [{"even_plus": 31, "odd_plus": -31, "even_edge": 31, "odd_edge": -31},
+             {"even_minus": 15, "odd_minus": -15, "even_edge": 24, "odd_edge": -24}],
 }
 
 # Noise band. Offset calibration removes drift slower than the longest model run, the ber run with its
@@ -444,8 +445,8 @@ def trims(corner, common_mode):
             trips.update(job.result())
     zero = {slicer: trips[(slicer, 0)] for slicer in SLICERS}
     measured = slicer_model.shifts({key: value for key, value in trips.items() if key[1] != 0}, zero)
-    table, weights = slicer_model.dac_table(measured)
-    return zero, table, weights, measured
+    table, weights, expansion = slicer_model.dac_table(measured)
+    return zero, table, weights, expansion, measured
 
 
 # noise
@@ -506,10 +507,11 @@ def block_runs(corner):
         trim_job = pool.submit(trims, corner, common_mode)
         aperture = aperture_job.result()
         noise = noise_job.result()
-        zero, table, weights, measured = trim_job.result()
+        zero, table, weights, expansion, measured = trim_job.result()
         tables, clock_lag = table_job.result()
     return {"cursors": cursors, "pulse_time": time, "pulse": response, "tables": tables, "clock_lag": clock_lag,
-            "aperture": aperture, "trips": zero, "dac": table, "weights": weights, "shifts": measured,
+            "aperture": aperture, "trips": zero, "dac": table, "weights": weights, "expansion": expansion,
+            "shifts": measured,
             "noise": noise}
 
 
@@ -536,7 +538,9 @@ def report(blocks):
         f"{blocks['clock_lag'] * 1e12:.1f} ps")
     log("trips at code 0 " + ", ".join(f"{slicer} {blocks['trips'][slicer] * 1e3:.2f}" for slicer in SLICERS)
         + " mV")
-    log("DAC bit weights " + ", ".join(f"{code:+d} {value * 1e3:.2f}" for code, value in
-                                       sorted(blocks["weights"].items())) + " mV")
+    log("DAC shifts measured " + ", ".join(f"{code:+d} " + "/".join(f"{value * 1e3:.2f}" for value in values)
+                                           for code, values in sorted(blocks["shifts"].items())) + " mV")
+    log(f"DAC table +-31 {blocks['dac'][-1] * 1e3:.2f} / {blocks['dac'][0] * 1e3:.2f} mV, square term "
+        f"{blocks['expansion'][1] * 961e3:.2f} / {blocks['expansion'][-1] * 961e3:.2f} mV at full scale")
     log(f"slicer integration {noise['integration'] * 1e12:.1f} ps at {noise['level']:.3f} V, noise band "
         f"{noise['low']:.3g} to {noise['high']:.3g} Hz, {noise['noise'] * 1e3:.3f} mV rms")

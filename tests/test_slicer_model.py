@@ -9,10 +9,20 @@ WEIGHTS = {1: 0.008, 2: 0.016, 4: 0.032, 8: 0.064, 16: 0.125}
 LOWER = {-code: -1.1 * value for code, value in WEIGHTS.items()}
 
 
-def measured(plus31=None, minus31=None):
+def summed(weights, code):
+    return sum(value for weight, value in weights.items() if abs(code) & abs(weight))
+
+
+def measured(plus31=None, minus31=None, expansion=0.0):
+    """Shifts of an ideal DAC at the weights and the checked codes, growing by expansion x (code/31)^2."""
     shifts = {code: [value] for code, value in {**WEIGHTS, **LOWER}.items()}
-    shifts[31] = [plus31 if plus31 is not None else sum(WEIGHTS.values())]
-    shifts[-31] = [minus31 if minus31 is not None else sum(LOWER.values())]
+    for code in (15, 24, 31):
+        for sign, weights in ((1, WEIGHTS), (-1, LOWER)):
+            shifts[sign * code] = [summed(weights, code) * (1 + expansion * (code / 31) ** 2)]
+    if plus31 is not None:
+        shifts[31] = [plus31]
+    if minus31 is not None:
+        shifts[-31] = [minus31]
     return shifts
 
 
@@ -102,28 +112,54 @@ def test_integration_window_without_a_fall_fails():
 # DAC table
 
 def test_dac_table_adds_the_bit_weights_of_each_sign():
-    table, weights = slicer_model.dac_table(measured())
+    table, weights, expansion = slicer_model.dac_table(measured())
     assert table[31] == 0.0
+    assert expansion == {1: pytest.approx(0.0), -1: pytest.approx(0.0)}
     assert slicer_model.applied_shift(table, 5) == pytest.approx(0.008 + 0.032)
     assert slicer_model.applied_shift(table, -5) == pytest.approx(-1.1 * (0.008 + 0.032))
     assert slicer_model.applied_shift(table, 31) == pytest.approx(sum(WEIGHTS.values()))
     assert weights[-16] == pytest.approx(-0.1375)
 
 
+def test_dac_table_follows_an_expansion_at_full_scale():
+    # 3% more than the summed weights at +-31, growing with the square of the code
+    table, _, _ = slicer_model.dac_table(measured(expansion=0.03))
+    assert slicer_model.applied_shift(table, 31) == pytest.approx(1.03 * sum(WEIGHTS.values()))
+    assert slicer_model.applied_shift(table, -31) == pytest.approx(1.03 * sum(LOWER.values()))
+    # the square term is 0.4 mV at code 2, so single bits stay near their weights
+    assert slicer_model.applied_shift(table, 2) == pytest.approx(0.016, abs=0.0005)
+
+
 def test_dac_table_takes_the_mean_of_repeated_shifts():
     shifts = measured()
     shifts[2] = [0.015, 0.017]
-    table, _ = slicer_model.dac_table(shifts)
+    shifts[31] = [shifts[31][0] - 0.002, shifts[31][0] + 0.002]
+    table, _, _ = slicer_model.dac_table(shifts)
     assert slicer_model.applied_shift(table, 2) == pytest.approx(0.016)
+    assert slicer_model.applied_shift(table, 31) == pytest.approx(sum(WEIGHTS.values()))
 
 
-def test_full_scale_far_from_the_sum_fails():
+def test_checked_code_far_from_the_table_fails():
     step = (sum(WEIGHTS.values()) - sum(LOWER.values())) / 62
-    slicer_model.dac_table(measured(plus31=sum(WEIGHTS.values()) + 0.9 * step))
+    shifts = measured()
+    shifts[15] = [shifts[15][0] + 0.9 * step]
+    slicer_model.dac_table(shifts)
+    shifts[15] = [shifts[15][0] + 0.2 * step]
+    with pytest.raises(MeasurementError, match="code \\+15"):
+        slicer_model.dac_table(shifts)
+    shifts = measured()
+    shifts[-24] = [shifts[-24][0] - 1.1 * step]
+    with pytest.raises(MeasurementError, match="code -24"):
+        slicer_model.dac_table(shifts)
+
+
+def test_full_scale_shifts_that_disagree_fail():
+    # the table meets their mean, so two +31 shifts 2.2 steps apart leave each 1.1 steps from it
+    step = (sum(WEIGHTS.values()) - sum(LOWER.values())) / 62
+    shifts = measured()
+    shifts[31] = [shifts[31][0] - 1.1 * step, shifts[31][0] + 1.1 * step]
     with pytest.raises(MeasurementError, match="code \\+31"):
-        slicer_model.dac_table(measured(plus31=sum(WEIGHTS.values()) + 1.1 * step))
-    with pytest.raises(MeasurementError, match="code -31"):
-        slicer_model.dac_table(measured(minus31=sum(LOWER.values()) - 1.1 * step))
+        slicer_model.dac_table(shifts)
 
 
 def test_swapped_sign_is_caught():
@@ -138,8 +174,10 @@ def test_swapped_sign_is_caught():
 
 
 def test_falling_table_fails():
-    shifts = measured(plus31=0.008 + 0.016 + 0.032 + 0.064 + 0.100)
+    shifts = measured()
     shifts[16] = [0.100]
+    for code in (24, 31):
+        shifts[code] = [summed({**WEIGHTS, 16: 0.100}, code)]
     with pytest.raises(MeasurementError, match="falls from code \\+15"):
         slicer_model.dac_table(shifts)
 
@@ -148,6 +186,10 @@ def test_missing_code_fails():
     shifts = measured()
     del shifts[-8]
     with pytest.raises(MeasurementError, match="-8"):
+        slicer_model.dac_table(shifts)
+    shifts = measured()
+    del shifts[24]
+    with pytest.raises(MeasurementError, match="\\+24"):
         slicer_model.dac_table(shifts)
 
 
@@ -160,7 +202,7 @@ def test_shifts_against_each_slicers_own_zero():
 
 
 def test_applied_shift_range():
-    table, _ = slicer_model.dac_table(measured())
+    table, _, _ = slicer_model.dac_table(measured())
     with pytest.raises(MeasurementError):
         slicer_model.applied_shift(table, 32)
     with pytest.raises(MeasurementError):

@@ -437,6 +437,12 @@ block stopping the transient at each read and moving the level. KLU stalled thes
 time step at a clock edge, so they run the default solver. Corners of the level sources that fell a few fs
 from the clocks' own corners also slowed the run, so the sources use the clocks' rounded edge.
 
-At tt the +31 code shifted the even +h1 slicer by 252.0 mV and the even edge slicer by 259.2 mV, against
-252.3 mV summed from the bit weights. The DACs differ by about 3% with their position and clock phase, and
-one table serves all six slicers in the model, so the full-scale check allows one code step.
+### DAC shift above the sum of its bit weights
+
+At ff the +31 code shifted the even +h1 slicer by 238.9 mV and the even edge slicer by 243.5 mV, against
+234.5 mV summed from the bit weights (trip runs of the model bench). The shift grows a little faster than the
+DAC's current, by 2 to 4% at full scale, and the DACs also differ by about 3% with their position and clock
+phase (252.0 against 259.2 mV at +31 at tt). A table of summed weights missed the edge slicer's full scale by
+more than a code step. Each sign's table now adds a term in the square of the code that brings +-31 to the mean
+of its measured shifts, and the shifts at +-15 and +-24 check it. One table serves all six slicers in the
+model, so each checked code may lie one code step from it.
