@@ -124,7 +124,8 @@ def lane_figures(corner, table, folder, sent, launch, settle, cursors, threshold
     eye = measure.threshold_eye(samples[1:], sampled_bits[1:], previous, plus, minus)
     eye_nodfe = measure.threshold_eye(samples[1:], sampled_bits[1:], previous, offset, offset)
     _, h1_fit, _ = measure.first_postcursor(samples, sampled_bits)
-    np.savetxt(os.path.join(folder, "eye.txt"), np.column_stack([clocks[keep] + aperture, samples, sampled_bits]))
+    np.savetxt(os.path.join(folder, "eye.txt"),
+               np.column_stack([clocks[keep] + aperture, samples, sampled_bits, phases[keep]]))
     save_traces(os.path.join(folder, "eye_traces.txt"), time, differential, clocks[keep] + aperture,
                 sent[index[keep] - 1])
     with open(os.path.join(folder, "thresholds.txt"), "w") as handle:
