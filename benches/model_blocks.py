@@ -326,11 +326,9 @@ def trip_run(corner, name, searches, common_mode):
              for start in starts]
     stop = reads[-1][-1] + 0.2 * PERIOD
 
-    # codes of every slicer in every search; a pair slicer not searched keeps its code from another search, or 0
-    codes = {}
-    for slicer in SLICERS:
-        held = [search[slicer] for search in searches if slicer in search] or [0]
-        codes[slicer] = [search.get(slicer, held[0]) for search in searches]
+    # codes of every slicer in every search; a pair slicer not searched sits at code 0, because the DACs on
+    # the shared bias line shift each other's steps
+    codes = {slicer: [search.get(slicer, 0) for search in searches] for slicer in SLICERS}
 
     # slicer, code, centre and half span of each group in each search
     plan = {}
