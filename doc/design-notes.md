@@ -446,3 +446,9 @@ phase (252.0 against 259.2 mV at +31 at tt). A table of summed weights missed th
 more than a code step. Each sign's table now adds a term in the square of the code that brings +-31 to the mean
 of its measured shifts, and the shifts at +-15 and +-24 check it. One table serves all six slicers in the
 model, so each checked code may lie one code step from it.
+
+The DACs also shift each other's steps through the shared bias line. At ff the edge slicer's +31 shift rose
+from 243.5 to 269.7 mV, and the even +h1 slicer's fell from 238.9 to 234.2 mV, when the two -h1 slicers sat at
++15 and -15 instead of 0 (trip runs of two model bench runs). A pair slicer that a trip search leaves out
+therefore sits at code 0. The model keeps one table, so it does not represent this coupling, which is largest
+while the h1 search holds all four data slicers at large codes.
