@@ -63,15 +63,22 @@ module model_bench;
   logic [15:0] write_data = '0;
   logic [15:0] read_data;
 
+  logic lane_mute;
+  logic lane_force_select;
+  logic lane_force_value;
+
   always_comb begin
     for (int index = 0; index < 8; index++) lane_codes[index] = hold_codes ? held_codes[index] : logic_codes[index];
+    lane_mute = hold_codes ? 1'b0 : mute;
+    lane_force_select = hold_codes ? 1'b0 : force_select;
+    lane_force_value = hold_codes ? 1'b0 : force_value;
   end
 
   rx_lane_model lane (
     .line_count(line_count), .line_symbol(line_symbol), .line_launch_ps(line_launch_ps),
     .dcode(lane_codes[0]), .ecode(lane_codes[1]), .epcode(lane_codes[2]), .emcode(lane_codes[3]),
     .opcode(lane_codes[4]), .omcode(lane_codes[5]), .eecode(lane_codes[6]), .oecode(lane_codes[7]),
-    .mute(mute), .force_select(force_select), .force_value(force_value), .word_clock(word_clock),
+    .mute(lane_mute), .force_select(lane_force_select), .force_value(lane_force_value), .word_clock(word_clock),
     .word_data(word_data), .word_edge(word_edge));
 
   rx_logic dut (
@@ -121,6 +128,32 @@ module model_bench;
   function automatic logic [5:0] gray(int binary);
     return 6'(binary ^ (binary >> 1));
   endfunction
+
+  // Record whether each side of the h1 search ended on errors or at the DAC's reach
+  bit h1_upper_errors = 0;
+  bit h1_lower_errors = 0;
+  always @(posedge logic_clock) begin
+    if (dut.search.start) begin
+      h1_upper_errors = 0;
+      h1_lower_errors = 0;
+    end else if (dut.search.busy && !dut.search.settling && dut.search.cycle_count == dut.search.dwell_cycles - 8'd1
+                 && (dut.search.seen || dut.search.errors || dut.search.next_out_of_reach)) begin
+      if (!dut.search.downward) h1_upper_errors = dut.search.seen || dut.search.errors;
+      else h1_lower_errors = dut.search.seen || dut.search.errors;
+    end
+  end
+
+  // Print the codes where the h1 search met errors on each side and the middle it took
+  task automatic report_h1();
+    logic [15:0] value;
+    read_register(CODES_REGISTER, value);
+    $display("h1_code = %0d", $signed(value[13:8]));
+    read_register(H1_RANGE, value);
+    $display("h1_upper = %0d", $signed(value[5:0]));
+    $display("h1_lower = %0d", $signed(value[13:8]));
+    $display("h1_upper_errors = %0d", h1_upper_errors);
+    $display("h1_lower_errors = %0d", h1_lower_errors);
+  endtask
 
   // Wait until the data has been clean for CLEAN_BITS after a reference instant; returns the clean instant
   task automatic wait_clean(real reference_ps, real limit_us, longint least_bits, output real clean_ps,
@@ -175,6 +208,7 @@ module model_bench;
     end
     $display("train_us = %.2f", clean_ps / US - RELEASE_US);
     $display("trained_us = %.2f", trained_ps / US - RELEASE_US);
+    report_h1();
   endtask
 
   // Wake from each of eight phase offsets, the far end returning before or 10 us after the wake command
@@ -293,11 +327,7 @@ module model_bench;
     data_code = int'($floor(mean_code + 0.5)) % CODES;
 
     // Read the h1 search result, the trims, and hold every code
-    read_register(CODES_REGISTER, value);
-    $display("h1_code = %0d", $signed(value[13:8]));
-    read_register(H1_RANGE, value);
-    $display("h1_upper = %0d", $signed(value[5:0]));
-    $display("h1_lower = %0d", $signed(value[13:8]));
+    report_h1();
     held_codes[0] = gray(data_code);
     held_codes[1] = gray((data_code + 16) % CODES);
     read_register(EVEN_TRIMS, value);
@@ -311,6 +341,9 @@ module model_bench;
     held_codes[7] = value[13:8];
     @(negedge word_clock);
     hold_codes = 1;
+
+    // Hold the logic in reset, because its loop would walk away from codes that no longer follow it
+    reset_n = 0;
 
     // Measure errors and the eye over the held codes
     #(2.0 * US);
@@ -360,15 +393,21 @@ module model_bench;
     end
   end
 
+  // Print each sequencer state change with +sequence
+  always @(dut.state) begin
+    if ($test$plusargs("sequence") && reset_n) $display("sequence %.3f us state %0d", now_us(), int'(dut.state));
+  end
+
   // Print the loop state at a period given by +trace=US
   initial begin
     real trace_us;
     if ($value$plusargs("trace=%f", trace_us)) begin
       forever begin
         #(trace_us * US);
-        $display("trace %.2f us state %0d trained %0d narrow %0d locked %0d phase %7.3f offset %7.1f h1 %0d errors %0d",
-                 now_us(), int'(dut.state), logic_trained, dut.narrow, dut.locked, dut.phase / 1024.0,
-                 lane.sample_offset_ps, dut.h1_applied, prbs_check.errors);
+        $write("trace %.2f us state %0d trained %0d narrow %0d locked %0d ", now_us(), int'(dut.state),
+               logic_trained, dut.narrow, dut.locked);
+        $display("phase %7.3f frequency %9.6f offset %7.1f h1 %0d errors %0d", dut.phase / 1024.0,
+                 real'(dut.frequency) / 16384.0, lane.sample_offset_ps, dut.h1_applied, prbs_check.errors);
       end
     end
   end
