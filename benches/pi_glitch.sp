@@ -15,155 +15,143 @@ Rck180 ck180_source ck180 50
 Rck270 ck270_source ck270 50
 
 * Gray code steps
-* One Gray code a step, 1012.5 ps apart, from 13 up to 15, then 80 steps back and forth across
-* 15/16, up one code a step to 31, 80 steps across 31/32, and so on for 47/48 and 63/0. Steps in the
-* same direction fall 2025 ps apart, so against the bench clock they move 25 ps a time and cover a
-* whole period in 40 steps up and 40 steps down at each boundary. The register edge itself moves one
-* code with each load, so near its sampling instant the steps against it reach 45 ps (55 ps at ss).
-* The logic steps at most once a 5 ns word, and the bench steps once a period so that the sweep fits
-* in one run.
+* The code counts up to 15, alternates across 15/16 until each direction has stepped once at every target
+* skew against the register's predicted sampling instant, counts up one code a step to 31, and so on for 31/32,
+* 47/48 and 63/0. The targets are dense around the instant, wide enough to hold it at every corner, and sparse
+* over the rest of the period. Each code is held longer than two register edges can be apart after a load, so
+* the register takes every step at its first sampling instant and a load never moves the edge that samples the
+* next step. The logic steps at most once a 5 ns word, and the bench steps about once a period so that the
+* sweep fits in one run.
 * begin code sources, written by scripts/pi_glitch_codes.py
-.tran 10p 380.6250n 0 25p
+.tran 10p 370.2660n 0 25p
 Vcode5 code5_source 0 PWL(
-+ 0.00000n 0 103.18335n 0 103.26665n {vdd} 104.19585n {vdd} 104.27915n 0 105.20835n 0
-+ 105.29165n {vdd} 106.22085n {vdd} 106.30415n 0 107.23335n 0 107.31665n {vdd} 108.24585n {vdd}
-+ 108.32915n 0 109.25835n 0 109.34165n {vdd} 110.27085n {vdd} 110.35415n 0 111.28335n 0
-+ 111.36665n {vdd} 112.29585n {vdd} 112.37915n 0 113.30835n 0 113.39165n {vdd} 114.32085n {vdd}
-+ 114.40415n 0 115.33335n 0 115.41665n {vdd} 116.34585n {vdd} 116.42915n 0 117.35835n 0
-+ 117.44165n {vdd} 118.37085n {vdd} 118.45415n 0 119.38335n 0 119.46665n {vdd} 120.39585n {vdd}
-+ 120.47915n 0 121.40835n 0 121.49165n {vdd} 122.42085n {vdd} 122.50415n 0 123.43335n 0
-+ 123.51665n {vdd} 124.44585n {vdd} 124.52915n 0 125.45835n 0 125.54165n {vdd} 126.47085n {vdd}
-+ 126.55415n 0 127.48335n 0 127.56665n {vdd} 128.49585n {vdd} 128.57915n 0 129.50835n 0
-+ 129.59165n {vdd} 130.52085n {vdd} 130.60415n 0 131.53335n 0 131.61665n {vdd} 132.54585n {vdd}
-+ 132.62915n 0 133.55835n 0 133.64165n {vdd} 134.57085n {vdd} 134.65415n 0 135.58335n 0
-+ 135.66665n {vdd} 136.59585n {vdd} 136.67915n 0 137.60835n 0 137.69165n {vdd} 138.62085n {vdd}
-+ 138.70415n 0 139.63335n 0 139.71665n {vdd} 140.64585n {vdd} 140.72915n 0 141.65835n 0
-+ 141.74165n {vdd} 142.67085n {vdd} 142.75415n 0 143.68335n 0 143.76665n {vdd} 144.69585n {vdd}
-+ 144.77915n 0 145.70835n 0 145.79165n {vdd} 146.72085n {vdd} 146.80415n 0 147.73335n 0
-+ 147.81665n {vdd} 148.74585n {vdd} 148.82915n 0 149.75835n 0 149.84165n {vdd} 150.77085n {vdd}
-+ 150.85415n 0 151.78335n 0 151.86665n {vdd} 152.79585n {vdd} 152.87915n 0 153.80835n 0
-+ 153.89165n {vdd} 154.82085n {vdd} 154.90415n 0 155.83335n 0 155.91665n {vdd} 156.84585n {vdd}
-+ 156.92915n 0 157.85835n 0 157.94165n {vdd} 158.87085n {vdd} 158.95415n 0 159.88335n 0
-+ 159.96665n {vdd} 160.89585n {vdd} 160.97915n 0 161.90835n 0 161.99165n {vdd} 162.92085n {vdd}
-+ 163.00415n 0 163.93335n 0 164.01665n {vdd} 164.94585n {vdd} 165.02915n 0 165.95835n 0
-+ 166.04165n {vdd} 166.97085n {vdd} 167.05415n 0 167.98335n 0 168.06665n {vdd} 168.99585n {vdd}
-+ 169.07915n 0 170.00835n 0 170.09165n {vdd} 171.02085n {vdd} 171.10415n 0 172.03335n 0
-+ 172.11665n {vdd} 173.04585n {vdd} 173.12915n 0 174.05835n 0 174.14165n {vdd} 175.07085n {vdd}
-+ 175.15415n 0 176.08335n 0 176.16665n {vdd} 177.09585n {vdd} 177.17915n 0 178.10835n 0
-+ 178.19165n {vdd} 179.12085n {vdd} 179.20415n 0 180.13335n 0 180.21665n {vdd} 181.14585n {vdd}
-+ 181.22915n 0 182.15835n 0 182.24165n {vdd} 183.17085n {vdd} 183.25415n 0 184.18335n 0
-+ 184.26665n {vdd} 297.58335n {vdd} 297.66665n 0 298.59585n 0 298.67915n {vdd} 299.60835n {vdd}
-+ 299.69165n 0 300.62085n 0 300.70415n {vdd} 301.63335n {vdd} 301.71665n 0 302.64585n 0
-+ 302.72915n {vdd} 303.65835n {vdd} 303.74165n 0 304.67085n 0 304.75415n {vdd} 305.68335n {vdd}
-+ 305.76665n 0 306.69585n 0 306.77915n {vdd} 307.70835n {vdd} 307.79165n 0 308.72085n 0
-+ 308.80415n {vdd} 309.73335n {vdd} 309.81665n 0 310.74585n 0 310.82915n {vdd} 311.75835n {vdd}
-+ 311.84165n 0 312.77085n 0 312.85415n {vdd} 313.78335n {vdd} 313.86665n 0 314.79585n 0
-+ 314.87915n {vdd} 315.80835n {vdd} 315.89165n 0 316.82085n 0 316.90415n {vdd} 317.83335n {vdd}
-+ 317.91665n 0 318.84585n 0 318.92915n {vdd} 319.85835n {vdd} 319.94165n 0 320.87085n 0
-+ 320.95415n {vdd} 321.88335n {vdd} 321.96665n 0 322.89585n 0 322.97915n {vdd} 323.90835n {vdd}
-+ 323.99165n 0 324.92085n 0 325.00415n {vdd} 325.93335n {vdd} 326.01665n 0 326.94585n 0
-+ 327.02915n {vdd} 327.95835n {vdd} 328.04165n 0 328.97085n 0 329.05415n {vdd} 329.98335n {vdd}
-+ 330.06665n 0 330.99585n 0 331.07915n {vdd} 332.00835n {vdd} 332.09165n 0 333.02085n 0
-+ 333.10415n {vdd} 334.03335n {vdd} 334.11665n 0 335.04585n 0 335.12915n {vdd} 336.05835n {vdd}
-+ 336.14165n 0 337.07085n 0 337.15415n {vdd} 338.08335n {vdd} 338.16665n 0 339.09585n 0
-+ 339.17915n {vdd} 340.10835n {vdd} 340.19165n 0 341.12085n 0 341.20415n {vdd} 342.13335n {vdd}
-+ 342.21665n 0 343.14585n 0 343.22915n {vdd} 344.15835n {vdd} 344.24165n 0 345.17085n 0
-+ 345.25415n {vdd} 346.18335n {vdd} 346.26665n 0 347.19585n 0 347.27915n {vdd} 348.20835n {vdd}
-+ 348.29165n 0 349.22085n 0 349.30415n {vdd} 350.23335n {vdd} 350.31665n 0 351.24585n 0
-+ 351.32915n {vdd} 352.25835n {vdd} 352.34165n 0 353.27085n 0 353.35415n {vdd} 354.28335n {vdd}
-+ 354.36665n 0 355.29585n 0 355.37915n {vdd} 356.30835n {vdd} 356.39165n 0 357.32085n 0
-+ 357.40415n {vdd} 358.33335n {vdd} 358.41665n 0 359.34585n 0 359.42915n {vdd} 360.35835n {vdd}
-+ 360.44165n 0 361.37085n 0 361.45415n {vdd} 362.38335n {vdd} 362.46665n 0 363.39585n 0
-+ 363.47915n {vdd} 364.40835n {vdd} 364.49165n 0 365.42085n 0 365.50415n {vdd} 366.43335n {vdd}
-+ 366.51665n 0 367.44585n 0 367.52915n {vdd} 368.45835n {vdd} 368.54165n 0 369.47085n 0
-+ 369.55415n {vdd} 370.48335n {vdd} 370.56665n 0 371.49585n 0 371.57915n {vdd} 372.50835n {vdd}
-+ 372.59165n 0 373.52085n 0 373.60415n {vdd} 374.53335n {vdd} 374.61665n 0 375.54585n 0
-+ 375.62915n {vdd} 376.55835n {vdd} 376.64165n 0 377.57085n 0 377.65415n {vdd} 378.58335n {vdd}
-+ 378.66665n 0
++ 0.00000n 0 100.63873n 0 100.72202n {vdd} 101.69435n {vdd} 101.77765n 0 102.75873n 0
++ 102.84202n {vdd} 103.81435n {vdd} 103.89765n 0 104.87873n 0 104.96202n {vdd} 105.93435n {vdd}
++ 106.01765n 0 106.99873n 0 107.08202n {vdd} 108.05435n {vdd} 108.13765n 0 109.14963n 0
++ 109.23293n {vdd} 110.21071n {vdd} 110.29401n 0 111.28600n 0 111.36930n {vdd} 112.34708n {vdd}
++ 112.43038n 0 113.42236n 0 113.50566n {vdd} 114.48344n {vdd} 114.56674n 0 115.55873n 0
++ 115.64202n {vdd} 116.61435n {vdd} 116.69765n 0 117.67873n 0 117.76202n {vdd} 118.73435n {vdd}
++ 118.81765n 0 119.79873n 0 119.88202n {vdd} 120.85435n {vdd} 120.93765n 0 121.91873n 0
++ 122.00202n {vdd} 122.97435n {vdd} 123.05765n 0 124.03872n 0 124.12202n {vdd} 125.11980n {vdd}
++ 125.20310n 0 126.19509n 0 126.27839n {vdd} 127.25617n {vdd} 127.33947n 0 128.33145n 0
++ 128.41475n {vdd} 129.39253n {vdd} 129.47583n 0 130.46782n 0 130.55112n {vdd} 131.52890n {vdd}
++ 131.61220n 0 132.59873n 0 132.68202n {vdd} 133.65435n {vdd} 133.73765n 0 134.71873n 0
++ 134.80202n {vdd} 135.77435n {vdd} 135.85765n 0 136.83873n 0 136.92202n {vdd} 137.89435n {vdd}
++ 137.97765n 0 138.95873n 0 139.04202n {vdd} 140.01435n {vdd} 140.09765n 0 141.10418n 0
++ 141.18748n {vdd} 142.16526n {vdd} 142.24856n 0 143.24054n 0 143.32384n {vdd} 144.30162n {vdd}
++ 144.38492n 0 145.37691n 0 145.46021n {vdd} 146.43799n {vdd} 146.52129n 0 147.51327n 0
++ 147.59657n {vdd} 148.57435n {vdd} 148.65765n 0 149.65873n 0 149.74202n {vdd} 150.71435n {vdd}
++ 150.79765n 0 151.77873n 0 151.86202n {vdd} 152.83435n {vdd} 152.91765n 0 153.89873n 0
++ 153.98202n {vdd} 154.95435n {vdd} 155.03765n 0 156.01873n 0 156.10202n {vdd} 157.07435n {vdd}
++ 157.15765n 0 158.57873n 0 158.66202n {vdd} 159.63435n {vdd} 159.71765n 0 160.69872n 0
++ 160.78203n {vdd} 161.75435n {vdd} 161.83765n 0 162.81873n 0 162.90202n {vdd} 163.87435n {vdd}
++ 163.95765n 0 164.93873n 0 165.02202n {vdd} 165.99435n {vdd} 166.07765n 0 167.05873n 0
++ 167.14202n {vdd} 168.59435n {vdd} 168.67765n 0 169.73873n 0 169.82202n {vdd} 170.79435n {vdd}
++ 170.87765n 0 171.85872n 0 171.94203n {vdd} 172.91435n {vdd} 172.99765n 0 173.97872n 0
++ 174.06203n {vdd} 175.03435n {vdd} 175.11765n 0 176.61873n 0 176.70202n {vdd} 177.67435n {vdd}
++ 177.75765n 0 178.72435n 0 178.80765n {vdd} 290.13872n {vdd} 290.22203n 0 291.19435n 0
++ 291.27765n {vdd} 292.25872n {vdd} 292.34203n 0 293.31435n 0 293.39765n {vdd} 294.37872n {vdd}
++ 294.46203n 0 295.43435n 0 295.51765n {vdd} 296.49872n {vdd} 296.58203n 0 297.55435n 0
++ 297.63765n {vdd} 298.64963n {vdd} 298.73293n 0 299.71071n 0 299.79401n {vdd} 300.78600n {vdd}
++ 300.86930n 0 301.84708n 0 301.93038n {vdd} 302.92236n {vdd} 303.00566n 0 303.98344n 0
++ 304.06674n {vdd} 305.05872n {vdd} 305.14203n 0 306.11435n 0 306.19765n {vdd} 307.17872n {vdd}
++ 307.26203n 0 308.23435n 0 308.31765n {vdd} 309.29872n {vdd} 309.38202n 0 310.35435n 0
++ 310.43765n {vdd} 311.41872n {vdd} 311.50203n 0 312.47435n 0 312.55765n {vdd} 313.53872n {vdd}
++ 313.62203n 0 314.61980n 0 314.70310n {vdd} 315.69509n {vdd} 315.77839n 0 316.75617n 0
++ 316.83947n {vdd} 317.83145n {vdd} 317.91475n 0 318.89253n 0 318.97583n {vdd} 319.96782n {vdd}
++ 320.05112n 0 321.02890n 0 321.11220n {vdd} 322.09873n {vdd} 322.18203n 0 323.15435n 0
++ 323.23765n {vdd} 324.21872n {vdd} 324.30203n 0 325.27435n 0 325.35765n {vdd} 326.33872n {vdd}
++ 326.42203n 0 327.39435n 0 327.47765n {vdd} 328.45872n {vdd} 328.54203n 0 329.51435n 0
++ 329.59765n {vdd} 330.60418n {vdd} 330.68748n 0 331.66526n 0 331.74856n {vdd} 332.74054n {vdd}
++ 332.82384n 0 333.80162n 0 333.88492n {vdd} 334.87691n {vdd} 334.96021n 0 335.93799n 0
++ 336.02129n {vdd} 337.01327n {vdd} 337.09657n 0 338.07435n 0 338.15765n {vdd} 339.15873n {vdd}
++ 339.24203n 0 340.21435n 0 340.29765n {vdd} 341.27872n {vdd} 341.36203n 0 342.33435n 0
++ 342.41765n {vdd} 343.39872n {vdd} 343.48203n 0 344.45435n 0 344.53765n {vdd} 345.51872n {vdd}
++ 345.60203n 0 346.57435n 0 346.65765n {vdd} 348.07872n {vdd} 348.16203n 0 349.13435n 0
++ 349.21765n {vdd} 350.19872n {vdd} 350.28203n 0 351.25435n 0 351.33765n {vdd} 352.31872n {vdd}
++ 352.40203n 0 353.37435n 0 353.45765n {vdd} 354.43872n {vdd} 354.52203n 0 355.49435n 0
++ 355.57765n {vdd} 356.55872n {vdd} 356.64203n 0 358.09435n 0 358.17765n {vdd} 359.23872n {vdd}
++ 359.32202n 0 360.29435n 0 360.37765n {vdd} 361.35872n {vdd} 361.44203n 0 362.41435n 0
++ 362.49765n {vdd} 363.47872n {vdd} 363.56203n 0 364.53435n 0 364.61765n {vdd} 366.11872n {vdd}
++ 366.20203n 0 367.17435n 0 367.25765n {vdd} 368.22435n {vdd} 368.30765n 0
 + )
 Vcode4 code4_source 0 PWL(
-+ 0.00000n 0 5.98335n 0 6.06665n {vdd} 6.99585n {vdd} 7.07915n 0 8.00835n 0
-+ 8.09165n {vdd} 9.02085n {vdd} 9.10415n 0 10.03335n 0 10.11665n {vdd} 11.04585n {vdd}
-+ 11.12915n 0 12.05835n 0 12.14165n {vdd} 13.07085n {vdd} 13.15415n 0 14.08335n 0
-+ 14.16665n {vdd} 15.09585n {vdd} 15.17915n 0 16.10835n 0 16.19165n {vdd} 17.12085n {vdd}
-+ 17.20415n 0 18.13335n 0 18.21665n {vdd} 19.14585n {vdd} 19.22915n 0 20.15835n 0
-+ 20.24165n {vdd} 21.17085n {vdd} 21.25415n 0 22.18335n 0 22.26665n {vdd} 23.19585n {vdd}
-+ 23.27915n 0 24.20835n 0 24.29165n {vdd} 25.22085n {vdd} 25.30415n 0 26.23335n 0
-+ 26.31665n {vdd} 27.24585n {vdd} 27.32915n 0 28.25835n 0 28.34165n {vdd} 29.27085n {vdd}
-+ 29.35415n 0 30.28335n 0 30.36665n {vdd} 31.29585n {vdd} 31.37915n 0 32.30835n 0
-+ 32.39165n {vdd} 33.32085n {vdd} 33.40415n 0 34.33335n 0 34.41665n {vdd} 35.34585n {vdd}
-+ 35.42915n 0 36.35835n 0 36.44165n {vdd} 37.37085n {vdd} 37.45415n 0 38.38335n 0
-+ 38.46665n {vdd} 39.39585n {vdd} 39.47915n 0 40.40835n 0 40.49165n {vdd} 41.42085n {vdd}
-+ 41.50415n 0 42.43335n 0 42.51665n {vdd} 43.44585n {vdd} 43.52915n 0 44.45835n 0
-+ 44.54165n {vdd} 45.47085n {vdd} 45.55415n 0 46.48335n 0 46.56665n {vdd} 47.49585n {vdd}
-+ 47.57915n 0 48.50835n 0 48.59165n {vdd} 49.52085n {vdd} 49.60415n 0 50.53335n 0
-+ 50.61665n {vdd} 51.54585n {vdd} 51.62915n 0 52.55835n 0 52.64165n {vdd} 53.57085n {vdd}
-+ 53.65415n 0 54.58335n 0 54.66665n {vdd} 55.59585n {vdd} 55.67915n 0 56.60835n 0
-+ 56.69165n {vdd} 57.62085n {vdd} 57.70415n 0 58.63335n 0 58.71665n {vdd} 59.64585n {vdd}
-+ 59.72915n 0 60.65835n 0 60.74165n {vdd} 61.67085n {vdd} 61.75415n 0 62.68335n 0
-+ 62.76665n {vdd} 63.69585n {vdd} 63.77915n 0 64.70835n 0 64.79165n {vdd} 65.72085n {vdd}
-+ 65.80415n 0 66.73335n 0 66.81665n {vdd} 67.74585n {vdd} 67.82915n 0 68.75835n 0
-+ 68.84165n {vdd} 69.77085n {vdd} 69.85415n 0 70.78335n 0 70.86665n {vdd} 71.79585n {vdd}
-+ 71.87915n 0 72.80835n 0 72.89165n {vdd} 73.82085n {vdd} 73.90415n 0 74.83335n 0
-+ 74.91665n {vdd} 75.84585n {vdd} 75.92915n 0 76.85835n 0 76.94165n {vdd} 77.87085n {vdd}
-+ 77.95415n 0 78.88335n 0 78.96665n {vdd} 79.89585n {vdd} 79.97915n 0 80.90835n 0
-+ 80.99165n {vdd} 81.92085n {vdd} 82.00415n 0 82.93335n 0 83.01665n {vdd} 83.94585n {vdd}
-+ 84.02915n 0 84.95835n 0 85.04165n {vdd} 85.97085n {vdd} 86.05415n 0 86.98335n 0
-+ 87.06665n {vdd} 200.38335n {vdd} 200.46665n 0 201.39585n 0 201.47915n {vdd} 202.40835n {vdd}
-+ 202.49165n 0 203.42085n 0 203.50415n {vdd} 204.43335n {vdd} 204.51665n 0 205.44585n 0
-+ 205.52915n {vdd} 206.45835n {vdd} 206.54165n 0 207.47085n 0 207.55415n {vdd} 208.48335n {vdd}
-+ 208.56665n 0 209.49585n 0 209.57915n {vdd} 210.50835n {vdd} 210.59165n 0 211.52085n 0
-+ 211.60415n {vdd} 212.53335n {vdd} 212.61665n 0 213.54585n 0 213.62915n {vdd} 214.55835n {vdd}
-+ 214.64165n 0 215.57085n 0 215.65415n {vdd} 216.58335n {vdd} 216.66665n 0 217.59585n 0
-+ 217.67915n {vdd} 218.60835n {vdd} 218.69165n 0 219.62085n 0 219.70415n {vdd} 220.63335n {vdd}
-+ 220.71665n 0 221.64585n 0 221.72915n {vdd} 222.65835n {vdd} 222.74165n 0 223.67085n 0
-+ 223.75415n {vdd} 224.68335n {vdd} 224.76665n 0 225.69585n 0 225.77915n {vdd} 226.70835n {vdd}
-+ 226.79165n 0 227.72085n 0 227.80415n {vdd} 228.73335n {vdd} 228.81665n 0 229.74585n 0
-+ 229.82915n {vdd} 230.75835n {vdd} 230.84165n 0 231.77085n 0 231.85415n {vdd} 232.78335n {vdd}
-+ 232.86665n 0 233.79585n 0 233.87915n {vdd} 234.80835n {vdd} 234.89165n 0 235.82085n 0
-+ 235.90415n {vdd} 236.83335n {vdd} 236.91665n 0 237.84585n 0 237.92915n {vdd} 238.85835n {vdd}
-+ 238.94165n 0 239.87085n 0 239.95415n {vdd} 240.88335n {vdd} 240.96665n 0 241.89585n 0
-+ 241.97915n {vdd} 242.90835n {vdd} 242.99165n 0 243.92085n 0 244.00415n {vdd} 244.93335n {vdd}
-+ 245.01665n 0 245.94585n 0 246.02915n {vdd} 246.95835n {vdd} 247.04165n 0 247.97085n 0
-+ 248.05415n {vdd} 248.98335n {vdd} 249.06665n 0 249.99585n 0 250.07915n {vdd} 251.00835n {vdd}
-+ 251.09165n 0 252.02085n 0 252.10415n {vdd} 253.03335n {vdd} 253.11665n 0 254.04585n 0
-+ 254.12915n {vdd} 255.05835n {vdd} 255.14165n 0 256.07085n 0 256.15415n {vdd} 257.08335n {vdd}
-+ 257.16665n 0 258.09585n 0 258.17915n {vdd} 259.10835n {vdd} 259.19165n 0 260.12085n 0
-+ 260.20415n {vdd} 261.13335n {vdd} 261.21665n 0 262.14585n 0 262.22915n {vdd} 263.15835n {vdd}
-+ 263.24165n 0 264.17085n 0 264.25415n {vdd} 265.18335n {vdd} 265.26665n 0 266.19585n 0
-+ 266.27915n {vdd} 267.20835n {vdd} 267.29165n 0 268.22085n 0 268.30415n {vdd} 269.23335n {vdd}
-+ 269.31665n 0 270.24585n 0 270.32915n {vdd} 271.25835n {vdd} 271.34165n 0 272.27085n 0
-+ 272.35415n {vdd} 273.28335n {vdd} 273.36665n 0 274.29585n 0 274.37915n {vdd} 275.30835n {vdd}
-+ 275.39165n 0 276.32085n 0 276.40415n {vdd} 277.33335n {vdd} 277.41665n 0 278.34585n 0
-+ 278.42915n {vdd} 279.35835n {vdd} 279.44165n 0 280.37085n 0 280.45415n {vdd} 281.38335n {vdd}
-+ 281.46665n 0
++ 0.00000n 0 6.08145n 0 6.16475n {vdd} 7.14253n {vdd} 7.22583n 0 8.21782n 0
++ 8.30112n {vdd} 9.27890n {vdd} 9.36220n 0 10.34872n 0 10.43202n {vdd} 11.40435n {vdd}
++ 11.48765n 0 12.46873n 0 12.55203n {vdd} 13.52435n {vdd} 13.60765n 0 14.58873n 0
++ 14.67202n {vdd} 15.64435n {vdd} 15.72765n 0 16.70872n 0 16.79203n {vdd} 17.76435n {vdd}
++ 17.84765n 0 18.85418n 0 18.93748n {vdd} 19.91526n {vdd} 19.99856n 0 20.99054n 0
++ 21.07384n {vdd} 22.05162n {vdd} 22.13492n 0 23.12691n 0 23.21021n {vdd} 24.18799n {vdd}
++ 24.27129n 0 25.26327n 0 25.34657n {vdd} 26.32435n {vdd} 26.40765n 0 27.38872n 0
++ 27.47203n {vdd} 28.44435n {vdd} 28.52765n 0 29.50872n 0 29.59203n {vdd} 30.56435n {vdd}
++ 30.64765n 0 31.62872n 0 31.71203n {vdd} 32.68435n {vdd} 32.76765n 0 33.74873n 0
++ 33.83203n {vdd} 34.80435n {vdd} 34.88765n 0 35.89963n 0 35.98293n {vdd} 36.96071n {vdd}
++ 37.04401n 0 38.03600n 0 38.11930n {vdd} 39.09708n {vdd} 39.18038n 0 40.17236n 0
++ 40.25566n {vdd} 41.23344n {vdd} 41.31674n 0 42.30872n 0 42.39203n {vdd} 43.36435n {vdd}
++ 43.44765n 0 44.42873n 0 44.51203n {vdd} 45.48435n {vdd} 45.56765n 0 46.54872n 0
++ 46.63202n {vdd} 47.60435n {vdd} 47.68765n 0 48.66873n 0 48.75203n {vdd} 49.72435n {vdd}
++ 49.80765n 0 50.78872n 0 50.87203n {vdd} 51.86980n {vdd} 51.95310n 0 52.94509n 0
++ 53.02839n {vdd} 54.00617n {vdd} 54.08947n 0 55.32872n 0 55.41202n {vdd} 56.38435n {vdd}
++ 56.46765n 0 57.44872n 0 57.53203n {vdd} 58.50435n {vdd} 58.58765n 0 59.56873n 0
++ 59.65203n {vdd} 60.62435n {vdd} 60.70765n 0 61.68872n 0 61.77202n {vdd} 62.74435n {vdd}
++ 62.82765n 0 63.80872n 0 63.89203n {vdd} 65.34435n {vdd} 65.42765n 0 66.40873n 0
++ 66.49202n {vdd} 67.46435n {vdd} 67.54765n 0 68.52873n 0 68.61202n {vdd} 69.58435n {vdd}
++ 69.66765n 0 70.64872n 0 70.73202n {vdd} 71.70435n {vdd} 71.78765n 0 72.76873n 0
++ 72.85202n {vdd} 73.82435n {vdd} 73.90765n 0 75.36873n 0 75.45202n {vdd} 76.42435n {vdd}
++ 76.50765n 0 77.48873n 0 77.57202n {vdd} 78.54435n {vdd} 78.62765n 0 79.60873n 0
++ 79.69203n {vdd} 80.66435n {vdd} 80.74765n 0 81.72873n 0 81.81202n {vdd} 82.78435n {vdd}
++ 82.86765n 0 83.83435n 0 83.91765n {vdd} 195.53600n {vdd} 195.61930n 0 196.59708n 0
++ 196.68038n {vdd} 197.67236n {vdd} 197.75566n 0 198.73344n 0 198.81674n {vdd} 199.80873n {vdd}
++ 199.89202n 0 200.86435n 0 200.94765n {vdd} 201.92873n {vdd} 202.01202n 0 202.98435n 0
++ 203.06765n {vdd} 204.04873n {vdd} 204.13202n 0 205.10435n 0 205.18765n {vdd} 206.16872n {vdd}
++ 206.25203n 0 207.22435n 0 207.30765n {vdd} 208.28872n {vdd} 208.37203n 0 209.36980n 0
++ 209.45310n {vdd} 210.44509n {vdd} 210.52839n 0 211.50617n 0 211.58947n {vdd} 212.58145n {vdd}
++ 212.66475n 0 213.64253n 0 213.72583n {vdd} 214.71782n {vdd} 214.80112n 0 215.77890n 0
++ 215.86220n {vdd} 216.84873n {vdd} 216.93202n 0 217.90435n 0 217.98765n {vdd} 218.96873n {vdd}
++ 219.05202n 0 220.02435n 0 220.10765n {vdd} 221.08873n {vdd} 221.17202n 0 222.14435n 0
++ 222.22765n {vdd} 223.20873n {vdd} 223.29202n 0 224.26435n 0 224.34765n {vdd} 225.35418n {vdd}
++ 225.43748n 0 226.41526n 0 226.49856n {vdd} 227.49054n {vdd} 227.57384n 0 228.55162n 0
++ 228.63492n {vdd} 229.62691n {vdd} 229.71021n 0 230.68799n 0 230.77129n {vdd} 231.76327n {vdd}
++ 231.84657n 0 232.82435n 0 232.90765n {vdd} 233.88872n {vdd} 233.97203n 0 234.94435n 0
++ 235.02765n {vdd} 236.00872n {vdd} 236.09203n 0 237.06435n 0 237.14765n {vdd} 238.12873n {vdd}
++ 238.21202n 0 239.18435n 0 239.26765n {vdd} 240.24873n {vdd} 240.33202n 0 241.30435n 0
++ 241.38765n {vdd} 242.39963n {vdd} 242.48293n 0 243.46071n 0 243.54401n {vdd} 244.82873n {vdd}
++ 244.91202n 0 245.88435n 0 245.96765n {vdd} 246.94872n {vdd} 247.03203n 0 248.00435n 0
++ 248.08765n {vdd} 249.06873n {vdd} 249.15202n 0 250.12435n 0 250.20765n {vdd} 251.18873n {vdd}
++ 251.27202n 0 252.24435n 0 252.32765n {vdd} 253.30873n {vdd} 253.39202n 0 254.84435n 0
++ 254.92765n {vdd} 255.90873n {vdd} 255.99202n 0 256.96435n 0 257.04765n {vdd} 258.02873n {vdd}
++ 258.11203n 0 259.08435n 0 259.16765n {vdd} 260.14873n {vdd} 260.23203n 0 261.20435n 0
++ 261.28765n {vdd} 262.26872n {vdd} 262.35203n 0 263.32435n 0 263.40765n {vdd} 264.86872n {vdd}
++ 264.95203n 0 265.92435n 0 266.00765n {vdd} 266.98872n {vdd} 267.07202n 0 268.04435n 0
++ 268.12765n {vdd} 269.10872n {vdd} 269.19203n 0 270.16435n 0 270.24765n {vdd} 271.22872n {vdd}
++ 271.31203n 0 272.28435n 0 272.36765n {vdd} 273.33435n {vdd} 273.41765n 0
 + )
 Vcode3 code3_source 0 PWL(
-+ 0.00000n {vdd} 95.08335n {vdd} 95.16665n 0 192.28335n 0 192.36665n {vdd} 289.48335n {vdd}
-+ 289.56665n 0
++ 0.00000n {vdd} 92.23435n {vdd} 92.31765n 0 187.12435n 0 187.20765n {vdd} 281.73435n {vdd}
++ 281.81765n 0
 + )
 Vcode2 code2_source 0 PWL(
-+ 0.00000n 0 91.03335n 0 91.11665n {vdd} 99.13335n {vdd} 99.21665n 0 188.23335n 0
-+ 188.31665n {vdd} 196.33335n {vdd} 196.41665n 0 285.43335n 0 285.51665n {vdd} 293.53335n {vdd}
-+ 293.61665n 0
++ 0.00000n 0 88.03435n 0 88.11765n {vdd} 96.43435n {vdd} 96.51765n 0 182.92435n 0
++ 183.00765n {vdd} 191.32435n {vdd} 191.40765n 0 277.53435n 0 277.61765n {vdd} 285.93435n {vdd}
++ 286.01765n 0
 + )
 Vcode1 code1_source 0 PWL(
-+ 0.00000n {vdd} 3.95835n {vdd} 4.04165n 0 89.00835n 0 89.09165n {vdd} 93.05835n {vdd}
-+ 93.14165n 0 97.10835n 0 97.19165n {vdd} 101.15835n {vdd} 101.24165n 0 186.20835n 0
-+ 186.29165n {vdd} 190.25835n {vdd} 190.34165n 0 194.30835n 0 194.39165n {vdd} 198.35835n {vdd}
-+ 198.44165n 0 283.40835n 0 283.49165n {vdd} 287.45835n {vdd} 287.54165n 0 291.50835n 0
-+ 291.59165n {vdd} 295.55835n {vdd} 295.64165n 0
++ 0.00000n {vdd} 3.95835n {vdd} 4.04165n 0 85.93435n 0 86.01765n {vdd} 90.13435n {vdd}
++ 90.21765n 0 94.33435n 0 94.41765n {vdd} 98.53435n {vdd} 98.61765n 0 180.82435n 0
++ 180.90765n {vdd} 185.02435n {vdd} 185.10765n 0 189.22435n 0 189.30765n {vdd} 193.42435n {vdd}
++ 193.50765n 0 275.43435n 0 275.51765n {vdd} 279.63435n {vdd} 279.71765n 0 283.83435n 0
++ 283.91765n {vdd} 288.03435n {vdd} 288.11765n 0
 + )
 Vcode0 code0_source 0 PWL(
-+ 0.00000n {vdd} 4.97085n {vdd} 5.05415n 0 87.99585n 0 88.07915n {vdd} 90.02085n {vdd}
-+ 90.10415n 0 92.04585n 0 92.12915n {vdd} 94.07085n {vdd} 94.15415n 0 96.09585n 0
-+ 96.17915n {vdd} 98.12085n {vdd} 98.20415n 0 100.14585n 0 100.22915n {vdd} 102.17085n {vdd}
-+ 102.25415n 0 185.19585n 0 185.27915n {vdd} 187.22085n {vdd} 187.30415n 0 189.24585n 0
-+ 189.32915n {vdd} 191.27085n {vdd} 191.35415n 0 193.29585n 0 193.37915n {vdd} 195.32085n {vdd}
-+ 195.40415n 0 197.34585n 0 197.42915n {vdd} 199.37085n {vdd} 199.45415n 0 282.39585n 0
-+ 282.47915n {vdd} 284.42085n {vdd} 284.50415n 0 286.44585n 0 286.52915n {vdd} 288.47085n {vdd}
-+ 288.55415n 0 290.49585n 0 290.57915n {vdd} 292.52085n {vdd} 292.60415n 0 294.54585n 0
-+ 294.62915n {vdd} 296.57085n {vdd} 296.65415n 0
++ 0.00000n {vdd} 5.00835n {vdd} 5.09165n 0 84.88435n 0 84.96765n {vdd} 86.98435n {vdd}
++ 87.06765n 0 89.08435n 0 89.16765n {vdd} 91.18435n {vdd} 91.26765n 0 93.28435n 0
++ 93.36765n {vdd} 95.38435n {vdd} 95.46765n 0 97.48435n 0 97.56765n {vdd} 99.58435n {vdd}
++ 99.66765n 0 179.77435n 0 179.85765n {vdd} 181.87435n {vdd} 181.95765n 0 183.97435n 0
++ 184.05765n {vdd} 186.07435n {vdd} 186.15765n 0 188.17435n 0 188.25765n {vdd} 190.27435n {vdd}
++ 190.35765n 0 192.37435n 0 192.45765n {vdd} 194.47435n {vdd} 194.55765n 0 274.38435n 0
++ 274.46765n {vdd} 276.48435n {vdd} 276.56765n 0 278.58435n 0 278.66765n {vdd} 280.68435n {vdd}
++ 280.76765n 0 282.78435n 0 282.86765n {vdd} 284.88435n {vdd} 284.96765n 0 286.98435n 0
++ 287.06765n {vdd} 289.08435n {vdd} 289.16765n 0
 + )
 * end code sources
 
@@ -206,13 +194,27 @@ Cwire_outb outb 0 10f
 .control
 set num_threads=1
 save v(vdd) v(ck0) v(out) v(outb)
+save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(xdata.gray5) v(xdata.gray4) v(xdata.gray3) v(xdata.gray2) v(xdata.gray1) v(xdata.gray0)
 run
 let reference = v(ck0)
 let output = v(out)
 let output_b = v(outb)
 let supply = v(vdd)
+let port5 = v(code5)
+let port4 = v(code4)
+let port3 = v(code3)
+let port2 = v(code2)
+let port1 = v(code1)
+let port0 = v(code0)
+let register5 = v(xdata.gray5)
+let register4 = v(xdata.gray4)
+let register3 = v(xdata.gray3)
+let register2 = v(xdata.gray2)
+let register1 = v(xdata.gray1)
+let register0 = v(xdata.gray0)
 set wr_singlescale
 set wr_vecnames
-wrdata pi_glitch_waves.txt reference output output_b supply
+wrdata pi_glitch_waves.txt reference output output_b supply port5 port4 port3 port2 port1 port0 register5 register4 register3 register2 register1 register0
 .endc
 .end

@@ -10,6 +10,7 @@ if __package__ in (None, ""):
 
 from scripts.lane_codes import CODES, wrap
 from scripts.measure import MeasurementError, crossings, read_table
+from scripts.pi_glitch_codes import BOUNDARIES
 
 WAVES = "pi_waves.txt"
 GLITCH_WAVES = "pi_glitch_waves.txt"
@@ -17,6 +18,9 @@ GLITCH_SETTLE_S = 4e-9
 SHORTEST_PULSE_PS = 300.0
 PULSE_SWING = 0.1
 PERIOD_TOLERANCE_PS = 150.0
+BITS = 6
+EDGE_WINDOW_PS = 100.0
+LARGEST_EDGE_STEP_PS = 25.0
 
 
 # simulator output
@@ -252,8 +256,131 @@ def pulse_faults(time, output, level, start, period_ps):
     return faults
 
 
+# code steps against the register edge
+
+def binary(gray):
+    """Binary value of a Gray code."""
+    value = 0
+    while gray:
+        value ^= gray
+        gray >>= 1
+    return value
+
+
+def code_steps(time, bits, level):
+    """Times of the one-bit steps of a Gray code held on bits (highest first), with the binary codes around them.
+
+    Returns the step times, the binary code before each step and the binary code after it.
+    """
+    time = np.asarray(time, dtype=float)
+    events = []
+    for position, bit in enumerate(bits):
+        bit = np.asarray(bit, dtype=float)
+        if bit.shape != time.shape or not np.all(np.isfinite(bit)):
+            raise MeasurementError("a code bit record is misshaped or not finite")
+        weight = 1 << (len(bits) - 1 - position)
+        for rising in (True, False):
+            events += [(instant, weight) for instant in crossings(time, bit, level, rising)]
+    events.sort()
+
+    # toggle one bit a step from the code held at the start
+    gray = sum(1 << (len(bits) - 1 - position) for position, bit in enumerate(bits) if bit[0] > level)
+    instants, before, after = [], [], []
+    for instant, weight in events:
+        before.append(binary(gray))
+        gray ^= weight
+        after.append(binary(gray))
+        instants.append(instant)
+    return np.array(instants), np.array(before, dtype=int), np.array(after, dtype=int)
+
+
+def register_loads(step_times, step_codes, load_times, load_codes, period_s):
+    """Time at which the register takes each port step, or nan where the port moved on before it did.
+
+    A step to code c is taken by the first register step to c after it and before the next port step
+    plus half a period, because the register output follows its sampling instant by less than that.
+    """
+    step_times = np.asarray(step_times, dtype=float)
+    load_times = np.asarray(load_times, dtype=float)
+    taken = np.full(step_times.size, np.nan)
+    for index, (instant, code) in enumerate(zip(step_times, step_codes)):
+        end = step_times[index + 1] if index + 1 < step_times.size else instant + period_s
+        candidates = np.nonzero((load_times > instant) & (load_times < end + period_s / 2)
+                                & (np.asarray(load_codes) == code))[0]
+        if candidates.size:
+            taken[index] = load_times[candidates[0]]
+    return taken
+
+
+def edge_skews(step_times, taken, edges):
+    """Time of each taken step after the output edge that loaded it, in ps (negative, the step comes first).
+
+    The loading edge is the rising output edge nearest to the register's own step.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasurementError("fewer than two rising output edges")
+    taken = np.asarray(taken, dtype=float)
+    keep = np.isfinite(taken)
+    index = np.clip(np.searchsorted(edges, taken[keep]), 1, edges.size - 1)
+    nearer = np.where(taken[keep] - edges[index - 1] < edges[index] - taken[keep], index - 1, index)
+    return (np.asarray(step_times, dtype=float)[keep] - edges[nearer]) * 1e12
+
+
+def sweep_steps(skews, period_ps, window_ps=EDGE_WINDOW_PS):
+    """Sampling instant, step across it and largest step near it, for the skews of one code step, in ps.
+
+    Every skew lies within one period before the register's sampling instant, so the latest skew and the
+    earliest one a period later bracket that instant. The largest step counts every gap between
+    neighbouring skews that reaches into window_ps either side of the instant.
+    """
+    skews = np.sort(np.asarray(skews, dtype=float))
+    if skews.size < 3 or not np.all(np.isfinite(skews)):
+        raise MeasurementError("a code step needs at least three finite skews")
+    if not period_ps > 0 or not window_ps > 0:
+        raise MeasurementError("the period and the window must be positive")
+    if skews[-1] - skews[0] > 1.5 * period_ps:
+        raise MeasurementError("the skews of one code step spread over more than one and a half periods")
+    across = skews[0] + period_ps - skews[-1]
+    instant = skews[-1] + across / 2
+    around = np.sort(wrap(skews - instant, period_ps))
+    around = np.concatenate([[around[-1] - period_ps], around, [around[0] + period_ps]])
+    gaps = np.diff(around)
+    near = (around[:-1] < window_ps) & (around[1:] > -window_ps)
+    return instant, across, float(gaps[near].max())
+
+
+def edge_steps(waves, level, period_ps):
+    """Sampling instant, step across it, largest step near it and untaken steps, for each tested code step."""
+    time = waves["time"]
+    ports = code_steps(time, [waves[f"port{bit}"] for bit in range(BITS - 1, -1, -1)], level)
+    loads = code_steps(time, [waves[f"register{bit}"] for bit in range(BITS - 1, -1, -1)], level)
+    taken = register_loads(ports[0], ports[2], loads[0], loads[2], period_ps * 1e-12)
+    edges = crossings(time, waves["output"], level, rising=True)
+    results = {}
+    for lower, upper in BOUNDARIES:
+        for pair in ((lower, upper), (upper, lower)):
+            chosen = (ports[1] == pair[0]) & (ports[2] == pair[1])
+            if not chosen.any():
+                raise MeasurementError(f"the record has no step from {pair[0]} to {pair[1]}")
+            skews = edge_skews(ports[0][chosen], taken[chosen], edges)
+            untaken = int(np.sum(np.isnan(taken[chosen])))
+            results[pair] = (*sweep_steps(skews, period_ps), skews.size, untaken)
+    return results
+
+
+def largest_edge_step(results):
+    """Largest step near the sampling instant over all tested code steps, and the code step that has it."""
+    if not results:
+        raise MeasurementError("no tested code steps")
+    pair = max(results, key=lambda key: results[key][2])
+    return results[pair][2], pair
+
+
 def runts_main(folder):
-    names = ["reference", "output", "output_b", "supply"]
+    ports = [f"port{bit}" for bit in range(BITS - 1, -1, -1)]
+    registers = [f"register{bit}" for bit in range(BITS - 1, -1, -1)]
+    names = ["reference", "output", "output_b", "supply", *ports, *registers]
     waves = read_waves(os.path.join(folder, GLITCH_WAVES), names)
     print(f"pi_table: read {len(waves['time'])} points from {GLITCH_WAVES}")
     supply = float(np.median(waves["supply"]))
@@ -275,6 +402,18 @@ def runts_main(folder):
         print(f"{output}_edge_faults = {faults}")
         total += narrow.size + faults
     print(f"runts = {total}")
+
+    # place each tested code step against the register edge that took it
+    results = edge_steps(waves, level, period_ps)
+    for (before, after), (instant, across, step, count, untaken) in results.items():
+        print(f"pi_table: {before} to {after}, {count} steps taken and {untaken} overtaken, register samples "
+              f"{-instant:.1f} ps before its edge, steps {across:.1f} ps across it and at most {step:.1f} ps "
+              f"within {EDGE_WINDOW_PS:.0f} ps")
+    step, (before, after) = largest_edge_step(results)
+    print(f"edge_step_ps = {step:.1f}")
+    if step > LARGEST_EDGE_STEP_PS:
+        raise MeasurementError(f"the {before} to {after} steps are {step:.1f} ps apart near the register edge, "
+                               f"more than {LARGEST_EDGE_STEP_PS:.0f} ps")
 
 
 def main(argv):

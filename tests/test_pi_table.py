@@ -294,11 +294,14 @@ def test_runts_main_reads_the_glitch_record(tmp_path, monkeypatch, capsys):
     clean = pulses(time, np.arange(14) * PERIOD + 400e-12, np.arange(14) * PERIOD + 900e-12)
     runt = pulses(time, sorted(list(np.arange(14) * PERIOD + 400e-12) + [8.95e-9]),
                   sorted(list(np.arange(14) * PERIOD + 900e-12) + [9.05e-9]))
-    table = np.column_stack([time, reference, runt, clean, np.full(time.size, VDD)])
+    table = np.column_stack([time, reference, runt, clean, np.full(time.size, VDD)]
+                            + [np.zeros(time.size)] * 12)
     path = tmp_path / pi_table.GLITCH_WAVES
-    np.savetxt(path, table, header="time reference output output_b supply", comments=" ")
+    np.savetxt(path, table, header=" ".join(["time", "reference", "output", "output_b", "supply", *PORTS, *HELD]),
+               comments=" ")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert pi_table.main(["pi_table.py", "runts"]) == 0
+    # the record holds no code step, so the runts are printed and the step measurement fails
+    assert pi_table.main(["pi_table.py", "runts"]) == 1
     printed = capsys.readouterr().out
     count = int(printed.split("runts = ")[1].split()[0])
     # the 100 ps runt and the 50 ps low phase before it, and the two periods that it splits
@@ -306,35 +309,221 @@ def test_runts_main_reads_the_glitch_record(tmp_path, monkeypatch, capsys):
     assert "output_narrow_pulses = 2" in printed
     assert "output_edge_faults = 2" in printed
     assert "output_b_narrow_pulses = 0" in printed
+    assert "edge_step_ps" not in printed
+
+
+# code steps against the register edge
+
+PORTS = [f"port{bit}" for bit in range(5, -1, -1)]
+HELD = [f"register{bit}" for bit in range(5, -1, -1)]
+LEAD_PS = 150.0
+DELAY_PS = 400.0
+SHIFT_PS = 18.0
+
+
+def gray_bits(time, changes, codes, ramp=20e-12):
+    """Six Gray code bit waveforms that hold codes[k] from changes[k] on, highest bit first."""
+    waves = []
+    for bit in range(5, -1, -1):
+        levels = [((pi_glitch_codes.gray(code) >> bit) & 1) * VDD for code in codes]
+        points = [(time[0], levels[0])]
+        for instant, before, after in zip(changes[1:], levels, levels[1:]):
+            if before != after:
+                points += [(instant - ramp / 2, before), (instant + ramp / 2, after)]
+        points.append((time[-1], points[-1][1]))
+        table = np.array(points)
+        waves.append(np.interp(time, table[:, 0], table[:, 1]))
+    return waves
+
+
+def register_record(steps, periods, shift_ps=SHIFT_PS):
+    """Waves of a register that samples the port LEAD_PS before each rising output edge.
+
+    steps are (time in s, binary code) from time 0. The output rises DELAY_PS plus shift_ps for each code
+    of the code held after each reference edge, and the register output follows its edge by 80 ps.
+    """
+    time = np.arange(0, periods * PERIOD, 2e-12)
+    step_times = np.array([instant for instant, _ in steps])
+    held, rising, loads, codes = steps[0][1], [], [0.0], [steps[0][1]]
+    for period in range(periods - 1):
+        edge = period * PERIOD + (DELAY_PS + shift_ps * held) * 1e-12
+        rising.append(edge)
+        port = steps[np.searchsorted(step_times, edge - LEAD_PS * 1e-12) - 1][1]
+        if port != held:
+            held = port
+            loads.append(edge + 80e-12)
+            codes.append(held)
+    rising = np.array(rising)
+    waves = {"time": time, "supply": np.full(time.size, VDD),
+             "reference": pulses(time, np.arange(periods) * PERIOD, np.arange(periods) * PERIOD + PERIOD / 2),
+             "output": pulses(time, rising, rising + PERIOD / 2)}
+    waves["output_b"] = waves["output"].copy()
+    for name, wave in zip(PORTS, gray_bits(time, [0.0] + list(step_times[1:]), [code for _, code in steps])):
+        waves[name] = wave
+    for name, wave in zip(HELD, gray_bits(time, loads, codes)):
+        waves[name] = wave
+    return waves
+
+
+def alternate(lower, upper, up_skews, down_skews, shift_ps=SHIFT_PS):
+    """Steps that alternate between two codes two periods apart, each at a skew against the sampling instant.
+
+    A skew is taken against the sampling instant of the code in force, so the moving output edge is part
+    of the answer. A positive skew misses that instant and is loaded a period later.
+    """
+    steps = [(0.0, lower)]
+    for index, (up, down) in enumerate(zip(up_skews, down_skews)):
+        for offset, (held, after, skew) in enumerate(((lower, upper, up), (upper, lower, down))):
+            period = 4 + 4 * index + 2 * offset
+            instant = period * 1000.0 + DELAY_PS + shift_ps * held - LEAD_PS + skew
+            steps.append((instant * 1e-12, after))
+    return steps
+
+
+UP_SKEWS = [-330.0, -250.0, -170.0, -110.0, -90.0, -70.0, -50.0, -30.0, -10.0, 10.0, 30.0, 65.0, 85.0, 105.0,
+            125.0, 250.0, 400.0]
+DOWN_SKEWS = [skew + 3.0 for skew in UP_SKEWS[::-1]]
+
+
+def test_code_steps_follow_the_gray_bits():
+    time = np.arange(0, 10e-9, 1e-12)
+    changes = [0.0, 2.0e-9, 4.5e-9, 7.25e-9]
+    bits = gray_bits(time, changes, [31, 32, 33, 32])
+    instants, before, after = pi_table.code_steps(time, bits, VDD / 2)
+    assert instants == pytest.approx(changes[1:], abs=1e-13)
+    assert list(before) == [31, 32, 33]
+    assert list(after) == [32, 33, 32]
+    assert [pi_table.binary(pi_glitch_codes.gray(code)) for code in range(64)] == list(range(64))
+
+
+def test_skews_are_taken_against_the_moving_register_edge(monkeypatch):
+    monkeypatch.setattr(pi_table, "BOUNDARIES", [(15, 16)])
+    steps = alternate(15, 16, UP_SKEWS, DOWN_SKEWS)
+    waves = register_record(steps, 4 + 4 * len(UP_SKEWS) + 4)
+    results = pi_table.edge_steps(waves, VDD / 2, 1000.0)
+    instant, across, step, count, untaken = results[(15, 16)]
+    # the register samples 150 ps ahead of its edge, the -10 and +10 steps straddle it, 35 ps is the widest
+    assert instant == pytest.approx(-LEAD_PS, abs=1.0)
+    assert across == pytest.approx(20.0, abs=1.0)
+    assert step == pytest.approx(35.0, abs=1.0)
+    assert (count, untaken) == (len(UP_SKEWS), 0)
+    instant, across, step, count, untaken = results[(16, 15)]
+    assert instant == pytest.approx(-LEAD_PS + 3.0, abs=1.0)
+    assert step == pytest.approx(35.0, abs=1.0)
+
+
+def test_overtaken_step_is_counted_and_left_out(monkeypatch):
+    monkeypatch.setattr(pi_table, "BOUNDARIES", [(15, 16)])
+    steps = alternate(15, 16, UP_SKEWS, DOWN_SKEWS)
+    # a 16 held for 600 ps between two sampling instants never reaches the register
+    held = 74 * 1000.0 + DELAY_PS + SHIFT_PS * 15 - LEAD_PS
+    steps += [((held + 200.0) * 1e-12, 16), ((held + 800.0) * 1e-12, 15)]
+    waves = register_record(steps, 78)
+    results = pi_table.edge_steps(waves, VDD / 2, 1000.0)
+    assert results[(15, 16)][3:] == (len(UP_SKEWS), 1)
+    assert results[(16, 15)][3:] == (len(UP_SKEWS), 1)
+
+
+def test_sweep_steps_known_answer_and_factor_of_two():
+    skews = np.array([-1160.0, -1140.0, -1100.0, -1000.0, -800.0, -600.0, -330.0, -300.0, -250.0])
+    instant, across, step = pi_table.sweep_steps(skews, 1000.0, 100.0)
+    # -250 is the last step loaded at its own edge, -160 the first that missed it and waited a period
+    assert instant == pytest.approx(-205.0, abs=1e-9)
+    assert across == pytest.approx(90.0, abs=1e-9)
+    assert step == pytest.approx(90.0, abs=1e-9)
+    instant, across, step = pi_table.sweep_steps(skews * 2, 2000.0, 100.0)
+    assert (instant, across, step) == (pytest.approx(-410.0), pytest.approx(180.0), pytest.approx(180.0))
+    # a wider window takes in the gap from -600 to -330
+    assert pi_table.sweep_steps(skews, 1000.0, 300.0)[2] == pytest.approx(270.0, abs=1e-9)
+
+
+def test_largest_edge_step_in_either_order():
+    for first, second in ((12.0, 31.0), (31.0, 12.0)):
+        results = {(15, 16): (-150.0, 10.0, first, 40, 0), (16, 15): (-140.0, 10.0, second, 40, 0)}
+        step, pair = pi_table.largest_edge_step(results)
+        assert step == 31.0
+        assert pair == ((15, 16) if first > second else (16, 15))
+
+
+def test_bad_step_records_fail(monkeypatch):
+    monkeypatch.setattr(pi_table, "BOUNDARIES", [(15, 16)])
+    with pytest.raises(MeasurementError):
+        pi_table.sweep_steps([-100.0, -50.0], 1000.0)
+    with pytest.raises(MeasurementError):
+        pi_table.sweep_steps([-100.0, -50.0, np.nan], 1000.0)
+    with pytest.raises(MeasurementError):
+        pi_table.sweep_steps([-2000.0, -50.0, -10.0], 1000.0)
+    with pytest.raises(MeasurementError):
+        pi_table.largest_edge_step({})
+    # a record without the tested code steps
+    waves = register_record(alternate(31, 32, UP_SKEWS[:3], DOWN_SKEWS[:3]), 20)
+    with pytest.raises(MeasurementError):
+        pi_table.edge_steps(waves, VDD / 2, 1000.0)
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        pi_table.code_steps(time, [np.zeros(time.size - 1)] * 6, VDD / 2)
+
+
+def test_runts_main_prints_the_edge_step(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(pi_table, "BOUNDARIES", [(15, 16)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    names = ["reference", "output", "output_b", "supply", *PORTS, *HELD]
+    for skews, status, figure in ((UP_SKEWS[:9] + [-5.0, 10.0, 30.0, 50.0, 70.0, 90.0, 110.0, 130.0], 0, 20.0),
+                                  (UP_SKEWS, 1, 35.0)):
+        steps = alternate(15, 16, skews, [skew + 3.0 for skew in skews[::-1]])
+        waves = register_record(steps, 4 + 4 * len(skews) + 4)
+        table = np.column_stack([waves["time"]] + [waves[name] for name in names])
+        np.savetxt(tmp_path / pi_table.GLITCH_WAVES, table, header=" ".join(["time", *names]), comments=" ")
+        assert pi_table.main(["pi_table.py", "runts"]) == status
+        printed = capsys.readouterr().out
+        assert float(printed.split("edge_step_ps = ")[1].split()[0]) == pytest.approx(figure, abs=1.0)
+        assert "runts = 0" in printed
 
 
 # glitch bench code steps
 
-def test_glitch_steps_cross_each_boundary_forty_times_each_way():
-    codes = pi_glitch_codes.sequence()
-    pi_glitch_codes.check(codes)
-    steps = list(zip(codes, codes[1:]))
-    # 40 steps each way in the sweep, and one more up on the way to the next boundary
+def test_glitch_steps_cross_each_boundary_at_every_target_skew():
+    steps = pi_glitch_codes.schedule()
+    pi_glitch_codes.check(steps)
+    targets = np.sort(np.array(pi_glitch_codes.targets()) % 1000.0)
+    pairs = list(zip(steps, steps[1:]))
     for lower, upper in pi_glitch_codes.BOUNDARIES:
-        assert steps.count((lower, upper)) == 41
-        assert steps.count((upper, lower)) == 40
-    # one whole period against the register edge, in steps of 25 ps
-    assert 2 * pi_glitch_codes.STEP_PS - 2000.0 == pytest.approx(25.0)
+        for before, after in ((lower, upper), (upper, lower)):
+            # each direction visits every target skew once, against the sampling instant of the code in force
+            skews = [(time - pi_glitch_codes.sample_ps(before)) % 1000.0
+                     for (_, old), (time, new) in pairs if (old, new) == (before, after)]
+            # one more step up leaves each boundary
+            assert len(skews) == len(targets) + (before == lower)
+            found = np.sort(skews[:len(targets)])
+            assert found == pytest.approx(targets, abs=1e-6)
 
 
-def test_glitch_step_check_rejects_multi_bit_steps():
-    pi_glitch_codes.check([31, 32, 31])
+def test_glitch_targets_cover_the_period():
+    targets = np.sort(np.array(pi_glitch_codes.targets()))
+    steps = np.diff(np.concatenate([targets, [targets[0] + 1000.0]]))
+    low, high = pi_glitch_codes.WINDOW_PS
+    inside = (targets >= low) & (targets < high)
+    assert steps[inside] == pytest.approx(pi_glitch_codes.FINE_STEP_PS, abs=1e-9)
+    assert steps.max() <= pi_glitch_codes.COARSE_STEP_PS
+    assert steps.sum() == pytest.approx(1000.0, abs=1e-9)
+
+
+def test_glitch_step_check_rejects_bad_steps():
+    pi_glitch_codes.check([(0.0, 31), (5000.0, 32), (7000.0, 31)])
     with pytest.raises(ValueError):
-        pi_glitch_codes.check([3, 1])
+        pi_glitch_codes.check([(0.0, 3), (5000.0, 1)])
     with pytest.raises(ValueError):
-        pi_glitch_codes.check([63, 0, 2])
+        pi_glitch_codes.check([(0.0, 63), (5000.0, 0), (7000.0, 2)])
+    with pytest.raises(ValueError):
+        pi_glitch_codes.check([(0.0, 31), (5000.0, 32), (5900.0, 31)])
 
 
 def test_glitch_deck_holds_the_generated_sources():
     with open(pi_glitch_codes.DECK) as handle:
         text = handle.read()
-    lines = pi_glitch_codes.block(pi_glitch_codes.sequence())
+    lines = pi_glitch_codes.block(pi_glitch_codes.schedule())
     assert pi_glitch_codes.replace_block(text, lines) == text
-    # bit 5 of the Gray code moves only at 31/32 and 63/0, 81 times each, one point at vdd a change
+    # bit 5 of the Gray code moves only at 31/32 and 63/0, one point at vdd a change
+    changes = 2 * len(pi_glitch_codes.targets()) + 1
     source = text.split("Vcode5 ")[1].split("+ )")[0]
-    assert source.count("{vdd}") == 2 * 81
+    assert source.count("{vdd}") == 2 * changes
