@@ -312,37 +312,77 @@ def register_loads(step_times, step_codes, load_times, load_codes, period_s):
     return taken
 
 
-def edge_skews(step_times, taken, edges):
-    """Time of each taken step after the output edge that loaded it, in ps (negative, the step comes first).
+def held_codes(instants, load_times, load_codes, first_code):
+    """Code the register holds at each instant."""
+    index = np.searchsorted(np.asarray(load_times, dtype=float), instants)
+    return np.concatenate([[first_code], np.asarray(load_codes, dtype=int)])[index]
 
-    The loading edge is the rising output edge nearest to the register's own step.
+
+def edge_delays(edges, reference_edges, codes, period_ps):
+    """Typical delay in ps from the bench clock to the rising output edge that each held code sets.
+
+    An edge is set by the code held half a period before it, and the median over the record leaves out
+    the few edges that a late load moves.
     """
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 2:
-        raise MeasurementError("fewer than two rising output edges")
+    index = np.searchsorted(reference_edges, edges) - 1
+    keep = index >= 0
+    delays = (np.asarray(edges)[keep] - np.asarray(reference_edges)[index[keep]]) * 1e12
+    codes = np.asarray(codes)[keep]
+    table = {}
+    for code in np.unique(codes):
+        chosen = delays[codes == code]
+        first = chosen[0]
+        table[int(code)] = float(first + np.median(wrap(chosen - first, period_ps)))
+    return table
+
+
+def edge_skews(step_times, held, taken, edges, reference_edge, delays, period_ps):
+    """Time of each taken step after the nearest register edge of the code in force, in ps, and whether
+    that edge took it.
+
+    The register edge of a code lies its typical delay after each bench clock edge. A step that this edge
+    did not take came after its sampling instant and waited for the next edge.
+    """
     taken = np.asarray(taken, dtype=float)
     keep = np.isfinite(taken)
-    index = np.clip(np.searchsorted(edges, taken[keep]), 1, edges.size - 1)
-    nearer = np.where(taken[keep] - edges[index - 1] < edges[index] - taken[keep], index - 1, index)
-    return (np.asarray(step_times, dtype=float)[keep] - edges[nearer]) * 1e12
+    times = np.asarray(step_times, dtype=float)[keep]
+    held = np.asarray(held)[keep]
+    if any(int(code) not in delays for code in held):
+        raise MeasurementError("a code in force sets no output edge in the record")
+    offsets = np.array([delays[int(code)] for code in held]) * 1e-12
+    skews = wrap((times - reference_edge - offsets) * 1e12, period_ps)
+    nearest = times - skews * 1e-12
+    loading = nearest_edges(np.asarray(edges, dtype=float), taken[keep])
+    waited = np.rint((np.asarray(edges)[loading] - nearest) / (period_ps * 1e-12))
+    if np.any((waited != 0) & (waited != 1)):
+        raise MeasurementError("a code step was taken neither by its nearest register edge nor by the next one")
+    return skews, waited == 0
 
 
-def sweep_steps(skews, period_ps, window_ps=EDGE_WINDOW_PS):
+def nearest_edges(edges, times):
+    """Index of the edge nearest to each time."""
+    index = np.clip(np.searchsorted(edges, times), 1, edges.size - 1)
+    return np.where(times - edges[index - 1] < edges[index] - times, index - 1, index)
+
+
+def sweep_steps(skews, first, period_ps, window_ps=EDGE_WINDOW_PS):
     """Sampling instant, step across it and largest step near it, for the skews of one code step, in ps.
 
-    Every skew lies within one period before the register's sampling instant, so the latest skew and the
-    earliest one a period later bracket that instant. The largest step counts every gap between
-    neighbouring skews that reaches into window_ps either side of the instant.
+    first marks the steps that their nearest edge took. The instant lies between the latest of them and the
+    earliest step that waited for the next edge. The largest step counts every gap between neighbouring
+    skews, around the period, that reaches into window_ps either side of the instant.
     """
-    skews = np.sort(np.asarray(skews, dtype=float))
-    if skews.size < 3 or not np.all(np.isfinite(skews)):
+    skews = np.asarray(skews, dtype=float)
+    first = np.asarray(first, dtype=bool)
+    if skews.size < 3 or skews.shape != first.shape or not np.all(np.isfinite(skews)):
         raise MeasurementError("a code step needs at least three finite skews")
     if not period_ps > 0 or not window_ps > 0:
         raise MeasurementError("the period and the window must be positive")
-    if skews[-1] - skews[0] > 1.5 * period_ps:
-        raise MeasurementError("the skews of one code step spread over more than one and a half periods")
-    across = skews[0] + period_ps - skews[-1]
-    instant = skews[-1] + across / 2
+    if first.all() or not first.any():
+        raise MeasurementError("the steps do not straddle the register's sampling instant")
+    latest, earliest = skews[first].max(), skews[~first].min()
+    across = earliest - latest
+    instant = (latest + earliest) / 2
     around = np.sort(wrap(skews - instant, period_ps))
     around = np.concatenate([[around[-1] - period_ps], around, [around[0] + period_ps]])
     gaps = np.diff(around)
@@ -357,15 +397,25 @@ def edge_steps(waves, level, period_ps):
     loads = code_steps(time, [waves[f"register{bit}"] for bit in range(BITS - 1, -1, -1)], level)
     taken = register_loads(ports[0], ports[2], loads[0], loads[2], period_ps * 1e-12)
     edges = crossings(time, waves["output"], level, rising=True)
+    reference_edges = crossings(time, waves["reference"], level, rising=True)
+    if edges.size < 2 or reference_edges.size < 2:
+        raise MeasurementError("fewer than two rising output or reference edges")
+
+    # typical edge of each code the register holds
+    first_code = loads[1][0] if loads[1].size else 0
+    setting = held_codes(edges - period_ps * 0.5e-12, loads[0], loads[2], first_code)
+    delays = edge_delays(edges, reference_edges, setting, period_ps)
+
     results = {}
     for lower, upper in BOUNDARIES:
         for pair in ((lower, upper), (upper, lower)):
             chosen = (ports[1] == pair[0]) & (ports[2] == pair[1])
             if not chosen.any():
                 raise MeasurementError(f"the record has no step from {pair[0]} to {pair[1]}")
-            skews = edge_skews(ports[0][chosen], taken[chosen], edges)
+            skews, first = edge_skews(ports[0][chosen], ports[1][chosen], taken[chosen], edges,
+                                      reference_edges[0], delays, period_ps)
             untaken = int(np.sum(np.isnan(taken[chosen])))
-            results[pair] = (*sweep_steps(skews, period_ps), skews.size, untaken)
+            results[pair] = (*sweep_steps(skews, first, period_ps), skews.size, untaken)
     return results
 
 
@@ -406,7 +456,7 @@ def runts_main(folder):
     # place each tested code step against the register edge that took it
     results = edge_steps(waves, level, period_ps)
     for (before, after), (instant, across, step, count, untaken) in results.items():
-        print(f"pi_table: {before} to {after}, {count} steps taken and {untaken} overtaken, register samples "
+        print(f"pi_table: {before} to {after}, {count} steps taken and {untaken} never taken, register samples "
               f"{-instant:.1f} ps before its edge, steps {across:.1f} ps across it and at most {step:.1f} ps "
               f"within {EDGE_WINDOW_PS:.0f} ps")
     step, (before, after) = largest_edge_step(results)

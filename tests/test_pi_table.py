@@ -425,16 +425,31 @@ def test_overtaken_step_is_counted_and_left_out(monkeypatch):
 
 
 def test_sweep_steps_known_answer_and_factor_of_two():
-    skews = np.array([-1160.0, -1140.0, -1100.0, -1000.0, -800.0, -600.0, -330.0, -300.0, -250.0])
-    instant, across, step = pi_table.sweep_steps(skews, 1000.0, 100.0)
-    # -250 is the last step loaded at its own edge, -160 the first that missed it and waited a period
+    skews = np.array([-400.0, -330.0, -300.0, -250.0, -160.0, -140.0, -100.0, 0.0, 200.0])
+    first = skews < -200.0
+    instant, across, step = pi_table.sweep_steps(skews, first, 1000.0, 100.0)
+    # -250 is the last step its nearest edge took, -160 the first that waited for the next edge
     assert instant == pytest.approx(-205.0, abs=1e-9)
     assert across == pytest.approx(90.0, abs=1e-9)
     assert step == pytest.approx(90.0, abs=1e-9)
-    instant, across, step = pi_table.sweep_steps(skews * 2, 2000.0, 100.0)
+    instant, across, step = pi_table.sweep_steps(skews * 2, first, 2000.0, 100.0)
     assert (instant, across, step) == (pytest.approx(-410.0), pytest.approx(180.0), pytest.approx(180.0))
-    # a wider window takes in the gap from -600 to -330
-    assert pi_table.sweep_steps(skews, 1000.0, 300.0)[2] == pytest.approx(270.0, abs=1e-9)
+    # a wider window reaches the gap from 200 round the period to -400
+    assert pi_table.sweep_steps(skews, first, 1000.0, 300.0)[2] == pytest.approx(400.0, abs=1e-9)
+
+
+def test_edge_delays_follow_the_held_code_and_ignore_a_moved_edge():
+    reference = np.arange(40) * PERIOD
+    codes = np.array([15] * 20 + [16] * 20)
+    edges = reference + (DELAY_PS + SHIFT_PS * codes) * 1e-12
+    edges[25] += 13e-12
+    delays = pi_table.edge_delays(edges, reference, codes, 1000.0)
+    assert delays[15] == pytest.approx(DELAY_PS + 15 * SHIFT_PS, abs=1e-6)
+    assert delays[16] == pytest.approx(DELAY_PS + 16 * SHIFT_PS, abs=1e-6)
+    # delays that wrap around the period
+    wrapped = pi_table.edge_delays(reference + np.where(np.arange(40) % 2, 995e-12, 1003e-12), reference,
+                                   np.zeros(40, dtype=int), 1000.0)
+    assert wrapped[0] % 1000.0 == pytest.approx(999.0, abs=1e-6)
 
 
 def test_largest_edge_step_in_either_order():
@@ -448,11 +463,14 @@ def test_largest_edge_step_in_either_order():
 def test_bad_step_records_fail(monkeypatch):
     monkeypatch.setattr(pi_table, "BOUNDARIES", [(15, 16)])
     with pytest.raises(MeasurementError):
-        pi_table.sweep_steps([-100.0, -50.0], 1000.0)
+        pi_table.sweep_steps([-100.0, -50.0], [True, False], 1000.0)
     with pytest.raises(MeasurementError):
-        pi_table.sweep_steps([-100.0, -50.0, np.nan], 1000.0)
+        pi_table.sweep_steps([-100.0, -50.0, np.nan], [True, False, False], 1000.0)
     with pytest.raises(MeasurementError):
-        pi_table.sweep_steps([-2000.0, -50.0, -10.0], 1000.0)
+        pi_table.sweep_steps([-100.0, -50.0, -10.0], [True, True], 1000.0)
+    # steps that never straddle the sampling instant
+    with pytest.raises(MeasurementError):
+        pi_table.sweep_steps([-300.0, -250.0, -200.0], [True, True, True], 1000.0)
     with pytest.raises(MeasurementError):
         pi_table.largest_edge_step({})
     # a record without the tested code steps
@@ -462,6 +480,14 @@ def test_bad_step_records_fail(monkeypatch):
     time = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(MeasurementError):
         pi_table.code_steps(time, [np.zeros(time.size - 1)] * 6, VDD / 2)
+
+
+def test_glitch_record_without_code_columns_fails(tmp_path, monkeypatch):
+    time = np.arange(0, 4e-9, 2e-12)
+    table = np.column_stack([time] + [np.zeros(time.size)] * 4)
+    np.savetxt(tmp_path / pi_table.GLITCH_WAVES, table, header="time reference output output_b supply", comments=" ")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pi_table.main(["pi_table.py", "runts"]) == 1
 
 
 def test_runts_main_prints_the_edge_step(tmp_path, monkeypatch, capsys):
