@@ -17,13 +17,17 @@ BEGIN = "* begin code sources, written by scripts/pi_glitch_codes.py"
 END = "* end code sources"
 DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "pi_glitch.sp")
 
-# register sampling instant of code 0 after the rising bench clock, and the window that holds it at every corner
+# predicted register sampling instant of code 0 after the rising bench clock, and the dense window around it
+# The first bench's instants lay 247 ps (ff) to 486 ps (ss) after the clock at code 0, so the window reaches
+# about 130 ps past the instant of every corner.
 SAMPLE_PS = 366.0
 WINDOW_PS = (-250.0, 250.0)
 FINE_STEP_PS = 20.0
 COARSE_STEP_PS = 48.0
 
-# shortest time a code is held, so that every code is sampled before the next step
+# shortest time a code is held
+# A load moves the next register edge by up to about 23 ps (ff), so a code held 1050 ps always spans a
+# sampling instant and the register takes every step.
 HOLD_PS = 1050.0
 
 

@@ -62,6 +62,7 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 | data / edge interpolator INL (degrees) | 3.08 / 3.54 | 3.26 / 3.08 | 4.59 / 4.55 | at most 15 | schematic, `signoff sim` pi |
 | smallest phase step, data / edge (degrees) | 4.48 / 3.92 | 4.29 / 4.39 | 3.50 / 2.46 | at least 0 | same |
 | interpolator runts in one-code Gray steps | 0 | 0 | 0 | | schematic, pi_glitch (45 minute limit) |
+| largest code step within 100 ps of the interpolator register's sampling instant (ps) | 20.0 | 20.0 | 20.1 | at most 25 (the bench fails above) | schematic, pi_glitch (tt and ss measured again on the runs' waveforms) |
 | pad capacitance of termination and CTLE (fF) | 82.4 | 84.5 | 80.0 | plan at most 100 | schematic, `signoff sim` frontend_ac |
 | differential return loss at 1 GHz (dB) | -27.1 | -20.7 | -20.8 | | same |
 | CTLE peaking at 1 GHz over DC (dB) | 6.46 | 6.27 | 6.84 | | same |
@@ -128,6 +129,7 @@ this 8-core machine while other runs shared it.
 | lane (block runs and the whole transistor lane) | 3 | 45 to 50 min (lane deck 16 min, interpolator tables 11 min) | 3.6 GB |
 | offset | 30 samples | 5.5 to 8 min | 0.7 GB |
 | pi | 3 | 10 to 12 min | 2.3 GB |
+| pi_glitch | 3 | 24 to 29 min | 1.2 GB |
 | slicer_path | 2, and 1 for the circuit fault | 6 min | 0.7 GB |
 | logic (Verilator build 2.5 min) | 1, and 1 for the logic fault | 3 min | 0.9 GB |
 | reset, channel | 1 each | under 1 min | |

@@ -219,17 +219,67 @@ The first interpolator converted the binary code to Gray code ahead of its regis
 the Gray code of whatever binary value sat on its pins at the edge. A 31 to 32 step whose bit 5 arrived after
 the edge loaded code 0 and gave theta an edge 484 ps early. The logic now sends Gray code, one code at each
 word clock edge, and the register takes it as it is, so a change across the edge loads the old or the new code.
-pi_glitch steps one Gray code at a time, 80 times back and forth across each of 15/16, 31/32, 47/48 and 63/0,
-with the change moving 25 ps against the bench clock at each step, and counts pulses narrower than 300 ps of
-any height on both outputs. It reads 0 at tt, ss and ff. A copy of the old cell driven with binary codes whose
-bit 5 switched 200 ps late counted 27 at tt over the 15/16 and 31/32 sweeps. Driven with all bits switching
-together, the same copy counted 0.
+pi_glitch counts pulses narrower than 300 ps of any height on both outputs while the code steps back and forth
+across 15/16, 31/32, 47/48 and 63/0. The first version of the bench stepped every 1012.5 ps, and it read 0 at
+tt, ss and ff. A copy of the old cell driven with binary codes whose bit 5 switched 200 ps late counted 27 at tt
+over its 15/16 and 31/32 sweeps, and 0 with all bits switching together. The same copy on the present bench is
+given under the next note.
 
-### Code steps against the moving register edge (open)
+### Code steps against the moving register edge
 
-The register edge moves one code each time the register loads, so against the output edge itself the change
-times of pi_glitch are 42 to 46 ps apart near the sampling instant at tt and ff, and up to 55 ps at ss. A sweep
-of 12.5 ps or less would close that, at about twice the 25 to 31 minutes a corner that the bench takes now.
+The first pi_glitch stepped the code every 1012.5 ps, up and down in turn, so that the steps of one direction
+moved 25 ps against the bench clock. A load moves the next register edge by about one code (about 18 ps at tt
+and ff at these boundaries, under 6 ps at ss), so near the sampling instant a code held 1012.5 ps could fall
+between two sampling instants and never reach the register. The waveforms of that bench (`signoff sim` at tt
+and ff on the code of 13a7f19, edges told apart by the spacing that each load leaves) show one or two steps a
+direction that the register never took at each boundary at tt, and 25 to 94 ps at tt (26 to 73 ps at ff)
+between the last step that an edge took and the first that waited for the next edge. At ss the loads move the
+edge too little to be told apart this way.
+
+The bench now places the steps against the register instead of the bench clock. Each code is held at least
+1050 ps, longer than two register edges can be apart after a load, so the register takes every step at the
+first sampling instant after it. scripts/pi_glitch_codes.py predicts the sampling instant of the code in force
+(366 ps after the bench clock at code 0, plus 15.625 ps a code) and gives each direction at each boundary 36
+target skews against it. They are 20 ps apart within 250 ps of the prediction and 45.5 ps apart over the rest
+of the period. The sampling instants of the first bench lay 247 ps (ff) to 486 ps (ss) after the bench clock at
+code 0, so the dense targets reach at least 130 ps past the instant of every corner. Each step takes the
+target after which the next step can come soonest, and the run ends at 370.3 ns against 380.6 ns before.
+
+The deck saves the port and register bits. `pi_table.py runts` finds the register step that took each port
+step, and the register edge of the code in force at the median delay of the output edges that this code sets
+in the run. A step that this edge did not take came after its sampling instant. The script prints, for each
+tested code step, where the register samples and the largest step between skews within 100 ps either side of
+that instant, and it prints the worst of these as edge_step_ps. The bench fails when it exceeds 25 ps or when a
+tested code step is missing or never straddles the instant.
+
+The tt and ss figures come from `pi_table.py runts` run again on the waveforms of those `signoff sim` runs
+after the measurement took its present form, and the ff figures from the bench run itself.
+
+| pi_glitch on this bench (schematic) | tt | ss | ff |
+| --- | --- | --- | --- |
+| runts | 0 | 0 | 0 |
+| edge_step_ps | 20.0 | 20.0 | 20.1 |
+| register samples before its edge, by code step (ps) | 148 to 171 | 187 to 232 | 116 to 140 |
+| CPU / wall of `signoff sim`, this bench (s) | 1518 / 1610 | 1467 / 1551 | 1554 / 1581 |
+| CPU / wall of `signoff sim`, first bench (s) | 1462 / 1486 | 1449 / 1699 | 1726 / 1971 |
+
+The runs shared the 8 cores with other work, which moved CPU times by more than the change of the deck. At tt
+this bench ran 26611 time points against 27695, at ss 26482 against 27610 and at ff 27231 against 28241.
+
+The median edge leaves out the few edges that a step moves itself. A step just after a sampling instant
+disturbs the register, and at ss the next edge moved by up to 13 ps. Against the loading edge itself the
+largest steps are 22.2, 33.7 and 23.4 ps at tt, ss and ff. A step that follows a step taken late also lies next to an edge that the
+older code still set, about one code from the edges of the code in force. Against that nearest edge the gaps
+on the late side of the instant reach 39.2, 40.7 and 42.3 ps at tt, ss and ff, 50 to 100 ps after the instant
+(the same waveforms, measured again). Holding
+each code 1100 ps after a step in the dense window would keep these steps clear of the window, but the schedule
+then ends at 392.2 ns (computed, not run), past the first bench's run time.
+
+A copy of the cell with the old binary-to-Gray conversion ahead of the register, driven on this bench with
+binary codes whose bit 5 switches 200 ps late (tests/faults/fault_gray_conversion.patch, applied to a copy and
+run once with `signoff sim` at tt), counted 95 runts: 25 narrow pulses and 39 missing, extra or off-period
+edges on theta, and 31 such edges on theta+180. Its step measurement stops there, because binary codes on the
+port are not the Gray steps that it looks for.
 
 ### Clock loads of the phase tables
 
