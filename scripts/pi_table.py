@@ -10,7 +10,7 @@ if __package__ in (None, ""):
 
 from scripts.lane_codes import CODES, wrap
 from scripts.measure import MeasurementError, crossings, read_table
-from scripts.pi_glitch_codes import BOUNDARIES
+from scripts.pi_glitch_codes import BITS, BOUNDARIES
 
 WAVES = "pi_waves.txt"
 GLITCH_WAVES = "pi_glitch_waves.txt"
@@ -18,7 +18,6 @@ GLITCH_SETTLE_S = 4e-9
 SHORTEST_PULSE_PS = 300.0
 PULSE_SWING = 0.1
 PERIOD_TOLERANCE_PS = 150.0
-BITS = 6
 EDGE_WINDOW_PS = 100.0
 LARGEST_EDGE_STEP_PS = 25.0
 
