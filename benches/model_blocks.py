@@ -522,7 +522,7 @@ def write_params(corner, blocks, path):
         blocks["tables"]["data"] + aperture_ps, blocks["tables"]["edge"] + aperture_ps,
         first_launch_s=LANE_LAUNCH)
     source = (f"block runs at {corner.name}, {corner.vdd} V: pulse, interpolator tables plus the slicer aperture, "
-              "six slicer trips at code 0, DAC table from bit weights, slicer noise (schematic)")
+              "six slicer trips at code 0, DAC table through the measured codes, slicer noise (schematic)")
     return model_params.write(path, params, source)
 
 
@@ -538,7 +538,7 @@ def report(blocks):
         + " mV")
     log("DAC shifts measured " + ", ".join(f"{code:+d} " + "/".join(f"{value * 1e3:.2f}" for value in values)
                                            for code, values in sorted(blocks["shifts"].items())) + " mV")
-    log(f"DAC table +-31 {blocks['dac'][-1] * 1e3:.2f} / {blocks['dac'][0] * 1e3:.2f} mV, square term "
-        f"{blocks['expansion'][1] * 961e3:.2f} / {blocks['expansion'][-1] * 961e3:.2f} mV at full scale")
+    log(f"DAC table +-31 {blocks['dac'][-1] * 1e3:.2f} / {blocks['dac'][0] * 1e3:.2f} mV, above the summed "
+        f"bit weights by {blocks['expansion'][1] * 961e3:.2f} / {blocks['expansion'][-1] * 961e3:.2f} mV at full scale")
     log(f"slicer integration {noise['integration'] * 1e12:.1f} ps at {noise['level']:.3f} V, noise band "
         f"{noise['low']:.3g} to {noise['high']:.3g} Hz, {noise['noise'] * 1e3:.3f} mV rms")

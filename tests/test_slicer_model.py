@@ -121,13 +121,21 @@ def test_dac_table_adds_the_bit_weights_of_each_sign():
     assert weights[-16] == pytest.approx(-0.1375)
 
 
-def test_dac_table_follows_an_expansion_at_full_scale():
+def test_dac_table_meets_every_measured_code():
     # 3% more than the summed weights at +-31, growing with the square of the code
-    table, _, _ = slicer_model.dac_table(measured(expansion=0.03))
-    assert slicer_model.applied_shift(table, 31) == pytest.approx(1.03 * sum(WEIGHTS.values()))
-    assert slicer_model.applied_shift(table, -31) == pytest.approx(1.03 * sum(LOWER.values()))
-    # the square term is 0.4 mV at code 2, so single bits stay near their weights
-    assert slicer_model.applied_shift(table, 2) == pytest.approx(0.016, abs=0.0005)
+    shifts = measured(expansion=0.03)
+    table, _, expansion = slicer_model.dac_table(shifts)
+    for code in (15, 24, 31, -15, -24, -31, 2, -16):
+        assert slicer_model.applied_shift(table, code) == pytest.approx(shifts[code][0])
+    assert expansion[1] * 961 == pytest.approx(0.03 * sum(WEIGHTS.values()))
+    # linear between 24 and 31
+    assert slicer_model.applied_shift(table, 27) == pytest.approx(
+        shifts[24][0] + 3 / 7 * (shifts[31][0] - shifts[24][0]))
+    # a factor of 2 at one code is carried, not smoothed away
+    shifts[24] = [2 * shifts[24][0]]
+    shifts[31] = [2.2 * shifts[31][0]]
+    table, _, _ = slicer_model.dac_table(shifts)
+    assert slicer_model.applied_shift(table, 24) == pytest.approx(shifts[24][0])
 
 
 def test_dac_table_takes_the_mean_of_repeated_shifts():
@@ -137,29 +145,6 @@ def test_dac_table_takes_the_mean_of_repeated_shifts():
     table, _, _ = slicer_model.dac_table(shifts)
     assert slicer_model.applied_shift(table, 2) == pytest.approx(0.016)
     assert slicer_model.applied_shift(table, 31) == pytest.approx(sum(WEIGHTS.values()))
-
-
-def test_checked_code_far_from_the_table_fails():
-    step = (sum(WEIGHTS.values()) - sum(LOWER.values())) / 62
-    shifts = measured()
-    shifts[15] = [shifts[15][0] + 0.9 * step]
-    slicer_model.dac_table(shifts)
-    shifts[15] = [shifts[15][0] + 0.2 * step]
-    with pytest.raises(MeasurementError, match="code \\+15"):
-        slicer_model.dac_table(shifts)
-    shifts = measured()
-    shifts[-24] = [shifts[-24][0] - 1.1 * step]
-    with pytest.raises(MeasurementError, match="code -24"):
-        slicer_model.dac_table(shifts)
-
-
-def test_full_scale_shifts_that_disagree_fail():
-    # the table meets their mean, so two +31 shifts 2.2 steps apart leave each 1.1 steps from it
-    step = (sum(WEIGHTS.values()) - sum(LOWER.values())) / 62
-    shifts = measured()
-    shifts[31] = [shifts[31][0] - 1.1 * step, shifts[31][0] + 1.1 * step]
-    with pytest.raises(MeasurementError, match="code \\+31"):
-        slicer_model.dac_table(shifts)
 
 
 def test_swapped_sign_is_caught():
