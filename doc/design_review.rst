@@ -213,8 +213,10 @@ and their state are below.
      - medium
      - A fixed 21-code h1 sweep cannot span the clean range, and a large LSB breaks the offset row.
      - Outward search to the first error on each side, LSB at most 10 mV.
-     - The logic bench's h1 search on the typical model set, and the offset row. The search on each corner's
-       block runs waits for the model bench and is in the pending list.
+     - The logic's h1 search on each corner's block runs, printed by the lane and model benches beside the
+       pulse run's h1: errors first at -93.0 and 171.3 mV at tt, middle 31.3 mV (pulse h1 38.0), and at -93.2
+       and 175.8 mV at ss, middle 30.6 mV (pulse h1 46.6), lane handover in the CI run of ef09119. The offset
+       row holds at 10.51 mV at worst over the 30 samples of the same run.
    * - DR22
      - medium
      - A two-code Gray step can load a code outside the step.

@@ -46,14 +46,18 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 
 | figure | tt | ss | ff | limit | source and run |
 | --- | --- | --- | --- | --- | --- |
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane (`signoff sim`) |
-| bits compared after settling | 140 | 140 | 140 | at least 127 | same |
-| edge errors (equal bits, transition sign, clock placement) | 0 | 0 | 0 | 0 | same |
-| DFE-corrected eye at the CTLE output, applied thresholds (mV) | 263.4 | 277.4 | 263.8 | at least 80 at ss | same |
-| the same samples against the offset threshold alone (mV) | 187.9 | 189.8 | 219.3 | | same |
-| CTLE pulse main cursor / h1 (mV) | 155.6 / 38.0 | 166.9 / 46.6 | 156.7 / 29.0 | | same |
-| energy per bit, clock buffers included (pJ) | 9.49 | 7.68 | 11.79 | at most 25 at tt | same |
-| CPU s a bit / peak memory of the lane deck (MB) | 8.02 / 3592 | 7.29 / 3592 | 8.51 / 3592 | | same |
+| PRBS7 bit errors | 0 | 0 | see below | 0 | schematic, lane with the logic's codes (CI run of ef09119) |
+| bits compared after settling | 140 | 140 | | at least 127 | same |
+| edge errors (equal bits, transition sign, clock placement) | 0 | 0 | | 0 | same |
+| DFE-corrected eye at the CTLE output, applied thresholds (mV) | 239.4 | 240.6 | | at least 80 at ss | same |
+| the model's eye at the same codes (mV) | 252.0 | 248.4 | | | model, same run |
+| model eye against the transistor eye (%) | 5.3 | 3.2 | | at most 20 | same |
+| the same samples against the offset threshold alone (mV) | 182.0 | 189.8 | | at tt 20% below the eye | same |
+| CTLE pulse main cursor / h1 (mV) | 155.6 / 38.0 | 166.9 / 46.6 | 156.7 / 29.0 | | schematic, lane pulse run (ff from the first-cut run below) |
+| h1 search on the model: first codes with errors, and the middle taken (mV) | -93.0 / 171.3, 31.3 | -93.2 / 175.8, 30.6 | | | model, lane handover (CI run of ef09119) |
+| energy per bit, clock buffers included (pJ) | 9.50 | 7.59 | | at most 25 at tt | schematic, lane (CI run of ef09119) |
+| CPU s a bit / peak memory of the lane deck (MB) | 7.76 / 3590 | 7.42 / 3589 | | | same |
+| lane with first-cut codes: errors, eye / eye without DFE (mV), energy (pJ) | 0, 263.4 / 187.9, 9.49 | 0, 277.4 / 189.8, 7.68 | 0, 263.8 / 219.3, 11.79 | | schematic, `signoff sim` lane before the handover of the logic's codes |
 | worst residual offset of six slicers after trim (mV) | 10.40 | 9.30 | 9.13 | at most 12 | schematic, offset bench, samples 1 to 10 |
 | slicer decision memory band (mV) | 0.04 | 0.04 | 0.12 | plan at most 2 | schematic, `signoff sim` slicer_memory |
 | 20 mV resolved into the selected output (ps) | | 498.7 | 288.9 | at most 750 at ss | schematic, `signoff sim` slicer_path |
@@ -68,8 +72,9 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 | CTLE peaking at 1 GHz over DC (dB) | 5.96 | 5.69 | 6.60 | | same |
 | input common mode settled from discharged coupling capacitors (us) | 4.81 | 5.35 | 4.32 | sequencer waits 6 | schematic, `signoff sim` termination_precharge |
 
-The lane's codes at these runs come from the first-cut calculation in the lane bench (pulse response,
-interpolator tables and slicer trip points at the same corner). A short transistor run proves no low error rate,
+The lane's codes come from the logic trained on the model at 0 ppm, with the model's parameters measured by the
+lane bench's own block runs at the same corner. The ff lane of that CI run had not finished when these figures
+were written, so its column holds only the run with first-cut codes. A short transistor run proves no low error rate,
 so the lane figures give the bits simulated. The lane and frontend_ac figures come from the refitted channel
 and the CTLE retuned for it (design notes), and CI has not run them yet. The offset bench ran ten fixed-seed
 samples a corner. At tt they come from `signoff sim signoff/rx.toml offset --samples 10` with the retuned CTLE.
@@ -96,9 +101,11 @@ At ss and ff they come from the CTLE before it, five samples through `signoff si
 | the same wake with 10 mV rms of noise on every slicer | 0.072 us | | model, tests/cases/model_noise_10mv.txt, `scripts/model_run.py` |
 | errors in 1e6 bits at 1000 ppm, narrow gear | 0 | 0 | same, an estimate with 2 ps rms jitter and 1 mV rms slicer noise |
 
-The model rows of the specification take the model's parameters from block runs at each corner. That bench is
-not joined to the lane script yet, so the figures above come from the model's hand-written typical parameter set
-(tests/cases/model_typical.txt) and the rows train, wake, ber_errors and ber_bits stay in the pending list.
+The figures above come from the model's hand-written typical parameter set (tests/cases/model_typical.txt).
+The model rows of the specification (train, wake, ber_errors, ber_bits) run in the model bench on each corner's
+block runs. At tt, on the circuits before the CTLE retune, that bench gave train 54.42 us, wake 0.032 us and
+0 errors in 1e6 bits with 0.52 mV rms of slicer noise (`signoff sim` model at tt). Its figures on the present
+circuits come from CI.
 
 ![Eye at the CTLE output](doc/figures/eye_tt.png)
 
