@@ -139,6 +139,7 @@ this 8-core machine while other runs shared it.
 | bench | runs in a sign-off | CPU a run | peak memory |
 | --- | --- | --- | --- |
 | lane (block runs and the whole transistor lane) | 3 | 45 to 50 min (lane deck 16 min, interpolator tables 11 min) | 3.6 GB |
+| model (block runs, Verilator build, train, wake, ber) | 3 | about 25 min (1520 CPU s at tt, interpolator tables 11 min) | 2.3 GB |
 | offset | 30 samples | 5.5 to 8.5 min | 0.7 GB |
 | pi | 3 | 10 to 12 min | 2.3 GB |
 | pi_glitch | 3 | 24 to 29 min | 1.2 GB |
