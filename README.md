@@ -148,6 +148,8 @@ this 8-core machine while other runs shared it.
 | reset, channel | 1 each | under 1 min | |
 
 The whole CI run took 4431 s on 8 cores (spec group 4059 s, faults 341 s), against the 30 minutes that CI aims at.
+
+A sign-off run can hold three lane decks (3.6 GB each) beside the pi and model interpolator runs (2.2 to 2.3 GB each), close to the machine's 23 GB. In the CI run of ef09119, with other simulations sharing the machine, the kernel killed the ff lane deck for memory, so that run ended without the ff lane figures. Run nothing else beside a sign-off run.
 The offset samples and the lane's interpolator tables cost the most.
 
 ## Logic
