@@ -708,3 +708,10 @@ from 243.5 to 269.7 mV, and the even +h1 slicer's fell from 238.9 to 234.2 mV, w
 +15 and -15 instead of 0 (trip runs of two model bench runs). A pair slicer that a trip search leaves out
 therefore sits at code 0. The model keeps one table, so it does not represent this coupling, which is largest
 while the h1 search holds all four data slicers at large codes.
+
+### Wake at ss with the far end returning late (open)
+
+In the model bench at ss (CI run of ef09119, present circuits), the wake with the far end returning 10 us after
+the command ran clean from the 0, 8, 16 and 24-code starts (0.032 to 0.127 us), and from the 32-code start the
+logic's assertion "lock lost while trained" fired. tt and ff gave 0.037 and 0.047 us on the same run. The cause
+is not found yet, and the wake row stays in the pending list.
