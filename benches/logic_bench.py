@@ -38,6 +38,7 @@ CASES = [
     ("shift_plus", "logic_typical.txt"),
     ("shift_minus", "logic_typical.txt"),
     ("wake_noise", "logic_wake_noise.txt"),
+    ("wake_phases", "logic_typical.txt"),
 ]
 
 # Parameter sets: the typical model set with each case's own slicer offsets, noise and mute leakage.

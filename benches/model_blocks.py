@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from scripts import lane_codes, measure, model_params, model_run, pi_table, pwl, slicer_model  # noqa: E402
+from scripts import corner, lane_codes, measure, model_params, model_run, pi_table, pwl, slicer_model  # noqa: E402
 
 UI = 500e-12
 PERIOD = 1e-9
@@ -66,21 +66,9 @@ def log(message):
     sys.stdout.flush()
 
 
-class Corner:
+class Corner(corner.Corner):
     def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = os.environ["SIGNOFF_DIR"]
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as error:
-            raise SystemExit(f"lane: {error.args[0]} is not set; run the bench through signoff")
-        except ValueError as error:
-            raise SystemExit(f"lane: SIGNOFF_VDD is not a number ({error})")
-        for path in (self.header, self.netlist):
-            if not os.path.isfile(path):
-                raise SystemExit(f"lane: {path} does not exist")
+        super().__init__("lane")
 
     def preamble(self, title, parents=(), channel=False, klu=True):
         lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}",

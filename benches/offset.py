@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from scripts import offset_trim  # noqa: E402
+from scripts.corner import Corner  # noqa: E402
 from scripts.measure import MeasurementError  # noqa: E402
 
 NS = 1e-9
@@ -63,19 +64,6 @@ LEVEL_LEAD = 0.45 * NS
 def log(message):
     sys.stdout.write(f"offset: {message}\n")
     sys.stdout.flush()
-
-
-class Corner:
-    def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = os.environ["SIGNOFF_DIR"]
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as error:
-            raise SystemExit(f"offset: {error.args[0]} is not set; run the bench through signoff")
-        self.seed = os.environ.get("SIGNOFF_SEED", "none")
 
 
 # circuit
@@ -417,7 +405,7 @@ def _rises(time, clock, threshold):
 
 
 def main():
-    corner = Corner()
+    corner = Corner("offset")
     log(f"corner {corner.name}, {corner.vdd} V, seed {corner.seed}")
     text, names = deck(corner)
     folder, output, cpu = run(corner, text)

@@ -42,8 +42,9 @@ comes later.
        drifts away from the retained value.
      - Replaced by DR19. Idle is told by amplitude, and the phase keeps adding the held frequency.
      - Logic bench case idle_wake (far end idle while tracking, data back 10 us after the wake command), the
-       same with the lane's ff h1 and 6 mV rms of slicer noise (wake_noise), and the model bench's wake with
-       the far end returning 10 us after the command at 1 to 10 mV rms (design notes).
+       same with the lane's ff h1 and 6 mV rms of slicer noise (wake_noise), the far end returning at ten
+       phases up to the crossing (wake_phases), and the model bench's wake with the far end returning 10 us
+       after the command at 1 to 10 mV rms (design notes).
    * - DR5
      - high
      - A gear shift hands the wide gear's limit cycle to the narrow gear, and wake settles in 3 to 9 us.

@@ -258,7 +258,8 @@ module cdr_filter #(
   end
 
   // Lock detection
-  // Votes of one sign over most of a 64-cycle window mean the loop is slipping.
+  // Votes of one sign over most of a 64-cycle window mean the loop is slipping. A hold restarts the
+  // window, so a wake is judged only on votes taken after the far end returned.
   logic [5:0]        lock_count;
   logic signed [7:0] lock_sum;
   logic signed [7:0] lock_sum_next;
@@ -270,7 +271,7 @@ module cdr_filter #(
       lock_count <= '0;
       lock_sum   <= '0;
       locked     <= 1'b0;
-    end else if (!run || clear) begin
+    end else if (!run || clear || hold) begin
       lock_count <= '0;
       lock_sum   <= '0;
       locked     <= 1'b0;

@@ -239,6 +239,7 @@ module rx_logic (
     .calibration_fault      (calibration_fault),
     .active                 (active),
     .settled                (settled),
+    .locked                 (locked),
     .hold                   (hold),
     .probe_force            (probe_force),
     .h1_done                (h1_done),

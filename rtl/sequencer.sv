@@ -21,6 +21,7 @@ module sequencer #(
   input  logic [5:0]  calibration_fault,
   input  logic        active,
   input  logic        settled,
+  input  logic        locked,
   input  logic        hold,
   input  logic        probe_force,
   input  logic        h1_done,
@@ -176,7 +177,7 @@ module sequencer #(
           if (wake_command)
             next_state = WAKE;
         WAKE:
-          if (settled && !hold && !probe_force) begin
+          if (settled && locked && !hold && !probe_force) begin
             next_state = TRACK;
           end else if (expired) begin
             next_state = FAULT;

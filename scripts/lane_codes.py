@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from scripts.measure import MeasurementError
+from scripts.measure import MeasurementError, split_trip
 
 CODES = 64
 UI_PS = 500.0
@@ -72,16 +72,10 @@ def trip_point(inputs, decisions):
         raise MeasurementError("sweep too short")
     if np.any(np.diff(inputs) <= 0):
         raise MeasurementError("sweep inputs must rise")
-    ones = np.cumsum(decisions[::-1])[::-1]
-    zeros = np.cumsum(1 - decisions)
-    # split where zeros below and ones above are both most numerous
-    score = np.concatenate([[0], zeros]) + np.concatenate([ones, [0]])
-    # a band where the decision follows the previous one ties many splits, so take their middle
-    best = np.flatnonzero(score == score.max())
-    split = int(best[(best.size - 1) // 2])
-    if split == 0 or split == inputs.size:
+    trip = split_trip(inputs, decisions)
+    if trip is None:
         raise MeasurementError("sweep does not cross the trip point")
-    return 0.5 * (inputs[split - 1] + inputs[split])
+    return trip
 
 
 def code_bits(value):

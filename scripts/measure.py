@@ -7,6 +7,22 @@ class MeasurementError(RuntimeError):
     pass
 
 
+# slicer trips
+
+def split_trip(inputs, decisions):
+    """Trip point of decisions on inputs in rising order: the middle of the split with the most zeros below
+    and ones above, or None where that split lies at an end."""
+    ones = np.cumsum(decisions[::-1])[::-1]
+    zeros = np.cumsum(1 - decisions)
+    score = np.concatenate([[0], zeros]) + np.concatenate([ones, [0]])
+    # a band where the decision follows the previous one ties many splits, so take their middle
+    best = np.flatnonzero(score == score.max())
+    split = int(best[(best.size - 1) // 2])
+    if split == 0 or split == inputs.size:
+        return None
+    return 0.5 * (inputs[split - 1] + inputs[split])
+
+
 # simulator output
 
 def read_table(path, columns, header=False, minimum_rows=2):

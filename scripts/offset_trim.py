@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from scripts.measure import MeasurementError, read_table
+from scripts.measure import MeasurementError, read_table, split_trip
 
 TRIM_LINE = re.compile(r"^trim_code (\w+) (-?\d+)$")
 LEVEL_LINE = re.compile(r"^check_level (\w+) (\S+) (\S+) (-?1)$")
@@ -64,15 +64,10 @@ def trip_point(inputs, decisions):
     inputs = inputs[order]
     decisions = decisions[order].astype(float)
 
-    # split where zeros below and ones above are both most numerous
-    ones = np.cumsum(decisions[::-1])[::-1]
-    zeros = np.cumsum(1 - decisions)
-    score = np.concatenate([[0], zeros]) + np.concatenate([ones, [0]])
-    best = np.flatnonzero(score == score.max())
-    split = int(best[(best.size - 1) // 2])
-    if split == 0 or split == inputs.size:
+    trip = split_trip(inputs, decisions)
+    if trip is None:
         raise MeasurementError("the samples do not cross the trip point")
-    return 0.5 * (inputs[split - 1] + inputs[split])
+    return trip
 
 
 def conditional_trip(inputs, decisions, conditions):

@@ -431,6 +431,48 @@ module logic_bench;
     check_bits("bits_after_wake", 0, TRACK_BITS);
   endtask
 
+  // Wake with the far end returning near the crossing
+  // A data sample that returns near the crossing lingers there while Kp steps down, and the narrow gear
+  // then winds the frequency register up as it pulls in, so the loop must not report trained until its
+  // votes are balanced again. The far end's phase is set just before it returns, from the model's own
+  // sampling offset, to each of ten targets.
+  task automatic wake_phases();
+    real targets_ps[10] = '{250.0, -250.0, 240.0, -240.0, 225.0, -225.0, 200.0, -200.0, 150.0, -150.0};
+    bit reached;
+    int late;
+    real wake_us;
+    real delay_ps;
+    train(1000.0, PATTERN_PRBS7, DATA_START_US, 100.0, reached);
+    if (!reached)
+      return;
+    late = 0;
+    foreach (targets_ps[step]) begin
+      // Enter idle and stop the far end
+      write_control(16'h0004);
+      wait_state(IDLE, now_us() + 1.0, reached);
+      stop_ps = $realtime + 0.5 * US;
+      wait_us(5.0);
+
+      // Wake, and move the far end's phase just before it returns 10 us later
+      write_control(16'h0008);
+      wake_us = now_us();
+      start_ps = (wake_us + 10.0) * US;
+      stop_ps = 1.0e15;
+      wait_us(9.9);
+      delay_ps = lane.sample_offset_ps - targets_ps[step];
+      far.delay_launches(delay_ps - PERIOD_PS * $floor(delay_ps / PERIOD_PS));
+
+      wait_state(TRACK, wake_us + 10.0 + 5.0, reached);
+      if (!reached) begin
+        late++;
+        continue;
+      end
+      check_bits($sformatf("bits_after_wake_%0.0f_ps", targets_ps[step]), 0, 2000);
+      wait_us(3.0);
+    end
+    check("tracking_after_each_wake", late == 0, $sformatf("%0d of 10 wakes not trained within 5 us", late));
+  endtask
+
   // D10.2 while tracking
   task automatic d10_tracking();
     bit reached;
@@ -594,6 +636,7 @@ module logic_bench;
       "shift_plus":  settled_shift(1000.0);
       "shift_minus": settled_shift(-1000.0);
       "wake_noise":  idle_and_wake();
+      "wake_phases": wake_phases();
       default: begin
         $display("logic bench: unknown case %s", case_name);
         failures++;

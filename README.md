@@ -93,7 +93,7 @@ At ss and ff they come from the CTLE before it, five samples through `signoff si
 | figure | value | limit | source and run |
 | --- | --- | --- | --- |
 | failed checks of the logic bench | 0 | 0 | model, typical set and its case variants, `signoff sim` logic |
-| bits checked by the logic bench | 51794 | | same |
+| bits checked by the logic bench | 71924 | | same |
 | calibration fault flagged (slicer beyond the DAC's reach) | 1 | at least 1 | same |
 | unknown outputs after reset | 0 | 0 | Icarus, `signoff sim` reset |
 | cold training at +-1000 ppm (worse sign) | 56.58 us | at most 100 us | model, typical set, `scripts/model_run.py` |

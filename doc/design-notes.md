@@ -709,9 +709,24 @@ from 243.5 to 269.7 mV, and the even +h1 slicer's fell from 238.9 to 234.2 mV, w
 therefore sits at code 0. The model keeps one table, so it does not represent this coupling, which is largest
 while the h1 search holds all four data slicers at large codes.
 
-### Wake at ss with the far end returning late (open)
+### Wake with the far end returning near the crossing
 
-In the model bench at ss (CI run of ef09119, present circuits), the wake with the far end returning 10 us after
-the command ran clean from the 0, 8, 16 and 24-code starts (0.032 to 0.127 us), and from the 32-code start the
-logic's assertion "lock lost while trained" fired. tt and ff gave 0.037 and 0.047 us on the same run. The cause
-is not found yet, and the wake row stays in the pending list.
+In the model bench at ss (CI run of ef09119), the wake with the far end returning 10 us after the command ran
+clean from the 0, 8, 16 and 24-code starts (0.032 to 0.127 us), and 1.3 us after the 24-code wake the logic's
+assertion "lock lost while trained" fired. The far end had come back with the data sample 223 ps from the
+pulse peak, close to the crossing, where the edge sample sits near a bit centre and the votes nearly cancel.
+The loop lingered there while Kp stepped down to 1/8 in 24 cycles, so the sequencer saw a settled filter and
+went to tracking with the phase still half a UI off. The narrow gear then pulled in with one-sided votes and
+wound the frequency register from -0.636 to -0.741 codes a cycle. Its proportional path needs over 80% of the
+votes to hold that, so the lock window failed for about a microsecond after the data was already clean.
+
+Wake now leaves for tracking only on a lock window taken wholly after the hold ended. A hold restarts the lock
+window, so the votes of an idle line no longer count as lock. The logic bench case wake_phases sets the far
+end's phase just before it returns, from the model's own sampling offset, to +-250, +-240, +-225, +-200 and
++-150 ps from the pulse peak. The earlier logic lost lock for 60 cycles while trained in that case, and the
+present logic passes it with every return trained and clean (logic bench, typical set). On the parameter files
+of that CI run, `scripts/model_run.py` with the present logic gave train_us 52.42, 53.42 and 55.56 us, wake_us
+0.037, 0.127 and 0.047 us, and no errors in 1e6 bits at tt, ss and ff (model, 2 ps rms jitter, slicer noise
+from the block runs). The logic bench reports tracking 0.69 us after the far end returns in idle_wake, where
+it reported 0.29 us before, because tracking now waits for a full lock window. The wake row counts clean data,
+not the tracking state, so it is unchanged.
