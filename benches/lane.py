@@ -49,7 +49,7 @@ def lane_run(corner, codes, sent, launch, stop):
                "i(Vdd)"] + [f"v(data{bit})" for bit in range(10)] + [f"v(edge{bit})" for bit in range(10)]
     vectors += ["v(xlane.etheta)", "v(xlane.ethetab)"]
     lines += control(f"tran 5p {stop:.4e} 0 20p", vectors, "lane.txt")
-    folder, cpu, peak_mb = run_deck(corner, "lane", lines)
+    folder, cpu, peak_mb = run_deck(corner, "lane", lines, shared=False)
     return read_vectors(os.path.join(folder, "lane.txt"), len(vectors)), folder, cpu, peak_mb
 
 

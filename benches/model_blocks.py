@@ -1,6 +1,10 @@
 """Block runs for the lane model"""
 
+import fcntl
+import hashlib
+import json
 import os
+import shutil
 import subprocess
 import sys
 import threading
@@ -81,16 +85,57 @@ class Corner(corner.Corner):
 
 # deck running
 
-def run_deck(corner, name, lines):
-    """Run one deck in its own folder; returns the folder and the child's CPU seconds and peak MB."""
+def deck_key(corner, text):
+    """Digest of a deck with the corner's header and netlist read in, comment lines left out."""
+    digest = hashlib.sha256(text.replace(corner.header, "<header>").replace(corner.netlist, "<netlist>").encode())
+    for path in (corner.header, corner.netlist):
+        with open(path) as handle:
+            digest.update("".join(line for line in handle if not line.startswith("*")).encode())
+    return digest.hexdigest()[:20]
+
+
+def shared_runs(corner):
+    """Folder beside the corner folders of the benches of one sign-off run."""
+    return os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(corner.folder))), "shared_runs")
+
+
+def run_deck(corner, name, lines, shared=True):
+    """Run one deck in its own folder; returns the folder and the child's CPU seconds and peak MB.
+
+    The lane and model benches make the same block runs at a corner. A shared deck is run by the first bench
+    to reach it, and the other waits for it and copies its folder."""
     folder = os.path.join(corner.folder, name)
     os.makedirs(folder, exist_ok=True)
+    text = "\n".join(lines + [".end", ""])
+    if not shared:
+        return simulate(folder, name, text)
+
+    store = os.path.join(shared_runs(corner), f"{name}-{deck_key(corner, text)}")
+    os.makedirs(os.path.dirname(store), exist_ok=True)
+    with open(store + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = os.path.join(store, "run.json")
+        if os.path.isfile(record):
+            with open(record) as handle:
+                cost = json.load(handle)
+            shutil.copytree(store, folder, dirs_exist_ok=True)
+            log(f"{name} run copied from an identical deck run at this corner ({cost['cpu']:.0f} CPU s there)")
+            return folder, cost["cpu"], cost["peak_mb"]
+        folder, cpu, peak_mb = simulate(folder, name, text)
+        shutil.copytree(folder, store, dirs_exist_ok=True)
+        with open(record, "w") as handle:
+            json.dump({"cpu": cpu, "peak_mb": peak_mb}, handle)
+        return folder, cpu, peak_mb
+
+
+def simulate(folder, name, text):
+    """Run deck text in a folder."""
     # the HSPICE-compatible parser expands the kit's parameterised devices in linear time
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set ngbehavior=hsa\n")
     path = os.path.join(folder, "deck.sp")
     with open(path, "w") as handle:
-        handle.write("\n".join(lines + [".end", ""]))
+        handle.write(text)
     with SIMULATORS:
         log(f"{name} run started")
         log_path = os.path.join(folder, "ngspice.log")
