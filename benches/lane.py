@@ -221,13 +221,13 @@ def model_bench(corner):
 
     # each scenario runs even when one before it failed, and any failure fails the bench
     results = {}
-    failed = []
+    failed = {}
     for name in ("train", "wake", "ber"):
         try:
             results[name] = model_run.SCENARIOS[name](params, folder, binary)
         except measure.MeasurementError as error:
             log(f"{name} failed: {error}")
-            failed.append(name)
+            failed[name] = str(error)
 
     print_blocks(blocks)
     if "train" in results:
@@ -248,7 +248,8 @@ def model_bench(corner):
         print(f"ber_jitter_ps = {figures['ber_jitter_ps']:.2f}")
         print(f"ber_noise_mv = {figures['ber_noise_mv']:.3f}")
     if failed:
-        raise SystemExit(f"lane: model scenarios failed: {', '.join(failed)}")
+        raise SystemExit(f"lane: model scenarios failed: {', '.join(failed)}\n"
+                         + "\n".join(f"lane: {name}: {reason}" for name, reason in failed.items()))
 
 
 # lane

@@ -43,6 +43,7 @@ NOMINAL_STEP = 0.008
 HALF_SPAN = 0.010
 HALF_SPAN_PER_CODE = 0.002
 STIR_BEYOND = 0.02
+TRIP_GROUPS = ("even", "odd", "even_edge", "odd_edge")
 TRIP_RUNS = {
     "zero": [{"even_plus": 0, "odd_plus": 0, "even_edge": 0, "odd_edge": 0},
              {"even_minus": 0, "odd_minus": 0, "even_edge": 1, "odd_edge": -1}],
@@ -300,14 +301,27 @@ def code_pins(name, values, times, vdd):
     return lines, " ".join(nodes)
 
 
-def trip_run(corner, name, searches, common_mode):
-    """Trip points of the lane's six slicers at the codes of each search, by successive approximation.
+def trip_plan(name, searches):
+    """Slicer, code, centre and half span of each group's search range in each search."""
+    plan = {}
+    for group in TRIP_GROUPS:
+        members = [slicer for slicer in SLICERS if GROUPS[slicer] == group]
+        plan[group] = []
+        for search in searches:
+            chosen = [slicer for slicer in members if slicer in search]
+            if len(chosen) != 1:
+                raise measure.MeasurementError(f"trip run {name} must search one slicer of group {group} at a time")
+            plan[group].append((chosen[0], search[chosen[0]], *search_range(search[chosen[0]])))
+    return plan
 
-    Each search maps the slicers it measures to their codes, at most one of each pair. The control block
-    stops the transient at each read, moves each input's level by the decision, and resumes. Returns a
-    mapping from (slicer, code) to the trip in volts.
+
+def trip_deck(corner, name, searches, plan, common_mode):
+    """Run the searches of one trip run over the ranges of plan; returns its folder and each search's decisions.
+
+    The control block stops the transient at each read, moves each input's level by the decision, and resumes.
+    The decisions map (search, group) to the decision of each step, 1 for an input above the trip.
     """
-    groups = ("even", "odd", "even_edge", "odd_edge")
+    groups = TRIP_GROUPS
     search_cycles = SEARCH_GUARD + STEP_CYCLES * SEARCH_STEPS
     starts = [CLOCK_START + (4 + index * search_cycles) * PERIOD for index in range(len(searches))]
     reads = [[start + (SEARCH_GUARD + STEP_CYCLES * step + READ_AFTER) * PERIOD for step in range(SEARCH_STEPS)]
@@ -317,17 +331,6 @@ def trip_run(corner, name, searches, common_mode):
     # codes of every slicer in every search; a pair slicer not searched sits at code 0, because the DACs on
     # the shared bias line shift each other's steps
     codes = {slicer: [search.get(slicer, 0) for search in searches] for slicer in SLICERS}
-
-    # slicer, code, centre and half span of each group in each search
-    plan = {}
-    for group in groups:
-        members = [slicer for slicer in SLICERS if GROUPS[slicer] == group]
-        plan[group] = []
-        for search in searches:
-            chosen = [slicer for slicer in members if slicer in search]
-            if len(chosen) != 1:
-                raise measure.MeasurementError(f"trip run {name} must search one slicer of group {group} at a time")
-            plan[group].append((chosen[0], search[chosen[0]], *search_range(search[chosen[0]])))
 
     # KLU stalled this deck with a collapsed time step at a clock edge, so it runs the default solver
     lines = corner.preamble(f"lane slicer trips {name}", ["circuits/slicer_pair.spice", "circuits/edge_slicer.spice"],
@@ -408,14 +411,60 @@ def trip_run(corner, name, searches, common_mode):
                     decisions.setdefault(key, []).append((int(fields[2]), float(fields[4]) > corner.vdd / 2))
                 except ValueError as error:
                     raise measure.MeasurementError(f"trip run {name} printed a garbled line: {line!r}") from error
-    trips = {}
+    result = {}
     for group in groups:
-        for index, (slicer, code, centre, half_span) in enumerate(plan[group]):
+        for index, (slicer, _, _, _) in enumerate(plan[group]):
             found = decisions.get((index, group), [])
             if [step for step, _ in found] != list(range(SEARCH_STEPS)):
                 raise measure.MeasurementError(f"trip run {name} printed {len(found)} of {SEARCH_STEPS} decisions "
                                                f"of search {index} for {slicer}")
-            trips[(slicer, code)] = slicer_model.search_trip(centre, half_span, [value for _, value in found])
+            result[(index, group)] = [int(value) for _, value in found]
+    return folder, result
+
+
+def search_trip(name, slicer, code, centre, half_span, decisions):
+    try:
+        return slicer_model.search_trip(centre, half_span, decisions)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"trip run {name}, {slicer} at code {code:+d}: {error}") from error
+
+
+def trip_run(corner, name, searches, common_mode):
+    """Trip points of the lane's six slicers at the codes of each search, by successive approximation.
+
+    Each search maps the slicers it measures to their codes, at most one of each pair, and searches each code's
+    range about its nominal shift. Returns a mapping from (slicer, code) to the trip in volts.
+    """
+    plan = trip_plan(name, searches)
+    folder, decisions = trip_deck(corner, name, searches, plan, common_mode)
+
+    # take each trip found in its range, and mirror the range of a trip that lay across zero from it
+    trips = {}
+    mirrored = {}
+    for group in TRIP_GROUPS:
+        for index, (slicer, code, centre, half_span) in enumerate(plan[group]):
+            found = decisions[(index, group)]
+            side = slicer_model.search_side(found)
+            other = slicer_model.mirrored_range(centre, half_span, side)
+            if other is None:
+                trips[(slicer, code)] = search_trip(name, slicer, code, centre, half_span, found)
+            else:
+                mirrored[(index, group)] = other
+                log(f"trips_{name}: {slicer} at code {code:+d} trips {'above' if side > 0 else 'below'} "
+                    f"{centre * 1e3:.1f} +- {half_span * 1e3:.1f} mV, searching again about {other[0] * 1e3:.1f} mV")
+
+    # Rerun the same searches with those ranges mirrored. A trim DAC that moves the threshold the wrong way
+    # lands here, and its trips must still reach the model for the logic's calibration to judge them.
+    if mirrored:
+        again = {group: [(slicer, code, *mirrored.get((index, group), (centre, half_span)))
+                         for index, (slicer, code, centre, half_span) in enumerate(entries)]
+                 for group, entries in plan.items()}
+        _, decisions = trip_deck(corner, f"{name}_mirrored", searches, again, common_mode)
+        for (index, group), (centre, half_span) in mirrored.items():
+            slicer, code = again[group][index][:2]
+            trips[(slicer, code)] = search_trip(f"{name}_mirrored", slicer, code, centre, half_span,
+                                                decisions[(index, group)])
+
     with open(os.path.join(folder, "trips_mv.txt"), "w") as handle:
         for (slicer, code), trip in trips.items():
             handle.write(f"{slicer} {code:+d} {trip * 1e3:.3f}\n")
@@ -528,5 +577,9 @@ def report(blocks):
                                            for code, values in sorted(blocks["shifts"].items())) + " mV")
     log(f"DAC table +-31 {blocks['dac'][-1] * 1e3:.2f} / {blocks['dac'][0] * 1e3:.2f} mV, above the summed "
         f"bit weights by {blocks['expansion'][1] * 961e3:.2f} / {blocks['expansion'][-1] * 961e3:.2f} mV at full scale")
+    falling = slicer_model.falling_codes(blocks["dac"])
+    if falling:
+        log(f"DAC table does not rise from {len(falling)} of 62 codes, first from {falling[0]:+d}, and the model "
+            "takes it as measured")
     log(f"slicer integration {noise['integration'] * 1e12:.1f} ps at {noise['level']:.3f} V, noise band "
         f"{noise['low']:.3g} to {noise['high']:.3g} Hz, {noise['noise'] * 1e3:.3f} mV rms")

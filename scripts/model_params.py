@@ -49,8 +49,10 @@ def check(params):
         raise MeasurementError("pulse_step_ps must be positive")
     if np.any(np.asarray(params["noise_mv"]) < 0) or params["jitter_ps"] < 0:
         raise MeasurementError("noise and jitter must not be negative")
-    if np.any(np.diff(params["dac_mv"]) <= 0):
-        raise MeasurementError("dac_mv must rise with the code")
+    # A faulty DAC can give a falling or folded table, which the model takes as it is. Code 0 must read 0,
+    # because trip_mv already holds each slicer's threshold there.
+    if params["dac_mv"][(DAC_CODES - 1) // 2] != 0:
+        raise MeasurementError(f"dac_mv is {params['dac_mv'][(DAC_CODES - 1) // 2]:g} mV at code 0, not 0")
     for name in ("data_table_ps", "edge_table_ps"):
         if np.any(np.diff(params[name]) <= 0):
             raise MeasurementError(f"{name} must rise with the code (unwrapped from code 0)")

@@ -84,6 +84,20 @@ def noise_band(longest_run_s, integration_s):
 
 # trip search
 
+def search_side(decisions):
+    """Side of the search range on which the trip lies: +1 above, -1 below, 0 inside.
+
+    A search whose decisions all agree ran against an end of its range. Every decision 1 (input above the
+    trip) leaves the trip below the range.
+    """
+    decisions = [int(value) for value in decisions]
+    if len(decisions) < 2 or any(value not in (0, 1) for value in decisions):
+        raise MeasurementError("a trip search needs at least two decisions of 0 or 1")
+    if len(set(decisions)) > 1:
+        return 0
+    return -1 if decisions[0] else 1
+
+
 def search_trip(centre, half_span, decisions):
     """Trip point from a successive-approximation search over centre +- half_span.
 
@@ -91,20 +105,29 @@ def search_trip(centre, half_span, decisions):
     level by half the step before it, the first step being half_span / 2. Returns the middle of the last
     bracket. A search whose decisions all agree ran against an end of its range, so it fails.
     """
-    decisions = [int(value) for value in decisions]
-    if len(decisions) < 2 or any(value not in (0, 1) for value in decisions):
-        raise MeasurementError("a trip search needs at least two decisions of 0 or 1")
+    side = search_side(decisions)
     if not half_span > 0:
         raise MeasurementError("the search range must be positive")
-    if len(set(decisions)) == 1:
-        side = "below" if decisions[0] else "above"
-        raise MeasurementError(f"the trip lies {side} the search range {centre * 1e3:.1f} +- {half_span * 1e3:.1f} mV")
+    if side:
+        raise MeasurementError(f"the trip lies {'above' if side > 0 else 'below'} the search range "
+                               f"{centre * 1e3:.1f} +- {half_span * 1e3:.1f} mV")
     level = centre
     step = half_span / 2
     for value in decisions:
-        level += -step if value else step
+        level += -step if int(value) else step
         step /= 2
     return level
+
+
+def mirrored_range(centre, half_span, side):
+    """Search range on the other side of zero for a trip that lay on that side of its own range, or None.
+
+    A trim DAC that moves the threshold the wrong way leaves each trip about as far on the other side of zero
+    as its expected shift, so the range is mirrored about zero with its span kept.
+    """
+    if centre == 0 or side == 0 or np.sign(side) == np.sign(centre):
+        return None
+    return -centre, half_span
 
 
 # trim DAC
@@ -127,8 +150,9 @@ def dac_table(measured):
     """Threshold shifts of the signed codes -31 to 31 in volts, through the measured codes of each sign.
 
     measured maps each code to a list of shifts, and must hold +-1, +-2, +-4, +-8, +-16 and the codes of
-    MULTI_BIT_CODES with both signs. A positive code must raise the threshold and a negative one lower it, so a
-    DAC with its sign swapped fails.
+    MULTI_BIT_CODES with both signs. The table keeps the direction that the circuit gives, so a DAC with its
+    sign swapped or a bit reversed reaches the model as a falling or folded table, where the logic's offset
+    calibration must catch it.
 
     The shift of a code of several bits is larger than the sum of its bit weights measured alone, by up to about
     1.5 code steps at 24 and at 31, because the DAC's shift grows faster than its current. The table therefore
@@ -142,11 +166,8 @@ def dac_table(measured):
         raise MeasurementError(f"no trip shift measured at codes {', '.join(f'{code:+d}' for code in missing)}")
     for code in weights_wanted + multi_wanted:
         values = np.asarray(measured[code], dtype=float)
-        if not np.all(np.isfinite(values)):
+        if values.ndim != 1 or not np.all(np.isfinite(values)):
             raise MeasurementError(f"trip shift at code {code:+d} is not finite")
-        if np.any(np.sign(values) != np.sign(code)):
-            raise MeasurementError(f"code {code:+d} moves the threshold the wrong way "
-                                   f"({', '.join(f'{value * 1e3:.2f}' for value in values)} mV)")
 
     # interpolate each sign through its measured codes
     means = {code: float(np.mean(measured[code])) for code in weights_wanted + multi_wanted}
@@ -159,12 +180,14 @@ def dac_table(measured):
         table[FULL_SCALE + sign * np.arange(1, FULL_SCALE + 1)] = shifts[1:]
         summed = sum(means[sign * weight] for weight in BIT_WEIGHTS)
         expansion[sign] = (means[sign * FULL_SCALE] - summed) / FULL_SCALE ** 2
-    if np.any(np.diff(table) <= 0):
-        worst = int(np.argmin(np.diff(table))) - FULL_SCALE
-        raise MeasurementError(f"DAC table falls from code {worst:+d} to {worst + 1:+d}")
     weights = {code: means[code] for code in weights_wanted}
     weights.update({sign * FULL_SCALE: means[sign * FULL_SCALE] for sign in (1, -1)})
     return table, weights, expansion
+
+
+def falling_codes(table):
+    """Signed codes from which the table does not rise to the next code."""
+    return [int(index) - FULL_SCALE for index in np.flatnonzero(np.diff(table) <= 0)]
 
 
 def applied_shift(table, code):

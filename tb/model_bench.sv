@@ -17,6 +17,8 @@ module model_bench;
   // Sequencer states and registers of the logic
   localparam int TRACK = 8;
   localparam int IDLE_STATE = 9;
+  localparam int FAULT_STATE = 15;
+  localparam int CALIBRATION_RANGE = 1;
   localparam logic [4:0] CONTROL = 5'h00;
   localparam logic [4:0] STATUS = 5'h10;
   localparam logic [4:0] CODES_REGISTER = 5'h12;
@@ -188,6 +190,19 @@ module model_bench;
         trained_ps = $realtime;
         done = 1;
         break;
+      end
+
+      // Stop at a fault, because the sequencer leaves it only on a new start
+      if (int'(dut.state) == FAULT_STATE) begin
+        if (int'(dut.fault_code) == CALIBRATION_RANGE)
+          fail({$sformatf("calibration fault %.2f us after reset, slicer faults 0x%02h beyond the DAC's reach, ",
+                          now_us() - RELEASE_US, dut.calibration_fault),
+                $sformatf("trims even %0d %0d, odd %0d %0d, edge %0d %0d", trim_value(logic_codes[2]),
+                          trim_value(logic_codes[3]), trim_value(logic_codes[4]), trim_value(logic_codes[5]),
+                          trim_value(logic_codes[6]), trim_value(logic_codes[7]))});
+        else
+          fail($sformatf("training fault code %0d %.2f us after reset", int'(dut.fault_code), now_us() - RELEASE_US));
+        return;
       end
     end
     if (!done) fail($sformatf("not trained %.0f us after reset, state %0d", TRAIN_LIMIT_US, int'(dut.state)));
