@@ -160,10 +160,46 @@ def test_damaged_records_fail(tmp_path, edit):
         model_params.read(path)
 
 
-def test_falling_dac_or_table_fails():
+def test_falling_dac_is_carried(tmp_path):
+    print("writing and reading a set with a falling DAC table")
     params = model_params.typical()
-    with pytest.raises(MeasurementError):
-        model_params.check({**params, "dac_mv": -params["dac_mv"]})
+    path = tmp_path / "falling.txt"
+    model_params.write(path, {**params, "dac_mv": -params["dac_mv"]}, "falling DAC")
+    back = model_params.read(path)
+    assert back["dac_mv"][32] == pytest.approx(-6.0 * (1 - 0.01 / 31))
+    assert back["dac_mv"][30] == pytest.approx(6.0 * (1 - 0.01 / 31))
+    assert back["dac_mv"][0] > 0 > back["dac_mv"][-1]
+
+
+def test_folded_dac_is_carried():
+    params = model_params.typical()
+    folded = params["dac_mv"].copy()
+    folded[40:] = folded[40:][::-1]
+    assert model_params.check({**params, "dac_mv": folded})["dac_mv"][40] == pytest.approx(folded[40])
+
+
+def test_dac_off_zero_at_code_0_fails():
+    params = model_params.typical()
+    with pytest.raises(MeasurementError, match="code 0"):
+        model_params.check({**params, "dac_mv": params["dac_mv"] + 1.0})
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "long"])
+def test_garbled_dac_fails(damage):
+    params = model_params.typical()
+    dac = params["dac_mv"].copy()
+    if damage == "nan":
+        dac[5] = np.nan
+    elif damage == "short":
+        dac = dac[:-1]
+    else:
+        dac = np.append(dac, 200.0)
+    with pytest.raises(MeasurementError, match="dac_mv"):
+        model_params.check({**params, "dac_mv": dac})
+
+
+def test_falling_phase_table_fails():
+    params = model_params.typical()
     with pytest.raises(MeasurementError):
         model_params.check({**params, "data_table_ps": params["data_table_ps"][::-1]})
 

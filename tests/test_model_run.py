@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from scripts import model_run, sv_build
+from scripts import model_params, model_run, sv_build
 from scripts.measure import MeasurementError
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -98,3 +98,15 @@ def test_unknown_simulator_and_missing_source_fail(tmp_path):
         sv_build.build_command("top", ["a.sv"], "/tmp/build", simulator="nokit")
     with pytest.raises(sv_build.BuildError, match="missing source"):
         sv_build.build("top", [str(tmp_path / "none.sv")], str(tmp_path / "build"))
+
+
+# training on a reversed DAC
+
+def test_training_stops_at_the_calibration_fault_of_a_reversed_dac(tmp_path):
+    print("training on the typical set with its DAC table negated (Icarus)")
+    params = model_params.typical()
+    path = tmp_path / "reversed.txt"
+    model_params.write(path, {**params, "dac_mv": -params["dac_mv"]}, "typical set with its DAC table negated")
+    binary = model_run.build(str(tmp_path), simulator="icarus")
+    with pytest.raises(MeasurementError, match="calibration fault .* slicer faults 0x3f beyond the DAC's reach"):
+        model_run.run_scenario(binary, str(path), "train", str(tmp_path), ["train_us"], ppm=1000.0)

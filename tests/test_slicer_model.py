@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -147,23 +149,50 @@ def test_dac_table_takes_the_mean_of_repeated_shifts():
     assert slicer_model.applied_shift(table, 31) == pytest.approx(sum(WEIGHTS.values()))
 
 
-def test_swapped_sign_is_caught():
+def test_swapped_sign_is_carried_reversed():
+    print("building the table of a DAC with its sign swapped")
     shifts = {code: [-value[0]] for code, value in measured().items()}
-    with pytest.raises(MeasurementError, match="wrong way"):
-        slicer_model.dac_table(shifts)
-    # one bit with its sign swapped
+    table, weights, _ = slicer_model.dac_table(shifts)
+    assert slicer_model.applied_shift(table, 5) == pytest.approx(-(0.008 + 0.032))
+    assert slicer_model.applied_shift(table, -5) == pytest.approx(1.1 * (0.008 + 0.032))
+    assert slicer_model.applied_shift(table, 0) == 0.0
+    assert weights[16] == pytest.approx(-0.125)
+    assert slicer_model.falling_codes(table) == list(range(-31, 31))
+
+
+def test_one_reversed_bit_folds_the_table():
     shifts = measured()
     shifts[4] = [-0.032]
-    with pytest.raises(MeasurementError, match="code \\+4"):
-        slicer_model.dac_table(shifts)
+    table, _, _ = slicer_model.dac_table(shifts)
+    assert slicer_model.applied_shift(table, 4) == pytest.approx(-0.032)
+    # linear between the measured codes 2 and 4
+    assert slicer_model.applied_shift(table, 3) == pytest.approx(-0.008)
+    assert slicer_model.falling_codes(table) == [2, 3]
 
 
-def test_falling_table_fails():
+def test_weak_top_bit_falls_from_15_and_is_carried():
     shifts = measured()
     shifts[16] = [0.100]
     for code in (24, 31):
         shifts[code] = [summed({**WEIGHTS, 16: 0.100}, code)]
-    with pytest.raises(MeasurementError, match="falls from code \\+15"):
+    table, _, _ = slicer_model.dac_table(shifts)
+    assert slicer_model.applied_shift(table, 16) == pytest.approx(0.100)
+    assert slicer_model.falling_codes(table) == [15]
+
+
+def test_rising_table_has_no_falling_codes():
+    table, _, _ = slicer_model.dac_table(measured(expansion=0.03))
+    assert slicer_model.falling_codes(table) == []
+
+
+@pytest.mark.parametrize("code", [8, -24])
+def test_garbled_shift_fails(code):
+    shifts = measured()
+    shifts[code] = [float("nan")]
+    with pytest.raises(MeasurementError, match=re.escape(f"code {code:+d}")):
+        slicer_model.dac_table(shifts)
+    shifts[code] = [[0.064, 0.065]]
+    with pytest.raises(MeasurementError, match=re.escape(f"code {code:+d}")):
         slicer_model.dac_table(shifts)
 
 
@@ -230,3 +259,35 @@ def test_garbled_search_fails():
         slicer_model.search_trip(0.0, 0.010, [1, 0, 2, 1])
     with pytest.raises(MeasurementError):
         slicer_model.search_trip(0.0, 0.010, [1])
+    with pytest.raises(MeasurementError):
+        slicer_model.search_side([1, 0, 2, 1])
+    with pytest.raises(MeasurementError):
+        slicer_model.search_side([])
+
+
+def test_side_of_a_trip_outside_its_range():
+    assert slicer_model.search_side(search(0.031, 0.016, 0.014)) == 1
+    assert slicer_model.search_side(search(-0.015, 0.016, 0.014)) == -1
+    assert slicer_model.search_side(search(0.020, 0.016, 0.014)) == 0
+
+
+def test_range_mirrored_only_for_a_trip_across_zero():
+    # code +2 searches 16 +- 14 mV, so a trip below it lies toward the other sign
+    assert slicer_model.mirrored_range(0.016, 0.014, -1) == (-0.016, 0.014)
+    assert slicer_model.mirrored_range(-0.016, 0.014, 1) == (0.016, 0.014)
+    # beyond the expected shift, inside the range, or at code 0 there is nothing to mirror
+    assert slicer_model.mirrored_range(0.016, 0.014, 1) is None
+    assert slicer_model.mirrored_range(-0.016, 0.014, -1) is None
+    assert slicer_model.mirrored_range(0.016, 0.014, 0) is None
+    assert slicer_model.mirrored_range(0.0, 0.010, -1) is None
+
+
+@pytest.mark.parametrize("code, trip", [(2, -0.0151), (-16, 0.1343), (31, -0.2494)])
+def test_reversed_trip_found_in_the_mirrored_range(code, trip):
+    print(f"searching a reversed trip of {trip * 1e3:.1f} mV at code {code:+d}")
+    centre, half_span = 0.008 * code, 0.010 + 0.002 * abs(code)
+    side = slicer_model.search_side(search(trip, centre, half_span))
+    other = slicer_model.mirrored_range(centre, half_span, side)
+    assert other == (pytest.approx(-centre), pytest.approx(half_span))
+    found = slicer_model.search_trip(*other, search(trip, *other))
+    assert found == pytest.approx(trip, abs=half_span / 128)

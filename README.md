@@ -234,7 +234,7 @@ six trims to the corner's whole transistor lane. The two benches share no files.
 | pulse_mv | one bit through channel, termination and CTLE, with the six slicers as loads |
 | data_table_ps, edge_table_ps | the pi bench's code sweep, plus the slicer aperture from a stepped-input run |
 | trip_mv | the six slicers on one bias block at code 0, each trip found by successive approximation |
-| dac_mv | mean trips at the bit weights +-1 to +-16 and at +-15, +-24 and +-31, linear between the measured codes of each sign |
+| dac_mv | mean trips at the bit weights +-1 to +-16 and at +-15, +-24 and +-31, linear between the measured codes of each sign, in the direction the circuit gives |
 | noise_mv | .noise of the slicer biased as in its integration, from 1/(0.7 ms) to 1/(2 T_int) |
 
 `make train` trains the logic from cold on the model at +1000 ppm with the parameter file of the last model

@@ -691,6 +691,16 @@ block stopping the transient at each read and moving the level. KLU stalled thes
 time step at a clock edge, so they run the default solver. Corners of the level sources that fell a few fs
 from the clocks' own corners also slowed the run, so the sources use the clocks' rounded edge.
 
+A search at code c covers 8c +- (10 + 2|c|) mV. When its decisions all agree, the trip lies beyond one end of
+that range. If that end faces zero, the trip run is repeated with the search's range mirrored about zero
+(-8c mV, with the same span and stir), and the searches that found their trips keep the first run's values.
+A trim DAC that moves the threshold the wrong way is measured that way and reaches the model as a falling
+table, and the logic's offset calibration must then flag it. A trip beyond its expected shift, or between the
+two ranges (a dead bit, for example), still ends the block runs. A single range of 0 +- (10 + 10|c|) mV for
+every search also measured a reversed DAC, but it moved some normal bit weights by 1 to 2.4 mV in a model bench
+run at tt (schematic), +1 giving 6.61 against 7.85 mV. Its stir grows with the range, up to 660 mV at full scale, so the normal searches keep
+their own range and the mirrored one is run only when needed.
+
 ### DAC shift above the sum of its bit weights
 
 At ff the +31 code shifted the even +h1 slicer by 238.9 mV and the even edge slicer by 243.5 mV, against
@@ -700,8 +710,10 @@ phase (252.0 against 259.2 mV at +31 at tt). A table of summed weights missed th
 more than a code step. A square term that met the mean at +-31 still missed the measured +-24 by 10 to 12 mV
 at ss and ff (1.2 to 1.5 code steps) in a CI run, which ended the lane and model benches there. Each sign's
 table now runs through the mean shift of every measured code (the bit weights, +-15, +-24 and +-31), linear
-between them, so it meets each measured code exactly and no consistency check between codes remains. One table
-serves all six slicers in the model, so the spread of about 3% between the DACs is left out of it.
+between them, so it meets each measured code exactly and no consistency check between codes remains. The table
+keeps the direction that the circuit gives, so a falling or folded table reaches the model as measured, and
+only a missing or non-finite shift fails. One table serves all six slicers in the model, so the spread of
+about 3% between the DACs is left out of it.
 
 The DACs also shift each other's steps through the shared bias line. At ff the edge slicer's +31 shift rose
 from 243.5 to 269.7 mV, and the even +h1 slicer's fell from 238.9 to 234.2 mV, when the two -h1 slicers sat at
