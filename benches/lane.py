@@ -219,17 +219,25 @@ def model_bench(corner):
         blocks, params = blocks_and_params(corner)
         binary = build_job.result()
 
-    # each scenario runs even when one before it failed, and any failure fails the bench
+    # Each scenario runs even when one before it failed. A logic that does not train is a result, not a
+    # failed run, so train_us takes the bench's limit and fails its row, and wake and ber print nothing.
     results = {}
     failed = {}
+    untrained = {}
     for name in ("train", "wake", "ber"):
         try:
             results[name] = model_run.SCENARIOS[name](params, folder, binary)
+        except model_run.NotTrained as error:
+            log(f"{name}: the logic did not train: {error}")
+            untrained[name] = error
         except measure.MeasurementError as error:
             log(f"{name} failed: {error}")
             failed[name] = str(error)
 
     print_blocks(blocks)
+    if "train" in untrained:
+        log(f"train_us is the bench's limit of {untrained['train'].limit_us:.0f} us, because the logic did not train")
+        print(f"train_us = {untrained['train'].limit_us:.2f}")
     if "train" in results:
         figures = results["train"]
         print(f"train_us = {figures['train_us']:.2f}")
@@ -250,6 +258,8 @@ def model_bench(corner):
     if failed:
         raise SystemExit(f"lane: model scenarios failed: {', '.join(failed)}\n"
                          + "\n".join(f"lane: {name}: {reason}" for name, reason in failed.items()))
+    if untrained:
+        log(f"the logic did not train in {', '.join(untrained)}: {next(iter(untrained.values()))}")
 
 
 # lane

@@ -27,6 +27,14 @@ EYE_BITS = 20000
 RUN_TIMEOUT_S = 1800
 
 
+class NotTrained(MeasurementError):
+    """The bench ran to its end, and the logic did not train within the bench's limit."""
+
+    def __init__(self, message, limit_us):
+        super().__init__(message)
+        self.limit_us = limit_us
+
+
 def log(message):
     sys.stdout.write(f"model_run: {message}\n")
     sys.stdout.flush()
@@ -71,7 +79,12 @@ def parse(text, names):
         raise MeasurementError("bench printed no model_failures line")
     if figures["model_failures"] != 0:
         failed = [line for line in text.splitlines() if "FAIL" in line]
-        raise MeasurementError(f"bench reported {int(figures['model_failures'])} failures: " + "; ".join(failed[:5]))
+        message = f"bench reported {int(figures['model_failures'])} failures: " + "; ".join(failed[:5])
+        if figures.get("trained") == 0:
+            if "train_limit_us" not in figures:
+                raise MeasurementError(f"{message}; the bench printed no train_limit_us")
+            raise NotTrained(message, figures["train_limit_us"])
+        raise MeasurementError(message)
     missing = [name for name in names if name not in figures]
     if missing:
         raise MeasurementError(f"bench printed no {', '.join(missing)}")

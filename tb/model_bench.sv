@@ -202,10 +202,15 @@ module model_bench;
                           trim_value(logic_codes[6]), trim_value(logic_codes[7]))});
         else
           fail($sformatf("training fault code %0d %.2f us after reset", int'(dut.fault_code), now_us() - RELEASE_US));
-        return;
+        break;
       end
     end
-    if (!done) fail($sformatf("not trained %.0f us after reset, state %0d", TRAIN_LIMIT_US, int'(dut.state)));
+    if (!done) begin
+      if (int'(dut.state) != FAULT_STATE)
+        fail($sformatf("not trained %.0f us after reset, state %0d", TRAIN_LIMIT_US, int'(dut.state)));
+      $display("trained = 0");
+      $display("train_limit_us = %.0f", TRAIN_LIMIT_US);
+    end
   endtask
 
   // Cold training, judged from reset release to clean data

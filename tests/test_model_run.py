@@ -27,6 +27,24 @@ def test_parse_fails_on_a_failed_bench():
         model_run.parse(case("model_bench_failed.txt"), ["wake_us"])
 
 
+def test_parse_tells_a_logic_that_did_not_train():
+    text = case("model_bench_untrained.txt")
+    with pytest.raises(model_run.NotTrained, match="calibration fault 9.66 us") as caught:
+        model_run.parse(text, ["train_us"])
+    assert caught.value.limit_us == pytest.approx(200.0)
+    # without the limit it is a plain failure
+    text = text.replace("train_limit_us = 200\n", "")
+    with pytest.raises(MeasurementError, match="no train_limit_us") as caught:
+        model_run.parse(text, ["train_us"])
+    assert not isinstance(caught.value, model_run.NotTrained)
+
+
+def test_failed_bench_that_trained_is_not_taken_as_untrained():
+    with pytest.raises(MeasurementError) as caught:
+        model_run.parse(case("model_bench_failed.txt"), ["wake_us"])
+    assert not isinstance(caught.value, model_run.NotTrained)
+
+
 def test_parse_fails_on_a_garbled_figure():
     with pytest.raises(MeasurementError, match="train_us"):
         model_run.parse(case("model_bench_garbled.txt"), ["train_us"])
@@ -108,5 +126,7 @@ def test_training_stops_at_the_calibration_fault_of_a_reversed_dac(tmp_path):
     path = tmp_path / "reversed.txt"
     model_params.write(path, {**params, "dac_mv": -params["dac_mv"]}, "typical set with its DAC table negated")
     binary = model_run.build(str(tmp_path), simulator="icarus")
-    with pytest.raises(MeasurementError, match="calibration fault .* slicer faults 0x3f beyond the DAC's reach"):
+    with pytest.raises(model_run.NotTrained, match="calibration fault .* slicer faults 0x3f beyond the DAC's reach") \
+            as caught:
         model_run.run_scenario(binary, str(path), "train", str(tmp_path), ["train_us"], ppm=1000.0)
+    assert caught.value.limit_us == pytest.approx(200.0)
