@@ -139,7 +139,7 @@ this 8-core machine while other runs shared it.
 | bench | runs in a sign-off | CPU a run | peak memory |
 | --- | --- | --- | --- |
 | lane (block runs and the whole transistor lane) | 3 | 45 to 50 min (lane deck 16 min, interpolator tables 11 min) | 3.6 GB |
-| model (block runs, Verilator build, train, wake, ber) | 3 | about 25 min (1520 CPU s at tt, interpolator tables 11 min) | 2.3 GB |
+| model (block runs, Verilator build, train, wake, ber) | 3, and 3 for the model circuit fault | about 25 min (1520 CPU s at tt, interpolator tables 11 min), and 2480 CPU s at tt for the fault | 2.3 GB |
 | offset | 30 samples | 5.5 to 8.5 min | 0.7 GB |
 | pi | 3 | 10 to 12 min | 2.3 GB |
 | pi_glitch | 3 | 24 to 29 min | 1.2 GB |
@@ -236,6 +236,10 @@ six trims to the corner's whole transistor lane. The two benches share no files.
 | trip_mv | the six slicers on one bias block at code 0, each trip found by successive approximation |
 | dac_mv | mean trips at the bit weights +-1 to +-16 and at +-15, +-24 and +-31, linear between the measured codes of each sign, in the direction the circuit gives |
 | noise_mv | .noise of the slicer biased as in its integration, from 1/(0.7 ms) to 1/(2 T_int) |
+
+A model bench run in which the logic does not train (a calibration fault, or no training within 200 us) prints
+train_us as that 200 us limit, so the train row fails on its value, and prints no wake or ber figures. Any
+other failed scenario fails the bench run.
 
 `make train` trains the logic from cold on the model at +1000 ppm with the parameter file of the last model
 bench run at tt, prints the sequence with its times and draws doc/figures/training_tt.png. `make wake` runs

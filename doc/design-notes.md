@@ -698,8 +698,24 @@ A trim DAC that moves the threshold the wrong way is measured that way and reach
 table, and the logic's offset calibration must then flag it. A trip beyond its expected shift, or between the
 two ranges (a dead bit, for example), still ends the block runs. A single range of 0 +- (10 + 10|c|) mV for
 every search also measured a reversed DAC, but it moved some normal bit weights by 1 to 2.4 mV in a model bench
-run at tt (schematic), +1 giving 6.61 against 7.85 mV. Its stir grows with the range, up to 660 mV at full scale, so the normal searches keep
-their own range and the mirrored one is run only when needed.
+run at tt (schematic), +1 giving 6.61 against 7.85 mV. Its stir grows with the range, up to 660 mV at full
+scale, so the normal searches keep their own range and the mirrored one is run only when needed. With the
+mirrored search in place, the unpatched model bench at tt (`signoff sim`, schematic) wrote a parameter file
+equal in every value to that of the CI run of ef09119, with train_us 52.42 us.
+
+### Trim DAC with its sign swapped
+
+The model's circuit fault (tests/faults/fault_circuit_model.patch, applied to a copy) exchanges the inputs
+code5 and sign_b of the two enable NANDs in every bit of the trim DAC, so a positive code lowers the threshold.
+Every search at a nonzero code then ran against the end of its range that faces zero, and 18 searches ran
+again in their mirrored range. In the model bench at tt (`signoff sim` of the patched copy, schematic) the
+shifts came out close to the normal ones with the sign reversed: +1 gave -5.62 mV (7.85 normally), +16
+-134.31 mV (135.14) and +31 -250.20 and -257.10 mV (251.99 and 259.15). The trips at code 0 did not move. The
+model took the falling table, and the logic's offset calibration walked all six trims to full scale and
+flagged every slicer 9.66 us after reset. The bench stops training at the fault and prints train_us as its
+200 us limit, so the train row fails on its value. That run took 31 min on a shared machine and 2480 CPU s,
+against 1680 CPU s for the unpatched bench, because the three mirrored trip runs added about 850 CPU s. Before
+the mirrored search, the block runs ended at the first trip search, and the logic never saw the fault.
 
 ### DAC shift above the sum of its bit weights
 
