@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from scripts import model_run, sv_build
+from scripts import model_params, model_run, sv_build
 from scripts.measure import MeasurementError
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -25,6 +25,24 @@ def test_parse_reads_the_figures():
 def test_parse_fails_on_a_failed_bench():
     with pytest.raises(MeasurementError, match="1 failures"):
         model_run.parse(case("model_bench_failed.txt"), ["wake_us"])
+
+
+def test_parse_tells_a_logic_that_did_not_train():
+    text = case("model_bench_untrained.txt")
+    with pytest.raises(model_run.NotTrained, match="calibration fault 9.66 us") as caught:
+        model_run.parse(text, ["train_us"])
+    assert caught.value.limit_us == pytest.approx(200.0)
+    # without the limit it is a plain failure
+    text = text.replace("train_limit_us = 200\n", "")
+    with pytest.raises(MeasurementError, match="no train_limit_us") as caught:
+        model_run.parse(text, ["train_us"])
+    assert not isinstance(caught.value, model_run.NotTrained)
+
+
+def test_failed_bench_that_trained_is_not_taken_as_untrained():
+    with pytest.raises(MeasurementError) as caught:
+        model_run.parse(case("model_bench_failed.txt"), ["wake_us"])
+    assert not isinstance(caught.value, model_run.NotTrained)
 
 
 def test_parse_fails_on_a_garbled_figure():
@@ -98,3 +116,17 @@ def test_unknown_simulator_and_missing_source_fail(tmp_path):
         sv_build.build_command("top", ["a.sv"], "/tmp/build", simulator="nokit")
     with pytest.raises(sv_build.BuildError, match="missing source"):
         sv_build.build("top", [str(tmp_path / "none.sv")], str(tmp_path / "build"))
+
+
+# training on a reversed DAC
+
+def test_training_stops_at_the_calibration_fault_of_a_reversed_dac(tmp_path):
+    print("training on the typical set with its DAC table negated (Icarus)")
+    params = model_params.typical()
+    path = tmp_path / "reversed.txt"
+    model_params.write(path, {**params, "dac_mv": -params["dac_mv"]}, "typical set with its DAC table negated")
+    binary = model_run.build(str(tmp_path), simulator="icarus")
+    with pytest.raises(model_run.NotTrained, match="calibration fault .* slicer faults 0x3f beyond the DAC's reach") \
+            as caught:
+        model_run.run_scenario(binary, str(path), "train", str(tmp_path), ["train_us"], ppm=1000.0)
+    assert caught.value.limit_us == pytest.approx(200.0)
