@@ -142,15 +142,20 @@ this 8-core machine while other runs shared it.
 | model (block runs, Verilator build, train, wake, ber) | 3, and 3 for the model circuit fault | about 25 min (1520 CPU s at tt, interpolator tables 11 min), and 2480 CPU s at tt for the fault | 2.3 GB |
 | offset | 30 samples | 5.5 to 8.5 min | 0.7 GB |
 | pi | 3 | 10 to 12 min | 2.3 GB |
-| pi_glitch | 3 | 24 to 29 min | 1.2 GB |
+| pi_glitch | none, as no row binds it (`signoff sim` at each corner) | 24 to 29 min | 1.2 GB |
 | slicer_path | 2, and 1 for the circuit fault | 6 min | 0.7 GB |
-| logic (Verilator build 2.5 to 3.5 min, twelve cases 26 s) | 1, and 1 for the logic fault | 3 min | 0.9 GB |
+| logic (Verilator build 2.5 to 3.5 min, thirteen cases 33 s) | 1, and 1 for the logic fault | 3 min | 0.9 GB |
 | reset, channel | 1 each | under 1 min | |
 
 The whole CI run took 4431 s on 8 cores (spec group 4059 s, faults 341 s), against the 30 minutes that CI aims at.
 
 A sign-off run can hold three lane decks (3.6 GB each) beside the pi and model interpolator runs (2.2 to 2.3 GB each), close to the machine's 23 GB. In the CI run of ef09119, with other simulations sharing the machine, the kernel killed the ff lane deck for memory, so that run ended without the ff lane figures. Run nothing else beside a sign-off run.
 The offset samples and the lane's interpolator tables cost the most.
+
+The lane and model benches make the same block runs at a corner (pulse, interpolator tables, aperture, trips,
+integration and noise). The first bench to reach one of these decks runs it, and the other waits for it and
+copies its folder, so each deck runs once a corner. In `signoff sim signoff/rx.toml model lane --corner tt -j 2`
+each bench ran about half of them, and both printed the figures of the CI run of ef09119 at tt.
 
 ## Logic
 
