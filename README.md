@@ -144,7 +144,7 @@ this 8-core machine while other runs shared it.
 | pi | 3 | 10 to 12 min | 2.3 GB |
 | pi_glitch | none, as no row binds it (`signoff sim` at each corner) | 24 to 29 min | 1.2 GB |
 | slicer_path | 2, and 1 for the circuit fault | 6 min | 0.7 GB |
-| logic (Verilator build 2.5 to 3.5 min, thirteen cases 33 s) | 1, and 1 for the logic fault | 3 min | 0.9 GB |
+| logic (Verilator build 2.5 to 3.5 min, thirteen cases 35 s) | 1, and 1 for the logic fault | 3 min | 0.9 GB |
 | reset, channel | 1 each | under 1 min | |
 
 The whole CI run took 4431 s on 8 cores (spec group 4059 s, faults 341 s), against the 30 minutes that CI aims at.
