@@ -30,6 +30,13 @@ COARSE_STEP_PS = 48.0
 # sampling instant and the register takes every step.
 HOLD_PS = 1050.0
 
+# hold after a step in the dense window
+# A late step is loaded at the next instant, and the output edge right after that load still belongs to the
+# older code. The next step must come at least 156 ps after that load to keep such steps, and the slot they
+# leave empty, out of the 100 ps window, because the instants of 47 and 48 (63 and 0) lie 36 ps apart.
+# 1170 ps leaves 14 ps for edges that a load disturbs.
+LONG_HOLD_PS = 1170.0
+
 
 def log(message):
     sys.stdout.write(f"pi_glitch_codes: {message}\n")
@@ -65,27 +72,48 @@ def next_time(earliest, code, skew):
     return offset + math.ceil((earliest - offset) / PERIOD_PS) * PERIOD_PS
 
 
-def sweep(time, lower, upper):
-    """Steps that alternate across one boundary, each direction once at every target skew.
+def skew_ps(time, code):
+    """Time after the nearest predicted sampling instant of code, in ps, within half a period either side."""
+    return (time - sample_ps(code) + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
 
-    Each step takes, from the targets its direction has left, the one after which the next step can come
-    soonest, and the sooner of two such. The sweep starts and ends on the lower code.
+
+def hold_ps(time, code):
+    """Shortest hold after a step at time away from code, the code in force until then."""
+    low, high = WINDOW_PS
+    return LONG_HOLD_PS if low - 1e-6 <= skew_ps(time, code) <= high + 1e-6 else HOLD_PS
+
+
+def sweep(time, hold, lower, upper):
+    """Steps that alternate across one boundary, each direction once at every target skew, and the hold
+    that the last of them needs.
+
+    The sweep begins at least hold after time. Each step takes, from the targets its direction has left,
+    the one after which the next step can come soonest, and the sooner of two such. The first step of each
+    direction takes a target outside the dense window. The sweep starts and ends on the lower code.
     """
     left = {lower: list(targets()), upper: list(targets())}
+    low, high = WINDOW_PS
     code, steps = lower, []
     while left[lower] or left[upper]:
         after = upper if code == lower else lower
         best = None
         for index, skew in enumerate(left[code]):
-            first = next_time(time + HOLD_PS, code, skew)
-            second = min((next_time(first + HOLD_PS, after, other) for other in left[after]), default=first)
+            # keep the first step of each direction out of the dense window
+            # At ss an output edge of 31 set after 30 lies 12 ps early against those set after 32, more than
+            # two periods after the load, so a first step near the instant was measured 12 ps off its slot.
+            if len(steps) < 2 and low <= skew <= high:
+                continue
+            first = next_time(time + hold, code, skew)
+            wait = hold_ps(first, code)
+            second = min((next_time(first + wait, after, other) for other in left[after]), default=first)
             if best is None or (second, first) < best[:2]:
                 best = (second, first, index)
+        hold = hold_ps(best[1], code)
         time = best[1]
         left[code].pop(best[2])
         code = after
         steps.append((time, code))
-    return steps
+    return steps, hold
 
 
 def schedule():
@@ -96,33 +124,40 @@ def schedule():
     """
     code = BOUNDARIES[0][0] - 2
     steps = [(0.0, code)]
-    time = START_PS - HOLD_PS
+    time, hold = START_PS - HOLD_PS, HOLD_PS
     for lower, upper in BOUNDARIES:
         # count up to the boundary's lower code
         while code != lower:
-            time += HOLD_PS
+            time += hold
+            hold = hold_ps(time, code)
             code = (code + 1) % CODES
             steps.append((time, code))
 
         # alternate across the boundary
-        swept = sweep(time, lower, upper)
+        swept, hold = sweep(time, hold, lower, upper)
         steps += swept
         time = swept[-1][0]
 
     # leave the wrap on its upper code
-    steps.append((time + HOLD_PS, BOUNDARIES[-1][1]))
+    steps.append((time + hold, BOUNDARIES[-1][1]))
     return steps
 
 
 def check(steps):
-    """Fail unless every step moves one code, changes one Gray bit and holds the code it leaves long enough."""
-    for (start, before), (end, after) in zip(steps, steps[1:]):
+    """Fail unless every step moves one code, changes one Gray bit and holds the code it leaves long enough.
+
+    A code entered by a step in the dense window is held LONG_HOLD_PS, every other code HOLD_PS.
+    """
+    for (start, before), (end, after), previous in zip(steps, steps[1:], [None] + steps[:-1]):
         if (after - before) % CODES not in (1, CODES - 1):
             raise ValueError(f"step {before} to {after} is not one code")
         if bin(gray(before) ^ gray(after)).count("1") != 1:
             raise ValueError(f"step {before} to {after} changes more than one Gray bit")
-        if start > 0 and end - start < HOLD_PS - 1e-6:
-            raise ValueError(f"code {before} is held {end - start:.1f} ps, less than {HOLD_PS:.0f} ps")
+        if previous is None:
+            continue
+        shortest = hold_ps(start, previous[1])
+        if end - start < shortest - 1e-6:
+            raise ValueError(f"code {before} is held {end - start:.1f} ps, less than {shortest:.0f} ps")
 
 
 def bit_points(steps, bit, encode, vdd="{vdd}"):

@@ -358,6 +358,23 @@ def edge_skews(step_times, held, taken, edges, reference_edge, delays, period_ps
     return skews, waited == 0
 
 
+def nearest_skews(step_times, taken, edges):
+    """Time of each taken step after the nearest output edge in the record, in ps, and whether that edge took it.
+
+    Unlike edge_skews, this takes the edge as it came, so a step shortly after a load is placed against the
+    edge that the older code still set, about one code away from the typical edge of the code in force.
+    """
+    taken = np.asarray(taken, dtype=float)
+    keep = np.isfinite(taken)
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(step_times, dtype=float)[keep]
+    nearest = nearest_edges(edges, times)
+    waited = nearest_edges(edges, taken[keep]) - nearest
+    if np.any((waited != 0) & (waited != 1)):
+        raise MeasurementError("a code step was taken neither by its nearest output edge nor by the next one")
+    return (times - edges[nearest]) * 1e12, waited == 0
+
+
 def nearest_edges(edges, times):
     """Index of the edge nearest to each time."""
     index = np.clip(np.searchsorted(edges, times), 1, edges.size - 1)
@@ -390,7 +407,12 @@ def sweep_steps(skews, first, period_ps, window_ps=EDGE_WINDOW_PS):
 
 
 def edge_steps(waves, level, period_ps):
-    """Sampling instant, step across it, largest step near it and untaken steps, for each tested code step."""
+    """Figures of each tested code step.
+
+    Each entry holds, against the register edge of the code in force, the sampling instant, the step across
+    it, the largest step near it and the counts of taken and untaken steps, and then, against the nearest
+    output edge, the sampling instant and the largest step near it.
+    """
     time = waves["time"]
     ports = code_steps(time, [waves[f"port{bit}"] for bit in range(BITS - 1, -1, -1)], level)
     loads = code_steps(time, [waves[f"register{bit}"] for bit in range(BITS - 1, -1, -1)], level)
@@ -414,16 +436,25 @@ def edge_steps(waves, level, period_ps):
             skews, first = edge_skews(ports[0][chosen], ports[1][chosen], taken[chosen], edges,
                                       reference_edges[0], delays, period_ps)
             untaken = int(np.sum(np.isnan(taken[chosen])))
-            results[pair] = (*sweep_steps(skews, first, period_ps), skews.size, untaken)
+            register = sweep_steps(skews, first, period_ps)
+
+            # the same steps against the output edge nearest to each
+            skews, first = nearest_skews(ports[0][chosen], taken[chosen], edges)
+            nearest = sweep_steps(skews, first, period_ps)
+            results[pair] = (*register, skews.size, untaken, nearest[0], nearest[2])
     return results
 
 
-def largest_edge_step(results):
-    """Largest step near the sampling instant over all tested code steps, and the code step that has it."""
+def largest_edge_step(results, column=2):
+    """Largest step near the sampling instant over all tested code steps, and the code step that has it.
+
+    column 2 holds the step against the register edge of the code in force, column 6 the step against the
+    nearest output edge.
+    """
     if not results:
         raise MeasurementError("no tested code steps")
-    pair = max(results, key=lambda key: results[key][2])
-    return results[pair][2], pair
+    pair = max(results, key=lambda key: results[key][column])
+    return results[pair][column], pair
 
 
 def runts_main(folder):
@@ -452,17 +483,27 @@ def runts_main(folder):
         total += narrow.size + faults
     print(f"runts = {total}")
 
-    # place each tested code step against the register edge that took it
+    # place each tested code step against the register edge and the nearest output edge
     results = edge_steps(waves, level, period_ps)
-    for (before, after), (instant, across, step, count, untaken) in results.items():
+    for (before, after), (instant, across, step, count, untaken, nearest_instant, nearest_step) in results.items():
         print(f"pi_table: {before} to {after}, {count} steps taken and {untaken} never taken, register samples "
               f"{-instant:.1f} ps before its edge, steps {across:.1f} ps across it and at most {step:.1f} ps "
               f"within {EDGE_WINDOW_PS:.0f} ps")
+        print(f"pi_table: {before} to {after} against the nearest output edge, register samples "
+              f"{-nearest_instant:.1f} ps before it and steps at most {nearest_step:.1f} ps within "
+              f"{EDGE_WINDOW_PS:.0f} ps")
     step, (before, after) = largest_edge_step(results)
+    nearest_step, (nearest_before, nearest_after) = largest_edge_step(results, column=6)
     print(f"edge_step_ps = {step:.1f}")
+    print(f"nearest_edge_step_ps = {nearest_step:.1f}")
+
+    # fail on either figure once both are printed
     if step > LARGEST_EDGE_STEP_PS:
         raise MeasurementError(f"the {before} to {after} steps are {step:.1f} ps apart near the register edge, "
                                f"more than {LARGEST_EDGE_STEP_PS:.0f} ps")
+    if nearest_step > LARGEST_EDGE_STEP_PS:
+        raise MeasurementError(f"the {nearest_before} to {nearest_after} steps are {nearest_step:.1f} ps apart "
+                               f"near the nearest output edge, more than {LARGEST_EDGE_STEP_PS:.0f} ps")
 
 
 def main(argv):

@@ -401,15 +401,72 @@ def test_skews_are_taken_against_the_moving_register_edge(monkeypatch):
     steps = alternate(15, 16, UP_SKEWS, DOWN_SKEWS)
     waves = register_record(steps, 4 + 4 * len(UP_SKEWS) + 4)
     results = pi_table.edge_steps(waves, VDD / 2, 1000.0)
-    instant, across, step, count, untaken = results[(15, 16)]
+    instant, across, step, count, untaken, nearest_instant, nearest_step = results[(15, 16)]
     # the register samples 150 ps ahead of its edge, the -10 and +10 steps straddle it, 35 ps is the widest
     assert instant == pytest.approx(-LEAD_PS, abs=1.0)
     assert across == pytest.approx(20.0, abs=1.0)
     assert step == pytest.approx(35.0, abs=1.0)
     assert (count, untaken) == (len(UP_SKEWS), 0)
-    instant, across, step, count, untaken = results[(16, 15)]
+    # every step comes two periods after a load, so the nearest edge is the edge of the code in force
+    assert nearest_instant == pytest.approx(-LEAD_PS, abs=1.0)
+    assert nearest_step == pytest.approx(35.0, abs=1.0)
+    instant, across, step, count, untaken, nearest_instant, nearest_step = results[(16, 15)]
     assert instant == pytest.approx(-LEAD_PS + 3.0, abs=1.0)
     assert step == pytest.approx(35.0, abs=1.0)
+    assert nearest_step == pytest.approx(35.0, abs=1.0)
+
+
+def follow_late(first, second, shift_ps):
+    """Steps first to second and back, where the back steps 50 to 150 ps after the instant follow a late load.
+
+    The back steps sit 20 ps apart from -130 to 150 ps against the instant of the code in force, then 300 to
+    420 ps. Those from 50 ps on come one period after a step to second taken 10 ps late, so the output edge
+    nearest to them is still set by first. Every other step comes two periods after the one before.
+    """
+    back = list(np.arange(-130.0, 151.0, 20.0)) + list(np.arange(300.0, 421.0, 20.0))
+    ahead = iter(np.arange(-150.0, 151.0, 20.0))
+    steps, period = [(0.0, first)], 4
+    for skew in back:
+        late = 40.0 < skew < 200.0
+        forth = 10.0 if late else next(ahead)
+        for held, after, offset, target in ((first, second, 0, forth), (second, first, 1 if late else 2, skew)):
+            instant = (period + offset) * 1000.0 + DELAY_PS + shift_ps * held - LEAD_PS + target
+            steps.append((instant * 1e-12, after))
+        period += 4
+    return steps, period + 4
+
+
+def test_steps_after_a_late_load_are_taken_against_the_older_edge(monkeypatch):
+    monkeypatch.setattr(pi_table, "BOUNDARIES", [(15, 16)])
+    for first, second, shift_ps in ((15, 16, SHIFT_PS), (16, 15, -SHIFT_PS)):
+        steps, periods = follow_late(first, second, shift_ps)
+        results = pi_table.edge_steps(register_record(steps, periods, shift_ps), VDD / 2, 1000.0)
+        instant, _, step, count, untaken, nearest_instant, nearest_step = results[(second, first)]
+        assert (count, untaken) == (22, 0)
+        assert instant == pytest.approx(-LEAD_PS, abs=1.0)
+        assert step == pytest.approx(20.0, abs=1.0)
+        # the back steps from 50 ps on move 18 ps later against the older edge, leaving 30 to 68 ps empty
+        assert nearest_instant == pytest.approx(-LEAD_PS, abs=1.0)
+        assert nearest_step == pytest.approx(20.0 + SHIFT_PS, abs=1.0)
+        assert results[(first, second)][2] == pytest.approx(20.0, abs=1.0)
+        assert results[(first, second)][6] == pytest.approx(20.0, abs=1.0)
+        assert pi_table.largest_edge_step(results, column=6) == (pytest.approx(38.0, abs=1.0), (second, first))
+        assert pi_table.largest_edge_step(results)[0] == pytest.approx(20.0, abs=1.0)
+
+
+def test_nearest_skews_known_answer():
+    edges = np.array([0.4, 1.4, 2.4, 3.4]) * 1e-9
+    steps = np.array([1.25, 2.3, 2.95]) * 1e-9
+    taken = np.array([1.45, 3.45, 3.45]) * 1e-9
+    skews, first = pi_table.nearest_skews(steps, taken, edges)
+    # 150, 100 and 450 ps ahead of the 1.4, 2.4 and 3.4 ns edges, and the second waits for the 3.4 ns edge
+    assert skews == pytest.approx([-150.0, -100.0, -450.0], abs=1e-6)
+    assert list(first) == [True, False, True]
+    # a step never taken is left out, and one taken two edges later fails
+    skews, first = pi_table.nearest_skews(steps, np.array([1.45e-9, np.nan, 3.45e-9]), edges)
+    assert skews == pytest.approx([-150.0, -450.0], abs=1e-6)
+    with pytest.raises(MeasurementError):
+        pi_table.nearest_skews(steps[:1], np.array([3.45e-9]), edges)
 
 
 def test_overtaken_step_is_counted_and_left_out(monkeypatch):
@@ -420,8 +477,8 @@ def test_overtaken_step_is_counted_and_left_out(monkeypatch):
     steps += [((held + 200.0) * 1e-12, 16), ((held + 800.0) * 1e-12, 15)]
     waves = register_record(steps, 78)
     results = pi_table.edge_steps(waves, VDD / 2, 1000.0)
-    assert results[(15, 16)][3:] == (len(UP_SKEWS), 1)
-    assert results[(16, 15)][3:] == (len(UP_SKEWS), 1)
+    assert results[(15, 16)][3:5] == (len(UP_SKEWS), 1)
+    assert results[(16, 15)][3:5] == (len(UP_SKEWS), 1)
 
 
 def test_sweep_steps_known_answer_and_factor_of_two():
@@ -454,10 +511,14 @@ def test_edge_delays_follow_the_held_code_and_ignore_a_moved_edge():
 
 def test_largest_edge_step_in_either_order():
     for first, second in ((12.0, 31.0), (31.0, 12.0)):
-        results = {(15, 16): (-150.0, 10.0, first, 40, 0), (16, 15): (-140.0, 10.0, second, 40, 0)}
+        results = {(15, 16): (-150.0, 10.0, first, 40, 0, -150.0, second + 5.0),
+                   (16, 15): (-140.0, 10.0, second, 40, 0, -140.0, first + 5.0)}
         step, pair = pi_table.largest_edge_step(results)
         assert step == 31.0
         assert pair == ((15, 16) if first > second else (16, 15))
+        step, pair = pi_table.largest_edge_step(results, column=6)
+        assert step == 36.0
+        assert pair == ((16, 15) if first > second else (15, 16))
 
 
 def test_bad_step_records_fail(monkeypatch):
@@ -502,8 +563,24 @@ def test_runts_main_prints_the_edge_step(tmp_path, monkeypatch, capsys):
         np.savetxt(tmp_path / pi_table.GLITCH_WAVES, table, header=" ".join(["time", *names]), comments=" ")
         assert pi_table.main(["pi_table.py", "runts"]) == status
         printed = capsys.readouterr().out
-        assert float(printed.split("edge_step_ps = ")[1].split()[0]) == pytest.approx(figure, abs=1.0)
+        assert float(printed.split("\nedge_step_ps = ")[1].split()[0]) == pytest.approx(figure, abs=1.0)
+        assert float(printed.split("nearest_edge_step_ps = ")[1].split()[0]) == pytest.approx(figure, abs=1.0)
         assert "runts = 0" in printed
+
+
+def test_runts_main_fails_on_the_nearest_edge_step(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(pi_table, "BOUNDARIES", [(15, 16)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    names = ["reference", "output", "output_b", "supply", *PORTS, *HELD]
+    steps, periods = follow_late(15, 16, SHIFT_PS)
+    waves = register_record(steps, periods)
+    table = np.column_stack([waves["time"]] + [waves[name] for name in names])
+    np.savetxt(tmp_path / pi_table.GLITCH_WAVES, table, header=" ".join(["time", *names]), comments=" ")
+    assert pi_table.main(["pi_table.py", "runts"]) == 1
+    captured = capsys.readouterr()
+    assert float(captured.out.split("\nedge_step_ps = ")[1].split()[0]) == pytest.approx(20.0, abs=1.0)
+    assert float(captured.out.split("nearest_edge_step_ps = ")[1].split()[0]) == pytest.approx(38.0, abs=1.0)
+    assert "16 to 15 steps are" in captured.err
 
 
 # glitch bench code steps
@@ -542,6 +619,39 @@ def test_glitch_step_check_rejects_bad_steps():
         pi_glitch_codes.check([(0.0, 63), (5000.0, 0), (7000.0, 2)])
     with pytest.raises(ValueError):
         pi_glitch_codes.check([(0.0, 31), (5000.0, 32), (5900.0, 31)])
+
+
+def test_glitch_steps_in_the_dense_window_hold_longer():
+    instant = pi_glitch_codes.sample_ps(31) + 5000.0
+    # a step 40 ps after the predicted instant of 31, both window edges, and steps outside the window
+    assert pi_glitch_codes.hold_ps(instant + 40.0, 31) == 1170.0
+    assert pi_glitch_codes.hold_ps(instant - 250.0, 31) == 1170.0
+    assert pi_glitch_codes.hold_ps(instant + 250.0, 31) == 1170.0
+    assert pi_glitch_codes.hold_ps(instant - 260.0, 31) == 1050.0
+    assert pi_glitch_codes.hold_ps(instant + 400.0, 31) == 1050.0
+    assert pi_glitch_codes.hold_ps(instant + 1040.0, 31) == 1170.0
+    pi_glitch_codes.check([(0.0, 31), (instant + 40.0, 32), (instant + 1210.0, 31), (instant + 2500.0, 32)])
+    pi_glitch_codes.check([(0.0, 31), (instant + 400.0, 32), (instant + 1450.0, 31), (instant + 2700.0, 32)])
+    # 1100 ps after a step in the window is too short, and so is 1050 ps
+    with pytest.raises(ValueError):
+        pi_glitch_codes.check([(0.0, 31), (instant + 40.0, 32), (instant + 1140.0, 31)])
+    with pytest.raises(ValueError):
+        pi_glitch_codes.check([(0.0, 31), (instant - 240.0, 32), (instant + 810.0, 31)])
+
+
+def test_glitch_sweeps_begin_outside_the_dense_window():
+    steps = pi_glitch_codes.schedule()
+    low, high = pi_glitch_codes.WINDOW_PS
+    for lower, upper in pi_glitch_codes.BOUNDARIES:
+        index = next(index for index in range(1, len(steps))
+                     if (steps[index - 1][1], steps[index][1]) == (lower, upper))
+        # the first step up and the first step down, each against the code in force
+        skews = [pi_glitch_codes.skew_ps(steps[index][0], lower), pi_glitch_codes.skew_ps(steps[index + 1][0], upper)]
+        assert steps[index + 1][1] == lower
+        assert all(skew < low or skew > high for skew in skews)
+    # the 31/32 sweep begins 295.5 ps after the predicted instant, on the first target past the window
+    index = next(index for index in range(1, len(steps)) if (steps[index - 1][1], steps[index][1]) == (31, 32))
+    assert pi_glitch_codes.skew_ps(steps[index][0], 31) == pytest.approx(295.45, abs=0.01)
 
 
 def test_glitch_deck_holds_the_generated_sources():
