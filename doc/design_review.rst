@@ -173,10 +173,11 @@ and their state are below.
      - high
      - The Gray conversion ahead of the interpolator register could load code 0 on a 31 to 32 step.
      - Gray code from the logic, registered as it is.
-     - pi_glitch, 0 runts at tt, ss and ff. Each direction of 15/16, 31/32, 47/48 and 63/0 steps 20 ps apart
-       within 100 ps of the register's sampling instant, against the register edge of the code in force
-       (edge_step_ps, and the bench fails above 25 ps). A copy with the old conversion and bit 5 late counted
-       95 at tt on this bench (27 on the first bench).
+     - pi_glitch, 0 runts at tt, ss and ff. Within 100 ps of the register's sampling instant, each direction
+       of 15/16, 31/32, 47/48 and 63/0 steps at most 20.1 ps apart against the register edge of the code in
+       force (edge_step_ps) and at most 22.0 ps apart against the nearest output edge
+       (nearest_edge_step_ps), and the bench fails above 25 ps on either. A copy with the old conversion and
+       bit 5 late counted 95 at tt on the 370.3 ns schedule (27 on the first bench).
    * - DR15
      - medium
      - The phase tables were measured with about half of the lane's clock load.

@@ -66,7 +66,8 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 | data / edge interpolator INL (degrees) | 3.08 / 3.54 | 3.26 / 3.08 | 4.59 / 4.55 | at most 15 | schematic, `signoff sim` pi |
 | smallest phase step, data / edge (degrees) | 4.48 / 3.92 | 4.29 / 4.39 | 3.50 / 2.46 | at least 0 | same |
 | interpolator runts in one-code Gray steps | 0 | 0 | 0 | | schematic, pi_glitch (45 minute limit) |
-| largest code step within 100 ps of the interpolator register's sampling instant (ps) | 20.0 | 20.0 | 20.1 | at most 25 (the bench fails above) | schematic, pi_glitch (tt and ss measured again on the runs' waveforms) |
+| largest code step within 100 ps of the interpolator register's sampling instant (ps) | 20.0 | 20.0 | 20.1 | at most 25 (the bench fails above) | schematic, `signoff sim` pi_glitch |
+| the same against the nearest output edge (ps) | 21.7 | 20.7 | 22.0 | at most 25 (the bench fails above) | same |
 | pad capacitance of termination and CTLE (fF) | 83.1 | 84.7 | 81.8 | plan at most 100 | schematic, `signoff sim` frontend_ac |
 | differential return loss at 1 GHz (dB) | -27.0 | -20.7 | -20.7 | | same |
 | CTLE peaking at 1 GHz over DC (dB) | 5.96 | 5.69 | 6.60 | | same |
@@ -142,7 +143,7 @@ this 8-core machine while other runs shared it.
 | model (block runs, Verilator build, train, wake, ber) | 3 | about 25 min (1520 CPU s at tt, interpolator tables 11 min) | 2.3 GB |
 | offset | 30 samples | 5.5 to 8.5 min | 0.7 GB |
 | pi | 3 | 10 to 12 min | 2.3 GB |
-| pi_glitch | 3 | 24 to 29 min | 1.2 GB |
+| pi_glitch | 3 | 25 to 30 min | 1.2 GB |
 | slicer_path | 2, and 1 for the circuit fault | 6 min | 0.7 GB |
 | logic (Verilator build 2.5 to 3.5 min, twelve cases 26 s) | 1, and 1 for the logic fault | 3 min | 0.9 GB |
 | reset, channel | 1 each | under 1 min | |

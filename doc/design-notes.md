@@ -338,43 +338,61 @@ first sampling instant after it. scripts/pi_glitch_codes.py predicts the samplin
 target skews against it. They are 20 ps apart within 250 ps of the prediction and 45.5 ps apart over the rest
 of the period. The sampling instants of the first bench lay 247 ps (ff) to 486 ps (ss) after the bench clock at
 code 0, so the dense targets reach at least 130 ps past the instant of every corner. Each step takes the
-target after which the next step can come soonest, and the run ends at 370.3 ns against 380.6 ns before.
+target after which the next step can come soonest.
 
 The deck saves the port and register bits. `pi_table.py runts` finds the register step that took each port
-step, and the register edge of the code in force at the median delay of the output edges that this code sets
-in the run. A step that this edge did not take came after its sampling instant. The script prints, for each
-tested code step, where the register samples and the largest step between skews within 100 ps either side of
-that instant, and it prints the worst of these as edge_step_ps. The bench fails when it exceeds 25 ps or when a
-tested code step is missing or never straddles the instant.
+step and places every taken step twice. The first placement is against the register edge of the code in force,
+at the median delay of the output edges that this code sets in the run, and the second is against the output
+edge nearest to the step in the record. The median leaves out the few edges that a step moves itself. A step
+that the edge did not take came after its sampling instant. For each tested code step the script prints, in
+both placements, where the register samples and the largest step between skews within 100 ps either side of
+that instant. The worst of these are edge_step_ps and nearest_edge_step_ps. The bench fails when either
+exceeds 25 ps or when a tested code step is missing or never straddles the instant.
 
-The tt and ss figures come from `pi_table.py runts` run again on the waveforms of those `signoff sim` runs
-after the measurement took its present form, and the ff figures from the bench run itself.
+### Steps after a late load
 
-| pi_glitch on this bench (schematic) | tt | ss | ff |
+The two placements differ for a step that follows a late one. A step that comes after its sampling instant is
+loaded at the next instant, and the output edge right after that load is still set by the older code, about
+one code away from the edges of the new one. With every code held 1050 ps (the 370.3 ns schedule), the steps
+that followed a late step lay 50 to 130 ps after the instant, and against the nearest edge they all moved by
+about one code. In the down direction (16 to 15, 32 to 31, 48 to 47 and 0 to 63) this left an empty slot in
+the window, and the largest steps against the nearest edge reached 39.2, 40.7 and 42.3 ps at tt, ss and ff. In
+the up direction the moved steps only crowded their neighbours. At ss the delays of 15 and 16 differ by under
+1 ps, and there the steps were moved instead by loads close to the instant, by up to 13 ps.
+
+A code entered by a step among the dense targets is now held 1170 ps, so a step that follows a late load comes
+at least 170 ps after that load. The instants of 47 and 48 (and of 63 and 0) lie 36 ps apart, so such a step
+lies at least 134 ps after the instant of its own code, and the slot 20 ps below it stays outside the window.
+A hold of 1100 ps would leave that slot at 44 ps, inside the window (computed, not run).
+
+The first runs with the longer hold (421.8 ns, `signoff sim` at tt and ss) read 20.0 and 21.7 ps at tt but
+33.9 ps on 31 to 32 and 28.9 ps on 63 to 0 at ss. In both, the step off its slot was the first of the sweep,
+which took a target 30 ps before the instant and followed the count-up step into the lower code. At ss the
+edges that 31 sets after 30 lie 12 to 14 ps early against those it sets after 32 (63 after 62, 7 to 9 ps).
+Holding the lower code a period longer before each sweep (425.8 ns, `signoff sim` at ss and ff) did not change
+this, and ss read 32.3 and 27.3 ps (ff 22.1 ps). The first step of each direction in a sweep now takes a
+target outside the dense window, and the run ends at 419.6 ns against 370.3 ns.
+
+| pi_glitch, 419.6 ns schedule (schematic) | tt | ss | ff |
 | --- | --- | --- | --- |
 | runts | 0 | 0 | 0 |
 | edge_step_ps | 20.0 | 20.0 | 20.1 |
-| register samples before its edge, by code step (ps) | 148 to 171 | 187 to 232 | 116 to 140 |
-| CPU / wall of `signoff sim`, this bench (s) | 1518 / 1610 | 1467 / 1551 | 1554 / 1581 |
+| nearest_edge_step_ps | 21.7 | 20.7 | 22.0 |
+| register samples before its edge, by code step (ps) | 148 to 171 | 188 to 232 | 116 to 140 |
+| CPU / wall of `signoff sim` (s) | 1597 / 1597 | 1482 / 1482 | 1777 / 1778 |
+| edge_step_ps / nearest_edge_step_ps, 370.3 ns schedule | 20.0 / 39.2 | 20.0 / 40.7 | 20.1 / 42.3 |
+| CPU / wall of `signoff sim`, 370.3 ns schedule (s) | 1518 / 1610 | 1467 / 1551 | 1554 / 1581 |
 | CPU / wall of `signoff sim`, first bench (s) | 1462 / 1486 | 1449 / 1699 | 1726 / 1971 |
 
-The runs shared the 8 cores with other work, which moved CPU times by more than the change of the deck. At tt
-this bench ran 26611 time points against 27695, at ss 26482 against 27610 and at ff 27231 against 28241.
+The 419.6 ns figures come from `signoff sim signoff/rx.toml pi_glitch` at each corner on the code of fee06d7.
+The 370.3 ns figures come from `pi_table.py runts` run again on the waveforms of the `signoff sim` runs of
+that schedule. The runs shared the 8 cores with other work, which moves CPU times by several percent.
 
-The median edge leaves out the few edges that a step moves itself. A step just after a sampling instant
-disturbs the register, and at ss the next edge moved by up to 13 ps. Against the loading edge itself the
-largest steps are 22.2, 33.7 and 23.4 ps at tt, ss and ff. A step that follows a step taken late also lies next to an edge that the
-older code still set, about one code from the edges of the code in force. Against that nearest edge the gaps
-on the late side of the instant reach 39.2, 40.7 and 42.3 ps at tt, ss and ff, 50 to 100 ps after the instant
-(the same waveforms, measured again). Holding
-each code 1100 ps after a step in the dense window would keep these steps clear of the window, but the schedule
-then ends at 392.2 ns (computed, not run), past the first bench's run time.
-
-A copy of the cell with the old binary-to-Gray conversion ahead of the register, driven on this bench with
-binary codes whose bit 5 switches 200 ps late (tests/faults/fault_gray_conversion.patch, applied to a copy and
-run once with `signoff sim` at tt), counted 95 runts: 25 narrow pulses and 39 missing, extra or off-period
-edges on theta, and 31 such edges on theta+180. Its step measurement stops there, because binary codes on the
-port are not the Gray steps that it looks for.
+A copy of the cell with the old binary-to-Gray conversion ahead of the register, driven on the 370.3 ns
+schedule with binary codes whose bit 5 switches 200 ps late (tests/faults/fault_gray_conversion.patch, applied
+to a copy and run once with `signoff sim` at tt), counted 95 runts: 25 narrow pulses and 39 missing, extra or
+off-period edges on theta, and 31 such edges on theta+180. Its step measurement stops there, because binary
+codes on the port are not the Gray steps that it looks for.
 
 ### Clock loads of the phase tables
 
