@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG = signoff/rx.toml
 
-.PHONY: lane model train wake check test signoff pending figures channel-plot eye-plot setup
+.PHONY: lane model train wake check test signoff pending figures channel-plot eye-plot setup crossed
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy matplotlib pytest
@@ -33,6 +33,16 @@ test: setup
 
 signoff:
 	signoff run $(CONFIG)
+
+# crossed corners, outside CI
+# Run one bench at a time, because the model bench already runs two ngspice decks at once. The offset
+# bench runs on its own, because --samples would also draw mismatch samples of the other benches.
+CROSSED_CORNERS ?= ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,sf,fs
+CROSSED_BENCHES ?= frontend_ac termination_precharge slicer_memory slicer_path pi model
+
+crossed: setup
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 1 --out build/crossed
+	signoff sim benches/crossed.toml offset --corner $(CROSSED_CORNERS) --samples 3 -j 1 --out build/crossed_offset
 
 pending:
 	@echo "Open items (signoff/pending):"

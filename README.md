@@ -59,10 +59,10 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 | CPU s a bit / peak memory of the lane deck (MB) | 7.76 / 3590 | 7.42 / 3589 | | | same |
 | lane with first-cut codes: errors, eye / eye without DFE (mV), energy (pJ) | 0, 263.4 / 187.9, 9.49 | 0, 277.4 / 189.8, 7.68 | 0, 263.8 / 219.3, 11.79 | | schematic, `signoff sim` lane before the handover of the logic's codes |
 | worst residual offset of six slicers after trim (mV) | 10.40 | 9.30 | 9.13 | at most 12 | schematic, offset bench, samples 1 to 10 |
-| slicer decision memory band (mV) | 0.04 | 0.04 | 0.12 | plan at most 2 | schematic, `signoff sim` slicer_memory |
-| 20 mV resolved into the selected output (ps) | | 498.7 | 288.9 | at most 750 at ss | schematic, `signoff sim` slicer_path |
-| mux-to-mux select delay (ps) | | 301.3 | 174.5 | at most 350 at ss | same |
-| hold margin of the selected output (ps) | | 224.0 | 120.4 | at least 0 at ff | same |
+| slicer decision memory band (mV) | 1.21 | 1.64 | 0.82 | plan at most 2 | schematic, `signoff sim` slicer_memory on 8a61125 |
+| 20 mV resolved into the selected output (ps) | | 560.8 | 311.3 | at most 750 at ss | schematic, `signoff sim` slicer_path on 8a61125 |
+| mux-to-mux select delay (ps) | | 301.4 | 174.5 | at most 350 at ss | same |
+| hold margin of the selected output (ps) | | 224.2 | 120.8 | at least 0 at ff | same |
 | data / edge interpolator INL (degrees) | 3.08 / 3.54 | 3.26 / 3.08 | 4.59 / 4.55 | at most 15 | schematic, `signoff sim` pi |
 | smallest phase step, data / edge (degrees) | 4.48 / 3.92 | 4.29 / 4.39 | 3.50 / 2.46 | at least 0 | same |
 | interpolator runts in one-code Gray steps | 0 | 0 | 0 | | schematic, pi_glitch (45 minute limit) |
@@ -129,7 +129,9 @@ make check           # the tests, the whole sign-off run, and the list of open i
 the whole transistor lane with one PRBS7 period after settling, and prints the errors, the bits compared, the
 edge errors, the eye at the CTLE output against the applied thresholds, the energy per bit, the codes and the
 lane deck's CPU time and memory. `make figures` redraws the channel loss plot and the eye plot from the last
-typical-corner lane run.
+typical-corner lane run. `make crossed` runs the block benches and the model bench at the crossed corners of
+process, supply, temperature and passives that the specification's ranges allow, outside CI. It takes most of a
+working day, and its results are in the design notes under Crossed corners.
 
 ### Run cost
 
