@@ -733,12 +733,12 @@ not the tracking state, so it is unchanged.
 
 ## Crossed corners
 
-The locked corners pair slow transistors with low supply, heat and high passives, and fast transistors with
-high supply, cold and low passives. The specification's ranges (1.71 to 1.89 V, -20 to 105 C, every process
-corner of the kit, res and cap high or low) allow the other pairings too. `make crossed` runs each block's
-shortest bench and the model bench at the corners below, outside CI. benches/crossed.toml includes the project's
-configuration and adds only these corners, so every row keeps its limit. The offset bench runs 3 fixed-seed
-samples a corner instead of the row's 10.
+The locked corners pair slow transistors with low supply, heat and high passives, and fast transistors with high
+supply, cold and low passives. The specification's ranges (1.71 to 1.89 V, -20 to 105 C, every process corner of
+the kit, res and cap high or low) allow the other pairings too. `make crossed` runs each block's shortest bench
+and the model bench at the corners below, outside CI. benches/crossed.toml includes the project's configuration
+and adds only these corners, so every row keeps its limit. The offset bench runs 3 fixed-seed samples a corner
+instead of the row's 10.
 
 | corner | process | supply (V) | temperature (C) | res and cap |
 | --- | --- | --- | --- | --- |
@@ -749,10 +749,10 @@ samples a corner instead of the row's 10.
 | sf | sf | 1.8 | 27 | typical |
 | fs | fs | 1.8 | 27 | typical |
 
-Every figure below comes from `signoff sim benches/crossed.toml BENCH --corner CORNER` on the schematic of
-8a61125 (the model bench's figures from the model with that corner's block runs). The slicer path holds no kit
-resistor or capacitor, so ss_rc_low and ff_rc_high repeat the locked ss and ff figures of slicer_path and
-slicer_memory exactly.
+Every figure below comes from `signoff sim benches/crossed.toml BENCH --corner CORNER` on the schematic of 8a61125
+(the model bench's figures from the model with that corner's block runs). The slicer path holds no kit resistor or
+capacitor, so ss_rc_low and ff_rc_high repeat the locked ss and ff figures of slicer_path and slicer_memory
+exactly.
 
 | bench | corner | figure | limit | result |
 | --- | --- | --- | --- | --- |
@@ -760,14 +760,20 @@ slicer_memory exactly.
 | slicer_path | ff_hot_low | resolve_ps / select_ps / hold_ps | at most 750 / at most 350 / at least 0 | 402.1 / 224.7 / 155.6, met |
 | slicer_path | ss_rc_low | resolve_ps / select_ps / hold_ps | at most 750 / at most 350 / at least 0 | 560.8 / 301.4 / 224.2, met |
 | slicer_path | ff_rc_high | resolve_ps / select_ps / hold_ps | at most 750 / at most 350 / at least 0 | 311.3 / 174.5 / 120.8, met |
+| slicer_path | sf | resolve_ps / select_ps / hold_ps | at most 750 / at most 350 / at least 0 | 386.0 / 228.8 / 162.7, met |
+| slicer_path | fs | resolve_ps / select_ps / hold_ps | at most 750 / at most 350 / at least 0 | 433.9 / 228.1 / 167.4, met |
 | pi | ss_cold | data / edge INL, data / edge smallest step (deg) | at most 15, at least 0 | 6.03 / 6.36, 3.35 / 2.94, met |
 | pi | ff_hot_low | data / edge INL, data / edge smallest step (deg) | at most 15, at least 0 | 1.25 / 1.65, 4.86 / 4.64, met |
 | pi | ss_rc_low | data / edge INL, data / edge smallest step (deg) | at most 15, at least 0 | 3.13 / 2.99, 4.29 / 4.39, met |
 | pi | ff_rc_high | data / edge INL, data / edge smallest step (deg) | at most 15, at least 0 | 4.89 / 4.71, 3.29 / 3.17, met |
+| pi | sf | data / edge INL, data / edge smallest step (deg) | at most 15, at least 0 | 4.72 / 5.38, 3.96 / 3.39, met |
+| pi | fs | data / edge INL, data / edge smallest step (deg) | at most 15, at least 0 | 2.53 / 2.86, 4.50 / 4.05, met |
 | offset | ss_cold | residual_mv, worst of samples 1 to 3 | at most 12 | 11.58 (6.27 to 11.58), met |
 | offset | ff_hot_low | residual_mv, worst of samples 1 to 3 | at most 12 | 9.47 (6.06 to 9.47), met |
 | offset | ss_rc_low | residual_mv, worst of samples 1 to 3 | at most 12 | 9.34 (7.22 to 9.34), met |
 | offset | ff_rc_high | residual_mv, worst of samples 1 to 3 | at most 12 | 7.13 (2.50 to 7.13), met |
+| offset | sf | residual_mv, worst of samples 1 to 3 | at most 12 | 9.25 (4.60 to 9.25), met |
+| offset | fs | residual_mv, worst of samples 1 to 3 | at most 12 | 10.37 (4.89 to 10.37), met |
 | model | ss_cold | train_us / wake_us / ber_errors in ber_bits | at most 100 / at most 2 / 0 in at least 1e6 | 64.15 / 0.052 / 0 in 1e6, met |
 | model | ff_hot_low | train_us / wake_us / ber_errors in ber_bits | at most 100 / at most 2 / 0 in at least 1e6 | 42.69 / 0.072 / 0 in 1e6, met |
 | model | ss_rc_low | train_us / wake_us / ber_errors in ber_bits | at most 100 / at most 2 / 0 in at least 1e6 | 39.40 / 0.042 / 0 in 1e6, met |
@@ -779,38 +785,38 @@ the slicer noise of each corner's .noise run (0.45 to 0.60 mV rms).
 No row binds frontend_ac, termination_precharge or slicer_memory. Their figures are given against the locked
 corners, which were run with `signoff sim signoff/rx.toml BENCH --corner tt` (ss, ff) on the same commit.
 
-| figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| CTLE gain at 1 GHz (dB) | 1.97 | 1.70 | 3.29 | 2.63 | -0.04 | -0.08 | 5.01 |
-| CTLE peaking at 1 GHz over DC (dB) | 5.96 | 5.69 | 6.60 | 6.21 | 5.13 | 4.47 | 7.63 |
-| pad capacitance of termination and CTLE (fF) | 83.1 | 84.7 | 81.8 | 85.3 | 80.2 | 81.3 | 86.0 |
-| differential return loss at 1 GHz (dB) | -27.0 | -20.7 | -20.7 | -22.8 | -22.9 | -22.7 | -22.6 |
-| termination, differential (ohm) | 99.96 | 117.05 | 84.69 | 111.48 | 88.87 | 88.55 | 111.89 |
-| input common mode settled from discharged coupling capacitors (us) | 4.81 | 5.35 | 4.32 | 5.11 | 4.59 | 4.65 | 5.10 |
-| slicer decision memory band (mV) | 1.21 | 1.64 | 0.82 | 2.27 | 0.59 | 1.64 | 0.82 |
+| figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| CTLE gain at 1 GHz (dB) | 1.97 | 1.70 | 3.29 | 2.63 | -0.04 | -0.08 | 5.01 | 2.07 | 1.85 |
+| CTLE peaking at 1 GHz over DC (dB) | 5.96 | 5.69 | 6.60 | 6.21 | 5.13 | 4.47 | 7.63 | 6.03 | 5.86 |
+| pad capacitance of termination and CTLE (fF) | 83.1 | 84.7 | 81.8 | 85.3 | 80.2 | 81.3 | 86.0 | 84.8 | 81.2 |
+| differential return loss at 1 GHz (dB) | -27.0 | -20.7 | -20.7 | -22.8 | -22.9 | -22.7 | -22.6 | -27.0 | -27.1 |
+| termination, differential (ohm) | 99.96 | 117.05 | 84.69 | 111.48 | 88.87 | 88.55 | 111.89 | 99.96 | 99.96 |
+| input common mode settled from discharged coupling capacitors (us) | 4.81 | 5.35 | 4.32 | 5.11 | 4.59 | 4.65 | 5.10 | 4.79 | 4.84 |
+| slicer decision memory band (mV) | 1.21 | 1.64 | 0.82 | 2.27 | 0.59 | 1.64 | 0.82 | 0.82 | 1.68 |
 
-CPU seconds of each `signoff sim` run, its ngspice and Verilator children included, on the 8-core machine
-shared with other runs:
+CPU seconds of each `signoff sim` run, its ngspice and Verilator children included, on the 8-core machine shared
+with other runs:
 
-| bench | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
-| --- | --- | --- | --- | --- |
-| frontend_ac, termination_precharge | 7 | 7 | 6 | 6 |
-| slicer_memory | 185 | 156 | 139 | 138 |
-| slicer_path | 384 | 368 | 377 | 400 |
-| pi | 651 | 510 | 596 | 793 |
-| offset, 3 samples | 1090 | 1301 | 1096 | 1443 |
-| model | 1588 | 1653 | 1571 | 1495 |
+| bench | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- |
+| frontend_ac, termination_precharge | 7 | 7 | 6 | 6 | 6 | 7 |
+| slicer_memory | 185 | 156 | 139 | 138 | 148 | 171 |
+| slicer_path | 384 | 368 | 377 | 400 | 317 | 328 |
+| pi | 651 | 510 | 596 | 793 | 636 | 641 |
+| offset, 3 samples | 1090 | 1301 | 1096 | 1443 | 1286 | 1202 |
+| model | 1588 | 1653 | 1571 | 1495 | not run | not run |
 
-A crossed corner costs about 65 CPU minutes, and `make crossed` runs one bench at a time (the model bench runs
-two ngspice decks at once), so the six corners take most of a working day.
+A crossed corner costs about 65 CPU minutes, and `make crossed` runs one bench at a time (the model bench runs two
+ngspice decks at once), so the six corners take most of a working day.
 
 ### Trim DAC reach at ff_rc_high (open)
 
 Every row holds at the crossed corners, but at ff_rc_high the trim DAC no longer reaches past the upper edge of
-the +h1 conditional eye, as the architecture requires. The h1 search on the model stepped up to code +31
-without an error (h1_upper_errors = 0) and took code 5, the middle between -20 and the end of the DAC, at
-28.9 mV. The middle of that eye lies near 43 mV. Training, wake and the error estimate still pass, because the
-threshold stays well inside the eye, but the search has lost the edge that it centres on.
+the +h1 conditional eye, as the architecture requires. The h1 search on the model stepped up to code +31 without
+an error (h1_upper_errors = 0) and took code 5, the middle between -20 and the end of the DAC, at 28.9 mV. The
+middle of that eye lies near 43 mV. Training, wake and the error estimate still pass, because the threshold stays
+well inside the eye, but the search has lost the edge that it centres on.
 
 | model bench | tt (ss, ff) | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 | --- | --- | --- | --- | --- | --- |
@@ -821,70 +827,67 @@ threshold stays well inside the eye, but the search has lost the edge that it ce
 | h1 search edges (codes) | | -16, 26 | -8, 14 | -6, 13 | -20, 31 without errors |
 
 The tt, ss and ff figures come from the lane runs with first-cut codes (DFE share too small after the first
-retune, above). The eye edges were
-summed from the model's own pulse over one PRBS7 period with the previous bit 1 (computed from the parameter
-files of these runs, not simulated).
+retune, above). The eye edges were summed from the model's own pulse over one PRBS7 period with the previous bit 1
+(computed from the parameter files of these runs, not simulated).
 
 The cause is that one resistance sets both ends of the ratio. The CTLE's main cursor grows with its res_high_po
 loads and with the degeneration's RC zero, while the DAC reference is (vdd minus the diode voltage) over a
 res_high_po, so its step shrinks as the resistance rises. At the locked corners high resistance comes with slow
-transistors (a larger input-referred step) and low resistance with fast ones, and the two effects cancel
-(8.05 to 8.24 mV). The crossings add them instead, and the main cursor over the DAC step spans 12.5 (ss_rc_low)
-to 34.4 (ff_rc_high) against 18.9 to 20.3 at the locked corners. With 3 sigma of slicer offset (33 mV) the
-codes must reach 265 mV at ff_rc_high, which needs a step of at least 8.55 mV there. Raising the DAC reference
-alone cannot do it, because ss_rc_low already has a 9.35 mV step and the offset row needs 10 mV or less at
-the corner with the largest step. ss_cold also falls short once offset is counted, with 211.4 mV of reach against
-229.7 mV.
+transistors (a larger input-referred step) and low resistance with fast ones, and the two effects cancel (8.05 to
+8.24 mV). The crossings add them instead, and the main cursor over the DAC step spans 12.5 (ss_rc_low) to 34.4
+(ff_rc_high) against 18.9 to 20.3 at the locked corners. With 3 sigma of slicer offset (33 mV) the codes must
+reach 265 mV at ff_rc_high, which needs a step of at least 8.55 mV there. Raising the DAC reference alone cannot
+do it, because ss_rc_low already has a 9.35 mV step and the architecture holds the step at 10 mV or less for the
+offset row. ss_cold also falls short once offset is counted, with 211.4 mV of reach against 229.7 mV.
 
-The mend that is proposed is a seventh trim bit, sign and six bits of magnitude, with the present step. The
-reach at ff_rc_high becomes 63 x 6.55 = 413 mV, and the residual stays within one step (9.35 mV at ss_rc_low).
-The cost is a 32-unit sink pair in each trim DAC, 7-bit trim ports through rx_logic, the registers, the model
-and the bench scripts, and one more search step for each slicer (21 calibration steps against 18). Tying the
-DAC reference to the CTLE's load resistance instead would remove the res share of the spread but not the
-process share, which the cancellation at the locked corners suggests is of about the same size, so it was not
-pursued. Neither mend was
-run.
+The mend that is proposed is a seventh trim bit, sign and six bits of magnitude, with the present step. The reach
+at ff_rc_high becomes 63 x 6.55 = 413 mV, and the residual stays within one step (9.35 mV at ss_rc_low). The cost
+is a 32-unit sink pair in each trim DAC, 7-bit trim ports through rx_logic, the registers, the model and the bench
+scripts, and one more search step for each slicer (21 calibration steps against 18). A DAC reference that does not
+depend on res_high_po would remove the res share of the spread but not the process share, which the cancellation
+at the locked corners suggests is of about the same size, so it was not pursued. Neither mend was run.
 
 ### Slicer decision memory from the DAC steering nodes (open)
 
 slicer_memory reads a band of 2.27 mV at ss_cold, above the 2 mV that the architecture allows, and the present
-circuits read 1.21, 1.64 and 0.82 mV at tt, ss and ff (the band of 0.04 mV in the note on slicer decision memory
-was measured on earlier circuits). The band follows the nfet threshold. It is 0.82 mV at sf, whose nfet
+circuits read 1.21, 1.64 and 0.82 mV at tt, ss and ff (the band of 0.04 mV under Slicer decision memory in the
+trip runs was measured on earlier circuits). The band follows the nfet threshold. It is 0.82 mV at sf, whose nfet
 threshold parameter sits 27 mV below typical, and 1.68 mV at fs, where it sits 27 mV above.
 
 A probe run of the ss_cold deck (one pass at zero input, voltages read 30 ps before the rising clock) found the
-cause in the trim DAC. At code 0 every sink is disabled, so no current flows through the nfet dump switches,
-and in the low phase they charge the ten steering nodes only toward vdd minus an nfet threshold. The nodes end
-the precharge at 0.75 to 0.81 V and still carry the last decision. After a 1 each raise node sat 2.4 to 3.4 mV
-above its lower node, and after a 0 it sat 4.3 to 5.3 mV below it. The integration nodes themselves were within
-0.04 mV of each other. At the rising clock the steering switches connect these nodes to the integration nodes,
-so the imbalance enters the next decision.
+cause in the trim DAC. At code 0 every sink is disabled, so no current flows through the nfet dump switches, and
+in the low phase they charge the ten steering nodes only toward vdd minus an nfet threshold. The nodes end the
+precharge at 0.75 to 0.81 V and still carry the last decision. After a 1 each raise node sat 2.4 to 3.4 mV above
+its lower node, and after a 0 it sat 4.3 to 5.3 mV below it. The integration nodes themselves were within 0.04 mV
+of each other. At the rising clock the steering switches connect these nodes to the integration nodes, so the
+imbalance enters the next decision.
 
-The mend that is proposed is a pfet dump switch (gate on the clock) or a transmission gate in place of each
-nfet dump switch, so that every steering node returns to vdd in the low phase whatever the code and the last
-decision. The steering node then also matches the integration node's precharge level at the rising edge. The
-band is expected to shrink to what the StrongARM and its buffers leave, which the probe did not separate, and
-the offset residuals by up to the same amount. The change moves ten gates of each DAC from clock_b to the clock, and it may move the DAC step, so the trim
-runs and the offset bench must be repeated at every corner. It was not run.
+The mend that is proposed is a pfet dump switch (gate on the clock) or a transmission gate in place of each nfet
+dump switch, so that every steering node returns to vdd in the low phase whatever the code and the last decision.
+The steering node then also matches the integration node's precharge level at the rising edge. The band is
+expected to shrink to what the StrongARM and its buffers leave, which the probe did not separate, and the offset
+residuals by up to the same amount. The change moves ten gates of each DAC from clock_b to the clock, and it may
+move the DAC step, so the trim runs and the offset bench must be repeated at every corner. It was not run.
 
 ### Offset residual at ss_cold
 
-The offset row holds at every crossed corner, but ss_cold sample 3 left 11.58 mV on the even edge slicer at
-code -4, 0.42 mV inside the limit. The DAC step at ss_cold is 6.84 mV, so the search kept a code more than one
-step below the trip. The memory band above and the bench's 3-decision vote (open item offset-vote-length) both
-act on the decisions near the trip, and a residual repeats only to about 2 mV (Cost of a sample, above). Only 3
-of the row's 10 samples were run, so this corner is the first to rerun with the full row once the DAC is mended.
+The offset row holds at every crossed corner, but ss_cold sample 3 left 11.58 mV on the even edge slicer at code
+-4, 0.42 mV inside the limit. The step from code -4 to -3 at ss_cold is about 8.7 mV (model bench trip runs), so
+the search kept a code more than one step below the trip. The memory band above and the bench's 3-decision vote
+(open item offset-vote-length) both act on the decisions near the trip, and a residual repeats only to about 2 mV
+(Cost of a sample, above). Only 3 of the row's 10 samples were run, so this corner is the first to rerun with the
+full row once the DAC is mended.
 
 ### Other figures
 
-The interpolators' INL at ss_cold is about twice the locked ss figure (6.0 and 6.4 against 3.3 and 3.1
-degrees), which fits the late thermometer enables described under Interpolator, but it stays well inside the
-row. The CTLE gain at 1 GHz spans -0.08 to 5.01 dB over the crossed corners against 1.70 to 3.29 dB over the
-locked ones, and the main cursor falls to 117 mV at ff_hot_low and ss_rc_low. The model bench met every row
-there, but the transistor lane was not run at these corners, so the eye row has not been checked there.
+The interpolators' INL at ss_cold is about twice the locked ss figure (6.0 and 6.4 against 3.3 and 3.1 degrees),
+which fits the late thermometer enables described under Interpolator, but it stays well inside the row. The CTLE
+gain at 1 GHz spans -0.08 to 5.01 dB over the crossed corners against 1.70 to 3.29 dB over the locked ones, and
+the main cursor falls to 117 mV at ff_hot_low and ss_rc_low. The model bench met every row there, but the
+transistor lane was not run at these corners, so the eye row has not been checked there.
 
 ### Not run
 
-The lane and pi_glitch benches were not run at the crossed corners, because no shorter bench showed a fault
-that needs them. The offset bench ran 3 samples a corner, not the row's 10. The corners sf and fs ran
-frontend_ac, termination_precharge, slicer_memory, slicer_path, pi and offset but not the model bench.
+The lane and pi_glitch benches were not run at the crossed corners, because no shorter bench showed a fault that
+needs them. The offset bench ran 3 samples a corner, not the row's 10. The corners sf and fs ran frontend_ac,
+termination_precharge, slicer_memory, slicer_path, pi and offset but not the model bench.
