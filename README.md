@@ -46,19 +46,19 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 
 | figure | tt | ss | ff | limit | source and run |
 | --- | --- | --- | --- | --- | --- |
-| PRBS7 bit errors | 0 | 0 | see below | 0 | schematic, lane with the logic's codes (CI run of ef09119) |
-| bits compared after settling | 140 | 140 | | at least 127 | same |
-| edge errors (equal bits, transition sign, clock placement) | 0 | 0 | | 0 | same |
-| DFE-corrected eye at the CTLE output, applied thresholds (mV) | 239.4 | 240.6 | | at least 80 at ss | same |
-| the model's eye at the same codes (mV) | 252.0 | 248.4 | | | model, same run |
-| model eye against the transistor eye (%) | 5.3 | 3.2 | | at most 20 | same |
-| the same samples against the offset threshold alone (mV) | 182.0 | 189.8 | | at tt 20% below the eye | same |
-| CTLE pulse main cursor / h1 (mV) | 155.6 / 38.0 | 166.9 / 46.6 | 156.7 / 29.0 | | schematic, lane pulse run (ff from the first-cut run below) |
-| h1 search on the model: first codes with errors, and the middle taken (mV) | -93.0 / 171.3, 31.3 | -93.2 / 175.8, 30.6 | | | model, lane handover (CI run of ef09119) |
-| energy per bit, clock buffers included (pJ) | 9.50 | 7.59 | | at most 25 at tt | schematic, lane (CI run of ef09119) |
-| CPU s a bit / peak memory of the lane deck (MB) | 7.76 / 3590 | 7.42 / 3589 | | | same |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane with the logic's codes (CI run of 421b333) |
+| bits compared after settling | 140 | 140 | 140 | at least 127 | same |
+| edge errors (equal bits, transition sign, clock placement) | 0 | 0 | 0 | 0 | same |
+| DFE-corrected eye at the CTLE output, applied thresholds (mV) | 239.4 | 240.6 | 236.0 | at least 80 at ss | same |
+| the model's eye at the same codes (mV) | 252.0 | 248.4 | 247.8 | | model, same run |
+| model eye against the transistor eye (%) | 5.3 | 3.2 | 5.0 | at most 20 | same |
+| the same samples against the offset threshold alone (mV) | 182.0 | 189.8 | 210.4 | at tt 20% below the eye | same |
+| CTLE pulse main cursor / h1 (mV) | 155.6 / 38.0 | 166.9 / 46.6 | 156.7 / 29.0 | | schematic, lane pulse run (CI run of 421b333) |
+| h1 search on the model: first codes with errors, and the middle taken (mV) | -93.0 / 171.3, 31.3 | -93.2 / 175.8, 30.6 | -102.7 / 161.1, 13.3 | | model, lane handover (CI run of 421b333) |
+| energy per bit, clock buffers included (pJ) | 9.50 | 7.59 | 11.84 | at most 25 at tt | schematic, lane (CI run of 421b333) |
+| CPU s a bit / peak memory of the lane deck (MB) | 7.12 / 3592 | 6.78 / 3592 | 8.19 / 3592 | | same |
 | lane with first-cut codes: errors, eye / eye without DFE (mV), energy (pJ) | 0, 263.4 / 187.9, 9.49 | 0, 277.4 / 189.8, 7.68 | 0, 263.8 / 219.3, 11.79 | | schematic, `signoff sim` lane before the handover of the logic's codes |
-| worst residual offset of six slicers after trim (mV) | 10.40 | 9.30 | 9.13 | at most 12 | schematic, offset bench, samples 1 to 10 |
+| worst residual offset of six slicers after trim (mV), all 30 samples | | 10.51 (ss sample 2) | | at most 12 | schematic, offset bench (CI run of 421b333) |
 | slicer decision memory band (mV) | 1.21 | 1.64 | 0.82 | plan at most 2 | schematic, `signoff sim` slicer_memory on 8a61125 |
 | 20 mV resolved into the selected output (ps) | | 560.8 | 311.3 | at most 750 at ss | schematic, `signoff sim` slicer_path on 8a61125 |
 | mux-to-mux select delay (ps) | | 301.4 | 174.5 | at most 350 at ss | same |
@@ -74,13 +74,8 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 | input common mode settled from discharged coupling capacitors (us) | 4.81 | 5.35 | 4.32 | sequencer waits 6 | schematic, `signoff sim` termination_precharge |
 
 The lane's codes come from the logic trained on the model at 0 ppm, with the model's parameters measured by the
-lane bench's own block runs at the same corner. The ff lane of that CI run had not finished when these figures
-were written, so its column holds only the run with first-cut codes. A short transistor run proves no low error rate,
-so the lane figures give the bits simulated. The lane and frontend_ac figures come from the refitted channel
-and the CTLE retuned for it (design notes), and CI has not run them yet. The offset bench ran ten fixed-seed
-samples a corner. At tt they come from `signoff sim signoff/rx.toml offset --samples 10` with the retuned CTLE.
-At ss and ff they come from the CTLE before it, five samples through `signoff sim signoff/rx.toml offset
---samples 5` and five with the same bench and seeds 6 to 10.
+lane bench's own block runs at the same corner. A short transistor run proves no low error rate, so the lane
+figures give the bits simulated.
 
 | figure | value | run |
 | --- | --- | --- |
@@ -103,10 +98,14 @@ At ss and ff they come from the CTLE before it, five samples through `signoff si
 | errors in 1e6 bits at 1000 ppm, narrow gear | 0 | 0 | same, an estimate with 2 ps rms jitter and 1 mV rms slicer noise |
 
 The figures above come from the model's hand-written typical parameter set (tests/cases/model_typical.txt).
-The model rows of the specification (train, wake, ber_errors, ber_bits) run in the model bench on each corner's
-block runs. At tt, on the circuits before the CTLE retune, that bench gave train 54.42 us, wake 0.032 us and
-0 errors in 1e6 bits with 0.52 mV rms of slicer noise (`signoff sim` model at tt). Its figures on the present
-circuits come from CI.
+The model rows of the specification run in the model bench on each corner's block runs (CI run of 421b333).
+
+| model bench | tt | ss | ff | limit |
+| --- | --- | --- | --- | --- |
+| cold training at +-1000 ppm, worse sign (us) | 52.42 | 53.42 | 55.56 | at most 100 |
+| wake, worst of eight phases and both far-end returns (us) | 0.037 | 0.127 | 0.047 | at most 2 (stretch 0.5) |
+| errors in 1e6 bits at 1000 ppm, an estimate with 2 ps rms jitter | 0 | 0 | 0 | 0 |
+| slicer noise from the block runs (mV rms) | 0.521 | 0.566 | 0.514 | |
 
 ![Eye at the CTLE output](doc/figures/eye_tt.png)
 
@@ -150,9 +149,14 @@ this 8-core machine while other runs shared it.
 | logic (Verilator build 2.5 to 3.5 min, thirteen cases 35 s) | 1, and 1 for the logic fault | 3 min | 0.9 GB |
 | reset, channel | 1 each | under 1 min | |
 
-The whole CI run took 4431 s on 8 cores (spec group 4059 s, faults 341 s), against the 30 minutes that CI aims at.
+The whole CI run of 421b333 took 5974 s on 8 cores (spec group 3796 s, faults 2120 s), against the 30 minutes
+that CI aims at. Most of the faults group is the model circuit fault, which reruns the model bench at three
+corners on a patched copy.
 
-A sign-off run can hold three lane decks (3.6 GB each) beside the pi and model interpolator runs (2.2 to 2.3 GB each), close to the machine's 23 GB. In the CI run of ef09119, with other simulations sharing the machine, the kernel killed the ff lane deck for memory, so that run ended without the ff lane figures. Run nothing else beside a sign-off run.
+A sign-off run can hold three lane decks (3.6 GB each) beside the pi and interpolator table runs (2.2 to 2.3 GB
+each). Sampled every 30 s, the CI run of 421b333 used at most 17.4 GB of the machine's 23 GB. In the CI run of
+ef09119, with other simulations sharing the machine, the kernel killed the ff lane deck for memory. Run nothing
+else beside a sign-off run.
 The offset samples and the lane's interpolator tables cost the most.
 
 The lane and model benches make the same block runs at a corner (pulse, interpolator tables, aperture, trips,
