@@ -89,12 +89,6 @@ let resolve_rise = max(max(even_rise_a, even_rise_b), max(odd_rise_a, odd_rise_b
 let resolve_fall = max(max(even_fall_a, even_fall_b), max(odd_fall_a, odd_fall_b))*1e12
 echo "resolve worst rising $&resolve_rise ps, worst falling $&resolve_fall ps"
 
-* clock to set-reset latch output, plus slicer of the even pair
-meas tran latch_rise trig v(clock_even) val=$&half rise=1 td=2.8n targ v(xeven.plus_decision) val=$&half rise=1 td=2.9n > /dev/null
-meas tran latch_fall trig v(clock_even) val=$&half rise=1 td=3.8n targ v(xeven.plus_decision) val=$&half fall=1 td=3.9n > /dev/null
-let latch_worst = max(latch_rise, latch_fall)*1e12
-echo "clock to latch output, 20 mV, $&latch_worst ps"
-
 * data hold, 400 mV, departure after the capture edges at 8 to 10 ns
 meas tran even_hold_a trig v(clock_even) val=$&half rise=1 td=7.8n targ v(even_out) val=$&high_level fall=1 td=7.85n > /dev/null
 meas tran even_hold_b trig v(clock_even) val=$&half rise=1 td=8.8n targ v(even_out) val=$&low_level rise=1 td=8.85n > /dev/null
