@@ -2,23 +2,28 @@
 CORNER ?= tt
 PYTHON ?= python3
 CONFIG = signoff/rx.toml
+PAIR_CONFIG = signoff/slicer_pair.toml
+PAIR_GDS = build/layout/slicer_pair.gds
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: lane model train wake check test signoff pending figures channel-plot eye-plot setup crossed
+.PHONY: lane model train wake check test signoff pending figures channel-plot eye-plot setup crossed \
+	slicer-gds slicer-layout layout-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy matplotlib pytest
+	$(KLAYOUT_PYTHON) -c "import klayout.db, klayout.lay" 2>/dev/null || $(KLAYOUT_PYTHON) -m pip install --quiet klayout
 
-lane: setup
+lane: setup slicer-gds
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-model: setup
+model: setup slicer-gds
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # train and wake run the logic on the model with the parameter file that the model bench's last run at tt
 # wrote, and run that bench first when there is none
 MODEL_PARAMS = build/signoff/rx.sim.model/spec/model/tt/model_params.txt
 
-$(MODEL_PARAMS):
+$(MODEL_PARAMS): slicer-gds
 	signoff sim $(CONFIG) model --corner tt
 
 train: setup $(MODEL_PARAMS)
@@ -31,8 +36,23 @@ wake: setup $(MODEL_PARAMS)
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration runs, and the target fails if either fails
+signoff: slicer-gds
+	status=0; signoff run $(PAIR_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
+
+# drawn slicer pair
+# The GDS is built here and never committed.
+slicer-gds: setup
+	$(KLAYOUT_PYTHON) layout/slicer_pair.py --out $(PAIR_GDS)
+
+layout-plot: slicer-gds
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(PAIR_GDS) doc/figures/slicer_pair_layout.png
+
+slicer-layout: setup slicer-gds layout-plot
+	signoff run $(PAIR_CONFIG) --only drc,lvs,pex
+	signoff extract $(PAIR_CONFIG) slicer_pair
+	signoff sim $(CONFIG) lane --corner tt
+	$(PYTHON) scripts/layout_summary.py build/signoff/slicer_pair/report.json build/signoff/rx.sim.lane/spec/values.csv
 
 # crossed corners, outside CI
 # Run one bench at a time, because the model bench already runs two ngspice decks at once. The offset
@@ -40,7 +60,7 @@ signoff:
 CROSSED_CORNERS ?= ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,sf,fs
 CROSSED_BENCHES ?= frontend_ac termination_precharge slicer_memory slicer_path pi model
 
-crossed: setup
+crossed: setup slicer-gds
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 1 --out build/crossed
 	signoff sim benches/crossed.toml offset --corner $(CROSSED_CORNERS) --samples 3 -j 1 --out build/crossed_offset
 

@@ -35,8 +35,7 @@ PARAMS_FILE = "model_params.txt"
 # whole lane
 
 def lane_run(corner, codes, sent, launch, stop):
-    lines = corner.preamble("lane transistor deck", ["circuits/slicer_pair.spice", "circuits/edge_slicer.spice",
-                                                     "circuits/rx_lane.spice"], channel=True)
+    lines = corner.preamble("lane transistor deck", ["circuits/edge_slicer.spice", "circuits/rx_lane.spice"], channel=True)
     lines += supply_lines(corner.vdd) + clock_lines(corner.vdd)
     lines += driver_lines(sent.tolist(), launch)
     pins = []

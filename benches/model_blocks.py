@@ -225,7 +225,7 @@ def slicer_loads():
 
 def pulse_run(corner):
     """Pulse response of channel, termination and CTLE to one bit, with its cursors."""
-    lines = corner.preamble("lane pulse response", ["circuits/slicer_pair.spice", "circuits/edge_slicer.spice"],
+    lines = corner.preamble("lane pulse response", ["circuits/edge_slicer.spice"],
                             channel=True)
     lines += supply_lines(corner.vdd)
     lines += driver_lines([1], PULSE_LAUNCH, idle_after=True)
@@ -378,7 +378,7 @@ def trip_deck(corner, name, searches, plan, common_mode):
     codes = {slicer: [search.get(slicer, 0) for search in searches] for slicer in SLICERS}
 
     # KLU stalled this deck with a collapsed time step at a clock edge, so it runs the default solver
-    lines = corner.preamble(f"lane slicer trips {name}", ["circuits/slicer_pair.spice", "circuits/edge_slicer.spice"],
+    lines = corner.preamble(f"lane slicer trips {name}", ["circuits/edge_slicer.spice"],
                             klu=False)
     lines += supply_lines(corner.vdd) + clock_lines(corner.vdd)
     lines += ["Xbias bias_ctle bias_dac vdd 0 bias", f"Vforce_select force_select 0 {corner.vdd}"]

@@ -73,7 +73,7 @@ def circuit_lines(corner):
     common_mode = 2 * vdd / 3
     lines = [f"* offset trim, corner {corner.name}, seed {corner.seed}",
              f".include {corner.header}", f".include {corner.netlist}", ".option klu reltol=1e-3",
-             f".include {ROOT}/circuits/slicer_pair.spice", f".include {ROOT}/circuits/edge_slicer.spice",
+             f".include {ROOT}/circuits/edge_slicer.spice",
              "", "* supply", f"Vdd vdd 0 {vdd}", ""]
 
     # clocks through 50 ohm, theta rising at CLOCK_START

@@ -1,5 +1,4 @@
 * Slicer path timing
-.include $ROOT/circuits/slicer_pair.spice
 
 .option num_threads=1
 .param vcm=1.25 a1=0.02 a2=0.4 hmode=0
