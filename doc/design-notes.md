@@ -908,12 +908,88 @@ its lower node, and after a 0 it sat 4.3 to 5.3 mV below it. The integration nod
 of each other. At the rising clock the steering switches connect these nodes to the integration nodes, so the
 imbalance enters the next decision.
 
-The mend that is proposed is a pfet dump switch (gate on the clock) or a transmission gate in place of each nfet
-dump switch, so that every steering node returns to vdd in the low phase whatever the code and the last decision.
-The steering node then also matches the integration node's precharge level at the rising edge. The band is
-expected to shrink to what the StrongARM and its buffers leave, which the probe did not separate, and the offset
-residuals by up to the same amount. The change moves ten gates of each DAC from clock_b to the clock, and it may
-move the DAC step, so the trim runs and the offset bench must be repeated at every corner. It was not run.
+### Steering nodes pulled to vdd (not kept)
+
+The mend that was proposed returns every steering node to vdd in the low phase, whatever the code and the last
+decision. It was tried in eight forms on the schematic of 6b2e8fc, each changing the trim DAC alone. None was
+kept. The forms that narrowed the band clearly lost DAC step wherever the step was measured, and the others
+narrowed it by 0.2 mV at most or widened it.
+
+| form | change to the trim DAC |
+| --- | --- |
+| a1 | each nfet dump switch replaced by a pfet of the same width from vdd, gated by the clock, and the clock inverter removed |
+| a2 | the pfets of a1 gated by clock_d from a second local inverter behind clock_b |
+| b1 | nfet dumps kept, and a 0.42 um pfet from each steering node to vdd, gated by the clock |
+| b2 | as b1 through two 0.42 um pfets in series, the second gated by the sink's enable, so that only a disabled sink's node is pulled up |
+| b3 | as b1 with each pfet as wide as its dump switch |
+| b4 | as b3, gated by clock_d |
+| b5 | an enable-gated pfet from each steering node to a rail on its side, and a 2.4 um pfet from each rail to vdd, gated by clock_d |
+| b6 | as b5 with the rail pfets gated by the clock |
+
+The band comes from slicer_memory. The trip at code +31 and the clock charge come from two probe decks that
+were run through `signoff sim` and are not kept in the project. The first is the slicer_memory deck with the
+code at +31, a 600 mV stir and a 600 mV bracket, and it gives the mean of the two conditional trips (one edge
+slicer on a 20 uA reference at a 1.25 V common mode, so its step is smaller than the lane's). The second reads the
+charge drawn through the DAC's clock pin over one rising edge, divided by vdd. A 9.3 fF capacitor beside it read
+9.3 fF.
+
+| form | band at tt (mV) | band at ss_cold (mV) | trip at code +31, tt (mV) | clock pin charge, tt (fF) |
+| --- | --- | --- | --- | --- |
+| present DAC | 1.21 | 2.27 | -201.3 | 22.2 |
+| a1 | 0.86 | 1.84 | -121.6 | 28.2 |
+| a2 | 0.59 | 1.41 | -58.8 | 23.1 |
+| b1 | 1.45 | not run | -218.4 | 27.8 |
+| b2 | 2.46 | not run | not run | not run |
+| b3 | 0.82 | not run | -111.9 | not run |
+| b4 | 0.55 | not run | not run | not run |
+| b5 | 1.05 | 2.23 | -280.0 | 22.9 |
+| b6 | 1.72 | not run | not run | not run |
+
+Only strong pull-ups on every steering node narrowed the band clearly (a1, a2, b3, b4), and the three that the
+probe ran lost 40 to 71% of the full-scale trip. A minimum pull-up (b1, b2) widened the band. The enable-gated pull-ups (b5,
+b6) leave an enabled sink's node alone. At code 0 every sink is disabled, so b5 pulls up every steering node in
+the memory bench too, yet it moved the band at ss_cold by only 0.04 mV, and it raised the full-scale trip by
+39%. Whether its 0.42 um enable pfets leave the larger nodes short of vdd, or its rails share charge between the
+nodes of one side, was not probed.
+
+a1 was taken through the remaining benches (`signoff sim`, schematic), and a transmission gate in place of each
+dump switch was not tried. The model bench's DAC table is read from its model parameter file.
+
+| figure | present DAC | a1 |
+| --- | --- | --- |
+| slicer_memory at tt / ss / ff / ss_cold (mV) | 1.21 / 1.64 / 0.82 / 2.27 | 0.86 / 1.56 / 0.66 / 1.84 |
+| slicer_path at ss, resolve_ps / select_ps | 505.0 / 272.1 | 636.8 / 272.1 |
+| slicer_path at ff, hold_ps | 116.8 | 116.2 |
+| model at tt, DAC at -31 / +31 (mV) | -248.5 / 249.4 | -223.6 / 223.7 |
+| model at tt, DAC at -1 / +1 (mV) | -7.12 / 7.85 | -3.21 / 2.95 |
+| model at tt, smallest / largest step (mV) | 5.94 / 22.96 (-16 to -15) | 2.92 / 41.37 (-16 to -15) |
+| model at tt, integration_ps / aperture_ps | 93.2 / 36 | 128.2 / 40.7 |
+| model at tt, train_us | 53.5 | 56.74 |
+| pi at tt, data / edge INL (deg) | 2.87 / 3.26 | 3.28 / 3.15 |
+| pi at tt, data / edge delay at code 0 (ps) | 493.6 / 477.6 | 498.9 / 480.8 |
+| pi at tt, data / edge power (mW) | 4.04 / 3.75 | 4.12 / 3.79 |
+
+The pi bench draws each DAC's clock load from a capacitor, so the a1 run raised each of its six DAC capacitors
+from 9.3 to 15.3 fF, by the 6.0 fF that the clock charge probe added for a1. That run is therefore an estimate of
+the extra load, and the model's phase tables in the a1 model run kept 9.3 fF.
+
+a1 meets every row that these runs judge and narrows the band at every corner, but it costs DAC linearity,
+integration time and resolve time. Its largest step grows from 23 to 41 mV against the architecture's 10 mV LSB,
+its smallest falls to 2.9 mV, its integration time grows by 35 ps and resolve_ps at ss by 132 ps. With the lane's
+32 uA reference and six DACs the model bench loses only 10% of the full scale, against 40% in the probe, but the
+loss falls on the small bits (code +1 fell from 7.85 to 2.95 mV). A plausible cause, not probed, is that behind an
+nfet dump an enabled sink's node sits one nfet gate-source voltage below vdd, the level at which its steering
+switch conducts, while behind a pfet it starts at vdd and the sink must first discharge its own node. clock_d rises
+61 ps after the clock at tt (50% points, clock charge probe of a2), so the pull-ups that it gates stay on through
+most of the integration time and feed vdd into the integration nodes through the steering switches.
+
+The nfet dumps stay. The band at ss_cold remains open, and a mend must keep the level of an enabled sink's node at
+the rising edge.
+
+Two further findings of the probes were not followed up. With a 600 mV stir, the present DAC's two conditional
+trips at code +31 differed by 22.7 mV (14.2 mV with a1), far more than the band at code 0. The stir and the code
+were not separated. The clock pin of the present DAC drew 22.2 fF of charge at tt, against the 9.3 fF capacitor
+that stands for each DAC in the pi and pi_glitch benches (Clock loads of the phase tables).
 
 ### Offset residual at ss_cold
 
