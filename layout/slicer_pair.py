@@ -1,0 +1,581 @@
+# Slicer pair layout
+
+import argparse
+import pathlib
+import re
+import sys
+
+import klayout.db as db
+
+# layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+PIN = {MET2: (69, 16), MET3: (70, 16)}
+
+# geometry in nm
+CUT = 170
+CUT_PITCH = 340
+MCON_PITCH = 360
+GATE_SPACE = 55
+DIFF_END = 60
+CHAIN_SPACE = 340
+ENDCAP = 130
+PAD_LOW = 350
+PAD_STEP = 560
+STUB = 260
+TRACK = 300
+TRACK_PITCH = 460
+TRACK_END = 200
+COLUMN = 340
+COLUMN_SPACE = 300
+CHANNEL_GAP = 450
+ROW_MARGIN = 500
+CENTRE_GAP = 800
+
+# nets that cross the centre line
+SHARED = {"inp", "inn", "clock", "bias", "vdd", "vss"}
+
+# dump switches of the trim DAC
+# Set DUMP_KIND to "p" to draw them as pfets gated by the clock, which also drops the
+# DAC's clock inverter.
+DUMP_KIND = "n"
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Chain:
+    """Fingers on one diffusion: columns[i] and columns[i + 1] flank gates[i]."""
+
+    def __init__(self, kind, w, l, columns, gates):
+        assert len(columns) == len(gates) + 1
+        self.kind = kind
+        self.w = nm(w)
+        self.l = nm(l)
+        self.columns = list(columns)
+        self.gates = list(gates)
+
+    def pitch(self):
+        return self.l + 2 * GATE_SPACE + CUT
+
+    def width(self):
+        return 2 * DIFF_END + CUT + len(self.gates) * self.pitch()
+
+    def column_x(self, index):
+        return DIFF_END + CUT // 2 + index * self.pitch()
+
+    def gate_x(self, index):
+        return self.column_x(index) + CUT // 2 + GATE_SPACE + self.l // 2
+
+
+def device(kind, drain, gate, source, w, l=0.15, fingers=1):
+    columns = [drain]
+    for finger in range(fingers):
+        columns.append(source if finger % 2 == 0 else drain)
+    return Chain(kind, w / fingers, l, columns, [gate] * fingers)
+
+
+def stack(kind, out, gates, inner, rail, w, l=0.15):
+    return Chain(kind, w, l, [out, inner, rail], gates)
+
+
+def dummy(kind, w, l):
+    rail = "vss" if kind == "n" else "vdd"
+    return Chain(kind, w, l, [rail, rail], [rail])
+
+
+# leaf cells
+
+def sr_latch(net):
+    s, r, q, qb = net("s"), net("r"), net("q"), net("qb")
+    p = [device("p", q, s, "vdd", 2), device("p", q, qb, "vdd", 0.84),
+         device("p", qb, q, "vdd", 0.84), device("p", qb, r, "vdd", 2)]
+    n = [stack("n", q, [s, qb], net("set_stack"), "vss", 1.5),
+         stack("n", qb, [r, q], net("reset_stack"), "vss", 1.5)]
+    return p, n
+
+
+def slicer(net):
+    dacp, dacn, tail = net("dacp"), net("dacn"), net("tail")
+    sa_p, sa_n = net("strongarm_p"), net("strongarm_n")
+    buffer_p, buffer_n = net("buffer_p"), net("buffer_n")
+    outp, outn = net("outp"), net("outn")
+    clock, inp, inn = net("clock"), net("inp"), net("inn")
+
+    # pfets, mirrored about the slicer's own centre
+    p = [device("p", outp, buffer_p, "vdd", 0.84),
+         device("p", buffer_p, sa_p, "vdd", 2.5, fingers=2),
+         device("p", sa_p, clock, "vdd", 1),
+         device("p", sa_n, sa_p, "vdd", 2),
+         device("p", dacp, clock, "vdd", 2),
+         device("p", dacn, clock, "vdd", 2),
+         device("p", sa_p, sa_n, "vdd", 2),
+         device("p", sa_n, clock, "vdd", 1),
+         device("p", buffer_n, sa_n, "vdd", 2.5, fingers=2),
+         device("p", outn, buffer_n, "vdd", 0.84)]
+
+    # input pair ABBA between half tails and end dummies
+    pair = Chain("n", 2, 0.25, [dacp, tail, dacn, tail, dacp], [inp, inn, inn, inp])
+    n = [device("n", outp, buffer_p, "vss", 1.26),
+         device("n", buffer_p, sa_p, "vss", 0.42),
+         device("n", sa_n, sa_p, dacp, 2),
+         dummy("n", 2, 0.25),
+         Chain("n", 1.75, 0.15, ["vss", tail], [clock]),
+         pair,
+         Chain("n", 1.75, 0.15, [tail, "vss"], [clock]),
+         dummy("n", 2, 0.25),
+         device("n", sa_p, sa_n, dacn, 2),
+         device("n", buffer_n, sa_n, "vss", 0.42),
+         device("n", outn, buffer_n, "vss", 1.26)]
+    return p, n
+
+
+DAC_MIRRORS = [(0.63, 2.2, 1), (1.26, 1.85, 1), (2.52, 1.85, 1), (5.04, 1.85, 1), (10.08, 1.85, 2)]
+DAC_ENABLES = [(0.42, 1), (0.63, 1), (1.26, 1), (2.52, 1), (5.04, 2)]
+DAC_STEERS = [(0.42, 1), (0.42, 1), (0.6, 1), (1.2, 1), (2.4, 2)]
+
+
+def trim_dac(net, with_decap=True):
+    code = [net("code%d" % bit) for bit in range(6)]
+    clock, bias, sign_b = net("clock"), net("bias"), net("sign_b")
+    clock_b = net("clock_b")
+    dump_gate = clock_b if DUMP_KIND == "n" else clock
+
+    # lower side feeds dacp, raise side dacn, the bits mirrored about the centre
+    bits = list(range(5))
+    order = [("lower", bit) for bit in reversed(bits)] + [("raise", bit) for bit in bits]
+
+    steer, dump, mirror, enable, logic_n, logic_p = [], [], [], [], [], []
+    for side, bit in order:
+        node = net("%s%d_steer" % (side, bit))
+        source = net("%s%d_source" % (side, bit))
+        on = net("%s%d" % (side, bit))
+        on_b = net("%s%d_b" % (side, bit))
+        target = net("dacp") if side == "lower" else net("dacn")
+        w, fingers = DAC_STEERS[bit]
+        steer.append(device("n", target, clock, node, w, fingers=fingers))
+        dump_chain = device(DUMP_KIND, "vdd", dump_gate, node, w, fingers=fingers)
+        dump.append(dump_chain)
+        w, l, fingers = DAC_MIRRORS[bit]
+        mirror.append(device("n", node, bias, source, w, l, fingers=fingers))
+        w, fingers = DAC_ENABLES[bit]
+        enable.append(device("n", source, on, "vss", w, fingers=fingers))
+        select = sign_b if side == "lower" else code[5]
+        logic_n.append(stack("n", on_b, [code[bit], select], net("%s%d_stack" % (side, bit)), "vss", 0.42))
+        logic_n.append(device("n", on, on_b, "vss", 0.42))
+        logic_p.append(Chain("p", 0.42, 0.15, ["vdd", on_b, "vdd"], [code[bit], select]))
+        logic_p.append(device("p", on, on_b, "vdd", 0.84))
+
+    # sign and clock inverters at the centre of the logic rows
+    middle = len(logic_n) // 2
+    logic_n[middle:middle] = [device("n", sign_b, code[5], "vss", 0.42)]
+    logic_p[middle:middle] = [device("p", sign_b, code[5], "vdd", 0.84)]
+    if DUMP_KIND == "n":
+        logic_n[middle:middle] = [device("n", clock_b, clock, "vss", 1.68)]
+        logic_p[middle:middle] = [device("p", clock_b, clock, "vdd", 3.36, fingers=2)]
+
+    if with_decap:
+        mirror.append(device("n", "vss", bias, "vss", 8, 8, fingers=2))
+    return [("steer", "n", steer), ("dump", DUMP_KIND, dump), ("mirror", "n", mirror),
+            ("enable", "n", enable), ("logic_n", "n", logic_n), ("logic_p", "p", logic_p)]
+
+
+def select_mux(net, decap=False):
+    plus, minus, select = net("plus"), net("minus"), net("select")
+    clock, clock_b = net("clock"), net("clock_b")
+    force_select, force_value = net("force_select"), net("force_value")
+    force_select_b, force_value_b = net("force_select_b"), net("force_value_b")
+    latch_node, latch_b, latched = net("latch_node"), net("latch_b"), net("latched")
+    sel, sel_b, out = net("sel"), net("sel_b"), net("out")
+    plus_gated, minus_gated = net("plus_gated"), net("minus_gated")
+
+    p = [Chain("p", 2.5, 0.15, ["vdd", plus_gated, "vdd"], [plus, sel]),
+         Chain("p", 2.52, 0.15, [latched, sel, force_value], [force_select, force_select_b]),
+         device("p", force_select_b, force_select, "vdd", 0.84),
+         device("p", clock_b, clock, "vdd", 1.68),
+         device("p", latch_node, clock_b, select, 1.68),
+         device("p", latched, clock, latch_node, 0.42),
+         device("p", latch_b, latch_node, "vdd", 4, fingers=2),
+         device("p", latched, latch_b, "vdd", 2.52),
+         device("p", force_value_b, force_value, "vdd", 1.68),
+         Chain("p", 2.52, 0.15, [latch_b, sel_b, force_value_b], [force_select, force_select_b]),
+         Chain("p", 2.5, 0.15, ["vdd", minus_gated, "vdd"], [minus, sel_b]),
+         Chain("p", 2.5, 0.15, ["vdd", out, "vdd", out, "vdd"],
+               [plus_gated, plus_gated, minus_gated, minus_gated])]
+    n = [stack("n", plus_gated, [plus, sel], net("plus_stack"), "vss", 2.5),
+         Chain("n", 1.26, 0.15, [latched, sel, force_value], [force_select_b, force_select]),
+         device("n", force_select_b, force_select, "vss", 0.42),
+         device("n", clock_b, clock, "vss", 0.84),
+         device("n", latch_node, clock, select, 0.84),
+         device("n", latched, clock_b, latch_node, 0.42),
+         device("n", latch_b, latch_node, "vss", 2),
+         device("n", latched, latch_b, "vss", 1.26),
+         device("n", force_value_b, force_value, "vss", 0.84),
+         Chain("n", 1.26, 0.15, [latch_b, sel_b, force_value_b], [force_select_b, force_select]),
+         stack("n", minus_gated, [minus, sel_b], net("minus_stack"), "vss", 2.5),
+         Chain("n", 2.5, 0.15, [out, net("out_stack"), "vss", net("out_stack"), out],
+               [plus_gated, minus_gated, minus_gated, plus_gated])]
+    if decap:
+        # both DACs' bias decaps, merged by LVS with the schematic's two in parallel
+        n.insert(0, device("n", "vss", net("bias"), "vss", 8, 8, fingers=2))
+        n.append(device("n", "vss", net("bias"), "vss", 8, 8, fingers=2))
+    return p, n
+
+
+# drawing
+
+class Shapes:
+    def __init__(self):
+        self.boxes = []
+        self.labels = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.boxes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def mirrored(self):
+        other = Shapes()
+        for layer, x0, y0, x1, y1 in self.boxes:
+            other.boxes.append((layer, -x1, y0, -x0, y1))
+        return other
+
+    def shifted(self, dy):
+        other = Shapes()
+        for layer, x0, y0, x1, y1 in self.boxes:
+            other.boxes.append((layer, x0, y0 + dy, x1, y1 + dy))
+        return other
+
+
+class Pin:
+    def __init__(self, net, x, y, channel):
+        self.net = net
+        self.x = x
+        self.y = y
+        self.channel = channel
+
+
+class Row:
+    """Chains on one baseline, with a gate channel above and a source-drain channel below."""
+
+    def __init__(self, name, kind, chains, x_right=None, x_centre=None):
+        self.name = name
+        self.kind = kind
+        self.chains = chains
+        self.w_max = max(chain.w for chain in chains)
+        width = sum(chain.width() for chain in chains) + CHAIN_SPACE * (len(chains) - 1)
+        if x_right is not None:
+            self.x_start = x_right - width
+        else:
+            self.x_start = x_centre - (width // 10) * 5
+        self.x_end = self.x_start + width
+        self.pad_y = [self.w_max + PAD_LOW, self.w_max + PAD_LOW + PAD_STEP]
+        self.tap_y = self.pad_y[1] + CUT + 80 + 200
+        self.top = self.tap_y + 410
+
+    def draw(self, internal, extend_to=None):
+        shapes = Shapes()
+        pins = []
+        x = self.x_start
+        for chain in self.chains:
+            self.draw_chain(shapes, pins, chain, x, internal)
+            x += chain.width() + CHAIN_SPACE
+
+        # tap strip with its stub at the outer end
+        left = self.x_start - ROW_MARGIN
+        right = self.x_end + ROW_MARGIN if extend_to is None else extend_to
+        shapes.box(TAP, left, self.tap_y, right, self.tap_y + 410)
+        count = (right - left - 240 - CUT) // CUT_PITCH + 1
+        for index in range(count):
+            cx = left + 120 + index * CUT_PITCH
+            shapes.box(LICON, cx, self.tap_y + 120, cx + CUT, self.tap_y + 290)
+        shapes.box(LI, left + 40, self.tap_y + 120, left + 120 + (count - 1) * CUT_PITCH + CUT + 80,
+                   self.tap_y + 290)
+        shapes.box(MCON, left + 120, self.tap_y + 120, left + 290, self.tap_y + 290)
+        pins.append(Pin("vss" if self.kind == "n" else "vdd", left + 205, self.tap_y + 60, "gate"))
+
+        # implants, well and poly contact mask
+        middle = self.w_max + 200
+        device_implant, tap_implant = (NSDM, PSDM) if self.kind == "n" else (PSDM, NSDM)
+        shapes.box(device_implant, left - 125, -125, right + 125, middle)
+        shapes.box(tap_implant, left - 125, middle, right + 125, self.tap_y + 535)
+        shapes.box(NPC, left, self.pad_y[0] - 100, right, self.pad_y[1] + CUT + 100)
+        if self.kind == "p":
+            shapes.box(NWELL, left - 300, -300, right + 300, self.tap_y + 410 + 300)
+        return shapes, pins
+
+    def draw_chain(self, shapes, pins, chain, x0, internal):
+        shapes.box(DIFF, x0, 0, x0 + chain.width(), chain.w)
+
+        # source and drain columns
+        count = max(1, (chain.w - 2 * DIFF_END - CUT) // CUT_PITCH + 1)
+        first = (chain.w - (count - 1) * CUT_PITCH - CUT) // 2
+        first -= first % 5
+        for index, net in enumerate(chain.columns):
+            cx = x0 + chain.column_x(index)
+            for cut in range(count):
+                cy = first + cut * CUT_PITCH
+                shapes.box(LICON, cx - CUT // 2, cy, cx + CUT // 2, cy + CUT)
+            top = first + (count - 1) * CUT_PITCH + CUT + 80
+            if net not in internal:
+                cy = first
+                while cy + CUT <= top - 80:
+                    shapes.box(MCON, cx - CUT // 2, cy, cx + CUT // 2, cy + CUT)
+                    cy += MCON_PITCH
+            shapes.box(LI, cx - CUT // 2, first - 80, cx + CUT // 2, top)
+            if net not in internal:
+                shapes.box(MET1, cx - STUB // 2, top, cx + STUB // 2, first - 80)
+                pins.append(Pin(net, cx, top, "sd"))
+
+        # gates, one contact for each run of fingers on the same net, alternating pad levels
+        level = 0
+        index = 0
+        while index < len(chain.gates):
+            net = chain.gates[index]
+            end = index
+            while end + 1 < len(chain.gates) and chain.gates[end + 1] == net:
+                end += 1
+            pad_y = self.pad_y[level]
+            for finger in range(index, end + 1):
+                gx = x0 + chain.gate_x(finger)
+                shapes.box(POLY, gx - chain.l // 2, -ENDCAP, gx + chain.l // 2, pad_y + CUT + 80)
+            gx = x0 + chain.gate_x(index)
+            half = max(chain.l // 2, CUT // 2 + 50)
+            right = x0 + chain.gate_x(end) + chain.l // 2
+            shapes.box(POLY, gx - half, pad_y - 80, max(gx + half, right), pad_y + CUT + 80)
+            shapes.box(LICON, gx - CUT // 2, pad_y, gx + CUT // 2, pad_y + CUT)
+            shapes.box(LI, gx - CUT // 2, pad_y - 80, gx + CUT // 2, pad_y + CUT + 80)
+            shapes.box(MCON, gx - CUT // 2, pad_y, gx + CUT // 2, pad_y + CUT)
+            shapes.box(MET1, gx - STUB // 2, pad_y - 60, gx + STUB // 2, pad_y + CUT + 60)
+            pins.append(Pin(net, gx, pad_y - 60, "gate"))
+            level = 1 - level
+            index = end + 1
+
+
+def role(net):
+    net = re.sub(r"^(plus|minus)_", "", net)
+    return re.sub(r"^[pm]code", "code", net)
+
+
+def mirror_name(net):
+    if net.startswith("plus_"):
+        return "minus_" + net[5:]
+    if re.match(r"pcode\d$", net):
+        return "m" + net[1:]
+    return net
+
+
+def build(rows, internal, columns, track_key, shared, labels):
+    """rows: list of (row, [(shapes, pins)]) top to bottom. Returns the finished Shapes."""
+    out = Shapes()
+
+    # tracks for each channel, by key so that mirrored nets share a track
+    channels = []
+    for row, parts in rows:
+        for name in ("gate", "sd"):
+            keys = []
+            for _, pins in parts:
+                for pin in pins:
+                    if pin.channel == name:
+                        key = track_key(row.name, name, pin.net)
+                        if key not in keys:
+                            keys.append(key)
+            channels.append((row, name, keys))
+
+    # row heights and baselines, top down
+    y = 0
+    baselines = {}
+    track_y = {}
+    for row, parts in rows:
+        gate_keys = [keys for r, name, keys in channels if r is row and name == "gate"][0]
+        sd_keys = [keys for r, name, keys in channels if r is row and name == "sd"][0]
+        gate_height = CHANNEL_GAP + len(gate_keys) * TRACK_PITCH
+        sd_height = CHANNEL_GAP + len(sd_keys) * TRACK_PITCH
+        base = y - gate_height - row.top
+        baselines[row.name] = base
+        for index, key in enumerate(gate_keys):
+            track_y[(row.name, "gate", key)] = base + row.top + CHANNEL_GAP + index * TRACK_PITCH + TRACK // 2
+        for index, key in enumerate(sd_keys):
+            track_y[(row.name, "sd", key)] = base - CHANNEL_GAP - index * TRACK_PITCH - TRACK // 2
+        y = base - sd_height
+
+    # pins in design coordinates, by net
+    by_net = {}
+    for row, parts in rows:
+        base = baselines[row.name]
+        for shapes, pins in parts:
+            out.boxes.extend(shapes.shifted(base).boxes)
+            for pin in pins:
+                ty = track_y[(row.name, pin.channel, track_key(row.name, pin.channel, pin.net))]
+                by_net.setdefault(pin.net, []).append((pin.x, pin.y + base, ty, row.name, pin.channel))
+
+    # stubs from pins to their tracks
+    for net, pins in by_net.items():
+        for x, py, ty, _, channel in pins:
+            if channel == "sd":
+                out.box(MET1, x - STUB // 2, py, x + STUB // 2, ty - TRACK // 2 - 85)
+            else:
+                out.box(MET1, x - STUB // 2, py, x + STUB // 2, ty + TRACK // 2 + 85)
+            out.box(VIA1, x - 75, ty - 75, x + 75, ty + 75)
+
+    # columns join a net's tracks in several channels
+    spans = {}
+    placed = []
+    for net, pins in sorted(by_net.items()):
+        tracks = sorted({(ty, row, channel) for _, _, ty, row, channel in pins})
+        if len(tracks) < 2:
+            continue
+        if net in columns:
+            x = columns[net]
+        else:
+            xs = sorted(p[0] for p in pins)
+            x = xs[len(xs) // 2]
+        low = min(t[0] for t in tracks)
+        high = max(t[0] for t in tracks)
+        placed.append((net, x, low, high))
+        for ty, row, channel in tracks:
+            spans.setdefault((net, ty), []).append(x)
+            out.box(VIA2, x - 100, ty - 100, x + 100, ty + 100)
+        out.box(MET3, x - COLUMN // 2, low - 165, x + COLUMN // 2, high + 165)
+    clashes = []
+    for index, (net, x, low, high) in enumerate(placed):
+        for other, ox, olow, ohigh in placed[index + 1:]:
+            if abs(x - ox) < COLUMN + COLUMN_SPACE and low - 165 < ohigh + 165 + COLUMN_SPACE \
+                    and olow - 165 < high + 165 + COLUMN_SPACE:
+                clashes.append("columns of %s (%d) and %s (%d) clash" % (net, x, other, ox))
+
+    # tracks cover their pins, their column and, for shared nets, the centre line
+    extents = {}
+    for net, pins in by_net.items():
+        for x, _, ty, row, channel in pins:
+            key = (row, channel, ty)
+            extents.setdefault(key, {}).setdefault(net, []).append(x)
+    for (net, ty), xs in spans.items():
+        for key in extents:
+            if key[2] == ty and net in extents[key]:
+                extents[key][net].extend(xs)
+    for key, nets in extents.items():
+        ranges = []
+        for net, xs in nets.items():
+            if net in shared:
+                xs = xs + [0]
+            low, high = min(xs) - TRACK_END, max(xs) + TRACK_END
+            if high - low < 600:
+                high = low + 600
+            if net in shared and max(xs) == 0:
+                high = max(high, 0)
+            ranges.append((low, high, net))
+            out.box(MET2, low, key[2] - TRACK // 2, high, key[2] + TRACK // 2)
+        ranges.sort()
+        for (low, high, net), (olow, ohigh, other) in zip(ranges, ranges[1:]):
+            if olow < high + 140:
+                clashes.append("tracks of %s and %s overlap in %s %s" % (net, other, key[0], key[1]))
+
+    # port labels on a track of each port
+    for name in labels:
+        pins = by_net.get(name)
+        if not pins:
+            clashes.append("port %s has no pin" % name)
+            continue
+        x, _, ty, _, _ = min(pins, key=lambda p: (abs(p[0]), p[2]))
+        out.labels.append((name, x, ty))
+    return out, clashes, by_net
+
+
+def write(shapes, path, cell_name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(cell_name)
+    regions = {}
+    for layer, x0, y0, x1, y1 in shapes.boxes:
+        regions.setdefault(layer, db.Region()).insert(db.Box(x0, y0, x1, y1))
+    for layer, region in regions.items():
+        cell.shapes(layout.layer(*layer)).insert(region.merged())
+    pin_layer = layout.layer(*PIN[MET2])
+    for name, x, y in shapes.labels:
+        cell.shapes(pin_layer).insert(db.Box(x - 100, y - 100, x + 100, y + 100))
+        cell.shapes(pin_layer).insert(db.Text(name, db.Trans(x, y)))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
+def find_internal(row_chains):
+    """Nets on exactly one diffusion column and on no gate need no contact to metal."""
+    count = {}
+    for chains in row_chains:
+        for chain in chains:
+            for net in chain.columns:
+                count[net] = count.get(net, 0) + 1
+            for net in chain.gates:
+                count[net] = count.get(net, 0) + 2
+    return {net for net, seen in count.items() if seen == 1}
+
+
+def leaf_key(row, channel, net):
+    return net
+
+
+def draw_leaf(cell):
+    ports = {
+        "sr_latch": "s r q qb vdd vss",
+        "slicer": "inp inn clock outp outn dacp dacn vdd vss",
+        "trim_dac": "code5 code4 code3 code2 code1 code0 clock dacp dacn bias vdd vss",
+        "select_mux": "plus minus select clock force_select force_value out vdd vss",
+    }[cell].split()
+    net = lambda name: name
+    if cell == "sr_latch":
+        p, n = sr_latch(net)
+        specs = [("p", "p", p), ("n", "n", n)]
+    elif cell == "slicer":
+        p, n = slicer(net)
+        specs = [("p", "p", p), ("n", "n", n)]
+    elif cell == "select_mux":
+        p, n = select_mux(net)
+        specs = [("p", "p", p), ("n", "n", n)]
+    else:
+        specs = trim_dac(net)
+    internal = find_internal([chains for _, _, chains in specs])
+    rows = []
+    for name, kind, chains in specs:
+        row = Row(name, kind, chains, x_centre=0)
+        rows.append((row, [row.draw(internal)]))
+
+    # columns in a bank left of the widest row
+    left = min(row.x_start for row, _ in rows) - ROW_MARGIN - 1000
+    nets = sorted({pin.net for _, parts in rows for _, pins in parts for pin in pins})
+    columns = {net: left - index * (COLUMN + COLUMN_SPACE) for index, net in enumerate(nets)}
+    return build(rows, internal, columns, leaf_key, set(), ports)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cell", default="slicer_pair")
+    parser.add_argument("--out", type=pathlib.Path)
+    args = parser.parse_args()
+    out = args.out or pathlib.Path("build/layout/%s.gds" % args.cell)
+    print("drawing %s" % args.cell)
+    if args.cell == "slicer_pair":
+        shapes, clashes, _ = draw_pair()
+    else:
+        shapes, clashes, _ = draw_leaf(args.cell)
+    for clash in clashes:
+        print("error: " + clash)
+    write(shapes, out, args.cell)
+    print("wrote %s" % out)
+    return 1 if clashes else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
