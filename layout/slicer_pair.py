@@ -44,6 +44,8 @@ COLUMN_SPACE = 300
 CHANNEL_GAP = 450
 ROW_MARGIN = 500
 CENTRE_GAP = 800
+HALF_LATCH_GAP = 1000
+ROW_GAP = 100
 
 # nets that cross the centre line
 SHARED = {"inp", "inn", "clock", "bias", "vdd", "vss"}
@@ -274,8 +276,9 @@ class Row:
         self.name = name
         self.kind = kind
         self.chains = chains
-        self.w_max = max(chain.w for chain in chains)
-        width = sum(chain.width() for chain in chains) + CHAIN_SPACE * (len(chains) - 1)
+        self.w_max = max(chain.w for chain in chains if isinstance(chain, Chain))
+        width = sum(chain.width() if isinstance(chain, Chain) else chain for chain in chains)
+        width += CHAIN_SPACE * (len(chains) - 1)
         if x_right is not None:
             self.x_start = x_right - width
         else:
@@ -290,8 +293,11 @@ class Row:
         pins = []
         x = self.x_start
         for chain in self.chains:
-            self.draw_chain(shapes, pins, chain, x, internal)
-            x += chain.width() + CHAIN_SPACE
+            if isinstance(chain, Chain):
+                self.draw_chain(shapes, pins, chain, x, internal)
+                x += chain.width() + CHAIN_SPACE
+            else:
+                x += chain + CHAIN_SPACE
 
         # tap strip with its stub at the outer end
         left = self.x_start - ROW_MARGIN
@@ -301,8 +307,8 @@ class Row:
         for index in range(count):
             cx = left + 120 + index * CUT_PITCH
             shapes.box(LICON, cx, self.tap_y + 120, cx + CUT, self.tap_y + 290)
-        shapes.box(LI, left + 40, self.tap_y + 120, left + 120 + (count - 1) * CUT_PITCH + CUT + 80,
-                   self.tap_y + 290)
+        li_end = left + 120 + (count - 1) * CUT_PITCH + CUT + 80 if extend_to is None else extend_to
+        shapes.box(LI, left + 40, self.tap_y + 120, li_end, self.tap_y + 290)
         shapes.box(MCON, left + 120, self.tap_y + 120, left + 290, self.tap_y + 290)
         pins.append(Pin("vss" if self.kind == "n" else "vdd", left + 205, self.tap_y + 60, "gate"))
 
@@ -402,7 +408,7 @@ def build(rows, internal, columns, track_key, shared, labels):
         gate_keys = [keys for r, name, keys in channels if r is row and name == "gate"][0]
         sd_keys = [keys for r, name, keys in channels if r is row and name == "sd"][0]
         gate_height = CHANNEL_GAP + len(gate_keys) * TRACK_PITCH
-        sd_height = CHANNEL_GAP + len(sd_keys) * TRACK_PITCH
+        sd_height = CHANNEL_GAP + len(sd_keys) * TRACK_PITCH + ROW_GAP
         base = y - gate_height - row.top
         baselines[row.name] = base
         for index, key in enumerate(gate_keys):
@@ -438,17 +444,18 @@ def build(rows, internal, columns, track_key, shared, labels):
         if len(tracks) < 2:
             continue
         if net in columns:
-            x = columns[net]
+            xs = columns[net]
         else:
             xs = sorted(p[0] for p in pins)
-            x = xs[len(xs) // 2]
+            xs = [xs[len(xs) // 2]]
         low = min(t[0] for t in tracks)
         high = max(t[0] for t in tracks)
-        placed.append((net, x, low, high))
-        for ty, row, channel in tracks:
-            spans.setdefault((net, ty), []).append(x)
-            out.box(VIA2, x - 100, ty - 100, x + 100, ty + 100)
-        out.box(MET3, x - COLUMN // 2, low - 165, x + COLUMN // 2, high + 165)
+        for x in xs:
+            placed.append((net, x, low, high))
+            for ty, row, channel in tracks:
+                spans.setdefault((net, ty), []).append(x)
+                out.box(VIA2, x - 100, ty - 100, x + 100, ty + 100)
+            out.box(MET3, x - COLUMN // 2, low - 165, x + COLUMN // 2, high + 165)
     clashes = []
     for index, (net, x, low, high) in enumerate(placed):
         for other, ox, olow, ohigh in placed[index + 1:]:
@@ -516,6 +523,8 @@ def find_internal(row_chains):
     count = {}
     for chains in row_chains:
         for chain in chains:
+            if not isinstance(chain, Chain):
+                continue
             for net in chain.columns:
                 count[net] = count.get(net, 0) + 1
             for net in chain.gates:
@@ -555,8 +564,111 @@ def draw_leaf(cell):
     # columns in a bank left of the widest row
     left = min(row.x_start for row, _ in rows) - ROW_MARGIN - 1000
     nets = sorted({pin.net for _, parts in rows for _, pins in parts for pin in pins})
-    columns = {net: left - index * (COLUMN + COLUMN_SPACE) for index, net in enumerate(nets)}
+    columns = {net: [left - index * (COLUMN + COLUMN_SPACE)] for index, net in enumerate(nets)}
     return build(rows, internal, columns, leaf_key, set(), ports)
+
+
+# columns of the plus half in um from the half's axis, mirrored for the minus half
+HALF_COLUMNS = {
+    "plus_outp": -6.0, "plus_buffer_p": -4.8, "plus_strongarm_p": -3.2, "plus_dacp": -0.7,
+    "plus_dacn": 0.7, "plus_strongarm_n": 3.2, "plus_buffer_n": 4.8, "plus_outn": 6.0,
+    "plus_decision_b": 9.6, "plus_decision": 14.0,
+    "plus_sign_b": -0.7, "plus_clock_b": 0, "pcode5": 0.7,
+    "bias": -15.0, "vdd": -17.0, "vss": -17.64,
+}
+
+# DAC columns from the left end of each bit's enable gate in the logic rows
+# The steering node and the gate's output share a slot, because their spans never meet.
+DAC_SLOTS = {"steer": 0, "b": 0, "on": 0.8, "source": 1.6, "code": 1.6}
+
+# columns of the select mux in um from the centre line
+MUX_COLUMNS = {
+    "mux_plus_gated": -7.68, "mux_sel": -6.40, "mux_force_select_b": -5.76, "force_value": -5.12,
+    "force_select": -4.48, "mux_clock_b": -3.84, "select": -2.20, "mux_latch_node": -1.56,
+    "mux_latched": -0.92, "clock": 0, "mux_latch_b": 0.92, "mux_force_value_b": 2.20,
+    "mux_sel_b": 3.84, "mux_minus_gated": 4.48, "out": 7.04,
+}
+
+
+def half_net(name):
+    if name in SHARED:
+        return name
+    if re.match(r"code\d$", name):
+        return "p" + name
+    return "plus_" + name
+
+
+def draw_pair():
+    # plus half, left of the centre line
+    slicer_p, slicer_n = slicer(lambda name: half_net(name) if name not in ("outp", "outn", "dacp", "dacn")
+                                else "plus_" + name)
+    latch_names = {"s": "plus_outn", "r": "plus_outp", "q": "plus_decision", "qb": "plus_decision_b"}
+    latch_p, latch_n = sr_latch(lambda name: latch_names.get(name, "plus_latch_" + name))
+    dac_rows = trim_dac(lambda name: half_net(name) if name not in ("dacp", "dacn", "code5", "code4", "code3",
+                                                                         "code2", "code1", "code0")
+                        else ("plus_" + name if name.startswith("dac") else "p" + name), with_decap=False)
+    mux_names = {"plus": "plus_decision", "minus": "minus_decision"}
+    mux_p, mux_n = select_mux(lambda name: mux_names.get(name, name if name in SHARED or name in (
+        "select", "force_select", "force_value", "out") else "mux_" + name), decap=True)
+
+    # the latch sits beside the slicer on the centre side, with a matching gap outside so that
+    # the slicer's input pair stays on the DAC's axis
+    def beside(chains, latch):
+        room = sum(chain.width() for chain in latch) + CHAIN_SPACE * len(latch) + HALF_LATCH_GAP
+        return [room] + chains + [HALF_LATCH_GAP] + latch
+
+    half_specs = [("slicer_p", "p", beside(slicer_p, latch_p)),
+                  ("slicer_n", "n", beside(slicer_n, latch_n))] + dac_rows
+    internal = find_internal([chains for _, _, chains in half_specs] + [mux_p, mux_n])
+
+    widest = max(Row(name, kind, chains, x_centre=0).x_end * 2 for name, kind, chains in half_specs)
+    half_centre = -(CENTRE_GAP // 2 + widest // 2 + ROW_MARGIN)
+    half_centre -= half_centre % 5
+    rows = []
+    for name, kind, chains in half_specs:
+        row = Row(name, kind, chains, x_centre=half_centre)
+        shapes, pins = row.draw(internal, extend_to=0)
+        mirrored = shapes.mirrored()
+        other = [Pin(mirror_name(pin.net), -pin.x, pin.y, pin.channel) for pin in pins]
+        rows.append((row, [(shapes, pins), (mirrored, other)]))
+
+    # select mux and the bias decaps below, on the centre line
+    for name, kind, chains in (("mux_p", "p", mux_p), ("mux_n", "n", mux_n)):
+        row = Row(name, kind, chains, x_centre=0)
+        rows.append((row, [row.draw(internal)]))
+
+    # columns, mirrored into the minus half
+    half = {net: half_centre + nm(x) for net, x in HALF_COLUMNS.items()}
+    logic_pins = [pin for pin in rows[6][1][0][1] if pin.channel == "sd"]
+    for side in ("lower", "raise"):
+        for bit in range(5):
+            name = "plus_%s%d" % (side, bit)
+            start = min(pin.x for pin in logic_pins if pin.net == name + "_b")
+            half[name + "_steer"] = start + nm(DAC_SLOTS["steer"])
+            half[name + "_b"] = start + nm(DAC_SLOTS["b"])
+            half[name] = start + nm(DAC_SLOTS["on"])
+            half[name + "_source"] = start + nm(DAC_SLOTS["source"])
+            if side == "lower":
+                half["pcode%d" % bit] = start + nm(DAC_SLOTS["code"])
+    columns = {"clock": [0]}
+    for net, x in half.items():
+        x -= x % 10
+        if mirror_name(net) != net:
+            columns[net] = [x]
+            columns[mirror_name(net)] = [-x]
+        else:
+            columns[net] = [x, -x]
+    columns.update({net: [nm(x)] for net, x in MUX_COLUMNS.items()})
+    ports = ("inp inn clock pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 mcode5 mcode4 mcode3 mcode2 mcode1 "
+             "mcode0 select force_select force_value bias out vdd vss").split()
+    return build(rows, internal, columns, pair_key, SHARED, ports)
+
+
+def pair_key(row, channel, net):
+    # one track for every bit's local nets in the logic rows
+    if row.startswith("logic"):
+        return re.sub(r"^(lower|raise)\d(_b)?$", r"bit\2", role(net))
+    return role(net)
 
 
 def main():
