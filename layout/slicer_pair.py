@@ -47,6 +47,9 @@ CENTRE_GAP = 800
 HALF_LATCH_GAP = 1000
 ROW_GAP = 100
 
+# sensitive nets take the tracks nearest their devices
+FIRST_TRACKS = ["dac", "dacp", "dacn", "strongarm_p", "strongarm_n", "outp", "outn", "decision", "decision_b"]
+
 # nets that cross the centre line
 SHARED = {"inp", "inn", "clock", "bias", "vdd", "vss"}
 
@@ -95,6 +98,12 @@ def stack(kind, out, gates, inner, rail, w, l=0.15):
     return Chain(kind, w, l, [out, inner, rail], gates)
 
 
+def flip(chain):
+    chain.columns.reverse()
+    chain.gates.reverse()
+    return chain
+
+
 def dummy(kind, w, l):
     rail = "vss" if kind == "n" else "vdd"
     return Chain(kind, w, l, [rail, rail], [rail])
@@ -124,11 +133,11 @@ def slicer(net):
          device("p", sa_p, clock, "vdd", 1),
          device("p", sa_n, sa_p, "vdd", 2),
          device("p", dacp, clock, "vdd", 2),
-         device("p", dacn, clock, "vdd", 2),
-         device("p", sa_p, sa_n, "vdd", 2),
-         device("p", sa_n, clock, "vdd", 1),
+         flip(device("p", dacn, clock, "vdd", 2)),
+         flip(device("p", sa_p, sa_n, "vdd", 2)),
+         flip(device("p", sa_n, clock, "vdd", 1)),
          device("p", buffer_n, sa_n, "vdd", 2.5, fingers=2),
-         device("p", outn, buffer_n, "vdd", 0.84)]
+         flip(device("p", outn, buffer_n, "vdd", 0.84))]
 
     # input pair ABBA between half tails and end dummies
     pair = Chain("n", 2, 0.25, [dacp, tail, dacn, tail, dacp], [inp, inn, inn, inp])
@@ -140,9 +149,9 @@ def slicer(net):
          pair,
          Chain("n", 1.75, 0.15, [tail, "vss"], [clock]),
          dummy("n", 2, 0.25),
-         device("n", sa_p, sa_n, dacn, 2),
-         device("n", buffer_n, sa_n, "vss", 0.42),
-         device("n", outn, buffer_n, "vss", 1.26)]
+         flip(device("n", sa_p, sa_n, dacn, 2)),
+         flip(device("n", buffer_n, sa_n, "vss", 0.42)),
+         flip(device("n", outn, buffer_n, "vss", 1.26))]
     return p, n
 
 
@@ -169,8 +178,12 @@ def trim_dac(net, with_decap=True):
         on_b = net("%s%d_b" % (side, bit))
         target = net("dacp") if side == "lower" else net("dacn")
         w, fingers = DAC_STEERS[bit]
-        steer.append(device("n", target, clock, node, w, fingers=fingers))
+        steer_chain = device("n", target, clock, node, w, fingers=fingers)
         dump_chain = device(DUMP_KIND, "vdd", dump_gate, node, w, fingers=fingers)
+        if side == "lower":
+            flip(steer_chain)
+            flip(dump_chain)
+        steer.append(steer_chain)
         dump.append(dump_chain)
         w, l, fingers = DAC_MIRRORS[bit]
         mirror.append(device("n", node, bias, source, w, l, fingers=fingers))
@@ -398,6 +411,7 @@ def build(rows, internal, columns, track_key, shared, labels):
                         key = track_key(row.name, name, pin.net)
                         if key not in keys:
                             keys.append(key)
+            keys.sort(key=lambda key: FIRST_TRACKS.index(key) if key in FIRST_TRACKS else len(FIRST_TRACKS))
             channels.append((row, name, keys))
 
     # row heights and baselines, top down
@@ -572,7 +586,7 @@ def draw_leaf(cell):
 HALF_COLUMNS = {
     "plus_outp": -6.0, "plus_buffer_p": -4.8, "plus_strongarm_p": -3.2, "plus_dacp": -0.7,
     "plus_dacn": 0.7, "plus_strongarm_n": 3.2, "plus_buffer_n": 4.8, "plus_outn": 6.0,
-    "plus_decision_b": 9.6, "plus_decision": 14.0,
+    "plus_decision_b": 9.6, "plus_decision": 8.4,
     "plus_sign_b": -0.7, "plus_clock_b": 0, "pcode5": 0.7,
     "bias": -15.0, "vdd": -17.0, "vss": -17.64,
 }
@@ -624,7 +638,12 @@ def draw_pair():
     widest = max(Row(name, kind, chains, x_centre=0).x_end * 2 for name, kind, chains in half_specs)
     half_centre = -(CENTRE_GAP // 2 + widest // 2 + ROW_MARGIN)
     half_centre -= half_centre % 5
+    # select mux and the bias decaps on the centre line, above the slicers
     rows = []
+    for name, kind, chains in (("mux_p", "p", mux_p), ("mux_n", "n", mux_n)):
+        row = Row(name, kind, chains, x_centre=0)
+        rows.append((row, [row.draw(internal)]))
+
     for name, kind, chains in half_specs:
         row = Row(name, kind, chains, x_centre=half_centre)
         shapes, pins = row.draw(internal, extend_to=0)
@@ -632,14 +651,10 @@ def draw_pair():
         other = [Pin(mirror_name(pin.net), -pin.x, pin.y, pin.channel) for pin in pins]
         rows.append((row, [(shapes, pins), (mirrored, other)]))
 
-    # select mux and the bias decaps below, on the centre line
-    for name, kind, chains in (("mux_p", "p", mux_p), ("mux_n", "n", mux_n)):
-        row = Row(name, kind, chains, x_centre=0)
-        rows.append((row, [row.draw(internal)]))
-
     # columns, mirrored into the minus half
     half = {net: half_centre + nm(x) for net, x in HALF_COLUMNS.items()}
-    logic_pins = [pin for pin in rows[6][1][0][1] if pin.channel == "sd"]
+    logic_row = [parts for row, parts in rows if row.name == "logic_n"][0]
+    logic_pins = [pin for pin in logic_row[0][1] if pin.channel == "sd"]
     for side in ("lower", "raise"):
         for bit in range(5):
             name = "plus_%s%d" % (side, bit)
@@ -665,10 +680,14 @@ def draw_pair():
 
 
 def pair_key(row, channel, net):
-    # one track for every bit's local nets in the logic rows
+    name = role(net)
     if row.startswith("logic"):
-        return re.sub(r"^(lower|raise)\d(_b)?$", r"bit\2", role(net))
-    return role(net)
+        return re.sub(r"^(lower|raise)\d(_b)?$", r"bit\2", name)
+    if row == "mirror":
+        return re.sub(r"^(lower|raise)\d_(steer|source)$", r"\2", name)
+    if row in ("steer", "slicer_p") and name in ("dacp", "dacn"):
+        return "dac"
+    return name
 
 
 def main():
