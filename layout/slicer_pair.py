@@ -48,7 +48,7 @@ HALF_LATCH_GAP = 1000
 ROW_GAP = 100
 
 # sensitive nets take the tracks nearest their devices
-FIRST_TRACKS = ["dac", "dacp", "dacn", "strongarm_p", "strongarm_n", "outp", "outn", "decision", "decision_b"]
+FIRST_TRACKS = ["dac", "dacn", "dacp", "strongarm_p", "strongarm_n", "outp", "outn", "decision", "decision_b"]
 
 # nets that cross the centre line
 SHARED = {"inp", "inn", "clock", "bias", "vdd", "vss"}
@@ -73,6 +73,10 @@ class Chain:
         self.l = nm(l)
         self.columns = list(columns)
         self.gates = list(gates)
+        self.up = set()
+        self.link = set()
+        self.pad_shift = {}
+        self.nopad = False
 
     def pitch(self):
         return self.l + 2 * GATE_SPACE + CUT
@@ -99,9 +103,34 @@ def stack(kind, out, gates, inner, rail, w, l=0.15):
 
 
 def flip(chain):
+    count = len(chain.gates)
+    shifts = {}
+    for start, shift in chain.pad_shift.items():
+        end = start
+        while end + 1 < count and chain.gates[end + 1] == chain.gates[start]:
+            end += 1
+        shifts[count - 1 - end] = (end - start) * chain.pitch() - shift
+    chain.pad_shift = shifts
     chain.columns.reverse()
     chain.gates.reverse()
+    chain.up = {count - index for index in chain.up}
+    chain.link = {count - index for index in chain.link}
     return chain
+
+
+def arrange(placed):
+    """Chains at given left edges (nm), as a row list with spacers between them."""
+    items = []
+    end = None
+    for x0, chain in sorted(placed, key=lambda item: item[0]):
+        if end is not None:
+            gap = x0 - end
+            assert gap >= CHAIN_SPACE, "chains closer than the diffusion spacing"
+            if gap != CHAIN_SPACE:
+                items.append(gap - 2 * CHAIN_SPACE)
+        items.append(chain)
+        end = x0 + chain.width()
+    return items
 
 
 def dummy(kind, w, l):
@@ -121,38 +150,51 @@ def sr_latch(net):
 
 
 def slicer(net):
-    dacp, dacn, tail = net("dacp"), net("dacn"), net("tail")
-    sa_p, sa_n = net("strongarm_p"), net("strongarm_n")
-    buffer_p, buffer_n = net("buffer_p"), net("buffer_n")
-    outp, outn = net("outp"), net("outn")
-    clock, inp, inn = net("clock"), net("inp"), net("inn")
+    swap = {"p": "n", "n": "p"}
 
-    # pfets, mirrored about the slicer's own centre
-    p = [device("p", outp, buffer_p, "vdd", 0.84),
-         device("p", buffer_p, sa_p, "vdd", 2.5, fingers=2),
-         device("p", sa_p, clock, "vdd", 1),
-         device("p", sa_n, sa_p, "vdd", 2),
-         device("p", dacp, clock, "vdd", 2),
-         flip(device("p", dacn, clock, "vdd", 2)),
-         flip(device("p", sa_p, sa_n, "vdd", 2)),
-         flip(device("p", sa_n, clock, "vdd", 1)),
-         device("p", buffer_n, sa_n, "vdd", 2.5, fingers=2),
-         flip(device("p", outn, buffer_n, "vdd", 0.84))]
+    def local(name, hand):
+        if hand == "right" and name[-2:] in ("_p", "_n"):
+            name = name[:-1] + swap[name[-1]]
+        if hand == "right" and name in ("outp", "outn", "dacp", "dacn"):
+            name = name[:-1] + swap[name[-1]]
+        return net(name)
 
-    # input pair ABBA between half tails and end dummies
-    pair = Chain("n", 2, 0.25, [dacp, tail, dacn, tail, dacp], [inp, inn, inn, inp])
-    n = [device("n", outp, buffer_p, "vss", 1.26),
-         device("n", buffer_p, sa_p, "vss", 0.42),
-         device("n", sa_n, sa_p, dacp, 2),
-         dummy("n", 2, 0.25),
-         Chain("n", 1.75, 0.15, ["vss", tail], [clock]),
-         pair,
-         Chain("n", 1.75, 0.15, [tail, "vss"], [clock]),
-         dummy("n", 2, 0.25),
-         flip(device("n", sa_p, sa_n, dacn, 2)),
-         flip(device("n", buffer_n, sa_n, "vss", 0.42)),
-         flip(device("n", outn, buffer_n, "vss", 1.26))]
-    return p, n
+    def half(hand):
+        sa_p, sa_n = local("strongarm_p", hand), local("strongarm_n", hand)
+        buffer_p, outp, dacp = local("buffer_p", hand), local("outp", hand), local("dacp", hand)
+        clock, tail = net("clock"), net("tail")
+
+        # pfets over their nfets, output columns rising to the gate channel
+        second_p = device("p", outp, buffer_p, "vdd", 0.84)
+        second_p.up, second_p.pad_shift = {0}, {0: 200}
+        first_p = device("p", buffer_p, sa_p, "vdd", 2.5, fingers=2)
+        first_p.up, first_p.pad_shift = {0, 2}, {0: 215}
+        latch_p = flip(device("p", sa_n, sa_p, "vdd", 2))
+        latch_p.up, latch_p.pad_shift = {1}, {0: -200}
+        precharge_out = flip(device("p", sa_n, clock, "vdd", 1))
+        precharge_out.up, precharge_out.pad_shift = {1}, {0: -200}
+        precharge_dac = device("p", dacp, clock, "vdd", 2)
+        p = [(-7035, second_p), (-5975, first_p), (-4485, latch_p), (-1950, precharge_out),
+             (-890, precharge_dac)]
+
+        # nfets, gates joined to the pfets above them
+        second_n = device("n", outp, buffer_p, "vss", 1.26)
+        first_n = device("n", buffer_p, sa_p, "vss", 0.42)
+        latch_n = device("n", dacp, sa_p, sa_n, 2)
+        for chain, column in ((second_n, 0), (first_n, 0), (latch_n, 1)):
+            chain.link, chain.nopad = {column}, True
+        tail_n = Chain("n", 1.75, 0.15, ["vss", tail], [clock])
+        n = [(-7035, second_n), (-5975, first_n), (-4485, latch_n), (-3425, tail_n), (-2365, dummy("n", 2, 0.25))]
+        return p, n
+
+    # input pair ABBA on the axis, the right half mirrored with p and n swapped
+    p, n = half("left")
+    pair = Chain("n", 2, 0.25, [net("dacp"), net("tail"), net("dacn"), net("tail"), net("dacp")],
+                 [net("inp"), net("inn"), net("inn"), net("inp")])
+    right_p, right_n = half("right")
+    p_row = arrange(p + [(-(x0 + chain.width()), flip(chain)) for x0, chain in right_p])
+    n_row = arrange(n + [(-1205, pair)] + [(-(x0 + chain.width()), flip(chain)) for x0, chain in right_n])
+    return p_row, n_row
 
 
 DAC_MIRRORS = [(0.63, 2.2, 1), (1.26, 1.85, 1), (2.52, 1.85, 1), (5.04, 1.85, 1), (10.08, 1.85, 2)]
@@ -275,19 +317,21 @@ class Shapes:
 
 
 class Pin:
-    def __init__(self, net, x, y, channel):
+    def __init__(self, net, x, y, channel, width=0):
         self.net = net
         self.x = x
         self.y = y
         self.channel = channel
+        self.width = width
 
 
 class Row:
     """Chains on one baseline, with a gate channel above and a source-drain channel below."""
 
-    def __init__(self, name, kind, chains, x_right=None, x_centre=None):
+    def __init__(self, name, kind, chains, x_right=None, x_centre=None, flipped=False):
         self.name = name
         self.kind = kind
+        self.flipped = flipped
         self.chains = chains
         self.w_max = max(chain.w for chain in chains if isinstance(chain, Chain))
         width = sum(chain.width() if isinstance(chain, Chain) else chain for chain in chains)
@@ -333,6 +377,12 @@ class Row:
         shapes.box(NPC, left, self.pad_y[0] - 100, right, self.pad_y[1] + CUT + 100)
         if self.kind == "p":
             shapes.box(NWELL, left - 300, -300, right + 300, self.tap_y + 410 + 300)
+
+        # a flipped row faces its source-drain side up
+        if self.flipped:
+            shapes.boxes = [(layer, x0, -y1, x1, -y0) for layer, x0, y0, x1, y1 in shapes.boxes]
+            for pin in pins:
+                pin.y = -pin.y
         return shapes, pins
 
     def draw_chain(self, shapes, pins, chain, x0, internal):
@@ -356,7 +406,20 @@ class Row:
             shapes.box(LI, cx - CUT // 2, first - 80, cx + CUT // 2, top)
             if net not in internal:
                 shapes.box(MET1, cx - STUB // 2, top, cx + STUB // 2, first - 80)
-                pins.append(Pin(net, cx, top, "sd"))
+                if index in chain.up:
+                    pins.append(Pin(net, cx, first - 80, "gate"))
+                elif index in chain.link:
+                    pins.append(Pin(net, cx, top, "link"))
+                else:
+                    pins.append(Pin(net, cx, top, "sd"))
+
+        # gates joined by poly to the row across the shared channel
+        if chain.nopad:
+            for finger, net in enumerate(chain.gates):
+                gx = x0 + chain.gate_x(finger)
+                shapes.box(POLY, gx - chain.l // 2, -ENDCAP, gx + chain.l // 2, chain.w + ENDCAP)
+                pins.append(Pin(net, gx, -ENDCAP, "poly", chain.l))
+            return
 
         # gates, one contact for each run of fingers on the same net, alternating pad levels
         level = 0
@@ -370,10 +433,12 @@ class Row:
             for finger in range(index, end + 1):
                 gx = x0 + chain.gate_x(finger)
                 shapes.box(POLY, gx - chain.l // 2, -ENDCAP, gx + chain.l // 2, pad_y + CUT + 80)
-            gx = x0 + chain.gate_x(index)
+            finger_x = x0 + chain.gate_x(index)
+            gx = finger_x + chain.pad_shift.get(index, 0)
             half = max(chain.l // 2, CUT // 2 + 50)
             right = x0 + chain.gate_x(end) + chain.l // 2
-            shapes.box(POLY, gx - half, pad_y - 80, max(gx + half, right), pad_y + CUT + 80)
+            shapes.box(POLY, min(gx - half, finger_x - chain.l // 2), pad_y - 80, max(gx + half, right),
+                       pad_y + CUT + 80)
             shapes.box(LICON, gx - CUT // 2, pad_y, gx + CUT // 2, pad_y + CUT)
             shapes.box(LI, gx - CUT // 2, pad_y - 80, gx + CUT // 2, pad_y + CUT + 80)
             shapes.box(MCON, gx - CUT // 2, pad_y, gx + CUT // 2, pad_y + CUT)
@@ -400,55 +465,94 @@ def build(rows, internal, columns, track_key, shared, labels):
     """rows: list of (row, [(shapes, pins)]) top to bottom. Returns the finished Shapes."""
     out = Shapes()
 
-    # tracks for each channel, by key so that mirrored nets share a track
-    channels = []
-    for row, parts in rows:
-        for name in ("gate", "sd"):
-            keys = []
-            for _, pins in parts:
-                for pin in pins:
-                    if pin.channel == name:
-                        key = track_key(row.name, name, pin.net)
-                        if key not in keys:
-                            keys.append(key)
-            keys.sort(key=lambda key: FIRST_TRACKS.index(key) if key in FIRST_TRACKS else len(FIRST_TRACKS))
-            channels.append((row, name, keys))
+    # a flipped row shares the source-drain channel of the row above it
+    def channel_of(index, pin):
+        row = rows[index][0]
+        if row.flipped and pin.channel == "sd":
+            return rows[index - 1][0].name, "sd"
+        return row.name, pin.channel
 
-    # row heights and baselines, top down
+    # tracks for each channel, by key so that mirrored nets share a track
+    keys = {}
+    sides = {}
+    for index, (row, parts) in enumerate(rows):
+        for _, pins in parts:
+            for pin in pins:
+                if pin.channel not in ("gate", "sd"):
+                    continue
+                channel = channel_of(index, pin)
+                key = track_key(channel[0], channel[1], pin.net)
+                keys.setdefault(channel, [])
+                if key not in keys[channel]:
+                    keys[channel].append(key)
+                sides.setdefault((channel, key), set()).add(row.flipped)
+    for channel, names in keys.items():
+        def order(key):
+            band = {frozenset([False]): 0, frozenset([False, True]): 1, frozenset([True]): 2}
+            first = FIRST_TRACKS.index(key) if key in FIRST_TRACKS else len(FIRST_TRACKS)
+            return band[frozenset(sides[(channel, key)])], first
+        names.sort(key=order)
+
+    # row baselines and track heights, top down
     y = 0
     baselines = {}
     track_y = {}
-    for row, parts in rows:
-        gate_keys = [keys for r, name, keys in channels if r is row and name == "gate"][0]
-        sd_keys = [keys for r, name, keys in channels if r is row and name == "sd"][0]
+    for index, (row, parts) in enumerate(rows):
+        gate_keys = keys.get((row.name, "gate"), [])
+        sd_keys = keys.get((row.name, "sd"), [])
         gate_height = CHANNEL_GAP + len(gate_keys) * TRACK_PITCH
-        sd_height = CHANNEL_GAP + len(sd_keys) * TRACK_PITCH + ROW_GAP
-        base = y - gate_height - row.top
+        sd_height = CHANNEL_GAP + len(sd_keys) * TRACK_PITCH
+        shares = index + 1 < len(rows) and rows[index + 1][0].flipped
+        if not row.flipped:
+            base = y - gate_height - row.top
+            for position, key in enumerate(gate_keys):
+                track_y[(row.name, "gate", key)] = base + row.top + CHANNEL_GAP + position * TRACK_PITCH + TRACK // 2
+            for position, key in enumerate(sd_keys):
+                track_y[(row.name, "sd", key)] = base - CHANNEL_GAP - position * TRACK_PITCH - TRACK // 2
+            y = base - sd_height - (CHANNEL_GAP if shares else ROW_GAP)
+        else:
+            base = y
+            for position, key in enumerate(gate_keys):
+                track_y[(row.name, "gate", key)] = base - row.top - CHANNEL_GAP - position * TRACK_PITCH - TRACK // 2
+            y = base - row.top - gate_height - ROW_GAP
         baselines[row.name] = base
-        for index, key in enumerate(gate_keys):
-            track_y[(row.name, "gate", key)] = base + row.top + CHANNEL_GAP + index * TRACK_PITCH + TRACK // 2
-        for index, key in enumerate(sd_keys):
-            track_y[(row.name, "sd", key)] = base - CHANNEL_GAP - index * TRACK_PITCH - TRACK // 2
-        y = base - sd_height
 
     # pins in design coordinates, by net
     by_net = {}
-    for row, parts in rows:
+    stubs = []
+    for index, (row, parts) in enumerate(rows):
         base = baselines[row.name]
         for shapes, pins in parts:
             out.boxes.extend(shapes.shifted(base).boxes)
             for pin in pins:
-                ty = track_y[(row.name, pin.channel, track_key(row.name, pin.channel, pin.net))]
-                by_net.setdefault(pin.net, []).append((pin.x, pin.y + base, ty, row.name, pin.channel))
+                py = pin.y + base
+                if pin.channel == "link":
+                    upper = baselines[rows[index - 1][0].name]
+                    out.box(MET1, pin.x - STUB // 2, py, pin.x + STUB // 2, upper + 200)
+                    stubs.append((pin.net, pin.x, py, upper + 200))
+                    continue
+                if pin.channel == "poly":
+                    upper = baselines[rows[index - 1][0].name]
+                    out.box(POLY, pin.x - pin.width // 2, py, pin.x + pin.width // 2, upper)
+                    continue
+                channel = channel_of(index, pin)
+                ty = track_y[channel + (track_key(channel[0], channel[1], pin.net),)]
+                by_net.setdefault(pin.net, []).append((pin.x, py, ty, channel[0], channel[1]))
 
     # stubs from pins to their tracks
+    # Stubs of one net that land close together on a track are bridged in met1 and share
+    # the first via, because their vias would sit closer than the via spacing.
     for net, pins in by_net.items():
-        for x, py, ty, _, channel in pins:
-            if channel == "sd":
-                out.box(MET1, x - STUB // 2, py, x + STUB // 2, ty - TRACK // 2 - 85)
-            else:
-                out.box(MET1, x - STUB // 2, py, x + STUB // 2, ty + TRACK // 2 + 85)
+        last = {}
+        for x, py, ty, _, channel in sorted(pins):
+            end = ty - 160 if ty < py else ty + 160
+            out.box(MET1, x - STUB // 2, py, x + STUB // 2, end)
+            stubs.append((net, x, py, end))
+            if ty in last and x - last[ty] < 400:
+                out.box(MET1, last[ty], ty - 160, x, ty + 160)
+                continue
             out.box(VIA1, x - 75, ty - 75, x + 75, ty + 75)
+            last[ty] = x
 
     # columns join a net's tracks in several channels
     spans = {}
@@ -471,6 +575,13 @@ def build(rows, internal, columns, track_key, shared, labels):
                 out.box(VIA2, x - 100, ty - 100, x + 100, ty + 100)
             out.box(MET3, x - COLUMN // 2, low - 165, x + COLUMN // 2, high + 165)
     clashes = []
+    stubs.sort(key=lambda stub: stub[1])
+    for index, (net, x, y0, y1) in enumerate(stubs):
+        for other, ox, oy0, oy1 in stubs[index + 1:]:
+            if ox - x >= STUB + 140:
+                break
+            if other != net and min(max(y0, y1), max(oy0, oy1)) + 140 > max(min(y0, y1), min(oy0, oy1)):
+                clashes.append("stubs of %s and %s clash at x %d" % (net, other, x))
     for index, (net, x, low, high) in enumerate(placed):
         for other, ox, olow, ohigh in placed[index + 1:]:
             if abs(x - ox) < COLUMN + COLUMN_SPACE and low - 165 < ohigh + 165 + COLUMN_SPACE \
@@ -563,16 +674,16 @@ def draw_leaf(cell):
         specs = [("p", "p", p), ("n", "n", n)]
     elif cell == "slicer":
         p, n = slicer(net)
-        specs = [("p", "p", p), ("n", "n", n)]
+        specs = [("p", "p", p), ("n", "n", n, True)]
     elif cell == "select_mux":
         p, n = select_mux(net)
         specs = [("p", "p", p), ("n", "n", n)]
     else:
         specs = trim_dac(net)
-    internal = find_internal([chains for _, _, chains in specs])
+    internal = find_internal([spec[2] for spec in specs])
     rows = []
-    for name, kind, chains in specs:
-        row = Row(name, kind, chains, x_centre=0)
+    for spec in specs:
+        row = Row(*spec[:3], x_centre=0, flipped=len(spec) > 3)
         rows.append((row, [row.draw(internal)]))
 
     # columns in a bank left of the widest row
@@ -628,14 +739,14 @@ def draw_pair():
     # the latch sits beside the slicer on the centre side, with a matching gap outside so that
     # the slicer's input pair stays on the DAC's axis
     def beside(chains, latch):
-        room = sum(chain.width() for chain in latch) + CHAIN_SPACE * len(latch) + HALF_LATCH_GAP
+        room = sum(chain.width() for chain in latch) + CHAIN_SPACE * (len(latch) - 1) + HALF_LATCH_GAP
         return [room] + chains + [HALF_LATCH_GAP] + latch
 
     half_specs = [("slicer_p", "p", beside(slicer_p, latch_p)),
-                  ("slicer_n", "n", beside(slicer_n, latch_n))] + dac_rows
-    internal = find_internal([chains for _, _, chains in half_specs] + [mux_p, mux_n])
+                  ("slicer_n", "n", beside(slicer_n, latch_n), True)] + dac_rows
+    internal = find_internal([spec[2] for spec in half_specs] + [mux_p, mux_n])
 
-    widest = max(Row(name, kind, chains, x_centre=0).x_end * 2 for name, kind, chains in half_specs)
+    widest = max(Row(*spec[:3], x_centre=0).x_end * 2 for spec in half_specs)
     half_centre = -(CENTRE_GAP // 2 + widest // 2 + ROW_MARGIN)
     half_centre -= half_centre % 5
     # select mux and the bias decaps on the centre line, above the slicers
@@ -644,8 +755,8 @@ def draw_pair():
         row = Row(name, kind, chains, x_centre=0)
         rows.append((row, [row.draw(internal)]))
 
-    for name, kind, chains in half_specs:
-        row = Row(name, kind, chains, x_centre=half_centre)
+    for spec in half_specs:
+        row = Row(*spec[:3], x_centre=half_centre, flipped=len(spec) > 3)
         shapes, pins = row.draw(internal, extend_to=0)
         mirrored = shapes.mirrored()
         other = [Pin(mirror_name(pin.net), -pin.x, pin.y, pin.channel) for pin in pins]
