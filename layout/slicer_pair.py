@@ -759,7 +759,7 @@ def draw_pair():
         row = Row(*spec[:3], x_centre=half_centre, flipped=len(spec) > 3)
         shapes, pins = row.draw(internal, extend_to=0)
         mirrored = shapes.mirrored()
-        other = [Pin(mirror_name(pin.net), -pin.x, pin.y, pin.channel) for pin in pins]
+        other = [Pin(mirror_name(pin.net), -pin.x, pin.y, pin.channel, pin.width) for pin in pins]
         rows.append((row, [(shapes, pins), (mirrored, other)]))
 
     # columns, mirrored into the minus half
@@ -796,7 +796,7 @@ def pair_key(row, channel, net):
         return re.sub(r"^(lower|raise)\d(_b)?$", r"bit\2", name)
     if row == "mirror":
         return re.sub(r"^(lower|raise)\d_(steer|source)$", r"\2", name)
-    if row in ("steer", "slicer_p") and name in ("dacp", "dacn"):
+    if row == "steer" and name in ("dacp", "dacn"):
         return "dac"
     return name
 
