@@ -48,7 +48,23 @@ HALF_LATCH_GAP = 1000
 ROW_GAP = 100
 
 # sensitive nets take the tracks nearest their devices
-FIRST_TRACKS = ["dac", "dacn", "dacp", "strongarm_p", "strongarm_n", "outp", "outn", "decision", "decision_b"]
+FIRST_TRACKS = ["dac", "dacp", "dacn", "strongarm_p", "strongarm_n", "buffer", "clock", "decision", "decision_b",
+                "outp", "outn"]
+
+# The slicer's differential nets get neighbours of the same kind on both sides.
+TRACK_ORDER = {
+    "slicer_p.gate": ["vdd", "strongarm_p", "strongarm_n", "buffer", "decision", "decision_b", "outp", "outn", "clock"],
+    "slicer_p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],
+    "p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],
+}
+
+# shared nets that stay off the centre line in these rows
+# The slicer's clock runs from a column on the slicer's own axis, so that its tracks in the
+# slicer rows load both sides of the StrongARM alike.
+LOCAL = {("clock", "slicer_p"), ("clock", "slicer_n")}
+
+# pairs whose tracks in the slicer rows are drawn as mirror images about the slicer's axis
+BALANCED = [("dacp", "dacn"), ("strongarm_p", "strongarm_n")]
 
 # nets that cross the centre line
 SHARED = {"inp", "inn", "clock", "bias", "vdd", "vss"}
@@ -77,6 +93,7 @@ class Chain:
         self.link = set()
         self.pad_shift = {}
         self.nopad = False
+        self.first_level = 0
 
     def pitch(self):
         return self.l + 2 * GATE_SPACE + CUT
@@ -111,6 +128,8 @@ def flip(chain):
             end += 1
         shifts[count - 1 - end] = (end - start) * chain.pitch() - shift
     chain.pad_shift = shifts
+    groups = sum(1 for index in range(count) if index == 0 or chain.gates[index] != chain.gates[index - 1])
+    chain.first_level = (chain.first_level + groups - 1) % 2
     chain.columns.reverse()
     chain.gates.reverse()
     chain.up = {count - index for index in chain.up}
@@ -174,7 +193,7 @@ def slicer(net):
         precharge_out = flip(device("p", sa_n, clock, "vdd", 1))
         precharge_out.up, precharge_out.pad_shift = {1}, {0: -200}
         precharge_dac = device("p", dacp, clock, "vdd", 2)
-        p = [(-7035, second_p), (-5975, first_p), (-4485, latch_p), (-1950, precharge_out),
+        p = [(-7350, second_p), (-6290, first_p), (-4800, latch_p), (-1950, precharge_out),
              (-890, precharge_dac)]
 
         # nfets, gates joined to the pfets above them
@@ -184,16 +203,17 @@ def slicer(net):
         for chain, column in ((second_n, 0), (first_n, 0), (latch_n, 1)):
             chain.link, chain.nopad = {column}, True
         tail_n = Chain("n", 1.75, 0.15, ["vss", tail], [clock])
-        n = [(-7035, second_n), (-5975, first_n), (-4485, latch_n), (-3425, tail_n), (-2365, dummy("n", 2, 0.25))]
+        n = [(-7350, second_n), (-6290, first_n), (-4800, latch_n), (-3740, tail_n), (-2680, dummy("n", 2, 0.25))]
+
+        # one half of the ABBA input pair, so that dacp and dacn each own two end columns
+        n.append((-1520, Chain("n", 2, 0.25, [net("dacp"), tail, net("dacn")], [net("inp"), net("inn")])))
         return p, n
 
-    # input pair ABBA on the axis, the right half mirrored with p and n swapped
+    # the right half mirrored, with p and n swapped
     p, n = half("left")
-    pair = Chain("n", 2, 0.25, [net("dacp"), net("tail"), net("dacn"), net("tail"), net("dacp")],
-                 [net("inp"), net("inn"), net("inn"), net("inp")])
     right_p, right_n = half("right")
     p_row = arrange(p + [(-(x0 + chain.width()), flip(chain)) for x0, chain in right_p])
-    n_row = arrange(n + [(-1205, pair)] + [(-(x0 + chain.width()), flip(chain)) for x0, chain in right_n])
+    n_row = arrange(n + [(-(x0 + chain.width()), flip(chain)) for x0, chain in right_n])
     return p_row, n_row
 
 
@@ -422,7 +442,7 @@ class Row:
             return
 
         # gates, one contact for each run of fingers on the same net, alternating pad levels
-        level = 0
+        level = chain.first_level
         index = 0
         while index < len(chain.gates):
             net = chain.gates[index]
@@ -461,7 +481,7 @@ def mirror_name(net):
     return net
 
 
-def build(rows, internal, columns, track_key, shared, labels):
+def build(rows, internal, columns, track_key, shared, labels, balance=None):
     """rows: list of (row, [(shapes, pins)]) top to bottom. Returns the finished Shapes."""
     out = Shapes()
 
@@ -487,9 +507,11 @@ def build(rows, internal, columns, track_key, shared, labels):
                     keys[channel].append(key)
                 sides.setdefault((channel, key), set()).add(row.flipped)
     for channel, names in keys.items():
+        preferred = TRACK_ORDER.get(channel[0] + "." + channel[1], FIRST_TRACKS)
+
         def order(key):
             band = {frozenset([False]): 0, frozenset([False, True]): 1, frozenset([True]): 2}
-            first = FIRST_TRACKS.index(key) if key in FIRST_TRACKS else len(FIRST_TRACKS)
+            first = preferred.index(key) if key in preferred else len(preferred)
             return band[frozenset(sides[(channel, key)])], first
         names.sort(key=order)
 
@@ -566,11 +588,16 @@ def build(rows, internal, columns, track_key, shared, labels):
         else:
             xs = sorted(p[0] for p in pins)
             xs = [xs[len(xs) // 2]]
-        low = min(t[0] for t in tracks)
-        high = max(t[0] for t in tracks)
         for x in xs:
+            # a column given as (x, rows) joins only the tracks of those rows
+            joined = tracks
+            if isinstance(x, tuple):
+                x, rows_joined = x
+                joined = [track for track in tracks if track[1] in rows_joined]
+            low = min(t[0] for t in joined)
+            high = max(t[0] for t in joined)
             placed.append((net, x, low, high))
-            for ty, row, channel in tracks:
+            for ty, row, channel in joined:
                 spans.setdefault((net, ty), []).append(x)
                 out.box(VIA2, x - 100, ty - 100, x + 100, ty + 100)
             out.box(MET3, x - COLUMN // 2, low - 165, x + COLUMN // 2, high + 165)
@@ -599,9 +626,18 @@ def build(rows, internal, columns, track_key, shared, labels):
             if key[2] == ty and net in extents[key]:
                 extents[key][net].extend(xs)
     for key, nets in extents.items():
+        if balance:
+            mirrored = {}
+            for net in nets:
+                partner = balance(key[0], net)
+                if partner and partner[0] in nets:
+                    axis = partner[1]
+                    mirrored[net] = [2 * axis - x for x in nets[partner[0]]]
+            for net, xs in mirrored.items():
+                nets[net] = nets[net] + xs
         ranges = []
         for net, xs in nets.items():
-            if net in shared:
+            if net in shared and (net, key[0]) not in LOCAL:
                 xs = xs + [0]
             low, high = min(xs) - TRACK_END, max(xs) + TRACK_END
             if high - low < 600:
@@ -739,7 +775,7 @@ def draw_pair():
     # the latch sits beside the slicer on the centre side, with a matching gap outside so that
     # the slicer's input pair stays on the DAC's axis
     def beside(chains, latch):
-        room = sum(chain.width() for chain in latch) + CHAIN_SPACE * (len(latch) - 1) + HALF_LATCH_GAP
+        room = sum(chain.width() for chain in latch) + CHAIN_SPACE * len(latch) + HALF_LATCH_GAP
         return [room] + chains + [HALF_LATCH_GAP] + latch
 
     half_specs = [("slicer_p", "p", beside(slicer_p, latch_p)),
@@ -776,7 +812,9 @@ def draw_pair():
             half[name + "_source"] = start + nm(DAC_SLOTS["source"])
             if side == "lower":
                 half["pcode%d" % bit] = start + nm(DAC_SLOTS["code"])
-    columns = {"clock": [0]}
+    columns = {"clock": [(0, ("mux_p", "mux_n", "steer", "logic_n", "logic_p")),
+                         (half_centre, ("slicer_p", "slicer_n", "steer")),
+                         (-half_centre, ("slicer_p", "slicer_n", "steer"))]}
     for net, x in half.items():
         x -= x % 10
         if mirror_name(net) != net:
@@ -784,10 +822,20 @@ def draw_pair():
             columns[mirror_name(net)] = [-x]
         else:
             columns[net] = [x, -x]
-    columns.update({net: [nm(x)] for net, x in MUX_COLUMNS.items()})
+    columns.update({net: [nm(x)] for net, x in MUX_COLUMNS.items() if net != "clock"})
     ports = ("inp inn clock pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 mcode5 mcode4 mcode3 mcode2 mcode1 "
              "mcode0 select force_select force_value bias out vdd vss").split()
-    return build(rows, internal, columns, pair_key, SHARED, ports)
+    def balance(row, net):
+        if not row.startswith("slicer"):
+            return None
+        for first, second in BALANCED:
+            for one, other in ((first, second), (second, first)):
+                if role(net) == one:
+                    side = half_centre if net.startswith(("plus_", "xplus_")) else -half_centre
+                    return net.replace(one, other), side
+        return None
+
+    return build(rows, internal, columns, pair_key, SHARED, ports, balance)
 
 
 def pair_key(row, channel, net):
@@ -798,6 +846,8 @@ def pair_key(row, channel, net):
         return re.sub(r"^(lower|raise)\d_(steer|source)$", r"\2", name)
     if row == "steer" and name in ("dacp", "dacn"):
         return "dac"
+    if row == "slicer_p" and channel == "gate" and name in ("buffer_p", "buffer_n"):
+        return "buffer"
     return name
 
 
