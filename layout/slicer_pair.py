@@ -53,7 +53,7 @@ FIRST_TRACKS = ["dac", "dacp", "dacn", "strongarm_p", "strongarm_n", "buffer", "
 
 # The slicer's differential nets get neighbours of the same kind on both sides.
 TRACK_ORDER = {
-    "slicer_p.gate": ["vdd", "strongarm_p", "strongarm_n", "buffer", "decision", "decision_b", "outp", "outn", "clock"],
+    "slicer_p.gate": ["strongarm_n", "strongarm_p", "decision", "decision_b", "buffer", "outp", "outn", "clock"],
     "slicer_p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],
     "p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],
 }
@@ -61,7 +61,13 @@ TRACK_ORDER = {
 # shared nets that stay off the centre line in these rows
 # The slicer's clock runs from a column on the slicer's own axis, so that its tracks in the
 # slicer rows load both sides of the StrongARM alike.
-LOCAL = {("clock", "slicer_p"), ("clock", "slicer_n")}
+# The top channel's vdd track only reaches the tap, away from the StrongARM's tracks.
+LOCAL = {("clock", "slicer_p"), ("clock", "slicer_n"), ("vdd", "slicer_p")}
+
+# balancing spurs (nm) on a differential net's track, beyond its mirrored extent
+# The dacp tracks pick up more rail capacitance than the dacn tracks in the extraction, which
+# shifts the slicer's threshold, so dacn's track is drawn longer by this much.
+SPURS = {("dacn", "slicer_p", "sd"): 2000, ("strongarm_n", "slicer_p", "gate"): 1500}
 
 # pairs whose tracks in the slicer rows are drawn as mirror images about the slicer's axis
 BALANCED = [("dacp", "dacn"), ("strongarm_p", "strongarm_n")]
@@ -203,7 +209,12 @@ def slicer(net):
         for chain, column in ((second_n, 0), (first_n, 0), (latch_n, 1)):
             chain.link, chain.nopad = {column}, True
         tail_n = Chain("n", 1.75, 0.15, ["vss", tail], [clock])
-        n = [(-7350, second_n), (-6290, first_n), (-4800, latch_n), (-3740, tail_n), (-2680, dummy("n", 2, 0.25))]
+
+        # The dummy's inner column drops to the gate channel, so that no rail stub runs
+        # beside the outer dacp columns of the input pair.
+        end_dummy = dummy("n", 2, 0.25)
+        end_dummy.up, end_dummy.pad_shift = {1}, {0: -265}
+        n = [(-7350, second_n), (-6290, first_n), (-4800, latch_n), (-3740, tail_n), (-2680, end_dummy)]
 
         # one half of the ABBA input pair, so that dacp and dacn each own two end columns
         n.append((-1520, Chain("n", 2, 0.25, [net("dacp"), tail, net("dacn")], [net("inp"), net("inn")])))
@@ -635,6 +646,14 @@ def build(rows, internal, columns, track_key, shared, labels, balance=None):
                     mirrored[net] = [2 * axis - x for x in nets[partner[0]]]
             for net, xs in mirrored.items():
                 nets[net] = nets[net] + xs
+            for net in nets:
+                partner = balance(key[0], net)
+                spur = SPURS.get((role(net), key[0], key[1]))
+                if partner and spur:
+                    axis = partner[1]
+                    reach = max(abs(x - axis) for x in nets[net])
+                    side = 1 if sum(x - axis for x in nets[net]) > 0 else -1
+                    nets[net] = nets[net] + [axis + side * (reach + spur)]
         ranges = []
         for net, xs in nets.items():
             if net in shared and (net, key[0]) not in LOCAL:
@@ -731,8 +750,8 @@ def draw_leaf(cell):
 
 # columns of the plus half in um from the half's axis, mirrored for the minus half
 HALF_COLUMNS = {
-    "plus_outp": -6.0, "plus_buffer_p": -4.8, "plus_strongarm_p": -3.2, "plus_dacp": -0.7,
-    "plus_dacn": 0.7, "plus_strongarm_n": 3.2, "plus_buffer_n": 4.8, "plus_outn": 6.0,
+    "plus_outp": -6.0, "plus_buffer_p": -4.8, "plus_strongarm_p": -3.2, "plus_dacp": -2.2,
+    "plus_dacn": 2.2, "plus_strongarm_n": 3.2, "plus_buffer_n": 4.8, "plus_outn": 6.0,
     "plus_decision_b": 9.6, "plus_decision": 8.4,
     "plus_sign_b": -0.7, "plus_clock_b": 0, "pcode5": 0.7,
     "bias": -15.0, "vdd": -17.0, "vss": -17.64,
