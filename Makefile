@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG = signoff/rx.toml
 
-.PHONY: lane model train wake check test signoff pending figures channel-plot eye-plot setup crossed
+.PHONY: lane model train wake check test signoff pending figures channel-plot eye-plot setup crossed slicer-gds
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy matplotlib pytest
@@ -43,6 +43,12 @@ CROSSED_BENCHES ?= frontend_ac termination_precharge slicer_memory slicer_path p
 crossed: setup
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 1 --out build/crossed
 	signoff sim benches/crossed.toml offset --corner $(CROSSED_CORNERS) --samples 3 -j 1 --out build/crossed_offset
+
+# the even-phase slicer pair's layout, with KLayout's Python module
+PYTHON_EXE ?= python3
+
+slicer-gds:
+	$(PYTHON_EXE) layout/slicer_pair.py
 
 pending:
 	@echo "Open items (signoff/pending):"

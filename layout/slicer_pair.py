@@ -55,7 +55,7 @@ FIRST_TRACKS = ["dac", "dacp", "dacn", "strongarm_p", "strongarm_n", "buffer", "
 TRACK_ORDER = {
     "slicer_p.gate": ["strongarm_n", "strongarm_p", "decision", "decision_b", "buffer", "outp", "outn", "clock"],
     "slicer_p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],
-    "p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],
+    "p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],  # the slicer drawn alone
 }
 
 # shared nets that stay off the centre line in these rows
@@ -65,8 +65,10 @@ TRACK_ORDER = {
 LOCAL = {("clock", "slicer_p"), ("clock", "slicer_n"), ("vdd", "slicer_p")}
 
 # balancing spurs (nm) on a differential net's track, beyond its mirrored extent
-# The dacp tracks pick up more rail capacitance than the dacn tracks in the extraction, which
-# shifts the slicer's threshold, so dacn's track is drawn longer by this much.
+# Magic's extraction of this layout gives dacp and strongarm_p more capacitance than their
+# partners (the pair's outer columns and the track order), which shifts the slicer's
+# threshold, so the lighter tracks are drawn longer by these lengths. Retune them from the
+# extraction whenever the slicer rows change.
 SPURS = {("dacn", "slicer_p", "sd"): 2000, ("strongarm_n", "slicer_p", "gate"): 1500}
 
 # pairs whose tracks in the slicer rows are drawn as mirror images about the slicer's axis
@@ -359,7 +361,7 @@ class Pin:
 class Row:
     """Chains on one baseline, with a gate channel above and a source-drain channel below."""
 
-    def __init__(self, name, kind, chains, x_right=None, x_centre=None, flipped=False):
+    def __init__(self, name, kind, chains, x_centre=0, flipped=False):
         self.name = name
         self.kind = kind
         self.flipped = flipped
@@ -367,10 +369,7 @@ class Row:
         self.w_max = max(chain.w for chain in chains if isinstance(chain, Chain))
         width = sum(chain.width() if isinstance(chain, Chain) else chain for chain in chains)
         width += CHAIN_SPACE * (len(chains) - 1)
-        if x_right is not None:
-            self.x_start = x_right - width
-        else:
-            self.x_start = x_centre - (width // 10) * 5
+        self.x_start = x_centre - (width // 10) * 5
         self.x_end = self.x_start + width
         self.pad_y = [self.w_max + PAD_LOW, self.w_max + PAD_LOW + PAD_STEP]
         self.tap_y = self.pad_y[1] + CUT + 80 + 200
@@ -750,8 +749,7 @@ def draw_leaf(cell):
 
 # columns of the plus half in um from the half's axis, mirrored for the minus half
 HALF_COLUMNS = {
-    "plus_outp": -6.0, "plus_buffer_p": -4.8, "plus_strongarm_p": -3.2, "plus_dacp": -2.2,
-    "plus_dacn": 2.2, "plus_strongarm_n": 3.2, "plus_buffer_n": 4.8, "plus_outn": 6.0,
+    "plus_outp": -6.0, "plus_dacp": -2.2, "plus_dacn": 2.2, "plus_outn": 6.0,
     "plus_decision_b": 9.6, "plus_decision": 8.4,
     "plus_sign_b": -0.7, "plus_clock_b": 0, "pcode5": 0.7,
     "bias": -15.0, "vdd": -17.0, "vss": -17.64,
