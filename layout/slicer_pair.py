@@ -53,7 +53,7 @@ FIRST_TRACKS = ["dac", "dacp", "dacn", "strongarm_p", "strongarm_n", "buffer", "
 
 # The slicer's differential nets get neighbours of the same kind on both sides.
 TRACK_ORDER = {
-    "slicer_p.gate": ["strongarm_n", "strongarm_p", "decision", "decision_b", "buffer", "outp", "outn", "clock"],
+    "slicer_p.gate": ["strongarm_n", "decision", "strongarm_p", "decision_b", "buffer", "outp", "outn", "clock"],
     "slicer_p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],
     "p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],  # the slicer drawn alone
 }
@@ -102,6 +102,7 @@ class Chain:
         self.pad_shift = {}
         self.nopad = False
         self.first_level = 0
+        self.bar = 0
 
     def pitch(self):
         return self.l + 2 * GATE_SPACE + CUT
@@ -136,6 +137,7 @@ def flip(chain):
             end += 1
         shifts[count - 1 - end] = (end - start) * chain.pitch() - shift
     chain.pad_shift = shifts
+    chain.bar = -chain.bar
     groups = sum(1 for index in range(count) if index == 0 or chain.gates[index] != chain.gates[index - 1])
     chain.first_level = (chain.first_level + groups - 1) % 2
     chain.columns.reverse()
@@ -195,7 +197,7 @@ def slicer(net):
         second_p = device("p", outp, buffer_p, "vdd", 0.84)
         second_p.up, second_p.pad_shift = {0}, {0: 200}
         first_p = device("p", buffer_p, sa_p, "vdd", 2.5, fingers=2)
-        first_p.up, first_p.pad_shift = {0, 2}, {0: 215}
+        first_p.up, first_p.bar = {0, 2}, 785
         latch_p = flip(device("p", sa_n, sa_p, "vdd", 2))
         latch_p.up, latch_p.pad_shift = {1}, {0: -200}
         precharge_out = flip(device("p", sa_n, clock, "vdd", 1))
@@ -293,32 +295,33 @@ def select_mux(net, decap=False):
     sel, sel_b, out = net("sel"), net("sel_b"), net("out")
     plus_gated, minus_gated = net("plus_gated"), net("minus_gated")
 
-    p = [Chain("p", 2.5, 0.15, ["vdd", plus_gated, "vdd"], [plus, sel]),
-         Chain("p", 2.52, 0.15, [latched, sel, force_value], [force_select, force_select_b]),
-         device("p", force_select_b, force_select, "vdd", 0.84),
+    # data gates around the output gate in the middle, select latch and override either side
+    p = [device("p", force_select_b, force_select, "vdd", 0.84),
          device("p", clock_b, clock, "vdd", 1.68),
          device("p", latch_node, clock_b, select, 1.68),
          device("p", latched, clock, latch_node, 0.42),
+         Chain("p", 2.52, 0.15, [latched, sel, force_value], [force_select, force_select_b]),
+         Chain("p", 2.5, 0.15, ["vdd", plus_gated, "vdd"], [plus, sel]),
+         Chain("p", 2.5, 0.15, ["vdd", out, "vdd", out, "vdd"],
+               [plus_gated, plus_gated, minus_gated, minus_gated]),
+         Chain("p", 2.5, 0.15, ["vdd", minus_gated, "vdd"], [minus, sel_b]),
+         Chain("p", 2.52, 0.15, [latch_b, sel_b, force_value_b], [force_select, force_select_b]),
          device("p", latch_b, latch_node, "vdd", 4, fingers=2),
          device("p", latched, latch_b, "vdd", 2.52),
-         device("p", force_value_b, force_value, "vdd", 1.68),
-         Chain("p", 2.52, 0.15, [latch_b, sel_b, force_value_b], [force_select, force_select_b]),
-         Chain("p", 2.5, 0.15, ["vdd", minus_gated, "vdd"], [minus, sel_b]),
-         Chain("p", 2.5, 0.15, ["vdd", out, "vdd", out, "vdd"],
-               [plus_gated, plus_gated, minus_gated, minus_gated])]
-    n = [stack("n", plus_gated, [plus, sel], net("plus_stack"), "vss", 2.5),
-         Chain("n", 1.26, 0.15, [latched, sel, force_value], [force_select_b, force_select]),
-         device("n", force_select_b, force_select, "vss", 0.42),
+         device("p", force_value_b, force_value, "vdd", 1.68)]
+    n = [device("n", force_select_b, force_select, "vss", 0.42),
          device("n", clock_b, clock, "vss", 0.84),
          device("n", latch_node, clock, select, 0.84),
          device("n", latched, clock_b, latch_node, 0.42),
+         Chain("n", 1.26, 0.15, [latched, sel, force_value], [force_select_b, force_select]),
+         stack("n", plus_gated, [plus, sel], net("plus_stack"), "vss", 2.5),
+         Chain("n", 2.5, 0.15, [out, net("out_stack"), "vss", net("out_stack"), out],
+               [plus_gated, minus_gated, minus_gated, plus_gated]),
+         flip(stack("n", minus_gated, [minus, sel_b], net("minus_stack"), "vss", 2.5)),
+         Chain("n", 1.26, 0.15, [latch_b, sel_b, force_value_b], [force_select_b, force_select]),
          device("n", latch_b, latch_node, "vss", 2),
          device("n", latched, latch_b, "vss", 1.26),
-         device("n", force_value_b, force_value, "vss", 0.84),
-         Chain("n", 1.26, 0.15, [latch_b, sel_b, force_value_b], [force_select_b, force_select]),
-         stack("n", minus_gated, [minus, sel_b], net("minus_stack"), "vss", 2.5),
-         Chain("n", 2.5, 0.15, [out, net("out_stack"), "vss", net("out_stack"), out],
-               [plus_gated, minus_gated, minus_gated, plus_gated])]
+         device("n", force_value_b, force_value, "vss", 0.84)]
     if decap:
         # both DACs' bias decaps, merged by LVS with the schematic's two in parallel
         n.insert(0, device("n", "vss", net("bias"), "vss", 8, 8, fingers=2))
@@ -467,6 +470,15 @@ class Row:
             gx = finger_x + chain.pad_shift.get(index, 0)
             half = max(chain.l // 2, CUT // 2 + 50)
             right = x0 + chain.gate_x(end) + chain.l // 2
+
+            # a bar that runs on to the next chain's pad takes the place of a contact
+            if chain.bar:
+                left_edge = finger_x - chain.l // 2
+                shapes.box(POLY, min(left_edge, left_edge + chain.bar), pad_y - 80,
+                           max(right, right + chain.bar), pad_y + CUT + 80)
+                level = 1 - level
+                index = end + 1
+                continue
             shapes.box(POLY, min(gx - half, finger_x - chain.l // 2), pad_y - 80, max(gx + half, right),
                        pad_y + CUT + 80)
             shapes.box(LICON, gx - CUT // 2, pad_y, gx + CUT // 2, pad_y + CUT)
@@ -750,7 +762,7 @@ def draw_leaf(cell):
 # columns of the plus half in um from the half's axis, mirrored for the minus half
 HALF_COLUMNS = {
     "plus_outp": -6.0, "plus_dacp": -2.2, "plus_dacn": 2.2, "plus_outn": 6.0,
-    "plus_decision_b": 9.6, "plus_decision": 8.4,
+    "plus_decision_b": 9.6, "plus_decision": 12.21,
     "plus_sign_b": -0.7, "plus_clock_b": 0, "pcode5": 0.7,
     "bias": -15.0, "vdd": -17.0, "vss": -17.64,
 }
@@ -761,10 +773,10 @@ DAC_SLOTS = {"steer": 0, "b": 0, "on": 0.8, "source": 1.6, "code": 1.6}
 
 # columns of the select mux in um from the centre line
 MUX_COLUMNS = {
-    "mux_plus_gated": -7.68, "mux_sel": -6.40, "mux_force_select_b": -5.76, "force_value": -5.12,
-    "force_select": -4.48, "mux_clock_b": -3.84, "select": -2.20, "mux_latch_node": -1.56,
-    "mux_latched": -0.92, "clock": 0, "mux_latch_b": 0.92, "mux_force_value_b": 2.20,
-    "mux_sel_b": 3.84, "mux_minus_gated": 4.48, "out": 7.04,
+    "mux_force_select_b": -7.68, "force_select": -7.04, "mux_clock_b": -6.40, "select": -5.76,
+    "mux_latch_node": -4.16, "mux_latched": -3.52, "mux_sel": -2.88, "force_value": -2.24,
+    "mux_plus_gated": -1.28, "out": 0.64, "mux_minus_gated": 1.28, "mux_sel_b": 3.20,
+    "mux_latch_b": 4.16, "mux_force_value_b": 5.76,
 }
 
 
