@@ -276,9 +276,15 @@ def trim_dac(net, with_decap=True):
     middle = len(logic_n) // 2
     logic_n[middle:middle] = [device("n", sign_b, code[5], "vss", 0.42)]
     logic_p[middle:middle] = [device("p", sign_b, code[5], "vdd", 0.84)]
+    # pfet dumps need no clock inverter, and its room stays empty so that the logic keeps its columns
+    inverter_n = device("n", clock_b, clock, "vss", 1.68)
+    inverter_p = device("p", clock_b, clock, "vdd", 3.36, fingers=2)
     if DUMP_KIND == "n":
-        logic_n[middle:middle] = [device("n", clock_b, clock, "vss", 1.68)]
-        logic_p[middle:middle] = [device("p", clock_b, clock, "vdd", 3.36, fingers=2)]
+        logic_n[middle:middle] = [inverter_n]
+        logic_p[middle:middle] = [inverter_p]
+    else:
+        logic_n[middle:middle] = [inverter_n.width()]
+        logic_p[middle:middle] = [inverter_p.width()]
 
     if with_decap:
         mirror.append(device("n", "vss", bias, "vss", 8, 8, fingers=2))
@@ -841,7 +847,7 @@ def draw_pair():
             half[name + "_source"] = start + nm(DAC_SLOTS["source"])
             if side == "lower":
                 half["pcode%d" % bit] = start + nm(DAC_SLOTS["code"])
-    columns = {"clock": [(0, ("mux_p", "mux_n", "steer", "logic_n", "logic_p")),
+    columns = {"clock": [(0, ("mux_p", "mux_n", "steer", "dump", "logic_n", "logic_p")),
                          (half_centre, ("slicer_p", "slicer_n", "steer")),
                          (-half_centre, ("slicer_p", "slicer_n", "steer"))]}
     for net, x in half.items():
