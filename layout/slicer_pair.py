@@ -56,6 +56,8 @@ TRACK_ORDER = {
     "slicer_p.gate": ["strongarm_n", "decision", "strongarm_p", "decision_b", "buffer", "outp", "outn", "clock"],
     "slicer_p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],
     "p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],  # the slicer drawn alone
+    "mux_p.sd": ["force_value", "mux_sel", "select", "mux_latch_node", "mux_latched", "mux_force_value_b",
+                 "mux_sel_b", "mux_latch_b"],
 }
 
 # shared nets that stay off the centre line in these rows
@@ -822,8 +824,8 @@ def draw_pair():
     half_centre -= half_centre % 5
     # select mux and the bias decaps on the centre line, above the slicers
     rows = []
-    for name, kind, chains in (("mux_p", "p", mux_p), ("mux_n", "n", mux_n)):
-        row = Row(name, kind, chains, x_centre=0)
+    for name, kind, chains, flipped in (("mux_p", "p", mux_p, False), ("mux_n", "n", mux_n, True)):
+        row = Row(name, kind, chains, x_centre=0, flipped=flipped)
         rows.append((row, [row.draw(internal)]))
 
     for spec in half_specs:
