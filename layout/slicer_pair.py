@@ -53,14 +53,22 @@ FIRST_TRACKS = ["dac", "dacp", "dacn", "strongarm_p", "strongarm_n", "buffer", "
 
 # The slicer's differential nets get neighbours of the same kind on both sides.
 TRACK_ORDER = {
-    "slicer_p.gate": ["strongarm_n", "decision", "strongarm_p", "decision_b", "buffer", "outp", "outn", "clock"],
+    "slicer_p.gate": ["strongarm_n", "decision", "strongarm_p", "buffer", "outp", "outn", "clock"],
     "slicer_p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],
     "p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],  # the slicer drawn alone
     "mux_p.sd": ["force_value", "mux_sel", "select", "mux_latch_node", "mux_latched", "mux_force_value_b",
                  "mux_sel_b", "mux_latch_b"],
 }
 
-# shared nets that stay off the centre line in these rows
+# The latch's nets run only beside the slicer, so they take the track of a slicer net
+# there and keep the channels short.
+TRACK_SHARE = {
+    "slicer_p.gate": {"decision_b": "buffer"},
+    "slicer_p.sd": {"decision_b": "dacn", "decision": "dacp"},
+    "slicer_n.gate": {"decision": "clock"},
+}
+
+# shared nets that stay off the centre line in these rows, with a track in each half
 # The slicer's clock runs from a column on the slicer's own axis, so that its tracks in the
 # slicer rows load both sides of the StrongARM alike.
 # The top channel's vdd track only reaches the tap, away from the StrongARM's tracks.
@@ -71,7 +79,7 @@ LOCAL = {("clock", "slicer_p"), ("clock", "slicer_n"), ("vdd", "slicer_p")}
 # partners (the pair's outer columns and the track order), which shifts the slicer's
 # threshold, so the lighter tracks are drawn longer by these lengths. Retune them from the
 # extraction whenever the slicer rows change.
-SPURS = {("dacn", "slicer_p", "sd"): 2000, ("strongarm_n", "slicer_p", "gate"): 1500}
+SPURS = {("dacn", "slicer_p", "sd"): 3200, ("strongarm_n", "slicer_p", "gate"): 5000}
 
 # pairs whose tracks in the slicer rows are drawn as mirror images about the slicer's axis
 BALANCED = [("dacp", "dacn"), ("strongarm_p", "strongarm_n")]
@@ -103,6 +111,7 @@ class Chain:
         self.link = set()
         self.pad_shift = {}
         self.nopad = False
+        self.joined = False
         self.first_level = 0
         self.bar = 0
 
@@ -162,6 +171,17 @@ def arrange(placed):
         items.append(chain)
         end = x0 + chain.width()
     return items
+
+
+def aligned_centre(upper, lower):
+    """Centre of the upper row that puts its poly-joined chains over the lower row's."""
+    def offset(chains, index):
+        return sum((item.width() if isinstance(item, Chain) else item) + CHAIN_SPACE for item in chains[:index])
+
+    first = next(index for index, item in enumerate(lower) if isinstance(item, Chain) and item.joined)
+    partner = next(index for index, item in enumerate(upper) if isinstance(item, Chain) and item.joined)
+    start = Row("lower", "n", lower).x_start + offset(lower, first) - offset(upper, partner)
+    return start - Row("upper", "p", upper).x_start
 
 
 def dummy(kind, w, l):
@@ -311,8 +331,8 @@ def select_mux(net, decap=False):
          Chain("p", 2.52, 0.15, [latched, sel, force_value], [force_select, force_select_b]),
          Chain("p", 2.5, 0.15, ["vdd", plus_gated, "vdd"], [plus, sel]),
          Chain("p", 2.5, 0.15, ["vdd", out, "vdd", out, "vdd"],
-               [plus_gated, plus_gated, minus_gated, minus_gated]),
-         Chain("p", 2.5, 0.15, ["vdd", minus_gated, "vdd"], [minus, sel_b]),
+               [plus_gated, minus_gated, minus_gated, plus_gated]),
+         Chain("p", 2.5, 0.15, ["vdd", minus_gated, "vdd"], [sel_b, minus]),
          Chain("p", 2.52, 0.15, [latch_b, sel_b, force_value_b], [force_select, force_select_b]),
          device("p", latch_b, latch_node, "vdd", 4, fingers=2),
          device("p", latched, latch_b, "vdd", 2.52),
@@ -330,6 +350,15 @@ def select_mux(net, decap=False):
          device("n", latch_b, latch_node, "vss", 2),
          device("n", latched, latch_b, "vss", 1.26),
          device("n", force_value_b, force_value, "vss", 0.84)]
+
+    # Data and output gates are joined by poly across the shared channel and contacted on the
+    # nfets' side, so that the decisions from the latches below need no track above the mux.
+    for index in (5, 6, 7):
+        p[index].joined = p[index].nopad = n[index].joined = True
+
+    # the chains beyond them sit half a gate pitch apart in the two rows, which keeps their stubs clear
+    p.insert(8, 0)
+    n.insert(8, n[5].pitch() // 2)
     if decap:
         # both DACs' bias decaps, merged by LVS with the schematic's two in parallel
         n.insert(0, device("n", "vss", net("bias"), "vss", 8, 8, fingers=2))
@@ -545,26 +574,37 @@ def build(rows, internal, columns, track_key, shared, labels, balance=None):
             return band[frozenset(sides[(channel, key)])], first
         names.sort(key=order)
 
+    # slots, with a sharing key on its partner's slot
+    slots = {}
+    for channel, names in keys.items():
+        share = TRACK_SHARE.get(channel[0] + "." + channel[1], {})
+        own = [key for key in names if share.get(key) not in names]
+        slots[channel] = {key: own.index(share.get(key, key)) if key not in own else own.index(key)
+                          for key in names}
+        slots[channel][None] = len(own)
+
     # row baselines and track heights, top down
     y = 0
     baselines = {}
     track_y = {}
     for index, (row, parts) in enumerate(rows):
-        gate_keys = keys.get((row.name, "gate"), [])
-        sd_keys = keys.get((row.name, "sd"), [])
-        gate_height = CHANNEL_GAP + len(gate_keys) * TRACK_PITCH
-        sd_height = CHANNEL_GAP + len(sd_keys) * TRACK_PITCH
+        gate_slots = slots.get((row.name, "gate"), {None: 0})
+        sd_slots = slots.get((row.name, "sd"), {None: 0})
+        gate_keys = [(gate_slots[key], key) for key in keys.get((row.name, "gate"), [])]
+        sd_keys = [(sd_slots[key], key) for key in keys.get((row.name, "sd"), [])]
+        gate_height = CHANNEL_GAP + gate_slots[None] * TRACK_PITCH
+        sd_height = CHANNEL_GAP + sd_slots[None] * TRACK_PITCH
         shares = index + 1 < len(rows) and rows[index + 1][0].flipped
         if not row.flipped:
             base = y - gate_height - row.top
-            for position, key in enumerate(gate_keys):
+            for position, key in gate_keys:
                 track_y[(row.name, "gate", key)] = base + row.top + CHANNEL_GAP + position * TRACK_PITCH + TRACK // 2
-            for position, key in enumerate(sd_keys):
+            for position, key in sd_keys:
                 track_y[(row.name, "sd", key)] = base - CHANNEL_GAP - position * TRACK_PITCH - TRACK // 2
             y = base - sd_height - (CHANNEL_GAP if shares else ROW_GAP)
         else:
             base = y
-            for position, key in enumerate(gate_keys):
+            for position, key in gate_keys:
                 track_y[(row.name, "gate", key)] = base - row.top - CHANNEL_GAP - position * TRACK_PITCH - TRACK // 2
             y = base - row.top - gate_height - ROW_GAP
         baselines[row.name] = base
@@ -584,8 +624,9 @@ def build(rows, internal, columns, track_key, shared, labels, balance=None):
                     stubs.append((pin.net, pin.x, py, upper + 200))
                     continue
                 if pin.channel == "poly":
-                    upper = baselines[rows[index - 1][0].name]
-                    out.box(POLY, pin.x - pin.width // 2, py, pin.x + pin.width // 2, upper)
+                    other = rows[index - 1] if row.flipped else rows[index + 1]
+                    end = baselines[other[0].name]
+                    out.box(POLY, pin.x - pin.width // 2, py, pin.x + pin.width // 2, end)
                     continue
                 channel = channel_of(index, pin)
                 ty = track_y[channel + (track_key(channel[0], channel[1], pin.net),)]
@@ -674,9 +715,17 @@ def build(rows, internal, columns, track_key, shared, labels, balance=None):
                     side = 1 if sum(x - axis for x in nets[net]) > 0 else -1
                     nets[net] = nets[net] + [axis + side * (reach + spur)]
         ranges = []
+        pieces = []
         for net, xs in nets.items():
-            if net in shared and (net, key[0]) not in LOCAL:
-                xs = xs + [0]
+            if (net, key[0]) in LOCAL:
+                pieces += [(net, [x for x in xs if x < 0]), (net, [x for x in xs if x >= 0])]
+            elif net in shared:
+                pieces.append((net, xs + [0]))
+            else:
+                pieces.append((net, xs))
+        for net, xs in pieces:
+            if not xs:
+                continue
             low, high = min(xs) - TRACK_END, max(xs) + TRACK_END
             if high - low < 600:
                 high = low + 600
@@ -750,14 +799,15 @@ def draw_leaf(cell):
         p, n = slicer(net)
         specs = [("p", "p", p), ("n", "n", n, True)]
     elif cell == "select_mux":
-        p, n = select_mux(net)
-        specs = [("p", "p", p), ("n", "n", n)]
+        p, n = select_mux(lambda name: name if name in ports else "mux_" + name)
+        specs = [("mux_p", "p", p), ("mux_n", "n", n, True)]
     else:
         specs = trim_dac(net)
     internal = find_internal([spec[2] for spec in specs])
     rows = []
     for spec in specs:
-        row = Row(*spec[:3], x_centre=0, flipped=len(spec) > 3)
+        x_centre = aligned_centre(p, n) if spec[0] == "mux_p" else 0
+        row = Row(*spec[:3], x_centre=x_centre, flipped=len(spec) > 3)
         rows.append((row, [row.draw(internal)]))
 
     # columns in a bank left of the widest row
@@ -769,8 +819,8 @@ def draw_leaf(cell):
 
 # columns of the plus half in um from the half's axis, mirrored for the minus half
 HALF_COLUMNS = {
-    "plus_outp": -6.0, "plus_dacp": -2.2, "plus_dacn": 2.2, "plus_outn": 6.0,
-    "plus_decision_b": 9.6, "plus_decision": 12.21,
+    "plus_outp": 7.4, "plus_dacp": -2.2, "plus_dacn": 2.2, "plus_outn": 10.7,
+    "plus_decision_b": 9.6, "plus_decision": 11.91,
     "plus_sign_b": -0.7, "plus_clock_b": 0, "pcode5": 0.7,
     "bias": -15.0, "vdd": -17.0, "vss": -17.64,
 }
@@ -782,7 +832,7 @@ DAC_SLOTS = {"steer": 0, "b": 0, "on": 0.8, "source": 1.6, "code": 1.6}
 # columns of the select mux in um from the centre line
 MUX_COLUMNS = {
     "mux_force_select_b": -7.68, "force_select": -7.04, "mux_clock_b": -6.40, "select": -5.76,
-    "mux_latch_node": -4.16, "mux_latched": -3.52, "mux_sel": -2.88, "force_value": -2.24,
+    "mux_latch_node": -4.16, "mux_latched": -3.52, "mux_sel": -3.2, "force_value": -2.24,
     "mux_plus_gated": -1.28, "out": 0.64, "mux_minus_gated": 1.28, "mux_sel_b": 3.20,
     "mux_latch_b": 4.16, "mux_force_value_b": 5.76,
 }
@@ -802,6 +852,10 @@ def draw_pair():
                                 else "plus_" + name)
     latch_names = {"s": "plus_outn", "r": "plus_outp", "q": "plus_decision", "qb": "plus_decision_b"}
     latch_p, latch_n = sr_latch(lambda name: latch_names.get(name, "plus_latch_" + name))
+
+    # reset side first, so that outp from the slicer's far buffer stops at the latch's near end
+    latch_p = [flip(chain) for chain in reversed(latch_p)]
+    latch_n = [flip(chain) for chain in reversed(latch_n)]
     dac_rows = trim_dac(lambda name: half_net(name) if name not in ("dacp", "dacn", "code5", "code4", "code3",
                                                                          "code2", "code1", "code0")
                         else ("plus_" + name if name.startswith("dac") else "p" + name), with_decap=False)
@@ -824,8 +878,10 @@ def draw_pair():
     half_centre -= half_centre % 5
     # select mux and the bias decaps on the centre line, above the slicers
     rows = []
-    for name, kind, chains, flipped in (("mux_p", "p", mux_p, False), ("mux_n", "n", mux_n, True)):
-        row = Row(name, kind, chains, x_centre=0, flipped=flipped)
+    mux_centre = aligned_centre(mux_p, mux_n)
+    for name, kind, chains, flipped, x_centre in (("mux_p", "p", mux_p, False, mux_centre),
+                                                  ("mux_n", "n", mux_n, True, 0)):
+        row = Row(name, kind, chains, x_centre=x_centre, flipped=flipped)
         rows.append((row, [row.draw(internal)]))
 
     for spec in half_specs:
