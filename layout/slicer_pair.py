@@ -64,8 +64,8 @@ TRACK_ORDER = {
 # there and keep the channels short.
 TRACK_SHARE = {
     "slicer_p.gate": {"decision_b": "buffer"},
-    "slicer_p.sd": {"decision_b": "dacn", "decision": "dacp"},
-    "slicer_n.gate": {"decision": "clock"},
+    "slicer_p.sd": {"decision_b": "dacn", "decision": "dacp", "latch_set_stack": "tail",
+                    "latch_reset_stack": "tail"},
 }
 
 # shared nets that stay off the centre line in these rows, with a track in each half
@@ -191,12 +191,19 @@ def dummy(kind, w, l):
 
 # leaf cells
 
-def sr_latch(net):
+def sr_latch(net, joined=False):
     s, r, q, qb = net("s"), net("r"), net("q"), net("qb")
     p = [device("p", q, s, "vdd", 2), device("p", q, qb, "vdd", 0.84),
          device("p", qb, q, "vdd", 0.84), device("p", qb, r, "vdd", 2)]
-    n = [stack("n", q, [s, qb], net("set_stack"), "vss", 1.5),
-         stack("n", qb, [r, q], net("reset_stack"), "vss", 1.5)]
+    set_stack, reset_stack = net("set_stack"), net("reset_stack")
+    if not joined:
+        return p, [stack("n", q, [s, qb], set_stack, "vss", 1.5), stack("n", qb, [r, q], reset_stack, "vss", 1.5)]
+
+    # one nfet under each pfet, gates joined by poly, stacks closed through a track
+    n = [device("n", q, s, set_stack, 1.5), device("n", set_stack, qb, "vss", 1.5),
+         device("n", reset_stack, q, "vss", 1.5), device("n", qb, r, reset_stack, 1.5)]
+    for chain in n:
+        chain.nopad = True
     return p, n
 
 
@@ -221,9 +228,9 @@ def slicer(net):
         first_p = device("p", buffer_p, sa_p, "vdd", 2.5, fingers=2)
         first_p.up, first_p.bar = {0, 2}, 785
         latch_p = flip(device("p", sa_n, sa_p, "vdd", 2))
-        latch_p.up, latch_p.pad_shift = {1}, {0: -200}
+        latch_p.up, latch_p.pad_shift = {1}, {0: -300}
         precharge_out = flip(device("p", sa_n, clock, "vdd", 1))
-        precharge_out.up, precharge_out.pad_shift = {1}, {0: -200}
+        precharge_out.up, precharge_out.pad_shift = {1}, {0: -500}
         precharge_dac = device("p", dacp, clock, "vdd", 2)
         p = [(-7350, second_p), (-6290, first_p), (-4800, latch_p), (-1950, precharge_out),
              (-890, precharge_dac)]
@@ -819,7 +826,7 @@ def draw_leaf(cell):
 
 # columns of the plus half in um from the half's axis, mirrored for the minus half
 HALF_COLUMNS = {
-    "plus_outp": 7.4, "plus_dacp": -2.2, "plus_dacn": 2.2, "plus_outn": 10.7,
+    "plus_dacp": -2.2, "plus_dacn": 2.2,
     "plus_decision_b": 9.6, "plus_decision": 11.91,
     "plus_sign_b": -0.7, "plus_clock_b": 0, "pcode5": 0.7,
     "bias": -15.0, "vdd": -17.0, "vss": -17.64,
@@ -851,7 +858,7 @@ def draw_pair():
     slicer_p, slicer_n = slicer(lambda name: half_net(name) if name not in ("outp", "outn", "dacp", "dacn")
                                 else "plus_" + name)
     latch_names = {"s": "plus_outn", "r": "plus_outp", "q": "plus_decision", "qb": "plus_decision_b"}
-    latch_p, latch_n = sr_latch(lambda name: latch_names.get(name, "plus_latch_" + name))
+    latch_p, latch_n = sr_latch(lambda name: latch_names.get(name, "plus_latch_" + name), joined=True)
 
     # reset side first, so that outp from the slicer's far buffer stops at the latch's near end
     latch_p = [flip(chain) for chain in reversed(latch_p)]
