@@ -60,12 +60,16 @@ TRACK_ORDER = {
                  "mux_sel_b", "mux_latch_b"],
 }
 
-# The latch's nets run only beside the slicer, so they take the track of a slicer net
-# there and keep the channels short.
+# Nets that never meet along a channel share a track, which keeps the channel short. The
+# latch's nets run only beside the slicer, and the mux's nets each stay near their gates.
 TRACK_SHARE = {
     "slicer_p.gate": {"decision_b": "buffer"},
     "slicer_p.sd": {"decision_b": "dacn", "decision": "dacp", "latch_set_stack": "tail",
                     "latch_reset_stack": "tail"},
+    "mux_p.sd": {"select": "force_value", "mux_force_select_b": "force_value", "out": "force_value",
+                 "mux_force_value_b": "force_value", "mux_clock_b": "mux_sel", "mux_plus_gated": "mux_sel",
+                 "mux_minus_gated": "mux_sel", "mux_sel_b": "mux_sel",
+                 "mux_latch_b": "mux_latch_node", "mux_out_stack": "mux_latch_node"},
 }
 
 # shared nets that stay off the centre line in these rows, with a track in each half
