@@ -60,8 +60,8 @@ TRACK_ORDER = {
                  "mux_sel_b", "mux_latch_b"],
 }
 
-# Nets that never meet along a channel share a track, which keeps the channel short. The
-# latch's nets run only beside the slicer, and the mux's nets each stay near their gates.
+# Nets that never meet along a channel of the pair share a track, which keeps the channel
+# short. The latch's nets run only beside the slicer, and the mux's nets stay near their gates.
 TRACK_SHARE = {
     "slicer_p.gate": {"decision_b": "buffer"},
     "slicer_p.sd": {"decision_b": "dacn", "decision": "dacp", "latch_set_stack": "tail",
@@ -551,7 +551,7 @@ def mirror_name(net):
     return net
 
 
-def build(rows, internal, columns, track_key, shared, labels, balance=None):
+def build(rows, internal, columns, track_key, shared, labels, balance=None, track_share=None):
     """rows: list of (row, [(shapes, pins)]) top to bottom. Returns the finished Shapes."""
     out = Shapes()
 
@@ -588,7 +588,7 @@ def build(rows, internal, columns, track_key, shared, labels, balance=None):
     # slots, with a sharing key on its partner's slot
     slots = {}
     for channel, names in keys.items():
-        share = TRACK_SHARE.get(channel[0] + "." + channel[1], {})
+        share = (track_share or {}).get(channel[0] + "." + channel[1], {})
         own = [key for key in names if share.get(key) not in names]
         slots[channel] = {key: own.index(share.get(key, key)) if key not in own else own.index(key)
                           for key in names}
@@ -939,7 +939,7 @@ def draw_pair():
                     return net.replace(one, other), side
         return None
 
-    return build(rows, internal, columns, pair_key, SHARED, ports, balance)
+    return build(rows, internal, columns, pair_key, SHARED, ports, balance, TRACK_SHARE)
 
 
 def pair_key(row, channel, net):
