@@ -46,12 +46,12 @@ slicer-gds: setup
 	$(KLAYOUT_PYTHON) layout/slicer_pair.py --out $(PAIR_GDS)
 
 layout-plot: slicer-gds
-	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(PAIR_GDS) doc/figures/slicer_pair_layout.png
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(PAIR_GDS) doc/figures/slicer_pair_layout.png --width 700 --height 1000
 
 slicer-layout: setup slicer-gds layout-plot
 	signoff run $(PAIR_CONFIG) --only drc,lvs,pex
 	signoff extract $(PAIR_CONFIG) slicer_pair
-	signoff sim $(CONFIG) lane --corner tt
+	signoff sim $(CONFIG) lane --corner tt -D pair_layout=$(PAIR_GDS)
 	$(PYTHON) scripts/layout_summary.py build/signoff/slicer_pair/report.json build/signoff/rx.sim.lane/spec/values.csv
 
 # crossed corners, outside CI

@@ -107,15 +107,38 @@ The model rows of the specification run in the model bench on each corner's bloc
 | errors in 1e6 bits at 1000 ppm, an estimate with 2 ps rms jitter | 0 | 0 | 0 | 0 |
 | slicer noise from the block runs (mV rms) | 0.521 | 0.566 | 0.514 | |
 
+### Drawn slicer pair
+
+The even-phase slicer pair (two StrongARM slicers with their buffers, two trim DACs, two SR latches and the
+select mux) is drawn by layout/slicer_pair.py. The odd pair is the same cell. Its extraction does not yet meet
+the slicer path at ss, so the sign-off runs of the lane still use the pair's schematic, and the rows below that
+name the extraction stand in signoff/pending.
+
+| figure | schematic | extracted | limit | run |
+| --- | --- | --- | --- | --- |
+| 20 mV resolved into the selected output at ss (ps) | 505.0 | no value, the odd pair misses its last decision (worst 778.4 rising, 1504.5 falling) | at most 750 | `signoff sim` slicer_path on 6b2e8fc (schematic) and `signoff run signoff/slicer_pair.toml` on 49506a4 (extracted) |
+| mux-to-mux select delay at ss (ps) | 272.1 | 1004.6 | at most 350 | same |
+| the same resolve at tt (ps) | 362.6 | 613.6 | | `signoff sim` slicer_path at tt on 6b2e8fc and on 49506a4 |
+| DFE-corrected eye at ss (mV) | 240.6 | not run | at least 80 | schematic: CI run of 421b333 |
+| lane at tt: errors in 140 bits, eye (mV), energy (pJ/bit) | 0, 239.4, 9.50 | 0, 230.2, 10.08 (first drawn pair, layout of 82ecba4) | 0, at least 80 at ss, at most 25 | schematic: CI run of 421b333; extracted: `signoff sim` lane at tt with `-D pair_layout` |
+| area (um2) | | 7623.1 | | `signoff run signoff/slicer_pair.toml` on 49506a4 |
+| extracted wiring capacitance (fF) | | 1018.2 | | same |
+| DRC errors (KLayout deck, Magic full rules) / LVS | | 0 / matched, 319 devices | 0 / match | same |
+
+The schematic figures of 6b2e8fc carry no wire estimates inside the drawn cells, which the extraction replaces.
+
+![Slicer pair layout](doc/figures/slicer_pair_layout.png)
+
 ![Eye at the CTLE output](doc/figures/eye_tt.png)
 
 ![Channel loss](doc/figures/channel_loss.png)
 
 ## Getting started
 
-You need ngspice 45, Python 3 with pip, GNU make, Verilator 5, Icarus Verilog 13, and `signoff`, the project's
+You need ngspice 45, Python 3 with pip, GNU make, Verilator 5, Icarus Verilog 13, Magic, Netgen, KLayout's
+Python module (`$PYTHON_EXE`, or pip's klayout), and `signoff`, the project's
 sign-off command, which must be on your PATH. Only a run whose last line reads SIGNOFF PASS is signed off.
-Today the run ends in SIGNOFF OPEN, because the rows and parts listed in signoff/pending are not met or not
+Today both runs end in SIGNOFF OPEN, because the rows and parts listed in signoff/pending are not met or not
 built yet.
 
 Two commands do all the set-up on a fresh machine and run the work:
@@ -129,7 +152,10 @@ make check           # the tests, the whole sign-off run, and the list of open i
 the whole transistor lane with one PRBS7 period after settling, and prints the errors, the bits compared, the
 edge errors, the eye at the CTLE output against the applied thresholds, the energy per bit, the codes and the
 lane deck's CPU time and memory. `make figures` redraws the channel loss plot and the eye plot from the last
-typical-corner lane run. `make crossed` runs the block benches and the model bench at the crossed corners of
+typical-corner lane run. `make slicer-gds` draws the slicer pair into build/layout/slicer_pair.gds, and `make layout-plot` redraws
+doc/figures/slicer_pair_layout.png from it with KLayout. `make slicer-layout` draws the pair, runs DRC, LVS and
+extraction, runs the transistor lane at tt with the extracted pair (`-D pair_layout=build/layout/slicer_pair.gds`)
+and prints the pair's area, its wiring capacitance and the lane's rows. `make crossed` runs the block benches and the model bench at the crossed corners of
 process, supply, temperature and passives that the specification's ranges allow, outside CI. It takes most of a
 working day, and its results are in the design notes under Crossed corners.
 
@@ -270,7 +296,8 @@ the wake scenarios on the same file and prints the wake time.
 | scripts/ | Python measurement, model and build code |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review table, design notes and figures |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the slicer pair's layout script |
+| signoff/ | the sign-off configurations (rx.toml and slicer_pair.toml), the locked limits and the pending list |
 
 The design review and its coverage are in doc/design_review.rst, and every design failure met so far, with its
 cause and fix, is in doc/design-notes.md.

@@ -286,6 +286,65 @@ An AOI22 override with stacked pfets after a clocked-inverter latch gave 520 ps 
 the latch node was still at mid-level when the latch closed. The mux now uses a transmission-gate latch, a
 transmission-gate override and a NAND-NAND data mux, and the select delay is 302 ps at ss (slicer_path).
 
+## Slicer pair layout
+
+The even-phase slicer pair is drawn by layout/slicer_pair.py with KLayout's Python module, and `make slicer-gds`
+writes build/layout/slicer_pair.gds in under a second. Each MOSFET is a row of equal fingers on one diffusion
+with li1 contact columns. Rows run from the select mux on the centre line at the top, through the slicer and SR
+latch rows, to the trim DAC rows (steering switches, dumps, mirrors, enables and code logic). The minus half is
+the mirror image of the plus half about the centre line. Each slicer's input pair is ABBA with tied-off
+dummies at its ends, and the clock reaches both tails on mirror-image met3 columns. Horizontal tracks are met2,
+vertical joins met3, and all 22 ports are labelled on met2 in the top cell.
+
+`signoff run signoff/slicer_pair.toml` on 49506a4 gives zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match of all 319 devices (the dummies dropped), 7623.1 um2 and 1018.2 fF of
+extracted wiring capacitance.
+
+### Extracted slicer path twice as slow as the schematic (open)
+
+The first drawn pair resolved 20 mV in 698 to 734 ps at tt (`signoff sim signoff/rx.toml slicer_path --corner tt`
+on the extraction of 82ecba4), against 362.6 ps on the schematic. At ss the odd pair missed its decision. On
+that extracted netlist at tt, hand-run ngspice decks gave these times.
+
+| capacitors kept | resolve at tt (ps) |
+| --- | --- |
+| all | 734 |
+| only those to vdd and vss | 499 |
+| none | 361 |
+
+Coupling between signal nets therefore cost about 235 ps and the capacitance to the rails about 140 ps. The
+schematic estimates had put 1 to 3 fF on the slicer's ports and nothing on strongarm_p and strongarm_n. The
+layout puts 7 to 8 fF of wiring on each StrongARM node and about 10 fF on each integration node, where the
+DAC's steering switches join it.
+
+A second pass shortened the decision path. The SR latch now has each nfet under its pfet with joined gates,
+nets that never meet share a track, and the mux's data and output gates are joined by poly. The wiring fell on
+outp from 11.5 to 5.7 fF, on the latch output from 15.4 to 8.5 fF and on the mux select from 12.0 to 7.3 fF.
+On 49506a4 the path resolves in 613.6 ps at tt (select 327.8 ps, hold 271.9 ps), but at ss the odd pair
+still misses its last 20 mV decision (worst rise 778.4 ps, worst fall 1504.5 ps, select 1004.6 ps). The
+StrongARM outputs of that pair fall about 370 ps after the clock edge for a positive input and 418 ps for a
+negative one, so the next bit's 400 mV arrives before the latch has regenerated. The StrongARM nodes carry
+equal summed capacitance (7.28 and 7.30 fF), but strongarm_p couples more to the clock than strongarm_n does.
+
+Because of this, rx.toml still simulates the pair's schematic, and `make slicer-layout` runs the lane on the
+extraction with `-D pair_layout=build/layout/slicer_pair.gds`. The next step is to place the StrongARM's
+cross-coupled devices together on the slicer axis, so that its four internal nodes need no channel track,
+and to balance the clock coupling of the two sides.
+
+### Lane on the first extraction
+
+The transistor lane at tt ran with the extraction of the first drawn pair (layout of 82ecba4, resolve 698 to
+734 ps at tt) through `signoff sim signoff/rx.toml lane --corner tt -D pair_layout=...`. It carried the PRBS
+with 0 errors in 140 compared bits and 0 edge errors, with a DFE-corrected eye of 230.2 mV against 240.4 mV on
+the model (4.5%) and 10.08 pJ/bit. The lane at ss and ff was not run on an extraction.
+
+### Slicer offset from the first layout
+
+With the extraction of 82ecba4 in the lane's trip runs at tt, all four slicers of the data pairs tripped at
+-8.63 mV at code 0 (lane bench, `-D pair_layout`), where the schematic's trips sat within 1.3 mV of zero (CI run of 421b333).
+The two sides of each slicer were not balanced in wiring then. The trim DAC absorbs it (codes +4 and -2), but
+it uses about one sixth of the calibration range.
+
 ## Interpolator
 
 ### S-shaped phase curve of the plain thermometer
