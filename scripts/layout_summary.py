@@ -60,11 +60,12 @@ def main():
     print("slicer pair layout")
     for key, words, unit in PAIR_FIGURES:
         print(f"  {words}: {pair[key]:.1f} {unit}")
+    # signoff labels a lane run by its other cells, which stay schematic
     print("lane with the extracted pair")
     for row in LANE_ROWS:
         if row in lane:
-            value, unit, where, netlist = lane[row]
-            print(f"  {row}: {value:g} {unit} at {where} ({netlist})")
+            value, unit, where, _ = lane[row]
+            print(f"  {row}: {value:g} {unit} at {where}")
 
 
 if __name__ == "__main__":

@@ -45,7 +45,7 @@ def test_script_prints_both_and_fails_on_a_bad_input():
                           capture_output=True, text=True)
     assert good.returncode == 0
     assert "area: 21034.5 um2" in good.stdout and "extracted wiring capacitance: 812.2 fF" in good.stdout
-    assert "prbs_bits_tt: 140 bits at tt (extracted)" in good.stdout
+    assert "prbs_bits_tt: 140 bits at tt" in good.stdout
     bad = subprocess.run([sys.executable, script, case("pair_report_no_wiring.json"), case("lane_values_tt.csv")],
                          capture_output=True, text=True)
     assert bad.returncode != 0 and "wiring_fF" in bad.stderr

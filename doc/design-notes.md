@@ -296,9 +296,10 @@ the mirror image of the plus half about the centre line. Each slicer's input pai
 dummies at its ends, and the clock reaches both tails on mirror-image met3 columns. Horizontal tracks are met2,
 vertical joins met3, and all 22 ports are labelled on met2 in the top cell.
 
-`signoff run signoff/slicer_pair.toml` on 49506a4 gives zero DRC errors in the kit's KLayout deck and in
+`signoff run signoff/slicer_pair.toml` on 224799a gives zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match of all 319 devices (the dummies dropped), 7623.1 um2 and 1018.2 fF of
-extracted wiring capacitance.
+extracted wiring capacitance. Its layout fault (one half of each input pair drawn 1.5 um wide) is caught
+by LVS.
 
 ### Extracted slicer path twice as slow as the schematic (open)
 
@@ -320,8 +321,9 @@ DAC's steering switches join it.
 A second pass shortened the decision path. The SR latch now has each nfet under its pfet with joined gates,
 nets that never meet share a track, and the mux's data and output gates are joined by poly. The wiring fell on
 outp from 11.5 to 5.7 fF, on the latch output from 15.4 to 8.5 fF and on the mux select from 12.0 to 7.3 fF.
-On 49506a4 the path resolves in 613.6 ps at tt (select 327.8 ps, hold 271.9 ps), but at ss the odd pair
-still misses its last 20 mV decision (worst rise 778.4 ps, worst fall 1504.5 ps, select 1004.6 ps). The
+On 49506a4 the path resolves in 613.6 ps at tt (select 327.8 ps, hold 271.9 ps), but at ss the odd pair's
+last 20 mV decision comes a period late, and resolve_ps reads 1504.5 ps (`signoff run
+signoff/slicer_pair.toml` on 224799a, select 1004.6 ps in a run on 49506a4). The
 StrongARM outputs of that pair fall about 370 ps after the clock edge for a positive input and 418 ps for a
 negative one, so the next bit's 400 mV arrives before the latch has regenerated. The StrongARM nodes carry
 equal summed capacitance (7.28 and 7.30 fF), but strongarm_p couples more to the clock than strongarm_n does.
