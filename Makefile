@@ -41,9 +41,14 @@ signoff: slicer-gds
 	status=0; signoff run $(PAIR_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 # drawn slicer pair
-# The GDS is built here and never committed.
+# The GDS is built here and never committed. LVS reads the pair's cells without their wire
+# estimates, which the schematic runs of the lane keep until the extraction replaces them.
+LVS_CELLS = slicer_pair slicer trim_dac sr_latch select_mux
+
 slicer-gds: setup
 	$(KLAYOUT_PYTHON) layout/slicer_pair.py --out $(PAIR_GDS)
+	mkdir -p build/lvs
+	for cell in $(LVS_CELLS); do grep -v '^Cwire' circuits/$$cell.spice > build/lvs/$$cell.spice || exit 1; done
 
 layout-plot: slicer-gds
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $(PAIR_GDS) doc/figures/slicer_pair_layout.png --width 700 --height 1000

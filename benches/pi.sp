@@ -59,23 +59,27 @@ Xdata ck0 ck90 ck180 ck270 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dout doutb 
 Xedge ck0 ck90 ck180 ck270 ecode5 ecode4 ecode3 ecode2 ecode1 ecode0 eout eoutb vdd_edge 0 interpolator
 
 * next stages as in the lane
-* The slicer pairs are the drawn cell, with their trim DACs and the wiring of the extraction. The edge
-* slicers and the divider are the real cells. The edge DAC and deserializer clock pins are capacitors
-* that draw the same charge as the real cells, which agree at tt, ss and ff within 2%.
+* The slicers, select muxes and divider are the real cells. The trim DAC and deserializer clock pins
+* are capacitors that draw the same charge as the real cells, which agree at tt, ss and ff within 2%.
+* Six DACs and a deserializer would add about 1700 devices to the 2400 of the two interpolators.
 Vctlep ctlep 0 1.26
 Vctlen ctlen 0 1.24
 
-* trim reference, 20 uA into a w=1 l=1 diode as in the bias block
-Ireference vdd bias 20u
-Xreference bias bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * theta, even slicer pair and deserializer
-Xdout_pair ctlep ctlen dout 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 bias dout_pair_out vdd 0 slicer_pair
+Xdout_plus ctlep ctlen dout dout_plus_outp dout_plus_outn dout_plus_dacp dout_plus_dacn vdd 0 slicer
+Xdout_minus ctlep ctlen dout dout_minus_outp dout_minus_outn dout_minus_dacp dout_minus_dacn vdd 0 slicer
+Xdout_select 0 vdd 0 dout 0 0 dout_select_out vdd 0 select_mux
+Cdout_plus_dac dout 0 9.3f
+Cdout_minus_dac dout 0 9.3f
 Cdout_deserializer dout 0 8.5f
 
 * theta+180, odd slicer pair, divider and deserializer
-Xdoutb_pair ctlep ctlen doutb 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 bias doutb_pair_out vdd 0 slicer_pair
+Xdoutb_plus ctlep ctlen doutb doutb_plus_outp doutb_plus_outn doutb_plus_dacp doutb_plus_dacn vdd 0 slicer
+Xdoutb_minus ctlep ctlen doutb doutb_minus_outp doutb_minus_outn doutb_minus_dacp doutb_minus_dacn vdd 0 slicer
+Xdoutb_select 0 vdd 0 doutb 0 0 doutb_select_out vdd 0 select_mux
 Xdoutb_divider doutb word_clock vdd 0 divider
+Cdoutb_plus_dac doutb 0 9.3f
+Cdoutb_minus_dac doutb 0 9.3f
 Cdoutb_deserializer doutb 0 3.0f
 
 * clock branches to the deserializer and divider, beyond the interpolator's 10 fF port estimate
@@ -87,8 +91,6 @@ Xeout_slicer ctlep ctlen eout eout_outp eout_outn eout_dacp eout_dacn vdd 0 slic
 Xeoutb_slicer ctlep ctlen eoutb eoutb_outp eoutb_outn eoutb_dacp eoutb_dacn vdd 0 slicer
 Ceout_dac eout 0 9.3f
 Ceoutb_dac eoutb 0 9.3f
-Cwire_eout eout 0 4f
-Cwire_eoutb eoutb 0 4f
 
 .control
 set num_threads=1

@@ -58,5 +58,11 @@ Xout_n_minus out_stack minus_gated vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf
 Xout_p_plus out plus_gated vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xout_p_minus out minus_gated vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* wire estimate
+* the route to the other pair and the deserializer
+Cwire_out out vss 15f
+Cwire_clock clock vss 2f
+Cwire_force_select force_select vss 1f
+Cwire_force_value force_value vss 1f
 
 .ends select_mux

@@ -45,5 +45,13 @@ Xsecond_pp outp buffer_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0
 Xsecond_nn outn buffer_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xsecond_pn outn buffer_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* wire estimate
+Cwire_inp inp vss 2f
+Cwire_inn inn vss 2f
+Cwire_clock clock vss 2f
+Cwire_outp outp vss 3f
+Cwire_outn outn vss 3f
+Cwire_dacp dacp vss 1f
+Cwire_dacn dacn vss 1f
 
 .ends slicer

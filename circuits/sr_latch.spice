@@ -19,5 +19,8 @@ Xreset_n_hold reset_stack q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad
 Xreset_p_input qb r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreset_p_hold qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* wire estimate
+Cwire_q q vss 3f
+Cwire_qb qb vss 1f
 
 .ends sr_latch

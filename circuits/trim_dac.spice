@@ -147,5 +147,16 @@ Xdump_raise4 vdd clock_b raise4_steer vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 n
 * end of every evaluation, and without it the shared bias line droops by 0.2 V at ff.
 Xbias_decap vss bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* wire estimate
+Cwire_dacp dacp vss 1f
+Cwire_dacn dacn vss 1f
+Cwire_clock clock vss 2f
+Cwire_bias bias vss 2f
+Cwire_code5 code5 vss 1f
+Cwire_code4 code4 vss 1f
+Cwire_code3 code3 vss 1f
+Cwire_code2 code2 vss 1f
+Cwire_code1 code1 vss 1f
+Cwire_code0 code0 vss 1f
 
 .ends trim_dac

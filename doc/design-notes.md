@@ -301,6 +301,14 @@ Magic's full rules, an LVS match of all 319 devices (the dummies dropped), 7623.
 extracted wiring capacitance. Its layout fault (one half of each input pair drawn 1.5 um wide) is caught
 by LVS.
 
+### Wire estimates in the drawn cells
+
+The drawn pair's cells first lost their wire-estimate capacitors, and the edge slicer took them over. In the
+CI run of 19d303a the offset row then failed at ss sample 2 with 13.4 mV against 12 mV (10.51 mV in the CI
+run of 421b333), because the pair's schematic, which the lane still runs, had lost about 1 to 3 fF on each
+port. The cells keep their estimates again, and `make slicer-gds` writes copies without the Cwire lines into
+build/lvs/ for LVS. The estimates leave the cells once the lane runs on the extraction.
+
 ### Extracted slicer path twice as slow as the schematic (open)
 
 The first drawn pair resolved 20 mV in 698 to 734 ps at tt (`signoff sim signoff/rx.toml slicer_path --corner tt`
