@@ -118,6 +118,10 @@ class Chain:
         self.joined = False
         self.first_level = 0
         self.bar = 0
+        self.local = set()
+        self.pad_local = False
+        self.pad_li = False
+        self.straps = []
 
     def pitch(self):
         return self.l + 2 * GATE_SPACE + CUT
@@ -159,6 +163,7 @@ def flip(chain):
     chain.gates.reverse()
     chain.up = {count - index for index in chain.up}
     chain.link = {count - index for index in chain.link}
+    chain.local = {count - index for index in chain.local}
     return chain
 
 
@@ -221,6 +226,10 @@ def slicer(net):
             name = name[:-1] + swap[name[-1]]
         return net(name)
 
+    # cross-coupled pair beside the axis, buffers outside, its pads level with the strap above
+    latch_x, first_x, second_x = -1635, -5545, -6605
+    latch_pad = -1400
+
     def half(hand):
         sa_p, sa_n = local("strongarm_p", hand), local("strongarm_n", hand)
         buffer_p, outp, dacp = local("buffer_p", hand), local("outp", hand), local("dacp", hand)
@@ -229,15 +238,18 @@ def slicer(net):
         # pfets over their nfets, output columns rising to the gate channel
         second_p = device("p", outp, buffer_p, "vdd", 0.84)
         second_p.up, second_p.pad_shift = {0}, {0: 200}
-        first_p = device("p", buffer_p, sa_p, "vdd", 2.5, fingers=2)
-        first_p.up, first_p.bar = {0, 2}, 785
         latch_p = flip(device("p", sa_n, sa_p, "vdd", 2))
-        latch_p.up, latch_p.pad_shift = {1}, {0: -300}
-        precharge_out = flip(device("p", sa_n, clock, "vdd", 1))
-        precharge_out.up, precharge_out.pad_shift = {1}, {0: -500}
+        latch_p.local, latch_p.pad_local, latch_p.first_level = {1}, True, 1
+        latch_p.pad_shift = {0: latch_pad - latch_x - latch_p.gate_x(0)}
+        latch_p.pad_li = hand == "right"
+
+        # The first stage takes its gate from the latch's pad through a poly bar, because a
+        # met1 strap would cross the clock stub of the integration-node precharge.
+        first_p = device("p", buffer_p, sa_p, "vdd", 2.5, fingers=2)
+        first_p.up, first_p.first_level = {0, 2}, 1
+        first_p.bar = latch_pad - (first_x + first_p.gate_x(1) + first_p.l // 2)
         precharge_dac = device("p", dacp, clock, "vdd", 2)
-        p = [(-7350, second_p), (-6290, first_p), (-4800, latch_p), (-1950, precharge_out),
-             (-890, precharge_dac)]
+        p = [(second_x, second_p), (first_x, first_p), (-2695, precharge_dac), (latch_x, latch_p)]
 
         # nfets, gates joined to the pfets above them
         second_n = device("n", outp, buffer_p, "vss", 1.26)
@@ -245,23 +257,46 @@ def slicer(net):
         latch_n = device("n", dacp, sa_p, sa_n, 2)
         for chain, column in ((second_n, 0), (first_n, 0), (latch_n, 1)):
             chain.link, chain.nopad = {column}, True
-        tail_n = Chain("n", 1.75, 0.15, ["vss", tail], [clock])
 
         # The dummy's inner column drops to the gate channel, so that no rail stub runs
         # beside the outer dacp columns of the input pair.
         end_dummy = dummy("n", 2, 0.25)
         end_dummy.up, end_dummy.pad_shift = {1}, {0: -265}
-        n = [(-7350, second_n), (-6290, first_n), (-4800, latch_n), (-3740, tail_n), (-2680, end_dummy)]
+        n = [(second_x, second_n), (first_x, first_n), (-4485, end_dummy), (latch_x, latch_n)]
 
         # one half of the ABBA input pair, so that dacp and dacn each own two end columns
-        n.append((-1520, Chain("n", 2, 0.25, [net("dacp"), tail, net("dacn")], [net("inp"), net("inn")])))
+        n.append((-3325, Chain("n", 2, 0.25, [net("dacp"), tail, net("dacn")], [net("inp"), net("inn")])))
         return p, n
+
+    # output precharge on the axis, its gates joined by poly to the tail below
+    sa_p, sa_n, clock = net("strongarm_p"), net("strongarm_n"), net("clock")
+    precharge_out = Chain("p", 1, 0.15, [sa_n, "vdd", sa_p], [clock, clock])
+    precharge_out.nopad, precharge_out.local = True, {0, 2}
+    tail_n = Chain("n", 1.75, 0.15, [net("tail"), "vss", net("tail")], [clock, clock])
+    tail_n.pad_shift = {0: tail_n.width() // 2 - tail_n.gate_x(0)}
+    centre_x = -(precharge_out.width() // 2)
+
+    # The StrongARM nodes cross over the precharge, strongarm_n on li1 at the lower pad level
+    # and strongarm_p on met1 at the upper one, so that neither needs a channel track.
+    drain = latch_x + Chain("p", 2, 0.15, [sa_n, "vdd"], [sa_p]).column_x(1)
+    inner = centre_x + precharge_out.column_x(0)
+    half_li, half_m1 = CUT // 2, STUB // 2
+    precharge_out.straps = [
+        (LI, drain - half_li, drain + half_li, (None, 500), (0, CUT + 80)),
+        (LI, inner - half_li, inner + half_li, (None, 500), (0, CUT + 80)),
+        (LI, drain - half_li, -latch_pad + half_li, (0, -80), (0, CUT + 80)),
+        (LI, -latch_pad - half_li, -latch_pad + half_li, (0, -80), (1, CUT + 80)),
+        (MET1, -drain - half_m1, -drain + half_m1, (None, 500), (1, CUT + 60)),
+        (MET1, -inner - half_m1, -inner + half_m1, (None, 500), (1, CUT + 60)),
+        (MET1, latch_pad - half_m1, -drain + half_m1, (1, -60), (1, CUT + 60)),
+    ]
 
     # the right half mirrored, with p and n swapped
     p, n = half("left")
     right_p, right_n = half("right")
-    p_row = arrange(p + [(-(x0 + chain.width()), flip(chain)) for x0, chain in right_p])
-    n_row = arrange(n + [(-(x0 + chain.width()), flip(chain)) for x0, chain in right_n])
+    p_row = arrange(p + [(-(x0 + chain.width()), flip(chain)) for x0, chain in right_p]
+                    + [(centre_x, precharge_out)])
+    n_row = arrange(n + [(-(x0 + chain.width()), flip(chain)) for x0, chain in right_n] + [(centre_x, tail_n)])
     return p_row, n_row
 
 
@@ -487,12 +522,21 @@ class Row:
             shapes.box(LI, cx - CUT // 2, first - 80, cx + CUT // 2, top)
             if net not in internal:
                 shapes.box(MET1, cx - STUB // 2, top, cx + STUB // 2, first - 80)
+                if index in chain.local:
+                    continue
                 if index in chain.up:
                     pins.append(Pin(net, cx, first - 80, "gate"))
                 elif index in chain.link:
                     pins.append(Pin(net, cx, top, "link"))
                 else:
                     pins.append(Pin(net, cx, top, "sd"))
+
+        # local straps, centred on the chain
+        centre = x0 + chain.width() // 2
+        for layer, left, right, bottom, top in chain.straps:
+            low = bottom[1] + (self.pad_y[bottom[0]] if bottom[0] is not None else 0)
+            high = top[1] + (self.pad_y[top[0]] if top[0] is not None else 0)
+            shapes.box(layer, centre + left, low, centre + right, high)
 
         # gates joined by poly to the row across the shared channel
         if chain.nopad:
@@ -531,9 +575,11 @@ class Row:
                        pad_y + CUT + 80)
             shapes.box(LICON, gx - CUT // 2, pad_y, gx + CUT // 2, pad_y + CUT)
             shapes.box(LI, gx - CUT // 2, pad_y - 80, gx + CUT // 2, pad_y + CUT + 80)
-            shapes.box(MCON, gx - CUT // 2, pad_y, gx + CUT // 2, pad_y + CUT)
-            shapes.box(MET1, gx - STUB // 2, pad_y - 60, gx + STUB // 2, pad_y + CUT + 60)
-            pins.append(Pin(net, gx, pad_y - 60, "gate"))
+            if not chain.pad_li:
+                shapes.box(MCON, gx - CUT // 2, pad_y, gx + CUT // 2, pad_y + CUT)
+                shapes.box(MET1, gx - STUB // 2, pad_y - 60, gx + STUB // 2, pad_y + CUT + 60)
+            if not chain.pad_local:
+                pins.append(Pin(net, gx, pad_y - 60, "gate"))
             level = 1 - level
             index = end + 1
 
