@@ -83,7 +83,7 @@ LOCAL = {("clock", "slicer_p"), ("clock", "slicer_n"), ("vdd", "slicer_p")}
 # partners (the pair's outer columns and the track order), which shifts the slicer's
 # threshold, so the lighter tracks are drawn longer by these lengths. Retune them from the
 # extraction whenever the slicer rows change.
-SPURS = {("dacn", "slicer_p", "sd"): 3200, ("strongarm_n", "slicer_p", "gate"): 5000}
+SPURS = {("dacn", "slicer_p", "sd"): 4000}
 
 # pairs whose tracks in the slicer rows are drawn as mirror images about the slicer's axis
 BALANCED = [("dacp", "dacn"), ("strongarm_p", "strongarm_n")]
@@ -245,9 +245,9 @@ def slicer(net):
 
         # The first stage takes its gate from the latch's pad through a poly bar, because a
         # met1 strap would cross the clock stub of the integration-node precharge.
-        first_p = device("p", buffer_p, sa_p, "vdd", 2.5, fingers=2)
-        first_p.up, first_p.first_level = {0, 2}, 1
-        first_p.bar = latch_pad - (first_x + first_p.gate_x(1) + first_p.l // 2)
+        first_p = device("p", buffer_p, sa_p, "vdd", 2.5)
+        first_p.up, first_p.first_level = {0}, 1
+        first_p.bar = latch_pad - (first_x + first_p.gate_x(0) + first_p.l // 2)
         precharge_dac = device("p", dacp, clock, "vdd", 2)
         p = [(second_x, second_p), (first_x, first_p), (-2695, precharge_dac), (latch_x, latch_p)]
 
@@ -282,12 +282,12 @@ def slicer(net):
     inner = centre_x + precharge_out.column_x(0)
     half_li, half_m1 = CUT // 2, STUB // 2
     precharge_out.straps = [
+        (LI, drain - half_li, inner + half_li, (None, 415), (None, 585)),
         (LI, drain - half_li, drain + half_li, (None, 500), (0, CUT + 80)),
-        (LI, inner - half_li, inner + half_li, (None, 500), (0, CUT + 80)),
         (LI, drain - half_li, -latch_pad + half_li, (0, -80), (0, CUT + 80)),
         (LI, -latch_pad - half_li, -latch_pad + half_li, (0, -80), (1, CUT + 80)),
+        (MET1, -drain - half_m1, -inner + half_m1, (None, 370), (None, 630)),
         (MET1, -drain - half_m1, -drain + half_m1, (None, 500), (1, CUT + 60)),
-        (MET1, -inner - half_m1, -inner + half_m1, (None, 500), (1, CUT + 60)),
         (MET1, latch_pad - half_m1, -drain + half_m1, (1, -60), (1, CUT + 60)),
     ]
 
