@@ -164,6 +164,7 @@ def flip(chain):
     chain.up = {count - index for index in chain.up}
     chain.link = {count - index for index in chain.link}
     chain.local = {count - index for index in chain.local}
+    chain.straps = [(layer, -right, -left, bottom, top) for layer, left, right, bottom, top in chain.straps]
     return chain
 
 
@@ -237,7 +238,7 @@ def slicer(net):
 
         # pfets over their nfets, output columns rising to the gate channel
         second_p = device("p", outp, buffer_p, "vdd", 0.84)
-        second_p.up, second_p.pad_shift = {0}, {0: 200}
+        second_p.up, second_p.pad_shift, second_p.pad_local = {0}, {0: 200}, True
         latch_p = flip(device("p", sa_n, sa_p, "vdd", 2))
         latch_p.local, latch_p.pad_local, latch_p.first_level = {1}, True, 1
         latch_p.pad_shift = {0: latch_pad - latch_x - latch_p.gate_x(0)}
@@ -246,8 +247,15 @@ def slicer(net):
         # The first stage takes its gate from the latch's pad through a poly bar, because a
         # met1 strap would cross the clock stub of the integration-node precharge.
         first_p = device("p", buffer_p, sa_p, "vdd", 2.5)
-        first_p.up, first_p.first_level = {0}, 1
+        first_p.local, first_p.first_level = {0}, 1
         first_p.bar = latch_pad - (first_x + first_p.gate_x(0) + first_p.l // 2)
+
+        # the first stage's output joins the second stage's pad on met1, with no channel track
+        centre = first_x + first_p.width() // 2
+        output = first_x + first_p.column_x(0) - centre
+        pad = second_x + second_p.gate_x(0) + second_p.pad_shift[0] - centre
+        first_p.straps = [(MET1, output - STUB // 2, output + STUB // 2, (None, 500), (0, CUT + 60)),
+                          (MET1, pad - STUB // 2, output + STUB // 2, (0, -60), (0, CUT + 60))]
         precharge_dac = device("p", dacp, clock, "vdd", 2)
         p = [(second_x, second_p), (first_x, first_p), (-2695, precharge_dac), (latch_x, latch_p)]
 
