@@ -48,12 +48,11 @@ HALF_LATCH_GAP = 1000
 ROW_GAP = 100
 
 # sensitive nets take the tracks nearest their devices
-FIRST_TRACKS = ["dac", "dacp", "dacn", "strongarm_p", "strongarm_n", "buffer", "clock", "decision", "decision_b",
-                "outp", "outn"]
+FIRST_TRACKS = ["dac", "dacp", "dacn", "clock", "decision", "decision_b", "outp", "outn"]
 
 # The slicer's differential nets get neighbours of the same kind on both sides.
 TRACK_ORDER = {
-    "slicer_p.gate": ["strongarm_n", "decision", "strongarm_p", "buffer", "outp", "outn", "clock"],
+    "slicer_p.gate": ["decision", "outp", "outn", "clock"],
     "slicer_p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],
     "p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],  # the slicer drawn alone
     "mux_p.sd": ["force_value", "mux_sel", "select", "mux_latch_node", "mux_latched", "mux_force_value_b",
@@ -63,7 +62,6 @@ TRACK_ORDER = {
 # Nets that never meet along a channel of the pair share a track, which keeps the channel
 # short. The latch's nets run only beside the slicer, and the mux's nets stay near their gates.
 TRACK_SHARE = {
-    "slicer_p.gate": {"decision_b": "buffer"},
     "slicer_p.sd": {"decision_b": "dacn", "decision": "dacp", "latch_set_stack": "tail",
                     "latch_reset_stack": "tail"},
     "mux_p.sd": {"select": "force_value", "mux_force_select_b": "force_value", "out": "force_value",
@@ -75,18 +73,18 @@ TRACK_SHARE = {
 # shared nets that stay off the centre line in these rows, with a track in each half
 # The slicer's clock runs from a column on the slicer's own axis, so that its tracks in the
 # slicer rows load both sides of the StrongARM alike.
-# The top channel's vdd track only reaches the tap, away from the StrongARM's tracks.
+# The top channel's vdd track only reaches the tap.
 LOCAL = {("clock", "slicer_p"), ("clock", "slicer_n"), ("vdd", "slicer_p")}
 
 # balancing spurs (nm) on a differential net's track, beyond its mirrored extent
-# Magic's extraction of this layout gives dacp and strongarm_p more capacitance than their
-# partners (the pair's outer columns and the track order), which shifts the slicer's
-# threshold, so the lighter tracks are drawn longer by these lengths. Retune them from the
-# extraction whenever the slicer rows change.
+# Magic's extraction of this layout gives dacp more capacitance than dacn, because dacp owns
+# the input pair's outer columns beside the dummies, and that shifts the slicer's threshold.
+# The lighter track is drawn longer by this length. Retune it from the extraction whenever the
+# slicer rows change.
 SPURS = {("dacn", "slicer_p", "sd"): 4000}
 
 # pairs whose tracks in the slicer rows are drawn as mirror images about the slicer's axis
-BALANCED = [("dacp", "dacn"), ("strongarm_p", "strongarm_n")]
+BALANCED = [("dacp", "dacn")]
 
 # nets that cross the centre line
 SHARED = {"inp", "inn", "clock", "bias", "vdd", "vss"}
@@ -227,7 +225,7 @@ def slicer(net):
             name = name[:-1] + swap[name[-1]]
         return net(name)
 
-    # cross-coupled pair beside the axis, buffers outside, its pads level with the strap above
+    # left edges from the slicer's axis, latch pads under the strongarm_p strap
     latch_x, first_x, second_x = -1635, -5545, -6605
     latch_pad = -1400
 
