@@ -329,9 +329,59 @@ negative one, so the next bit's 400 mV arrives before the latch has regenerated.
 equal summed capacitance (7.28 and 7.30 fF), but strongarm_p couples more to the clock than strongarm_n does.
 
 Because of this, rx.toml still simulates the pair's schematic, and `make slicer-layout` runs the lane on the
-extraction with `-D pair_layout=build/layout/slicer_pair.gds`. The next step is to place the StrongARM's
-cross-coupled devices together on the slicer axis, so that its four internal nodes need no channel track,
-and to balance the clock coupling of the two sides.
+extraction with `-D pair_layout=build/layout/slicer_pair.gds`. The StrongARM core has since been placed on
+the slicer axis (next section), which shortened the path but does not yet meet the row.
+
+### StrongARM core on the slicer axis
+
+Each slicer now has its cross-coupled pfets and nfets beside its axis, one inverter on each side, with the two
+output precharge pfets on one diffusion between them. The precharge gates are joined by poly to the tail,
+which is one two-finger chain under them and takes its clock on the axis column. strongarm_p and
+strongarm_n have no channel track. Each node's two drains are bridged low, and one riser takes the node over
+the precharge to the far latch gate, strongarm_n on li1 at the lower pad level and strongarm_p on met1 at
+the upper one. The first buffer stage is one 2.5 um finger. Its gate reaches the latch pad through a poly
+bar, because a met1 strap there would cross the clock stub of the integration-node precharge, and its
+output joins the second stage's gate pad on met1. The input pair keeps its ABBA order and end dummies, now
+outside the latch, and the dacn spur is 4 um, which makes dacp and dacn equal again.
+
+`signoff run signoff/slicer_pair.toml` on eef8b4c gives zero DRC errors, an LVS match of 298 devices and
+22 ports, 7593.8 um2 and 1006.4 fF of extracted wiring, and its layout fault is still caught by LVS. The
+row stays open.
+
+| figure | before | eef8b4c |
+| --- | --- | --- |
+| strongarm_p, strongarm_n wiring (fF) | 7.28, 7.30 | 5.03, 4.95 |
+| their coupling to the clock (fF) | 0.81, 0.69 | 0.33, 0.27 |
+| dacp, dacn wiring (fF) | 10.0, 10.0 | 10.33, 10.33 |
+| buffer_p, buffer_n wiring (fF) | 4.04, 3.87 | 2.57, 2.61 |
+| resolve_ps at ss, limit 750 | 1504.5 | 856.3 |
+| select_ps at ss | 1004.6 | 1005.6 |
+| resolve_ps at tt | 613.6 | 565.9 |
+| select_ps at tt | 327.8 | 327.8 |
+
+The new ss figures come from that run, and the tt figures from `signoff sim signoff/slicer_pair.toml
+slicer_path --corner tt` on 3f1e0b9, which draws the same shapes. The timings before are those of the
+previous section, and the capacitances before were summed from the extraction of 19d303a in the same way as
+the new ones, from build/extracted/slicer_pair.spice.
+
+The worst edge at ss is still the odd pair's last 20 mV decision, after which the line turns to 400 mV of
+the other sign 225 ps after the clock edge. Hand-run ngspice decks (the bench's first transient, to 7.5 ns
+unless noted, on the extraction of 3f1e0b9, times from the clock source's edge) show its StrongARM outputs
+falling at 433 ps, against 363 ps for the same polarity one period earlier. The buffers, SR latch and mux
+then take 123, 161 and 150 ps. Removing groups of capacitors from the same deck gives these times.
+
+| capacitors removed | StrongARM fall, last edge (ps) | output, last edge (ps) | output, other edges (ps) |
+| --- | --- | --- | --- |
+| none | 433 | 867 | 762 to 780 |
+| on tail (4.6 fF a slicer) | 397 | 832 | 751 to 766 |
+| on the select mux nets and out | 432 | 828 | 682 to 751 |
+| on the buffer, SR latch and mux nets | 410 | after 7 ns, where this deck ends | 599 to 643 |
+
+On the extraction of 5b06d41, whose StrongARM nodes carried 5.2 fF, the last edge's StrongARM fall moved
+from 437 ps to 278 ps without the capacitors on strongarm_p and strongarm_n, and to 339 ps without those on
+dacp and dacn. Most of what remains on the StrongARM nodes belongs to their own gate and contact columns.
+The next gains are in the routes of dacp, dacn and tail (the trim DAC's columns and the slicer's
+source-drain channel) and in the SR latch and select mux routes.
 
 ### Lane on the first extraction
 
