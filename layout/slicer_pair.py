@@ -48,12 +48,11 @@ HALF_LATCH_GAP = 1000
 ROW_GAP = 100
 
 # sensitive nets take the tracks nearest their devices
-FIRST_TRACKS = ["dac", "dacp", "dacn", "strongarm_p", "strongarm_n", "buffer", "clock", "decision", "decision_b",
-                "outp", "outn"]
+FIRST_TRACKS = ["dac", "dacp", "dacn", "clock", "decision", "decision_b", "outp", "outn"]
 
 # The slicer's differential nets get neighbours of the same kind on both sides.
 TRACK_ORDER = {
-    "slicer_p.gate": ["strongarm_n", "decision", "strongarm_p", "buffer", "outp", "outn", "clock"],
+    "slicer_p.gate": ["decision", "outp", "outn", "clock"],
     "slicer_p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],
     "p.sd": ["vdd", "dacn", "dacp", "vss", "tail"],  # the slicer drawn alone
     "mux_p.sd": ["force_value", "mux_sel", "select", "mux_latch_node", "mux_latched", "mux_force_value_b",
@@ -63,7 +62,6 @@ TRACK_ORDER = {
 # Nets that never meet along a channel of the pair share a track, which keeps the channel
 # short. The latch's nets run only beside the slicer, and the mux's nets stay near their gates.
 TRACK_SHARE = {
-    "slicer_p.gate": {"decision_b": "buffer"},
     "slicer_p.sd": {"decision_b": "dacn", "decision": "dacp", "latch_set_stack": "tail",
                     "latch_reset_stack": "tail"},
     "mux_p.sd": {"select": "force_value", "mux_force_select_b": "force_value", "out": "force_value",
@@ -75,18 +73,18 @@ TRACK_SHARE = {
 # shared nets that stay off the centre line in these rows, with a track in each half
 # The slicer's clock runs from a column on the slicer's own axis, so that its tracks in the
 # slicer rows load both sides of the StrongARM alike.
-# The top channel's vdd track only reaches the tap, away from the StrongARM's tracks.
+# The top channel's vdd track only reaches the tap.
 LOCAL = {("clock", "slicer_p"), ("clock", "slicer_n"), ("vdd", "slicer_p")}
 
 # balancing spurs (nm) on a differential net's track, beyond its mirrored extent
-# Magic's extraction of this layout gives dacp and strongarm_p more capacitance than their
-# partners (the pair's outer columns and the track order), which shifts the slicer's
-# threshold, so the lighter tracks are drawn longer by these lengths. Retune them from the
-# extraction whenever the slicer rows change.
-SPURS = {("dacn", "slicer_p", "sd"): 3200, ("strongarm_n", "slicer_p", "gate"): 5000}
+# Magic's extraction of this layout gives dacp more capacitance than dacn, because dacp owns
+# the input pair's outer columns beside the dummies, and that shifts the slicer's threshold.
+# The lighter track is drawn longer by this length. Retune it from the extraction whenever the
+# slicer rows change.
+SPURS = {("dacn", "slicer_p", "sd"): 4000}
 
 # pairs whose tracks in the slicer rows are drawn as mirror images about the slicer's axis
-BALANCED = [("dacp", "dacn"), ("strongarm_p", "strongarm_n")]
+BALANCED = [("dacp", "dacn")]
 
 # nets that cross the centre line
 SHARED = {"inp", "inn", "clock", "bias", "vdd", "vss"}
@@ -118,6 +116,10 @@ class Chain:
         self.joined = False
         self.first_level = 0
         self.bar = 0
+        self.local = set()
+        self.pad_local = False
+        self.pad_li = False
+        self.straps = []
 
     def pitch(self):
         return self.l + 2 * GATE_SPACE + CUT
@@ -159,6 +161,8 @@ def flip(chain):
     chain.gates.reverse()
     chain.up = {count - index for index in chain.up}
     chain.link = {count - index for index in chain.link}
+    chain.local = {count - index for index in chain.local}
+    chain.straps = [(layer, -right, -left, bottom, top) for layer, left, right, bottom, top in chain.straps]
     return chain
 
 
@@ -221,6 +225,10 @@ def slicer(net):
             name = name[:-1] + swap[name[-1]]
         return net(name)
 
+    # left edges from the slicer's axis, latch pads under the strongarm_p strap
+    latch_x, first_x, second_x = -1635, -5545, -6605
+    latch_pad = -1400
+
     def half(hand):
         sa_p, sa_n = local("strongarm_p", hand), local("strongarm_n", hand)
         buffer_p, outp, dacp = local("buffer_p", hand), local("outp", hand), local("dacp", hand)
@@ -228,16 +236,26 @@ def slicer(net):
 
         # pfets over their nfets, output columns rising to the gate channel
         second_p = device("p", outp, buffer_p, "vdd", 0.84)
-        second_p.up, second_p.pad_shift = {0}, {0: 200}
-        first_p = device("p", buffer_p, sa_p, "vdd", 2.5, fingers=2)
-        first_p.up, first_p.bar = {0, 2}, 785
+        second_p.up, second_p.pad_shift, second_p.pad_local = {0}, {0: 200}, True
         latch_p = flip(device("p", sa_n, sa_p, "vdd", 2))
-        latch_p.up, latch_p.pad_shift = {1}, {0: -300}
-        precharge_out = flip(device("p", sa_n, clock, "vdd", 1))
-        precharge_out.up, precharge_out.pad_shift = {1}, {0: -500}
+        latch_p.local, latch_p.pad_local, latch_p.first_level = {1}, True, 1
+        latch_p.pad_shift = {0: latch_pad - latch_x - latch_p.gate_x(0)}
+        latch_p.pad_li = hand == "right"
+
+        # The first stage takes its gate from the latch's pad through a poly bar, because a
+        # met1 strap would cross the clock stub of the integration-node precharge.
+        first_p = device("p", buffer_p, sa_p, "vdd", 2.5)
+        first_p.local, first_p.first_level = {0}, 1
+        first_p.bar = latch_pad - (first_x + first_p.gate_x(0) + first_p.l // 2)
+
+        # the first stage's output joins the second stage's pad on met1, with no channel track
+        centre = first_x + first_p.width() // 2
+        output = first_x + first_p.column_x(0) - centre
+        pad = second_x + second_p.gate_x(0) + second_p.pad_shift[0] - centre
+        first_p.straps = [(MET1, output - STUB // 2, output + STUB // 2, (None, 500), (0, CUT + 60)),
+                          (MET1, pad - STUB // 2, output + STUB // 2, (0, -60), (0, CUT + 60))]
         precharge_dac = device("p", dacp, clock, "vdd", 2)
-        p = [(-7350, second_p), (-6290, first_p), (-4800, latch_p), (-1950, precharge_out),
-             (-890, precharge_dac)]
+        p = [(second_x, second_p), (first_x, first_p), (-2695, precharge_dac), (latch_x, latch_p)]
 
         # nfets, gates joined to the pfets above them
         second_n = device("n", outp, buffer_p, "vss", 1.26)
@@ -245,23 +263,46 @@ def slicer(net):
         latch_n = device("n", dacp, sa_p, sa_n, 2)
         for chain, column in ((second_n, 0), (first_n, 0), (latch_n, 1)):
             chain.link, chain.nopad = {column}, True
-        tail_n = Chain("n", 1.75, 0.15, ["vss", tail], [clock])
 
         # The dummy's inner column drops to the gate channel, so that no rail stub runs
         # beside the outer dacp columns of the input pair.
         end_dummy = dummy("n", 2, 0.25)
         end_dummy.up, end_dummy.pad_shift = {1}, {0: -265}
-        n = [(-7350, second_n), (-6290, first_n), (-4800, latch_n), (-3740, tail_n), (-2680, end_dummy)]
+        n = [(second_x, second_n), (first_x, first_n), (-4485, end_dummy), (latch_x, latch_n)]
 
         # one half of the ABBA input pair, so that dacp and dacn each own two end columns
-        n.append((-1520, Chain("n", 2, 0.25, [net("dacp"), tail, net("dacn")], [net("inp"), net("inn")])))
+        n.append((-3325, Chain("n", 2, 0.25, [net("dacp"), tail, net("dacn")], [net("inp"), net("inn")])))
         return p, n
+
+    # output precharge on the axis, its gates joined by poly to the tail below
+    sa_p, sa_n, clock = net("strongarm_p"), net("strongarm_n"), net("clock")
+    precharge_out = Chain("p", 1, 0.15, [sa_n, "vdd", sa_p], [clock, clock])
+    precharge_out.nopad, precharge_out.local = True, {0, 2}
+    tail_n = Chain("n", 1.75, 0.15, [net("tail"), "vss", net("tail")], [clock, clock])
+    tail_n.pad_shift = {0: tail_n.width() // 2 - tail_n.gate_x(0)}
+    centre_x = -(precharge_out.width() // 2)
+
+    # The StrongARM nodes cross over the precharge, strongarm_n on li1 at the lower pad level
+    # and strongarm_p on met1 at the upper one, so that neither needs a channel track.
+    drain = latch_x + Chain("p", 2, 0.15, [sa_n, "vdd"], [sa_p]).column_x(1)
+    inner = centre_x + precharge_out.column_x(0)
+    half_li, half_m1 = CUT // 2, STUB // 2
+    precharge_out.straps = [
+        (LI, drain - half_li, inner + half_li, (None, 415), (None, 585)),
+        (LI, drain - half_li, drain + half_li, (None, 500), (0, CUT + 80)),
+        (LI, drain - half_li, -latch_pad + half_li, (0, -80), (0, CUT + 80)),
+        (LI, -latch_pad - half_li, -latch_pad + half_li, (0, -80), (1, CUT + 80)),
+        (MET1, -drain - half_m1, -inner + half_m1, (None, 370), (None, 630)),
+        (MET1, -drain - half_m1, -drain + half_m1, (None, 500), (1, CUT + 60)),
+        (MET1, latch_pad - half_m1, -drain + half_m1, (1, -60), (1, CUT + 60)),
+    ]
 
     # the right half mirrored, with p and n swapped
     p, n = half("left")
     right_p, right_n = half("right")
-    p_row = arrange(p + [(-(x0 + chain.width()), flip(chain)) for x0, chain in right_p])
-    n_row = arrange(n + [(-(x0 + chain.width()), flip(chain)) for x0, chain in right_n])
+    p_row = arrange(p + [(-(x0 + chain.width()), flip(chain)) for x0, chain in right_p]
+                    + [(centre_x, precharge_out)])
+    n_row = arrange(n + [(-(x0 + chain.width()), flip(chain)) for x0, chain in right_n] + [(centre_x, tail_n)])
     return p_row, n_row
 
 
@@ -487,12 +528,21 @@ class Row:
             shapes.box(LI, cx - CUT // 2, first - 80, cx + CUT // 2, top)
             if net not in internal:
                 shapes.box(MET1, cx - STUB // 2, top, cx + STUB // 2, first - 80)
+                if index in chain.local:
+                    continue
                 if index in chain.up:
                     pins.append(Pin(net, cx, first - 80, "gate"))
                 elif index in chain.link:
                     pins.append(Pin(net, cx, top, "link"))
                 else:
                     pins.append(Pin(net, cx, top, "sd"))
+
+        # local straps, centred on the chain
+        centre = x0 + chain.width() // 2
+        for layer, left, right, bottom, top in chain.straps:
+            low = bottom[1] + (self.pad_y[bottom[0]] if bottom[0] is not None else 0)
+            high = top[1] + (self.pad_y[top[0]] if top[0] is not None else 0)
+            shapes.box(layer, centre + left, low, centre + right, high)
 
         # gates joined by poly to the row across the shared channel
         if chain.nopad:
@@ -531,9 +581,11 @@ class Row:
                        pad_y + CUT + 80)
             shapes.box(LICON, gx - CUT // 2, pad_y, gx + CUT // 2, pad_y + CUT)
             shapes.box(LI, gx - CUT // 2, pad_y - 80, gx + CUT // 2, pad_y + CUT + 80)
-            shapes.box(MCON, gx - CUT // 2, pad_y, gx + CUT // 2, pad_y + CUT)
-            shapes.box(MET1, gx - STUB // 2, pad_y - 60, gx + STUB // 2, pad_y + CUT + 60)
-            pins.append(Pin(net, gx, pad_y - 60, "gate"))
+            if not chain.pad_li:
+                shapes.box(MCON, gx - CUT // 2, pad_y, gx + CUT // 2, pad_y + CUT)
+                shapes.box(MET1, gx - STUB // 2, pad_y - 60, gx + STUB // 2, pad_y + CUT + 60)
+            if not chain.pad_local:
+                pins.append(Pin(net, gx, pad_y - 60, "gate"))
             level = 1 - level
             index = end + 1
 
