@@ -116,14 +116,14 @@ name the extraction stand in signoff/pending.
 
 | figure | schematic | extracted | limit | run |
 | --- | --- | --- | --- | --- |
-| 20 mV resolved into the selected output at ss (ps) | 560.8 | 1504.5, the odd pair's last decision comes a period late | at most 750 | schematic: CI run of 421b333; extracted: `signoff run signoff/slicer_pair.toml` on 224799a |
-| mux-to-mux select delay at ss (ps) | 301.4 | 1004.6 | at most 350 | schematic: CI run of 421b333; extracted: `signoff sim` slicer_path at ss on 49506a4 |
-| the same resolve at tt (ps) | 362.6 | 613.6 | | `signoff sim` slicer_path at tt on 6b2e8fc (schematic without the pair's wire estimates) and on 49506a4 |
+| 20 mV resolved into the selected output at ss (ps) | 560.8 | 856.3 | at most 750 | schematic: CI run of 421b333; extracted: `signoff run signoff/slicer_pair.toml` on 36d43bc |
+| mux-to-mux select delay at ss (ps) | 301.4 | 1005.6 | at most 350 | schematic: CI run of 421b333; extracted: `signoff run signoff/slicer_pair.toml` on 36d43bc |
+| the same resolve at tt (ps) | 362.6 | 565.9 | | `signoff sim` slicer_path at tt on 6b2e8fc (schematic without the pair's wire estimates) and on 3f1e0b9 |
 | DFE-corrected eye at ss (mV) | 240.6 | not run | at least 80 | schematic: CI run of 421b333 |
 | lane at tt: errors in 140 bits, eye (mV), energy (pJ/bit) | 0, 239.4, 9.50 | 0, 230.2, 10.08 (first drawn pair, layout of 82ecba4) | 0, at least 80 at ss, at most 25 | schematic: CI run of 421b333; extracted: `signoff sim` lane at tt with `-D pair_layout` |
-| area (um2) | | 7623.1 | | `signoff run signoff/slicer_pair.toml` on 224799a |
-| extracted wiring capacitance (fF) | | 1018.2 | | same |
-| DRC errors (KLayout deck, Magic full rules) / LVS | | 0 / matched, 319 devices | 0 / match | same |
+| area (um2) | | 7593.8 | | `signoff run signoff/slicer_pair.toml` on 36d43bc |
+| extracted wiring capacitance (fF) | | 1006.4 | | same |
+| DRC errors (KLayout deck, Magic full rules) / LVS | | 0 / matched, 298 devices | 0 / match | same |
 
 The pair's schematic keeps its wire estimates for the lane's schematic runs. LVS reads copies of its cells
 without the estimate capacitors, which `make slicer-gds` writes into build/lvs/.

@@ -354,7 +354,8 @@ outside the latch, and the dacn spur is 4 um, which makes dacp and dacn equal ag
 
 `signoff run signoff/slicer_pair.toml` on eef8b4c gives zero DRC errors, an LVS match of 298 devices and
 22 ports, 7593.8 um2 and 1006.4 fF of extracted wiring, and its layout fault is still caught by LVS. The
-row stays open.
+row stays open. The same run on 36d43bc, with LVS reading the cells from build/lvs/, gives the same
+figures (resolve_ps 856.3 ps and select_ps 1005.6 ps at ss, SIGNOFF OPEN).
 
 | figure | before | eef8b4c |
 | --- | --- | --- |
