@@ -175,9 +175,11 @@ this 8-core machine while other runs shared it.
 | slicer_path | 2, and 1 for the circuit fault | 6 min | 0.7 GB |
 | logic (Verilator build 2.5 to 3.5 min, thirteen cases 35 s) | 1, and 1 for the logic fault | 3 min | 0.9 GB |
 | reset, channel | 1 each | under 1 min | |
+| slicer pair configuration (DRC, LVS, extraction, slicer_path at ss on the extraction, layout fault) | 1 | about 9 min (spec 510 to 586 s) | 0.7 GB |
 
 The whole CI run of 421b333 took 5974 s on 8 cores (spec group 3796 s, faults 2120 s), against the 30 minutes
-that CI aims at. Most of the faults group is the model circuit fault, which reruns the model bench at three
+that CI aims at. The CI run of 19d303a, with the pair's configuration ahead of rx, took 5909 s before it was
+stopped in the faults group; its rx spec group took 4214 s while another layout run shared the machine. Most of the faults group is the model circuit fault, which reruns the model bench at three
 corners on a patched copy.
 
 A sign-off run can hold three lane decks (3.6 GB each) beside the pi and interpolator table runs (2.2 to 2.3 GB
