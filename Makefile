@@ -13,17 +13,17 @@ setup:
 	$(PYTHON) -m pip install --quiet numpy matplotlib pytest
 	$(KLAYOUT_PYTHON) -c "import klayout.db, klayout.lay" 2>/dev/null || $(KLAYOUT_PYTHON) -m pip install --quiet klayout
 
-lane: setup slicer-gds
+lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-model: setup slicer-gds
+model: setup
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # train and wake run the logic on the model with the parameter file that the model bench's last run at tt
 # wrote, and run that bench first when there is none
 MODEL_PARAMS = build/signoff/rx.sim.model/spec/model/tt/model_params.txt
 
-$(MODEL_PARAMS): slicer-gds
+$(MODEL_PARAMS):
 	signoff sim $(CONFIG) model --corner tt
 
 train: setup $(MODEL_PARAMS)
@@ -65,7 +65,7 @@ slicer-layout: setup slicer-gds layout-plot
 CROSSED_CORNERS ?= ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,sf,fs
 CROSSED_BENCHES ?= frontend_ac termination_precharge slicer_memory slicer_path pi model
 
-crossed: setup slicer-gds
+crossed: setup
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 1 --out build/crossed
 	signoff sim benches/crossed.toml offset --corner $(CROSSED_CORNERS) --samples 3 -j 1 --out build/crossed_offset
 

@@ -399,6 +399,19 @@ The transistor lane at tt ran with the extraction of the first drawn pair (layou
 with 0 errors in 140 compared bits and 0 edge errors, with a DFE-corrected eye of 230.2 mV against 240.4 mV on
 the model (4.5%) and 10.08 pJ/bit. The lane at ss and ff was not run on an extraction.
 
+### Unequal sides in the first extraction
+
+In the first extraction dacp and strongarm_p carried more wiring than dacn and strongarm_n, and at ss the
+20 mV input of the slicer_path bench was decided with the wrong sign. Spurs on the dacn and strongarm_n tracks
+now equal the two sides' summed capacitance, and +20 mV and -20 mV decide within about 10 to 20 ps of each
+other at ss (scratch probe on the extraction). The spurs must be retuned whenever the slicer rows change.
+
+### Slicer path bench windows
+
+The slicer_path deck stopped at 11 ns, so on the slower extraction the last departure measure found no edge
+and the bench gave no figure at all. The first run now lasts 12.5 ns and the forced-select run 9.5 ns. The
+schematic figures are unchanged (560.83 and 301.35 ps at ss, hold 120.81 ps at ff, `signoff sim` on 8bba73d).
+
 ### Slicer offset from the first layout
 
 With the extraction of 82ecba4 in the lane's trip runs at tt, all four slicers of the data pairs tripped at
