@@ -39,6 +39,9 @@ CASES = [
     ("shift_minus", "logic_typical.txt"),
     ("wake_noise", "logic_wake_noise.txt"),
     ("wake_phases", "logic_typical.txt"),
+    ("cold_phases_zero", "logic_typical.txt"),
+    ("cold_phases_plus50", "logic_typical.txt"),
+    ("cold_phases_minus50", "logic_typical.txt"),
 ]
 
 # Parameter sets: the typical model set with each case's own slicer offsets, noise and mute leakage.

@@ -79,6 +79,8 @@ module cdr_filter #(
   // Idle probe
   // A fully alternating word is either idle or D10.2, so the +h1 slicers are read alone until a word
   // shows which. Words sampled before the forced select reached the muxes are skipped.
+  // While waiting for activity the edge slicers are parked at the +h1 threshold too, so the far end is
+  // seen at two instants half a UI apart and no fixed phase can put both of them at its crossings.
   logic       alternating;
   logic [2:0] probe_age;
   logic [4:0] idle_run;
@@ -88,6 +90,14 @@ module cdr_filter #(
   logic       high_zero;
   logic       low_quiet;
   logic       high_quiet;
+  logic       edge_low_zero;
+  logic       edge_high_zero;
+  logic       edge_low_quiet;
+  logic       edge_high_quiet;
+  logic       data_busy;
+  logic       edge_busy;
+  logic       word_quiet;
+  logic       word_busy;
   logic       idle_word;
   logic       resume;
 
@@ -107,10 +117,21 @@ module cdr_filter #(
   assign high_zero   = (word_pair_data[19:10] == '0);
   assign low_quiet   = quiet(word_pair_data[9:0]);
   assign high_quiet  = quiet(word_pair_data[19:10]);
-  assign idle_word   = judge && low_quiet && high_quiet;
+  assign edge_low_zero   = (word_pair_edge[9:0] == '0);
+  assign edge_high_zero  = (word_pair_edge[19:10] == '0);
+  assign edge_low_quiet  = quiet(word_pair_edge[9:0]);
+  assign edge_high_quiet = quiet(word_pair_edge[19:10]);
+
+  // Judge a word on the +h1 samples, and on the parked edge samples while waiting for activity
+  assign data_busy   = !(low_quiet && high_quiet) && !(low_zero || high_zero);
+  assign edge_busy   = !(edge_low_quiet && edge_high_quiet) && !(edge_low_zero || edge_high_zero);
+  assign word_quiet  = low_quiet && high_quiet && (!probe_always || (edge_low_quiet && edge_high_quiet));
+  assign word_busy   = data_busy || (probe_always && edge_busy);
+
+  assign idle_word   = judge && word_quiet;
   assign hold        = (idle_run >= 5'd16);
   assign active      = (active_run >= 5'd16);
-  assign resume      = judge && hold && !(low_quiet && high_quiet);
+  assign resume      = judge && hold && !word_quiet;
 
   always_ff @(posedge logic_clock or negedge logic_reset_n) begin
     if (!logic_reset_n) begin
@@ -130,12 +151,12 @@ module cdr_filter #(
       end
     end else if (!judge) begin
       probe_age <= probe_age + 3'd1;
-    end else if (low_quiet && high_quiet) begin
+    end else if (word_quiet) begin
       idle_run   <= (idle_run > 5'd29) ? 5'd31 : idle_run + 5'd2;
       active_run <= '0;
     end else begin
       idle_run   <= '0;
-      active_run <= (low_zero || high_zero) ? 5'd0 : ((active_run > 5'd29) ? 5'd31 : active_run + 5'd2);
+      active_run <= !word_busy ? 5'd0 : ((active_run > 5'd29) ? 5'd31 : active_run + 5'd2);
       if (!probe_always) begin
         probe_force <= 1'b0;
         probe_age   <= '0;
@@ -342,7 +363,8 @@ module cdr_filter #(
       vote_run          <= '0;
       run_sign          <= '0;
     end else begin
-      check_logic_valid <= 1'b1;
+      // a clear restarts the target from code 0, and the word domain walks there a step at a time
+      check_logic_valid <= !clear;
       check_target      <= logic_code_target;
       if (check_logic_valid)
         assert ((6'(logic_code_target - check_target) <= 6'd2) || (6'(check_target - logic_code_target) <= 6'd2))

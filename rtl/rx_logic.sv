@@ -311,9 +311,10 @@ module rx_logic (
         emcode <= trim_code(even_minus, -7'(h1_applied));
         opcode <= trim_code(odd_plus, 7'(h1_applied));
         omcode <= trim_code(odd_minus, -7'(h1_applied));
-        eecode <= trim_code(even_edge, 7'sd0);
+        // park the edge slicers at the +h1 threshold while waiting for activity
+        eecode <= trim_code(even_edge, probe_always ? 7'(h1_applied) : 7'sd0);
       end
-      oecode       <= trim_code(odd_edge, 7'sd0);
+      oecode       <= trim_code(odd_edge, probe_always ? 7'(h1_applied) : 7'sd0);
       mute         <= sequencer_mute;
       force_select <= calibrating || probe_force;
       force_value  <= calibrating ? calibration_force_value : 1'b1;

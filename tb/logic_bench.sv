@@ -574,6 +574,51 @@ module logic_bench;
       check_bits("tracking_bits", 0, TRACK_BITS);
   endtask
 
+  // Cold starts with the far end at ten phases across a UI
+  // The first start follows the reset and the others a start command, which runs the same sequence and
+  // walks the codes back to 0 one step at a time. The far end's phase is set from the model's own sampling
+  // offset at data code 0, which the logic holds from the start until activity is seen.
+  task automatic cold_phases(real offset_ppm);
+    real targets_ps[10] = '{-250.0, -200.0, -150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0, 200.0};
+    bit reached;
+    int late;
+    real release_us;
+    real delay_ps;
+    ppm = offset_ppm;
+    pattern = PATTERN_PRBS7;
+    late = 0;
+    foreach (targets_ps[step]) begin
+      // Stop the far end and start the logic again
+      release_us = now_us();
+      if (step != 0) begin
+        stop_ps = $realtime;
+        write_control(16'h0002);
+        release_us = now_us();
+      end
+
+      // Set the far end's phase during calibration, then send from 12 us after the start
+      wait_state(CALIBRATE, release_us + 10.0, reached);
+      delay_ps = lane.sample_offset_ps - targets_ps[step];
+      far.delay_launches(delay_ps - PERIOD_PS * $floor(delay_ps / PERIOD_PS));
+      start_ps = (release_us + DATA_START_US) * US;
+      stop_ps = 1.0e15;
+
+      wait_state(TRACK, release_us + 100.0, reached);
+      @(negedge logic_clock);
+      if (!reached || !logic_trained) begin
+        $display("logic bench: far end at %.0f ps not trained 100 us after the start, state %0d", targets_ps[step],
+                 state());
+        late++;
+        continue;
+      end
+      $display("logic bench: far end at %.0f ps trained %.2f us after the start", targets_ps[step],
+               now_us() - release_us);
+      check_bits($sformatf("bits_at_%0.0f_ps", targets_ps[step]), 0, 1000);
+    end
+    check("trained_at_each_phase", late == 0,
+          $sformatf("%0d of 10 cold starts at %.0f ppm not trained within 100 us", late, offset_ppm));
+  endtask
+
   // Trace of the sequencer and the h1 search
   bit trace = 0;
   int last_state = -1;
@@ -637,6 +682,9 @@ module logic_bench;
       "shift_minus": settled_shift(-1000.0);
       "wake_noise":  idle_and_wake();
       "wake_phases": wake_phases();
+      "cold_phases_zero":    cold_phases(0.0);
+      "cold_phases_plus50":  cold_phases(50.0);
+      "cold_phases_minus50": cold_phases(-50.0);
       default: begin
         $display("logic bench: unknown case %s", case_name);
         failures++;

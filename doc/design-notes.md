@@ -910,6 +910,25 @@ from the block runs). The logic bench reports tracking 0.69 us after the far end
 it reported 0.29 us before, because tracking now waits for a full lock window. The wake row counts clean data,
 not the tracking state, so it is unchanged.
 
+### Cold start that never saw activity at 0 ppm
+
+While the logic waits for activity it holds data code 0 and reads the +h1 slicers alone, so the far end is
+seen at one fixed instant. A held-out model run at tt hung in that wait at 2 of 10 clock phases 100 ps apart,
+because at those phases the instant fell near the crossings, where the +h1 slicers see too few ones for a
+word to count as activity. At 1000 ppm the phase slides through a UI in about a microsecond, so the train row
+never met it. While waiting for activity the logic now parks both edge slicers at the +h1 threshold as well,
+and a word counts as activity when either its data or its edge samples show the far end. The two instants lie
+half a UI apart, so at every phase one of them is at least a quarter of a UI from the crossings.
+
+The logic bench cases cold_phases_zero, cold_phases_plus50 and cold_phases_minus50 start the logic ten times
+(once from reset, then by the start command) with the far end set, from the model's own sampling offset at
+code 0, to -250 to +200 ps from the pulse peak in steps of 50 ps. The landed logic stayed in the wait for
+activity for 100 us at -250 and -200 ps at 0 ppm and trained at the other eight phases in 55.5 to 57.7 us.
+At +-50 ppm it trained at all ten, because there the far end drifts a UI in 10 us. The present logic trains
+at all 30 starts in 55.5 to 58.5 us (logic bench, typical set, one run of each logic in a scratch copy). The
+start command jumps the code target to 0, so the filter's code-target assertion now skips the cycle after a
+clear.
+
 ## Crossed corners
 
 The locked corners pair slow transistors with low supply, heat and high passives, and fast transistors with high
