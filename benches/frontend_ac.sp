@@ -1,9 +1,10 @@
 * Front end small-signal response
 .option num_threads=1
 
-* supply and mute
+* supply, mute and precharge
 vdd vdd 0 {vdd}
 vmute mute 0 0
+vprecharge precharge 0 0
 
 * differential source, 50 ohm a side, AC coupled
 * The sine gives +-400 mV differential on the pads for the large-signal check.
@@ -20,7 +21,7 @@ cpad_n padn 0 200f
 
 * front end
 xbias bias_ctle bias_dac vdd 0 bias
-xtermination padp padn mute vdd 0 termination
+xtermination padp padn mute precharge vdd 0 termination
 xctle padp padn ctle_p ctle_n bias_ctle vdd 0 ctle
 
 * six slicer inputs a side
@@ -42,7 +43,7 @@ cpole_short xctle_pole.source_p xctle_pole.source_n 1u
 vcap_supply cap_vdd 0 {vdd}
 vcap_p cap_padp 0 dc {2*vdd/3} ac 0.5
 vcap_n cap_padn 0 dc {2*vdd/3} ac 0.5 180
-xcap_termination cap_padp cap_padn mute cap_vdd 0 termination
+xcap_termination cap_padp cap_padn mute precharge cap_vdd 0 termination
 xcap_ctle cap_padp cap_padn cap_outp cap_outn bias_ctle cap_vdd 0 ctle
 ccap_slicers_p cap_outp 0 60f
 ccap_slicers_n cap_outn 0 60f
@@ -141,7 +142,7 @@ let large_gain = (vecmax(output_diff) - vecmin(output_diff))/(vecmax(input_diff)
 let gain_error = 100*(large_gain/$small_gain_value - 1)
 echo "gain_error_400mv_pct = $&gain_error"
 
-* again with mute high
+* again with mute high and precharge low, as through calibration
 alter vmute dc = @vdd[dc]
 ac dec 10 1e6 1e7
 let source_current = (v(drive_p) - v(line_p))/50

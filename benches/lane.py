@@ -43,7 +43,7 @@ def lane_run(corner, codes, sent, launch, stop):
         pins += ["high" if bit else "0" for bit in codes[name]]
     data = " ".join(f"data{bit}" for bit in range(9, -1, -1))
     edges = " ".join(f"edge{bit}" for bit in range(9, -1, -1))
-    lines += [f"Xlane padp padn ck0 ck90 ck180 ck270 {' '.join(pins)} 0 0 0 {data} {edges} word_clock vdd 0 rx_lane"]
+    lines += [f"Xlane padp padn ck0 ck90 ck180 ck270 {' '.join(pins)} 0 0 0 0 {data} {edges} word_clock vdd 0 rx_lane"]
     vectors = ["v(xlane.ctlep)", "v(xlane.ctlen)", "v(xlane.theta)", "v(xlane.thetab)", "v(word_clock)",
                "i(Vdd)"] + [f"v(data{bit})" for bit in range(10)] + [f"v(edge{bit})" for bit in range(10)]
     vectors += ["v(xlane.etheta)", "v(xlane.ethetab)"]

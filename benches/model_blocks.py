@@ -229,7 +229,7 @@ def pulse_run(corner):
                             channel=True)
     lines += supply_lines(corner.vdd)
     lines += driver_lines([1], PULSE_LAUNCH, idle_after=True)
-    lines += ["Xtermination padp padn 0 vdd 0 termination",
+    lines += ["Xtermination padp padn 0 0 vdd 0 termination",
               "Xbias bias_ctle bias_dac vdd 0 bias",
               "Xctle padp padn ctlep ctlen bias_ctle vdd 0 ctle"]
     lines += slicer_loads()

@@ -106,7 +106,7 @@ def circuit_lines(corner):
         return " ".join(f"{slicer}{bit}" for bit in range(5, -1, -1))
 
     lines += ["", "* front end",
-              "Xtermination padp padn mute vdd 0 termination",
+              "Xtermination padp padn mute 0 vdd 0 termination",
               "Xbias bias_ctle bias_dac vdd 0 bias",
               "Xctle padp padn ctlep ctlen bias_ctle vdd 0 ctle",
               "", "* data slicers, each mux selects on the other phase",

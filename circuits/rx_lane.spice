@@ -4,12 +4,12 @@
 + epcode5 epcode4 epcode3 epcode2 epcode1 epcode0 emcode5 emcode4 emcode3 emcode2 emcode1 emcode0
 + opcode5 opcode4 opcode3 opcode2 opcode1 opcode0 omcode5 omcode4 omcode3 omcode2 omcode1 omcode0
 + eecode5 eecode4 eecode3 eecode2 eecode1 eecode0 oecode5 oecode4 oecode3 oecode2 oecode1 oecode0
-+ mute force_select force_value
++ mute precharge force_select force_value
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + edge9 edge8 edge7 edge6 edge5 edge4 edge3 edge2 edge1 edge0 word_clock vdd vss
 
 * front end
-Xtermination padp padn mute vdd vss termination
+Xtermination padp padn mute precharge vdd vss termination
 Xbias bias_ctle bias_dac vdd vss bias
 Xctle padp padn ctlep ctlen bias_ctle vdd vss ctle
 
