@@ -39,6 +39,11 @@ CASES = [
     ("shift_minus", "logic_typical.txt"),
     ("wake_noise", "logic_wake_noise.txt"),
     ("wake_phases", "logic_typical.txt"),
+    ("track_hold", "logic_typical.txt"),
+    ("calibration_trips", "logic_trips.txt"),
+    ("h1_reach", "logic_h1_reach.txt"),
+    ("h1_unbounded", "logic_h1_unbounded.txt"),
+    ("shift_through", "logic_typical.txt"),
     ("cold_phases_zero", "logic_typical.txt"),
     ("cold_phases_plus50", "logic_typical.txt"),
     ("cold_phases_minus50", "logic_typical.txt"),
@@ -59,6 +64,14 @@ PARAMETER_SETS = {
     "logic_bursts.txt": ("far-end leakage of half the line signal through the mute", OFFSETS_MV, None, 0.5),
     # the +h1 threshold about 3 sigma of noise above an idle line
     "logic_wake_noise.txt": ("h1 of the lane's ff pulse run and 6 mV rms noise", OFFSETS_MV, "wake_noise", None),
+    # trips 0.5 to 3.5 mV from their nearest codes
+    "logic_trips.txt": ("the typical set's own trip points", None, "own_trips", None),
+    # the even +h1 trim near +30, so the h1 search reaches the DAC's end one code up
+    "logic_h1_reach.txt": ("even +h1 slicer trimmed near the top of the DAC", [-178.0, -9.0, 3.0, -12.0, 10.0, -5.0],
+                           None, None),
+    # the odd +h1 trim near -30 as well, so the search reaches the DAC's end one code down too
+    "logic_h1_unbounded.txt": ("+h1 slicers trimmed near both ends of the DAC", [-178.0, -9.0, 178.0, -12.0, 10.0, -5.0],
+                               None, None),
 }
 
 # Cursors of the transistor lane's pulse run at ff (main 148.3 mV, h1 20.4 mV), the smallest h1 of the corners
@@ -168,7 +181,7 @@ def write_cases():
         lines = ["# lane model parameters for the logic bench",
                  f"# written by benches/logic_bench.py --write-cases from {TYPICAL}: {title}"]
         for record, values in records:
-            if record == "trip_mv":
+            if record == "trip_mv" and special != "own_trips":
                 trips = list(offsets or OFFSETS_MV)
                 if special == "boundary":
                     # the SAR decision at trim 2 flips where trip + dac(2) = 0

@@ -17,6 +17,7 @@ module rx_lane_model #(
   input  logic [5:0] eecode,
   input  logic [5:0] oecode,
   input  logic       mute,
+  input  logic       precharge,
   input  logic       force_select,
   input  logic       force_value,
   output logic       word_clock,
@@ -207,8 +208,8 @@ module rx_lane_model #(
       $error("rx_lane_model: edge code %0d is not 16 after data code %0d at %.1f ps", edge_registered,
              data_registered, $realtime);
     end
-    if (data_armed && (^{dcode, ecode, epcode, emcode, opcode, omcode, eecode, oecode, mute, force_select,
-                         force_value}) === 1'bx) begin
+    if (data_armed && (^{dcode, ecode, epcode, emcode, opcode, omcode, eecode, oecode, mute, precharge,
+                         force_select, force_value}) === 1'bx) begin
       $error("rx_lane_model: unknown code or control input at %.1f ps", $realtime);
     end
   end

@@ -1,6 +1,6 @@
 // CDR loop filter
 module cdr_filter #(
-  parameter int PROBE_LATENCY = 4,
+  parameter int PROBE_LATENCY = 5,
   parameter int SHIFT_RUN = 48,
   parameter int NOISE_ONES = 3
 ) (
@@ -8,8 +8,8 @@ module cdr_filter #(
   input  logic               logic_reset_n,
   input  logic               word_clock,
   input  logic               word_reset_n,
-  input  logic [19:0]        word_pair_data,
-  input  logic [19:0]        word_pair_edge,
+  input  logic [19:0]        logic_pair_data,
+  input  logic [19:0]        logic_pair_edge,
   input  logic               clear,
   input  logic               run,
   input  logic               shift,
@@ -45,8 +45,8 @@ module cdr_filter #(
   logic [4:0]  late_count;
   logic signed [1:0] vote;
 
-  assign stream     = {word_pair_data, last_data};
-  assign samples    = {word_pair_edge[18:0], last_edge};
+  assign stream     = {logic_pair_data, last_data};
+  assign samples    = {logic_pair_edge[18:0], last_edge};
   assign transition = stream[20:1] ^ stream[19:0];
   assign early      = transition & ~(samples ^ stream[19:0]);
   assign late       = transition & (samples ^ stream[19:0]);
@@ -71,8 +71,8 @@ module cdr_filter #(
       last_data <= 1'b0;
       last_edge <= 1'b0;
     end else begin
-      last_data <= word_pair_data[19];
-      last_edge <= word_pair_edge[19];
+      last_data <= logic_pair_data[19];
+      last_edge <= logic_pair_edge[19];
     end
   end
 
@@ -113,14 +113,14 @@ module cdr_filter #(
 
   assign alternating = &transition;
   assign judge       = probe_force && (probe_age == 3'(PROBE_LATENCY));
-  assign low_zero    = (word_pair_data[9:0] == '0);
-  assign high_zero   = (word_pair_data[19:10] == '0);
-  assign low_quiet   = quiet(word_pair_data[9:0]);
-  assign high_quiet  = quiet(word_pair_data[19:10]);
-  assign edge_low_zero   = (word_pair_edge[9:0] == '0);
-  assign edge_high_zero  = (word_pair_edge[19:10] == '0);
-  assign edge_low_quiet  = quiet(word_pair_edge[9:0]);
-  assign edge_high_quiet = quiet(word_pair_edge[19:10]);
+  assign low_zero    = (logic_pair_data[9:0] == '0);
+  assign high_zero   = (logic_pair_data[19:10] == '0);
+  assign low_quiet   = quiet(logic_pair_data[9:0]);
+  assign high_quiet  = quiet(logic_pair_data[19:10]);
+  assign edge_low_zero   = (logic_pair_edge[9:0] == '0);
+  assign edge_high_zero  = (logic_pair_edge[19:10] == '0);
+  assign edge_low_quiet  = quiet(logic_pair_edge[9:0]);
+  assign edge_high_quiet = quiet(logic_pair_edge[19:10]);
 
   // Judge a word on the +h1 samples, and on the parked edge samples while waiting for activity
   assign data_busy   = !(low_quiet && high_quiet) && !(low_zero || high_zero);
@@ -308,11 +308,12 @@ module cdr_filter #(
   end
 
   // Code steps on the word clock
+  logic [5:0] word_target;
   logic [5:0] word_code;
   logic [5:0] word_difference;
   logic [5:0] word_code_next;
 
-  assign word_difference = logic_code_target - word_code;
+  assign word_difference = word_target - word_code;
   assign word_code_next  = (word_difference == '0) ? word_code
                          : (word_difference[5] ? word_code - 6'd1 : word_code + 6'd1);
 
@@ -322,10 +323,14 @@ module cdr_filter #(
 
   always_ff @(negedge word_clock or negedge word_reset_n) begin
     if (!word_reset_n) begin
-      word_code <= '0;
-      dcode     <= gray(6'd0);
-      ecode     <= gray(6'd16);
+      word_target <= '0;
+      word_code   <= '0;
+      dcode       <= gray(6'd0);
+      ecode       <= gray(6'd16);
     end else begin
+      // Take the target on the falling edge where logic_clock is low, 7.5 ns after it was loaded
+      if (!logic_clock)
+        word_target <= logic_code_target;
       word_code <= word_code_next;
       dcode     <= gray(word_code_next);
       ecode     <= gray(word_code_next + 6'd16);

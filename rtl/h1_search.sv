@@ -14,6 +14,9 @@ module h1_search #(
   output logic              busy,
   output logic              done,
   output logic              fault,
+  output logic              unbounded,
+  output logic              upper_reach,
+  output logic              lower_reach,
   output logic signed [5:0] h1,
   output logic signed [5:0] upper,
   output logic signed [5:0] lower
@@ -43,6 +46,9 @@ module h1_search #(
       busy        <= 1'b0;
       done        <= 1'b0;
       fault       <= 1'b0;
+      unbounded   <= 1'b0;
+      upper_reach <= 1'b0;
+      lower_reach <= 1'b0;
       h1          <= '0;
       upper       <= '0;
       lower       <= '0;
@@ -54,6 +60,9 @@ module h1_search #(
       busy        <= 1'b1;
       done        <= 1'b0;
       fault       <= 1'b0;
+      unbounded   <= 1'b0;
+      upper_reach <= 1'b0;
+      lower_reach <= 1'b0;
       h1          <= '0;
       upper       <= '0;
       lower       <= '0;
@@ -81,11 +90,13 @@ module h1_search #(
           // Step outward from a clean code
           h1 <= 6'(next_h1);
         end else begin
-          // Mark the first code with errors, or the last code within reach
+          // Mark the first code with errors, or the last code within reach, and flag a side that ended
+          // on the DAC's reach
           if (!downward) begin
-            upper    <= (seen || errors) ? h1 : 6'(next_h1);
-            downward <= 1'b1;
-            h1       <= -6'sd1;
+            upper       <= (seen || errors) ? h1 : 6'(next_h1);
+            upper_reach <= !(seen || errors);
+            downward    <= 1'b1;
+            h1          <= -6'sd1;
             if ((seen || errors) && (h1 == 6'sd0)) begin
               fault <= 1'b1;
               busy  <= 1'b0;
@@ -93,10 +104,13 @@ module h1_search #(
               h1    <= '0;
             end
           end else begin
-            lower <= (seen || errors) ? h1 : 6'(next_h1);
-            h1    <= 6'((7'(upper) + 7'((seen || errors) ? h1 : 6'(next_h1))) >>> 1);
-            busy  <= 1'b0;
-            done  <= 1'b1;
+            lower       <= (seen || errors) ? h1 : 6'(next_h1);
+            lower_reach <= !(seen || errors);
+            h1          <= 6'((7'(upper) + 7'((seen || errors) ? h1 : 6'(next_h1))) >>> 1);
+            // neither side saw errors, so the middle says nothing about h1
+            unbounded   <= upper_reach && !(seen || errors);
+            busy        <= 1'b0;
+            done        <= 1'b1;
           end
         end
       end

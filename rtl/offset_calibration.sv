@@ -1,14 +1,14 @@
 // Offset calibration
 module offset_calibration #(
-  parameter int SETTLE_CYCLES = 4,
+  parameter int SETTLE_CYCLES = 5,
   parameter int WATCH_PARK = 8
 ) (
   input  logic              logic_clock,
   input  logic              logic_reset_n,
   input  logic              start,
   input  logic [7:0]        vote_cycles,
-  input  logic [19:0]       word_pair_data,
-  input  logic [19:0]       word_pair_edge,
+  input  logic [19:0]       logic_pair_data,
+  input  logic [19:0]       logic_pair_edge,
   output logic              busy,
   output logic              done,
   output logic              force_value,
@@ -42,6 +42,9 @@ module offset_calibration #(
   logic        disturbed;
   logic [9:0]  watch_last;
   logic        watch_valid;
+  logic        comparing;
+  logic [11:0] even_kept_ones;
+  logic [11:0] odd_kept_ones;
 
   // Offset binary u = value + 32, so the trial value is u - 32
   function automatic logic signed [5:0] trim(input logic [5:0] offset_binary);
@@ -52,8 +55,11 @@ module offset_calibration #(
     return 6'(value);
   endfunction
 
-  assign even_trial = even_result | (6'd1 << bit_index);
-  assign odd_trial  = odd_result | (6'd1 << bit_index);
+  // The last step tries the code above the search's result
+  assign even_trial = comparing ? ((even_result == 6'd63) ? even_result : even_result + 6'd1)
+                                : (even_result | (6'd1 << bit_index));
+  assign odd_trial  = comparing ? ((odd_result == 6'd63) ? odd_result : odd_result + 6'd1)
+                                : (odd_result | (6'd1 << bit_index));
 
   // Samples of the searched slicers and of the watch
   // Word bits with odd index come from the even slicers, those with even index from the odd slicers.
@@ -66,10 +72,10 @@ module offset_calibration #(
 
   always_comb begin
     for (int k = 0; k < 10; k++) begin
-      even_samples[k] = (group == GROUP_EDGE) ? word_pair_edge[2 * k + 1] : word_pair_data[2 * k + 1];
-      odd_samples[k]  = (group == GROUP_EDGE) ? word_pair_edge[2 * k]     : word_pair_data[2 * k];
+      even_samples[k] = (group == GROUP_EDGE) ? logic_pair_edge[2 * k + 1] : logic_pair_data[2 * k + 1];
+      odd_samples[k]  = (group == GROUP_EDGE) ? logic_pair_edge[2 * k]     : logic_pair_data[2 * k];
       // the parked even edge slicer, or both parked +h1 slicers while the edge slicers are searched
-      watch_samples[k] = (group == GROUP_EDGE) ? word_pair_data[k] : word_pair_edge[2 * k + 1];
+      watch_samples[k] = (group == GROUP_EDGE) ? logic_pair_data[k] : logic_pair_edge[2 * k + 1];
     end
     even_count = '0;
     odd_count  = '0;
@@ -102,6 +108,20 @@ module offset_calibration #(
   logic [5:0] odd_final;
   logic       even_full;
   logic       odd_full;
+  logic [11:0] samples_voted;
+  logic [11:0] even_step_ones;
+  logic [11:0] odd_step_ones;
+  logic       even_next_nearer;
+  logic       odd_next_nearer;
+  logic [5:0] even_chosen;
+  logic [5:0] odd_chosen;
+
+  // Distance of a vote's ones from half its samples, in half samples
+  function automatic logic [12:0] from_half(input logic [11:0] ones, input logic [11:0] samples);
+    logic [12:0] twice;
+    twice = {ones, 1'b0};
+    return (twice > 13'(samples)) ? twice - 13'(samples) : 13'(samples) - twice;
+  endfunction
 
   assign step_end       = busy && voting && (cycle_count == vote_cycles - 8'd1);
   assign step_disturbed = disturbed || watch_toggled;
@@ -111,8 +131,20 @@ module offset_calibration #(
   assign even_final     = even_keep ? even_trial : even_result;
   assign odd_final      = odd_keep ? odd_trial : odd_result;
   // every step gave the same decision, so the trip point lies beyond the DAC's reach
-  assign even_full      = (even_final == 6'd63) || (even_final == 6'd0);
-  assign odd_full       = (odd_final == 6'd63) || (odd_final == 6'd0);
+  assign even_full      = (even_result == 6'd63) || (even_result == 6'd0);
+  assign odd_full       = (odd_result == 6'd63) || (odd_result == 6'd0);
+
+  // Keep the code above the result where its share of ones lies nearer one half
+  // A search that reached either end keeps its result, and a tie keeps the result too.
+  assign samples_voted    = sample_count + 12'd10;
+  assign even_step_ones   = even_ones + 12'(even_count);
+  assign odd_step_ones    = odd_ones + 12'(odd_count);
+  assign even_next_nearer = !even_full && (from_half(even_step_ones, samples_voted)
+                                           < from_half(even_kept_ones, samples_voted));
+  assign odd_next_nearer  = !odd_full && (from_half(odd_step_ones, samples_voted)
+                                          < from_half(odd_kept_ones, samples_voted));
+  assign even_chosen      = even_next_nearer ? even_trial : even_result;
+  assign odd_chosen       = odd_next_nearer ? odd_trial : odd_result;
   assign force_value    = (group != GROUP_MINUS);
   assign parked         = busy && (group != GROUP_EDGE);
 
@@ -133,6 +165,9 @@ module offset_calibration #(
       disturbed    <= 1'b0;
       watch_last   <= '0;
       watch_valid  <= 1'b0;
+      comparing    <= 1'b0;
+      even_kept_ones <= '0;
+      odd_kept_ones  <= '0;
       fault        <= '0;
       repeats      <= '0;
       even_plus    <= '0;
@@ -155,6 +190,9 @@ module offset_calibration #(
       sample_count <= '0;
       disturbed    <= 1'b0;
       watch_valid  <= 1'b0;
+      comparing    <= 1'b0;
+      even_kept_ones <= '0;
+      odd_kept_ones  <= '0;
       fault        <= '0;
       repeats      <= '0;
       even_plus    <= 6'(WATCH_PARK);
@@ -208,34 +246,45 @@ module offset_calibration #(
         if (step_disturbed) begin
           // Repeat a step that the watch saw disturbed
           repeats <= (repeats == 8'hff) ? repeats : repeats + 8'd1;
-        end else if (bit_index != 3'd0) begin
+        end else if (!comparing) begin
+          // Step to the next bit, and after the last one to the code above the result
           even_result <= even_final;
           odd_result  <= odd_final;
-          bit_index   <= bit_index - 3'd1;
+          if (even_keep)
+            even_kept_ones <= even_step_ones;
+          if (odd_keep)
+            odd_kept_ones <= odd_step_ones;
+          if (bit_index != 3'd0)
+            bit_index <= bit_index - 3'd1;
+          else
+            comparing <= 1'b1;
         end else begin
           // Close the group
-          even_result <= '0;
-          odd_result  <= '0;
-          bit_index   <= 3'd5;
-          group       <= group + 2'd1;
+          even_result    <= '0;
+          odd_result     <= '0;
+          even_kept_ones <= '0;
+          odd_kept_ones  <= '0;
+          comparing      <= 1'b0;
+          bit_index      <= 3'd5;
+          group          <= group + 2'd1;
           case (group)
             GROUP_EDGE: begin
-              even_edge <= trim(even_final);
-              odd_edge  <= trim(odd_final);
+              even_edge <= trim(even_chosen);
+              odd_edge  <= trim(odd_chosen);
               fault[4]  <= even_full;
               fault[5]  <= odd_full;
               even_plus <= '0;
               odd_plus  <= '0;
             end
             GROUP_PLUS: begin
-              even_plus <= trim(even_final);
-              odd_plus  <= trim(odd_final);
+              even_plus <= trim(even_chosen);
+              odd_plus  <= trim(odd_chosen);
               fault[0]  <= even_full;
               fault[2]  <= odd_full;
             end
             default: begin
-              even_minus <= trim(even_final);
-              odd_minus  <= trim(odd_final);
+              even_minus <= trim(even_chosen);
+              odd_minus  <= trim(odd_chosen);
               fault[1]   <= even_full;
               fault[3]   <= odd_full;
               group      <= GROUP_EDGE;

@@ -45,6 +45,8 @@ module registers (
   input  logic [5:0]        oecode,
   input  logic signed [5:0] h1_upper,
   input  logic signed [5:0] h1_lower,
+  input  logic              h1_upper_reach,
+  input  logic              h1_lower_reach,
   input  logic [15:0]       phase,
   input  logic signed [17:0] frequency,
   input  logic [15:0]       error_count
@@ -142,7 +144,8 @@ module registers (
       WAKE:        read_data = wake_timeout_us;
       VOTES:       read_data = {dwell_cycles, vote_cycles};
       H1_INITIAL:  read_data = {10'd0, h1_initial};
-      STATUS:      read_data = {3'd0, (calibration_fault != '0), narrow, hold, locked, trained, fault_code, state};
+      STATUS:      read_data = {1'b0, h1_lower_reach, h1_upper_reach, (calibration_fault != '0), narrow, hold, locked,
+                                trained, fault_code, state};
       CALIBRATION: read_data = {calibration_repeats, 2'd0, calibration_fault};
       CODES:       read_data = {2'd0, h1, 2'd0, data_code};
       EVEN_TRIMS:  read_data = {2'd0, emcode, 2'd0, epcode};

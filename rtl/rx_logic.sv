@@ -14,6 +14,7 @@ module rx_logic (
   output logic [5:0]  eecode,
   output logic [5:0]  oecode,
   output logic        mute,
+  output logic        precharge,
   output logic        force_select,
   output logic        force_value,
   // host
@@ -56,17 +57,18 @@ module rx_logic (
   assign logic_reset_n = logic_reset_chain[1];
 
   // 2:1 step
-  logic [19:0] word_pair_data;
-  logic [19:0] word_pair_edge;
+  logic [19:0] logic_pair_data;
+  logic [19:0] logic_pair_edge;
 
   word_step step (
-    .word_clock     (word_clock),
-    .word_reset_n   (word_reset_n),
-    .logic_clock    (logic_clock),
-    .word_data      (word_data),
-    .word_edge      (word_edge),
-    .word_pair_data (word_pair_data),
-    .word_pair_edge (word_pair_edge)
+    .word_clock      (word_clock),
+    .word_reset_n    (word_reset_n),
+    .logic_clock     (logic_clock),
+    .logic_reset_n   (logic_reset_n),
+    .word_data       (word_data),
+    .word_edge       (word_edge),
+    .logic_pair_data (logic_pair_data),
+    .logic_pair_edge (logic_pair_edge)
   );
 
   // Registers
@@ -105,6 +107,7 @@ module rx_logic (
   logic              probe_enable;
   logic              probe_always;
   logic              sequencer_mute;
+  logic              sequencer_precharge;
 
   // Filter
   logic              narrow;
@@ -122,8 +125,8 @@ module rx_logic (
     .logic_reset_n     (logic_reset_n),
     .word_clock        (word_clock),
     .word_reset_n      (word_reset_n),
-    .word_pair_data    (word_pair_data),
-    .word_pair_edge    (word_pair_edge),
+    .logic_pair_data   (logic_pair_data),
+    .logic_pair_edge   (logic_pair_edge),
     .clear             (filter_clear),
     .run               (filter_run),
     .shift             (filter_shift),
@@ -165,8 +168,8 @@ module rx_logic (
     .logic_reset_n  (logic_reset_n),
     .start          (calibration_start),
     .vote_cycles    (vote_cycles),
-    .word_pair_data (word_pair_data),
-    .word_pair_edge (word_pair_edge),
+    .logic_pair_data (logic_pair_data),
+    .logic_pair_edge (logic_pair_edge),
     .busy           (),
     .done           (calibration_done),
     .force_value    (calibration_force_value),
@@ -189,7 +192,7 @@ module rx_logic (
   prbs7 prbs (
     .logic_clock   (logic_clock),
     .logic_reset_n (logic_reset_n),
-    .received      (word_pair_data),
+    .received      (logic_pair_data),
     .clear_count   (clear_errors),
     .pattern       (pattern),
     .word_errors   (word_errors),
@@ -199,6 +202,9 @@ module rx_logic (
   // h1 search
   logic              h1_done;
   logic              h1_fault;
+  logic              h1_unbounded;
+  logic              h1_upper_reach;
+  logic              h1_lower_reach;
   logic signed [5:0] search_h1;
   logic signed [5:0] h1_upper;
   logic signed [5:0] h1_lower;
@@ -216,6 +222,9 @@ module rx_logic (
     .busy          (),
     .done          (h1_done),
     .fault         (h1_fault),
+    .unbounded     (h1_unbounded),
+    .upper_reach   (h1_upper_reach),
+    .lower_reach   (h1_lower_reach),
     .h1            (search_h1),
     .upper         (h1_upper),
     .lower         (h1_lower)
@@ -244,10 +253,12 @@ module rx_logic (
     .probe_force            (probe_force),
     .h1_done                (h1_done),
     .h1_fault               (h1_fault),
+    .h1_unbounded           (h1_unbounded),
     .word_errors            (word_errors),
     .state                  (state),
     .fault_code             (fault_code),
     .mute                   (sequencer_mute),
+    .precharge              (sequencer_precharge),
     .calibrating            (calibrating),
     .calibration_start      (calibration_start),
     .h1_start               (h1_start),
@@ -272,7 +283,7 @@ module rx_logic (
       h1_code <= '0;
     else if (calibrating)
       h1_code <= h1_initial;
-    else if (h1_done && !h1_fault)
+    else if (h1_done && !h1_fault && !h1_unbounded)
       h1_code <= search_h1;
 
   // Trim codes in sign and magnitude
@@ -296,6 +307,7 @@ module rx_logic (
       eecode       <= '0;
       oecode       <= '0;
       mute         <= 1'b0;
+      precharge    <= 1'b0;
       force_select <= 1'b0;
       force_value  <= 1'b0;
     end else begin
@@ -316,6 +328,7 @@ module rx_logic (
       end
       oecode       <= trim_code(odd_edge, probe_always ? 7'(h1_applied) : 7'sd0);
       mute         <= sequencer_mute;
+      precharge    <= sequencer_precharge;
       force_select <= calibrating || probe_force;
       force_value  <= calibrating ? calibration_force_value : 1'b1;
     end
@@ -327,7 +340,7 @@ module rx_logic (
       logic_word    <= '0;
       logic_trained <= 1'b0;
     end else begin
-      logic_word    <= pattern_out ? pattern : word_pair_data;
+      logic_word    <= pattern_out ? pattern : logic_pair_data;
       logic_trained <= trained;
     end
 
@@ -376,6 +389,8 @@ module rx_logic (
     .oecode                 (oecode),
     .h1_upper               (h1_upper),
     .h1_lower               (h1_lower),
+    .h1_upper_reach         (h1_upper_reach),
+    .h1_lower_reach         (h1_lower_reach),
     .phase                  (phase),
     .frequency              (frequency),
     .error_count            (error_count)

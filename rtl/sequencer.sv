@@ -26,10 +26,12 @@ module sequencer #(
   input  logic        probe_force,
   input  logic        h1_done,
   input  logic        h1_fault,
+  input  logic        h1_unbounded,
   input  logic [4:0]  word_errors,
   output logic [3:0]  state,
   output logic [3:0]  fault_code,
   output logic        mute,
+  output logic        precharge,
   output logic        calibrating,
   output logic        calibration_start,
   output logic        h1_start,
@@ -67,6 +69,7 @@ module sequencer #(
   localparam logic [3:0] H1_TIMEOUT           = 4'd6;
   localparam logic [3:0] CONFIRM_ERRORS       = 4'd7;
   localparam logic [3:0] WAKE_TIMEOUT         = 4'd8;
+  localparam logic [3:0] H1_NO_ERRORS         = 4'd9;
 
   // Microsecond timer, restarted on every state change
   logic [6:0]  prescale;
@@ -76,6 +79,7 @@ module sequencer #(
   logic        expired;
   logic [7:0]  confirm_count;
   logic        started;
+  logic        relocking;
 
   assign expired = (elapsed_us >= limit_us);
 
@@ -156,6 +160,9 @@ module sequencer #(
             if (h1_fault) begin
               next_state = FAULT;
               next_fault = H1_NO_CLEAN_CODE;
+            end else if (h1_unbounded) begin
+              next_state = FAULT;
+              next_fault = H1_NO_ERRORS;
             end else begin
               next_state = CONFIRM;
             end
@@ -196,17 +203,27 @@ module sequencer #(
       fault_code    <= NO_FAULT;
       started       <= 1'b0;
       confirm_count <= '0;
+      relocking     <= 1'b0;
     end else begin
       state      <= next_state;
       fault_code <= next_fault;
       if (auto_start || start_command)
         started <= 1'b1;
       confirm_count <= (state == CONFIRM && !restart) ? confirm_count + 8'd1 : 8'd0;
+
+      // After a hold in track, wait for the filter to settle and lock again as a wake does
+      if (next_state != TRACK || restart)
+        relocking <= 1'b0;
+      else if (hold)
+        relocking <= 1'b1;
+      else if (settled && locked && !probe_force)
+        relocking <= 1'b0;
     end
   end
 
   // Step outputs
   assign mute              = (state == PRECHARGE) || (state == CALIBRATE);
+  assign precharge         = (state == PRECHARGE);
   assign calibrating       = (state == CALIBRATE);
   assign calibration_start = (state == PRECHARGE) && (next_state == CALIBRATE);
   assign h1_start          = (state == SHIFT) && (next_state == H1_SEARCH);
@@ -218,6 +235,6 @@ module sequencer #(
   assign filter_wake       = (state == IDLE) && (next_state == WAKE);
   assign probe_enable      = filter_run;
   assign probe_always      = (state == ACTIVITY);
-  assign trained           = (state == TRACK) && !hold;
+  assign trained           = (state == TRACK) && !hold && !relocking;
 
 endmodule

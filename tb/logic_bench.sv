@@ -29,6 +29,7 @@ module logic_bench;
   localparam logic [4:0] EVEN_TRIMS  = 5'h13;
   localparam logic [4:0] ODD_TRIMS   = 5'h14;
   localparam logic [4:0] EDGE_TRIMS  = 5'h15;
+  localparam logic [4:0] H1_RANGE    = 5'h16;
   localparam logic [4:0] PHASE       = 5'h17;
   localparam logic [4:0] FREQUENCY   = 5'h18;
 
@@ -48,7 +49,7 @@ module logic_bench;
 
   // Lane model and logic
   logic [5:0]  dcode, ecode, epcode, emcode, opcode, omcode, eecode, oecode;
-  logic        mute, force_select, force_value;
+  logic        mute, precharge, force_select, force_value;
   logic        word_clock;
   logic [9:0]  word_data, word_edge;
   logic        reset_n = 1'b1;
@@ -63,14 +64,14 @@ module logic_bench;
   rx_lane_model lane (
     .line_count(line_count), .line_symbol(line_symbol), .line_launch_ps(line_launch_ps),
     .dcode(dcode), .ecode(ecode), .epcode(epcode), .emcode(emcode), .opcode(opcode), .omcode(omcode),
-    .eecode(eecode), .oecode(oecode), .mute(mute), .force_select(force_select), .force_value(force_value),
-    .word_clock(word_clock), .word_data(word_data), .word_edge(word_edge));
+    .eecode(eecode), .oecode(oecode), .mute(mute), .precharge(precharge), .force_select(force_select),
+    .force_value(force_value), .word_clock(word_clock), .word_data(word_data), .word_edge(word_edge));
 
   rx_logic dut (
     .reset_n(reset_n), .word_clock(word_clock), .word_data(word_data), .word_edge(word_edge),
     .dcode(dcode), .ecode(ecode), .epcode(epcode), .emcode(emcode), .opcode(opcode), .omcode(omcode),
-    .eecode(eecode), .oecode(oecode), .mute(mute), .force_select(force_select), .force_value(force_value),
-    .logic_clock(logic_clock), .logic_word(logic_word), .logic_trained(logic_trained),
+    .eecode(eecode), .oecode(oecode), .mute(mute), .precharge(precharge), .force_select(force_select),
+    .force_value(force_value), .logic_clock(logic_clock), .logic_word(logic_word), .logic_trained(logic_trained),
     .logic_address(address), .logic_write(write), .logic_write_data(write_data), .logic_read_data(read_data));
 
   // Received words
@@ -155,11 +156,49 @@ module logic_bench;
     return best;
   endfunction
 
+  // Residual threshold of a slicer at a trim value
+  function automatic real residual_mv(int slicer, int value);
+    return trip_mv[slicer] + dac_mv[value + 31];
+  endfunction
+
+  // Share of a slicer's decisions on the side away from its residual's sign, at zero input
+  // Normal tail from the complementary error function, Numerical Recipes' erfc approximation.
+  function automatic real minority(int slicer, int value);
+    real z;
+    real t;
+    real tail;
+    z = magnitude(residual_mv(slicer, value)) / noise_mv[slicer] / $sqrt(2.0);
+    t = 1.0 / (1.0 + 0.5 * z);
+    tail = t * $exp(-z * z - 1.26551223 + t * (1.00002368 + t * (0.37409196 + t * (0.09678418 + t * (-0.18628806
+           + t * (0.27886807 + t * (-1.13520398 + t * (1.48851587 + t * (-0.82215223 + t * 0.17087277)))))))));
+    return 0.5 * tail;
+  endfunction
+
+  // A trim passes as the nearest code, or as its neighbour where a vote cannot tell the two apart
+  // The minority decisions of a vote are counted, and two codes whose expected counts differ by less than
+  // three standard deviations of that difference are taken as a tie.
+  function automatic bit trim_accepted(int slicer, int value);
+    int ideal;
+    real samples;
+    real found_count;
+    real ideal_count;
+    ideal = ideal_trim(slicer);
+    if (value == ideal)
+      return 1;
+    if (int'(magnitude(value - ideal)) != 1)
+      return 0;
+    samples = 10.0 * real'(dut.vote_cycles);
+    found_count = samples * minority(slicer, value);
+    ideal_count = samples * minority(slicer, ideal);
+    return ideal_count - found_count < 3.0 * $sqrt(ideal_count + found_count);
+  endfunction
+
   // Check the six calibrated trims against the model's trip points
   task automatic check_trims(int h1_code);
     logic [15:0] even_trims, odd_trims, edge_trims;
     int values[6];
-    int worst;
+    int rejected;
+    real worst_mv;
     string text;
     read_register(EVEN_TRIMS, even_trims);
     read_register(ODD_TRIMS, odd_trims);
@@ -168,16 +207,22 @@ module logic_bench;
     values[EVEN_MINUS] = trim_value(even_trims[13:8]) + h1_code;
     values[ODD_PLUS]   = trim_value(odd_trims[5:0]) - h1_code;
     values[ODD_MINUS]  = trim_value(odd_trims[13:8]) + h1_code;
-    values[EVEN_EDGE]  = trim_value(edge_trims[5:0]);
-    values[ODD_EDGE]   = trim_value(edge_trims[13:8]);
-    worst = 0;
+    // the edge slicers sit at the +h1 threshold while the logic waits for activity
+    values[EVEN_EDGE]  = trim_value(edge_trims[5:0]) - ((state() == ACTIVITY) ? h1_code : 0);
+    values[ODD_EDGE]   = trim_value(edge_trims[13:8]) - ((state() == ACTIVITY) ? h1_code : 0);
+    rejected = 0;
+    worst_mv = 0.0;
     text = "";
     for (int slicer = 0; slicer < 6; slicer++) begin
-      text = {text, $sformatf(" %0d/%0d", values[slicer], ideal_trim(slicer))};
-      if (int'(magnitude(values[slicer] - ideal_trim(slicer))) > worst)
-        worst = int'(magnitude(values[slicer] - ideal_trim(slicer)));
+      text = {text, $sformatf(" %0d/%0d %.2f", values[slicer], ideal_trim(slicer),
+                              residual_mv(slicer, values[slicer]))};
+      rejected += !trim_accepted(slicer, values[slicer]);
+      if (magnitude(residual_mv(slicer, values[slicer])) > worst_mv)
+        worst_mv = magnitude(residual_mv(slicer, values[slicer]));
     end
-    check("calibrated_trims", worst <= 1, {"found/ideal", text});
+    check("calibrated_trims", rejected == 0,
+          $sformatf("found/ideal and residual mV%s, worst %.2f mV, %0d not the nearest code", text, worst_mv,
+                    rejected));
   endtask
 
   // Count the checked words and judge them
@@ -219,10 +264,35 @@ module logic_bench;
       mute_dropped = 1;
   end
 
+  // Precharge for its step alone, beside the mute
+  real precharge_rise_ps = -1.0;
+  real precharge_fall_ps = -1.0;
+  int  precharge_calibrating = 0;
+  int  precharge_state = 0;
+
+  always @(posedge precharge)
+    if (precharge_rise_ps < 0.0)
+      precharge_rise_ps = $realtime;
+
+  always @(negedge precharge)
+    if (precharge_rise_ps >= 0.0 && precharge_fall_ps < 0.0)
+      precharge_fall_ps = $realtime;
+
+  // The output follows the state a cycle later
+  always @(negedge logic_clock) begin
+    if (precharge && precharge_state != PRECHARGE)
+      precharge_calibrating++;
+    precharge_state = state();
+  end
+
   task automatic check_precharge();
     check("precharge_wait", mute_rise_ps >= 0.0 && calibration_start_ps - mute_rise_ps >= 6.0 * US && !mute_dropped,
           $sformatf("mute from %.2f us, calibration from %.2f us, mute held %0d", mute_rise_ps / US,
                     calibration_start_ps / US, !mute_dropped));
+    check("precharge_step", precharge_rise_ps == mute_rise_ps && precharge_fall_ps - precharge_rise_ps >= 6.0 * US
+          && precharge_fall_ps <= calibration_start_ps && precharge_calibrating == 0,
+          $sformatf("precharge from %.2f to %.2f us, %0d cycles outside the precharge step", precharge_rise_ps / US,
+                    precharge_fall_ps / US, precharge_calibrating));
   endtask
 
   // Wide-gear frequency swing over the last 2 us before the shift
@@ -284,6 +354,75 @@ module logic_bench;
         lock_losses++;
     end
   end
+
+  // Clock crossings of the logic
+  // The host word must carry each pair one logic cycle after the pair register took it, and each data code
+  // step must follow the code target taken at the last falling word clock edge where logic_clock was low.
+  logic [9:0]  crossing_first = '0;
+  logic [19:0] crossing_latest = '0;
+  logic [19:0] crossing_previous = '0;
+  int          crossing_target = 0;
+  int          crossing_code = 0;
+  int          word_armed = 0;
+  int          logic_armed = 0;
+  longint      steps_compared = 0;
+  longint      words_compared = 0;
+  int          step_mismatches = 0;
+  int          word_mismatches = 0;
+
+  // Each edge's code is read after the edge, and the next edge steps from it
+  always @(negedge word_clock) begin
+    int target_now;
+    int difference;
+    int expected;
+    bit low;
+    target_now = int'(dut.logic_code_target);
+    low = !logic_clock;
+    if (low) begin
+      crossing_previous = crossing_latest;
+      crossing_latest = {word_data, crossing_first};
+    end else begin
+      crossing_first = word_data;
+    end
+    #1;
+    if (!dut.word_reset_n) begin
+      word_armed = 0;
+      crossing_target = 0;
+    end else begin
+      difference = (crossing_target - crossing_code + 64) % 64;
+      expected = (difference == 0) ? crossing_code : ((difference >= 32) ? crossing_code - 1 : crossing_code + 1);
+      expected = (expected + 64) % 64;
+      if (word_armed >= 4) begin
+        steps_compared++;
+        if (gray_to_binary(dcode) != expected)
+          step_mismatches++;
+      end
+      word_armed++;
+      if (low)
+        crossing_target = target_now;
+    end
+    crossing_code = gray_to_binary(dcode);
+  end
+
+  always @(posedge logic_clock) begin
+    #1;
+    if (!dut.logic_reset_n) begin
+      logic_armed = 0;
+    end else begin
+      if (logic_armed >= 4) begin
+        words_compared++;
+        if (logic_word != crossing_previous)
+          word_mismatches++;
+      end
+      logic_armed++;
+    end
+  end
+
+  task automatic check_crossings();
+    check("clock_crossings", step_mismatches == 0 && word_mismatches == 0 && steps_compared > 0 && words_compared > 0,
+          $sformatf("%0d of %0d code steps not from the registered target, %0d of %0d host words not one cycle after the pair register",
+                    step_mismatches, steps_compared, word_mismatches, words_compared));
+  endtask
 
   // Start the far end once calibration is over
   localparam real DATA_START_US = 12.0;
@@ -473,6 +612,135 @@ module logic_bench;
     check("tracking_after_each_wake", late == 0, $sformatf("%0d of 10 wakes not trained within 5 us", late));
   endtask
 
+  // h1 search against a slicer trimmed near the end of the DAC
+  // With one side ending on the DAC's reach the lane trains with that side flagged. With neither side
+  // seeing errors the search must end in a fault.
+  task automatic h1_reach(bit both);
+    bit reached;
+    logic [15:0] status, codes, range;
+    ppm = 1000.0;
+    pattern = PATTERN_PRBS7;
+    start_ps = DATA_START_US * US;
+    reached = 0;
+    while (now_us() < 100.0 && !reached) begin
+      @(negedge logic_clock);
+      reached = (state() == TRACK) || (state() == FAULT);
+    end
+    read_register(STATUS, status);
+    read_register(CODES, codes);
+    read_register(H1_RANGE, range);
+    $display("logic bench: state %0d, fault %0d, h1 code %0d, upper %0d, lower %0d, reach flags upper %0d lower %0d",
+             status[3:0], status[7:4], $signed(codes[13:8]), $signed(range[5:0]), $signed(range[13:8]), status[13],
+             status[14]);
+    if (both)
+      check("h1_unbounded_fault", reached && status[3:0] == 4'(FAULT) && status[7:4] == 4'd9 && status[13]
+            && status[14] && !logic_trained,
+            $sformatf("state %0d, fault %0d, reach flags %0d %0d", status[3:0], status[7:4], status[13], status[14]));
+    else
+      check("h1_reach_flagged", reached && status[13] && !status[14],
+            $sformatf("state %0d, reach flags upper %0d lower %0d", status[3:0], status[13], status[14]));
+  endtask
+
+  // Bits and errors through the gear shift
+  // The far end's phase steps back by 150 ps 0.1 us before acquisition ends, so the wide gear's frequency
+  // register swings while the shift takes its mean. Every bit from 2 us before the step to the start of the
+  // h1 search is checked.
+  task automatic shift_through();
+    bit reached;
+    real shift_start_us;
+    wait_state(PRECHARGE, 1.0, reached);
+    write_register(ACQUIRE_US, 16'h640c);
+    ppm = 1000.0;
+    pattern = PATTERN_PRBS7;
+    start_ps = DATA_START_US * US;
+    wait_state(ACQUIRE, 40.0, reached);
+    if (!reached) begin
+      check("acquisition", 0, $sformatf("state %0d at %.2f us", state(), now_us()));
+      return;
+    end
+    shift_start_us = now_us() + 12.0;
+    while (now_us() < shift_start_us - 2.1)
+      @(negedge logic_clock);
+    check_alternate = 1'b0;
+    words.restart();
+    check_enable = 1'b1;
+    wait_us(2.0);
+    far.delay_launches(150.0);
+    wait_state(H1_SEARCH, now_us() + 10.0, reached);
+    check_enable = 1'b0;
+    bits_checked += words.bits;
+    check_shift();
+    check("bits_through_shift", reached && words.errors == 0 && words.bits >= 4000,
+          $sformatf("%0d errors in %0d bits from 2 us before the step to the h1 search", words.errors, words.bits));
+  endtask
+
+  // Far end stopped while tracking, without an idle command
+  // Words are checked while the lane reports trained, from just before the far end returns until 2000
+  // bits have passed, and the checker starts again at each rise of trained.
+  task automatic track_hold();
+    real targets_ps[10] = '{250.0, -250.0, 240.0, -240.0, 225.0, -225.0, 200.0, -200.0, 150.0, -150.0};
+    bit reached;
+    int late;
+    int trained_in_idle;
+    longint errors;
+    longint bits;
+    real return_us;
+    real delay_ps;
+    train(1000.0, PATTERN_PRBS7, DATA_START_US, 100.0, reached);
+    if (!reached)
+      return;
+    check_bits("bits_before_hold", 0, TRACK_BITS);
+    late = 0;
+    trained_in_idle = 0;
+    errors = 0;
+    bits = 0;
+    foreach (targets_ps[step]) begin
+      // Stop the far end for 20 us, and move its phase just before it returns
+      stop_ps = $realtime;
+      return_us = now_us() + 20.0;
+      start_ps = return_us * US;
+      wait_us(19.9);
+      trained_in_idle += logic_trained;
+      delay_ps = lane.sample_offset_ps - targets_ps[step];
+      far.delay_launches(delay_ps - PERIOD_PS * $floor(delay_ps / PERIOD_PS));
+      stop_ps = 1.0e15;
+
+      // Check every word while trained until 2000 bits have passed
+      check_alternate = 1'b0;
+      check_enable = 1'b0;
+      words.restart();
+      while (now_us() < return_us + 10.0 && words.bits < 2000) begin
+        @(posedge logic_clock);
+        #1;
+        if (logic_trained && !check_enable) begin
+          errors += words.errors;
+          bits += words.bits;
+          words.restart();
+        end
+        check_enable = logic_trained;
+      end
+      @(negedge logic_clock);
+      check_enable = 1'b0;
+      errors += words.errors;
+      bits += words.bits;
+      if (words.bits < 2000) begin
+        late++;
+        $display("logic bench: far end back at %.0f ps, %0d bits while trained in 10 us", targets_ps[step],
+                 words.bits);
+      end else begin
+        $display("logic bench: far end back at %.0f ps, trained and %0d errors in %0d bits by %.2f us",
+                 targets_ps[step], words.errors, words.bits, now_us() - return_us);
+      end
+      wait_us(3.0);
+    end
+    bits_checked += bits;
+    check("untrained_while_stopped", trained_in_idle == 0,
+          $sformatf("trained 19.9 us after %0d of 10 stops", trained_in_idle));
+    check("no_errors_while_trained", errors == 0 && late == 0,
+          $sformatf("%0d errors in %0d bits while trained, %0d of 10 returns not trained within 10 us", errors,
+                    bits, late));
+  endtask
+
   // D10.2 while tracking
   task automatic d10_tracking();
     bit reached;
@@ -649,7 +917,7 @@ module logic_bench;
   // The checker's inputs are read where the logic reads them
   always @(posedge logic_clock) begin
     if (trace && state() == H1_SEARCH && dut.word_errors != 0)
-      $display("trace %9.3f us  word %b  errors %0d  offset %.1f ps  codes %b %b", now_us(), dut.word_pair_data,
+      $display("trace %9.3f us  word %b  errors %0d  offset %.1f ps  codes %b %b", now_us(), dut.prbs.received,
                dut.word_errors, lane.sample_offset_ps, epcode, emcode);
   end
 
@@ -682,6 +950,11 @@ module logic_bench;
       "shift_minus": settled_shift(-1000.0);
       "wake_noise":  idle_and_wake();
       "wake_phases": wake_phases();
+      "track_hold":  track_hold();
+      "calibration_trips": calibration_only(0);
+      "h1_reach":    h1_reach(0);
+      "h1_unbounded": h1_reach(1);
+      "shift_through": shift_through();
       "cold_phases_zero":    cold_phases(0.0);
       "cold_phases_plus50":  cold_phases(50.0);
       "cold_phases_minus50": cold_phases(-50.0);
@@ -691,6 +964,7 @@ module logic_bench;
       end
     endcase
 
+    check_crossings();
     check("lock_kept", lock_losses == 0, $sformatf("%0d cycles unlocked while trained", lock_losses));
     $display("failures = %0d", failures);
     $display("bits_checked = %0d", bits_checked);

@@ -51,6 +51,7 @@ module model_bench;
   logic [5:0] lane_codes[8];
   bit hold_codes = 0;
   logic mute;
+  logic precharge;
   logic force_select;
   logic force_value;
   logic word_clock;
@@ -66,12 +67,14 @@ module model_bench;
   logic [15:0] read_data;
 
   logic lane_mute;
+  logic lane_precharge;
   logic lane_force_select;
   logic lane_force_value;
 
   always_comb begin
     for (int index = 0; index < 8; index++) lane_codes[index] = hold_codes ? held_codes[index] : logic_codes[index];
     lane_mute = hold_codes ? 1'b0 : mute;
+    lane_precharge = hold_codes ? 1'b0 : precharge;
     lane_force_select = hold_codes ? 1'b0 : force_select;
     lane_force_value = hold_codes ? 1'b0 : force_value;
   end
@@ -80,14 +83,16 @@ module model_bench;
     .line_count(line_count), .line_symbol(line_symbol), .line_launch_ps(line_launch_ps),
     .dcode(lane_codes[0]), .ecode(lane_codes[1]), .epcode(lane_codes[2]), .emcode(lane_codes[3]),
     .opcode(lane_codes[4]), .omcode(lane_codes[5]), .eecode(lane_codes[6]), .oecode(lane_codes[7]),
-    .mute(lane_mute), .force_select(lane_force_select), .force_value(lane_force_value), .word_clock(word_clock),
+    .mute(lane_mute), .precharge(lane_precharge), .force_select(lane_force_select),
+    .force_value(lane_force_value), .word_clock(word_clock),
     .word_data(word_data), .word_edge(word_edge));
 
   rx_logic dut (
     .reset_n(reset_n), .word_clock(word_clock), .word_data(word_data), .word_edge(word_edge),
     .dcode(logic_codes[0]), .ecode(logic_codes[1]), .epcode(logic_codes[2]), .emcode(logic_codes[3]),
     .opcode(logic_codes[4]), .omcode(logic_codes[5]), .eecode(logic_codes[6]), .oecode(logic_codes[7]),
-    .mute(mute), .force_select(force_select), .force_value(force_value), .logic_clock(logic_clock),
+    .mute(mute), .precharge(precharge), .force_select(force_select), .force_value(force_value),
+    .logic_clock(logic_clock),
     .logic_word(logic_word), .logic_trained(logic_trained), .logic_address(address), .logic_write(write),
     .logic_write_data(write_data), .logic_read_data(read_data));
 

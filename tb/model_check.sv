@@ -15,6 +15,7 @@ module model_check;
   logic line_bit;
   logic [5:0] codes[8];
   logic mute = 0;
+  logic precharge = 0;
   logic force_select = 0;
   logic force_value = 0;
   logic word_clock;
@@ -36,8 +37,9 @@ module model_check;
   rx_lane_model lane (
     .line_count(line_count), .line_symbol(line_symbol), .line_launch_ps(line_launch_ps),
     .dcode(codes[0]), .ecode(codes[1]), .epcode(codes[2]), .emcode(codes[3]), .opcode(codes[4]),
-    .omcode(codes[5]), .eecode(codes[6]), .oecode(codes[7]), .mute(mute), .force_select(force_select),
-    .force_value(force_value), .word_clock(word_clock), .word_data(word_data), .word_edge(word_edge));
+    .omcode(codes[5]), .eecode(codes[6]), .oecode(codes[7]), .mute(mute), .precharge(precharge),
+    .force_select(force_select), .force_value(force_value), .word_clock(word_clock), .word_data(word_data),
+    .word_edge(word_edge));
 
   model_checker prbs_check (.word_clock(word_clock), .word_data(word_data), .enable(check_enable));
 

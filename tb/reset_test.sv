@@ -16,7 +16,7 @@ module reset_test;
   logic [15:0] write_data = '0;
 
   logic [5:0]  dcode, ecode, epcode, emcode, opcode, omcode, eecode, oecode;
-  logic        mute, force_select, force_value;
+  logic        mute, precharge, force_select, force_value;
   logic        logic_clock;
   logic [19:0] logic_word;
   logic        logic_trained;
@@ -25,7 +25,8 @@ module reset_test;
   rx_logic dut (
     .reset_n(reset_n), .word_clock(word_clock), .word_data(word_data), .word_edge(word_edge),
     .dcode(dcode), .ecode(ecode), .epcode(epcode), .emcode(emcode), .opcode(opcode), .omcode(omcode),
-    .eecode(eecode), .oecode(oecode), .mute(mute), .force_select(force_select), .force_value(force_value),
+    .eecode(eecode), .oecode(oecode), .mute(mute), .precharge(precharge), .force_select(force_select),
+    .force_value(force_value),
     .logic_clock(logic_clock), .logic_word(logic_word), .logic_trained(logic_trained),
     .logic_address(address), .logic_write(write), .logic_write_data(write_data), .logic_read_data(read_data));
 
@@ -47,12 +48,12 @@ module reset_test;
 
   // Count the output bits that are X or Z
   function automatic int unknown_bits();
-    logic [150:0] outputs;
+    logic [151:0] outputs;
     int count;
-    outputs = {dcode, ecode, epcode, emcode, opcode, omcode, eecode, oecode, mute, force_select, force_value,
-               logic_clock, logic_word, logic_trained, read_data};
+    outputs = {dcode, ecode, epcode, emcode, opcode, omcode, eecode, oecode, mute, precharge, force_select,
+               force_value, logic_clock, logic_word, logic_trained, read_data};
     count = 0;
-    for (int index = 0; index < 6 * 8 + 3 + 1 + 20 + 1 + 16; index++)
+    for (int index = 0; index < 6 * 8 + 4 + 1 + 20 + 1 + 16; index++)
       if (outputs[index] === 1'bx || outputs[index] === 1'bz)
         count++;
     return count;

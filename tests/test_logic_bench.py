@@ -117,3 +117,21 @@ def test_unknowns_missing_fails():
 def test_unknowns_twice_fails():
     with pytest.raises(reset_test.ResetError):
         reset_test.parse_unknowns("unknown_outputs = 0\nunknown_outputs = 4\n")
+
+
+def test_trip_and_reach_sets_match_their_generator():
+    print("checking the trips, h1_reach and h1_unbounded sets against the typical set")
+    typical = dict(logic_bench.read_records(os.path.join(ROOT, "tests", "cases", "model_typical.txt")))
+    trips = dict(logic_bench.read_records(os.path.join(ROOT, "tests", "cases", "logic_trips.txt")))
+    reach = dict(logic_bench.read_records(os.path.join(ROOT, "tests", "cases", "logic_h1_reach.txt")))
+    unbounded = dict(logic_bench.read_records(os.path.join(ROOT, "tests", "cases", "logic_h1_unbounded.txt")))
+    dac = typical["dac_mv"][1:]
+    assert trips["trip_mv"] == typical["trip_mv"]
+    assert trips["noise_mv"][1:] == [1.0] * 6
+    # each +h1 trip sits between trims 29 and 30, so the h1 search meets the DAC's end two codes out
+    assert dac[-3] < -reach["trip_mv"][1] < dac[-2]
+    assert reach["trip_mv"][3] == logic_bench.OFFSETS_MV[2]
+    assert unbounded["trip_mv"][1] == reach["trip_mv"][1]
+    assert -dac[-2] < -unbounded["trip_mv"][3] < -dac[-3]
+    assert ("calibration_trips", "logic_trips.txt") in logic_bench.CASES
+    assert ("h1_unbounded", "logic_h1_unbounded.txt") in logic_bench.CASES

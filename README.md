@@ -32,7 +32,7 @@ Three choices shape it:
                                --> edge interpolator --> theta+90, theta+270 (edge slicers), 16 codes later
                                           ^ dcode, ecode (Gray)      | 200 MHz words
  rx_logic (SystemVerilog, 100 MHz): word_step, cdr_filter, offset_calibration, h1_search, prbs7,
-   sequencer, registers  --> six trim codes, mute, force_select, force_value, 20-bit word at 100 MHz
+   sequencer, registers  --> six trim codes, mute, precharge, force_select, force_value, 20-bit word at 100 MHz
 ```
 
 ## Results
@@ -71,7 +71,8 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 | pad capacitance of termination and CTLE (fF) | 83.1 | 84.7 | 81.8 | plan at most 100 | schematic, `signoff sim` frontend_ac |
 | differential return loss at 1 GHz (dB) | -27.0 | -20.7 | -20.7 | | same |
 | CTLE peaking at 1 GHz over DC (dB) | 5.96 | 5.69 | 6.60 | | same |
-| input common mode settled from discharged coupling capacitors (us) | 4.81 | 5.35 | 4.32 | sequencer waits 6 | schematic, `signoff sim` termination_precharge |
+| input common mode settled from discharged coupling capacitors, within the precharge step (us) | 4.43 | 4.72 | 4.11 | sequencer waits 6 | schematic, `signoff sim` termination_precharge |
+| supply current while precharging / with mute alone through calibration (mA) | 61.8 / 0.114 | 47.8 / 0.089 | 80.8 / 0.146 | | same |
 
 The lane's codes come from the logic trained on the model at 0 ppm, with the model's parameters measured by the
 lane bench's own block runs at the same corner. A short transistor run proves no low error rate, so the lane
@@ -89,7 +90,7 @@ figures give the bits simulated.
 | figure | value | limit | source and run |
 | --- | --- | --- | --- |
 | failed checks of the logic bench | 0 | 0 | model, typical set and its case variants, `signoff sim` logic |
-| bits checked by the logic bench | 71924 | | same |
+| bits checked by the logic bench | 131610 | | same |
 | calibration fault flagged (slicer beyond the DAC's reach) | 1 | at least 1 | same |
 | unknown outputs after reset | 0 | 0 | Icarus, `signoff sim` reset |
 | cold training at +-1000 ppm (worse sign) | 56.58 us | at most 100 us | model, typical set, `scripts/model_run.py` |
@@ -173,7 +174,7 @@ this 8-core machine while other runs shared it.
 | pi | 3 | 10 to 12 min | 2.3 GB |
 | pi_glitch | none, as no row binds it (`signoff sim` at each corner) | 25 to 30 min | 1.2 GB |
 | slicer_path | 2, and 1 for the circuit fault | 6 min | 0.7 GB |
-| logic (Verilator build 2.5 to 3.5 min, thirteen cases 35 s) | 1, and 1 for the logic fault | 3 min | 0.9 GB |
+| logic (Verilator build about 3 min, twenty-one cases 182 s, 100 s of them the thirty cold starts at ten far-end phases) | 1, and 1 for the logic fault | 6 min (353 CPU s) | 0.9 GB |
 | reset, channel | 1 each | under 1 min | |
 | slicer pair configuration (DRC, LVS, extraction, slicer_path at ss on the extraction, layout fault) | 1 | about 9 min (spec 510 to 586 s) | 0.7 GB |
 
@@ -203,24 +204,30 @@ word clock. Each domain has its own reset, asserted asynchronously and released 
 | --- | --- | --- | --- |
 | reset_n | in | 1 | asynchronous, active low |
 | word_clock | in | 1 | word (200 MHz) |
-| word_data, word_edge | in | 10 each | word, read at the falling edge, bit 0 earliest |
-| dcode, ecode | out | 6 each | word, Gray code, one step at each falling edge, ecode 16 codes after dcode |
+| word_data, word_edge | in | 10 each | word, read at the falling edge and registered on the logic clock as a pair, bit 0 earliest |
+| dcode, ecode | out | 6 each | word, Gray code, one step at each falling edge towards the target taken at the falling edge where logic_clock is low, ecode 16 codes after dcode |
 | epcode, emcode, opcode, omcode, eecode, oecode | out | 6 each | logic, sign (bit 5, 1 raises the threshold) and magnitude |
-| mute, force_select, force_value | out | 1 each | logic |
+| mute, precharge, force_select, force_value | out | 1 each | logic |
 | logic_clock | out | 1 | word_clock divided by two |
 | logic_word | out | 20 | logic, bit 0 earliest |
 | logic_trained | out | 1 | logic |
 | logic_address, logic_write, logic_write_data | in | 5, 1, 16 | logic |
 | logic_read_data | out | 16 | logic, combinational |
 
-The sequencer holds mute for the precharge time, calibrates the six slicers by successive approximation (the
-edge slicers first, then the +h1 and the -h1 pairs with the select forced, one slicer parked 8 codes off as the
-activity watch), waits for activity, acquires in the wide gear, shifts to the narrow gear with the 64-cycle mean
-frequency, searches h1 outward from code 0 to the first errors on each side, confirms and tracks. Idle is told
+The sequencer holds mute and precharge for the precharge time, drops precharge, and calibrates the six slicers
+with mute alone by successive approximation (the edge slicers first, then the +h1 and the -h1 pairs with the
+select forced, one slicer parked 8 codes off as the activity watch). The last step of each search votes once
+more at the code above its result and keeps the code whose share of ones lies nearer one half. The sequencer
+then waits for activity, with the edge slicers parked at the +h1 threshold beside the +h1 slicers so that the
+far end is seen at two instants half a UI apart, acquires in the wide gear, shifts to the narrow gear with the
+64-cycle mean frequency, searches h1 outward from code 0 to the first errors on each side, confirms and tracks.
+A side of the h1 search that ends on the DAC's reach instead of errors is flagged in status, and a search in
+which neither side saw errors ends in a fault. Idle is told
 by amplitude: a word read through the +h1 slicers alone holds no more than three ones (slicer noise) while the
 far end is idle, and still alternates, five ones a word, on D10.2 data. The filter holds its votes after 16 such
 words running and restarts its Kp steps at every idle word and at the first word after a hold, so a wake ends
-only once the far end is back.
+only once the far end is back. After any hold in track, trained stays low until the filter has settled and
+locked again, as at the end of a wake, with no time-out.
 
 | address | field | bits | reset | access |
 | --- | --- | --- | --- | --- |
@@ -238,6 +245,7 @@ only once the far end is back.
 | 0x07 | h1_initial (signed) | 5:0 | 6 | RW |
 | 0x10 | state, fault_code | 3:0, 7:4 | 0 | RO |
 | 0x10 | trained, locked, hold, narrow, calibration fault | 8 to 12 | 0 | RO |
+| 0x10 | h1 search's upper side, lower side ended on the DAC's reach | 13, 14 | 0 | RO |
 | 0x11 | slicer faults (even +h1, even -h1, odd +h1, odd -h1, even edge, odd edge) | 5:0 | 0 | RO |
 | 0x11 | steps repeated | 15:8 | 0 | RO |
 | 0x12 | data code (binary), h1 code (signed) | 5:0, 13:8 | 0 | RO |
@@ -252,7 +260,7 @@ only once the far end is back.
 Every register is in the logic clock domain. States: 0 stop, 1 precharge, 2 calibrate, 3 wait for activity,
 4 acquire, 5 shift, 6 h1 search, 7 confirm, 8 track, 9 idle, 10 wake, 15 fault. Fault codes: 1 calibration out
 of reach, 2 calibration time-out, 3 no activity, 4 shift time-out, 5 no clean h1 code, 6 h1 time-out, 7 errors
-while confirming, 8 wake time-out.
+while confirming, 8 wake time-out, 9 no errors on either side of the h1 search.
 
 ## Model
 

@@ -753,6 +753,16 @@ model it swings 0.031 codes a cycle once settled, well inside the narrow gear's 
 acquisition it is still ramping (-0.59 against -0.64 codes a cycle settled). The logic fault therefore plants
 a different slip, the pattern-based idle rule that DR19 removed, which the D10.2 cases catch.
 
+The logic bench case shift_through now counts bits and errors through the shift. It acquires for 12 us at +1000
+ppm, steps the far end's phase back by 150 ps 0.1 us before acquisition ends, so that the wide gear's frequency
+register swings (-0.68 to -0.57 codes a cycle) as the shift takes its mean, and checks every bit from 2 us before
+the step to the start of the h1 search. The present logic gave 0 errors in 5153 bits and loaded -0.619 codes a
+cycle. A scratch copy whose shift keeps the wide gear's frequency loaded -0.578 and also gave 0 errors in 5153
+bits, with its worst sampling offset 24.8 ps after the shift against 22.5 ps, and it passed shift_plus,
+shift_minus, cold_plus and cold_minus as well (logic bench, typical set). The narrow gear's proportional path
+covers 0.125 codes a cycle, so a handover 0.06 off costs no bits on this model, and a phase step large enough to
+swing the register further would itself put samples at the crossings. The fault stays uncaught.
+
 ### Registers without an edge on their reset
 
 Verilator zero-initialises registers, so the word-clock reset never saw an edge and the Gray code jumped two
@@ -928,6 +938,101 @@ At +-50 ppm it trained at all ten, because there the far end drifts a UI in 10 u
 at all 30 starts in 55.5 to 56.6 us (logic bench, typical set, one run of each logic in a scratch copy). The
 start command jumps the code target to 0, so the filter's code-target assertion now skips the cycle after a
 clear.
+
+### Trained again too soon after a hold in track
+
+Trained was simply the track state without a hold. After a hold the filter restarts its Kp steps and its lock
+window, but trained rose again at the first word that was not idle, with the loop still pulling in. With the
+far end stopped for 20 us while tracking at +1000 ppm and no idle command, the landed logic reported trained
+with 10143 errors in 20124 checked bits, and lock was lost for 63 cycles while trained, where the logic's own
+assertion fired 63 times (logic bench case track_hold, typical set, landed logic in a scratch copy). The
+sequencer now keeps a relock flag from any hold in track until the filter is settled, locked on a window taken
+after the hold and no longer probing, as a wake ends, and trained stays low while it is set. The flag has no
+time-out. track_hold returns the far end at the wake cases' ten phase offsets (+-250, +-240, +-225, +-200 and
++-150 ps from the pulse peak) and checks every word while trained from just before the return. The present
+logic had 0 errors in 20130 bits and reached 2000 clean bits while trained 1.70 to 3.00 us after each return
+(logic bench, typical set).
+
+### Clock crossings of the 2:1 step
+
+The pair was loaded on the falling word clock edge 2.5 ns before the logic clock's rising edge, and the votes,
+calibration and checker read it straight from there, while the word domain read the code target on the
+falling edge 2.5 ns after the logic edge. A synthesis preview gave -11.3 ns of setup slack at tt on those paths.
+word_step now registers the pair on the logic clock (logic_pair_data and logic_pair_edge) before any logic
+reads it, and cdr_filter's word domain takes the target into word_target only on the falling edge where the
+logic clock is low, 7.5 ns after it was loaded, and steps towards that. The loop's latency grows by one logic
+cycle for the pair and half a cycle for the target, so the probe's latency and calibration's settling grow from
+4 to 5 cycles.
+
+The logic bench checks both crossings in every case (check clock_crossings). The host word must carry each pair
+one logic cycle after the pair register took it, and each data code step must follow the target taken at the
+last falling word edge with the logic clock low. On the landed logic, cold_plus gave 4713 of 5844 host words
+out of place (logic bench, scratch copy), and the present logic gives none. The flow is not in the tree yet, so
+the slack rows were not run.
+
+### h1 search that ends on the DAC's reach
+
+A side of the h1 search that stepped to the end of the DAC's reach without errors took the next code as its
+edge and flagged nothing, so a search with a +h1 slicer trimmed near full scale trained on a wrong h1. The
+search now flags each side that ends on reach (status bits 13 and 14), and when neither side saw errors it ends
+in fault 9 instead of taking a middle that says nothing about h1. The logic bench case h1_reach puts the even +h1
+trip at -178 mV (trim +30), so the search reaches the DAC's end at h1 code 2. The landed logic trained with h1
+code -4 (-24 mV) and no flag, and the present logic trains with the same code and the upper side flagged. The
+case h1_unbounded also puts the odd +h1 trip at +178 mV, so both sides end on reach at codes 2 and -2. The
+landed logic trained with h1 code 0, and the present logic stops in fault 9 with both sides flagged (logic bench,
+typical set with those trips, landed logic in a scratch copy).
+
+### Precharge on its own enable
+
+The centre-tap precharge (a 6.5 ohm switched divider) ran from the mute, so it drew its 62 mA at tt (81 mA at ff)
+for the whole of calibration as well as the precharge step. The termination now has a precharge port with its
+own three-stage buffer for the precharge switches, and the mute port drives only the mute switch through one
+small inverter. The sequencer drives a new logic output, precharge, in the precharge state alone, and mute
+alone holds through calibration. The logic bench checks in every cold case that precharge rises with mute,
+stays high for the 6 us precharge step, falls before calibration starts and is never high outside the step
+(check precharge_step), and the landed logic, which has no such output, fails it.
+
+termination_precharge now drives precharge for 6 us with mute held for 30 us. It prints the supply current at
+the end of the precharge step and at the end of the run with mute alone, the common-mode drift over the 24 us
+after precharge falls, and the settling time to within 10 mV of the common mode at the end of the precharge
+step, where it used to take the common mode after 30 us of precharge.
+
+| termination_precharge, schematic, `signoff sim` | tt | ss | ff |
+| --- | --- | --- | --- |
+| supply current while precharging (mA) | 61.82 | 47.80 | 80.84 |
+| supply current with mute alone (mA) | 0.114 | 0.089 | 0.146 |
+| common-mode drift in the 24 us after precharge falls (mV) | -1.6 | -8.7 | 11.4 |
+| settling within the precharge step (us) | 4.43 | 4.72 | 4.11 |
+
+The landed termination, with precharge held by mute, drew 61.7, 47.7 and 80.8 mA at the end of its 30 us and
+settled in 4.81, 5.35 and 4.32 us against the common mode at 30 us. frontend_ac (schematic, `signoff sim`,
+precharge low) gives the same pad capacitance and return loss as before at all three corners (83.1, 84.7 and
+81.8 fF, -27.0, -20.7 and -20.7 dB), and 69.1, 80.0 and 57.1 ohm across the pads with mute alone at tt, ss and
+ff (68.8 ohm at tt on the landed termination, with precharge on). The lane deck, the model's pulse run and the
+offset bench hold precharge low, as the lane is during calibration and operation.
+
+### Calibration that kept the code below the trip
+
+Calibration kept the largest code that still decided 1, so every residual lay between -1 LSB and 0. With the
+typical set's trips (4, -6, 2.5, -3.5, 5.5 and -4.5 mV, 1 mV rms of noise) the landed logic left -2.0, -6.0,
+-3.5, -3.5, -0.5 and -4.5 mV where the nearest codes give 2.5 mV at most. The search now votes once more, at the
+code above its result, and keeps that code where its share of ones lies nearer one half than the result's (the
+result's share is the vote of the step that kept it, and a tie keeps the result). The extra step makes the
+calibration 4.41 us long instead of 3.60 us, and 5.04 us with two steps repeated for far-end bursts.
+
+The logic bench case calibration_trips runs calibration on those trips. The present logic left -2.0, 0.0, 2.5,
+-3.5, -0.5 and 1.5 mV (logic bench), so the even -h1 and odd edge slicers moved to their nearest codes and the odd
+-h1 slicer stayed 3.5 mV off. A vote of 160 samples cannot separate codes whose residuals both lie near half an
+LSB. At 1 mV rms a code 2.5 mV from its trip gives about one decision in 160 on the far side of one half, and a
+code 3.5 mV off about 0.04, so the nearer code wins only when that one decision happens, in about 61% of seeds
+(Poisson estimate). A strict half-LSB check would therefore fail on chance. The bench's trim check accepts the
+nearest code, or its neighbour where the expected counts of far-side decisions at the two codes differ by less
+than three standard deviations of that difference. It rejects any other code, so the landed logic fails it at
+-6.0 and -4.5 mV in this case and at -5.0 mV in every case on the bench's own offsets, and the present logic
+passes it everywhere. At the 0.52 mV rms of the block runs at tt, a vote sees far-side decisions only at codes
+within about 1.2 mV of their trip, so the comparison takes the worst residual from one LSB to about one LSB less
+1.2 mV. Half an LSB at every trip needs a longer vote at the last two codes or a finer DAC step, and the
+calibration's 5 us inside the far end's idle leaves no room for the first.
 
 ## Crossed corners
 
