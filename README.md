@@ -93,9 +93,9 @@ figures give the bits simulated.
 | bits checked by the logic bench | 131610 | | same |
 | calibration fault flagged (slicer beyond the DAC's reach) | 1 | at least 1 | same |
 | unknown outputs after reset | 0 | 0 | Icarus, `signoff sim` reset |
-| cold training at +-1000 ppm (worse sign) | 56.58 us | at most 100 us | model, typical set, `scripts/model_run.py` |
-| wake from the worst of eight phases, far end back 10 us after the command | 0.092 us | at most 2 us (stretch 0.5) | same |
-| the same wake with 10 mV rms of noise on every slicer | 0.072 us | | model, tests/cases/model_noise_10mv.txt, `scripts/model_run.py` |
+| cold training at +-1000 ppm (worse sign) | 56.59 us | at most 100 us | model, typical set, `scripts/model_run.py` |
+| wake from the worst of eight phases, far end back 10 us after the command | 0.142 us | at most 2 us (stretch 0.5) | same |
+| the same wake with 10 mV rms of noise on every slicer | 0.177 us | | model, tests/cases/model_noise_10mv.txt, `scripts/model_run.py` |
 | errors in 1e6 bits at 1000 ppm, narrow gear | 0 | 0 | same, an estimate with 2 ps rms jitter and 1 mV rms slicer noise |
 
 The figures above come from the model's hand-written typical parameter set (tests/cases/model_typical.txt).
@@ -107,6 +107,10 @@ The model rows of the specification run in the model bench on each corner's bloc
 | wake, worst of eight phases and both far-end returns (us) | 0.037 | 0.127 | 0.047 | at most 2 (stretch 0.5) |
 | errors in 1e6 bits at 1000 ppm, an estimate with 2 ps rms jitter | 0 | 0 | 0 | 0 |
 | slicer noise from the block runs (mV rms) | 0.521 | 0.566 | 0.514 | |
+
+The table above predates the registered 2:1 pair and the other logic changes in the design notes' Logic and
+model section. On the tt parameter file of the baseline sign-off run (block runs, schematic), `scripts/model_run.py` gave
+train_us 54.43 and wake_us 0.077 with the present logic, against 52.42 and 0.037 with the landed logic (model).
 
 ### Drawn slicer pair
 

@@ -939,6 +939,11 @@ at all 30 starts in 55.5 to 56.6 us (logic bench, typical set, one run of each l
 start command jumps the code target to 0, so the filter's code-target assertion now skips the cycle after a
 clear.
 
+The model bench's handover scenario on the tt parameter file of the baseline sign-off run, with clock_phase_ps
+moved by +300 and +800 ps (`scripts/model_run.py --scenarios handover` on edited copies of the file), stopped on
+"not trained 200 us after reset, state 3" with the landed logic at both phases. The present logic trained at
+both and held data code 17 with 0 errors in 20000 bits and a 258.7 mV eye (model).
+
 ### Trained again too soon after a hold in track
 
 Trained was simply the track state without a hold. After a hold the filter restarts its Kp steps and its lock
@@ -966,9 +971,45 @@ cycle for the pair and half a cycle for the target, so the probe's latency and c
 
 The logic bench checks both crossings in every case (check clock_crossings). The host word must carry each pair
 one logic cycle after the pair register took it, and each data code step must follow the target taken at the
-last falling word edge with the logic clock low. On the landed logic, cold_plus gave 4713 of 5844 host words
-out of place (logic bench, scratch copy), and the present logic gives none. The flow is not in the tree yet, so
-the slack rows were not run.
+last falling word edge with the logic clock low. On the landed logic, cold_plus gave 6028 of 11694 code steps
+and 4713 of 5844 host words out of place (logic bench, scratch copy), and the present logic gives none in any
+case. The flow is not in the tree yet, so the slack rows were not run.
+
+Train and wake ran again with the added latency through `scripts/model_run.py --scenarios train wake` (model,
+2 ps rms jitter), on the landed logic in a scratch copy and on the present logic, with no assertion message in
+either, the gear shift's bound on equal votes included.
+
+| parameter file | logic | train_us, worse sign (+1000 / -1000 ppm) | wake_us, worst of eight phases (data at the command / far end back 10 us later) |
+| --- | --- | --- | --- |
+| tests/cases/model_typical.txt | landed | 56.58 (55.66 / 56.58) | 0.092 (0.000 / 0.092) |
+| tests/cases/model_typical.txt | present | 56.59 (55.42 / 56.59) | 0.142 (0.000 / 0.142) |
+| tt block runs of the baseline sign-off run (schematic) | landed | 52.42 (52.18 / 52.42) | 0.037 (0.000 / 0.037) |
+| tt block runs of the baseline sign-off run (schematic) | present | 54.43 (54.34 / 54.43) | 0.077 (0.000 / 0.077) |
+
+The present logic also calibrates 0.8 us longer (next entry), which accounts for part of the longer training.
+
+### Calibration that kept the code below the trip
+
+Calibration kept the largest code that still decided 1, so every residual lay between -1 LSB and 0. With the
+typical set's trips (4, -6, 2.5, -3.5, 5.5 and -4.5 mV, 1 mV rms of noise) the landed logic left -2.0, -6.0,
+-3.5, -3.5, -0.5 and -4.5 mV where the nearest codes give 2.5 mV at most. The search now votes once more, at the
+code above its result, and keeps that code where its share of ones lies nearer one half than the result's (the
+result's share is the vote of the step that kept it, and a tie keeps the result). The extra step makes the
+calibration 4.41 us long instead of 3.60 us, and 5.04 us with two steps repeated for far-end bursts.
+
+The logic bench case calibration_trips runs calibration on those trips. The present logic left -2.0, 0.0, 2.5,
+-3.5, -0.5 and 1.5 mV (logic bench), so the even -h1 and odd edge slicers moved to their nearest codes and the odd
+-h1 slicer stayed 3.5 mV off. A vote of 160 samples cannot separate codes whose residuals both lie near half an
+LSB. At 1 mV rms a code 2.5 mV from its trip gives about one decision in 160 on the far side of one half, and a
+code 3.5 mV off about 0.04, so the nearer code wins only when that one decision happens, in about 61% of seeds
+(Poisson estimate). A strict half-LSB check would therefore fail on chance. The bench's trim check accepts the
+nearest code, or its neighbour where the expected counts of far-side decisions at the two codes differ by less
+than three standard deviations of that difference. It rejects any other code, so the landed logic fails it at
+-6.0 and -4.5 mV in this case and at -5.0 mV in every case on the bench's own offsets, and the present logic
+passes it everywhere. At the 0.52 mV rms of the block runs at tt, a vote sees far-side decisions only at codes
+within about 1.2 mV of their trip, so the comparison takes the worst residual from one LSB to about one LSB less
+1.2 mV. Half an LSB at every trip needs a longer vote at the last two codes or a finer DAC step, and the
+calibration's 5 us inside the far end's idle leaves no room for the first.
 
 ### h1 search that ends on the DAC's reach
 
@@ -1010,29 +1051,6 @@ precharge low) gives the same pad capacitance and return loss as before at all t
 81.8 fF, -27.0, -20.7 and -20.7 dB), and 69.1, 80.0 and 57.1 ohm across the pads with mute alone at tt, ss and
 ff (68.8 ohm at tt on the landed termination, with precharge on). The lane deck, the model's pulse run and the
 offset bench hold precharge low, as the lane is during calibration and operation.
-
-### Calibration that kept the code below the trip
-
-Calibration kept the largest code that still decided 1, so every residual lay between -1 LSB and 0. With the
-typical set's trips (4, -6, 2.5, -3.5, 5.5 and -4.5 mV, 1 mV rms of noise) the landed logic left -2.0, -6.0,
--3.5, -3.5, -0.5 and -4.5 mV where the nearest codes give 2.5 mV at most. The search now votes once more, at the
-code above its result, and keeps that code where its share of ones lies nearer one half than the result's (the
-result's share is the vote of the step that kept it, and a tie keeps the result). The extra step makes the
-calibration 4.41 us long instead of 3.60 us, and 5.04 us with two steps repeated for far-end bursts.
-
-The logic bench case calibration_trips runs calibration on those trips. The present logic left -2.0, 0.0, 2.5,
--3.5, -0.5 and 1.5 mV (logic bench), so the even -h1 and odd edge slicers moved to their nearest codes and the odd
--h1 slicer stayed 3.5 mV off. A vote of 160 samples cannot separate codes whose residuals both lie near half an
-LSB. At 1 mV rms a code 2.5 mV from its trip gives about one decision in 160 on the far side of one half, and a
-code 3.5 mV off about 0.04, so the nearer code wins only when that one decision happens, in about 61% of seeds
-(Poisson estimate). A strict half-LSB check would therefore fail on chance. The bench's trim check accepts the
-nearest code, or its neighbour where the expected counts of far-side decisions at the two codes differ by less
-than three standard deviations of that difference. It rejects any other code, so the landed logic fails it at
--6.0 and -4.5 mV in this case and at -5.0 mV in every case on the bench's own offsets, and the present logic
-passes it everywhere. At the 0.52 mV rms of the block runs at tt, a vote sees far-side decisions only at codes
-within about 1.2 mV of their trip, so the comparison takes the worst residual from one LSB to about one LSB less
-1.2 mV. Half an LSB at every trip needs a longer vote at the last two codes or a finer DAC step, and the
-calibration's 5 us inside the far end's idle leaves no room for the first.
 
 ## Crossed corners
 
