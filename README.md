@@ -108,9 +108,10 @@ The model rows of the specification run in the model bench on each corner's bloc
 | errors in 1e6 bits at 1000 ppm, an estimate with 2 ps rms jitter | 0 | 0 | 0 | 0 |
 | slicer noise from the block runs (mV rms) | 0.521 | 0.566 | 0.514 | |
 
-The table above predates the registered 2:1 pair and the other logic changes in the design notes' Logic and
-model section. On the tt parameter file of the baseline sign-off run (block runs, schematic), `scripts/model_run.py` gave
-train_us 54.43 and wake_us 0.077 with the present logic, against 52.42 and 0.037 with the landed logic (model).
+The table above predates the registered 2:1 pair and the other logic changes in the design notes' Logic and model
+section. On the tt parameter file of the baseline sign-off run (block runs, schematic), `scripts/model_run.py`
+gave train_us 54.43 and wake_us 0.077 with the present logic, against 52.42 and 0.037 with the landed logic
+(model).
 
 ### Drawn slicer pair
 
