@@ -935,7 +935,8 @@ The logic bench cases cold_phases_zero, cold_phases_plus50 and cold_phases_minus
 code 0, to -250 to +200 ps from the pulse peak in steps of 50 ps. The landed logic stayed in the wait for
 activity for 100 us at -250 and -200 ps at 0 ppm and trained at the other eight phases in 55.5 to 57.7 us.
 At +-50 ppm it trained at all ten, because there the far end drifts a UI in 10 us. The present logic trains
-at all 30 starts in 55.5 to 56.6 us (logic bench, typical set, one run of each logic in a scratch copy). The
+at all 30 starts in 55.5 to 56.6 us (logic bench, typical set, one run of each logic in a scratch copy), and in
+54.4 to 56.6 us with the later changes below (logic bench, `signoff sim`). The
 start command jumps the code target to 0, so the filter's code-target assertion now skips the cycle after a
 clear.
 
