@@ -1003,7 +1003,10 @@ The logic bench case calibration_trips runs calibration on those trips. The pres
 -h1 slicer stayed 3.5 mV off. A vote of 160 samples cannot separate codes whose residuals both lie near half an
 LSB. At 1 mV rms a code 2.5 mV from its trip gives about one decision in 160 on the far side of one half, and a
 code 3.5 mV off about 0.04, so the nearer code wins only when that one decision happens, in about 61% of seeds
-(Poisson estimate). A strict half-LSB check would therefore fail on chance. The bench's trim check accepts the
+(Poisson estimate). Run directly with the model's +seed=1 to 30, outside the bench script, the case's binary took
+the nearer code of the odd +h1 and of the odd -h1 slicer in 19 of 30 seeds each and of both in 12, and always
+the nearest code of the other four. The landed logic's binary took it for neither odd slicer in any seed and left
+the even -h1 slicer at -6.0 mV in 16. A strict half-LSB check would therefore fail on chance. The bench's trim check accepts the
 nearest code, or its neighbour where the expected counts of far-side decisions at the two codes differ by less
 than three standard deviations of that difference. It rejects any other code, so the landed logic fails it at
 -6.0 and -4.5 mV in this case and at -5.0 mV in every case on the bench's own offsets, and the present logic
