@@ -242,3 +242,129 @@ and their state are below.
      - The channel bench prints return_loss_db, the worst from 0.1 to 2 GHz between matched ports: 31.3 dB at
        tt, and the pulse check 0.070%. pytest cases with resistive, inductive and capacitive ports check the
        measurement.
+
+Review of the drawn pair, the logic and the run cost
+----------------------------------------------------
+
+The landed project was reviewed by reading its netlists, layout script, logic and benches, by a CI run of the
+landed head on a clean clone, and by single blocks and the model run in private copies: the drawn pair and its
+slicer path at ss on the extraction, the logic at offsets, seeds and patterns that no bench used, a synthesis
+preview, the circuits outside the pair at ss and ff, and the cost of every bench from the CI run's own logs. A
+held-out model run added DR41.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - DR26
+     - critical
+     - On the extracted pair at ss the odd select latch misses its window and the output changes a whole period
+       late (select 1005.6 ps). Captured in time, select to out is still 374 to 427 ps extracted.
+     - Select latch with its keeper driven from its own inverted output through a clocked inverter, a stronger
+       pass gate, and the calibration override at the latch input.
+     - SELECT_LATCH_COVER
+   * - DR27
+     - high
+     - The trim DAC's five steering nodes a side hang on the integration nodes for the whole evaluation. Without
+       them the StrongARM decides 100 ps sooner at ss.
+     - One summing node a side, joined to the integration node through a single switch beside the input pair.
+     - Not yet run. The DAC is redrawn with the slicer pair's compact column.
+   * - DR28
+     - high
+     - Without wiring the StrongARM decides 20 mV in 208 to 231 ps at ss, and a following 400 mV bit adds 70 ps
+       on the extraction.
+     - Wider tail, smaller first buffer stage, compact StrongARM nodes.
+     - Not yet run. Part of the slicer pair's redraw.
+   * - DR29
+     - high
+     - The layout script has grown into a channel router and a device generator, whose channels load the select
+       latch nets with 11 to 12 fF and the steering nodes with 21 to 23 um columns.
+     - A short script for this block alone, placed by hand as one compact column a slicer.
+     - Not yet run. layout-slicer-pair stays in signoff/pending.
+   * - DR30
+     - medium
+     - slicer_path loads the pair's output with less than the next stage and its route, and a capture a
+       period late prints as a 1 ns delay instead of failing.
+     - The bench loads out with the next stage and the route's estimate, and fails a late capture.
+     - Not yet run. Part of the slicer pair's redraw.
+   * - DR31
+     - high
+     - With the far end stopped for 20 us while tracking and no idle command, trained returns while the loop
+       is unlocked, with 19 to 23 bit errors while trained.
+     - After any hold in track, trained stays low until the filter is settled and locked again, with no
+       time-out.
+     - Logic bench case track_hold (far end back at the wake cases' ten phase offsets): 0 errors in 20130 bits
+       while trained, against 10143 errors in 20124 bits on the landed logic.
+   * - DR32
+     - high
+     - The 2:1 step loaded the pair 2.5 ns before the logic clock's edge, and the votes and loop arithmetic
+       followed it through 44 cell levels (-11.3 ns of setup slack at tt in a synthesis preview).
+     - The pair is registered on the logic clock before any logic, and the code target crosses into the word
+       domain on the falling edge where the logic clock is low.
+     - Logic bench check clock_crossings in every case (the landed logic put 6028 of 11694 code steps out of
+       place in cold_plus, the present logic none). Train and wake on the model with the added latency:
+       54.43 and 0.077 us on the tt block runs. The flow's slack rows are not run yet.
+   * - DR33
+     - medium
+     - Calibration kept the largest code that still decides 1, so every residual lay between -1 LSB and 0.
+     - One more vote at the code above the result, keeping the code whose share of ones is nearer one half.
+     - Logic bench case calibration_trips: -2.0, 0.0, 2.5, -3.5, -0.5, 1.5 mV against -2.0, -6.0, -3.5, -3.5,
+       -0.5, -4.5 mV on the landed logic. A 160-sample vote cannot always separate two codes near half an LSB,
+       so the bench's trim check accepts the nearest code or a neighbour it cannot tell from it (design notes,
+       Calibration that kept the code below the trip).
+   * - DR34
+     - medium
+     - An h1 search that ended on the DAC's reach flagged nothing and trained on a wrong h1.
+     - A side that ends on reach is flagged in status, and a fault when neither side saw errors.
+     - Logic bench cases h1_reach (upper side flagged) and h1_unbounded (fault 9, both sides flagged).
+   * - DR35
+     - high
+     - The 6-bit DAC cannot reach both edges of the +h1 eye at the crossed corners, and its step at -16 to -15
+       is 22.96 mV at tt.
+     - A reference that tracks the slicer's gain, or a seventh bit, with the upper bits built from matched
+       unit devices.
+     - Not yet run. trim-dac-reach-crossed stays in signoff/pending.
+   * - DR36
+     - medium
+     - slicer_memory runs away from the lane's common mode and source resistance, and at the lane's point a
+       stir of the CTLE's largest output gives 7.8 mV of memory at tt.
+     - The bench drives the slicers as the lane does, and the node that keeps the history is reset in the
+       precharge phase.
+     - Not yet run. slicer-memory-crossed and slicer-memory-full-scale stay in signoff/pending.
+   * - DR37
+     - medium
+     - The pi benches load each interpolator output with 9.3 fF a trim DAC clock pin, while the pin draws 22.9
+       to 24.7 fF of charge over an edge.
+     - Real trim DACs with tied codes, or their measured charge, on every interpolator output.
+     - Not yet run. pi-dac-clock-load stays in signoff/pending.
+   * - DR38
+     - medium
+     - The precharge divider drew 62 mA at tt and 81 mA at ff through the whole of calibration.
+     - The termination's precharge has its own port, driven by the sequencer for the precharge step alone.
+     - Logic bench check precharge_step in every cold case. termination_precharge: 61.8 mA while precharging
+       and 0.114 mA with mute alone at tt (0.146 mA at ff), settled in 4.43 us within the step.
+   * - DR39
+     - high
+     - The sign-off run took about 100 minutes on 8 cores and over 3 hours on 2, and the lane and model benches
+       copied each other's block runs through a shared store.
+     - The store goes, and each deck's time step, solver and length are chosen for the figure it gives.
+     - COST_COVER
+   * - DR40
+     - low
+     - The benches' own .spiceinit hid signoff's, so ngspice printed a reference value at every time point.
+     - ``set norefvalue`` beside ``set ngbehavior=hsa``.
+     - Every .spiceinit that a bench writes. TRIP_COVER
+   * - DR41
+     - critical
+     - A cold start at 0 ppm never left the wait for activity at 2 of 10 far-end phases, because the forced +h1
+       slicers sampled at one fixed instant near the crossings.
+     - While waiting for activity the edge slicers are parked at the +h1 threshold too, so the far end is seen
+       at two instants half a UI apart.
+     - Logic bench cases cold_phases_zero, cold_phases_plus50 and cold_phases_minus50: all 30 starts trained in
+       54.4 to 56.6 us, where the landed logic stayed waiting at -250 and -200 ps at 0 ppm. The model's
+       handover at tt with the clock phase moved by +300 and +800 ps trained at both.
