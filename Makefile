@@ -6,24 +6,29 @@ PAIR_CONFIG = signoff/slicer_pair.toml
 PAIR_GDS = build/layout/slicer_pair.gds
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: lane model train wake check test signoff pending figures channel-plot eye-plot setup crossed \
+.PHONY: lane model model-build train wake check test signoff pending figures channel-plot eye-plot setup crossed \
 	slicer-gds slicer-layout layout-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy matplotlib pytest
 	$(KLAYOUT_PYTHON) -c "import klayout.db, klayout.lay" 2>/dev/null || $(KLAYOUT_PYTHON) -m pip install --quiet klayout
 
-lane: setup
+# The lane and model benches take the binary of build/model/<key>/, whose key is a digest of the sources and
+# the compile command, and build their own when the sources differ from it.
+model-build: setup
+	$(PYTHON) scripts/model_run.py --build-once
+
+lane: setup model-build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-model: setup
+model: setup model-build
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # train and wake run the logic on the model with the parameter file that the model bench's last run at tt
 # wrote, and run that bench first when there is none
 MODEL_PARAMS = build/signoff/rx.sim.model/spec/model/tt/model_params.txt
 
-$(MODEL_PARAMS):
+$(MODEL_PARAMS): | model-build
 	signoff sim $(CONFIG) model --corner tt
 
 train: setup $(MODEL_PARAMS)
@@ -37,7 +42,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the target fails if either fails
-signoff: slicer-gds
+signoff: slicer-gds model-build
 	status=0; signoff run $(PAIR_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 # drawn slicer pair

@@ -169,10 +169,10 @@ def applied_thresholds(corner, values, common_mode):
 
 
 def start_build(pool, corner):
-    """Start the model bench build beside the block runs."""
+    """Find the model bench that make model-build made, or start a build of its own beside the block runs."""
     folder = os.path.join(corner.folder, "model")
     os.makedirs(folder, exist_ok=True)
-    return folder, pool.submit(model_run.build, folder)
+    return folder, pool.submit(model_run.bench_binary, folder)
 
 
 def blocks_and_params(corner):

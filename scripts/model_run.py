@@ -25,6 +25,7 @@ BER_PPM = 1000.0
 BER_BITS = 1000000
 EYE_BITS = 20000
 RUN_TIMEOUT_S = 1800
+PREBUILT = os.path.join(ROOT, "build", "model")
 
 
 class NotTrained(MeasurementError):
@@ -56,6 +57,30 @@ def build(folder, simulator="verilator"):
         return sv_build.build(TOP, sources(), os.path.join(folder, f"build_{simulator}"), simulator, log=log)
     except sv_build.BuildError as error:
         raise MeasurementError(str(error)) from error
+
+
+def build_once(simulator="verilator", folder=PREBUILT):
+    """Build the bench into build/model/<key>/ before a sign-off run, so that its benches share one binary."""
+    try:
+        return sv_build.build_once(TOP, sources(), folder, simulator, log=log)
+    except sv_build.BuildError as error:
+        raise MeasurementError(str(error)) from error
+
+
+def bench_binary(folder, simulator="verilator", prebuilt=PREBUILT):
+    """The binary that make model-build made of these sources, or else one built in the bench's folder.
+
+    A copy of the project whose sources differ, such as a fault's, finds no binary of its key and builds its own.
+    """
+    try:
+        binary, key = sv_build.built(TOP, sources(), prebuilt, simulator)
+    except sv_build.BuildError as error:
+        raise MeasurementError(str(error)) from error
+    if binary:
+        log(f"{TOP}: using {binary}, built by make model-build from these sources")
+        return binary
+    log(f"{TOP}: no binary of key {key} in {prebuilt}, so this run builds its own")
+    return build(folder, simulator)
 
 
 # results
@@ -202,11 +227,22 @@ SCENARIOS = {"train": train, "wake": wake, "ber": ber, "handover": handover}
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the model bench scenarios on a parameter file.")
-    parser.add_argument("params")
+    parser.add_argument("params", nargs="?")
+    parser.add_argument("--build-once", action="store_true",
+                        help="build the bench into build/model/<key>/ for the sign-off run and stop")
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "model"))
     parser.add_argument("--simulator", choices=sv_build.SIMULATORS, default="verilator")
     parser.add_argument("--scenarios", nargs="+", choices=list(SCENARIOS), default=list(SCENARIOS))
     args = parser.parse_args(argv)
+    if args.build_once:
+        try:
+            print(build_once(args.simulator))
+        except MeasurementError as error:
+            print(f"model_run: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if args.params is None:
+        parser.error("a parameter file is needed unless --build-once is given")
     try:
         os.makedirs(args.folder, exist_ok=True)
         binary = build(args.folder, args.simulator)

@@ -1,7 +1,9 @@
 """SystemVerilog build and run helper."""
 
 import argparse
+import hashlib
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -85,6 +87,79 @@ def build(top, sources, build_dir, simulator="verilator", defines=None, includes
     with open(stamp, "w") as handle:
         handle.write(text)
     log(f"{top}: built {binary} in {time.time() - start:.1f} s")
+    return binary
+
+
+# build once for a sign-off run
+
+VERSION_COMMANDS = {"verilator": ["verilator", "--version"], "icarus": ["iverilog", "-V"]}
+
+
+def tool_version(simulator):
+    """First line that the simulator prints for its version."""
+    try:
+        result = subprocess.run(VERSION_COMMANDS[simulator], capture_output=True, text=True)
+    except KeyError:
+        raise BuildError(f"unknown simulator {simulator!r}, expected one of {', '.join(SIMULATORS)}") from None
+    except OSError as error:
+        raise BuildError(f"{simulator} does not run: {error}") from error
+    lines = (result.stdout + result.stderr).strip().splitlines()
+    if result.returncode != 0 or not lines:
+        raise BuildError(f"{' '.join(VERSION_COMMANDS[simulator])} exited with {result.returncode}")
+    return lines[0]
+
+
+def build_key(top, sources, simulator="verilator", defines=None, timing=True, version=None):
+    """Digest of the compile command, the tool's version and the sources' names and contents.
+
+    Folders are left out, so a copy of the project with the same sources gives the same key.
+    """
+    names = [os.path.basename(path) for path in sources]
+    command, _ = build_command(top, names, "build", simulator, defines, timing=timing)
+    digest = hashlib.sha256("\0".join(command).encode())
+    digest.update(f"\0{version if version is not None else tool_version(simulator)}\0".encode())
+    for name, path in zip(names, sources):
+        try:
+            with open(path, "rb") as handle:
+                data = handle.read()
+        except OSError as error:
+            raise BuildError(f"missing source {path}") from error
+        digest.update(f"{name}\0{len(data)}\0".encode())
+        digest.update(data)
+    return digest.hexdigest()[:16]
+
+
+KEY_FILE = "key"
+
+
+def built(top, sources, folder, simulator="verilator", defines=None, timing=True):
+    """Binary of these sources in folder/<key>/ that build_once made, or None; and the key."""
+    key = build_key(top, sources, simulator, defines, timing)
+    _, binary = build_command(top, [], os.path.join(os.path.abspath(folder), key), simulator)
+    stamp = os.path.join(os.path.dirname(binary), KEY_FILE)
+    if not (os.path.isfile(binary) and os.access(binary, os.X_OK) and os.path.isfile(stamp)):
+        return None, key
+    with open(stamp) as handle:
+        return (binary if handle.read().strip() == key else None), key
+
+
+def build_once(top, sources, folder, simulator="verilator", defines=None, timing=True, log=print):
+    """Build into folder/<key>/ unless that binary is there, keeping only the binary and its key."""
+    binary, key = built(top, sources, folder, simulator, defines, timing)
+    if binary:
+        log(f"{top}: {binary} is up to date")
+        return binary
+    target = os.path.join(os.path.abspath(folder), key)
+    shutil.rmtree(target, ignore_errors=True)
+    made = build(top, sources, os.path.join(target, "objects"), simulator, defines, timing=timing, log=log)
+
+    # Keep the binary alone, because a fault's copy of the project takes every file of build/.
+    binary = os.path.join(target, os.path.basename(made))
+    shutil.copy2(made, binary)
+    shutil.rmtree(os.path.join(target, "objects"))
+    with open(os.path.join(target, KEY_FILE), "w") as handle:
+        handle.write(key + "\n")
+    log(f"{top}: {binary} built for key {key}")
     return binary
 
 
