@@ -48,8 +48,9 @@ def lane_run(corner, codes, sent, launch, stop):
                "i(Vdd)"] + [f"v(data{bit})" for bit in range(10)] + [f"v(edge{bit})" for bit in range(10)]
     vectors += ["v(xlane.etheta)", "v(xlane.ethetab)"]
     lines += control(f"tran 5p {stop:.4e} 0 20p", vectors, "lane.txt")
-    folder, cpu, peak_mb = run_deck(corner, "lane", lines, shared=False)
-    return read_vectors(os.path.join(folder, "lane.txt"), len(vectors)), folder, cpu, peak_mb
+    folder, cpu, peak_mb = run_deck(corner, "lane", lines)
+    counts = model_blocks.transient_counts(os.path.join(folder, "ngspice.log"))
+    return read_vectors(os.path.join(folder, "lane.txt"), len(vectors)), folder, cpu, peak_mb, counts
 
 
 def words(table, vdd):
@@ -289,7 +290,7 @@ def lane_bench(corner):
         threshold_job = pool.submit(applied_thresholds, corner, values, cursors["common_mode"])
         lane_job = pool.submit(lane_run, corner, codes, sent, launch, stop)
         thresholds = threshold_job.result()
-        table, lane_folder, lane_cpu, lane_peak_mb = lane_job.result()
+        table, lane_folder, lane_cpu, lane_peak_mb, counts = lane_job.result()
     log("applied thresholds " + ", ".join(f"{slicer} {thresholds[slicer] * 1e3:.2f}" for slicer in SLICERS)
         + " mV")
     with open(os.path.join(corner.folder, "lane_inputs.json"), "w") as handle:
@@ -322,6 +323,10 @@ def lane_bench(corner):
     print(f"edge_transitions_judged = {figures['transitions']}")
     print(f"edge_clock_offset_ps = {figures['edge_offset'] * 1e12:.1f}")
     print(f"cpu_s_per_bit = {lane_cpu / simulated_bits:.2f}")
+    print(f"time_points = {counts['points']}")
+    print(f"rejected_points = {counts['rejected']}")
+    print(f"newton_iterations = {counts['iterations']}")
+    print(f"load_time_pct = {100 * counts['load_s'] / counts['analysis_s']:.0f}")
     print(f"peak_memory_mb = {lane_peak_mb:.0f}")
 
 

@@ -1,10 +1,6 @@
 """Block runs for the lane model"""
 
-import fcntl
-import hashlib
-import json
 import os
-import shutil
 import subprocess
 import sys
 import threading
@@ -86,54 +82,26 @@ class Corner(corner.Corner):
 
 # deck running
 
-def deck_key(corner, text):
-    """Digest of a deck with the corner's header and netlist read in, comment lines left out."""
-    digest = hashlib.sha256(text.replace(corner.header, "<header>").replace(corner.netlist, "<netlist>").encode())
-    for path in (corner.header, corner.netlist):
-        with open(path) as handle:
-            digest.update("".join(line for line in handle if not line.startswith("*")).encode())
-    return digest.hexdigest()[:20]
-
-
-def shared_runs(corner):
-    """Folder beside the corner folders of the benches of one sign-off run."""
-    return os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(corner.folder))), "shared_runs")
-
-
-def run_deck(corner, name, lines, shared=True):
-    """Run one deck in its own folder; returns the folder and the child's CPU seconds and peak MB.
-
-    The lane and model benches make the same block runs at a corner. A shared deck is run by the first bench
-    to reach it, and the other waits for it and copies its folder."""
+def run_deck(corner, name, lines):
+    """Run one deck in its own folder; returns the folder and the child's CPU seconds and peak MB."""
     folder = os.path.join(corner.folder, name)
     os.makedirs(folder, exist_ok=True)
     text = "\n".join(lines + [".end", ""])
-    if not shared:
-        return simulate(folder, name, text)
-
-    store = os.path.join(shared_runs(corner), f"{name}-{deck_key(corner, text)}")
-    os.makedirs(os.path.dirname(store), exist_ok=True)
-    with open(store + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        record = os.path.join(store, "run.json")
-        if os.path.isfile(record):
-            with open(record) as handle:
-                cost = json.load(handle)
-            shutil.copytree(store, folder, dirs_exist_ok=True)
-            log(f"{name} run copied from an identical deck run at this corner ({cost['cpu']:.0f} CPU s there)")
-            return folder, cost["cpu"], cost["peak_mb"]
-        folder, cpu, peak_mb = simulate(folder, name, text)
-        shutil.copytree(folder, store, dirs_exist_ok=True)
-        with open(record, "w") as handle:
-            json.dump({"cpu": cpu, "peak_mb": peak_mb}, handle)
-        return folder, cpu, peak_mb
+    folder, cpu, peak_mb = simulate(folder, name, text)
+    if "rusage all" in lines:
+        counts = transient_counts(os.path.join(folder, "ngspice.log"))
+        log(f"{name} run took {counts['points']} time points ({counts['rejected']} rejected) and "
+            f"{counts['iterations']} Newton iterations, {counts['load_s']:.0f} s of {counts['analysis_s']:.0f} s "
+            "in device loading")
+    return folder, cpu, peak_mb
 
 
 def simulate(folder, name, text):
     """Run deck text in a folder."""
-    # the HSPICE-compatible parser expands the kit's parameterised devices in linear time
+    # Expand the kit's parameterised devices in linear time with the HSPICE-compatible parser. This .spiceinit
+    # hides signoff's, so it also turns off the reference value printed at every time point.
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\n")
+        handle.write("set ngbehavior=hsa\nset norefvalue\n")
     path = os.path.join(folder, "deck.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -160,12 +128,46 @@ def simulate(folder, name, text):
     return folder, cpu, peak_mb
 
 
+# lines that rusage all prints after a transient
+TRANSIENT_COUNTS = {"points": "Transient timepoints", "accepted": "Accepted timepoints",
+                    "rejected": "Rejected timepoints", "iterations": "Transient iterations",
+                    "analysis_s": "Transient analysis time", "load_s": "Transient load time",
+                    "factor_s": "Transient factor time", "solve_s": "Transient solve time",
+                    "trunc_s": "Transient trunc time"}
+
+
+def transient_counts(path):
+    """Time points, Newton iterations and the split of the analysis time that ngspice counted in a run's log."""
+    found = {}
+    labels = {label: name for name, label in TRANSIENT_COUNTS.items()}
+    with open(path) as handle:
+        for line in handle:
+            label, equals, value = line.partition(" = ")
+            if not equals or label.strip() not in labels:
+                continue
+            name = labels[label.strip()]
+            if name in found:
+                raise measure.MeasurementError(f"{path}: {label.strip()} printed twice")
+            try:
+                found[name] = float(value.split()[0]) if name.endswith("_s") else int(value.split()[0])
+            except (ValueError, IndexError) as error:
+                raise measure.MeasurementError(f"{path}: garbled line {line.strip()!r}") from error
+    missing = [label for name, label in TRANSIENT_COUNTS.items() if name not in found]
+    if missing:
+        raise measure.MeasurementError(f"{path}: ngspice printed no {', '.join(missing)}")
+    if found["points"] <= 0 or found["accepted"] + found["rejected"] < found["points"] \
+            or found["iterations"] < found["accepted"]:
+        raise measure.MeasurementError(f"{path}: ngspice's counts do not add up: {found}")
+    return found
+
+
 def control(analysis, vectors, output):
-    """Control block that keeps only the vectors it writes."""
+    """Control block that keeps only the vectors it writes and prints the run's counts."""
     saved = [vector.replace("i(", "").replace(")", "#branch") if vector.startswith("i(") else vector
              for vector in vectors]
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"save {' '.join(saved)}", analysis, f"wrdata {output} {' '.join(vectors)}", "quit", ".endc"]
+            f"save {' '.join(saved)}", analysis, "rusage all", f"wrdata {output} {' '.join(vectors)}", "quit",
+            ".endc"]
 
 
 def read_vectors(path, count):

@@ -22,7 +22,8 @@ TOP_FREQUENCY = 5e9
 def run_deck(folder):
     """Run the channel deck in folder and return the folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    # Turn off the reference value printed at every time point, because this .spiceinit hides signoff's.
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset norefvalue\n")
     deck = folder / "channel.sp"
     deck.write_text(DECK.read_text().replace("$ROOT", str(ROOT)))
     print(f"plot_channel: running ngspice on {deck}")
