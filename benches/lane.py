@@ -37,7 +37,7 @@ PARAMS_FILE = "model_params.txt"
 def lane_run(corner, codes, sent, launch, stop):
     lines = corner.preamble("lane transistor deck", ["circuits/edge_slicer.spice", "circuits/rx_lane.spice"], channel=True)
     lines += supply_lines(corner.vdd) + clock_lines(corner.vdd)
-    lines += driver_lines(sent.tolist(), launch)
+    lines += driver_lines(sent.tolist(), launch, breakpoints=False)
     pins = []
     for name in CODE_NAMES:
         pins += ["high" if bit else "0" for bit in codes[name]]

@@ -176,11 +176,20 @@ def read_vectors(path, count):
 
 # bench sources
 
-def driver_lines(bits, launch, idle_after=False):
-    """Bench driver behind 50 ohm a side into the channel, bit k crossing at launch + k UI."""
-    sources = pwl.driver_lines(bits, delay=0.0, settle=launch, idle_after=idle_after)
-    return sources.splitlines() + ["Rdrivep sourcep drvp 50", "Rdriven sourcen drvn 50",
-                                    "Xlink drvp drvn padp padn channel_link"]
+def driver_lines(bits, launch, idle_after=False, breakpoints=True):
+    """Bench driver behind 50 ohm a side into the channel, bit k crossing at launch + k UI.
+
+    Without breakpoints the driver takes the same points as B sources. A PWL source makes ngspice cut its
+    step to a tenth at each corner, while the channel rounds those corners long before the receiver.
+    """
+    if breakpoints:
+        sources = pwl.driver_lines(bits, delay=0.0, settle=launch, idle_after=idle_after).splitlines()
+    else:
+        positive, negative = pwl.driver_points(bits, delay=0.0, settle=launch, idle_after=idle_after)
+        sources = [f"B{name} {node} 0 V=pwl(time, "
+                   + ", ".join(f"{time * 1e9:.10g}n, {volts:.6g}" for time, volts in points) + ")"
+                   for name, node, points in (("drivep", "sourcep", positive), ("driven", "sourcen", negative))]
+    return sources + ["Rdrivep sourcep drvp 50", "Rdriven sourcen drvn 50", "Xlink drvp drvn padp padn channel_link"]
 
 
 def clock_lines(vdd):
