@@ -585,6 +585,76 @@ of the CPU time but moved the sampling instants by up to 2.7 ps and the eye by 1
 peak_memory_mb of its own whole-lane run (8.2 CPU s a bit and 3557 MB at tt on a loaded machine, before the
 front-end repairs).
 
+### Block runs copied between benches
+
+The lane and model benches once copied each other's block runs through a store beside their run folders, so
+that each deck ran once a corner. That broke the rule that benches share no results, and each bench now makes
+its own block runs. In `signoff sim signoff/rx.toml model --corner tt` of fa4d677 (schematic, on a loaded
+machine) the model bench's block runs took 1630 CPU s, which its baseline run at the parent commit had copied
+from the lane bench (1652 CPU s there).
+
+| block run at tt | CPU s |
+| --- | --- |
+| interpolator tables | 724 |
+| trips, three runs | 835 |
+| pulse | 37 |
+| aperture | 26 |
+| integration | 7 |
+| noise | 1 |
+
+A sign-off run thus costs about 1650 CPU s more at tt, and about 5000 CPU s over three corners if ss and ff
+cost the same, which was not run. The model bench printed the same figures as in the baseline run. Building
+the model bench once before the run (`make model-build`, 90 CPU s) instead of in each of the six lane and model
+runs takes back about 450 CPU s of it.
+
+### Time points of the lane deck
+
+The lane bench prints ngspice's own counts of its whole-lane run beside cpu_s_per_bit: time_points,
+rejected_points, newton_iterations and load_time_pct, the share of the analysis time spent loading devices.
+The record of the baseline run at tt (10c7e78, schematic) holds 8118 accepted time points over
+97.7 ns, a third of them at the 20 ps maximum step.
+
+| part of the tt lane deck | time | time points |
+| --- | --- | --- |
+| before the clocks start | 0 to 1.1 ns | 64 |
+| clocks running, before the first bit arrives | 1.1 to 9.7 ns | 718 |
+| settling, 20 bits | 9.7 to 19.7 ns | 874 |
+| word latency | 19.7 to 27.7 ns | 633 |
+| compared words | 27.7 to 97.7 ns | 5828 |
+
+Each time point takes about 4.6 Newton iterations, and device loading takes three quarters of the analysis.
+ngspice cuts its step to a tenth of the last one at each corner of a PWL or PULSE source and lets it at most
+double after that, so each corner costs about four extra points. The four clocks have 774 corners in the deck,
+and 1728 points lie within 5 ps after one. The driver has two corners at each transition, 190 in all, with
+290 points within 5 ps and 671 within 20 ps after one. Those corners never reach the receiver, because the
+channel rounds them, so the lane deck's driver now takes the same points as `pwl(time, ...)` in B sources,
+which set no breakpoints. The pulse deck keeps its PWL driver.
+
+| lane deck at tt, schematic | time points | rejected | Newton iterations | CPU s | eye_mv | energy_pj_per_bit |
+| --- | --- | --- | --- | --- | --- | --- |
+| PWL driver, the baseline deck of 10c7e78 run again | 8130 | 12 | 37139 | 1741 | 239.4 | 9.50 |
+| B-source driver, `signoff sim signoff/rx.toml lane --corner tt` of 7a71949 | 7084 | 27 | 33979 | 1556 | 238.6 | 9.51 |
+
+Both decks took the same codes from the handover and ran side by side on a loaded machine, where the CPU
+seconds vary by a tenth from run to run (the baseline run's own deck took 1614 CPU s), so the Newton
+iterations give the saving, 8.5%. The integer figures stayed. The eye and the eye without DFE fell by 0.8 mV,
+eye_error_pct rose from 5.3 to 5.6, the fitted h1 rose by 0.1 mV and the edge clock offset fell from 18.5 to
+17.8 ps. The CTLE output at the sampling instants moved by up to 1.1 mV, within the 1.6 mV that reltol=1e-3
+allows at its 1.57 V, and crossings read between time points up to 20 ps apart move by about a picosecond.
+The cut was kept against a tolerance of 1 mV on the eyes, 0.5 on eye_error_pct, 1 ps on timing figures and 1%
+on energy, with the bit and error counts unchanged.
+
+Bench clocks as B sources of the same shape cut the points of a 14 ns lane deck at tt (schematic, fixed study
+codes) by 32% and its analysis time by 34%. The interpolator outputs then crossed up to 2.6 ps away, and the word clock 1.8 ps, because a clock
+corner is then only as sharp as the step that meets it. The clocks keep their PULSE sources.
+
+The settling and the word latency are left as they are. The word clock falls at 2.5 ns plus multiples of
+5 ns. The first word read after the settling and the 8 ns word latency (27.7 ns) is the one at 32.5 ns, so
+the compared bits begin with the 30th bit sent, nine bits after the settling ends. A word latency of 3 to
+7.7 ns would compare from the word before and end the deck 5 ns sooner. In the baseline record cut at that
+stop, the errors, the edge check and the eye stayed, the fitted h1 fell from 34.8 to 33.9 mV and the energy
+rose from 9.50 to 9.52 pJ a bit, but a different set of 140 bits was compared, so that change was not made.
+
 ### Edge check that cannot see an edge clock at the data centre
 
 A sign check of each edge sample at its own clock crossing cannot catch an edge clock that sits at the data
