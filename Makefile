@@ -41,9 +41,16 @@ wake: setup $(MODEL_PARAMS)
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and the target fails if either fails
+# Both configurations run at once, and the target fails if either fails. The pair's report is kept in a
+# file while the lane configuration prints, and is printed once both have ended.
+PAIR_LOG = build/signoff_slicer_pair.log
+
 signoff: slicer-gds model-build
-	status=0; signoff run $(PAIR_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	status=0; \
+	signoff run $(PAIR_CONFIG) > $(PAIR_LOG) 2>&1 & pair=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$pair || status=1; cat $(PAIR_LOG); \
+	exit $$status
 
 # drawn slicer pair
 # The GDS is built here and never committed. LVS reads the pair's cells without their wire
