@@ -1,7 +1,7 @@
 * Phase interpolator code sweep
 
 * KLU and reltol 1e-3 halve the run time against reltol 1e-4. Delays agree with reltol 1e-4 within
-* 2 ps, well inside the 15.6 ps code step.
+* 3 ps, well inside the 15.6 ps code step.
 .option klu reltol=1e-3
 
 * bench quadrature clocks, 50 ps 20-80% edges through 50 ohm

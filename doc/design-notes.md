@@ -541,6 +541,83 @@ from 3.4 to 3.5 degrees (edge).
 2000 devices in a parameterised helper subcircuit took 61 s to expand against 3.8 s without parameters, so
 every helper in the interpolator has fixed sizes.
 
+### Cost of the code sweep
+
+The pi bench's sweep (72 ns, both interpolators with their real next stages) is also the interpolator table run
+of the lane and model benches, so a sign-off runs it about 12 times. `rusage all` on the first 16 ns of the deck
+at tt (plain ngspice on the deck that `signoff sim` writes, schematic, on the shared machine) shows where its
+time goes.
+
+| first 16 ns at tt | value |
+| --- | --- |
+| time points, accepted / rejected | 1276 / 46 |
+| Newton iterations | 5896, 4.5 a time point |
+| device evaluation (matrix load) | 112.6 s, 76% of the transient |
+| KLU factorisation | 16.7 s, 11% |
+| solve and truncation error | 4.5 s and 4.3 s |
+
+The deck holds 3074 kit transistors. The two interpolators hold 2812 of them, and the six slicers, two select
+muxes and the divider 262, so the loads cost under a tenth of each evaluation. Every Newton iteration evaluates
+every device, about 19 ms on the shared machine. The time points follow the sources. Each corner of a clock ramp
+is a breakpoint (eight a nanosecond), after which ngspice cuts the step to a tenth of the last one. The 20 ps
+after such a corner hold about four time points against about one elsewhere, which adds about a quarter of the
+run's 5961 points. The corners of the code bits add about 12% more. The screens did not separate the switching
+of the code register and decoder from the corners of the code sources. Steps at the 25 ps maximum cover 22 of
+the 72 ns.
+
+You judge a cut against the unchanged deck. Each table entry must stay within 2 ps, the agreement with
+reltol 1e-4 that the deck claims, and INL and the smallest step within 0.1 degree, rounded up from the 0.22 ps
+(0.08 degree) by which the first code of the sweep repeats at its end. The screens below ran the first 16 ns at
+tt and compare the delays of the 11 or 12 edges after 4.5 ns.
+
+| change, first 16 ns at tt | Newton iterations | largest delay change against the unchanged deck | against reltol 1e-4 |
+| --- | --- | --- | --- |
+| none | 5896 | | 2.9 ps |
+| reltol 1e-4 | 12391 | 2.9 ps | |
+| maximum step 50 ps | 5893, 117 rejected points | 2.6 ps | 3.6 ps |
+| bypass=1 | 5891, load time 10% lower | 1.0 ps | 3.0 ps |
+| clock sources as B sources without breakpoints | 4337 | 4.6 ps, 2.2 ps on average | 5.2 ps |
+| code bits as B sources without breakpoints, with vntol 100 uV | 5097 | 3.0 ps | 2.4 ps |
+| vntol 100 uV and abstol 0.1 nA | 5662 | 0.03 ps | 2.9 ps |
+
+Three changes were run in full. The first moved the sweep two periods earlier and ended the run at 70 ns, with
+vntol 100 uV and abstol 0.1 nA. It changes neither the circuit nor the stimulus's phase against the clocks, yet
+at tt the edge INL rose from 3.092 to 3.612 degrees and the edge table moved by up to 2.7 ps (0.8 ps rms). The
+second kept only vntol and abstol, which end the Newton iterations of nodes resting near 0 V sooner. INL and the
+smallest step stayed within 0.05 degree at tt, ss and ff, but at ff the data table moved by 3.6 ps at code 38 and
+by 2.8 ps at code 6. The third replaced the code sources by B sources without breakpoints, with vntol and abstol
+as well. At tt it took 4880 time points against 5961 and 578 CPU s against 756, but moved the data and edge INL
+to 3.021 and 2.878 degrees (0.11 and 0.21 lower), the smallest steps to 4.482 and 4.410 degrees, and the tables by
+up to 2.6 and 3.5 ps. All three failed and were reverted, so the deck keeps its sources and options.
+
+| pi bench, schematic | tt | ss | ff |
+| --- | --- | --- | --- |
+| data / edge INL, unchanged deck (deg) | 3.135 / 3.092 | 3.128 / 2.992 | 4.888 / 4.714 |
+| data / edge INL, vntol and abstol (deg) | 3.136 / 3.086 | 3.127 / 2.993 | 4.859 / 4.701 |
+| data / edge smallest step, unchanged deck (deg) | 4.388 / 4.339 | 4.289 / 4.389 | 3.285 / 3.169 |
+| data / edge smallest step, vntol and abstol (deg) | 4.383 / 4.371 | 4.291 / 4.390 | 3.284 / 3.211 |
+| data / edge delay at code 0, both decks (ps) | 496.33 / 478.55 | 618.85 / 596.44 | 403.77 / 387.33 |
+| data / edge power, both decks (mW) | 4.082 / 3.769 | 3.525 / 3.247 | 4.834 / 4.477 |
+| largest data / edge table change, vntol and abstol (ps) | 0.37 / 1.31 | 0.03 / 0.15 | 3.59 / 1.65 |
+| CPU s, unchanged deck / vntol and abstol | 756 / 728 | 681 / 683 | 997 / 916 |
+| peak memory, both decks (MB) | 2238 | 2237 | 2238 |
+
+The tt and ss figures come from `signoff sim signoff/rx.toml pi --corner tt` (ss), with the unchanged deck on
+the code of 10c7e78. At ff `signoff sim` stopped the unchanged deck at the bench's 20 minutes, so both ff columns
+come from ngspice run directly on the deck that `signoff sim` wrote, followed by `pi_table.py table`. CPU seconds
+are user and system time of the whole command from /usr/bin/time on the 8-core machine while about eleven other
+processes shared it, against the 392 to 421 CPU s that the design review's sign-off cost finding gives for the
+same deck. The CPU differences between the decks lie within the spread of such a shared machine.
+
+The runs show that the figures carry about half a degree and the table entries 2 to 4 ps of integration error
+that depends on where the time points fall. Every cut that moves the time points moves the tables by about that
+much, so no cut can be judged against the unchanged deck at 2 ps a table entry, and the cuts that keep the time
+points in place save too little to measure. The code bits without breakpoints save 13% of the iterations and land
+closer to reltol 1e-4 than the unchanged deck does. The clock corners are needed, because without them the delays
+shift by 2.2 ps on average. Bypass saves too little to pay for its 1 ps. The aim of 150 CPU s a run needs the
+time points or the device evaluations cut by more than half, and a measure of accuracy that is judged against a
+converged reference rather than against the unchanged deck.
+
 ## Lane bench
 
 ### Print step that forced a 2 ps time step
