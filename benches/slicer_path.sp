@@ -64,7 +64,8 @@ let flop_hold = 20e-12
 
 * run zero thresholds with 20 mV and 400 mV data
 echo "slicer path: zero thresholds, 20 mV then 400 mV data"
-tran 1p 12.5n
+* step at most 2 ps, which moved no figure by more than 0.05 ps against 1 ps
+tran 1p 12.5n 0 2p
 let supply = mean(v(vdd))
 let half = supply/2
 let high_level = 0.9*supply
@@ -105,7 +106,7 @@ alterparam hmode=1
 alterparam a1=0
 alterparam a2=0
 reset
-tran 1p 9.5n
+tran 1p 9.5n 0 2p
 let supply = mean(v(vdd))
 let half = supply/2
 let high_level = 0.9*supply

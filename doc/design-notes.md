@@ -412,6 +412,23 @@ The slicer_path deck stopped at 11 ns, so on the slower extraction the last depa
 and the bench gave no figure at all. The first run now lasts 12.5 ns and the forced-select run 9.5 ns. The
 schematic figures are unchanged (560.83 and 301.35 ps at ss, hold 120.81 ps at ff, `signoff sim` on 8bba73d).
 
+### Slicer path time step
+
+Without a largest step ngspice takes the 1 ps print step as its largest, so slicer_path stepped at 1 ps. Both
+transients now give a largest step of 2 ps. The table gives `signoff sim signoff/rx.toml slicer_path --corner ss`
+and `--corner ff` on the schematic before and after, with the CPU seconds of the whole command on a machine
+that carried a load of about 10 on 8 cores.
+
+| corner | largest step | resolve_ps | select_ps | hold_ps | CPU s |
+| --- | --- | --- | --- | --- | --- |
+| ss | 1 ps | 560.83 | 301.35 | 224.23 | 437 |
+| ss | 2 ps | 560.84 | 301.36 | 224.22 | 229 |
+| ff | 1 ps | 311.34 | 174.53 | 120.81 | 448 |
+| ff | 2 ps | 311.38 | 174.54 | 120.81 | 248 |
+
+The circuit fault (select latch transparent on the wrong clock phase), applied to a copy, still fails at ff
+with the 2 ps step, with hold_ps -109.36, select_ps 491.75 and resolve_ps 316.92.
+
 ### Slicer offset from the first layout
 
 With the extraction of 82ecba4 in the lane's trip runs at tt, all four slicers of the data pairs tripped at
