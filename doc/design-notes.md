@@ -855,9 +855,9 @@ The model's trip points and DAC table come from runs that hold the lane's six sl
 on its own clock phase, because the DAC step depends on the DACs that share the bias line. A linear sweep of
 60 levels with a stir between them cost about 7 CPU s a ns, over half an hour a run. Each trip is now found
 by successive approximation in eight steps of three cycles, a stir and two at the level, with the control
-block stopping the transient at each read and moving the level. KLU stalled these decks with a collapsed
-time step at a clock edge, so they run the default solver. Corners of the level sources that fell a few fs
-from the clocks' own corners also slowed the run, so the sources use the clocks' rounded edge.
+block stopping the transient at each read and moving the level. Corners of the level sources that fell a few
+fs from the clocks' own corners slowed the run, so the sources use the clocks' rounded edge, and each of their
+corners sits on the clock corner beside it (next section).
 
 A search at code c covers 8c +- (10 + 2|c|) mV. When its decisions all agree, the trip lies beyond one end of
 that range. If that end faces zero, the trip run is repeated with the search's range mirrored about zero
@@ -870,6 +870,47 @@ run at tt (schematic), +1 giving 6.61 against 7.85 mV. Its stir grows with the r
 scale, so the normal searches keep their own range and the mirrored one is run only when needed. With the
 mirrored search in place, the unpatched model bench at tt (`signoff sim`, schematic) wrote a parameter file
 equal in every value to that of the CI run of ef09119, with train_us 52.42 us.
+
+### Trip decks on KLU
+
+KLU stopped trips_zero at tt with a time step too small at 12.93 ns, naming the odd input's B source, and with
+E sources in their place at 13.6 ns, naming the odd select latch's output. Neither stop came from the latch.
+The clock sources write their high width with five digits (416.67 ps), so every falling clock corner lies 3 fs
+after the quarter-period grid on which the stir sources changed. At 12.85 and 12.93 ns the even stir's first
+edge meets the falling ck90 and the rising ck270, and at 13.6 ns its return meets the falling ck0 and the
+rising ck180, which opens the odd select latch. Two corners 3 fs apart force a step of 3 fs, which the default
+solver passed and KLU did not. A copy of the deck with the clock widths written in full ran to its end on KLU.
+The deck now moves each level corner that lies within 1 ps of a clock corner onto it.
+
+KLU then ran every trip deck to its end, at tt, ss and ff, but it was not cheaper. The table gives the CPU
+seconds of each deck (schematic). The KLU figures and the default-solver figures at ss and ff come from the
+moved corners, and the default-solver figures at tt from the decks before the move. Each comes from a scratch
+driver that calls trims() and one applied trip run (codes +5, +6, -5, -4, +1 and -1) on a corner folder at the
+pulse run's common mode (1.573, 1.503 and 1.640 V at tt, ss and ff), or from one deck of it run alone. The
+machine carried a load of about 10 on 8 cores, so the figures are above those of a quiet machine. The empty
+cells were not run.
+
+| deck | tt, default | tt, KLU | ss, default | ss, KLU | ff, default | ff, KLU |
+| --- | --- | --- | --- | --- | --- | --- |
+| trips_zero | 264 | 189 | 189 | 208 | 215 | 422 |
+| trips_weights | 273 | 166 | | 199 | | 317 |
+| trips_full | 281 | 445 | 259 | | 236 | |
+| trips_applied | 263 | 200 | | 203 | | 437 |
+
+At tt the full run took 61448 Newton iterations and 321 rejected steps on KLU against 22528 and 15 on the
+default solver, with the same decisions. Decks of 20 ns traced this to a pair whose two slicers see the level
+of a full-scale code (248 mV) on their shared clock net behind the bench's 50 ohm. Either slicer alone, the two
+on separate clock resistors, or the clock source on the net directly, ran in about 5000 iterations on KLU, as
+on the default solver. Without the resistor the full run's trips moved by up to 2.5 mV, so the resistor stays.
+KLU reuses its pivots from one factorisation to the next, and at ff it lost even at code 0, so the trip decks
+keep the default solver.
+
+The decks as they now stand (default solver, corners moved) took 216, 210, 211 and 216 CPU s at tt for
+trips_zero, trips_weights, trips_full and trips_applied, with the same driver at a load of about 5. Against
+the decks before the move, they left the six trips at code 0, the six applied trips and 21 of the 22 DAC
+shifts the same to 0.001 mV. The shift of the even edge slicer at +4 moved from 31.27 to 31.69 mV, on either
+solver, because one decision at 31.44 mV, about 0.2 mV from its trip, changed. That is 0.12 mV beyond the
+0.3 mV to which the trip runs' tests hold a search on ideal slicers, and about a twentieth of a code step.
 
 ### Trim DAC with its sign swapped
 
