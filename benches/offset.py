@@ -42,12 +42,21 @@ STEP = (VOTES + 1) * PERIOD
 READ_START = 0.78 * NS
 READ_STOP = 0.93 * NS
 
+# Trim groups: the searched slicers, the parked watch, the mux's forced half and where the watch parks.
+# The even pair, the odd pair and the edge slicers show at separate outputs, so one edge slicer is
+# searched beside each data half while the other edge slicer is the watch. A watch whose code is not
+# found yet parks at WATCH_PARK, as the logic parks the +h1 slicers, and one that is found parks
+# WATCH_PARK codes above its code, as the logic parks the even edge slicer.
+TRIM_GROUPS = [("plus", ["even_plus", "odd_plus", "odd_edge"], "even_edge", 1, "fixed"),
+               ("minus", ["even_minus", "odd_minus", "even_edge"], "odd_edge", 0, "found")]
+
 # Check sweep of the driver's open-circuit differential, bisected per slicer. A stir before each
 # level sets the previous decision, and each slicer is bisected twice, once after a stir above the
 # level and once after a stir below it. The mean of the two trips is free of the decision memory and
 # of the CTLE's tail after the stir, which shift the two trips by equal amounts in opposite directions.
+# Brackets end at 4 mV at the driver, 1.3 mV at the CTLE output, so a trip is known to 0.7 mV.
 SWEEP_RANGE = 0.064
-SWEEP_RESOLUTION = 0.003
+SWEEP_RESOLUTION = 0.005
 MAX_LEVELS = 30
 # A 40 mV stir put one trip outside a 48 mV sweep at ss through the CTLE's tail. About 5 mV at the CTLE
 # output still sets the previous decision of the buffered slicer.
@@ -57,8 +66,12 @@ CONDITIONS = {"above": 1, "below": -1}
 WINDOW_SETTLE = 2 * NS
 WINDOW_LENGTH = 1 * NS
 GAIN_LEVEL = 0.02
-# the first slicer of a check pair samples 450 ps after the level changes, the second 950 ps after
+# Check passes: two slicers half a period apart, in sampling order, and the mux's forced half. The first
+# slicer of a pass samples 450 ps after the level changes and the second 950 ps after.
 LEVEL_LEAD = 0.45 * NS
+PASSES = [("plus", ["even_plus", "odd_plus"], 1),
+          ("edge", ["even_edge", "odd_edge"], 1),
+          ("minus", ["even_minus", "odd_minus"], 0)]
 
 
 def log(message):
@@ -72,7 +85,9 @@ def circuit_lines(corner):
     vdd = corner.vdd
     common_mode = 2 * vdd / 3
     lines = [f"* offset trim, corner {corner.name}, seed {corner.seed}",
-             f".include {corner.header}", f".include {corner.netlist}", ".option klu reltol=1e-3",
+             f".include {corner.header}", f".include {corner.netlist}",
+             # bypass skips the evaluation of devices whose terminals did not move, a fifth of the CPU time
+             ".option klu reltol=1e-3 bypass=1",
              f".include {ROOT}/circuits/edge_slicer.spice",
              "", "* supply", f"Vdd vdd 0 {vdd}", ""]
 
@@ -162,24 +177,21 @@ def trim_lines(corner, step_start):
     # decision, and the code that the search keeps carries the slicer's decision memory. The trim leaves
     # it there as the logic does, and the check measures it as part of the residual.
     vdd = corner.vdd
-    groups = [("edge", ["even_edge", "odd_edge"], ["even_plus", "odd_plus"], 1),
-              ("plus", ["even_plus", "odd_plus"], ["even_edge"], 1),
-              ("minus", ["even_minus", "odd_minus"], ["even_edge"], 0)]
-    lines = [f"let step_start = {step_start:.6e}", "let repeats = 0",
-             "let watch_ones = 0", "let watch_zeros = 0"]
+    lines = [f"let step_start = {step_start:.6e}", "let repeats = 0"]
     for slicer in SLICERS:
         lines += [f"let value_{slicer} = 0"]
+        lines += set_value(slicer, f"value_{slicer}", vdd)
 
-    for group, searched, watch, force_value in groups:
-        lines += ["", f"* search the {group} slicers", f"alter Vc_force_value dc = {force_value * vdd}"]
+    for group, searched, watch, force_value, park in TRIM_GROUPS:
+        lines += ["", f"* search the {group} slicers beside one edge slicer",
+                  f"alter Vc_force_value dc = {force_value * vdd}"]
 
-        # park the watch and the slicers not searched
-        if group == "edge":
-            lines += [f"let park = {WATCH_PARK}"] + set_value("even_plus", "park", vdd) + set_value("odd_plus", "park", vdd)
-            lines += set_value("even_minus", "value_even_minus", vdd) + set_value("odd_minus", "value_odd_minus", vdd)
-        elif group == "plus":
-            lines += [f"let park = value_even_edge + {WATCH_PARK}", "if park gt 31", "  let park = 31", "end"]
-            lines += set_value("even_edge", "park", vdd)
+        # park the watch
+        if park == "fixed":
+            lines += [f"let park = {WATCH_PARK}"]
+        else:
+            lines += [f"let park = value_{watch} + {WATCH_PARK}", "if park gt 31", "  let park = 31", "end"]
+        lines += set_value(watch, "park", vdd)
         for slicer in searched:
             lines += [f"let result_{slicer} = 0"]
         lines += ["let bit = 5", "while bit ge 0"]
@@ -201,12 +213,11 @@ def trim_lines(corner, step_start):
                 lines += ["  " + line for line in read_decision(OUTPUT[slicer], start, stop, "one", vdd)]
                 lines += [f"  let ones_{slicer} = ones_{slicer} + one"]
         lines += ["  let toggled = 0"]
-        for slicer in watch:
-            windows = read_offsets(slicer, step_start)
-            lines += ["  " + line for line in read_decision(OUTPUT[slicer], *windows[0], "first", vdd)]
-            for start, stop in windows[1:]:
-                lines += ["  " + line for line in read_decision(OUTPUT[slicer], start, stop, "later", vdd)]
-                lines += ["  if later ne first", "    let toggled = 1", "  end"]
+        windows = read_offsets(watch, step_start)
+        lines += ["  " + line for line in read_decision(OUTPUT[watch], *windows[0], "first", vdd)]
+        for start, stop in windows[1:]:
+            lines += ["  " + line for line in read_decision(OUTPUT[watch], start, stop, "later", vdd)]
+            lines += ["  if later ne first", "    let toggled = 1", "  end"]
 
         # repeat a disturbed step, or keep each trial bit while the slicer still decides 1
         lines += ["  if toggled gt 0 and repeats lt " + f"{MAX_REPEATS}",
@@ -221,6 +232,9 @@ def trim_lines(corner, step_start):
                       f"  let value_{slicer} = -31", "end"]
             lines += set_value(slicer, f"value_{slicer}", vdd)
             lines += [f"echo trim_code {slicer} $&value_{slicer}"]
+
+    # restore the last watch to its code
+    lines += ["", "* restore the last watch"] + set_value(TRIM_GROUPS[-1][2], f"value_{TRIM_GROUPS[-1][2]}", vdd)
     return lines
 
 
@@ -239,43 +253,44 @@ def widest(pair, target):
 
 def check_lines(corner, step_start):
     vdd = corner.vdd
-    # the first level changes LEVEL_LEAD before a theta rise
-    align = (FIRST_RISE - LEVEL_LEAD - (step_start + 2 * (WINDOW_SETTLE + WINDOW_LENGTH))) % PERIOD
-    lines = ["", "* restore the parked slicer, unmute, and hold zero input"]
-    lines += set_value("even_edge", "value_even_edge", vdd)
-    lines += ["alter Vc_mute dc = 0", f"alter Vc_force_value dc = {vdd}",
-              f"let zero_start = step_start + {WINDOW_SETTLE:.4e}", f"let zero_stop = zero_start + {WINDOW_LENGTH:.4e}",
-              "echo zero_window $&zero_start $&zero_stop", "stop when time = $&zero_stop", "resume",
-              "", "* hold a known level",
-              f"alter Vlevel dc = {GAIN_LEVEL}",
-              f"let gain_start = zero_stop + {WINDOW_SETTLE:.4e}", f"let gain_stop = gain_start + {WINDOW_LENGTH:.4e}",
-              "echo gain_window $&gain_start $&gain_stop",
-              f"let level_time = gain_stop + {align:.4e}",
-              "stop when time = $&level_time", "resume"]
+    # the first level changes LEVEL_LEAD before a rise of the first pass's first slicer
+    first_phase = PHASE[PASSES[0][1][0]]
+    align = (FIRST_RISE + first_phase * PERIOD - LEVEL_LEAD
+             - (step_start + 2 * (WINDOW_SETTLE + WINDOW_LENGTH))) % PERIOD
+    lines = ["", "* unmute and hold zero input",
+             "alter Vc_mute dc = 0", f"alter Vc_force_value dc = {vdd}",
+             f"let zero_start = step_start + {WINDOW_SETTLE:.4e}", f"let zero_stop = zero_start + {WINDOW_LENGTH:.4e}",
+             "echo zero_window $&zero_start $&zero_stop", "stop when time = $&zero_stop", "resume",
+             "", "* hold a known level",
+             f"alter Vlevel dc = {GAIN_LEVEL}",
+             f"let gain_start = zero_stop + {WINDOW_SETTLE:.4e}", f"let gain_stop = gain_start + {WINDOW_LENGTH:.4e}",
+             "echo gain_window $&gain_start $&gain_stop",
+             f"let level_time = gain_stop + {align:.4e}",
+             "stop when time = $&level_time", "resume"]
 
     # each pass bisects two slicers that sample half a period apart
-    passes = [("plus", ["even_plus", "odd_plus"], 1, 0.0),
-              ("edge", ["even_edge", "odd_edge"], 1, 0.25 * PERIOD),
-              ("minus", ["even_minus", "odd_minus"], 0, 0.75 * PERIOD)]
-    for name, pair, force_value, shift in passes:
-        lines += ["", f"* check the {name} slicers"]
+    phase = first_phase
+    for name, group, force_value in PASSES:
+        lines += ["", f"* check the {name} pass"]
+        shift = (PHASE[group[0]] - phase) % 1.0 * PERIOD
+        phase = PHASE[group[0]]
         if shift:
             lines += [f"let level_time = level_time + {shift:.4e}", "stop when time = $&level_time", "resume"]
         lines += [f"alter Vc_force_value dc = {force_value * vdd}"]
-        for slicer in pair:
+        for slicer in group:
             for condition in CONDITIONS:
                 lines += [f"let low_{slicer}_{condition} = {-SWEEP_RANGE}",
                           f"let high_{slicer}_{condition} = {SWEEP_RANGE}"]
         lines += ["let levels = 0", "let pending = 0", "let condition = 1", "let level = 0"]
 
         # stir for the first level, a period ahead
-        lines += widest(pair, "next_level")
+        lines += widest(group, "next_level")
         lines += [f"let stir = next_level + condition*{STIR}", "alter Vlevel dc = $&stir",
                   f"let level_time = level_time + {PERIOD:.4e}", "stop when time = $&level_time", "resume",
                   "let going = 1", "while going gt 0", "  let step_start = level_time"]
 
         # hold the level of this cycle's condition for a period
-        lines += ["  " + line for line in widest(pair, "level")]
+        lines += ["  " + line for line in widest(group, "level")]
         lines += [f"  let active = width ge {SWEEP_RESOLUTION}", "  alter Vlevel dc = $&level",
                   "  if active gt 0", f"    echo check_level {name} $&level_time $&level $&condition", "  end",
                   f"  let stir_time = level_time + {PERIOD:.4e}", "  stop when time = $&stir_time", "  resume",
@@ -283,8 +298,8 @@ def check_lines(corner, step_start):
 
         # narrow the brackets with the level of the cycle before, read by now
         lines += ["  if pending gt 0"]
-        for index, slicer in enumerate(pair):
-            offset = LEVEL_LEAD + index * PERIOD / 2 - 2 * PERIOD
+        for slicer in group:
+            offset = level_lead(slicer) - 2 * PERIOD
             lines += ["    " + line for line in read_decision(OUTPUT[slicer], offset + READ_START,
                                                               offset + READ_STOP, "one", vdd)]
             for condition, sign in CONDITIONS.items():
@@ -297,25 +312,30 @@ def check_lines(corner, step_start):
         lines += ["  end"]
 
         # stir for the next cycle, which takes the other condition
-        lines += ["  " + line for line in widest(pair, "next_level")]
+        lines += ["  " + line for line in widest(group, "next_level")]
         lines += [f"  let stir = next_level + condition*{STIR}", "  alter Vlevel dc = $&stir",
                   "  let pending = active", "  let previous_level = level", "  let levels = levels + active",
                   f"  let going = ((width ge {SWEEP_RESOLUTION}) or (pending gt 0)) and (levels lt {MAX_LEVELS})",
                   f"  let level_time = level_time + {2 * PERIOD:.4e}", "  stop when time = $&level_time", "  resume",
                   "end"]
-        for slicer in pair:
+        for slicer in group:
             for condition in CONDITIONS:
                 lines += [f"echo check_bracket {slicer} {condition} $&low_{slicer}_{condition} "
                           f"$&high_{slicer}_{condition}"]
     return lines
 
 
+def level_lead(slicer):
+    return offset_trim.pass_lead(PASSES, slicer, LEVEL_LEAD, PERIOD / 2)
+
+
 def deck(corner):
     vectors = ["v(ctlep)", "v(ctlen)"] + [f"v({clock})" for clock in CLOCK.values()]
     vectors += [f"v({output})" for output in ("even_data", "odd_data", "even_edge", "odd_edge")]
     step_start = FIRST_RISE + 2 * PERIOD - 0.3 * NS
-    longest = (step_start + (18 + MAX_REPEATS) * STEP + 2 * (WINDOW_SETTLE + WINDOW_LENGTH)
-               + 3 * (MAX_LEVELS + 2) * 2 * PERIOD + 4 * PERIOD)
+    searches = 6 * len(TRIM_GROUPS)
+    longest = (step_start + (searches + MAX_REPEATS) * STEP + 2 * (WINDOW_SETTLE + WINDOW_LENGTH)
+               + len(PASSES) * (MAX_LEVELS + 2) * 2 * PERIOD + 4 * PERIOD)
     lines = circuit_lines(corner)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save {' '.join(vectors)}", f"let first_stop = {step_start:.6e}", "stop when time = $&first_stop",
@@ -331,9 +351,10 @@ def deck(corner):
 def run(corner, text):
     folder = os.path.join(corner.folder, "offset")
     os.makedirs(folder, exist_ok=True)
-    # the HSPICE-compatible parser expands the kit's parameterised devices in linear time
+    # The HSPICE-compatible parser expands the kit's parameterised devices in linear time. This file hides
+    # signoff's own, so it also stops the reference value that ngspice would print at every time point.
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\n")
+        handle.write("set ngbehavior=hsa\nset norefvalue\n")
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(text)
     log("trim and check run started")
@@ -356,6 +377,7 @@ def run(corner, text):
 
 def measure(corner, folder, output, names):
     codes, levels, windows, repeats = offset_trim.parse_log(output, SLICERS)
+    offset_trim.check_brackets(output, SLICERS, SWEEP_RESOLUTION)
     waves = offset_trim.read_waves(os.path.join(folder, "offset.txt"), names)
     time = waves["time"]
     ctle = waves["ctlep"] - waves["ctlen"]
@@ -372,8 +394,8 @@ def measure(corner, folder, output, names):
         clock = waves[CLOCK[PHASE[slicer]]]
 
         # decision at each check level of this slicer's pass
-        group = slicer.split("_")[1]
-        lead = LEVEL_LEAD + (PERIOD / 2 if slicer.startswith("odd") else 0.0)
+        lead = level_lead(slicer)
+        group = next(name for name, members, _ in PASSES if slicer in members)
         inputs, decisions, conditions = [], [], []
         for pass_name, start, level, condition in levels:
             if pass_name != group:
@@ -394,14 +416,6 @@ def measure(corner, folder, output, names):
             f"residual {residuals[slicer] * 1e3:.2f} mV at the CTLE output, "
             f"{memory * 1e3:.2f} mV between the trips after a stir above and below")
     return codes, residuals, repeats
-
-
-def _rises(time, clock, threshold):
-    above = clock > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = clock[index], clock[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
 def main():

@@ -10,6 +10,7 @@ TRIM_LINE = re.compile(r"^trim_code (\w+) (-?\d+)$")
 LEVEL_LINE = re.compile(r"^check_level (\w+) (\S+) (\S+) (-?1)$")
 WINDOW_LINE = re.compile(r"^(zero|gain)_window (\S+) (\S+)$")
 REPEAT_LINE = re.compile(r"^watch_repeat (\d+)$")
+BRACKET_LINE = re.compile(r"^check_bracket (\w+) (above|below) (\S+) (\S+)$")
 SOLVER_COUNTS = {"Accepted timepoints": "accepted", "Rejected timepoints": "rejected",
                  "Transient iterations": "iterations"}
 
@@ -162,6 +163,42 @@ def parse_log(text, slicers):
     if not levels:
         raise MeasurementError("no check levels")
     return codes, levels, windows, repeats
+
+
+def pass_lead(passes, slicer, first_lead, spacing):
+    """Time from a check level's change to a slicer's sampling edge, from its place in its pass."""
+    for _, group, _ in passes:
+        if slicer in group:
+            return first_lead + group.index(slicer) * spacing
+    raise MeasurementError(f"{slicer} is in no check pass")
+
+
+def check_brackets(text, slicers, resolution):
+    """Final check brackets of every slicer and condition, each narrower than the resolution."""
+    brackets = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("check_bracket"):
+            continue
+        match = BRACKET_LINE.match(line)
+        if not match:
+            raise MeasurementError(f"garbled bracket line: {line}")
+        try:
+            low, high = float(match.group(3)), float(match.group(4))
+        except ValueError as error:
+            raise MeasurementError(f"garbled bracket line: {line}") from error
+        brackets[(match.group(1), match.group(2))] = (low, high)
+    for slicer in slicers:
+        for condition in ("above", "below"):
+            if (slicer, condition) not in brackets:
+                raise MeasurementError(f"no check bracket for {slicer} {condition}")
+            low, high = brackets[(slicer, condition)]
+            if not high > low:
+                raise MeasurementError(f"empty check bracket for {slicer} {condition}")
+            if high - low >= resolution:
+                raise MeasurementError(f"check bracket of {slicer} {condition} {(high - low) * 1e3:.1f} mV wide, "
+                                       f"the level limit ended it before {resolution * 1e3:.1f} mV")
+    return brackets
 
 
 def solver_counts(text):

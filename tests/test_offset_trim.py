@@ -198,3 +198,56 @@ def test_solver_counts_without_a_line_fail():
 def test_garbled_solver_counts_fail():
     with pytest.raises(MeasurementError):
         offset_trim.solver_counts(read_case("offset_rusage_garbled.txt"))
+
+
+# check passes and brackets
+
+PASSES = [("plus", ["even_plus", "odd_plus"], 1), ("edge", ["even_edge", "odd_edge"], 1),
+          ("minus", ["even_minus", "odd_minus"], 0)]
+
+
+def test_pass_lead_follows_the_place_in_the_pass():
+    leads = {slicer: offset_trim.pass_lead(PASSES, slicer, 0.45e-9, 0.5e-9) for slicer in SLICERS}
+    print(f"leads {leads}")
+    for slicer in ("even_plus", "even_edge", "even_minus"):
+        assert leads[slicer] == pytest.approx(0.45e-9)
+    for slicer in ("odd_plus", "odd_edge", "odd_minus"):
+        assert leads[slicer] == pytest.approx(0.95e-9)
+
+
+def test_pass_lead_of_an_unknown_slicer_fails():
+    with pytest.raises(MeasurementError):
+        offset_trim.pass_lead(PASSES, "even_h1", 0.45e-9, 0.25e-9)
+    with pytest.raises(MeasurementError):
+        offset_trim.pass_lead([], "even_plus", 0.45e-9, 0.25e-9)
+
+
+def test_brackets_of_a_run():
+    brackets = offset_trim.check_brackets(read_case("offset_log.txt"), SLICERS, 0.003)
+    assert brackets[("even_plus", "above")] == (pytest.approx(-0.0285), pytest.approx(-0.0265))
+    assert brackets[("odd_minus", "below")] == (pytest.approx(0.015), pytest.approx(0.017))
+    assert len(brackets) == 12
+
+
+def test_bracket_wider_than_the_resolution_fails():
+    text = read_case("offset_log.txt").replace("check_bracket odd_edge below 0.003 0.005",
+                                               "check_bracket odd_edge below 0.003 0.007")
+    assert "0.007" in text
+    with pytest.raises(MeasurementError):
+        offset_trim.check_brackets(text, SLICERS, 0.003)
+    assert offset_trim.check_brackets(text, SLICERS, 0.005)[("odd_edge", "below")][1] == pytest.approx(0.007)
+
+
+def test_missing_or_garbled_bracket_fails():
+    lines = read_case("offset_log.txt").splitlines()
+    text = "\n".join(line for line in lines if not line.startswith("check_bracket even_edge above"))
+    with pytest.raises(MeasurementError):
+        offset_trim.check_brackets(text, SLICERS, 0.003)
+    text = "\n".join(lines).replace("check_bracket even_edge above -0.011 -0.009",
+                                    "check_bracket even_edge above -0.011 low")
+    with pytest.raises(MeasurementError):
+        offset_trim.check_brackets(text, SLICERS, 0.003)
+    text = "\n".join(lines).replace("check_bracket even_edge above -0.011 -0.009",
+                                    "check_bracket even_edge above -0.009 -0.011")
+    with pytest.raises(MeasurementError):
+        offset_trim.check_brackets(text, SLICERS, 0.003)
