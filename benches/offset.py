@@ -42,14 +42,6 @@ STEP = (VOTES + 1) * PERIOD
 READ_START = 0.78 * NS
 READ_STOP = 0.93 * NS
 
-# Trim groups: the searched slicers, the parked watch, the mux's forced half and where the watch parks.
-# The even pair, the odd pair and the edge slicers show at separate outputs, so one edge slicer is
-# searched beside each data half while the other edge slicer is the watch. A watch whose code is not
-# found yet parks at WATCH_PARK, as the logic parks the +h1 slicers, and one that is found parks
-# WATCH_PARK codes above its code, as the logic parks the even edge slicer.
-TRIM_GROUPS = [("plus", ["even_plus", "odd_plus", "odd_edge"], "even_edge", 1, "fixed"),
-               ("minus", ["even_minus", "odd_minus", "even_edge"], "odd_edge", 0, "found")]
-
 # Check sweep of the driver's open-circuit differential, bisected per slicer. A stir before each
 # level sets the previous decision, and each slicer is bisected twice, once after a stir above the
 # level and once after a stir below it. The mean of the two trips is free of the decision memory and
@@ -177,21 +169,24 @@ def trim_lines(corner, step_start):
     # decision, and the code that the search keeps carries the slicer's decision memory. The trim leaves
     # it there as the logic does, and the check measures it as part of the residual.
     vdd = corner.vdd
-    lines = [f"let step_start = {step_start:.6e}", "let repeats = 0"]
+    groups = [("edge", ["even_edge", "odd_edge"], ["even_plus", "odd_plus"], 1),
+              ("plus", ["even_plus", "odd_plus"], ["even_edge"], 1),
+              ("minus", ["even_minus", "odd_minus"], ["even_edge"], 0)]
+    lines = [f"let step_start = {step_start:.6e}", "let repeats = 0",
+             "let watch_ones = 0", "let watch_zeros = 0"]
     for slicer in SLICERS:
         lines += [f"let value_{slicer} = 0"]
-        lines += set_value(slicer, f"value_{slicer}", vdd)
 
-    for group, searched, watch, force_value, park in TRIM_GROUPS:
-        lines += ["", f"* search the {group} slicers beside one edge slicer",
-                  f"alter Vc_force_value dc = {force_value * vdd}"]
+    for group, searched, watch, force_value in groups:
+        lines += ["", f"* search the {group} slicers", f"alter Vc_force_value dc = {force_value * vdd}"]
 
-        # park the watch
-        if park == "fixed":
-            lines += [f"let park = {WATCH_PARK}"]
-        else:
-            lines += [f"let park = value_{watch} + {WATCH_PARK}", "if park gt 31", "  let park = 31", "end"]
-        lines += set_value(watch, "park", vdd)
+        # park the watch and the slicers not searched
+        if group == "edge":
+            lines += [f"let park = {WATCH_PARK}"] + set_value("even_plus", "park", vdd) + set_value("odd_plus", "park", vdd)
+            lines += set_value("even_minus", "value_even_minus", vdd) + set_value("odd_minus", "value_odd_minus", vdd)
+        elif group == "plus":
+            lines += [f"let park = value_even_edge + {WATCH_PARK}", "if park gt 31", "  let park = 31", "end"]
+            lines += set_value("even_edge", "park", vdd)
         for slicer in searched:
             lines += [f"let result_{slicer} = 0"]
         lines += ["let bit = 5", "while bit ge 0"]
@@ -213,11 +208,12 @@ def trim_lines(corner, step_start):
                 lines += ["  " + line for line in read_decision(OUTPUT[slicer], start, stop, "one", vdd)]
                 lines += [f"  let ones_{slicer} = ones_{slicer} + one"]
         lines += ["  let toggled = 0"]
-        windows = read_offsets(watch, step_start)
-        lines += ["  " + line for line in read_decision(OUTPUT[watch], *windows[0], "first", vdd)]
-        for start, stop in windows[1:]:
-            lines += ["  " + line for line in read_decision(OUTPUT[watch], start, stop, "later", vdd)]
-            lines += ["  if later ne first", "    let toggled = 1", "  end"]
+        for slicer in watch:
+            windows = read_offsets(slicer, step_start)
+            lines += ["  " + line for line in read_decision(OUTPUT[slicer], *windows[0], "first", vdd)]
+            for start, stop in windows[1:]:
+                lines += ["  " + line for line in read_decision(OUTPUT[slicer], start, stop, "later", vdd)]
+                lines += ["  if later ne first", "    let toggled = 1", "  end"]
 
         # repeat a disturbed step, or keep each trial bit while the slicer still decides 1
         lines += ["  if toggled gt 0 and repeats lt " + f"{MAX_REPEATS}",
@@ -232,9 +228,6 @@ def trim_lines(corner, step_start):
                       f"  let value_{slicer} = -31", "end"]
             lines += set_value(slicer, f"value_{slicer}", vdd)
             lines += [f"echo trim_code {slicer} $&value_{slicer}"]
-
-    # restore the last watch to its code
-    lines += ["", "* restore the last watch"] + set_value(TRIM_GROUPS[-1][2], f"value_{TRIM_GROUPS[-1][2]}", vdd)
     return lines
 
 
@@ -257,16 +250,17 @@ def check_lines(corner, step_start):
     first_phase = PHASE[PASSES[0][1][0]]
     align = (FIRST_RISE + first_phase * PERIOD - LEVEL_LEAD
              - (step_start + 2 * (WINDOW_SETTLE + WINDOW_LENGTH))) % PERIOD
-    lines = ["", "* unmute and hold zero input",
-             "alter Vc_mute dc = 0", f"alter Vc_force_value dc = {vdd}",
-             f"let zero_start = step_start + {WINDOW_SETTLE:.4e}", f"let zero_stop = zero_start + {WINDOW_LENGTH:.4e}",
-             "echo zero_window $&zero_start $&zero_stop", "stop when time = $&zero_stop", "resume",
-             "", "* hold a known level",
-             f"alter Vlevel dc = {GAIN_LEVEL}",
-             f"let gain_start = zero_stop + {WINDOW_SETTLE:.4e}", f"let gain_stop = gain_start + {WINDOW_LENGTH:.4e}",
-             "echo gain_window $&gain_start $&gain_stop",
-             f"let level_time = gain_stop + {align:.4e}",
-             "stop when time = $&level_time", "resume"]
+    lines = ["", "* restore the parked slicer, unmute, and hold zero input"]
+    lines += set_value("even_edge", "value_even_edge", vdd)
+    lines += ["alter Vc_mute dc = 0", f"alter Vc_force_value dc = {vdd}",
+              f"let zero_start = step_start + {WINDOW_SETTLE:.4e}", f"let zero_stop = zero_start + {WINDOW_LENGTH:.4e}",
+              "echo zero_window $&zero_start $&zero_stop", "stop when time = $&zero_stop", "resume",
+              "", "* hold a known level",
+              f"alter Vlevel dc = {GAIN_LEVEL}",
+              f"let gain_start = zero_stop + {WINDOW_SETTLE:.4e}", f"let gain_stop = gain_start + {WINDOW_LENGTH:.4e}",
+              "echo gain_window $&gain_start $&gain_stop",
+              f"let level_time = gain_stop + {align:.4e}",
+              "stop when time = $&level_time", "resume"]
 
     # each pass bisects two slicers that sample half a period apart
     phase = first_phase
@@ -333,8 +327,7 @@ def deck(corner):
     vectors = ["v(ctlep)", "v(ctlen)"] + [f"v({clock})" for clock in CLOCK.values()]
     vectors += [f"v({output})" for output in ("even_data", "odd_data", "even_edge", "odd_edge")]
     step_start = FIRST_RISE + 2 * PERIOD - 0.3 * NS
-    searches = 6 * len(TRIM_GROUPS)
-    longest = (step_start + (searches + MAX_REPEATS) * STEP + 2 * (WINDOW_SETTLE + WINDOW_LENGTH)
+    longest = (step_start + (18 + MAX_REPEATS) * STEP + 2 * (WINDOW_SETTLE + WINDOW_LENGTH)
                + len(PASSES) * (MAX_LEVELS + 2) * 2 * PERIOD + 4 * PERIOD)
     lines = circuit_lines(corner)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
