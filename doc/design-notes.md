@@ -657,10 +657,121 @@ causes. Neither was isolated by a run. The mean is not biased by either to first
 
 ### Cost of a sample (open)
 
-A sample takes 330 to 505 CPU s. On tt sample 1 the run simulates 218 ns: 72 ns for the 18 search steps of
-four periods, 6 ns for the zero and gain windows and 137 ns for the three check passes of 20 levels each, at
-two periods a level. ngspice takes about 60 time points a ns at about 4.5 Newton iterations each, and device
-evaluation takes four fifths of the CPU time. Half of the time points lie within 30 ps after the start or the
+The row runs 30 samples a sign-off, and each sample is one transient. Before the changes below tt sample 1
+simulated 212 ns: 72 ns for 18 search steps of four periods, 6 ns for the zero and gain windows and 131 ns for
+three check passes of 15 to 20 levels each, at two periods a level. ngspice took about 60 time points a ns at
+about 5 Newton iterations each, and device evaluation took four fifths of the CPU time. The bench now differs
+in two ways.
+
+- The check brackets end below 5 mV at the driver instead of below 3 mV, so each ends 4 mV wide, about
+  1.3 mV at the CTLE output, and the trip, the middle of the bracket, is known to 0.7 mV. Each bracket takes
+  five levels instead of six. The bench fails if the level limit ends a bracket that is still wider.
+- ngspice runs with bypass=1, which skips the evaluation of a device whose terminals did not move. It
+  saves about a fifth of the CPU time at the same time points.
+
+The search, its groups and watches, the stir, the leads and the order of the check are as before. The
+bench's .spiceinit also sets norefvalue, because it hides signoff's own. ngspice then prints no reference
+value at every time point, and the log of tt sample 1 shrinks from 117 kB to 52 kB.
+
+#### Tolerance for a cut
+
+A cut counts when every code stays the same and each slicer's residual, and the sample's worst, moves by at
+most 2 mV. Changes of the numerics alone moved residuals by up to 2.2 mV (first study, below), so a sample
+repeats its residual only to about 2 mV, and a tighter bound would reject every change. A code that moves
+changes the residual by a whole trim step of 8 to 10 mV and always fails.
+
+#### Before and after
+
+Each pair of rows is one sample of the row's seeds before and after the change, schematic, on the same shared
+8-core machine. The before rows of tt come from `signoff sim signoff/rx.toml offset --corner tt --samples 3`
+on the bench as it was, and those of ss and ff from that bench run by hand on the header and netlist that
+`signoff sim` wrote for the sample. The after rows come from the same command on the changed bench, and
+from `signoff sim signoff/rx.toml offset --corner ss,ff --samples 2 -j 2`, because signoff takes no single
+sample. That run gave 10.17 mV at ss sample 2 and 5.64 mV at ff sample 2, which have no before run.
+CPU s is the bench's own figure and depends on the load, which was heavier during the before runs (load
+average about 10 against about 5). Newton iterations and time points do not depend on it.
+
+| sample | bench | residual_mv | CPU s | time points | Newton iterations | peak MB | simulated ns |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt 1 | before | 7.91 | 520.9 | 12895 | 63876 | 705 | 212 |
+| tt 1 | after | 7.92 | 310.5 | 11373 | 56377 | 705 | 188 |
+| tt 2 | before | 10.40 | 492.5 | 12426 | 61878 | 705 | 204 |
+| tt 2 | after | 9.13 | 278.5 | 10030 | 49966 | 705 | 166 |
+| tt 3 | before | 5.57 | 434.1 | 10911 | 54785 | 705 | 180 |
+| tt 3 | after | 5.88 | 274.4 | 9269 | 46564 | 705 | 154 |
+| ss 1 | before | 8.51 | 459.9 | 11816 | 53858 | 705 | 218 |
+| ss 1 | after | 8.15 | 283.4 | 10452 | 47740 | 705 | 194 |
+| ff 1 | before | 8.59 | 611.6 | 13616 | 72446 | 706 | 216 |
+| ff 1 | after | 8.89 | 335.9 | 11269 | 60378 | 706 | 180 |
+
+Residuals of each slicer at the CTLE output in mV, and the codes in the same order:
+
+| sample | bench | even_edge | odd_edge | even_plus | odd_plus | even_minus | odd_minus | codes |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt 1 | before | 0.00 | -4.61 | -0.66 | -7.91 | -2.97 | -1.65 | -1 0 -1 1 0 0 |
+| tt 1 | after | 0.00 | -4.62 | -0.66 | -7.92 | -2.64 | -1.98 | same |
+| tt 2 | before | -3.90 | -5.20 | -10.40 | -3.25 | -4.55 | -1.62 | 1 0 3 3 1 -1 |
+| tt 2 | after | -3.91 | -5.22 | -9.13 | -3.26 | -3.91 | -3.26 | same |
+| tt 3 | before | -3.93 | -4.58 | -4.26 | -4.26 | -3.93 | -5.57 | -3 -1 0 -1 -2 -2 |
+| tt 3 | after | -3.92 | -4.57 | -4.57 | -3.92 | -3.92 | -5.88 | same |
+| ss 1 | before | -0.74 | -5.92 | -2.22 | -8.51 | -3.70 | -7.77 | -1 0 -1 1 0 -1 |
+| ss 1 | after | -2.22 | -4.44 | -2.96 | -8.15 | -3.70 | -8.15 | same |
+| ff 1 | before | -0.32 | -4.45 | -8.59 | -4.45 | -1.27 | -7.00 | -1 0 -2 1 0 -1 |
+| ff 1 | after | -1.90 | -4.44 | -8.89 | -5.08 | -2.54 | -6.35 | same |
+
+The largest move is 1.64 mV (odd_minus of tt sample 2), and no code moved.
+
+#### Cuts that failed
+
+Each row below changed the bench in one more way. The rows that name `signoff sim` ran there, and the others
+by hand on the deck of the named sample, with the sample's header and netlist from `signoff sim`, on the same
+shared machine, all on the schematic. None was kept.
+
+| cut | run | time points | Newton iterations | CPU s | what moved |
+| --- | --- | --- | --- | --- | --- |
+| search in two groups of three, the +h1 pair beside the odd edge slicer and the -h1 pair beside the even edge slicer, the other edge slicer the watch, with bypass and 4 mV brackets | `signoff sim` tt 1 to 3, ss 1 and 2, ff 1 and 2 | 10330, 9129, 7819, 9220, 8247, 10264, 9331 | 51271, 45564, 39250, 42040, 37653, 54848, 49843 | 335, 314, 258, 306, 249, 404, 342 | even_edge of ff sample 1 from -0.32 to -2.54 mV (2.22 mV), its trip after a stir above 7 mV lower at the driver |
+| three slicers a check pass (leads 450, 700 and 950 ps), with the search in two groups, bypass and 4 mV brackets | `signoff sim` tt 1 to 3 | 8239, 7163, 6208 | 41179, 35873, 31311 | 285, 247, 224 | odd_minus of tt sample 2 from -1.62 to -3.89 mV (2.27 mV), both of its trips 7 mV lower at the driver |
+| abstol=1e-10, with three-slicer passes, the search in two groups and bypass | tt 1 | 10071 | 49644 | 326 | even_plus code -1 to -2, residual -0.66 to -9.85 mV |
+| clock edges from a B source without breakpoints, the same trapezoid, with three-slicer passes, the search in two groups and bypass | tt 1 | 4878 | 38008 | 244 | even_plus from -0.66 to -3.62 mV, its trip after a stir above 14 mV lower at the driver |
+| trtol=14, with three-slicer passes, the search in two groups, bypass and 4 mV brackets | tt 1 | 7169 | 35428 | 223 | even_plus code -1 to -2, residual -0.66 to -9.20 mV |
+| reltol=2e-3, with three-slicer passes, the search in two groups, bypass and 4 mV brackets | tt 1 | 7346 | 35710 | 220 | even_plus code -1 to -2, residual -0.66 to -9.90 mV |
+| next level chosen from the brackets whose last level is read, so that a pass needs no idle cycles, with the search in two groups, bypass and 4 mV brackets | tt 1 and 2 | 10107, 9285 | 50122, 46129 | 332, 310 | no fewer iterations on sample 2 (45564 without), even_plus of sample 2 1.96 mV from before |
+
+The search in two groups of three keeps every rule of the logic for each slicer (six steps from the top bit,
+three decisions a step, a bit kept on a strict majority, -31 as the lowest code, a step repeated when the
+watch toggles) and takes 48 ns instead of 72 ns. With it and bypass together, the even edge slicer of ff
+sample 1 comes to the check after its own search instead of after 48 ns parked 8 codes above its code, and
+its first decision after a stir above turned over. Each of the two alone stayed within the tolerance on that
+sample: the two groups with 4 mV brackets and without bypass moved no residual by more than 0.64 mV (56771
+iterations, by hand), and the bench as it now stands moved even_edge by 1.58 mV (60378 iterations). Bypass,
+which saves more, was kept.
+
+With three slicers a pass, the even and odd +h1 slicers share each level with the even edge slicer, and the
+-h1 slicers with the odd edge slicer, so the check of tt sample 1 took 79 ns instead of 107 ns. The middle
+slicer of each pass then samples 700 ps after the level changes, and odd_minus moves from 950 to 450 ps.
+Both trips of sample 2's odd_minus moved down together by 7 mV at the driver. The trip therefore depends on
+the time since the level changed as well as on the stir, and the mean of the two conditional trips does not
+cancel that. Each of the numeric changes moved the code of sample 1's even_plus, whose trip at its kept code
+lies within a fraction of a step of zero, or its trip after a stir above.
+
+#### Where the time goes now
+
+On tt sample 1 the run now simulates 188 ns: 72 ns for the 18 search steps, 6 ns for the windows and 107 ns
+for the three check passes of 12 to 16 levels. The levels take 88 ns, and the rest are the first stir of
+each pass and idle cycles, in which one condition waits for the last level of the other to be read. ngspice
+still takes about 60 time points a ns at about 5 Newton iterations each. Device evaluation and the
+restart of the step at each corner of the PULSE clocks set the cost, and every further change of either that
+was tried moved a residual beyond 2 mV. The changes take 11 to 19% off the Newton iterations at tt, ss and ff,
+and bypass takes about a fifth off the CPU time of each iteration, so a sample costs about two thirds of its
+CPU time before. The row's samples still miss the 90 CPU s a sample that the sign-off run's budget allows.
+The search in two groups and the three-slicer passes, which together took another 27% off the iterations
+of tt sample 1, each moved a residual beyond the tolerance.
+
+### First study of the cost
+
+A sample took 330 to 505 CPU s in the study below. On tt sample 1 the run simulated 218 ns: 72 ns for the 18
+search steps of four periods, 6 ns for the zero and gain windows and 137 ns for the three check passes of 20
+levels each, at two periods a level. Half of the time points lay within 30 ps after the start or the
 end of a clock edge, because ngspice restarts its step at a tenth of the previous one at each corner of the
 PULSE clocks. The same deck of tt sample 1 took 426 CPU s in one `signoff sim` run and 504 CPU s in another
 with more runs sharing the machine, so the bench now also prints its accepted and rejected time points and
@@ -701,7 +812,7 @@ decision moves one conditional trip by 2 to 4 mV at the driver and the residual 
 can add up. The residual of a sample is therefore reproducible only to about 2 mV. The tighter reltol raised
 the worst residual of sample 2 from 8.81 to 9.41 mV and lowered that of sample 4 from 10.42 to 9.79 mV. No
 change of time step, tolerance, clock shape or level sequence can be shown to leave the residuals within
-0.2 mV, so none was kept and the bench simulates exactly as before.
+0.2 mV, so none was kept in that study.
 
 The other savings were ruled out without runs of their own:
 
@@ -710,14 +821,16 @@ The other savings were ruled out without runs of their own:
   already far shorter than the logic's. In samples 1 and 2, 3 of 72 slicer steps did not give three equal
   decisions (101, 110 and 001). The bench kept the 101 step, which the logic's even-length vote would not keep
   if the slicer alternated for the whole vote. Longer bench votes were not run.
-- Each check bracket needs six levels from 128 mV to 2 mV at the driver, 0.6 to 0.7 mV at the CTLE output.
-  One level fewer would leave 1.2 to 1.4 mV, so the resolution was kept.
+- Each check bracket needed six levels from 128 mV to 2 mV at the driver, 0.6 to 0.7 mV at the CTLE output.
+  One level fewer leaves 1.2 to 1.4 mV. That was later taken, because it moves no residual by more than
+  the 2 mV that a sample repeats to.
 - Every device in the deck carries signal or is a real load of a slicer or of the CTLE. The kit draws each
   instance's mismatch in netlist order, so a deck without some devices would also be a different sample.
 - The run saves only the ten vectors that the bench reads.
 
-A cheaper bench first needs a check whose residual does not depend on the order of the levels, so that a change
-of tolerance can be judged against it.
+A cheaper bench first needed a check whose residual does not depend on the order of the levels, so that a
+change of tolerance could be judged against it. No such check was found, and the cuts above are judged against
+the 2 mV that a sample repeats to.
 
 ### Helpers copied from the lane bench (open)
 
