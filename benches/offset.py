@@ -46,8 +46,9 @@ READ_STOP = 0.93 * NS
 # level sets the previous decision, and each slicer is bisected twice, once after a stir above the
 # level and once after a stir below it. The mean of the two trips is free of the decision memory and
 # of the CTLE's tail after the stir, which shift the two trips by equal amounts in opposite directions.
+# Brackets end at 4 mV at the driver, 1.3 mV at the CTLE output, so a trip is known to 0.7 mV.
 SWEEP_RANGE = 0.064
-SWEEP_RESOLUTION = 0.003
+SWEEP_RESOLUTION = 0.005
 MAX_LEVELS = 30
 # A 40 mV stir put one trip outside a 48 mV sweep at ss through the CTLE's tail. About 5 mV at the CTLE
 # output still sets the previous decision of the buffered slicer.
@@ -57,8 +58,12 @@ CONDITIONS = {"above": 1, "below": -1}
 WINDOW_SETTLE = 2 * NS
 WINDOW_LENGTH = 1 * NS
 GAIN_LEVEL = 0.02
-# the first slicer of a check pair samples 450 ps after the level changes, the second 950 ps after
+# Check passes: two slicers half a period apart, in sampling order, and the mux's forced half. The first
+# slicer of a pass samples 450 ps after the level changes and the second 950 ps after.
 LEVEL_LEAD = 0.45 * NS
+PASSES = [("plus", ["even_plus", "odd_plus"], 1),
+          ("edge", ["even_edge", "odd_edge"], 1),
+          ("minus", ["even_minus", "odd_minus"], 0)]
 
 
 def log(message):
@@ -72,7 +77,9 @@ def circuit_lines(corner):
     vdd = corner.vdd
     common_mode = 2 * vdd / 3
     lines = [f"* offset trim, corner {corner.name}, seed {corner.seed}",
-             f".include {corner.header}", f".include {corner.netlist}", ".option klu reltol=1e-3",
+             f".include {corner.header}", f".include {corner.netlist}",
+             # bypass skips the evaluation of devices whose terminals did not move, a fifth of the CPU time
+             ".option klu reltol=1e-3 bypass=1",
              f".include {ROOT}/circuits/edge_slicer.spice",
              "", "* supply", f"Vdd vdd 0 {vdd}", ""]
 
@@ -239,8 +246,10 @@ def widest(pair, target):
 
 def check_lines(corner, step_start):
     vdd = corner.vdd
-    # the first level changes LEVEL_LEAD before a theta rise
-    align = (FIRST_RISE - LEVEL_LEAD - (step_start + 2 * (WINDOW_SETTLE + WINDOW_LENGTH))) % PERIOD
+    # the first level changes LEVEL_LEAD before a rise of the first pass's first slicer
+    first_phase = PHASE[PASSES[0][1][0]]
+    align = (FIRST_RISE + first_phase * PERIOD - LEVEL_LEAD
+             - (step_start + 2 * (WINDOW_SETTLE + WINDOW_LENGTH))) % PERIOD
     lines = ["", "* restore the parked slicer, unmute, and hold zero input"]
     lines += set_value("even_edge", "value_even_edge", vdd)
     lines += ["alter Vc_mute dc = 0", f"alter Vc_force_value dc = {vdd}",
@@ -254,28 +263,28 @@ def check_lines(corner, step_start):
               "stop when time = $&level_time", "resume"]
 
     # each pass bisects two slicers that sample half a period apart
-    passes = [("plus", ["even_plus", "odd_plus"], 1, 0.0),
-              ("edge", ["even_edge", "odd_edge"], 1, 0.25 * PERIOD),
-              ("minus", ["even_minus", "odd_minus"], 0, 0.75 * PERIOD)]
-    for name, pair, force_value, shift in passes:
-        lines += ["", f"* check the {name} slicers"]
+    phase = first_phase
+    for name, group, force_value in PASSES:
+        lines += ["", f"* check the {name} pass"]
+        shift = (PHASE[group[0]] - phase) % 1.0 * PERIOD
+        phase = PHASE[group[0]]
         if shift:
             lines += [f"let level_time = level_time + {shift:.4e}", "stop when time = $&level_time", "resume"]
         lines += [f"alter Vc_force_value dc = {force_value * vdd}"]
-        for slicer in pair:
+        for slicer in group:
             for condition in CONDITIONS:
                 lines += [f"let low_{slicer}_{condition} = {-SWEEP_RANGE}",
                           f"let high_{slicer}_{condition} = {SWEEP_RANGE}"]
         lines += ["let levels = 0", "let pending = 0", "let condition = 1", "let level = 0"]
 
         # stir for the first level, a period ahead
-        lines += widest(pair, "next_level")
+        lines += widest(group, "next_level")
         lines += [f"let stir = next_level + condition*{STIR}", "alter Vlevel dc = $&stir",
                   f"let level_time = level_time + {PERIOD:.4e}", "stop when time = $&level_time", "resume",
                   "let going = 1", "while going gt 0", "  let step_start = level_time"]
 
         # hold the level of this cycle's condition for a period
-        lines += ["  " + line for line in widest(pair, "level")]
+        lines += ["  " + line for line in widest(group, "level")]
         lines += [f"  let active = width ge {SWEEP_RESOLUTION}", "  alter Vlevel dc = $&level",
                   "  if active gt 0", f"    echo check_level {name} $&level_time $&level $&condition", "  end",
                   f"  let stir_time = level_time + {PERIOD:.4e}", "  stop when time = $&stir_time", "  resume",
@@ -283,8 +292,8 @@ def check_lines(corner, step_start):
 
         # narrow the brackets with the level of the cycle before, read by now
         lines += ["  if pending gt 0"]
-        for index, slicer in enumerate(pair):
-            offset = LEVEL_LEAD + index * PERIOD / 2 - 2 * PERIOD
+        for slicer in group:
+            offset = level_lead(slicer) - 2 * PERIOD
             lines += ["    " + line for line in read_decision(OUTPUT[slicer], offset + READ_START,
                                                               offset + READ_STOP, "one", vdd)]
             for condition, sign in CONDITIONS.items():
@@ -297,17 +306,21 @@ def check_lines(corner, step_start):
         lines += ["  end"]
 
         # stir for the next cycle, which takes the other condition
-        lines += ["  " + line for line in widest(pair, "next_level")]
+        lines += ["  " + line for line in widest(group, "next_level")]
         lines += [f"  let stir = next_level + condition*{STIR}", "  alter Vlevel dc = $&stir",
                   "  let pending = active", "  let previous_level = level", "  let levels = levels + active",
                   f"  let going = ((width ge {SWEEP_RESOLUTION}) or (pending gt 0)) and (levels lt {MAX_LEVELS})",
                   f"  let level_time = level_time + {2 * PERIOD:.4e}", "  stop when time = $&level_time", "  resume",
                   "end"]
-        for slicer in pair:
+        for slicer in group:
             for condition in CONDITIONS:
                 lines += [f"echo check_bracket {slicer} {condition} $&low_{slicer}_{condition} "
                           f"$&high_{slicer}_{condition}"]
     return lines
+
+
+def level_lead(slicer):
+    return offset_trim.pass_lead(PASSES, slicer, LEVEL_LEAD, PERIOD / 2)
 
 
 def deck(corner):
@@ -315,7 +328,7 @@ def deck(corner):
     vectors += [f"v({output})" for output in ("even_data", "odd_data", "even_edge", "odd_edge")]
     step_start = FIRST_RISE + 2 * PERIOD - 0.3 * NS
     longest = (step_start + (18 + MAX_REPEATS) * STEP + 2 * (WINDOW_SETTLE + WINDOW_LENGTH)
-               + 3 * (MAX_LEVELS + 2) * 2 * PERIOD + 4 * PERIOD)
+               + len(PASSES) * (MAX_LEVELS + 2) * 2 * PERIOD + 4 * PERIOD)
     lines = circuit_lines(corner)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save {' '.join(vectors)}", f"let first_stop = {step_start:.6e}", "stop when time = $&first_stop",
@@ -331,9 +344,10 @@ def deck(corner):
 def run(corner, text):
     folder = os.path.join(corner.folder, "offset")
     os.makedirs(folder, exist_ok=True)
-    # the HSPICE-compatible parser expands the kit's parameterised devices in linear time
+    # The HSPICE-compatible parser expands the kit's parameterised devices in linear time. This file hides
+    # signoff's own, so it also stops the reference value that ngspice would print at every time point.
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\n")
+        handle.write("set ngbehavior=hsa\nset norefvalue\n")
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(text)
     log("trim and check run started")
@@ -356,6 +370,7 @@ def run(corner, text):
 
 def measure(corner, folder, output, names):
     codes, levels, windows, repeats = offset_trim.parse_log(output, SLICERS)
+    offset_trim.check_brackets(output, SLICERS, SWEEP_RESOLUTION)
     waves = offset_trim.read_waves(os.path.join(folder, "offset.txt"), names)
     time = waves["time"]
     ctle = waves["ctlep"] - waves["ctlen"]
@@ -372,8 +387,8 @@ def measure(corner, folder, output, names):
         clock = waves[CLOCK[PHASE[slicer]]]
 
         # decision at each check level of this slicer's pass
-        group = slicer.split("_")[1]
-        lead = LEVEL_LEAD + (PERIOD / 2 if slicer.startswith("odd") else 0.0)
+        lead = level_lead(slicer)
+        group = next(name for name, members, _ in PASSES if slicer in members)
         inputs, decisions, conditions = [], [], []
         for pass_name, start, level, condition in levels:
             if pass_name != group:
@@ -394,14 +409,6 @@ def measure(corner, folder, output, names):
             f"residual {residuals[slicer] * 1e3:.2f} mV at the CTLE output, "
             f"{memory * 1e3:.2f} mV between the trips after a stir above and below")
     return codes, residuals, repeats
-
-
-def _rises(time, clock, threshold):
-    above = clock > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = clock[index], clock[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
 def main():
