@@ -344,32 +344,6 @@ def search_range(code):
     return NOMINAL_STEP * code, HALF_SPAN + HALF_SPAN_PER_CODE * abs(code)
 
 
-def clock_corners(lines, stop):
-    """Sorted times up to stop at which the PULSE sources among lines start or end an edge."""
-    corners = []
-    for line in lines:
-        if "PULSE(" not in line:
-            continue
-        fields = line.split("PULSE(", 1)[1].rstrip(")").split()
-        if len(fields) != 7:
-            raise measure.MeasurementError(f"clock source without seven PULSE values: {line!r}")
-        delay, rise, fall, width, period = (float(value) for value in fields[2:])
-        for cycle in range(int(np.ceil((stop - delay) / period)) + 1):
-            begin = delay + cycle * period
-            corners += [begin, begin + rise, begin + rise + width, begin + rise + width + fall]
-    return np.array(sorted(time for time in corners if time <= stop))
-
-
-def on_clock_corners(times, corners, reach=1e-12):
-    """Times with each one that lies within reach of a clock corner moved onto that corner."""
-    corners = np.asarray(corners, dtype=float)
-    moved = []
-    for time in times:
-        nearest = corners[np.argmin(np.abs(corners - time))] if corners.size else time
-        moved.append(float(nearest) if abs(nearest - time) <= reach else time)
-    return moved
-
-
 def code_pins(name, values, times, vdd):
     """PWL sources for one slicer's six code pins, code5 first, holding values[k] from times[k]."""
     lines = []
@@ -414,18 +388,10 @@ def trip_deck(corner, name, searches, plan, common_mode):
     # the shared bias line shift each other's steps
     codes = {slicer: [search.get(slicer, 0) for search in searches] for slicer in SLICERS}
 
-    # The clock sources round their high width to five digits, so their falling corners sit 3 fs off the
-    # quarter-period grid. A level corner that close to a clock corner forced femtosecond steps, and KLU
-    # stopped with a time step too small, so every level corner is moved onto the clock corner beside it.
-    clocks = clock_lines(corner.vdd)
-    corners = clock_corners(clocks, stop)
-    starts = on_clock_corners(starts, corners)
-
-    # KLU, which reuses its pivots, runs these decks to their end, but it took more Newton iterations where a
-    # pair's two slicers share their clock net behind 50 ohm, and trips_zero cost 422 CPU s at ff against 215
-    # on the default solver, so the decks keep the default solver.
-    lines = corner.preamble(f"lane slicer trips {name}", ["circuits/edge_slicer.spice"], klu=False)
-    lines += supply_lines(corner.vdd) + clocks
+    # KLU stalled this deck with a collapsed time step at a clock edge, so it runs the default solver
+    lines = corner.preamble(f"lane slicer trips {name}", ["circuits/edge_slicer.spice"],
+                            klu=False)
+    lines += supply_lines(corner.vdd) + clock_lines(corner.vdd)
     lines += ["Xbias bias_ctle bias_dac vdd 0 bias", f"Vforce_select force_select 0 {corner.vdd}"]
 
     # force the pairs to their +h1 slicers in searches that hold one, to -h1 otherwise
@@ -440,8 +406,7 @@ def trip_deck(corner, name, searches, plan, common_mode):
             stir = 2 * half_span + STIR_BEYOND
             for step in range(SEARCH_STEPS):
                 begin = starts[index] + (SEARCH_GUARD + STEP_CYCLES * step + phase) * PERIOD
-                on, off = on_clock_corners([begin - PERIOD / 4, begin + PERIOD / 2], corners)
-                changes += [(on, stir if step % 2 == 0 else -stir), (off, 0.0)]
+                changes += [(begin - PERIOD / 4, stir if step % 2 == 0 else -stir), (begin + PERIOD / 2, 0.0)]
         centre = plan[group][0][2]
         lines += [f"Vlevel_{group} level_{group} 0 dc {centre:.6g}",
                   f"Rlevel_{group} level_{group} smooth_{group} 1k",

@@ -1126,8 +1126,8 @@ on its own clock phase, because the DAC step depends on the DACs that share the 
 60 levels with a stir between them cost about 7 CPU s a ns, over half an hour a run. Each trip is now found
 by successive approximation in eight steps of three cycles, a stir and two at the level, with the control
 block stopping the transient at each read and moving the level. Corners of the level sources that fell a few
-fs from the clocks' own corners slowed the run, so the sources use the clocks' rounded edge, and each of their
-corners sits on the clock corner beside it (next section).
+fs from the clocks' own corners slowed the run, so the sources use the clocks' rounded edge. The decks run the
+default solver (next section).
 
 A search at code c covers 8c +- (10 + 2|c|) mV. When its decisions all agree, the trip lies beyond one end of
 that range. If that end faces zero, the trip run is repeated with the search's range mirrored about zero
@@ -1149,8 +1149,8 @@ The clock sources write their high width with five digits (416.67 ps), so every 
 after the quarter-period grid on which the stir sources changed. At 12.85 and 12.93 ns the even stir's first
 edge meets the falling ck90 and the rising ck270, and at 13.6 ns its return meets the falling ck0 and the
 rising ck180, which opens the odd select latch. Two corners 3 fs apart force a step of 3 fs, which the default
-solver passed and KLU did not. A copy of the deck with the clock widths written in full ran to its end on KLU.
-The deck now moves each level corner that lies within 1 ps of a clock corner onto it.
+solver passed and KLU did not. A copy of the deck with the clock widths written in full ran to its end on KLU,
+and so did a deck that moved each level corner lying within 1 ps of a clock corner onto it.
 
 KLU then ran every trip deck to its end, at tt, ss and ff, but it was not cheaper. The table gives the CPU
 seconds of each deck (schematic). The KLU figures and the default-solver figures at ss and ff come from the
@@ -1175,12 +1175,15 @@ on the default solver. Without the resistor the full run's trips moved by up to 
 KLU reuses its pivots from one factorisation to the next, and at ff it lost even at code 0, so the trip decks
 keep the default solver.
 
-The decks as they now stand (default solver, corners moved) took 216, 210, 211 and 216 CPU s at tt for
+The decks with the corners moved, on the default solver, took 216, 210, 211 and 216 CPU s at tt for
 trips_zero, trips_weights, trips_full and trips_applied, with the same driver at a load of about 5. Against
 the decks before the move, they left the six trips at code 0, the six applied trips and 21 of the 22 DAC
 shifts the same to 0.001 mV. The shift of the even edge slicer at +4 moved from 31.27 to 31.69 mV, on either
 solver, because one decision at 31.44 mV, about 0.2 mV from its trip, changed. That is 0.12 mV beyond the
-0.3 mV to which the trip runs' tests hold a search on ideal slicers, and about a twentieth of a code step.
+0.3 mV to which the trip runs' tests hold a search on ideal slicers. The move was therefore a failed cut, and
+it gave no saving that the load did not hide (with the move the decks took 247 to 310 CPU s in the CI run of
+2fc0054, and without it 114 to 169 in the CI runs of 10c7e78, on a machine less loaded). It was reverted, and
+the trip decks stand as before on the default solver.
 
 ### Trim DAC with its sign swapped
 
