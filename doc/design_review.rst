@@ -267,7 +267,10 @@ held-out model run added DR41.
        late (select 1005.6 ps). Captured in time, select to out is still 374 to 427 ps extracted.
      - Select latch with its keeper driven from its own inverted output through a clocked inverter, a stronger
        pass gate, and the calibration override at the latch input.
-     - SELECT_LATCH_COVER
+     - Not yet run. KLU's stop in the trip decks came from source corners 3 fs from the clock corners, not
+       from the latch (design notes, Trip decks on KLU), so the latch is redesigned with the slicer pair's
+       redraw. Schematic at ss: resolve 560.84 ps, select 301.36 ps (CI run of 2fc0054); extracted: 856.3 ps,
+       pending as slicer_pair:spec:resolve_ss.
    * - DR27
      - high
      - The trim DAC's five steering nodes a side hang on the integration nodes for the whole evaluation. Without
@@ -353,12 +356,16 @@ held-out model run added DR41.
      - The sign-off run took about 100 minutes on 8 cores and over 3 hours on 2, and the lane and model benches
        copied each other's block runs through a shared store.
      - The store goes, and each deck's time step, solver and length are chosen for the figure it gives.
-     - COST_COVER
+     - CI's printed wall time and CPU seconds, and the README's cost table per deck (CI run of 2fc0054). The
+       store is gone, the model is built once, slicer_path steps at 2 ps at most, and the lane driver and the
+       offset sample were cut (design notes, Sign-off run cost). The interpolator sweep and the trip decks kept
+       their cost, so the run stays above 12000 CPU s and run-cost stands in signoff/pending.
    * - DR40
      - low
      - The benches' own .spiceinit hid signoff's, so ngspice printed a reference value at every time point.
      - ``set norefvalue`` beside ``set ngbehavior=hsa``.
-     - Every .spiceinit that a bench writes. TRIP_COVER
+     - Every .spiceinit that a bench script writes (block runs, offset bench, channel plot). The offset
+       sample's log fell from 117 kB to 52 kB.
    * - DR41
      - critical
      - A cold start at 0 ppm never left the wait for activity at 2 of 10 far-end phases, because the forced +h1

@@ -46,19 +46,20 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 
 | figure | tt | ss | ff | limit | source and run |
 | --- | --- | --- | --- | --- | --- |
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane with the logic's codes (CI run of 421b333) |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane with the logic's codes (CI run of 2fc0054) |
 | bits compared after settling | 140 | 140 | 140 | at least 127 | same |
 | edge errors (equal bits, transition sign, clock placement) | 0 | 0 | 0 | 0 | same |
-| DFE-corrected eye at the CTLE output, applied thresholds (mV) | 239.4 | 240.6 | 236.0 | at least 80 at ss | same |
-| the model's eye at the same codes (mV) | 252.0 | 248.4 | 247.8 | | model, same run |
-| model eye against the transistor eye (%) | 5.3 | 3.2 | 5.0 | at most 20 | same |
-| the same samples against the offset threshold alone (mV) | 182.0 | 189.8 | 210.4 | at tt 20% below the eye | same |
-| CTLE pulse main cursor / h1 (mV) | 155.6 / 38.0 | 166.9 / 46.6 | 156.7 / 29.0 | | schematic, lane pulse run (CI run of 421b333) |
-| h1 search on the model: first codes with errors, and the middle taken (mV) | -93.0 / 171.3, 31.3 | -93.2 / 175.8, 30.6 | -102.7 / 161.1, 13.3 | | model, lane handover (CI run of 421b333) |
-| energy per bit, clock buffers included (pJ) | 9.50 | 7.59 | 11.84 | at most 25 at tt | schematic, lane (CI run of 421b333) |
-| CPU s a bit / peak memory of the lane deck (MB) | 7.12 / 3592 | 6.78 / 3592 | 8.19 / 3592 | | same |
+| DFE-corrected eye at the CTLE output, applied thresholds (mV) | 247.3 | 248.7 | 242.8 | at least 80 at ss | same |
+| the model's eye at the same codes (mV) | 259.0 | 251.9 | 253.7 | | model, same run |
+| model eye against the transistor eye (%) | 4.7 | 1.3 | 4.5 | at most 20 | same |
+| the same samples against the offset threshold alone (mV) | 188.6 | 188.2 | 216.5 | at tt 20% below the eye | same |
+| CTLE pulse main cursor / h1 (mV) | 155.6 / 38.0 | 166.9 / 46.6 | 156.7 / 29.0 | | schematic, lane pulse run (CI run of 2fc0054) |
+| h1 search on the model: first codes with errors, and the middle taken (mV) | -100.6 / 180.3, 31.7 | -100.7 / 185.2, 30.6 | -132.1 / 170.8, 13.3 | | model, lane handover (CI run of 2fc0054) |
+| energy per bit, clock buffers included (pJ) | 9.46 | 7.58 | 11.85 | at most 25 at tt | schematic, lane (CI run of 2fc0054) |
+| CPU s a bit / peak memory of the lane deck (MB) | 8.15 / 3591 | 7.29 / 3592 | 9.03 / 3591 | | same, on a machine loaded by the whole sign-off run |
+| time points / Newton iterations of the lane deck | 7256 / 33925 | 7029 / 31740 | 7650 / 39121 | | same |
 | lane with first-cut codes: errors, eye / eye without DFE (mV), energy (pJ) | 0, 263.4 / 187.9, 9.49 | 0, 277.4 / 189.8, 7.68 | 0, 263.8 / 219.3, 11.79 | | schematic, `signoff sim` lane before the handover of the logic's codes |
-| worst residual offset of six slicers after trim (mV), all 30 samples | | 10.51 (ss sample 2) | | at most 12 | schematic, offset bench (CI run of 421b333) |
+| worst residual offset of six slicers after trim (mV), all 30 samples | 10.53 (sample 10) | 11.18 (sample 1) | 10.21 (sample 10) | at most 12 | schematic, offset bench (CI run of 2fc0054) |
 | slicer decision memory band (mV) | 1.21 | 1.64 | 0.82 | plan at most 2 | schematic, `signoff sim` slicer_memory on 8a61125 |
 | 20 mV resolved into the selected output (ps) | | 560.8 | 311.3 | at most 750 at ss | schematic, `signoff sim` slicer_path on 8a61125 |
 | mux-to-mux select delay (ps) | | 301.4 | 174.5 | at most 350 at ss | same |
@@ -99,19 +100,17 @@ figures give the bits simulated.
 | errors in 1e6 bits at 1000 ppm, narrow gear | 0 | 0 | same, an estimate with 2 ps rms jitter and 1 mV rms slicer noise |
 
 The figures above come from the model's hand-written typical parameter set (tests/cases/model_typical.txt).
-The model rows of the specification run in the model bench on each corner's block runs (CI run of 421b333).
+The model rows of the specification run in the model bench on each corner's block runs (CI run of 2fc0054).
 
 | model bench | tt | ss | ff | limit |
 | --- | --- | --- | --- | --- |
-| cold training at +-1000 ppm, worse sign (us) | 52.42 | 53.42 | 55.56 | at most 100 |
-| wake, worst of eight phases and both far-end returns (us) | 0.037 | 0.127 | 0.047 | at most 2 (stretch 0.5) |
+| cold training at +-1000 ppm, worse sign (us) | 54.43 | 53.35 | 57.67 | at most 100 |
+| wake, worst of eight phases and both far-end returns (us) | 0.077 | 0.077 | 0.057 | at most 2 (stretch 0.5) |
 | errors in 1e6 bits at 1000 ppm, an estimate with 2 ps rms jitter | 0 | 0 | 0 | 0 |
 | slicer noise from the block runs (mV rms) | 0.521 | 0.566 | 0.514 | |
 
-The table above predates the registered 2:1 pair and the other logic changes in the design notes' Logic and model
-section. On the tt parameter file of the baseline sign-off run (block runs, schematic), `scripts/model_run.py`
-gave train_us 54.43 and wake_us 0.077 with the present logic, against 52.42 and 0.037 with the landed logic
-(model).
+The table comes from the present logic, with the 2:1 pair registered on the logic clock. With the landed logic
+before it, the CI run of 421b333 gave 52.42, 53.42 and 55.56 us of training and 0.037, 0.127 and 0.047 us of wake.
 
 ### Drawn slicer pair
 
@@ -158,7 +157,9 @@ make check           # the tests, the whole sign-off run, and the list of open i
 `make lane` installs the Python packages it needs, measures the blocks at the corner, computes the codes, runs
 the whole transistor lane with one PRBS7 period after settling, and prints the errors, the bits compared, the
 edge errors, the eye at the CTLE output against the applied thresholds, the energy per bit, the codes and the
-lane deck's CPU time and memory. `make figures` redraws the channel loss plot and the eye plot from the last
+lane deck's CPU time and memory. `make model-build` builds the model bench's Verilator binary once into
+build/model/, under a key made from its sources and compile command, and the lane and model benches use it when
+their own sources give the same key, or build their own otherwise. `make figures` redraws the channel loss plot and the eye plot from the last
 typical-corner lane run. `make slicer-gds` draws the slicer pair into build/layout/slicer_pair.gds, and `make layout-plot` redraws
 doc/figures/slicer_pair_layout.png from it with KLayout. `make slicer-layout` draws the pair, runs DRC, LVS and
 extraction, runs the transistor lane at tt with the extracted pair (`-D pair_layout=build/layout/slicer_pair.gds`)
@@ -168,36 +169,40 @@ working day, and its results are in the design notes under Crossed corners.
 
 ### Run cost
 
-The sign-off run is the longest part of CI. These are the costs of each bench a corner or sample, measured on
-this 8-core machine while other runs shared it.
+The sign-off run is the longest part of CI. The figures below are CPU seconds of each deck from its own
+rusage line in the CI run of 2fc0054 (clean clone, empty HOME, CI=true, 8 cores). That run kept the machine
+at a load of 8 to 13, where a deck takes 1.5 to 2 times the CPU seconds that it takes alone, so a quieter
+machine gives lower figures.
 
-| bench | runs in a sign-off | CPU a run | peak memory |
+| bench | runs in a sign-off | CPU s a run (decks) | peak memory |
 | --- | --- | --- | --- |
-| lane (block runs and the whole transistor lane) | 3 | 45 to 50 min (lane deck 16 min, interpolator tables 11 min) | 3.6 GB |
-| model (block runs, Verilator build, train, wake, ber) | 3, and 3 for the model circuit fault | about 25 min (1520 CPU s at tt, interpolator tables 11 min), and 2480 CPU s at tt for the fault | 2.3 GB |
-| offset | 30 samples | 5.5 to 8.5 min | 0.7 GB |
-| pi | 3 | 10 to 12 min | 2.3 GB |
-| pi_glitch | none, as no row binds it (`signoff sim` at each corner) | 25 to 30 min | 1.2 GB |
-| slicer_path | 2, and 1 for the circuit fault | 6 min | 0.7 GB |
-| logic (Verilator build about 3 min, twenty-one cases 182 s, 100 s of them the thirty cold starts at ten far-end phases) | 1, and 1 for the logic fault | 6 min (353 CPU s) | 0.9 GB |
-| reset, channel | 1 each | under 1 min | |
-| slicer pair configuration (DRC, LVS, extraction, slicer_path at ss on the extraction, layout fault) | 1 | about 9 min (spec 510 to 586 s) | 0.7 GB |
+| lane | 3 | 3000 to 3700: lane deck 1381 to 1709, interpolator tables 720 to 978, four trip decks 247 to 310 each, pulse, aperture, integration and noise 75 | 3.6 GB |
+| model | 3, and 3 for the model circuit fault | about 1500: interpolator tables 626 to 803, three trip decks 191 to 243 each, pulse, aperture, integration and noise 70, train, wake and ber on the prebuilt Verilator binary | 2.3 GB |
+| offset | 30 samples | 282 to 419 | 0.7 GB |
+| pi | 3 | about 700 (one interpolator sweep) | 2.3 GB |
+| slicer_path | 2, and 1 for the circuit fault | 230 to 250 (2 ps maximum step) | 0.7 GB |
+| logic (Verilator build and twenty-one cases) | 1, and 1 for the logic fault | 320 | 0.9 GB |
+| reset, channel | 1 each | under 60 | |
+| slicer pair configuration (DRC, LVS, extraction, slicer_path at ss on the extraction, layout fault), beside the lane configuration | 1 | spec 590 s wall | 0.7 GB |
+| model build (`make model-build`, once before the sign-off run) | 1 | about 90 | 0.4 GB |
 
-The whole CI run of 421b333 took 5974 s on 8 cores (spec group 3796 s, faults 2120 s), against the 30 minutes
-that CI aims at. The CI run of 19d303a, with the pair's configuration ahead of rx, took 5909 s before it was
-stopped in the faults group; its rx spec group took 4214 s while another layout run shared the machine. Most of the faults group is the model circuit fault, which reruns the model bench at three
-corners on a patched copy.
+The CI run of 2fc0054 took 5803 s of wall time and 34841 CPU s, the user and system time of all its children as
+.ci/run prints it. The lane configuration's spec group took 3870 s and its faults 1806 s, most of it the model
+circuit fault, which reruns the model bench at three corners on a patched copy. The slicer pair's
+configuration ran beside it. The CI runs of 10c7e78, where the lane and model benches still copied each
+other's block runs, cost about 22000 CPU s from the benches' own rusage lines.
+
+The lane and model benches each make their own block runs, because benches share no results, so the
+interpolator sweep runs twelve times a sign-off and the trip decks 39 times. Neither found a cut that kept its
+figures (design notes, Cost of the code sweep and Trip decks on KLU), and the offset sample costs about three
+times the 90 CPU s it was aimed at (design notes, Cost of a sample). The whole run therefore stays above the
+12000 CPU s that CI aims at, and run-cost stands in signoff/pending.
 
 A sign-off run can hold three lane decks (3.6 GB each) beside the pi and interpolator table runs (2.2 to 2.3 GB
-each). Sampled every 30 s, the CI run of 421b333 used at most 17.4 GB of the machine's 23 GB. In the CI run of
+each). Sampled every 30 s, the CI run of 2fc0054 used at most 23.5 GB of the machine's 24.1 GB, while three lane decks ran beside the
+three model benches' block runs and the pi sweeps. In the CI run of
 ef09119, with other simulations sharing the machine, the kernel killed the ff lane deck for memory. Run nothing
 else beside a sign-off run.
-The offset samples and the lane's interpolator tables cost the most.
-
-The lane and model benches make the same block runs at a corner (pulse, interpolator tables, aperture, trips,
-integration and noise). The first bench to reach one of these decks runs it, and the other waits for it and
-copies its folder, so each deck runs once a corner. In `signoff sim signoff/rx.toml model lane --corner tt -j 2`
-each bench ran about half of them, and both printed the figures of the CI run of ef09119 at tt.
 
 ## Logic
 

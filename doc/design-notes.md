@@ -1377,6 +1377,30 @@ precharge low) gives the same pad capacitance and return loss as before at all t
 ff (68.8 ohm at tt on the landed termination, with precharge on). The lane deck, the model's pulse run and the
 offset bench hold precharge low, as the lane is during calibration and operation.
 
+## Sign-off run cost
+
+### Before and after the cuts
+
+Each cut was judged by running its bench before and after at one corner on the same logic, and kept only where
+every printed figure stayed within the bench's own tolerance. The slicer path rows bind at ss and ff, so that
+bench was compared there. Every figure below is from the schematic, and CPU seconds were taken on a machine
+shared with other runs, where they vary by about a tenth between runs of one deck and rise with the load.
+
+| bench | change | figures before | figures after | CPU s before / after | runs |
+| --- | --- | --- | --- | --- | --- |
+| lane deck, tt | driver as B sources of the same points, without breakpoints | 0 errors in 140 bits, 0 edge errors, eye 239.4 mV, model eye 252.0 mV, 9.50 pJ/bit | 0 in 140, 0, 238.6 mV, 252.0 mV, 9.51 pJ/bit | 1741 / 1556 (37139 / 33979 Newton iterations) | baseline deck of 10c7e78 run again; `signoff sim` lane at 7a71949 (Time points of the lane deck) |
+| lane and model block runs, tt | each bench makes its own block runs | model bench figures | the same, every figure | model: 0 (copied) / 1630 | `signoff sim` model at 10c7e78 and fa4d677 (Block runs copied between benches) |
+| model build | built once by `make model-build` | | | six builds of 42 to 111 / one of about 90 | CI runs of 10c7e78; `make model-build` |
+| offset, tt samples 1 to 3 | bypass=1, check brackets ending at 4 mV | 7.91, 10.40, 5.57 mV, the same codes | 7.92, 9.13, 5.88 mV | 521, 493, 434 / 311, 279, 274 | `signoff sim` offset `--samples 3` before and after (Cost of a sample) |
+| slicer_path, ss | 2 ps maximum step | 560.83 / 301.35 / 224.23 ps | 560.84 / 301.36 / 224.22 ps | 437 / 229 | `signoff sim` slicer_path at ss (Slicer path time step) |
+| slicer_path, ff | 2 ps maximum step | 311.34 / 174.53 / 120.81 ps | 311.38 / 174.54 / 120.81 ps | 448 / 248 | `signoff sim` slicer_path at ff |
+| trip decks, tt | level corners moved onto the clock corners | six trips at code 0, 22 DAC shifts | one shift 0.42 mV off, beyond the tests' 0.3 mV | 264 to 281 / 210 to 216 | scratch driver of trims() (Trip decks on KLU); failed cut, reverted |
+| pi, tt | none kept of three attempts | INL 3.135 / 3.092 degrees, smallest steps 4.388 / 4.339 degrees | the same | 756 / 756 | `signoff sim` pi (Cost of the code sweep) |
+
+The logic bench grew from 250 to 353 CPU s with the cases of the logic repairs above, which is not a cut. The
+lane and model figures of the CI run of 2fc0054 also carry the logic repairs, whose codes differ from the
+landed logic's, so they are not compared here. That run met every row that was met before.
+
 ## Crossed corners
 
 The locked corners pair slow transistors with low supply, heat and high passives, and fast transistors with high
