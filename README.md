@@ -179,10 +179,10 @@ machine gives lower figures.
 | lane | 3 | 3000 to 3700: lane deck 1381 to 1709, interpolator tables 720 to 978, four trip decks 247 to 310 each, pulse, aperture, integration and noise 75 | 3.6 GB |
 | model | 3, and 3 for the model circuit fault | about 1500: interpolator tables 626 to 803, three trip decks 191 to 243 each, pulse, aperture, integration and noise 70, train, wake and ber on the prebuilt Verilator binary | 2.3 GB |
 | offset | 30 samples | 282 to 419 | 0.7 GB |
-| pi | 3 | about 700 (one interpolator sweep) | 2.3 GB |
-| slicer_path | 2, and 1 for the circuit fault | 230 to 250 (2 ps maximum step) | 0.7 GB |
-| logic (Verilator build and twenty-one cases) | 1, and 1 for the logic fault | 320 | 0.9 GB |
-| reset, channel | 1 each | under 60 | |
+| pi | 3 | 681 to 997 (one interpolator sweep, `signoff sim` at tt, ss and ff on a loaded machine, as the deck prints no rusage line) | 2.3 GB |
+| slicer_path | 2, and 1 for the circuit fault | 229 at ss and 248 at ff (2 ps maximum step, `signoff sim` on a loaded machine) | 0.7 GB |
+| logic (Verilator build and twenty-one cases) | 1, and 1 for the logic fault | 320 (the bench's own line for its children) | 0.9 GB |
+| reset, channel | 1 each | under a minute of wall time | |
 | slicer pair configuration (DRC, LVS, extraction, slicer_path at ss on the extraction, layout fault), beside the lane configuration | 1 | spec 590 s wall | 0.7 GB |
 | model build (`make model-build`, once before the sign-off run) | 1 | about 90 | 0.4 GB |
 
