@@ -1401,6 +1401,16 @@ The logic bench grew from 250 to 353 CPU s with the cases of the logic repairs a
 lane and model figures of the CI run of 2fc0054 also carry the logic repairs, whose codes differ from the
 landed logic's, so they are not compared here. That run met every row that was met before.
 
+### Memory and time-outs of the loaded run
+
+The pi bench's sweep at tt did not finish within the bench's 20 minutes in the baseline `signoff sim` run of
+10c7e78, which shared the machine with five other simulation jobs, and the ff sweep took 24 minutes in another
+loaded run. The sweep then took 12 to 17 CPU minutes, so the time-out was a hang guard set too close to a loaded
+machine's wall time, and the bench now has 45 minutes. In the CI run of 2fc0054, sampled every 30 s, the
+machine used up to 23.5 of its 24.1 GB while three lane decks (3.6 GB each) ran beside the three model benches'
+interpolator and trip runs and the pi sweeps, because each bench now makes its own block runs. No run was
+killed, but the margin is about 0.6 GB, and nothing in the benches yet keeps the large decks apart.
+
 ## Crossed corners
 
 The locked corners pair slow transistors with low supply, heat and high passives, and fast transistors with high
