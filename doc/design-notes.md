@@ -1395,6 +1395,8 @@ shared with other runs, where they vary by about a tenth between runs of one dec
 | slicer_path, ss | 2 ps maximum step | 560.83 / 301.35 / 224.23 ps | 560.84 / 301.36 / 224.22 ps | 437 / 229 | `signoff sim` slicer_path at ss (Slicer path time step) |
 | slicer_path, ff | 2 ps maximum step | 311.34 / 174.53 / 120.81 ps | 311.38 / 174.54 / 120.81 ps | 448 / 248 | `signoff sim` slicer_path at ff |
 | trip decks, tt | level corners moved onto the clock corners | six trips at code 0, 22 DAC shifts | one shift 0.42 mV off, beyond the tests' 0.3 mV | 264 to 281 / 210 to 216 | scratch driver of trims() (Trip decks on KLU); failed cut, reverted |
+| trip decks, tt and ff | bypass=1 | six trips at code 0, 22 DAC shifts | shifts up to 15.41 mV off at tt, 13.59 mV at ff | 199 to 235 / 175 to 200 | decks run by hand (Trip decks, third attempt); failed cut, not kept |
+| trip decks, tt and ff | 4 guard cycles instead of 8 | six trips at code 0, 22 DAC shifts, six applied trips | shifts up to 1.81 mV off at tt, 3.28 mV at ff | 190 to 235 / 166 to 198 | decks run by hand (Trip decks, third attempt); failed cut, not kept |
 | pi, tt | none kept of three attempts | INL 3.135 / 3.092 degrees, smallest steps 4.388 / 4.339 degrees | the same | 756 / 756 | `signoff sim` pi (Cost of the code sweep) |
 
 The logic bench grew from 250 to 353 CPU s with the cases of the logic repairs above, which is not a cut. The
@@ -1410,6 +1412,53 @@ machine's wall time, and the bench now has 45 minutes. In the CI run of 2fc0054,
 machine used up to 23.5 of its 24.1 GB while three lane decks (3.6 GB each) ran beside the three model benches'
 interpolator and trip runs and the pi sweeps, because each bench now makes its own block runs. No run was
 killed, but the margin is about 0.6 GB, and nothing in the benches yet keeps the large decks apart.
+
+### Trip decks, third attempt
+
+Two changes were tried on the trip decks of the model bench at 6281082 (schematic): `bypass=1` on the decks'
+option line, as the offset bench runs, and a guard of 4 cycles instead of 8 before each search. The decks
+came from `signoff sim signoff/rx.toml model --corner tt --out build/signoff/trips2_tt` and the same at ff
+(`--out build/signoff/trips2_ff`), stopped once the trip decks were written, at the pulse run's common mode
+of 1.5729 V at tt and 1.6404 V at ff. trips_applied was written by trip_deck() with the codes +5, +6, -5, -4,
++1 and -1 for even_plus, odd_plus, even_minus, odd_minus, even_edge and odd_edge. Each deck, unchanged and
+changed, ran in its own folder with `ngspice -b deck.sp` and `rusage all` added, at most three at once, at a
+load of 3 to 7.5 on 8 cores; the guard decks were written by trip_deck() with SEARCH_GUARD set to 4. A cut
+had to leave every decision the same, or else every trip at code 0, DAC shift and applied trip within 0.3 mV.
+Trips are computed from each deck's decisions by slicer_model.search_trip, as trip_run() does.
+
+| change | deck | corner | Newton iterations | time points | CPU s | decisions of 64, largest trip move |
+| --- | --- | --- | --- | --- | --- | --- |
+| bypass=1 | trips_zero | tt | 25169 / 25606 | 6357 / 6351 | 228 / 176 | 7 differ; even_edge at 0 by 0.55 mV, at +1 by 0.66 mV |
+| bypass=1 | trips_weights | tt | 25470 / 26072 | 6344 / 6364 | 199 / 175 | 23 differ; even_edge +16 by 8.53 mV |
+| bypass=1 | trips_full | tt | 25508 / 26020 | 6313 / 6319 | 228 / 176 | 33 differ; even_edge +24 by 15.86 mV |
+| bypass=1 | trips_zero | ff | 26574 / 26883 | 6427 / 6412 | 224 / 180 | 2 differ; even_edge +1 by 0.38 mV |
+| bypass=1 | trips_weights | ff | 27000 / 27545 | 6343 / 6358 | 235 / 200 | 25 differ; even_edge +16 by 9.19 mV |
+| bypass=1 | trips_full | ff | 28060 / 28441 | 6596 / 6597 | 222 / 189 | 27 differ; even_edge +24 by 13.59 mV |
+| guard 4 | trips_zero | tt | 25169 / 22643 | 6357 / 5784 | 228 / 178 | identical |
+| guard 4 | trips_weights | tt | 25470 / 22959 | 6344 / 5762 | 199 / 186 | 3 differ; even_edge +4 by 0.42 mV |
+| guard 4 | trips_full | tt | 25508 / 23012 | 6313 / 5747 | 228 / 187 | 6 differ; even_edge +24 by 1.81 mV |
+| guard 4 | trips_applied | tt | 25347 / 22891 | 6326 / 5752 | 198 / 166 | 12 differ; even_minus -5 by 1.41 mV |
+| guard 4 | trips_zero | ff | 26574 / 23903 | 6427 / 5828 | 224 / 191 | identical |
+| guard 4 | trips_weights | ff | 27000 / 24452 | 6343 / 5802 | 235 / 198 | 17 differ; even_edge +16 by 3.28 mV |
+| guard 4 | trips_full | ff | 28060 / 25200 | 6596 / 5961 | 222 / 180 | 3 differ; even_edge +31 by 2.25 mV |
+| guard 4 | trips_applied | ff | 26829 / 24220 | 6372 / 5787 | 190 / 173 | 6 differ; odd_minus -4 by 0.84 mV |
+
+Bypass cut the CPU time by 12 to 23 % through the device loading (143 to 106 s in trips_zero at tt) while the
+Newton iterations grew by 1 to 2.4 %, but it moved the DAC shifts by up to 15.41 mV at tt and 13.59 mV at ff,
+most of the large codes' shifts away from zero, and the even edge slicer's trip at code 0 by 0.55 mV at tt.
+The shorter guard cut the iterations and time points by 10 % and left trips_zero's decisions the same at both
+corners, but it moved the DAC shifts by up to 1.81 mV at tt and 3.28 mV at ff and the applied trips by up to
+1.41 mV. At ff the first decision of the even edge slicer's search at +16 turned from 0 to 1, both read at a
+rail, so after a code change the DAC needs more than 4 cycles to settle. Both changes failed, and the decks
+stand as before.
+
+Decisions near a trip are read while the slicer output still moves: seven of the even edge slicer's 16 reads
+in trips_zero at tt (codes 0 and +1) lay 0.1 V or more from a rail (1.10 V unchanged and 0.80 V with bypass at
+the same step), so a change of the numerics alone can flip a decision near a trip. A guard of 12 cycles
+(trips_weights only) also moved trips: at tt by 0.11 mV at most, at ff the odd edge slicer's trip at -16 by
+1.64 mV, to the value that the guard of 4 gave, from a decision read at a rail. At ff at least one trip at a
+large code therefore depends on the guard by more than the 0.3 mV to which a search is held, even between 8
+and 12 cycles; this was not studied further (open).
 
 ## Crossed corners
 
