@@ -30,6 +30,8 @@ TRIM_PINS = {"even_plus": "epcode", "even_minus": "emcode", "odd_plus": "opcode"
              "even_edge": "eecode", "odd_edge": "oecode"}
 EDGE_CLEAR = 0.04
 PARAMS_FILE = "model_params.txt"
+# peak memory of the whole-lane deck (3591 MB at tt, ss and ff, schematic, CI run of 2fc0054)
+LANE_MB = 3700
 
 
 # whole lane
@@ -48,7 +50,7 @@ def lane_run(corner, codes, sent, launch, stop):
                "i(Vdd)"] + [f"v(data{bit})" for bit in range(10)] + [f"v(edge{bit})" for bit in range(10)]
     vectors += ["v(xlane.etheta)", "v(xlane.ethetab)"]
     lines += control(f"tran 5p {stop:.4e} 0 20p", vectors, "lane.txt")
-    folder, cpu, peak_mb = run_deck(corner, "lane", lines)
+    folder, cpu, peak_mb = run_deck(corner, "lane", lines, LANE_MB)
     counts = model_blocks.transient_counts(os.path.join(folder, "ngspice.log"))
     return read_vectors(os.path.join(folder, "lane.txt"), len(vectors)), folder, cpu, peak_mb, counts
 

@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from scripts import corner, lane_codes, measure, model_params, model_run, pi_table, pwl, slicer_model  # noqa: E402
+from scripts import corner, lane_codes, measure, memory, model_params, model_run, pi_table, pwl, slicer_model  # noqa: E402
 
 UI = 500e-12
 PERIOD = 1e-9
@@ -60,6 +60,8 @@ NOISE_INPUT = 0.005
 
 # at most two ngspice runs at once, a whole lane deck holds several GB
 SIMULATORS = threading.BoundedSemaphore(2)
+# peak memory of the interpolator sweep (2238 MB at tt, ss and ff, schematic)
+INTERPOLATOR_MB = 2300
 
 
 def log(message):
@@ -82,12 +84,15 @@ class Corner(corner.Corner):
 
 # deck running
 
-def run_deck(corner, name, lines):
-    """Run one deck in its own folder; returns the folder and the child's CPU seconds and peak MB."""
+def run_deck(corner, name, lines, expected_mb=0):
+    """Run one deck in its own folder; returns the folder and the child's CPU seconds and peak MB.
+
+    expected_mb is the deck's peak memory, which holds its start back while the machine lacks it.
+    """
     folder = os.path.join(corner.folder, name)
     os.makedirs(folder, exist_ok=True)
     text = "\n".join(lines + [".end", ""])
-    folder, cpu, peak_mb = simulate(folder, name, text)
+    folder, cpu, peak_mb = simulate(folder, name, text, expected_mb)
     if "rusage all" in lines:
         counts = transient_counts(os.path.join(folder, "ngspice.log"))
         log(f"{name} run took {counts['points']} time points ({counts['rejected']} rejected) and "
@@ -96,8 +101,8 @@ def run_deck(corner, name, lines):
     return folder, cpu, peak_mb
 
 
-def simulate(folder, name, text):
-    """Run deck text in a folder."""
+def simulate(folder, name, text, expected_mb=0):
+    """Run deck text in a folder, once the machine has the expected_mb that it needs."""
     # Expand the kit's parameterised devices in linear time with the HSPICE-compatible parser. This .spiceinit
     # hides signoff's, so it also turns off the reference value printed at every time point.
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -106,11 +111,13 @@ def simulate(folder, name, text):
     with open(path, "w") as handle:
         handle.write(text)
     with SIMULATORS:
-        log(f"{name} run started")
         log_path = os.path.join(folder, "ngspice.log")
         with open(log_path, "w") as output:
-            child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
-                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            with memory.Admission(expected_mb, lambda message: log(f"{name}: {message}")) as admission:
+                log(f"{name} run started")
+                child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
+                                         stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                admission.grown(child.pid)
             # wait on this child alone, so its rusage is its own
             _, status, usage = os.wait4(child.pid, 0)
             child.returncode = os.waitstatus_to_exitcode(status)
@@ -268,7 +275,8 @@ def interpolator_run(corner):
     """
     with open(os.path.join(ROOT, "benches", "pi.sp")) as handle:
         body = [line for line in handle.read().splitlines()[1:] if line.strip().lower() != ".end"]
-    folder, _, _ = run_deck(corner, "interpolator", corner.preamble("lane interpolator tables") + body)
+    folder, _, _ = run_deck(corner, "interpolator", corner.preamble("lane interpolator tables") + body,
+                            INTERPOLATOR_MB)
     waves = pi_table.read_waves(os.path.join(folder, pi_table.WAVES),
                                 ["reference", "data_out", "edge_out", "data_code", "edge_code", "supply"])
     tables = {}
