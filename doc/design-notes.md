@@ -1411,7 +1411,16 @@ loaded run. The sweep then took 12 to 17 CPU minutes, so the time-out was a hang
 machine's wall time, and the bench now has 45 minutes. In the CI run of 2fc0054, sampled every 30 s, the
 machine used up to 23.5 of its 24.1 GB while three lane decks (3.6 GB each) ran beside the three model benches'
 interpolator and trip runs and the pi sweeps, because each bench now makes its own block runs. No run was
-killed, but the margin is about 0.6 GB, and nothing in the benches yet keeps the large decks apart.
+killed, but the margin is about 0.6 GB.
+
+The lane and model benches now hold a lane deck (3.7 GB expected) or an interpolator sweep (2.3 GB expected)
+back until /proc/meminfo shows that much free beside a reserve of 2 GB (scripts/memory.py). Starts take turns
+at a lock file in the machine's temporary folder, which every bench process and every fault copy of the
+project reads, and each run keeps the lock until its ngspice holds 80% of its expected memory, has ended, or
+has had 180 s, so the next start reads what is really left. The decks, their time points and their figures
+are the same; only a start can move later. Decks under 1.5 GB (trip decks, pulse, aperture, noise) and the
+decks that signoff runs itself (pi, pi_glitch, slicer_path, offset) start at once, and the last are seen only
+through the memory they take. A bench logs each wait and its length.
 
 ### Trip decks, third attempt
 
