@@ -1418,9 +1418,9 @@ back until /proc/meminfo shows that much free beside a reserve of 2 GB (scripts/
 at a lock file in the machine's temporary folder, which every bench process and every fault copy of the
 project reads, and each run keeps the lock until its ngspice holds 80% of its expected memory, has ended, or
 has had 180 s, so the next start reads what is really left. The decks, their time points and their figures
-are the same; only a start can move later. Decks under 1.5 GB (trip decks, pulse, aperture, noise) and the
-decks that signoff runs itself (pi, pi_glitch, slicer_path, offset) start at once, and the last are seen only
-through the memory they take. A bench logs each wait and its length.
+are the same; only a start can move later. Decks under 1.5 GB (trip decks, pulse, aperture, noise), the offset
+bench's decks (0.7 GB) and the decks that signoff runs itself (pi, pi_glitch, slicer_path) start at once, and
+the others see them only through the memory they take. A bench logs each wait and its length.
 
 ### Trip decks, third attempt
 
