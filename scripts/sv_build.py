@@ -15,6 +15,13 @@ class BuildError(RuntimeError):
     """A compile or a simulation that did not finish cleanly."""
 
 
+# Verilator's makefile compiles the generated code at -Os. At -O1, with -O2 for its small runtime library, the
+# logic bench took 191 and 227 CPU s against 233 and 284 at -Os, and the model bench's build and scenarios 71 and
+# 78 against 84 and 86, with the same output (Verilator optimisation, in the design notes). -O2 throughout
+# compiled for longer than it saved.
+COMPILER_OPTIMISATION = ["-MAKEFLAGS", "OPT_FAST=-O1", "-MAKEFLAGS", "OPT_GLOBAL=-O2"]
+
+
 # commands
 
 def build_command(top, sources, build_dir, simulator="verilator", defines=None, includes=None, jobs=1,
@@ -27,7 +34,7 @@ def build_command(top, sources, build_dir, simulator="verilator", defines=None, 
         binary = os.path.join(build_dir, top)
         command = ["verilator", "--binary", "-j", str(jobs), "--top-module", top, "--Mdir", build_dir, "-o", top,
                    "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL",
-                   "-Wno-UNUSEDPARAM"]
+                   "-Wno-UNUSEDPARAM"] + COMPILER_OPTIMISATION
         if timing:
             command.append("--timing")
         command += [f"-D{name}={value}" for name, value in defines.items()]

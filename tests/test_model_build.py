@@ -39,6 +39,13 @@ def test_order_command_and_version_change_the_key(tmp_path):
     assert sv_build.build_key("top", paths, version="Verilator 5.030") != first
 
 
+def test_the_compiler_optimisation_changes_the_key(tmp_path, monkeypatch):
+    paths = sources(tmp_path)
+    first = key(paths)
+    monkeypatch.setattr(sv_build, "COMPILER_OPTIMISATION", [])
+    assert key(paths) != first
+
+
 def test_missing_source_fails(tmp_path):
     with pytest.raises(sv_build.BuildError, match="missing source"):
         key([str(tmp_path / "none.sv")])

@@ -1411,6 +1411,58 @@ machine used up to 23.5 of its 24.1 GB while three lane decks (3.6 GB each) ran 
 interpolator and trip runs and the pi sweeps, because each bench now makes its own block runs. No run was
 killed, but the margin is about 0.6 GB, and nothing in the benches yet keeps the large decks apart.
 
+### Verilator optimisation
+
+The logic bench and the model bench's binary are compiled by Verilator's makefile, which builds the generated
+code and Verilator's runtime library at -Os by default. scripts/sv_build.py now asks for -O1 for the generated
+code and -O2 for the runtime library. Both keep IEEE arithmetic (no -ffast-math, no -march), and no run uses
+threads. The compile command is part of the build key and of the build stamp, so a binary made at -Os is
+rebuilt.
+
+The build is most of the logic bench's cost. One generated function, the bench's initial block with every task
+inlined (17.8 MB of C++), took 104 CPU s to compile at -Os alone (`-ftime-report`). Each variant was built from
+the sources of 6281082 by a scratch driver that only added its flags to the Verilator command. Each pair below
+ran at once, so both runs saw the same load. The load changed between pairs: the logic bench's cases took
+60 s in one run and 78 s in another from byte-identical C++. So compare within a pair, not across pairs. Logic CPU s
+are the bench's children (build and 21 cases); model CPU s are the build and the train (+1000 and -1000 ppm),
+wake, wake_return, ber (10^6 bits) and handover runs on tests/cases/model_typical.txt.
+
+| pair | fast code / runtime library | logic build | logic cases | logic total | model build | model scenarios |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | -Os / -Os (before) | 136.7 | 96.7 | 233.4 | | |
+| 1 | -O1 / -O2 (kept) | 108.9 | 82.2 | 191.1 | | |
+| 2 | -Os / -Os (before) | 162.4 | 121.7 | 284.1 | | |
+| 2 | -O1 / -O2 (kept) | 130.9 | 95.7 | 226.6 | | |
+| 3 | -O1 / -O1 | 122.4 | 84.2 | 206.6 | | |
+| 3 | -O2 / -O2 | 196.7 | 69.6 | 266.3 | | |
+| 4 | -Os / -Os (before) | | | | 62.1 | 22.2 |
+| 4 | -O1 / -O2 (kept) | | | | 51.0 | 19.5 |
+| 5 | -Os / -Os (before) | | | | 60.0 | 26.4 |
+| 5 | -O1 / -O2 (kept) | | | | 56.5 | 21.8 |
+| 6 | -O2 / -O2 | | | | 71.4 | 15.8 |
+| 6 | -O1 / -O2 (kept) | | | | 55.3 | 18.3 |
+
+A sign-off run builds and runs the logic bench twice: once itself and once in its fault's copy, if that copy
+runs every case. With pairs 1 and 2 that is about 520 CPU s before and 420 after. It builds the model binary
+twice (`make model-build` and the model fault's copy) and runs the four scenarios nine times. With pairs 4 and 5
+that is about 340 CPU s before and 290 after, on the typical parameters. The block runs' parameters of a real
+run may take longer.
+
+At -O2 the model ran fastest, but the logic bench's build grew by more than its cases saved. The estimate for a
+sign-off run put -O2 on par with -O1 for the model, so -O2 loses overall. Verilator's own -O3 wrote byte-identical
+C++ for both benches, so it was dropped. `python3 scripts/model_run.py --build-once` (the command that `make
+model-build` runs) took 79.4 CPU s before and 69.6 after, run one after the other.
+
+Outputs compared, all identical: every line of the 21 case logs of `python3 benches/logic_bench.py`, apart from
+Verilator's closing wall-time and CPU lines. That includes every check line and the totals failures = 0,
+bits_checked = 131610 and calibration_fault_flagged = 1. Every bench log of the model runs above, apart from the
+same two lines, and the handover's eye samples byte for byte. And every figure printed, for example train_us
+56.590 (+1000 ppm 55.420), h1_code 6, wake_us 0.142, ber_errors 0 in 1000000 bits with 0 slips, eye_mv
+194.680 and eye_fit_mv 211.381. This held for every variant in the table. It held again for `python3
+benches/logic_bench.py` and `python3 scripts/model_run.py tests/cases/model_typical.txt --scenarios train wake
+ber handover` run on the committed build command (logic 219.9 CPU s, loaded). All of these figures are from
+the model, not from transistor runs.
+
 ## Crossed corners
 
 The locked corners pair slow transistors with low supply, heat and high passives, and fast transistors with high
