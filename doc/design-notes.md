@@ -831,7 +831,10 @@ in two ways.
   1.3 mV at the CTLE output, and the trip, the middle of the bracket, is known to 0.7 mV. Each bracket takes
   five levels instead of six. The bench fails if the level limit ends a bracket that is still wider.
 - ngspice runs with bypass=1, which skips the evaluation of a device whose terminals did not move. It
-  saves about a fifth of the CPU time at the same time points.
+  saves about a fifth of the CPU time at the same time points. It was judged on the codes that the
+  samples reach, -3 to +3. On the trip decks it moved the shifts of codes 16 to 31 by up to 16 mV and the
+  trip at code 0 by 0.55 mV (Trip decks, third attempt), so a sample whose search passes through large
+  codes carries that error in its search, though not at a final code as small as these.
 
 The search, its groups and watches, the stir, the leads and the order of the check are as before. The
 bench's .spiceinit also sets norefvalue, because it hides signoff's own. ngspice then prints no reference
