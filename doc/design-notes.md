@@ -833,9 +833,9 @@ in two ways.
 - ngspice runs with bypass=1, which skips the evaluation of a device whose terminals did not move. It
   saves about a fifth of the CPU time at the same time points. It was judged on the codes that the
   samples reach, -3 to +3. On the trip decks it moved the shifts of codes 16 to 31 by up to 16 mV and the
-  trip at code 0 by 0.55 mV (Trip decks, third attempt), . A search tests large codes only in its first
-  steps, whose levels lie about 100 mV or more from the slicer's trip, beyond that error; the residual is
-  read at the final codes.
+  trip at code 0 by 0.55 mV (Trip decks, third attempt), . A search tests codes of 8 and more only in its
+  first steps, where the DAC's shift of 60 mV or more against an offset of a few mV leaves the decision far
+  beyond that error (an estimate from the DAC step, not a run); the residual is read at the final codes.
 
 The search, its groups and watches, the stir, the leads and the order of the check are as before. The
 bench's .spiceinit also sets norefvalue, because it hides signoff's own. ngspice then prints no reference
