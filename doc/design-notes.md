@@ -1396,6 +1396,8 @@ shared with other runs, where they vary by about a tenth between runs of one dec
 | slicer_path, ff | 2 ps maximum step | 311.34 / 174.53 / 120.81 ps | 311.38 / 174.54 / 120.81 ps | 448 / 248 | `signoff sim` slicer_path at ff |
 | trip decks, tt | level corners moved onto the clock corners | six trips at code 0, 22 DAC shifts | one shift 0.42 mV off, beyond the tests' 0.3 mV | 264 to 281 / 210 to 216 | scratch driver of trims() (Trip decks on KLU); failed cut, reverted |
 | pi, tt | none kept of three attempts | INL 3.135 / 3.092 degrees, smallest steps 4.388 / 4.339 degrees | the same | 756 / 756 | `signoff sim` pi (Cost of the code sweep) |
+| lane deck, tt | bypass=1 on the lane deck alone | 0 errors in 140 bits, 0 edge errors, eye 247.3 mV, model eye 258.6 mV, 9.46 pJ/bit, edge clock 17.3 ps | 0 in 140, 0, 247.4 mV, 258.6 mV, 9.51 pJ/bit, 17.3 ps | 1154 / 943, the two decks side by side (33925 / 33980 Newton iterations) | `signoff sim` lane at 6281082 and its deck run again by hand with and without bypass (Device bypass in the lane and slicer path decks) |
+| slicer_path, ss and ff | bypass=1 | 560.84 / 301.36 / 224.22 ps at ss, 311.38 / 174.54 / 120.81 ps at ff | 558.80 / 301.37 / 224.20 ps, 310.31 / 174.51 / 120.76 ps; resolve_ps 2.04 and 1.07 ps off, beyond 0.5 ps | 299 / 228 for both corners | `signoff sim` slicer_path `--corner ss,ff -j 2` at 6281082 before and after; failed cut, reverted |
 
 The logic bench grew from 250 to 353 CPU s with the cases of the logic repairs above, which is not a cut. The
 lane and model figures of the CI run of 2fc0054 also carry the logic repairs, whose codes differ from the
@@ -1410,6 +1412,64 @@ machine's wall time, and the bench now has 45 minutes. In the CI run of 2fc0054,
 machine used up to 23.5 of its 24.1 GB while three lane decks (3.6 GB each) ran beside the three model benches'
 interpolator and trip runs and the pi sweeps, because each bench now makes its own block runs. No run was
 killed, but the margin is about 0.6 GB, and nothing in the benches yet keeps the large decks apart.
+
+### Device bypass in the lane and slicer path decks
+
+ngspice's bypass=1 skips the evaluation of a device whose terminal voltages moved by less than the tolerances
+since its last evaluation. The offset bench already runs with it (Cost of a sample). It was tried on the
+whole-lane deck and on the slicer path deck, both on the schematic at 6281082.
+
+The lane deck's figures were compared on one record of inputs. `signoff sim signoff/rx.toml lane --corner tt` ran
+the bench as it was. Its lane deck, with the handover's codes, was then run again by hand with
+`.option klu reltol=1e-3 bypass=1`, and the bench's lane_figures() read both records with the inputs that the bench wrote
+beside them (the launch, settling, stop, cursors, applied thresholds and aperture). That reading of the unchanged
+record gave every figure of the bench's own print, and the same eye files byte for byte. The bench's own deck and
+the first bypass run ran at different times on the shared machine, and the bypass run's factor time, which bypass
+does not change, was a third higher (124 against 93 s). The CPU saving is therefore taken from a third pair of
+runs, the unchanged deck and the bypass deck by hand side by side on the same machine, whose records were
+identical to the first two.
+
+| lane deck at tt, schematic | time points | rejected | Newton iterations | load s | CPU s | peak MB |
+| --- | --- | --- | --- | --- | --- | --- |
+| unchanged, in `signoff sim` lane | 7256 | 35 | 33925 | 765 | 1049 | 3593 |
+| bypass=1, by hand, after the bench | 7256 | 36 | 33980 | 745 | 1061 | 3593 |
+| unchanged, by hand, side by side | 7256 | 35 | 33925 | 858 | 1154 | 3593 |
+| bypass=1, by hand, side by side | 7256 | 36 | 33980 | 654 | 943 | 3593 |
+
+| lane figure at tt | unchanged | bypass=1 | tolerance |
+| --- | --- | --- | --- |
+| errors / bits / edge errors | 0 / 140 / 0 | 0 / 140 / 0 | unchanged |
+| eye_mv | 247.32 | 247.37 | 1 mV |
+| eye_nodfe_mv | 188.62 | 188.66 | 1 mV |
+| model_eye_mv | 258.6 | 258.6 | 1 mV |
+| eye_error_pct | 4.55 | 4.53 | 0.5 |
+| eye_h1_mv | 36.71 | 36.73 | 1 mV |
+| edge_clock_offset_ps | 17.27 | 17.27 | 1 ps |
+| energy_pj_per_bit | 9.464 | 9.515 | 1% |
+
+The time points and Newton iterations stayed, the device loading fell by 24% and the deck's CPU time by 18%. The
+sampling instants of the 140 compared bits moved by at most 0.10 ps and the CTLE output at them by at most 0.19
+mV. The energy rose by 0.54%, the largest move against its tolerance; a bypassed device keeps its last currents,
+which is the likely reason, not tested further. The lane deck now runs with bypass; the other lane and model
+decks keep their options, as they were not run with it. The short 10 ns decks of Cost of the lane deck, with
+study codes and before the front-end repairs, moved the sampling instants by up to 2.7 ps with bypass; the whole
+deck at the handover's codes moves them by a tenth of a picosecond. Only tt was run: at three lane runs a
+sign-off, the cut saves about 600 CPU s if ss and ff save the same share.
+
+For slicer_path, `signoff sim signoff/rx.toml slicer_path --corner ss,ff -j 2` ran before and after bypass=1 was
+added to the deck's `.option` line. CPU s is the user and system time of the whole command, both corners.
+
+| slicer_path, schematic | resolve_ps | select_ps | hold_ps | worst rising resolve, ps | data path departure, ps | CPU s |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss, before | 560.84 | 301.36 | 224.22 | 536.42 | 360.17 | 299 (both corners) |
+| ss, bypass=1 | 558.80 | 301.37 | 224.20 | 535.16 | 358.30 | 228 (both corners) |
+| ff, before | 311.38 | 174.54 | 120.81 | 301.76 | 174.27 | |
+| ff, bypass=1 | 310.31 | 174.51 | 120.76 | 300.76 | 174.16 | |
+
+Bypass took about a quarter off the CPU time, but resolve_ps moved by 2.04 ps at ss and 1.07 ps at ff, beyond the
+bench's 0.5 ps. Both are the 20 mV decision, which regenerates from a small imbalance, where skipped evaluations
+are the likely cause; that was not tested further. select_ps and hold_ps moved by at most 0.06 ps. The deck keeps
+its options, and the circuit fault was not run with bypass.
 
 ## Crossed corners
 
