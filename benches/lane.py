@@ -37,9 +37,7 @@ LANE_MB = 3700
 # whole lane
 
 def lane_run(corner, codes, sent, launch, stop):
-    # bypass skips the evaluation of devices whose terminals did not move, 18% of this deck's CPU time at tt
-    lines = corner.preamble("lane transistor deck", ["circuits/edge_slicer.spice", "circuits/rx_lane.spice"], channel=True,
-                            bypass=True)
+    lines = corner.preamble("lane transistor deck", ["circuits/edge_slicer.spice", "circuits/rx_lane.spice"], channel=True)
     lines += supply_lines(corner.vdd) + clock_lines(corner.vdd)
     lines += driver_lines(sent.tolist(), launch, breakpoints=False)
     pins = []

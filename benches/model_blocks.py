@@ -73,9 +73,9 @@ class Corner(corner.Corner):
     def __init__(self):
         super().__init__("lane")
 
-    def preamble(self, title, parents=(), channel=False, klu=True, bypass=False):
-        options = ("klu " if klu else "") + "reltol=1e-3" + (" bypass=1" if bypass else "")
-        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}", f".option {options}"]
+    def preamble(self, title, parents=(), channel=False, klu=True):
+        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}",
+                 ".option klu reltol=1e-3" if klu else ".option reltol=1e-3"]
         lines += [f".include {ROOT}/{path}" for path in parents]
         if channel:
             lines.append(f".include {ROOT}/channel/channel.spice")
