@@ -180,6 +180,7 @@ machine gives lower figures.
 | model | 3, and 3 for the model circuit fault | about 1500: interpolator tables 626 to 803, three trip decks 191 to 243 each, pulse, aperture, integration and noise 70, train, wake and ber on the prebuilt Verilator binary | 2.3 GB |
 | offset | 30 samples | 282 to 419 | 0.7 GB |
 | pi | 3 | 681 to 997 (one interpolator sweep, `signoff sim` at tt, ss and ff on a loaded machine, as the deck prints no rusage line) | 2.3 GB |
+| pi_glitch | 3 | 1482 to 1777 (one interpolator, 419.6 ns of code steps, `signoff sim` at tt, ss and ff on fee06d7; design notes, Code steps against the moving register edge) | not measured |
 | slicer_path | 2, and 1 for the circuit fault | 229 at ss and 248 at ff (2 ps maximum step, `signoff sim` on a loaded machine) | 0.7 GB |
 | logic (Verilator build and twenty-one cases) | 1, and 1 for the logic fault | 320 (the bench's own line for its children) | 0.9 GB |
 | reset, channel | 1 each | under a minute of wall time | |
