@@ -20,7 +20,9 @@ SOURCES = ["tb/logic_bench.sv", "tb/logic_checker.sv", "model/model_parameters.s
            "rtl/offset_calibration.sv", "rtl/h1_search.sv", "rtl/prbs7.sv", "rtl/sequencer.sv",
            "rtl/registers.sv", "rtl/rx_logic.sv"]
 # Registers start from random values, so the reset reaches every one of them through an edge.
-COMPILE_OPTIONS = ["--assert", "--x-initial", "unique", "--x-assign", "unique"]
+# Pure functions stay calls: inlined at every call, they made the initial block one 17.8 MB C++ function, and its
+# compile most of the bench's CPU (Verilator optimisation, in the design notes).
+COMPILE_OPTIONS = ["--assert", "--x-initial", "unique", "--x-assign", "unique", "-fno-inline-funcs-eager"]
 RUN_OPTIONS = ["+verilator+rand+reset+2", "+verilator+seed+7", "+verilator+error+limit+1000"]
 CASES_FOLDER = "tests/cases"
 

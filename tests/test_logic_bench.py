@@ -1,9 +1,10 @@
 import importlib.util
 import os
+import subprocess
 
 import pytest
 
-from scripts import model_params
+from scripts import model_params, sv_build
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -61,6 +62,33 @@ def test_case_garbled_flag_fails():
 def test_case_repeated_figure_fails():
     with pytest.raises(logic_bench.CaseError):
         logic_bench.parse_case(CLEAN + "failures = 0\n", 0)
+
+
+# build
+
+def test_a_binary_built_without_an_option_of_the_bench_is_rebuilt(tmp_path, monkeypatch):
+    print("building the logic bench without, then twice with, the option that keeps pure functions as calls")
+    compiles = []
+
+    def compile(command, cwd, capture_output, text):
+        compiles.append(command)
+        binary = os.path.join(cwd, logic_bench.TOP)
+        with open(binary, "w") as handle:
+            handle.write("#!/bin/sh\n")
+        os.chmod(binary, 0o755)
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(sv_build.subprocess, "run", compile)
+    source = tmp_path / "logic_bench.sv"
+    source.write_text("module logic_bench; endmodule\n")
+    os.utime(source, (0, 0))
+    folder = str(tmp_path / "build")
+    earlier = [item for item in logic_bench.COMPILE_OPTIONS if item != "-fno-inline-funcs-eager"]
+    assert earlier != logic_bench.COMPILE_OPTIONS
+    for options in (earlier, logic_bench.COMPILE_OPTIONS, logic_bench.COMPILE_OPTIONS):
+        sv_build.build(logic_bench.TOP, [str(source)], folder, extra=options, log=lambda message: None)
+    assert len(compiles) == 2
+    assert "-fno-inline-funcs-eager" in compiles[1]
 
 
 # parameter sets

@@ -1521,6 +1521,62 @@ benches/logic_bench.py` and `python3 scripts/model_run.py tests/cases/model_typi
 ber handover` run on the committed build command (logic 219.9 CPU s, loaded). All of these figures are from
 the model, not from transistor runs.
 
+The logic bench now also passes `-fno-inline-funcs-eager` (COMPILE_OPTIONS in benches/logic_bench.py). Verilator
+then leaves pure SystemVerilog functions as C++ calls instead of inlining them at every call. The bench's C++ fell
+from 20.1 MB to 1.9 MB, and its largest function, the initial block, from 206,388 lines to 11,184. Verilator's
+splitting options did not reach that function. It is a coroutine, because the block waits on time and events;
+`--output-split-cfuncs 2000` left it whole (still 17.8 MB), and `--output-split` only spreads whole functions over
+files. `-fno-inline-funcs`, which would keep every function and task as a call, is refused for this design (43
+errors for functions that read module variables). `--unroll-count 62` leaves loops of 63 or more steps rolled, such
+as the bench's search over the 63 trim values. It cut the C++ to 3.5 MB, but the cases ran slower. Each variant was
+built from the sources of 254b52f at the committed -O1 / -O2 by a scratch driver that only added its options to the
+Verilator command. In pairs 7 to 10, three logic benches ran at once, one of them with the committed command; pairs
+11 and 12 ran two model runs at once. The columns are as in the table above, in CPU s.
+
+| pair | Verilator options added | logic build | logic cases | logic total | model build | model scenarios |
+| --- | --- | --- | --- | --- | --- | --- |
+| 7 | none (before) | 142.3 | 83.9 | 226.2 | | |
+| 7 | -fno-inline-funcs-eager (kept) | 53.9 | 99.6 | 153.5 | | |
+| 7 | --output-split 2000 --output-split-cfuncs 2000 | 151.2 | 87.4 | 238.6 | | |
+| 8 | none (before) | 149.7 | 75.8 | 225.5 | | |
+| 8 | -fno-inline-funcs-eager (kept) | 51.5 | 89.5 | 141.0 | | |
+| 8 | -fno-inline-funcs-eager, generated code at -O2 | 67.0 | 86.8 | 153.8 | | |
+| 9 | none (before) | 121.7 | 87.5 | 209.2 | | |
+| 9 | -fno-inline-funcs-eager (kept) | 55.8 | 81.8 | 137.6 | | |
+| 9 | --unroll-count 62 | 72.1 | 73.7 | 145.8 | | |
+| 10 | none (before) | 132.3 | 68.0 | 200.3 | | |
+| 10 | -fno-inline-funcs-eager (kept) | 53.0 | 81.0 | 134.0 | | |
+| 10 | --output-split 5000 --output-split-cfuncs 500 | 123.4 | 70.0 | 193.4 | | |
+| 11 | none (kept for the model) | | | | 45.2 | 18.1 |
+| 11 | -fno-inline-funcs-eager | | | | 34.7 | 16.8 |
+| 12 | none (kept for the model) | | | | 50.4 | 19.3 |
+| 12 | -fno-inline-funcs-eager | | | | 33.5 | 18.2 |
+
+The run with the kept option, whose build was the shortest, started its cases while the others of its group were
+still compiling, so its cases ran on a busier machine. The cases were therefore timed again by a scratch runner
+that ran each case with each binary of a group in turn, all 21 cases twice. Pair 9's binaries took 155.5 CPU s
+(before), 154.0 (kept) and 169.6 (--unroll-count 62). Pair 10's took 135.6, 131.6 and 142.8 (split at 500). So the
+cases run as fast as before, and each logic bench run saves about 70 CPU s of build, about 140 in a sign-off run
+that builds it twice. `python3 benches/logic_bench.py` on 254b52f and with the option, run at once (pair 13), took
+247.5 and 153.2 CPU s, with builds of 154.5 and 62.5 s wall time on a loaded machine.
+
+The model bench's build gains as well (pairs 11 and 12). Run at once, `python3 scripts/model_run.py --build-once`
+took 54.3 CPU s before and 44.3 with the option. Its scenarios lost, though. A scratch runner took the two binaries
+of a before/after pair of `python3 scripts/model_run.py tests/cases/model_typical.txt --scenarios train wake ber
+handover` and ran the four scenarios with each binary in turn, three rounds, and this three times (the first beside
+the --build-once pair). Before against with, the scenarios took 63.4 against 70.5, 75.1 against 78.6 and 66.1
+against 68.5 CPU s, 4 to 11 % more. A sign-off run builds the model twice and runs the scenarios nine times. The
+net gain is then between nothing and about 25 CPU s on the typical parameters, and it would shrink or turn into a
+loss on the block runs' longer parameters. So the model bench keeps its command, and its build key
+(1d6b057c38f9de48) is unchanged.
+
+Outputs compared, all identical apart from Verilator's closing wall-time and CPU lines and the project's folder in
+the paths: all 21 case logs of every logic run and in-turn run above, and the logic runs' printed totals; the model
+runs' printed figures, bench logs and handover eye samples; and the figures of the model's in-turn runs. Verilator
+5.046, which the project's machines have on PATH, knows the option. The older Debian Verilator 5.032 in /usr/bin
+refuses it as an invalid option, so a build with that one fails rather than running without the option. All of
+these figures are from the model, not from transistor runs.
+
 ## Crossed corners
 
 The locked corners pair slow transistors with low supply, heat and high passives, and fast transistors with high
