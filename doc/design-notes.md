@@ -1402,7 +1402,7 @@ shared with other runs, where they vary by about a tenth between runs of one dec
 | trip decks, tt and ff | bypass=1 | six trips at code 0, 22 DAC shifts | shifts up to 15.41 mV off at tt, 13.59 mV at ff | 199 to 235 / 175 to 200 | decks run by hand (Trip decks, third attempt); failed cut, not kept |
 | trip decks, tt and ff | 4 guard cycles instead of 8 | six trips at code 0, 22 DAC shifts, six applied trips | shifts up to 1.81 mV off at tt, 3.28 mV at ff | 190 to 235 / 166 to 198 | decks run by hand (Trip decks, third attempt); failed cut, not kept |
 | pi, tt | none kept of three attempts | INL 3.135 / 3.092 degrees, smallest steps 4.388 / 4.339 degrees | the same | 756 / 756 | `signoff sim` pi (Cost of the code sweep) |
-| lane deck, tt | bypass=1 on the lane deck alone | 0 errors in 140 bits, 0 edge errors, eye 247.3 mV, model eye 258.6 mV, 9.46 pJ/bit, edge clock 17.3 ps | 0 in 140, 0, 247.4 mV, 258.6 mV, 9.51 pJ/bit, 17.3 ps | 1154 / 943, the two decks side by side (33925 / 33980 Newton iterations) | `signoff sim` lane at 6281082 and its deck run again by hand with and without bypass (Device bypass in the lane and slicer path decks) |
+| lane deck, tt and ff | bypass=1 on the lane deck alone | 0 errors in 140 bits, 0 edge errors, eye 247.3 mV, model eye 258.6 mV, 9.46 pJ/bit, edge clock 17.3 ps | 0 in 140, 0, 247.4 mV, 258.6 mV, 9.51 pJ/bit, 17.3 ps | 1154 / 943, the two decks side by side (33925 / 33980 Newton iterations) | `signoff sim` lane at 6281082 and its deck run again by hand with and without bypass (Device bypass in the lane and slicer path decks); at ff the eye fell from 242.8 to 188.8 mV and eye_error_pct rose to 34.3; failed cut, reverted |
 | slicer_path, ss and ff | bypass=1 | 560.84 / 301.36 / 224.22 ps at ss, 311.38 / 174.54 / 120.81 ps at ff | 558.80 / 301.37 / 224.20 ps, 310.31 / 174.51 / 120.76 ps; resolve_ps 2.04 and 1.07 ps off, beyond 0.5 ps | 299 / 228 for both corners | `signoff sim` slicer_path `--corner ss,ff -j 2` at 6281082 before and after; failed cut, reverted |
 
 The logic bench grew from 250 to 353 CPU s with the cases of the logic repairs above, which is not a cut. The
@@ -1618,14 +1618,31 @@ identical to the first two.
 | edge_clock_offset_ps | 17.27 | 17.27 | 1 ps |
 | energy_pj_per_bit | 9.464 | 9.515 | 1% |
 
-The time points and Newton iterations stayed, the device loading fell by 24% and the deck's CPU time by 18%. The
-sampling instants of the 140 compared bits moved by at most 0.10 ps and the CTLE output at them by at most 0.19
-mV. The energy rose by 0.54%, the largest move against its tolerance; a bypassed device keeps its last currents,
-which is the likely reason, not tested further. The lane deck now runs with bypass; the other lane and model
-decks keep their options, as they were not run with it. The short 10 ns decks of Cost of the lane deck, with
-study codes and before the front-end repairs, moved the sampling instants by up to 2.7 ps with bypass; the whole
-deck at the handover's codes moves them by a tenth of a picosecond. Only tt was run: at three lane runs a
-sign-off, the cut saves about 600 CPU s if ss and ff save the same share.
+At tt the time points and Newton iterations stayed, the device loading fell by 24% and the deck's CPU time by
+18%. The sampling instants of the 140 compared bits moved by at most 0.10 ps and the CTLE output at them by at most
+0.19 mV. The energy rose by 0.54%, the largest move against its tolerance. The lane deck then ran with bypass, and
+`signoff sim signoff/rx.toml lane --corner ss,ff -j 2` on a clean clone of 0fa4b29 ran the bench with it at ss and
+ff. At ss it gave 0 errors in 140 bits, an eye of 248.5 mV against the model's 251.9 mV and 7.60 pJ/bit, close to
+the CI run of 2fc0054 (248.7 mV, 7.58 pJ/bit). At ff it gave 0 errors but an eye of 188.8 mV against the model's
+253.7 mV, so eye_error_pct read 34.3 and missed the model agreement row (at most 20). That run's ff deck, with the
+same codes and inputs, was run again by hand without bypass and read by the same scratch driver:
+
+| lane deck at ff, schematic, handover codes of the 0fa4b29 run | bypass=1, in `signoff sim` | unchanged, by hand |
+| --- | --- | --- |
+| errors / bits / edge errors | 0 / 140 / 0 | 0 / 140 / 0 |
+| eye_mv / eye_nodfe_mv | 188.84 / 162.6 | 242.83 / 216.53 |
+| model_eye_mv / eye_error_pct | 253.7 / 34.3 | 253.7 / 4.46 |
+| energy_pj_per_bit | 11.16 | 11.85 |
+| edge_clock_offset_ps | 15.40 | 15.43 |
+| Newton iterations / time points | 39880 / 7650 | 39121 / 7650 |
+| analysis s (not side by side) | 966 | 1441 |
+
+The unchanged deck gives the figures of the CI run of 2fc0054 at ff (242.8 mV, 11.85 pJ/bit), so bypass alone
+took 54 mV off the eye and 6% off the energy at ff. A bypassed device keeps its last currents while its terminals
+move less than the tolerances, and at ff, with the fastest edges and the lowest thresholds, those errors add up in
+the CTLE and the slicers' inputs; that was not traced further. The cut failed, and the lane deck keeps its options
+(3d64ec3 takes bypass off again). The short 10 ns decks of Cost of the lane deck, with study codes, had also moved
+the sampling instants by up to 2.7 ps with bypass.
 
 For slicer_path, `signoff sim signoff/rx.toml slicer_path --corner ss,ff -j 2` ran before and after bypass=1 was
 added to the deck's `.option` line. CPU s is the user and system time of the whole command, both corners.
