@@ -46,20 +46,20 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 
 | figure | tt | ss | ff | limit | source and run |
 | --- | --- | --- | --- | --- | --- |
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane with the logic's codes (CI run of 2fc0054) |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane with the logic's codes (CI run of 3e3960d) |
 | bits compared after settling | 140 | 140 | 140 | at least 127 | same |
 | edge errors (equal bits, transition sign, clock placement) | 0 | 0 | 0 | 0 | same |
 | DFE-corrected eye at the CTLE output, applied thresholds (mV) | 247.3 | 248.7 | 242.8 | at least 80 at ss | same |
-| the model's eye at the same codes (mV) | 259.0 | 251.9 | 253.7 | | model, same run |
-| model eye against the transistor eye (%) | 4.7 | 1.3 | 4.5 | at most 20 | same |
+| the model's eye at the same codes (mV) | 258.6 | 251.9 | 253.7 | | model, same run |
+| model eye against the transistor eye (%) | 4.6 | 1.3 | 4.5 | at most 20 | same |
 | the same samples against the offset threshold alone (mV) | 188.6 | 188.2 | 216.5 | at tt 20% below the eye | same |
-| CTLE pulse main cursor / h1 (mV) | 155.6 / 38.0 | 166.9 / 46.6 | 156.7 / 29.0 | | schematic, lane pulse run (CI run of 2fc0054) |
-| h1 search on the model: first codes with errors, and the middle taken (mV) | -100.6 / 180.3, 31.7 | -100.7 / 185.2, 30.6 | -132.1 / 170.8, 13.3 | | model, lane handover (CI run of 2fc0054) |
-| energy per bit, clock buffers included (pJ) | 9.46 | 7.58 | 11.85 | at most 25 at tt | schematic, lane (CI run of 2fc0054) |
-| CPU s a bit / peak memory of the lane deck (MB) | 8.15 / 3591 | 7.29 / 3592 | 9.03 / 3591 | | same, on a machine loaded by the whole sign-off run |
+| CTLE pulse main cursor / h1 (mV) | 155.6 / 38.0 | 166.9 / 46.6 | 156.7 / 29.0 | | schematic, lane pulse run (CI run of 3e3960d) |
+| h1 search on the model: first codes with errors, and the middle taken (mV) | -100.6 / 180.3, 31.3 | -100.7 / 185.2, 30.6 | -132.1 / 171.0, 13.3 | | model, lane handover (CI run of 3e3960d) |
+| energy per bit, clock buffers included (pJ) | 9.46 | 7.58 | 11.85 | at most 25 at tt | schematic, lane (CI run of 3e3960d) |
+| CPU s a bit / peak memory of the lane deck (MB) | 6.86 / 3592 | 6.63 / 3592 | 8.14 / 3593 | | same, on a machine loaded by the whole sign-off run |
 | time points / Newton iterations of the lane deck | 7256 / 33925 | 7029 / 31740 | 7650 / 39121 | | same |
 | lane with first-cut codes: errors, eye / eye without DFE (mV), energy (pJ) | 0, 263.4 / 187.9, 9.49 | 0, 277.4 / 189.8, 7.68 | 0, 263.8 / 219.3, 11.79 | | schematic, `signoff sim` lane before the handover of the logic's codes |
-| worst residual offset of six slicers after trim (mV), all 30 samples | 10.53 (sample 10) | 11.18 (sample 1) | 10.21 (sample 10) | at most 12 | schematic, offset bench (CI run of 2fc0054) |
+| worst residual offset of six slicers after trim (mV), all 30 samples | 10.53 (sample 10) | 11.18 (sample 1) | 10.21 (sample 10) | at most 12 | schematic, offset bench (CI run of 3e3960d) |
 | slicer decision memory band (mV) | 1.21 | 1.64 | 0.82 | plan at most 2 | schematic, `signoff sim` slicer_memory on 8a61125 |
 | 20 mV resolved into the selected output (ps) | | 560.8 | 311.3 | at most 750 at ss | schematic, `signoff sim` slicer_path on 8a61125 |
 | mux-to-mux select delay (ps) | | 301.4 | 174.5 | at most 350 at ss | same |
@@ -100,12 +100,12 @@ figures give the bits simulated.
 | errors in 1e6 bits at 1000 ppm, narrow gear | 0 | 0 | same, an estimate with 2 ps rms jitter and 1 mV rms slicer noise |
 
 The figures above come from the model's hand-written typical parameter set (tests/cases/model_typical.txt).
-The model rows of the specification run in the model bench on each corner's block runs (CI run of 2fc0054).
+The model rows of the specification run in the model bench on each corner's block runs (CI run of 3e3960d).
 
 | model bench | tt | ss | ff | limit |
 | --- | --- | --- | --- | --- |
 | cold training at +-1000 ppm, worse sign (us) | 54.43 | 53.35 | 57.67 | at most 100 |
-| wake, worst of eight phases and both far-end returns (us) | 0.077 | 0.077 | 0.057 | at most 2 (stretch 0.5) |
+| wake, worst of eight phases and both far-end returns (us) | 0.077 | 0.062 | 0.057 | at most 2 (stretch 0.5) |
 | errors in 1e6 bits at 1000 ppm, an estimate with 2 ps rms jitter | 0 | 0 | 0 | 0 |
 | slicer noise from the block runs (mV rms) | 0.521 | 0.566 | 0.514 | |
 
@@ -170,40 +170,47 @@ working day, and its results are in the design notes under Crossed corners.
 ### Run cost
 
 The sign-off run is the longest part of CI. The figures below are CPU seconds of each deck from its own
-rusage line in the CI run of 2fc0054 (clean clone, empty HOME, CI=true, 8 cores). That run kept the machine
-at a load of 8 to 13, where a deck takes 1.5 to 2 times the CPU seconds that it takes alone, so a quieter
-machine gives lower figures.
+rusage line in the CI run of 3e3960d (clean clone, empty HOME, CI=true, 8 cores), where the rows name no
+other run. That run kept the machine at a load of 8 to 12 for most of an hour, where a deck takes up to 1.5
+to 2 times the CPU seconds that it takes alone, so a quieter machine gives lower figures.
 
 | bench | runs in a sign-off | CPU s a run (decks) | peak memory |
 | --- | --- | --- | --- |
-| lane | 3 | 3000 to 3700: lane deck 1381 to 1709, interpolator tables 720 to 978, four trip decks 247 to 310 each, pulse, aperture, integration and noise 75 | 3.6 GB |
-| model | 3, and 3 for the model circuit fault | about 1500: interpolator tables 626 to 803, three trip decks 191 to 243 each, pulse, aperture, integration and noise 70, train, wake and ber on the prebuilt Verilator binary | 2.3 GB |
-| offset | 30 samples | 282 to 419 | 0.7 GB |
+| lane | 3 | 3050 to 3660: lane deck 1255 to 1541, interpolator tables 595 to 804, four trip decks 269 to 328 each, pulse, aperture, integration and noise about 60, handover 2 | 3.6 GB |
+| model | 3 | 1400 to 1770: interpolator tables 558 to 800, three trip decks 243 to 294 each, pulse, aperture, integration and noise about 50, train, wake and ber 21 to 25 on the prebuilt Verilator binary | 2.3 GB |
+| model circuit fault (the model bench on a copy whose trim DAC has its sign swapped) | 3 | 2200 to 2600: the model bench's decks, and each trip deck again with its range mirrored, because every trip lies beyond the side of its range that faces zero | 2.3 GB |
+| offset | 30 samples | 249 to 359 | 0.7 GB |
 | pi | 3 | 681 to 997 (one interpolator sweep, `signoff sim` at tt, ss and ff on a loaded machine, as the deck prints no rusage line) | 2.3 GB |
-| pi_glitch | 3 | 1482 to 1777 (one interpolator, 419.6 ns of code steps, `signoff sim` at tt, ss and ff on fee06d7; design notes, Code steps against the moving register edge) | not measured |
+| pi_glitch, frontend_ac, termination_precharge, slicer_memory | 0: the sign-off runs only the benches that a row reads, and none reads these, so they run by `signoff sim` alone | pi_glitch 1482 to 1777 a corner (one interpolator, 419.6 ns of code steps, `signoff sim` at tt, ss and ff on fee06d7; design notes, Code steps against the moving register edge) | not measured |
 | slicer_path | 2, and 1 for the circuit fault | 229 at ss and 248 at ff (2 ps maximum step, `signoff sim` on a loaded machine) | 0.7 GB |
-| logic (Verilator build and twenty-one cases) | 1, and 1 for the logic fault | 320 (the bench's own line for its children) | 0.9 GB |
+| logic (Verilator build and twenty-one cases) | 1, and 1 for the logic fault | 247, and 232 in the fault's copy (the bench's own line for its children) | 1.0 GB |
 | reset, channel | 1 each | under a minute of wall time | |
-| slicer pair configuration (DRC, LVS, extraction, slicer_path at ss on the extraction, layout fault), beside the lane configuration | 1 | spec 590 s wall | 0.7 GB |
-| model build (`make model-build`, once before the sign-off run) | 1 | about 90 | 0.4 GB |
+| slicer pair configuration (DRC, LVS, extraction, slicer_path at ss on the extraction, layout fault), beside the lane configuration | 1 | spec 544 s wall | 0.7 GB |
+| model build (`make model-build`, once before the sign-off run) | 1 | about 70 | 0.4 GB |
 
-The CI run of 2fc0054 took 5803 s of wall time and 34841 CPU s, the user and system time of all its children as
-.ci/run prints it. The lane configuration's spec group took 3870 s and its faults 1806 s, most of it the model
-circuit fault, which reruns the model bench at three corners on a patched copy. The slicer pair's
-configuration ran beside it. The CI runs of 10c7e78, where the lane and model benches still copied each
-other's block runs, cost about 22000 CPU s from the benches' own rusage lines.
+The CI run of 3e3960d took 6276 s of wall time and 34390 CPU s, the user and system time of all its children as
+.ci/run prints it. The lane configuration's spec group took 3690 s and its faults 2473 s, most of it the model
+circuit fault, which reruns the model bench at three corners on a patched copy (tt and ss at once, then ff). The slicer pair's configuration ran beside it. The CI run of 2fc0054 took 5803 s and 34841 CPU s,
+and the landing CI run of 6281082 5559 s. The CI runs of 10c7e78, where the lane and model benches still copied
+each other's block runs, cost about 22000 CPU s from the benches' own rusage lines.
 
 The lane and model benches each make their own block runs, because benches share no results, so the
-interpolator sweep runs twelve times a sign-off and the trip decks 39 times. Neither found a cut that kept its
-figures (design notes, Cost of the code sweep and Trip decks on KLU), and the offset sample costs about three
-times the 90 CPU s it was aimed at (design notes, Cost of a sample). The whole run therefore stays above the
-12000 CPU s that CI aims at, and run-cost stands in signoff/pending.
+interpolator sweep runs twelve times a sign-off (with the pi bench and the model fault) and the trip decks 39
+times. Neither found a cut that kept its figures in three recorded attempts each (design notes, Cost of the
+code sweep, Trip decks on KLU and Trip decks, third attempt), nor did the lane deck and slicer_path with device
+bypass (Device bypass in the lane and slicer path decks), and the offset sample costs about three times the 90
+CPU s it was aimed at (design notes, Cost of a sample). Only the Verilator builds gave a cut with the same
+output (Verilator optimisation). The whole run therefore stays near three times the 12000 CPU s that CI aims at,
+and run-cost stands in signoff/pending. A machine with two cores would need four to five hours for it, far beyond
+the landing limit of 120 minutes.
 
 A sign-off run can hold three lane decks (3.6 GB each) beside the pi and interpolator table runs (2.2 to 2.3 GB
-each). Sampled every 30 s, the CI run of 2fc0054 used at most 23.5 GB of the machine's 24.1 GB, while three lane decks ran beside the
-three model benches' block runs and the pi sweeps. In the CI run of
-ef09119, with other simulations sharing the machine, the kernel killed the ff lane deck for memory. Run nothing
-else beside a sign-off run.
+each). The lane and model benches now start a lane deck or an interpolator sweep only when the machine has its
+memory and 2 GB more free (design notes, Memory and time-outs of the loaded run). Sampled every 30 s, the CI run
+of 3e3960d used at most 21.9 GB of the machine's 24.1 GB, and two interpolator sweeps waited 65 and 155 s for
+memory; the CI run of 2fc0054, without the hold, reached 23.5 GB, and in the CI run of ef09119, with other
+simulations sharing the machine, the kernel killed the ff lane deck for memory. Run nothing else beside a
+sign-off run.
 
 ## Logic
 

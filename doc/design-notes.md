@@ -1404,6 +1404,9 @@ shared with other runs, where they vary by about a tenth between runs of one dec
 | pi, tt | none kept of three attempts | INL 3.135 / 3.092 degrees, smallest steps 4.388 / 4.339 degrees | the same | 756 / 756 | `signoff sim` pi (Cost of the code sweep) |
 | lane deck, tt and ff | bypass=1 on the lane deck alone | 0 errors in 140 bits, 0 edge errors, eye 247.3 mV, model eye 258.6 mV, 9.46 pJ/bit, edge clock 17.3 ps | 0 in 140, 0, 247.4 mV, 258.6 mV, 9.51 pJ/bit, 17.3 ps | 1154 / 943, the two decks side by side (33925 / 33980 Newton iterations) | `signoff sim` lane at 6281082 and its deck run again by hand with and without bypass (Device bypass in the lane and slicer path decks); at ff the eye fell from 242.8 to 188.8 mV and eye_error_pct rose to 34.3; failed cut, reverted |
 | slicer_path, ss and ff | bypass=1 | 560.84 / 301.36 / 224.22 ps at ss, 311.38 / 174.54 / 120.81 ps at ff | 558.80 / 301.37 / 224.20 ps, 310.31 / 174.51 / 120.76 ps; resolve_ps 2.04 and 1.07 ps off, beyond 0.5 ps | 299 / 228 for both corners | `signoff sim` slicer_path `--corner ss,ff -j 2` at 6281082 before and after; failed cut, reverted |
+| logic bench and model build | Verilator's generated code at -O1 and its runtime library at -O2 instead of -Os | 21 case logs, failures 0, 131610 bits, fault flagged 1; model scenario figures | identical | logic 233 and 284 / 191 and 227 (two pairs); model build and scenarios 84 and 86 / 71 and 78 | scratch pairs on 6281082 (Verilator optimisation) |
+| logic bench | -fno-inline-funcs-eager | the same | identical | 200 to 226 / 134 to 154 (four pairs) | scratch pairs on 254b52f (Verilator optimisation); not kept, because Debian's Verilator 5.032 refuses the option |
+| lane and model benches | lane deck and interpolator sweep held back until the machine has their memory | | the same decks | no change to any deck | CI run of 3e3960d (Memory and time-outs of the loaded run) |
 
 The logic bench grew from 250 to 353 CPU s with the cases of the logic repairs above, which is not a cut. The
 lane and model figures of the CI run of 2fc0054 also carry the logic repairs, whose codes differ from the
@@ -1424,7 +1427,11 @@ back until /proc/meminfo shows that much free beside a reserve of 2 GB (scripts/
 at a lock file in the machine's temporary folder, which every bench process and every fault copy of the
 project reads, and each run keeps the lock until its ngspice holds 80% of its expected memory, has ended, or
 has had 180 s, so the next start reads what is really left. The decks, their time points and their figures
-are the same; only a start can move later. Decks under 1.5 GB (trip decks, pulse, aperture, noise), the offset
+are the same; only a start can move later. In the CI run of 3e3960d, sampled every 30 s, the machine used at most 21.9
+GB, two interpolator sweeps of the lane bench waited 65 and 155 s, and no deck was killed. That run's wall
+time rose to 6276 s from 5803 s in the CI run of 2fc0054, mostly in the faults group (2473 s against 1806 s),
+whose model fault ran tt and ss at once and ff after them. The waits account for under 4 minutes; the rest
+of the rise was not traced. Decks under 1.5 GB (trip decks, pulse, aperture, noise), the offset
 bench's decks (0.7 GB) and the decks that signoff runs itself (pi, pi_glitch, slicer_path) start at once, and
 the others see them only through the memory they take. A bench logs each wait and its length.
 
