@@ -197,11 +197,11 @@ each other's block runs, cost about 22000 CPU s from the benches' own rusage lin
 The lane and model benches each make their own block runs, because benches share no results, so the
 interpolator sweep runs twelve times a sign-off (with the pi bench and the model fault) and the trip decks 39
 times. Neither found a cut that kept its figures in three recorded attempts each (design notes, Cost of the
-code sweep, Trip decks on KLU and Trip decks, third attempt), nor did the lane deck and slicer_path with device
-bypass (Device bypass in the lane and slicer path decks), and the offset sample costs about three times the 90
+code sweep, Trip decks on KLU and Trip decks, third attempt), nor did the lane deck (beyond its earlier B-source
+driver) and slicer_path with device bypass (Device bypass in the lane and slicer path decks), and the offset sample costs about three times the 90
 CPU s it was aimed at (design notes, Cost of a sample). Only the Verilator builds gave a cut with the same
 output (Verilator optimisation). The whole run therefore stays near three times the 12000 CPU s that CI aims at,
-and run-cost stands in signoff/pending. A machine with two cores would need four to five hours for it, far beyond
+and run-cost stands in signoff/pending. A machine with two cores would need four to five hours for it (an estimate from this CPU time), far beyond
 the landing limit of 120 minutes.
 
 A sign-off run can hold three lane decks (3.6 GB each) beside the pi and interpolator table runs (2.2 to 2.3 GB
