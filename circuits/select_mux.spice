@@ -27,11 +27,12 @@ Xlatch_pass_p latch_input clock_b sel vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=
 Xlatch_inv_n sel_b sel vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xlatch_inv_p sel_b sel vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * keeper, a clocked inverter from sel_b that is off while the latch is transparent
-* It never fights the pass gate, so it is twice minimum to regenerate a late select quickly.
-Xkeeper_p_data keeper_p sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xkeeper_p_clock sel clock keeper_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xkeeper_n_clock sel clock_b keeper_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xkeeper_n_data keeper_n sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Minimum size, because at the closing edge sel_b still drives the old value, and a stronger
+* keeper pulls a half-written select back where the latch inverter would have carried it on.
+Xkeeper_p_data keeper_p sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xkeeper_p_clock sel clock keeper_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xkeeper_n_clock sel clock_b keeper_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xkeeper_n_data keeper_n sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * data mux, out = nand(nand(sel, plus), nand(sel_b, minus))
 * 4 um pfets and 3 um nfets for the output gate's 13 um of gates
