@@ -58,6 +58,8 @@ Xsign_raise4 raise4_sign code5 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=
 Xbias_decap vss bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire estimate
+* compact column, the summing switches abut the input pair drains, so dacp and dacn
+* carry a short strap here and the slicer holds the rest of their wire
 Cwire_dacp dacp vss 1f
 Cwire_dacn dacn vss 1f
 Cwire_clock clock vss 2f
