@@ -3,7 +3,7 @@
 
 * clocked tail
 * 5.25 um took 28 ps off resolve at ss against 3.5 um, and 7 um about 12 ps more for another
-* 1.75 um of gate on the interpolator's clock. The trim unit is sized against this width.
+* 1.75 um of gate on the interpolator's clock.
 * The tail needs no reset. It ends every evaluation at ground and recharges through the
 * input pair alone in precharge, so its level at the next edge depends on the input only.
 Xtail tail clock vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.15 nf=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
@@ -17,7 +17,7 @@ Xinn dacn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 p
 * nfets half the input width, their offset is divided by the integration gain
 Xlatch_np strongarm_n strongarm_p dacp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xlatch_nn strongarm_p strongarm_n dacn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1 um pfets keep the StrongARM outputs light, 15 ps sooner at ss than 2 um, and the
+* 1 um pfets keep the StrongARM outputs light, about 15 ps sooner at ss than 2 um, and the
 * losing output still stays above 1.2 V there
 Xlatch_pp strongarm_n strongarm_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlatch_pn strongarm_p strongarm_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
