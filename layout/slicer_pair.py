@@ -104,7 +104,7 @@ class Strip:
         if at is None:
             x = (self.gx[first] + self.gx[last]) // 2
         else:
-            x = self.cx[at]
+            x = self.cx[at] if isinstance(at, int) else self.cx[at[0]] + at[1]
         offset = 350 + level * 560
         pad = self.y1 + offset if side == "t" else self.y0 - offset - 170
         for finger in range(first, last + 1):
@@ -353,8 +353,10 @@ def draw_slicer(half, tail_w):
         riser(lay, out, 13600, 23800)
 
     # clock and supply above the pfets
-    bar(lay, 17800, pins("clock", "pre_out", "pre_dac"), extent=[0])
-    tap(lay, "n", x(-6000), 18400, x(6000), pins("vdd", "latch_p", "pre_out", "first_p", "second_p", "pre_dac",
+    # clock up the b side from the tail's bar, clear of the input trunks
+    bar(lay, 17800, pins("clock", "pre_out", "pre_dac"), extent=[x(3600)])
+    riser(lay, x(3600), -435, 17800)
+    tap(lay, "n", x(-24000) - 545, 18400, x(6000), pins("vdd", "latch_p", "pre_out", "first_p", "second_p", "pre_dac",
                                                  "set_input", "set_hold"))
     for side in (-1, 1):
         vdd = d["reset", side].pins["vdd"][0]
@@ -438,6 +440,7 @@ def draw_dac(half):
         reach.setdefault((net, side), []).append(y)
         return x(u)
 
+    strips_by_side = {}
     for tier, bits in enumerate(MIRROR_TIERS):
         ym = TIER_Y[tier]
         fingers = len(bits)
@@ -466,6 +469,8 @@ def draw_dac(half):
                 for bit, start in ((2, -19000), (1, -8000), (0, -2400)):
                     strips.append((bit, unit_switches(half, side, start, ym - 2830, bit, 2 ** bit)))
 
+            strips_by_side[side] = strips[0][1]
+
             # sum, unit nodes and vss between the strips
             sum_net = n("sum_lower", side)
             bar(lay, ym - 500, mirror.pins[sum_net], extent=[join("sum_lower", side, ym - 500)])
@@ -488,14 +493,59 @@ def draw_dac(half):
         if tier == 1:
             riser(lay, x(0), y0 - 1500, TIER_Y[0] - 2830 - 1500)
 
-    # summing node down from the switch
+            # the sixteen units of the top bit span two tiers
+            for side in (-1, 1):
+                strip = strips_by_side[side]
+                node, inner = strip.cx[0 if side < 0 else -1], strip.cx[7 if side < 0 else -8]
+                riser(lay, node, TIER_Y[1] - 1100, TIER_Y[0] - 1100)
+                for ym_top in TIER_Y[:2]:
+                    stack(lay, inner, ym_top - 2830 + 315)
+                riser(lay, inner, TIER_Y[1] - 2830 + 315, TIER_Y[0] - 2830 + 315)
+
+    # bias decap in two halves, one a side
+    decaps = [half.mos("n", side, -21000, -36500, 4, 8, ["vss", "vss"], ["bias"], down={0, 1},
+                       pads={0: ("t", 0, None)}) for side in (-1, 1)]
+    bar(lay, -31500, [strip.pins["bias"][0] for strip in decaps], extent=[x(-24000)])
     for side in (-1, 1):
+        join("bias", side, -31500)
+    lay.label("bias", MET2, x(-24000), -31500)
+
+    # sign inverter
+    code5, sign_b = half.code + "5", n("sign_lower")
+    inverter_p = Strip(lay, "p", x(1500), -34000, 0.84, 0.15, ["vdd", sign_b], [code5], down={1},
+                       pads={0: ("b", 0, 0)})
+    inverter_n = Strip(lay, "n", x(1500), -36000, 0.42, 0.15, ["vss", sign_b], [code5], down={0},
+                       pads={0: ("t", 0, 0)})
+    for net in (code5, sign_b):
+        straight(lay, inverter_n.pins[net][0][0], inverter_n.pins[net][0][1], inverter_p.pins[net][0][1])
+    tap(lay, "n", x(1300), -32800, x(2500), inverter_p.pins["vdd"])
+    via1(lay, x(1800), -32595)
+    lay.box(MET2, x(1800) - 160, -32745, x(5255) + 160, -32445)
+    riser(lay, x(5255), -32595, 5805)
+    via1(lay, x(1645), -34750)
+    lay.box(MET2, x(1645) - 160, -34900, join("sign_lower", 1, -34750) + 160, -34600)
+    lay.label(code5, MET2, x(1900), -34750)
+    via1(lay, x(2075), -34200)
+    lay.box(MET2, join("sign_lower", -1, -34200) - 160, -34350, x(2075) + 160, -34050)
+
+    # vss tap along the bottom, on to the centre line
+    tap(lay, "p", x(-24000) - 545, -37700, x(23030), [p for strip in decaps for p in strip.pins["vss"]]
+        + inverter_n.pins["vss"])
+    for side in (-1, 1):
+        stack(lay, join("vss", side, -37495), -37495)
+    lay.label("vss", MET1, x(-23500), -37495)
+
+    # summing node down from the switch, vss up to the tail's tap
+    for side in (-1, 1):
+        stack(lay, join("vss", side, -1395), -1395)
         top = x(risers["sum_lower"] * -side)
         stack(lay, top, -2100)
         reach[("sum_lower", side)].append(-2100)
     for (net, side), ys in reach.items():
         u = risers[net] if side < 0 else -risers[net]
         riser(lay, x(u), min(ys), max(ys))
+        for y in ys:
+            via2(lay, x(u), y)
 
 
 def draw_pair():
@@ -516,10 +566,174 @@ def draw_pair():
     lay.terminals += [(rename(net), -x, y) for net, x, y in lay.terminals]
     lay.labels += [(rename(net), layer, -x, y) for net, layer, x, y in lay.labels if rename(net) != net]
 
-    # clock spine on the centre line
-    lay.box(MET2, -160, -585, 160, 17950)
-    lay.label("clock", MET2, 0, 8000)
+    draw_mux(lay)
     return lay
+
+
+# select mux between the columns
+# Rows: vss tap, nfets (tops aligned), the gate channel, pfets, the channel to the vdd tap. An
+# inverter's gate and output run straight across the gate channel. Slots are shared by nets
+# of the nand gates (left), the override (middle) and the select latch (right).
+MUX_N, MUX_P = 7800, 13900
+SLOT = [9400, 9900, 10400, 10900, 11400, 11900, 12400]
+UPPER = [16800, 17300, 17800]
+LOWER = 6000
+
+
+def draw_mux(lay):
+    n = lambda name: "mux_" + name
+    pg, mg, out, sel, sel_b = n("plus_gated"), n("minus_gated"), "out", n("sel"), n("sel_b")
+    fsb, fvb, ln, latched, lb = n("force_select_b"), n("force_value_b"), n("latch_node"), n("latched"), n("latch_b")
+    fs, fv, clock_b = "force_select", "force_value", n("clock_b")
+    decision = {"plus": "plus_q", "minus": "minus_q"}
+
+    def pair(x0, n_w, p_w, n_cols, p_cols, gates, n_pads, p_pads, n_down=(0,), p_down=(0,), l=0.15, p_gates=None):
+        lower = Strip(lay, "n", x0, MUX_N, n_w, l, n_cols, gates, down=n_down, pads=n_pads, align="top")
+        upper = Strip(lay, "p", x0, MUX_P, p_w, l, p_cols, p_gates or gates, down=p_down, pads=p_pads)
+        return lower, upper
+
+    def inverter(x0, n_w, p_w, gate, output):
+        return pair(x0, n_w, p_w, ["vss", output], ["vdd", output], [gate], {0: ("t", 0, 0)}, {0: ("b", 0, 0)},
+                    p_down=(1,))
+
+    def through(lower, upper, net):
+        """Straight across the gate channel from the nfet's terminal to the pfet's."""
+        (x0, y0), = [p for p in lower.pins[net] if p[1] > MUX_N - 100][:1] or [lower.pins[net][0]]
+        ends = [p for p in upper.pins[net] if p[0] == x0]
+        straight(lay, x0, y0, ends[0][1])
+        return x0
+
+    # nand gates, their stacks' nodes joined on li under the strips
+    plus_n = Strip(lay, "n", -3500, MUX_N, 2.5, 0.15, ["vss", None, pg], [sel, decision["plus"]], down=(0,),
+                   pads={0: ("t", 0, 0), 1: ("t", 1, 1)}, align="top")
+    plus_sel = Strip(lay, "p", -3500, MUX_P, 2.5, 0.15, ["vdd", pg], [sel], down=(1,), pads={0: ("b", 0, 0)})
+    plus_input = Strip(lay, "p", -4800, MUX_P, 2.5, 0.15, ["vdd", pg], [decision["plus"]], down=(1,),
+                       pads={0: ("b", 0, 0)})
+    minus_n = Strip(lay, "n", 2350, MUX_N, 2.5, 0.15, [mg, None, "vss"], [decision["minus"], sel_b], down=(2,),
+                    pads={0: ("t", 1, 1), 1: ("t", 0, 2)}, align="top")
+    minus_sel = Strip(lay, "p", 2780, MUX_P, 2.5, 0.15, [mg, "vdd"], [sel_b], down=(0,), pads={0: ("b", 0, 1)})
+    minus_input = Strip(lay, "p", 4080, MUX_P, 2.5, 0.15, [mg, "vdd"], [decision["minus"]], down=(0,),
+                        pads={0: ("b", 0, 1)})
+    out_n = Strip(lay, "n", -1005, MUX_N, 2.5, 0.15, ["vss", None, out, None, "vss"], [mg, pg, pg, mg],
+                  down=(0, 4), pads={0: ("t", 0, 0), 1: ("t", 1, 1), 2: ("t", 1, 3), 3: ("t", 0, 4)}, align="top")
+    lay.box(LI, out_n.cx[1] - 85, out_n.y0 - 360, out_n.cx[3] + 85, out_n.y0 - 190)
+    for index in (1, 3):
+        lay.box(LI, out_n.cx[index] - 85, out_n.y0 - 360, out_n.cx[index] + 85, out_n.y0 + 100)
+    out_plus = Strip(lay, "p", -2000, MUX_P, 2.5, 0.15, [out, "vdd", out], [pg, pg], down=(0, 2),
+                     pads={0: ("b", 0, 1)}, join=True)
+    out_minus = Strip(lay, "p", 850, MUX_P, 2.5, 0.15, [out, "vdd", out], [mg, mg], down=(0, 2),
+                      pads={0: ("b", 0, 1)}, join=True)
+    straight(lay, plus_n.pins[sel][0][0], plus_n.pins[sel][0][1], plus_sel.pins[sel][0][1])
+    straight(lay, minus_n.pins[sel_b][0][0], minus_n.pins[sel_b][0][1], minus_sel.pins[sel_b][0][1])
+
+    # override: transmission gates, then the two inverters
+    sel_b_gate = pair(5300, 1.26, 2.52, [lb, sel_b, fvb], [fvb, sel_b, lb], [fsb, fs],
+                      {0: ("t", 0, 0), 1: ("t", 0, 2)}, {0: ("b", 0, 0), 1: ("b", 0, 2)}, n_down=(0, 2), p_down=(1,))
+    sel_gate = pair(7000, 1.26, 2.52, [latched, sel, fv], [fv, sel, latched], [fsb, fs],
+                    {0: ("t", 0, 0), 1: ("t", 0, 2)}, {0: ("b", 0, 0), 1: ("b", 0, 2)}, n_down=(0, 2), p_down=(1,))
+    fs_inverter = inverter(8450, 0.42, 0.84, fs, fsb)
+    fv_inverter = inverter(9450, 0.84, 1.68, fv, fvb)
+
+    # select latch
+    clock_inverter = inverter(10450, 0.84, 1.68, "clock", clock_b)
+    passgate = pair(11450, 0.84, 1.68, ["select", ln], ["select", ln], ["clock"], {0: ("t", 0, 0)},
+                    {0: ("b", 0, 0)}, p_gates=[clock_b])
+    hold = pair(13050, 0.42, 0.42, [latched, ln], [latched, ln], [clock_b], {0: ("t", 0, 0)},
+                {0: ("b", 0, (0, -700))}, p_gates=["clock"])
+    latch_inverter = pair(14050, 1, 2, ["vss", lb, "vss"], ["vdd", lb, "vdd"], [ln, ln],
+                          {0: ("t", 0, 0), 1: ("t", 0, 2)}, {0: ("b", 0, 0), 1: ("b", 0, 2)}, n_down=(0, 2),
+                          p_down=(1,))
+    latch_true = inverter(15480, 1.26, 2.52, lb, latched)
+
+    # straight nets across the gate channel
+    lines = {}
+    for lower, upper in (sel_b_gate, sel_gate, fs_inverter, fv_inverter, clock_inverter, latch_inverter,
+                         latch_true):
+        for net in set(lower.columns[1:2] + lower.gates) - {"vss"}:
+            for (x0, y0) in lower.pins.get(net, []):
+                match = [p for p in upper.pins.get(net, []) if p[0] == x0]
+                if match:
+                    straight(lay, x0, y0, match[0][1])
+                    lines.setdefault(net, []).append(x0)
+    for lower, upper in (passgate, hold):
+        x0, y0 = lower.pins[ln][0]
+        straight(lay, x0, y0, upper.pins[ln][0][1])
+        lines.setdefault(ln, []).append(x0)
+
+    def slot(net, y, stubs=(), extent=()):
+        for x0 in lines.get(net, []):
+            via1(lay, x0, y)
+        xs = lines.get(net, []) + list(extent)
+        bar(lay, y, list(stubs), extent=xs)
+
+    # gate channel slots
+    slot("clock", SLOT[0], [passgate[0].pins["clock"][0], hold[1].pins["clock"][0]], extent=[0])
+    via1(lay, plus_n.pins[sel][0][0], SLOT[1])
+    slot(sel, SLOT[1], extent=[plus_n.pins[sel][0][0]])
+    via1(lay, minus_n.pins[sel_b][0][0], SLOT[2])
+    slot(sel_b, SLOT[2], extent=[minus_n.pins[sel_b][0][0]])
+    for strips, name in (((plus_n, plus_input), "plus"), ((minus_n, minus_input), "minus")):
+        bar(lay, SLOT[3], [strip.pins[decision[name]][0] for strip in strips],
+            extent=[4400 if name == "minus" else -4400])
+    slot(fs, SLOT[3])
+    slot(clock_b, SLOT[3], [passgate[1].pins[clock_b][0], hold[0].pins[clock_b][0]])
+    slot(mg, SLOT[4], out_n.pins[mg] + out_minus.pins[mg] + minus_n.pins[mg] + minus_sel.pins[mg] + minus_input.pins[mg])
+    slot(fsb, SLOT[4])
+    slot(ln, SLOT[4])
+    slot(pg, SLOT[5], out_n.pins[pg] + out_plus.pins[pg] + plus_n.pins[pg] + plus_sel.pins[pg] + plus_input.pins[pg])
+    slot(fv, SLOT[5], extent=[sel_gate[0].pins[fv][0][0]])
+    slot(latched, SLOT[5], extent=[hold[0].pins[latched][0][0]])
+    slot(out, SLOT[6], out_n.pins[out] + out_plus.pins[out] + out_minus.pins[out])
+    slot(fvb, SLOT[6], extent=[sel_b_gate[0].pins[fvb][0][0]])
+    slot(lb, SLOT[6], extent=[15340])
+    lay.label("out", MET2, 0, SLOT[6])
+    lay.label("force_select", MET2, fs_inverter[0].pins[fs][0][0], SLOT[3])
+    lay.label("force_value", MET2, fv_inverter[0].pins[fv][0][0], SLOT[5])
+
+    # transmission gate ends and the latch's columns through the rows on met3
+    def through_rows(strip, net, stops):
+        x0, y0 = strip.pins[net][0]
+        straight(lay, x0, y0, LOWER)
+        stack(lay, x0, LOWER)
+        riser(lay, x0, LOWER, max(stops))
+        for y in stops:
+            via2(lay, x0, y)
+
+    through_rows(sel_b_gate[0], lb, [UPPER[1]])
+    through_rows(sel_b_gate[0], fvb, [SLOT[6], UPPER[2]])
+    through_rows(sel_gate[0], latched, [UPPER[0]])
+    through_rows(sel_gate[0], fv, [SLOT[5], UPPER[2]])
+    through_rows(hold[0], latched, [SLOT[5], UPPER[0]])
+    through_rows(passgate[0], "select", [UPPER[2]])
+    riser(lay, 15340, SLOT[6], UPPER[1])
+    for strip, net, y in ((sel_b_gate[1], fvb, UPPER[2]), (sel_b_gate[1], lb, UPPER[1]), (sel_gate[1], fv, UPPER[2]),
+                          (sel_gate[1], latched, UPPER[0]), (hold[1], latched, UPPER[0]),
+                          (passgate[1], "select", UPPER[2])):
+        bar(lay, y, strip.pins[net][:1])
+    bar(lay, UPPER[0], [], extent=[sel_gate[0].pins[latched][0][0], hold[0].pins[latched][0][0]])
+    bar(lay, UPPER[1], [], extent=[sel_b_gate[0].pins[lb][0][0], 15340])
+    bar(lay, UPPER[2], [], extent=[sel_b_gate[0].pins[fvb][0][0], sel_b_gate[1].pins[fvb][0][0]])
+    bar(lay, UPPER[2], [], extent=[sel_gate[0].pins[fv][0][0], sel_gate[1].pins[fv][0][0]])
+    lay.label("select", MET3, passgate[0].pins["select"][0][0], (LOWER + UPPER[2]) // 2)
+
+    # decisions from the SR latches, the clock spine and the supplies
+    for sign, name in ((-1, "plus"), (1, "minus")):
+        q = sign * (COLUMN_X - 1455)
+        lay.box(MET2, min(q, sign * 4400) - 160, 26850, max(q, sign * 4400) + 160, 27150)
+        riser(lay, sign * 4400, SLOT[3], 27000)
+    lay.box(MET2, -160, -585, 160, SLOT[0])
+    lay.label("clock", MET2, 0, 2000)
+    strips = [plus_n, minus_n, out_n] + [pair_[0] for pair_ in (sel_b_gate, sel_gate, fs_inverter, fv_inverter,
+                                                                  clock_inverter, latch_inverter, latch_true)]
+    tap(lay, "p", -5000, 3800, 17400, [p for strip in strips for p in strip.pins.get("vss", [])])
+    lay.box(MET1, 17020, 3900, 17280, 8005)
+    uppers = [plus_sel, plus_input, minus_sel, minus_input, out_plus, out_minus] + [pair_[1] for pair_ in (
+        sel_b_gate, sel_gate, fs_inverter, fv_inverter, clock_inverter, passgate, hold, latch_inverter, latch_true)]
+    for strip in uppers:
+        for x0, y0 in strip.pins.get("vdd", []):
+            straight(lay, x0, y0, 18600)
+    lay.box(NWELL, -5100, MUX_P - 300, 17000, 18700)
+    lay.label("vdd", MET1, 0, 18605)
 
 
 def write(lay, path):
