@@ -181,6 +181,19 @@ def tap(lay, kind, x0, y0, x1, pins=()):
         lay.box(MET1, x - 130, start, x + 130, y0 + 200)
 
 
+def vertical_tap(lay, x, y0, y1):
+    """Substrate tap 0.41 um wide centred on x, from y0 up to y1."""
+    lay.box(TAP, x - 205, y0, x + 205, y1)
+    lay.box(PSDM, x - 330, y0 - 125, x + 330, y1 + 125)
+    for index in range((y1 - y0 - 410) // 340 + 1):
+        y = y0 + 120 + index * 340
+        lay.box(LICON, x - 85, y, x + 85, y + 170)
+        if index % 2 == 0:
+            lay.box(MCON, x - 85, y, x + 85, y + 170)
+    lay.box(LI, x - 165, y0 - 250, x + 165, y1 - 40)
+    lay.box(MET1, x - 145, y0 - 250, x + 145, y1 - 60)
+
+
 def pin(strip, net, index=0):
     return strip.pins[net][index]
 
@@ -317,12 +330,12 @@ def draw_slicer(half, tail_w):
 
     # dacp and dacn bars of equal length
     span = [x(-6155), x(6155)]
-    bar(lay, 6600, pins(n("dacp"), "pair", "switch", "latch_n"), extent=span)
-    bar(lay, 7200, pins(n("dacn"), "pair", "switch", "latch_n"), extent=span)
+    bar(lay, 6500, pins(n("dacp"), "pair", "switch", "latch_n"), extent=span)
+    bar(lay, 7400, pins(n("dacn"), "pair", "switch", "latch_n"), extent=span)
     for side in (-1, 1):
         start = d["pre_dac", side].pins[n("dacp", side)][0]
         bar(lay, 13600, [start])
-        riser(lay, start[0], 6600 if side < 0 else 7200, 13600)
+        riser(lay, start[0], 6500 if side < 0 else 7400, 13600)
 
     # buffer nfet sources
     for side in (-1, 1):
@@ -338,13 +351,13 @@ def draw_slicer(half, tail_w):
             (x1, y1), = [p for p in d[key + "_p", side].pins[net]]
             assert x0 == x1, (key, net)
             straight(lay, x0, y0, y1)
-    for name, y in (("sa_n", 11800), ("sa_p", 12400)):
+    for name, y in (("sa_n", 11800), ("sa_p", 13000)):
         for x0, y0 in pins(n(name), "latch_n", "first_n", "pre_out"):
             via1(lay, x0, y)
             straight(lay, x0, y0, y)
         lay.box(MET2, x(-3555) - 160, y - 150, x(3555) + 160, y + 150)
     for side in (-1, 1):
-        bar(lay, 13000, d["first_n", side].pins[n("buffer_n", side)] + d["second_n", side].pins[n("buffer_n", side)])
+        bar(lay, 12400, d["first_n", side].pins[n("buffer_n", side)] + d["second_n", side].pins[n("buffer_n", side)])
 
     # outputs up to the SR latch
     for side in (-1, 1):
@@ -381,10 +394,10 @@ def draw_slicer(half, tail_w):
     tap(lay, "p", x(-7000), 27400, x(7000), pins("vss", "set_n"))
 
     # vss taps joined by met3 at the column's edges, clear of the input trunks
-    for u, bottom in ((-6800, 7905), (6800, TIER_Y[0] - 5395)):
+    for u, bottom in ((-6800, 7905), (6800, TIER_Y[0] - 1700)):
         stack(lay, x(u), 7905)
         stack(lay, x(u), 27605)
-        stack(lay, x(u), bottom)
+        via2(lay, x(u), bottom)
         lay.box(MET3, x(u) - 170, bottom, x(u) + 170, 27605)
     lay.label("inp", MET3, 0, 3565)
     lay.label("inn", MET3, 0, 2900)
@@ -432,7 +445,7 @@ def unit_switches(half, side, u0, y0, bit, units):
 
 def draw_dac(half):
     lay, x, n = half.lay, half.x, half.net
-    risers = {"bias": -645, "vss": -1500, "sign_lower": -2300, "sum_lower": -3325}
+    risers = {"bias": -22885, "vss": -1500, "sign_lower": -2300, "sum_lower": -3325}
     reach = {}
 
     def join(net, side, y):
@@ -444,17 +457,16 @@ def draw_dac(half):
     for tier, bits in enumerate(MIRROR_TIERS):
         ym = TIER_Y[tier]
         fingers = len(bits)
-        u0 = -500 - (290 + fingers * 2780)
+        u0 = -23030
         columns = ["sum_lower"]
         for finger, bit in enumerate(bits):
             columns.append("lower_c%d" % bit if columns[-1] == "sum_lower" else "sum_lower")
         for side in (-1, 1):
             mirror = half.mos("n", side, u0, ym, 0.42, 2.5, columns, ["bias"] * fingers,
-                              down=set(range(len(columns))), pads={0: ("t", 0, len(columns) - 1)},
-                              join=True)
+                              down=set(range(1, len(columns), 2)), pads={0: ("b", 0, 0)}, join=True)
             pad = mirror.pins["bias"][0]
-            stack(lay, pad[0], pad[1] - 165)
-            reach.setdefault(("bias", side), []).append(pad[1] - 165)
+            stack(lay, pad[0], pad[1] + 165)
+            reach.setdefault(("bias", side), []).append(pad[1] + 165)
 
             # switch strips under their bits
             groups = {}
@@ -473,11 +485,12 @@ def draw_dac(half):
 
             # sum, unit nodes and vss between the strips
             sum_net = n("sum_lower", side)
-            bar(lay, ym - 500, mirror.pins[sum_net], extent=[join("sum_lower", side, ym - 500)])
+            bar(lay, ym + 920, mirror.pins[sum_net], extent=[join("sum_lower", side, ym + 920)])
             for bit, strip in strips:
                 node = [key for key in strip.pins if key.endswith("_c%d" % bit)][0]
                 bar(lay, ym - 1100, mirror.pins.get(node, []) + strip.pins[node])
-                bar(lay, ym - 1700, strip.pins["vss"], extent=[join("vss", side, ym - 1700)])
+                bar(lay, ym - 1700, strip.pins["vss"], extent=[join("vss", side, ym - 1700), x(0), x(6800 * side)])
+                via1(lay, x(0), ym - 1700)
                 code = half.code + str(bit)
                 sign = n("sign_lower", side)
                 y0 = strip.y0
@@ -486,10 +499,6 @@ def draw_dac(half):
                 bar(lay, levels[1], [strip.pins[sign][0]], extent=[join("sign_lower", side, levels[1])])
                 if side < 0:
                     lay.label(code, MET2, x(0), levels[0])
-        tap_y = ym - 5600 if tier < 3 else ym - 6700
-        tap(lay, "p", x(-23030), tap_y, x(23030))
-        for side in (-1, 1):
-            stack(lay, join("vss", side, tap_y + 205), tap_y + 205)
         if tier == 1:
             riser(lay, x(0), y0 - 1500, TIER_Y[0] - 2830 - 1500)
 
@@ -502,10 +511,14 @@ def draw_dac(half):
                     stack(lay, inner, ym_top - 2830 + 315)
                 riser(lay, inner, TIER_Y[1] - 2830 + 315, TIER_Y[0] - 2830 + 315)
 
+    # substrate taps along both ends of the tiers, down to the bottom tap
+    for u in (-23530, 0, 23530):
+        vertical_tap(lay, x(u), -37290, TIER_Y[0] + 1000)
+
     # bias decap in two halves, one a side
     decaps = [half.mos("n", side, -21000, -36500, 4, 8, ["vss", "vss"], ["bias"], down={0, 1},
                        pads={0: ("t", 0, None)}) for side in (-1, 1)]
-    bar(lay, -31500, [strip.pins["bias"][0] for strip in decaps], extent=[x(-24000)])
+    bar(lay, -31500, [strip.pins["bias"][0] for strip in decaps], extent=[x(-24000), x(22885)])
     for side in (-1, 1):
         join("bias", side, -31500)
     lay.label("bias", MET2, x(-24000), -31500)
@@ -529,7 +542,7 @@ def draw_dac(half):
     lay.box(MET2, join("sign_lower", -1, -34200) - 160, -34350, x(2075) + 160, -34050)
 
     # vss tap along the bottom, on to the centre line
-    tap(lay, "p", x(-24000) - 545, -37700, x(23030), [p for strip in decaps for p in strip.pins["vss"]]
+    tap(lay, "p", x(-24000) - 545, -37700, x(23735), [p for strip in decaps for p in strip.pins["vss"]]
         + inverter_n.pins["vss"])
     for side in (-1, 1):
         stack(lay, join("vss", side, -37495), -37495)
