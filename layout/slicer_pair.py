@@ -35,7 +35,6 @@ class Layout:
     def __init__(self):
         self.boxes = []
         self.labels = []
-        self.terminals = []
 
     def box(self, layer, x0, y0, x1, y1):
         self.boxes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -88,7 +87,6 @@ class Strip:
                 lay.box(MCON, x - 85, y, x + 85, y + 170)
                 y += 360
             lay.box(MET1, x - 130, li_low, x + 130, li_high)
-            lay.terminals.append((net, x, (li_low + li_high) // 2))
             self.pins.setdefault(net, []).append((x, li_low if index in down else li_high))
 
         # gates, each with its own pad unless the strip shares one
@@ -119,7 +117,6 @@ class Strip:
         lay.box(LI, x - 85, pad - 80, x + 85, pad + 250)
         lay.box(MCON, x - 85, pad, x + 85, pad + 170)
         lay.box(MET1, x - 130, pad - 80, x + 130, pad + 250)
-        lay.terminals.append((net, x, pad + 85))
         self.pins.setdefault(net, []).append((x, pad + 250 if side == "t" else pad - 80))
 
 
@@ -192,10 +189,6 @@ def vertical_tap(lay, x, y0, y1):
             lay.box(MCON, x - 85, y, x + 85, y + 170)
     lay.box(LI, x - 165, y0 - 250, x + 165, y1 - 40)
     lay.box(MET1, x - 145, y0 - 250, x + 145, y1 - 60)
-
-
-def pin(strip, net, index=0):
-    return strip.pins[net][index]
 
 
 def stack(lay, x, y):
@@ -365,8 +358,7 @@ def draw_slicer(half, tail_w):
         stack(lay, out, 13600)
         riser(lay, out, 13600, 23800)
 
-    # clock and supply above the pfets
-    # clock up the b side from the tail's bar, clear of the input trunks
+    # clock up the b side from the tail's bar, clear of the input trunks, then the vdd tap
     bar(lay, 17800, pins("clock", "pre_out", "pre_dac"), extent=[x(3600)])
     riser(lay, x(3600), -435, 17800)
     tap(lay, "n", x(-24000) - 545, 18400, x(6000), pins("vdd", "latch_p", "pre_out", "first_p", "second_p", "pre_dac",
@@ -576,7 +568,6 @@ def draw_pair():
         return net
 
     lay.boxes += [(layer, -x1, y0, -x0, y1) for layer, x0, y0, x1, y1 in lay.boxes]
-    lay.terminals += [(rename(net), -x, y) for net, x, y in lay.terminals]
     lay.labels += [(rename(net), layer, -x, y) for net, layer, x, y in lay.labels if rename(net) != net]
 
     draw_mux(lay)
@@ -609,14 +600,7 @@ def draw_mux(lay):
         return pair(x0, n_w, p_w, ["vss", output], ["vdd", output], [gate], {0: ("t", 0, 0)}, {0: ("b", 0, 0)},
                     p_down=(1,))
 
-    def through(lower, upper, net):
-        """Straight across the gate channel from the nfet's terminal to the pfet's."""
-        (x0, y0), = [p for p in lower.pins[net] if p[1] > MUX_N - 100][:1] or [lower.pins[net][0]]
-        ends = [p for p in upper.pins[net] if p[0] == x0]
-        straight(lay, x0, y0, ends[0][1])
-        return x0
-
-    # nand gates, their stacks' nodes joined on li under the strips
+    # nand gates, the output gate's two stack nodes joined on li under it
     plus_n = Strip(lay, "n", -3500, MUX_N, 2.5, 0.15, ["vss", None, pg], [sel, decision["plus"]], down=(0,),
                    pads={0: ("t", 0, 0), 1: ("t", 1, 1)}, align="top")
     plus_sel = Strip(lay, "p", -3500, MUX_P, 2.5, 0.15, ["vdd", pg], [sel], down=(1,), pads={0: ("b", 0, 0)})
