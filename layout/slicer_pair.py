@@ -146,7 +146,7 @@ def bar(lay, y, pins, extent=None, layer=MET2):
             via2(lay, x, y)
         last = x
     if layer == MET2:
-        lay.box(MET2, min(xs) - 160, y - 150, max(xs) + 160, y + 150)
+        lay.box(MET2, min(xs) - 160, y - 100, max(xs) + 160, y + 100)
     else:
         lay.box(MET3, min(xs) - 250, y - 170, max(xs) + 250, y + 170)
 
@@ -275,8 +275,10 @@ def draw_slicer(half, tail_w):
         d["second_n", side] = half.mos("n", side, -5000, 10600, 1.26, 0.15, ["vss", "outn"], ["buffer_n"],
                                        down={0}, pads={0: ("t", 0, 0)}, align="top")
         # pfets, each drain straight above its nfet's
-        d["latch_p", side] = half.mos("p", side, -1600, 14700, 2, 0.15, ["vdd", "sa_n"], ["sa_p"], down={1},
-                                      pads={0: ("b", 0, 0)})
+        # The latch pfet sits a column inboard of its nfet, so that their gates, joined by the bar,
+        # run beside the drain only partly.
+        d["latch_p", side] = half.mos("p", side, -1170, 14700, 2, 0.15, ["sa_n", "vdd"], ["sa_p"], down={0},
+                                      pads={0: ("b", 0, 1)})
         d["pre_out", side] = half.mos("p", side, -2600, 14700, 1, 0.15, ["vdd", "sa_n"], ["clock"], down={1},
                                       pads={0: ("t", 0, 1)})
         d["first_p", side] = half.mos("p", side, -3700, 14700, 2.5, 0.15, ["vdd", "buffer_n"], ["sa_n"],
@@ -337,7 +339,7 @@ def draw_slicer(half, tail_w):
 
     # StrongARM and buffer nodes, each nfet terminal straight below its pfet's
     for side in (-1, 1):
-        for key, net in (("latch", "sa_n"), ("latch", "sa_p"), ("first", "buffer_n"), ("first", "sa_n"),
+        for key, net in (("latch", "sa_n"), ("first", "buffer_n"), ("first", "sa_n"),
                          ("second", "outn"), ("second", "buffer_n")):
             net = n(net, side)
             (x0, y0), = [p for p in d[key + "_n", side].pins[net]]
@@ -345,7 +347,7 @@ def draw_slicer(half, tail_w):
             assert x0 == x1, (key, net)
             straight(lay, x0, y0, y1)
     for name, y in (("sa_n", 11800), ("sa_p", 13000)):
-        for x0, y0 in pins(n(name), "latch_n", "first_n", "pre_out"):
+        for x0, y0 in pins(n(name), "latch_n", "first_n", "pre_out", "latch_p"):
             via1(lay, x0, y)
             straight(lay, x0, y0, y)
         lay.box(MET2, x(-3555) - 160, y - 150, x(3555) + 160, y + 150)
