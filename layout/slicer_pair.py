@@ -718,8 +718,8 @@ def draw_mux(lay):
     # decisions from the SR latches, the clock spine and the supplies
     for sign, name in ((-1, "plus"), (1, "minus")):
         q = sign * (COLUMN_X - 1455)
-        lay.box(MET2, min(q, sign * 4400) - 160, 26850, max(q, sign * 4400) + 160, 27150)
-        riser(lay, sign * 4400, SLOT[3], 27000)
+        lay.box(MET2, min(q, sign * 4400) - 160, 22500, max(q, sign * 4400) + 160, 22700)
+        riser(lay, sign * 4400, SLOT[3], 22600)
     lay.box(MET2, -160, -585, 160, SLOT[0])
     lay.label("clock", MET2, 0, 2000)
     strips = [plus_n, minus_n, out_n] + [pair_[0] for pair_ in (sel_b_gate, sel_gate, fs_inverter, fv_inverter,
