@@ -153,8 +153,8 @@ while step lt 12
     alterparam minus$path=$&minus_value
   end
   reset
-  * 10 ps steps give the same code 0 bands as 2 ps at tt, in half the time
-  tran 10p 5.96n 2.5n
+  * 2 ps steps, because 10 ps moved the full-scale bands at tt by up to 0.73 mV
+  tran 2p 5.96n 2.5n
   let half = mean(v(vdd))/2
 
   foreach path 0 1 2 3 4 5 6 7
