@@ -1903,3 +1903,114 @@ transistor lane was not run at these corners, so the eye row has not been checke
 The lane and pi_glitch benches were not run at the crossed corners, because no shorter bench showed a fault that
 needs them. The offset bench ran 3 samples a corner, not the row's 10. The corners sf and fs ran frontend_ac,
 termination_precharge, slicer_memory, slicer_path, pi and offset but not the model bench.
+
+## Slicer pair, second drawing
+
+The first drawn pair resolved 20 mV in 856 ps at ss on its extraction, and its odd select latch captured a whole
+period late. The circuits had too little margin for any layout, so the select latch, the slicer and the trim DAC
+were changed first, and the pair was then drawn again by hand as one compact column per slicer.
+
+### Select latch that captured a period late
+
+On the extraction of the first drawn pair at ss the select input reached mid-rail 59 ps before the odd latch
+closed. The minimum keeper, gated by the clock behind a transmission gate, held the latch node near mid-rail for
+500 ps, and the output changed a period later (select_ps 1005.6 ps). The slicer path bench printed this as a long
+delay instead of failing.
+
+The latch was rebuilt. The calibration override is now a transmission-gate mux in front of the latch (select side
+4/8 um, force side 2/4 um), so the latched value drives the data mux with no gate after it. The pass gate grew from
+0.84/1.68 to 4/8 um. The keeper is a clocked inverter from sel_b, off while the latch is transparent. A keeper of
+twice the minimum size lost a select that arrived 61 ps before the close in a single-mux deck at ss, because it
+pulled the half-written node back, so the keeper stays at the minimum size. The 15 fF route estimate left the
+mux's out port. The route to the deserialiser and to the other pair lies outside the drawn pair, so its estimate
+now sits on the deserialiser's data inputs in the lane and on each out in the slicer path bench.
+
+The slicer path bench now times each edge at its last crossing before the next capture, checks the level at that
+capture, and prints 1e6 ps for resolve_ps and select_ps and -1e6 ps for hold_ps when a capture comes a period late.
+It also prints the select latch's setup margin (select_setup_ps), the time from the select input's mid-rail
+crossing to the close of the other pair's latch, worst case.
+
+| slicer_path, schematic with the leaves' wire estimates | tt | ss | ff |
+| --- | --- | --- | --- |
+| resolve_ps, old mux / new mux | 400.3 / 421.8 | 531.8 / 562.0 | 304.7 / 317.8 |
+| select_ps, old mux / new mux | 228.2 / 228.6 | 301.3 / 288.7 | 174.5 / 198.8 |
+| select_setup_ps, old mux with the new bench / new mux | 599.9 / 578.5 | 468.4 / 438.3 | 695.6 / 682.6 |
+| hold_ps, old mux / new mux | 163.7 / 124.3 | 223.3 / 198.6 | 120.0 / 87.9 |
+
+These are `signoff sim signoff/rx.toml slicer_path` runs on the slicer of 91b0fc0. Latch plus select to out is
+288.7 ps at ss against the architecture's 250 ps, and resolve grew by 30 ps at ss because the wider select and
+mux gates load the other pair's output. Two other forms were tried at ss and ff and not kept: one complex output
+gate (select 258 ps at ss, but resolve 601 ps at ss and hold 39 ps at ff), and pass gates clocked through
+force_select instead of the mux in front (select 310 ps at ss, because the gated window opens two gate delays
+later). The fault entry fault-circuit now swaps the clock phases of the new pass gate and keeper. On a copy at ff
+the select departure was -101.4 ps and one capture came a period late, so select_hold_ff fails.
+
+### Slicer resized for resolve
+
+The tail grew from 3.5 to 5.25 um (-28 ps at ss), the cross-coupled pfets shrank from 2 to 1 um (about -15 ps),
+and the second buffer nfets grew from 1.26 to 2 um (about -10 ps). On the schematic with the old mux, resolve_ps
+fell from 531.8 to 481.0 ps at ss, from 400.3 to 365.0 ps at tt and from 304.7 to 273.8 ps at ff, with select and
+hold unchanged within 0.3 ps. A 7 um tail gained about 12 ps more but adds 1.75 um of gate on each interpolator
+output, and a 1.5 um first-buffer pfet was 6 ps slower, so neither was kept. The StrongARM now crosses at about
+165 ps at ss and the buffered outputs at about 245 ps. The tail is not reset in precharge. It sits at ground after
+every evaluation and recharges only through the input pair, and the memory bench below finds it a smaller carrier
+than the DAC's summing nodes within the CTLE's range.
+
+The leaves' wire estimates were set to what one compact column gives, about 0.1 fF per um of metal 1 and 2 with
+their vias. They stay in the leaves because the edge slicers are not drawn, and make slicer-gds strips them from
+the copies that LVS reads.
+
+### Trim DAC behind one summing node, first cut
+
+The first cut of the new trim DAC kept the old unit current (w=0.42 l=2.5 units, about 5.2 uA each) behind one
+summing node per side, a 1.5 um nfet switch on the clock and a 1 um reset pfet. It did not work. Trip decks at
+the lane's input common mode (1.573, 1.503 and 1.640 V at tt, ss and ff, one edge slicer per code on an ideal
+32 uA reference) gave steps of 1.5 to 16.7 mV over a full sweep at tt (four steps above 10 mV), an LSB of 6.8 mV
+from the reach at +-31, and trips up to 4.3 mV apart at one code when only the start of the search changed.
+
+The step came from charge sharing rather than from the sink current. After each decision the summing node followed
+its integration node to ground, the long units went into triode and loaded it with 150 to 250 fF, and the 1 um
+reset could not bring it back to vdd in the low phase. At code 16 at tt the two summing nodes sat at 0.52 and
+1.45 V at the clock edge. The triode units also kicked the bias line by about 60 mV each cycle. Run as a true
+current DAC with a 4 um reset, the same units gave about 1.9 mV a unit, the sink current over the input pair's
+transconductance, so a step near 9 mV needs about 25 uA a unit. The old DAC reached 8 mV with 5.5 uA units only
+because its steering nodes shared charge with the integration nodes at every edge, which also carried its memory.
+
+### DAC reference that follows the slicer's gain (not kept)
+
+A reference for bias_dac was built from a scaled replica of the slicer's input pair and clocked tail, with its
+gates a vdd ratio apart about the CTLE's common mode, and its current difference mirrored into the w=1 l=1 diode.
+No resistor value enters it. It was run in one-DAC trip decks at tt, ss, ff and the six crossed corners. With the
+first-cut DAC above it made the step's spread worse (4.2 times against 2.56), because that DAC's step did not
+follow its current. With a single always-on unit standing in for a current DAC, it narrowed the spread of the
+step over the nine corners from 1.62 to 1.39 times. The target was 1.17 times (8.55 to 10 mV). What remains is a
+temperature-by-process error: ss_cold sits 16% below tt and ff_hot_low 17% above. The bias block would draw
+182 uA at tt against 72 uA (the architecture's bias row allows 0.2 mW), and the reference current's mismatch sigma
+grew from 1.7 to 6.3% over 30 samples at tt. It starts up on its own from a 20 ns or a 1 us supply ramp. It was
+not kept, and trim-dac-reach-crossed stays open.
+
+### Memory bench at the lane's operating point
+
+slicer_memory now drives its slicers from the real bias block, with at most six trim DACs on each bias line as
+in the lane, and from a copy of the lane's CTLE with balanced inputs, so the common mode (1.573, 1.503 and
+1.640 V) and the source resistance (145, 171 and 121 ohm a side) follow the corner. Two identical slicers on one
+bias line are tested at the same edge, one after a 1 and one after a 0, because the bias line settles over tens of
+ns under the DACs' kickback and a sequential test read up to 6 mV of false band at full scale. Stirs reach 270 mV,
+the CTLE's largest output (210 to 233 mV over 254 PRBS7 bits through the channel, 245 to 267 mV with 400 mV held
+on its input). The bench costs about 14 CPU minutes a corner at its 2 ps step, and no row reads it.
+
+| band (mV), first-cut DAC, schematic | tt | ss | ff | ss_cold |
+| --- | --- | --- | --- | --- |
+| code 0, 20 mV stir | -0.40 | 0.36 | -0.50 | 0.42 |
+| code 0, 270 mV stir | 0.62 | 0.85 | 0.77 | 1.36 |
+| +-31, 20 mV about the trip | -1.10 | -5.13 | -1.71 | -0.73 |
+| +-31, 270 mV about the trip (inputs near 470 mV) | -6.96 | -4.15 | -15.99 | -8.42 |
+
+The tt column is from the committed deck at 2 ps (with -1.46 mV at full scale); ss, ff and ss_cold are from the
+same deck at a 10 ps step, which moved full-scale bands by up to 0.73 mV at tt. A probe at tt and ss found the
+summing nodes to be the main carrier: at code 0 they end the precharge at 1.62 to 1.64 V with 12 mV (tt) and
+22 mV (ss) between the two histories, and at full scale the enabled side stays near 0.45 V because its sinks draw
+about 160 uA against the reset pfet. The tail is the second carrier (5 to 7 mV between histories within the
+CTLE's range, 86 mV after a 470 mV input), and it dominates the bands beyond the CTLE's range. A full-scale slicer
+at ff trips near 321 mV, so a stir of 270 mV about zero cannot set its decision there, and the bench prints its
+band as failed.
