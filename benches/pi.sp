@@ -59,38 +59,35 @@ Xdata ck0 ck90 ck180 ck270 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dout doutb 
 Xedge ck0 ck90 ck180 ck270 ecode5 ecode4 ecode3 ecode2 ecode1 ecode0 eout eoutb vdd_edge 0 interpolator
 
 * next stages as in the lane
-* The slicers, select muxes and divider are the real cells. The trim DAC and deserializer clock pins
-* are capacitors that draw the same charge as the real cells, which agree at tt, ss and ff within 2%.
-* Six DACs and a deserializer would add about 1700 devices to the 2400 of the two interpolators.
+* The slicer pairs, edge slicers and divider are the real cells, every trim code at 0. The deserializer's
+* clock pins reach only the clock inverters of six flops and the first gates of its two delay chains, so
+* they are capacitors. Over one edge the real pins draw 8.39 to 8.66 fF (theta) and 2.96 to 3.04 fF
+* (thetab) at tt, ss and ff, and the capacitors move the clock crossings by under 0.6 ps (schematic,
+* charge probe deck with the interpolator's last two output stages as driver).
 Vctlep ctlep 0 1.26
 Vctlen ctlen 0 1.24
+Xbias bias_ctle bias_dac vdd 0 bias
 
 * theta, even slicer pair and deserializer
-Xdout_plus ctlep ctlen dout dout_plus_outp dout_plus_outn dout_plus_dacp dout_plus_dacn vdd 0 slicer
-Xdout_minus ctlep ctlen dout dout_minus_outp dout_minus_outn dout_minus_dacp dout_minus_dacn vdd 0 slicer
-Xdout_select 0 vdd 0 dout 0 0 dout_select_out vdd 0 select_mux
-Cdout_plus_dac dout 0 9.3f
-Cdout_minus_dac dout 0 9.3f
+Xdout_pair ctlep ctlen dout 0 0 0 0 0 0 0 0 0 0 0 0 doutb_pair_out 0 0 bias_dac dout_pair_out vdd 0 slicer_pair
 Cdout_deserializer dout 0 8.5f
 
 * theta+180, odd slicer pair, divider and deserializer
-Xdoutb_plus ctlep ctlen doutb doutb_plus_outp doutb_plus_outn doutb_plus_dacp doutb_plus_dacn vdd 0 slicer
-Xdoutb_minus ctlep ctlen doutb doutb_minus_outp doutb_minus_outn doutb_minus_dacp doutb_minus_dacn vdd 0 slicer
-Xdoutb_select 0 vdd 0 doutb 0 0 doutb_select_out vdd 0 select_mux
+Xdoutb_pair ctlep ctlen doutb 0 0 0 0 0 0 0 0 0 0 0 0 dout_pair_out 0 0 bias_dac doutb_pair_out vdd 0 slicer_pair
 Xdoutb_divider doutb word_clock vdd 0 divider
-Cdoutb_plus_dac doutb 0 9.3f
-Cdoutb_minus_dac doutb 0 9.3f
 Cdoutb_deserializer doutb 0 3.0f
 
 * clock branches to the deserializer and divider, beyond the interpolator's 10 fF port estimate
 Cwire_dout dout 0 10f
 Cwire_doutb doutb 0 10f
 
-* theta+90 and theta+270, one edge slicer each
+* theta+90 and theta+270, one edge slicer each, connected as in the edge slicer cell
 Xeout_slicer ctlep ctlen eout eout_outp eout_outn eout_dacp eout_dacn vdd 0 slicer
+Xeout_dac 0 0 0 0 0 0 eout eout_dacp eout_dacn bias_dac vdd 0 trim_dac
+Xeout_latch eout_outn eout_outp eout_decision eout_decision_b vdd 0 sr_latch
 Xeoutb_slicer ctlep ctlen eoutb eoutb_outp eoutb_outn eoutb_dacp eoutb_dacn vdd 0 slicer
-Ceout_dac eout 0 9.3f
-Ceoutb_dac eoutb 0 9.3f
+Xeoutb_dac 0 0 0 0 0 0 eoutb eoutb_dacp eoutb_dacn bias_dac vdd 0 trim_dac
+Xeoutb_latch eoutb_outn eoutb_outp eoutb_decision eoutb_decision_b vdd 0 sr_latch
 
 .control
 set num_threads=1
