@@ -198,7 +198,10 @@ Rodd_edge odd_edge_source odd_edge 500
 Codd_edge odd_edge 0 10f
 
 * blocks
-Xdeserializer even_data odd_data even_edge odd_edge theta thetab word_clock
+* the deserializer's clock pins behind their own meters, for the charge that each edge draws
+Vtheta_pin theta theta_pin 0
+Vthetab_pin thetab thetab_pin 0
+Xdeserializer even_data odd_data even_edge odd_edge theta_pin thetab_pin word_clock
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + edge9 edge8 edge7 edge6 edge5 edge4 edge3 edge2 edge1 edge0
 + vdd vss deserializer
@@ -239,6 +242,16 @@ compose odd_edges values 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0
 * run on a 5 ps grid
 echo "deser_check: transient to 42n"
 tran 5p 42n 0 10p
+
+* clock pin charge over one edge of each direction, as a capacitor to the full swing
+meas tran theta_rise_charge integ i(vtheta_pin) from=20.95n to=21.45n
+meas tran theta_fall_charge integ i(vtheta_pin) from=21.45n to=21.95n
+meas tran thetab_fall_charge integ i(vthetab_pin) from=20.95n to=21.45n
+meas tran thetab_rise_charge integ i(vthetab_pin) from=21.45n to=21.95n
+let theta_pin_ff = 1e15 * (theta_rise_charge - theta_fall_charge) / (2 * supply)
+let thetab_pin_ff = 1e15 * (thetab_rise_charge - thetab_fall_charge) / (2 * supply)
+echo "theta_pin_ff = $&theta_pin_ff"
+echo "thetab_pin_ff = $&thetab_pin_ff"
 linearize
 let half = supply / 2
 let step = 5p

@@ -63,7 +63,8 @@ Xedge ck0 ck90 ck180 ck270 ecode5 ecode4 ecode3 ecode2 ecode1 ecode0 eout eoutb 
 * clock pins reach only the clock inverters of six flops and the first gates of its two delay chains, so
 * they are capacitors. Over one edge the real pins draw 8.39 to 8.66 fF (theta) and 2.96 to 3.04 fF
 * (thetab) at tt, ss and ff, and the capacitors move the clock crossings by under 0.6 ps (schematic,
-* charge probe deck with the interpolator's last two output stages as driver).
+* a charge probe deck behind the interpolator's last two output stages). deser_check prints the same
+* charges for its own clock edges, 8.53 and 3.00 fF at tt.
 Vctlep ctlep 0 1.26
 Vctlen ctlen 0 1.24
 Xbias bias_ctle bias_dac vdd 0 bias
