@@ -170,25 +170,18 @@ Rcode0 code0_source code0 500
 Vdd vdd 0 {vdd}
 Xdata ck0 ck90 ck180 ck270 code5 code4 code3 code2 code1 code0 out outb vdd 0 interpolator
 
-* next stages as in the lane and the pi bench
+* next stages as in the lane and the pi bench, deserializer clock pins as capacitors
 Vctlep ctlep 0 1.26
 Vctlen ctlen 0 1.24
+Xbias bias_ctle bias_dac vdd 0 bias
 
 * theta, even slicer pair and deserializer
-Xout_plus ctlep ctlen out out_plus_outp out_plus_outn out_plus_dacp out_plus_dacn vdd 0 slicer
-Xout_minus ctlep ctlen out out_minus_outp out_minus_outn out_minus_dacp out_minus_dacn vdd 0 slicer
-Xout_select 0 vdd 0 out 0 0 out_select_out vdd 0 select_mux
-Cout_plus_dac out 0 9.3f
-Cout_minus_dac out 0 9.3f
+Xout_pair ctlep ctlen out 0 0 0 0 0 0 0 0 0 0 0 0 outb_pair_out 0 0 bias_dac out_pair_out vdd 0 slicer_pair
 Cout_deserializer out 0 8.5f
 
 * theta+180, odd slicer pair, divider and deserializer
-Xoutb_plus ctlep ctlen outb outb_plus_outp outb_plus_outn outb_plus_dacp outb_plus_dacn vdd 0 slicer
-Xoutb_minus ctlep ctlen outb outb_minus_outp outb_minus_outn outb_minus_dacp outb_minus_dacn vdd 0 slicer
-Xoutb_select 0 vdd 0 outb 0 0 outb_select_out vdd 0 select_mux
+Xoutb_pair ctlep ctlen outb 0 0 0 0 0 0 0 0 0 0 0 0 out_pair_out 0 0 bias_dac outb_pair_out vdd 0 slicer_pair
 Xoutb_divider outb word_clock vdd 0 divider
-Coutb_plus_dac outb 0 9.3f
-Coutb_minus_dac outb 0 9.3f
 Coutb_deserializer outb 0 3.0f
 
 * clock branches to the deserializer and divider, beyond the interpolator's 10 fF port estimate
