@@ -2014,3 +2014,26 @@ about 160 uA against the reset pfet. The tail is the second carrier (5 to 7 mV b
 CTLE's range, 86 mV after a 470 mV input), and it dominates the bands beyond the CTLE's range. A full-scale slicer
 at ff trips near 321 mV, so a stir of 270 mV about zero cannot set its decision there, and the bench prints its
 band as failed.
+
+### Interpolator loads from the real cells
+
+The pi and pi_glitch benches loaded each interpolator output with 9.3 fF for each trim DAC clock pin, while the
+old DAC's pin drew 22.9 to 24.7 fF of charge over an edge. The new DAC's pin draws 8.0 to 9.2 fF, so the
+capacitor came close in charge, but it still put the output crossings 1 to 3 ps late, because most of the
+switches' gate charge is drawn after the crossing, once the integration nodes fall. Both benches now load theta
+and thetab with a real slicer pair each (selects crossed as in the lane, bias from a real bias cell) and each edge
+output with a real edge slicer written out from its leaves, all codes at 0. The lane and model benches take their
+interpolator tables from the same deck, so they follow. The deserialiser keeps its stand-ins (8.5 fF on theta,
+3.0 fF on thetab), which deser_check now meters against the real pins: 8.47 and 2.98 fF at tt, 8.39 and 2.96 fF at
+ss, 8.65 and 3.04 fF at ff, with crossings moved by under 0.6 ps.
+
+| crossing shift against the all-real load, rise/fall (ps) | tt | ss | ff |
+| --- | --- | --- | --- |
+| theta, 9.3 fF a DAC pin | 2.21/1.48 | 2.89/2.35 | 1.75/0.89 |
+| theta, real cells, deserialiser stand-in | 0.35/0.42 | 0.48/0.56 | 0.21/0.24 |
+| edge output, 9.3 fF a DAC pin | 1.02/0.52 | 1.31/0.87 | 0.84/0.31 |
+
+The shifts come from a probe deck driven through copies of the interpolator's last two stages, on the schematic.
+`signoff sim signoff/rx.toml pi --corner tt` gave a data INL of 3.100 degrees (3.135 before), an edge INL of 3.288
+(3.092), smallest steps of 4.477 and 3.890 degrees (4.388 and 4.339), and 696 CPU s (674). pi_glitch at tt had no
+runt before or after, and cost 1549 CPU s (1590). pi and pi_glitch were not run at ss and ff with these loads.
