@@ -2037,3 +2037,31 @@ The shifts come from a probe deck driven through copies of the interpolator's la
 `signoff sim signoff/rx.toml pi --corner tt` gave a data INL of 3.100 degrees (3.135 before), an edge INL of 3.288
 (3.092), smallest steps of 4.477 and 3.890 degrees (4.388 and 4.339), and 696 CPU s (674). pi_glitch at tt had no
 runt before or after, and cost 1549 CPU s (1590). pi and pi_glitch were not run at ss and ff with these loads.
+
+### Trim DAC as a current DAC (not kept)
+
+The second attempt kept the single-switch form and made its sinks true current sources: units of w=0.42 l=0.35
+(23.8 uA at tt, 20.7 at ss, 27.3 at ff from the 32 uA diode), a pfet summing switch on a local inverter, and an
+8 um reset held on by a second inverter until the switch has closed. It has no memory: searches started 8, 20 and
+30 mV off centre agreed within 0.11 mV. But its step is small and compresses, and it spreads 2.7 times over the
+corners.
+
+| trip (mV) at code | 1 | 2 | 4 | 8 | 16 | 31 |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.81 | 3.72 | 7.01 | 12.93 | 22.55 | 34.39 |
+| ss | 3.20 | 6.44 | 12.08 | 21.74 | 38.30 | 59.91 |
+| ff | 1.19 | 2.32 | 4.39 | 8.18 | 14.12 | 21.45 |
+
+The StrongARM pulls its integration nodes from 1.8 to 0.35 V within about 50 ps of the clock edge, and a switch
+that closes after the edge meets a node that has already fallen. A sink current that arrives then moves the
+threshold by about 0.075 mV per uA, so a 9 mV step would need about 120 uA a unit and 3.7 mA at full scale. A
+switch that closes during the edge lets the summing node fall with it, and the step returns to charge sharing
+(variants with 3 to 12 um switches gave 11 to 18 mV at code 1, compressing to 57 to 96 mV at codes 8 to 16). The
+sinks also draw their current through the reset while the clock is low, 151 uA at code 6 and 765 uA at code 31 at
+tt. The variants ran in one-DAC trip decks on an ideal 32 uA reference (schematic, 340 to 541 CPU s a corner).
+
+The project therefore returned to the trim DAC with ten steering switches a side, whose step is set in part by
+the charge that its steering nodes share with the integration nodes at every edge. DR27 stays open: a single
+summing node needs either an auxiliary trim input pair driven by a static voltage DAC, or a charge DAC whose
+capacitance is sized on purpose. The hand-drawn pair places the ten steering switches of each side beside the
+input pair's drains instead.
