@@ -272,12 +272,12 @@ def draw_slicer(half, tail_w):
                                       pads={0: ("t", 0, 0)}, align="top")
         d["first_n", side] = half.mos("n", side, -3700, 10600, 0.42, 0.15, ["vss", "buffer_n"], ["sa_n"],
                                       down={0}, pads={0: ("t", 0, 0)}, align="top")
-        d["second_n", side] = half.mos("n", side, -5000, 10600, 1.26, 0.15, ["vss", "outn"], ["buffer_n"],
+        d["second_n", side] = half.mos("n", side, -5000, 10600, 2, 0.15, ["vss", "outn"], ["buffer_n"],
                                        down={0}, pads={0: ("t", 0, 0)}, align="top")
         # pfets, each drain straight above its nfet's
         # The latch pfet sits a column inboard of its nfet, so that their gates, joined by the bar,
         # run beside the drain only partly.
-        d["latch_p", side] = half.mos("p", side, -1170, 14700, 2, 0.15, ["sa_n", "vdd"], ["sa_p"], down={0},
+        d["latch_p", side] = half.mos("p", side, -1170, 14700, 1, 0.15, ["sa_n", "vdd"], ["sa_p"], down={0},
                                       pads={0: ("b", 0, 1)})
         d["pre_out", side] = half.mos("p", side, -2600, 14700, 1, 0.15, ["vdd", "sa_n"], ["clock"], down={1},
                                       pads={0: ("t", 0, 1)})
@@ -558,7 +558,7 @@ def draw_dac(half):
 def draw_pair():
     lay = Layout()
     half = Half(lay, COLUMN_X, "minus_", "mcode")
-    draw_slicer(half, 3.5)
+    draw_slicer(half, 5.25)
     draw_dac(half)
 
     # the plus half, mirrored about the centre line
@@ -577,96 +577,91 @@ def draw_pair():
 
 
 # select mux between the columns
-# Rows: vss tap, nfets (tops aligned), the gate channel, pfets, the channel to the vdd tap. An
-# inverter's gate and output run straight across the gate channel. Slots are shared by nets
-# of the nand gates (left), the override (middle) and the select latch (right).
+# Rows: vss tap, nfets (tops aligned), the gate channel, pfets, the vdd tap. The nand and output
+# gates sit on the left, the select latch and its override to their right, so that sel and sel_b
+# reach the nand gates in a few microns. A net shared by both rows runs straight across the
+# channel. A gate whose strip has every column in the channel takes its pad past the strip's end.
 MUX_N, MUX_P = 7800, 13900
 SLOT = [9400, 9900, 10400, 10900, 11400, 11900, 12400]
-UPPER = [16800, 17300, 17800]
-LOWER = 6000
 
 
 def draw_mux(lay):
     n = lambda name: "mux_" + name
     pg, mg, out, sel, sel_b = n("plus_gated"), n("minus_gated"), "out", n("sel"), n("sel_b")
-    fsb, fvb, ln, latched, lb = n("force_select_b"), n("force_value_b"), n("latch_node"), n("latched"), n("latch_b")
-    fs, fv, clock_b = "force_select", "force_value", n("clock_b")
+    fs, fsb, fv, clock_b, latch_input = "force_select", n("force_select_b"), "force_value", n("clock_b"), n("latch_input")
     decision = {"plus": "plus_q", "minus": "minus_q"}
 
-    def pair(x0, n_w, p_w, n_cols, p_cols, gates, n_pads, p_pads, n_down=(0,), p_down=(0,), l=0.15, p_gates=None):
-        lower = Strip(lay, "n", x0, MUX_N, n_w, l, n_cols, gates, down=n_down, pads=n_pads, align="top")
-        upper = Strip(lay, "p", x0, MUX_P, p_w, l, p_cols, p_gates or gates, down=p_down, pads=p_pads)
-        return lower, upper
-
-    def inverter(x0, n_w, p_w, gate, output):
-        return pair(x0, n_w, p_w, ["vss", output], ["vdd", output], [gate], {0: ("t", 0, 0)}, {0: ("b", 0, 0)},
-                    p_down=(1,))
-
     # nand gates, the output gate's two stack nodes joined on li under it
-    plus_n = Strip(lay, "n", -3500, MUX_N, 2.5, 0.15, ["vss", None, pg], [sel, decision["plus"]], down=(0,),
+    plus_n = Strip(lay, "n", -3500, MUX_N, 3, 0.15, ["vss", None, pg], [sel, decision["plus"]], down=(0,),
                    pads={0: ("t", 0, 0), 1: ("t", 1, 1)}, align="top")
-    plus_sel = Strip(lay, "p", -3500, MUX_P, 2.5, 0.15, ["vdd", pg], [sel], down=(1,), pads={0: ("b", 0, 0)})
-    plus_input = Strip(lay, "p", -4800, MUX_P, 2.5, 0.15, ["vdd", pg], [decision["plus"]], down=(1,),
+    plus_sel = Strip(lay, "p", -3500, MUX_P, 4, 0.15, ["vdd", pg], [sel], down=(1,), pads={0: ("b", 0, 0)})
+    plus_input = Strip(lay, "p", -4800, MUX_P, 4, 0.15, ["vdd", pg], [decision["plus"]], down=(1,),
                        pads={0: ("b", 0, 0)})
-    minus_n = Strip(lay, "n", 2350, MUX_N, 2.5, 0.15, [mg, None, "vss"], [decision["minus"], sel_b], down=(2,),
+    minus_n = Strip(lay, "n", 2350, MUX_N, 3, 0.15, [mg, None, "vss"], [decision["minus"], sel_b], down=(2,),
                     pads={0: ("t", 1, 1), 1: ("t", 0, 2)}, align="top")
-    minus_sel = Strip(lay, "p", 2780, MUX_P, 2.5, 0.15, [mg, "vdd"], [sel_b], down=(0,), pads={0: ("b", 0, 1)})
-    minus_input = Strip(lay, "p", 4080, MUX_P, 2.5, 0.15, [mg, "vdd"], [decision["minus"]], down=(0,),
+    minus_sel = Strip(lay, "p", 2780, MUX_P, 4, 0.15, [mg, "vdd"], [sel_b], down=(0,), pads={0: ("b", 0, 1)})
+    minus_input = Strip(lay, "p", 4080, MUX_P, 4, 0.15, [mg, "vdd"], [decision["minus"]], down=(0,),
                         pads={0: ("b", 0, 1)})
     out_n = Strip(lay, "n", -1005, MUX_N, 2.5, 0.15, ["vss", None, out, None, "vss"], [mg, pg, pg, mg],
                   down=(0, 4), pads={0: ("t", 0, 0), 1: ("t", 1, 1), 2: ("t", 1, 3), 3: ("t", 0, 4)}, align="top")
     lay.box(LI, out_n.cx[1] - 85, out_n.y0 - 360, out_n.cx[3] + 85, out_n.y0 - 190)
     for index in (1, 3):
         lay.box(LI, out_n.cx[index] - 85, out_n.y0 - 360, out_n.cx[index] + 85, out_n.y0 + 100)
-    out_plus = Strip(lay, "p", -2000, MUX_P, 2.5, 0.15, [out, "vdd", out], [pg, pg], down=(0, 2),
+    out_plus = Strip(lay, "p", -2000, MUX_P, 4, 0.15, [out, "vdd", out], [pg, pg], down=(0, 2),
                      pads={0: ("b", 0, 1)}, join=True)
-    out_minus = Strip(lay, "p", 850, MUX_P, 2.5, 0.15, [out, "vdd", out], [mg, mg], down=(0, 2),
+    out_minus = Strip(lay, "p", 850, MUX_P, 4, 0.15, [out, "vdd", out], [mg, mg], down=(0, 2),
                       pads={0: ("b", 0, 1)}, join=True)
     straight(lay, plus_n.pins[sel][0][0], plus_n.pins[sel][0][1], plus_sel.pins[sel][0][1])
     straight(lay, minus_n.pins[sel_b][0][0], minus_n.pins[sel_b][0][1], minus_sel.pins[sel_b][0][1])
 
-    # override: transmission gates, then the two inverters
-    sel_b_gate = pair(5300, 1.26, 2.52, [lb, sel_b, fvb], [fvb, sel_b, lb], [fsb, fs],
-                      {0: ("t", 0, 0), 1: ("t", 0, 2)}, {0: ("b", 0, 0), 1: ("b", 0, 2)}, n_down=(0, 2), p_down=(1,))
-    sel_gate = pair(7000, 1.26, 2.52, [latched, sel, fv], [fv, sel, latched], [fsb, fs],
-                    {0: ("t", 0, 0), 1: ("t", 0, 2)}, {0: ("b", 0, 0), 1: ("b", 0, 2)}, n_down=(0, 2), p_down=(1,))
-    fs_inverter = inverter(8450, 0.42, 0.84, fs, fsb)
-    fv_inverter = inverter(9450, 0.84, 1.68, fv, fvb)
+    def pair(x0, n_w, p_w, n_cols, p_cols, n_gates, p_gates, n_pads, p_pads, n_down=(), p_down=(), join=False):
+        lower = Strip(lay, "n", x0, MUX_N, n_w, 0.15, n_cols, n_gates, down=n_down, pads=n_pads, align="top",
+                      join=join)
+        upper = Strip(lay, "p", x0, MUX_P, p_w, 0.15, p_cols, p_gates, down=p_down, pads=p_pads, join=join)
+        return lower, upper
 
-    # select latch
-    clock_inverter = inverter(10450, 0.84, 1.68, "clock", clock_b)
-    passgate = pair(11450, 0.84, 1.68, ["select", ln], ["select", ln], ["clock"], {0: ("t", 0, 0)},
-                    {0: ("b", 0, 0)}, p_gates=[clock_b])
-    hold = pair(13050, 0.42, 0.42, [latched, ln], [latched, ln], [clock_b], {0: ("t", 0, 0)},
-                {0: ("b", 0, (0, -700))}, p_gates=["clock"])
-    latch_inverter = pair(14050, 1, 2, ["vss", lb, "vss"], ["vdd", lb, "vdd"], [ln, ln],
-                          {0: ("t", 0, 0), 1: ("t", 0, 2)}, {0: ("b", 0, 0), 1: ("b", 0, 2)}, n_down=(0, 2),
-                          p_down=(1,))
-    latch_true = inverter(15480, 1.26, 2.52, lb, latched)
+    # clock inverter, keeper and latch inverter
+    clock_inverter = pair(5300, 1, 2, ["vss", clock_b, "vss"], ["vdd", clock_b, "vdd"], ["clock"] * 2,
+                          ["clock"] * 2, {0: ("t", 0, 0)}, {0: ("b", 0, 0)}, n_down=(0, 2), p_down=(1,), join=True)
+    keeper = pair(6865, 0.42, 0.84, [sel, None, "vss"], [sel, None, "vdd"], [clock_b, sel_b], ["clock", sel_b],
+                  {0: ("t", 1, 1), 1: ("t", 0, 2)}, {0: ("b", 0, (0, -500)), 1: ("b", 0, 2)}, n_down=(2,),
+                  p_down=(0,))
+    latch_inverter = pair(8515, 1.5, 3, ["vss", sel_b, "vss"], ["vdd", sel_b, "vdd"], [sel] * 2, [sel] * 2,
+                          {0: ("t", 0, 0)}, {0: ("b", 0, 0)}, n_down=(0, 2), p_down=(1,), join=True)
+
+    # latch pass gate and the two override gates in front of it
+    passgate = pair(10375, 2, 4, [latch_input, sel, latch_input], [latch_input, sel, latch_input], ["clock"] * 2,
+                    [clock_b] * 2, {0: ("t", 0, (0, -500))}, {0: ("b", 0, (2, 500))}, p_down=(0, 1, 2), join=True)
+    select_gate = pair(12655, 2, 4, ["select", latch_input, "select"], ["select", latch_input, "select"],
+                       [fsb] * 2, [fs] * 2, {0: ("t", 0, (0, -500))}, {0: ("b", 0, (2, 500))}, p_down=(0, 1, 2),
+                       join=True)
+    force_gate = pair(14515, 2, 4, [fv, latch_input], [fv, latch_input], [fs], [fsb], {0: ("t", 0, (0, -500))},
+                      {0: ("b", 0, (1, 500))}, p_down=(0, 1))
+    fs_inverter = pair(15945, 0.42, 0.84, ["vss", fsb], ["vdd", fsb], [fs], [fs], {0: ("t", 0, 0)},
+                       {0: ("b", 0, 0)}, n_down=(0,), p_down=(1,))
+    cells = (clock_inverter, keeper, latch_inverter, passgate, select_gate, force_gate, fs_inverter)
 
     # straight nets across the gate channel
     lines = {}
-    for lower, upper in (sel_b_gate, sel_gate, fs_inverter, fv_inverter, clock_inverter, latch_inverter,
-                         latch_true):
-        for net in set(lower.columns[1:2] + lower.gates) - {"vss"}:
-            for (x0, y0) in lower.pins.get(net, []):
-                match = [p for p in upper.pins.get(net, []) if p[0] == x0]
+    for lower, upper in cells:
+        for net, ends in lower.pins.items():
+            for x0, y0 in ends:
+                match = [p for p in upper.pins.get(net, []) if p[0] == x0 and net not in ("vss", "vdd")]
                 if match:
                     straight(lay, x0, y0, match[0][1])
                     lines.setdefault(net, []).append(x0)
-    for lower, upper in (passgate, hold):
-        x0, y0 = lower.pins[ln][0]
-        straight(lay, x0, y0, upper.pins[ln][0][1])
-        lines.setdefault(ln, []).append(x0)
+    (x0, y0), = force_gate[0].pins[fs]
+    assert x0 == select_gate[1].pins[fs][0][0]
+    straight(lay, x0, y0, select_gate[1].pins[fs][0][1])
+    lines[fs].append(x0)
 
     def slot(net, y, stubs=(), extent=()):
         for x0 in lines.get(net, []):
             via1(lay, x0, y)
-        xs = lines.get(net, []) + list(extent)
-        bar(lay, y, list(stubs), extent=xs)
+        bar(lay, y, list(stubs), extent=lines.get(net, []) + list(extent))
 
     # gate channel slots
-    slot("clock", SLOT[0], [passgate[0].pins["clock"][0], hold[1].pins["clock"][0]], extent=[0])
+    slot("clock", SLOT[0], [keeper[1].pins["clock"][0], passgate[0].pins["clock"][0]], extent=[0])
     via1(lay, plus_n.pins[sel][0][0], SLOT[1])
     slot(sel, SLOT[1], extent=[plus_n.pins[sel][0][0]])
     via1(lay, minus_n.pins[sel_b][0][0], SLOT[2])
@@ -674,46 +669,18 @@ def draw_mux(lay):
     for strips, name in (((plus_n, plus_input), "plus"), ((minus_n, minus_input), "minus")):
         bar(lay, SLOT[3], [strip.pins[decision[name]][0] for strip in strips],
             extent=[4400 if name == "minus" else -4400])
+    slot(clock_b, SLOT[3], [keeper[0].pins[clock_b][0], passgate[1].pins[clock_b][0]])
     slot(fs, SLOT[3])
-    slot(clock_b, SLOT[3], [passgate[1].pins[clock_b][0], hold[0].pins[clock_b][0]])
     slot(mg, SLOT[4], out_n.pins[mg] + out_minus.pins[mg] + minus_n.pins[mg] + minus_sel.pins[mg] + minus_input.pins[mg])
-    slot(fsb, SLOT[4])
-    slot(ln, SLOT[4])
+    slot(latch_input, SLOT[4])
     slot(pg, SLOT[5], out_n.pins[pg] + out_plus.pins[pg] + plus_n.pins[pg] + plus_sel.pins[pg] + plus_input.pins[pg])
-    slot(fv, SLOT[5], extent=[sel_gate[0].pins[fv][0][0]])
-    slot(latched, SLOT[5], extent=[hold[0].pins[latched][0][0]])
+    slot(fsb, SLOT[5], [select_gate[0].pins[fsb][0], force_gate[1].pins[fsb][0]])
     slot(out, SLOT[6], out_n.pins[out] + out_plus.pins[out] + out_minus.pins[out])
-    slot(fvb, SLOT[6], extent=[sel_b_gate[0].pins[fvb][0][0]])
-    slot(lb, SLOT[6], extent=[15340])
+    slot("select", SLOT[6])
     lay.label("out", MET2, 0, SLOT[6])
+    lay.label("select", MET2, select_gate[0].pins["select"][0][0], SLOT[6])
     lay.label("force_select", MET2, fs_inverter[0].pins[fs][0][0], SLOT[3])
-    lay.label("force_value", MET2, fv_inverter[0].pins[fv][0][0], SLOT[5])
-
-    # transmission gate ends and the latch's columns through the rows on met3
-    def through_rows(strip, net, stops):
-        x0, y0 = strip.pins[net][0]
-        straight(lay, x0, y0, LOWER)
-        stack(lay, x0, LOWER)
-        riser(lay, x0, LOWER, max(stops))
-        for y in stops:
-            via2(lay, x0, y)
-
-    through_rows(sel_b_gate[0], lb, [UPPER[1]])
-    through_rows(sel_b_gate[0], fvb, [SLOT[6], UPPER[2]])
-    through_rows(sel_gate[0], latched, [UPPER[0]])
-    through_rows(sel_gate[0], fv, [SLOT[5], UPPER[2]])
-    through_rows(hold[0], latched, [SLOT[5], UPPER[0]])
-    through_rows(passgate[0], "select", [UPPER[2]])
-    riser(lay, 15340, SLOT[6], UPPER[1])
-    for strip, net, y in ((sel_b_gate[1], fvb, UPPER[2]), (sel_b_gate[1], lb, UPPER[1]), (sel_gate[1], fv, UPPER[2]),
-                          (sel_gate[1], latched, UPPER[0]), (hold[1], latched, UPPER[0]),
-                          (passgate[1], "select", UPPER[2])):
-        bar(lay, y, strip.pins[net][:1])
-    bar(lay, UPPER[0], [], extent=[sel_gate[0].pins[latched][0][0], hold[0].pins[latched][0][0]])
-    bar(lay, UPPER[1], [], extent=[sel_b_gate[0].pins[lb][0][0], 15340])
-    bar(lay, UPPER[2], [], extent=[sel_b_gate[0].pins[fvb][0][0], sel_b_gate[1].pins[fvb][0][0]])
-    bar(lay, UPPER[2], [], extent=[sel_gate[0].pins[fv][0][0], sel_gate[1].pins[fv][0][0]])
-    lay.label("select", MET3, passgate[0].pins["select"][0][0], (LOWER + UPPER[2]) // 2)
+    lay.label("force_value", MET1, force_gate[0].pins[fv][0][0], SLOT[3])
 
     # decisions from the SR latches, the clock spine and the supplies
     for sign, name in ((-1, "plus"), (1, "minus")):
@@ -722,12 +689,10 @@ def draw_mux(lay):
         riser(lay, sign * 4400, SLOT[3], 22600)
     lay.box(MET2, -160, -585, 160, SLOT[0])
     lay.label("clock", MET2, 0, 2000)
-    strips = [plus_n, minus_n, out_n] + [pair_[0] for pair_ in (sel_b_gate, sel_gate, fs_inverter, fv_inverter,
-                                                                  clock_inverter, latch_inverter, latch_true)]
-    tap(lay, "p", -5000, 3800, 17400, [p for strip in strips for p in strip.pins.get("vss", [])])
+    lowers = [plus_n, minus_n, out_n] + [cell[0] for cell in cells]
+    tap(lay, "p", -5000, 3800, 17400, [p for strip in lowers for p in strip.pins.get("vss", [])])
     lay.box(MET1, 17020, 3900, 17280, 8005)
-    uppers = [plus_sel, plus_input, minus_sel, minus_input, out_plus, out_minus] + [pair_[1] for pair_ in (
-        sel_b_gate, sel_gate, fs_inverter, fv_inverter, clock_inverter, passgate, hold, latch_inverter, latch_true)]
+    uppers = [plus_sel, plus_input, minus_sel, minus_input, out_plus, out_minus] + [cell[1] for cell in cells]
     for strip in uppers:
         for x0, y0 in strip.pins.get("vdd", []):
             straight(lay, x0, y0, 18600)
