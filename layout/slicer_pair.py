@@ -346,11 +346,13 @@ def draw_slicer(half, tail_w):
             (x1, y1), = [p for p in d[key + "_p", side].pins[net]]
             assert x0 == x1, (key, net)
             straight(lay, x0, y0, y1)
+    # Each bar ends at its own last pin, so that the two overlap only across the latch.
     for name, y in (("sa_n", 11800), ("sa_p", 13000)):
-        for x0, y0 in pins(n(name), "latch_n", "first_n", "pre_out", "latch_p"):
+        group = pins(n(name), "latch_n", "first_n", "pre_out", "latch_p")
+        for x0, y0 in group:
             via1(lay, x0, y)
             straight(lay, x0, y0, y)
-        lay.box(MET2, x(-3555) - 160, y - 150, x(3555) + 160, y + 150)
+        lay.box(MET2, min(p[0] for p in group) - 160, y - 150, max(p[0] for p in group) + 160, y + 150)
     for side in (-1, 1):
         bar(lay, 12400, d["first_n", side].pins[n("buffer_n", side)] + d["second_n", side].pins[n("buffer_n", side)])
 
