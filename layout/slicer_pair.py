@@ -644,12 +644,16 @@ def draw_mux(lay):
     cells = (clock_inverter, keeper, latch_inverter, passgate, select_gate, force_gate, fs_inverter)
 
     # straight nets across the gate channel
+    # The latch input crosses once, at the pass gate's outer column. Its other columns and the
+    # pass gate's sel column stop at bars near their own row, clear of their neighbours' columns.
     lines = {}
+    split = {latch_input: passgate[0].pins[latch_input][1:] + select_gate[0].pins[latch_input]
+             + force_gate[0].pins[latch_input], sel: passgate[0].pins[sel]}
     for lower, upper in cells:
         for net, ends in lower.pins.items():
             for x0, y0 in ends:
                 match = [p for p in upper.pins.get(net, []) if p[0] == x0 and net not in ("vss", "vdd")]
-                if match:
+                if match and (x0, y0) not in split.get(net, []):
                     straight(lay, x0, y0, match[0][1])
                     lines.setdefault(net, []).append(x0)
     (x0, y0), = force_gate[0].pins[fs]
@@ -665,7 +669,9 @@ def draw_mux(lay):
     # gate channel slots
     slot("clock", SLOT[0], [keeper[1].pins["clock"][0], passgate[0].pins["clock"][0]], extent=[0])
     via1(lay, plus_n.pins[sel][0][0], SLOT[1])
-    slot(sel, SLOT[1], extent=[plus_n.pins[sel][0][0]])
+    slot(sel, SLOT[1], split[sel], extent=[plus_n.pins[sel][0][0]])
+    via1(lay, latch_inverter[0].pins[sel][0][0], SLOT[5])
+    bar(lay, SLOT[5], passgate[1].pins[sel], extent=[latch_inverter[0].pins[sel][0][0]])
     via1(lay, minus_n.pins[sel_b][0][0], SLOT[2])
     slot(sel_b, SLOT[2], extent=[minus_n.pins[sel_b][0][0]])
     for strips, name in (((plus_n, plus_input), "plus"), ((minus_n, minus_input), "minus")):
@@ -673,14 +679,16 @@ def draw_mux(lay):
             extent=[4400 if name == "minus" else -4400])
     slot(clock_b, SLOT[3], [keeper[0].pins[clock_b][0], passgate[1].pins[clock_b][0]])
     slot(fs, SLOT[3])
+    slot(latch_input, SLOT[0], split[latch_input])
+    slot(latch_input, SLOT[6], [p for p in passgate[1].pins[latch_input] + select_gate[1].pins[latch_input]
+                                + force_gate[1].pins[latch_input] if p[0] not in lines[latch_input]])
     slot(mg, SLOT[4], out_n.pins[mg] + out_minus.pins[mg] + minus_n.pins[mg] + minus_sel.pins[mg] + minus_input.pins[mg])
-    slot(latch_input, SLOT[4])
     slot(pg, SLOT[5], out_n.pins[pg] + out_plus.pins[pg] + plus_n.pins[pg] + plus_sel.pins[pg] + plus_input.pins[pg])
     slot(fsb, SLOT[5], [select_gate[0].pins[fsb][0], force_gate[1].pins[fsb][0]])
     slot(out, SLOT[6], out_n.pins[out] + out_plus.pins[out] + out_minus.pins[out])
-    slot("select", SLOT[6])
+    slot("select", SLOT[2])
     lay.label("out", MET2, 0, SLOT[6])
-    lay.label("select", MET2, select_gate[0].pins["select"][0][0], SLOT[6])
+    lay.label("select", MET2, select_gate[0].pins["select"][0][0], SLOT[2])
     lay.label("force_select", MET2, fs_inverter[0].pins[fs][0][0], SLOT[3])
     lay.label("force_value", MET1, force_gate[0].pins[fv][0][0], SLOT[3])
 
