@@ -390,7 +390,7 @@ def draw_slicer(half, tail_w):
     tap(lay, "p", x(-7000), 27400, x(7000), pins("vss", "set_n"))
 
     # vss taps joined by met3 at the column's edges, clear of the input trunks
-    for u, bottom in ((-6800, 7905), (6800, TIER_Y[0] - 1700)):
+    for u, bottom in ((-6800, 7905), (6800, SUM_Y[0] + 2620)):
         stack(lay, x(u), 7905)
         stack(lay, x(u), 27605)
         via2(lay, x(u), bottom)
@@ -401,13 +401,16 @@ def draw_slicer(half, tail_w):
 
 
 # trim DAC under its slicer
-# Four tiers of unit sinks a side. Each tier has a strip of mirror fingers over its strip of code
-# and sign switches, whose stacks share their vss columns in pairs.
-MIRROR_TIERS = [[4] * 8, [4] * 8, [3] * 8, [2, 2, 2, 2, 1, 1, 0]]
-TIER_Y = [-3900, -10700, -17500, -24300]
+# Tiers of unit sinks in facing pairs, each pair's two mirror strips either side of one summing
+# bar, the upper tier's switches above its mirrors and the lower tier's below. Each bit has a
+# strip of mirror fingers over its strip of code and sign switches, whose stacks share their vss
+# columns in pairs. The top bit's sixteen units take the first pair's two tiers.
+MIRROR_W, MIRROR_L = 0.42, 2.5
+TIERS = [[(4, 8)], [(4, 8)], [(3, 8)], [(2, 4), (1, 2), (0, 1)]]
+SUM_Y = [-8350, -20350]
 
 
-def unit_switches(half, side, u0, y0, bit, units):
+def unit_switches(half, side, u0, y0, bit, units, up):
     """Code and sign switches of one bit, units in pairs back to back on one strip."""
     if units == 1:
         columns, gates = ["c", "s", "vss"], ["code", "sign_lower"]
@@ -416,13 +419,15 @@ def unit_switches(half, side, u0, y0, bit, units):
         gates = ["code", "sign_lower", "sign_lower", "code"] * (units // 2)
     columns = [name if name == "vss" else "lower_%s%d" % (name, bit) for name in columns]
     gates = [name if name != "code" else "code%d" % bit for name in gates]
-    pads = {index: ("b", 0 if gate.startswith("code") else 1, None) for index, gate in enumerate(gates)}
-    strip = half.mos("n", side, u0, y0, 0.63, 0.15, columns, gates, pads=pads)
+    pad_side = "t" if up else "b"
+    pads = {index: (pad_side, 0 if gate.startswith("code") else 1, None) for index, gate in enumerate(gates)}
+    down = set(range(len(columns))) if up else ()
+    strip = half.mos("n", side, u0, y0, 0.63, 0.15, columns, gates, down=down, pads=pads)
     lay = half.lay
 
     # pads of one net joined on poly and li
     for level, prefix in ((0, "code"), (1, "sign")):
-        pad = strip.y0 - 350 - level * 560 - 170
+        pad = strip.y1 + 350 + level * 560 if up else strip.y0 - 350 - level * 560 - 170
         xs = [strip.gx[index] for index, gate in enumerate(strip.gates)
               if (gate.startswith(half.code) and gate != half.code + "5") == (level == 0)]
         for a, b in zip(xs, xs[1:]):
@@ -430,119 +435,127 @@ def unit_switches(half, side, u0, y0, bit, units):
                 lay.box(POLY, a, pad - 80, b, pad + 250)
         lay.box(LI, min(xs) - 85, pad - 80, max(xs) + 85, pad + 250)
 
-    # the stack nodes of a bit joined on li above the strip
+    # the stack nodes of a bit joined on li on the strip's bar side
     stack_x = [strip.cx[index] for index, net in enumerate(strip.columns) if net and net.endswith("_s%d" % bit)]
     if len(stack_x) > 1:
-        lay.box(LI, min(stack_x) - 85, strip.y1 + 190, max(stack_x) + 85, strip.y1 + 360)
+        y = strip.y0 - 360 if up else strip.y1 + 190
+        lay.box(LI, min(stack_x) - 85, y, max(stack_x) + 85, y + 170)
         for sx in stack_x:
-            lay.box(LI, sx - 85, strip.y1, sx + 85, strip.y1 + 360)
+            lay.box(LI, sx - 85, min(y, strip.y0), sx + 85, max(y + 170, strip.y1))
     return strip
 
 
 def draw_dac(half):
     lay, x, n = half.lay, half.x, half.net
-    risers = {"bias": -22885, "vss": -1500, "sign_lower": -2300, "sum_lower": -3325}
+    risers = {"bias": -23400, "vss": -1500, "sign_lower": -2300, "sum_lower": -3325}
     reach = {}
+    split = {}
 
     def join(net, side, y):
         u = risers[net] if side < 0 else -risers[net]
         reach.setdefault((net, side), []).append(y)
         return x(u)
 
-    strips_by_side = {}
-    for tier, bits in enumerate(MIRROR_TIERS):
-        ym = TIER_Y[tier]
-        fingers = len(bits)
-        u0 = -23030
-        columns = ["sum_lower"]
-        for finger, bit in enumerate(bits):
-            columns.append("lower_c%d" % bit if columns[-1] == "sum_lower" else "sum_lower")
+    for tier, bits in enumerate(TIERS):
+        # the upper tier of a pair faces down onto the summing bar, the lower one up
+        up = 1 if tier % 2 == 0 else -1
+        bar_y = SUM_Y[tier // 2]
         for side in (-1, 1):
-            mirror = half.mos("n", side, u0, ym, 0.42, 2.5, columns, ["bias"] * fingers,
-                              down=set(range(1, len(columns), 2)), pads={0: ("b", 0, 0)}, join=True)
-            pad = mirror.pins["bias"][0]
-            stack(lay, pad[0], pad[1] + 165)
-            reach.setdefault(("bias", side), []).append(pad[1] + 165)
+            sum_net, sign = n("sum_lower", side), n("sign_lower", side)
+            sums, pads = [], []
 
-            # switch strips under their bits
-            groups = {}
-            for bit in bits:
-                groups[bit] = groups.get(bit, 0) + 1
-            strips = []
-            if len(groups) == 1:
-                bit, units = next(iter(groups.items()))
-                strips.append((bit, unit_switches(half, side, -500 - (290 + 2 * units * 430),
-                                                               ym - 2830, bit, units)))
-            else:
-                for bit, start in ((2, -19000), (1, -8000), (0, -2400)):
-                    strips.append((bit, unit_switches(half, side, start, ym - 2830, bit, 2 ** bit)))
+            # bits from the centre line outwards, each in a slot as wide as its wider strip
+            right = -500
+            for bit, units in bits[::-1]:
+                switch_width = 290 + (2 if units == 1 else 2 * units) * 430
+                mirror_width = 290 + units * (nm(MIRROR_L) + 280)
+                slot = max(switch_width, mirror_width)
+                u0 = right - slot
+                right = u0 - 600
+                switches = unit_switches(half, side, u0 + slot - switch_width,
+                                         bar_y + 3120 if up > 0 else bar_y - 3750, bit, units, up > 0)
+                columns = ["sum_lower"]
+                for unit in range(units):
+                    columns.append("lower_c%d" % bit if columns[-1] == "sum_lower" else "sum_lower")
+                odd = set(range(1, len(columns), 2))
+                mirror = half.mos("n", side, u0 + (slot - mirror_width) // 2,
+                                  bar_y + 500 if up > 0 else bar_y - 920, MIRROR_W, MIRROR_L, columns,
+                                  ["bias"] * units, down=set(range(len(columns))) - odd if up > 0 else odd,
+                                  pads={0: ("t" if up > 0 else "b", 0, 0)}, join=True)
+                sums += mirror.pins[sum_net]
+                pads.append(mirror.pins["bias"][0])
 
-            strips_by_side[side] = strips[0][1]
-
-            # sum, unit nodes and vss between the strips
-            sum_net = n("sum_lower", side)
-            bar(lay, ym + 920, mirror.pins[sum_net], extent=[join("sum_lower", side, ym + 920)])
-            for bit, strip in strips:
-                node = [key for key in strip.pins if key.endswith("_c%d" % bit)][0]
-                bar(lay, ym - 1100, mirror.pins.get(node, []) + strip.pins[node])
-                bar(lay, ym - 1700, strip.pins["vss"], extent=[join("vss", side, ym - 1700), x(0), x(6800 * side)])
-                via1(lay, x(0), ym - 1700)
+                # unit nodes and vss beside the mirrors, code and sign past the switches
+                node = [key for key in switches.pins if key.endswith("_c%d" % bit)][0]
+                bar(lay, bar_y + 2020 * up, mirror.pins[node] + switches.pins[node])
+                bar(lay, bar_y + 2620 * up, switches.pins["vss"],
+                    extent=[join("vss", side, bar_y + 2620 * up), x(0), x(6800 * side)])
+                edge = switches.y1 if up > 0 else switches.y0
                 code = half.code + str(bit)
-                sign = n("sign_lower", side)
-                y0 = strip.y0
-                levels = {0: y0 - 1500 - 500 * (2 - bit if tier == 3 else 0), 1: y0 - 2000 - (1000 if tier == 3 else 0)}
-                bar(lay, levels[0], [strip.pins[code][0]], extent=[x(0)])
-                bar(lay, levels[1], [strip.pins[sign][0]], extent=[join("sign_lower", side, levels[1])])
+                levels = (edge + up * (1500 + 500 * (bits[0][0] - bit)), edge + up * (2000 + 500 * (len(bits) - 1)))
+                bar(lay, levels[0], [switches.pins[code][0]], extent=[x(0)])
+                bar(lay, levels[1], [switches.pins[sign][0]], extent=[join("sign_lower", side, levels[1])])
                 if side < 0:
                     lay.label(code, MET2, x(0), levels[0])
-        if tier == 1:
-            riser(lay, x(0), y0 - 1500, TIER_Y[0] - 2830 - 1500)
 
-            # the sixteen units of the top bit span two tiers
-            for side in (-1, 1):
-                strip = strips_by_side[side]
-                node, inner = strip.cx[0 if side < 0 else -1], strip.cx[7 if side < 0 else -8]
-                riser(lay, node, TIER_Y[1] - 1100, TIER_Y[0] - 1100)
-                for ym_top in TIER_Y[:2]:
-                    stack(lay, inner, ym_top - 2830 + 315)
-                riser(lay, inner, TIER_Y[1] - 2830 + 315, TIER_Y[0] - 2830 + 315)
+                # a bit split over a pair joins its unit nodes, stacks and code across the bar
+                if units < 8:
+                    continue
+                ends = (switches.cx[0 if side < 0 else -1], switches.cx[7 if side < 0 else -8],
+                        (switches.y0 + switches.y1) // 2, levels[0])
+                if bit in split.get(side, {}):
+                    node_x, stack_x, stack_y, code_y = split[side][bit]
+                    riser(lay, node_x, bar_y - 2020, bar_y + 2020)
+                    stack(lay, stack_x, stack_y)
+                    stack(lay, stack_x, ends[2])
+                    riser(lay, stack_x, min(stack_y, ends[2]), max(stack_y, ends[2]))
+                    riser(lay, x(0), min(code_y, levels[0]), max(code_y, levels[0]))
+                split.setdefault(side, {})[bit] = ends
+            via1(lay, x(0), bar_y + 2620 * up)
+
+            # summing node and bias along the tier
+            bar(lay, bar_y, sums, extent=[join("sum_lower", side, bar_y)])
+            bias_y = pads[0][1] - 165 * up
+            for pad in pads:
+                via1(lay, pad[0], bias_y)
+            bar(lay, bias_y, [], extent=[pad[0] for pad in pads] + [join("bias", side, bias_y)])
 
     # substrate taps along both ends of the tiers, down to the bottom tap
     for u in (-23530, 0, 23530):
-        vertical_tap(lay, x(u), -37290, TIER_Y[0] + 1000)
+        vertical_tap(lay, x(u), -34260, -2220)
 
     # bias decap in two halves, one a side
-    decaps = [half.mos("n", side, -21000, -36500, 4, 8, ["vss", "vss"], ["bias"], down={0, 1},
+    decaps = [half.mos("n", side, -21000, -33470, 4, 8, ["vss", "vss"], ["bias"], down={0, 1},
                        pads={0: ("t", 0, None)}) for side in (-1, 1)]
-    bar(lay, -31500, [strip.pins["bias"][0] for strip in decaps], extent=[x(-24000), x(22885)])
+    bar(lay, -28470, [strip.pins["bias"][0] for strip in decaps], extent=[x(-24000), x(-risers["bias"])])
     for side in (-1, 1):
-        join("bias", side, -31500)
-    lay.label("bias", MET2, x(-24000), -31500)
+        join("bias", side, -28470)
+    lay.label("bias", MET2, x(-24000), -28470)
 
     # sign inverter
     code5, sign_b = half.code + "5", n("sign_lower")
-    inverter_p = Strip(lay, "p", x(1500), -34000, 0.84, 0.15, ["vdd", sign_b], [code5], down={1},
+    inverter_p = Strip(lay, "p", x(1500), -30970, 0.84, 0.15, ["vdd", sign_b], [code5], down={1},
                        pads={0: ("b", 0, 0)})
-    inverter_n = Strip(lay, "n", x(1500), -36000, 0.42, 0.15, ["vss", sign_b], [code5], down={0},
+    inverter_n = Strip(lay, "n", x(1500), -32970, 0.42, 0.15, ["vss", sign_b], [code5], down={0},
                        pads={0: ("t", 0, 0)})
     for net in (code5, sign_b):
         straight(lay, inverter_n.pins[net][0][0], inverter_n.pins[net][0][1], inverter_p.pins[net][0][1])
-    tap(lay, "n", x(1300), -32800, x(2500), inverter_p.pins["vdd"])
-    via1(lay, x(1800), -32595)
-    lay.box(MET2, x(1800) - 160, -32745, x(5255) + 160, -32445)
-    riser(lay, x(5255), -32595, 5805)
-    via1(lay, x(1645), -34750)
-    lay.box(MET2, x(1645) - 160, -34900, join("sign_lower", 1, -34750) + 160, -34600)
-    lay.label(code5, MET2, x(1900), -34750)
-    via1(lay, x(2075), -34200)
-    lay.box(MET2, join("sign_lower", -1, -34200) - 160, -34350, x(2075) + 160, -34050)
+    tap(lay, "n", x(1300), -29770, x(2500), inverter_p.pins["vdd"])
+    via1(lay, x(1800), -29565)
+    lay.box(MET2, x(1800) - 160, -29715, x(5255) + 160, -29415)
+    riser(lay, x(5255), -29565, 5805)
+    via1(lay, x(1645), -31720)
+    lay.box(MET2, x(1645) - 160, -31870, join("sign_lower", 1, -31720) + 160, -31570)
+    lay.label(code5, MET2, x(1900), -31720)
+    via1(lay, x(2075), -31170)
+    lay.box(MET2, join("sign_lower", -1, -31170) - 160, -31320, x(2075) + 160, -31020)
 
     # vss tap along the bottom, on to the centre line
-    tap(lay, "p", x(-24000) - 545, -37700, x(23735), [p for strip in decaps for p in strip.pins["vss"]]
+    tap(lay, "p", x(-24000) - 545, -34670, x(23735), [p for strip in decaps for p in strip.pins["vss"]]
         + inverter_n.pins["vss"])
     for side in (-1, 1):
-        stack(lay, join("vss", side, -37495), -37495)
-    lay.label("vss", MET1, x(-23500), -37495)
+        stack(lay, join("vss", side, -34465), -34465)
+    lay.label("vss", MET1, x(-23500), -34465)
 
     # summing node down from the switch, vss up to the tail's tap
     for side in (-1, 1):
