@@ -447,7 +447,7 @@ def unit_switches(half, side, u0, y0, bit, units, up):
 
 def draw_dac(half):
     lay, x, n = half.lay, half.x, half.net
-    risers = {"bias": -23400, "vss": -1500, "sign_lower": -2300, "sum_lower": -3325}
+    risers = {"bias": -23400, "vss": -1500, "sign_lower": -750, "sum_lower": -3325}
     reach = {}
     split = {}
 
