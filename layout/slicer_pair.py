@@ -94,7 +94,12 @@ class Strip:
             self.gate(lay, self.gates[0], 0, len(self.gates) - 1, *next(iter(pads.values()), ("t", 0, None)))
             return
         for index, net in enumerate(self.gates):
-            self.gate(lay, net, index, index, *pads.get(index, ("t", index % 2, None)))
+            spec = pads.get(index, ("t", index % 2, None))
+            if spec is None:
+                # contacted elsewhere, through poly shared with another strip
+                lay.box(POLY, self.gx[index] - self.l // 2, self.y0 - 130, self.gx[index] + self.l // 2, self.y1 + 130)
+                continue
+            self.gate(lay, net, index, index, *spec)
 
     def gate(self, lay, net, first, last, side, level, at):
         left = self.gx[first] - self.l // 2
@@ -178,19 +183,6 @@ def tap(lay, kind, x0, y0, x1, pins=()):
         lay.box(MET1, x - 130, start, x + 130, y0 + 200)
 
 
-def vertical_tap(lay, x, y0, y1):
-    """Substrate tap 0.41 um wide centred on x, from y0 up to y1."""
-    lay.box(TAP, x - 205, y0, x + 205, y1)
-    lay.box(PSDM, x - 330, y0 - 125, x + 330, y1 + 125)
-    for index in range((y1 - y0 - 410) // 340 + 1):
-        y = y0 + 120 + index * 340
-        lay.box(LICON, x - 85, y, x + 85, y + 170)
-        if index % 2 == 0:
-            lay.box(MCON, x - 85, y, x + 85, y + 170)
-    lay.box(LI, x - 165, y0 - 250, x + 165, y1 - 40)
-    lay.box(MET1, x - 145, y0 - 250, x + 145, y1 - 60)
-
-
 def stack(lay, x, y):
     via1(lay, x, y)
     via2(lay, x, y)
@@ -205,7 +197,7 @@ def straight(lay, x, y0, y1):
 # strongarm_n, outn, the set side, the lower sinks) at u < 0 facing the centre line. The b side
 # is its mirror image with the names swapped. The other half is the mirror image of this one.
 SWAP = {"dacp": "dacn", "sa_n": "sa_p", "buffer_n": "buffer_p", "outn": "outp", "q": "qb",
-        "sum_lower": "sum_raise", "sign_lower": "sign_raise"}
+        "sign_lower": "sign_raise"}
 SWAP.update({value: key for key, value in SWAP.items()})
 SHARED = {"inp", "inn", "clock", "bias", "vdd", "vss"}
 
@@ -246,8 +238,8 @@ class Half:
             last = len(columns) - 1
             columns, gates = columns[::-1], gates[::-1]
             down = {last - index for index in down}
-            pads = {len(gates) - 1 - index: (s, level, None if at is None else last - at)
-                    for index, (s, level, at) in pads.items()}
+            pads = {len(gates) - 1 - index: spec and (spec[0], spec[1], None if spec[2] is None else last - spec[2])
+                    for index, spec in pads.items()}
         return Strip(self.lay, kind, self.x(u0), y0, w, l, columns, gates, down, pads, align, join)
 
 
@@ -262,11 +254,20 @@ def draw_slicer(half, tail_w):
         for u in (-2050 - 330, -700 + 330):
             u = u if side < 0 else -u
             lay.box(POLY, x(u) - 125, 3870, x(u) + 125, 6130)
-        # summing switch and its reset beside the drains
-        d["switch", side] = half.mos("n", side, -3470, 4000, 1.5, 0.15, ["sum_lower", "dacp"], ["clock"],
-                                     down={0}, pads={0: ("b", 0, 1)})
-        d["reset", side] = half.mos("p", side, -5400, 4000, 1, 0.15, ["vdd", "sum_lower"], ["clock"],
-                                    down={1}, pads={0: ("b", 0, 0)})
+        # the DAC's steer and dump switches beside the drains, every pad under a dacp column
+        # Bits 4 and 3 share one strip at 1.2 um (bit 4 as two fingers), bits 2, 1 and 0 sit lower
+        # and further out, below the mux's tap.
+        d["steer", side] = half.mos("n", side, -5620, 4000, 1.2, 0.15,
+                                    ["vdd", "lower_steer4", "dacp", "lower_steer4", "vdd", "lower_steer3", "dacp"],
+                                    ["clock_b", "clock", "clock", "clock_b", "clock_b", "clock"],
+                                    down={0, 1, 3, 4, 5}, pads={0: ("b", 1, 2), 1: ("b", 0, 2), 2: ("b", 0, 2),
+                                                                3: ("b", 1, 6), 4: ("b", 1, 6), 5: ("b", 0, 6)})
+        d["steer_low", side] = half.mos("n", side, -9990, 2400, 0.42, 0.15,
+                                        ["vdd", "lower_steer1", "dacp", "lower_steer0", "vdd"],
+                                        ["clock_b", "clock", "clock", "clock_b"], down={0, 1, 3, 4},
+                                        pads={0: ("b", 1, 2), 1: ("b", 0, 2), 2: ("b", 0, 2), 3: ("b", 1, 2)})
+        d["steer_two", side] = half.mos("n", side, -7710, 2400, 0.6, 0.15, ["vdd", "lower_steer2", "dacp"],
+                                        ["clock_b", "clock"], down={0, 1}, pads={0: ("b", 1, 2), 1: ("b", 0, 2)})
         # StrongARM and buffer nfets, tops aligned
         d["latch_n", side] = half.mos("n", side, -1600, 10600, 2, 0.15, ["dacp", "sa_n"], ["sa_p"], down={0},
                                       pads={0: ("t", 0, 0)}, align="top")
@@ -307,7 +308,8 @@ def draw_slicer(half, tail_w):
         return [p for strip in strips for p in strip.pins.get(net, [])]
 
     # clock under the tail, on to the spine on the centre line
-    bar(lay, -435, pins("clock", "tail", "switch", "reset"), extent=[0])
+    tracks = [(x(u * side), 3565) for u in (-2325,) for side in (-1, 1)]
+    bar(lay, -435, pins("clock", "tail") + tracks, extent=[0, x(3600)])
 
     # tail, then the inputs on met3 over both halves
     bar(lay, 2300, pins(n("tail"), "tail", "pair"))
@@ -315,18 +317,10 @@ def draw_slicer(half, tail_w):
     bar(lay, 3565, pins("inp", "pair"), extent=inputs, layer=MET3)
     bar(lay, 2900, pins("inn", "pair"), extent=inputs, layer=MET3)
 
-    # summing node from the reset to the switch, then down to the sinks
-    for side in (-1, 1):
-        reset = d["reset", side].pins[n("sum_lower", side)][0]
-        switch = d["switch", side].pins[n("sum_lower", side)][0]
-        lay.box(MET1, reset[0] - 130, 3070, reset[0] + 130, reset[1])
-        lay.box(MET1, min(reset[0], switch[0]) - 130, 3070, max(reset[0], switch[0]) + 130, 3330)
-        lay.box(MET1, switch[0] - 130, -2000, switch[0] + 130, switch[1])
-
     # dacp and dacn bars of equal length
     span = [x(-6155), x(6155)]
-    bar(lay, 6500, pins(n("dacp"), "pair", "switch", "latch_n"), extent=span)
-    bar(lay, 7400, pins(n("dacn"), "pair", "switch", "latch_n"), extent=span)
+    bar(lay, 6500, pins(n("dacp"), "pair", "steer", "latch_n") + [(x(-6305), 3450)], extent=span)
+    bar(lay, 7400, pins(n("dacn"), "pair", "steer", "latch_n") + [(x(6305), 3450)], extent=span)
     for side in (-1, 1):
         start = d["pre_dac", side].pins[n("dacp", side)][0]
         bar(lay, 13600, [start])
@@ -367,12 +361,6 @@ def draw_slicer(half, tail_w):
     riser(lay, x(3600), -435, 17800)
     tap(lay, "n", x(-24000) - 545, 18400, x(6000), pins("vdd", "latch_p", "pre_out", "first_p", "second_p", "pre_dac",
                                                  "set_input", "set_hold"))
-    for side in (-1, 1):
-        vdd = d["reset", side].pins["vdd"][0]
-        tap(lay, "n", vdd[0] - 400, 5600, vdd[0] + 400, [vdd])
-        stack(lay, vdd[0], 5805)
-        stack(lay, vdd[0], 18605)
-        lay.box(MET3, vdd[0] - 170, 5805, vdd[0] + 170, 18605)
 
     # SR latch: q and qb low in the channel, the inputs above them
     for name, y in (("q", 22600), ("qb", 23200)):
@@ -390,7 +378,7 @@ def draw_slicer(half, tail_w):
     tap(lay, "p", x(-7000), 27400, x(7000), pins("vss", "set_n"))
 
     # vss taps joined by met3 at the column's edges, clear of the input trunks
-    for u, bottom in ((-6800, 7905), (6800, SUM_Y[0] + 2620)):
+    for u, bottom in ((-6800, 7905), (6800, DAC_TAP + 205)):
         stack(lay, x(u), 7905)
         stack(lay, x(u), 27605)
         via2(lay, x(u), bottom)
@@ -401,180 +389,204 @@ def draw_slicer(half, tail_w):
 
 
 # trim DAC under its slicer
-# Tiers of unit sinks in facing pairs, each pair's two mirror strips either side of one summing
-# bar, the upper tier's switches above its mirrors and the lower tier's below. Each bit has a
-# strip of mirror fingers over its strip of code and sign switches, whose stacks share their vss
-# columns in pairs. The top bit's sixteen units take the first pair's two tiers.
-MIRROR_W, MIRROR_L = 0.42, 2.5
-TIERS = [[(4, 8)], [(4, 8)], [(3, 8)], [(2, 4), (1, 2), (0, 1)]]
-SUM_Y = [-8350, -20350]
+# Rows from the top: the steering nodes' mirrors (tops aligned), the enables (bottoms aligned) over
+# the vss tap, then the enable decode in two rows whose nfet and pfet gates share their poly, over
+# the vdd tap and the code bars. Each bit's mirror, enable and decode sit in one column under its
+# steering node's line, bit 4's decode half a column inboard, clear of the b side's vss riser.
+MIRROR_TOP, ENABLE_Y, DAC_TAP, DECODE_N, DECODE_P, DECODE_TAP = -2700, -18300, -19900, -21300, -23700, -27800
+LB_Y, OUT_Y = -22120, -22720
+# bit: (mirror width, mirror length, mirror left edge, enable width, decode output column)
+BITS = {3: (5.04, 1.85, -3470, 2.52, -1195), 4: (10.08, 1.85, -6460, 5.04, -5815),
+        2: (2.52, 1.85, -9410, 1.26, -9265), 1: (1.26, 1.85, -12130, 0.63, -11985),
+        0: (0.63, 2.2, -15200, 0.42, -15055)}
 
 
-def unit_switches(half, side, u0, y0, bit, units, up):
-    """Code and sign switches of one bit, units in pairs back to back on one strip."""
-    if units == 1:
-        columns, gates = ["c", "s", "vss"], ["code", "sign_lower"]
-    else:
-        columns = ["c"] + ["s", "vss", "s", "c"] * (units // 2)
-        gates = ["code", "sign_lower", "sign_lower", "code"] * (units // 2)
-    columns = [name if name == "vss" else "lower_%s%d" % (name, bit) for name in columns]
-    gates = [name if name != "code" else "code%d" % bit for name in gates]
-    pad_side = "t" if up else "b"
-    pads = {index: (pad_side, 0 if gate.startswith("code") else 1, None) for index, gate in enumerate(gates)}
-    down = set(range(len(columns))) if up else ()
-    strip = half.mos("n", side, u0, y0, 0.63, 0.15, columns, gates, down=down, pads=pads)
-    lay = half.lay
-
-    # pads of one net joined on poly and li
-    for level, prefix in ((0, "code"), (1, "sign")):
-        pad = strip.y1 + 350 + level * 560 if up else strip.y0 - 350 - level * 560 - 170
-        xs = [strip.gx[index] for index, gate in enumerate(strip.gates)
-              if (gate.startswith(half.code) and gate != half.code + "5") == (level == 0)]
-        for a, b in zip(xs, xs[1:]):
-            if b - a < 500:
-                lay.box(POLY, a, pad - 80, b, pad + 250)
-        lay.box(LI, min(xs) - 85, pad - 80, max(xs) + 85, pad + 250)
-
-    # the stack nodes of a bit joined on li on the strip's bar side
-    stack_x = [strip.cx[index] for index, net in enumerate(strip.columns) if net and net.endswith("_s%d" % bit)]
-    if len(stack_x) > 1:
-        y = strip.y0 - 360 if up else strip.y1 + 190
-        lay.box(LI, min(stack_x) - 85, y, max(stack_x) + 85, y + 170)
-        for sx in stack_x:
-            lay.box(LI, sx - 85, min(y, strip.y0), sx + 85, max(y + 170, strip.y1))
-    return strip
+def contact(lay, x, y, gate_x, length):
+    """Poly contact at x beside a gate whose poly runs through y."""
+    lay.box(POLY, min(x - 135, gate_x - length // 2), y - 165, max(x + 135, gate_x + length // 2), y + 165)
+    lay.box(LICON, x - 85, y - 85, x + 85, y + 85)
+    lay.box(NPC, x - 185, y - 185, x + 185, y + 185)
+    lay.box(LI, x - 85, y - 165, x + 85, y + 165)
+    lay.box(MCON, x - 85, y - 85, x + 85, y + 85)
+    lay.box(MET1, x - 130, y - 165, x + 130, y + 165)
 
 
-def draw_dac(half):
+def gate_pair(lay, n_strip, p_strip):
+    """Poly from each nfet gate down to the pfet gate below it."""
+    for gx in n_strip.gx:
+        lay.box(POLY, gx - n_strip.l // 2, p_strip.y1, gx + n_strip.l // 2, n_strip.y0)
+
+
+def draw_dac(half, d):
     lay, x, n = half.lay, half.x, half.net
-    risers = {"bias": -23400, "vss": -1500, "sign_lower": -750, "sum_lower": -3325}
-    reach = {}
-    split = {}
 
-    def join(net, side, y):
-        u = risers[net] if side < 0 else -risers[net]
-        reach.setdefault((net, side), []).append(y)
-        return x(u)
+    def at(u, side):
+        return x(u if side < 0 else -u)
 
-    for tier, bits in enumerate(TIERS):
-        # the upper tier of a pair faces down onto the summing bar, the lower one up
-        up = 1 if tier % 2 == 0 else -1
-        bar_y = SUM_Y[tier // 2]
-        for side in (-1, 1):
-            sum_net, sign = n("sum_lower", side), n("sign_lower", side)
-            sums, pads = [], []
+    def pin(strip, net):
+        return strip.pins[net][0]
 
-            # bits from the centre line outwards, each in a slot as wide as its wider strip
-            right = -500
-            for bit, units in bits[::-1]:
-                switch_width = 290 + (2 if units == 1 else 2 * units) * 430
-                mirror_width = 290 + units * (nm(MIRROR_L) + 280)
-                slot = max(switch_width, mirror_width)
-                u0 = right - slot
-                right = u0 - 600
-                switches = unit_switches(half, side, u0 + slot - switch_width,
-                                         bar_y + 3120 if up > 0 else bar_y - 3750, bit, units, up > 0)
-                columns = ["sum_lower"]
-                for unit in range(units):
-                    columns.append("lower_c%d" % bit if columns[-1] == "sum_lower" else "sum_lower")
-                odd = set(range(1, len(columns), 2))
-                mirror = half.mos("n", side, u0 + (slot - mirror_width) // 2,
-                                  bar_y + 500 if up > 0 else bar_y - 920, MIRROR_W, MIRROR_L, columns,
-                                  ["bias"] * units, down=set(range(len(columns))) - odd if up > 0 else odd,
-                                  pads={0: ("t" if up > 0 else "b", 0, 0)}, join=True)
-                sums += mirror.pins[sum_net]
-                pads.append(mirror.pins["bias"][0])
-
-                # unit nodes and vss beside the mirrors, code and sign past the switches
-                node = [key for key in switches.pins if key.endswith("_c%d" % bit)][0]
-                bar(lay, bar_y + 2020 * up, mirror.pins[node] + switches.pins[node])
-                bar(lay, bar_y + 2620 * up, switches.pins["vss"],
-                    extent=[join("vss", side, bar_y + 2620 * up), x(0), x(6800 * side)])
-                edge = switches.y1 if up > 0 else switches.y0
-                code = half.code + str(bit)
-                levels = (edge + up * (1500 + 500 * (bits[0][0] - bit)), edge + up * (2000 + 500 * (len(bits) - 1)))
-                bar(lay, levels[0], [switches.pins[code][0]], extent=[x(0)])
-                bar(lay, levels[1], [switches.pins[sign][0]], extent=[join("sign_lower", side, levels[1])])
-                if side < 0:
-                    lay.label(code, MET2, x(0), levels[0])
-
-                # a bit split over a pair joins its unit nodes, stacks and code across the bar
-                if units < 8:
-                    continue
-                ends = (switches.cx[0 if side < 0 else -1], switches.cx[7 if side < 0 else -8],
-                        (switches.y0 + switches.y1) // 2, levels[0])
-                if bit in split.get(side, {}):
-                    node_x, stack_x, stack_y, code_y = split[side][bit]
-                    riser(lay, node_x, bar_y - 2020, bar_y + 2020)
-                    stack(lay, stack_x, stack_y)
-                    stack(lay, stack_x, ends[2])
-                    riser(lay, stack_x, min(stack_y, ends[2]), max(stack_y, ends[2]))
-                    riser(lay, x(0), min(code_y, levels[0]), max(code_y, levels[0]))
-                split.setdefault(side, {})[bit] = ends
-            via1(lay, x(0), bar_y + 2620 * up)
-
-            # summing node and bias along the tier
-            bar(lay, bar_y, sums, extent=[join("sum_lower", side, bar_y)])
-            bias_y = pads[0][1] - 165 * up
-            for pad in pads:
-                via1(lay, pad[0], bias_y)
-            bar(lay, bias_y, [], extent=[pad[0] for pad in pads] + [join("bias", side, bias_y)])
-
-    # substrate taps along both ends of the tiers, down to the bottom tap
-    for u in (-23530, 0, 23530):
-        vertical_tap(lay, x(u), -34260, -2220)
-
-    # bias decap in two halves, one a side
-    decaps = [half.mos("n", side, -21000, -33470, 4, 8, ["vss", "vss"], ["bias"], down={0, 1},
-                       pads={0: ("t", 0, None)}) for side in (-1, 1)]
-    bar(lay, -28470, [strip.pins["bias"][0] for strip in decaps], extent=[x(-24000), x(-risers["bias"])])
+    vss_pins, vdd_pins, bias_pins = [], [], []
+    code_y = {bit: DECODE_TAP - 800 - 600 * bit for bit in range(5)}
+    sign_y = DECODE_N + 995
     for side in (-1, 1):
-        join("bias", side, -28470)
-    lay.label("bias", MET2, x(-24000), -28470)
+        steer, low, two = d["steer", side], d["steer_low", side], d["steer_two", side]
 
-    # sign inverter
-    code5, sign_b = half.code + "5", n("sign_lower")
-    inverter_p = Strip(lay, "p", x(1500), -30970, 0.84, 0.15, ["vdd", sign_b], [code5], down={1},
-                       pads={0: ("b", 0, 0)})
-    inverter_n = Strip(lay, "n", x(1500), -32970, 0.42, 0.15, ["vss", sign_b], [code5], down={0},
-                       pads={0: ("t", 0, 0)})
-    for net in (code5, sign_b):
-        straight(lay, inverter_n.pins[net][0][0], inverter_n.pins[net][0][1], inverter_p.pins[net][0][1])
-    tap(lay, "n", x(1300), -29770, x(2500), inverter_p.pins["vdd"])
-    via1(lay, x(1800), -29565)
-    lay.box(MET2, x(1800) - 160, -29715, x(5255) + 160, -29415)
-    riser(lay, x(5255), -29565, 5805)
-    via1(lay, x(1645), -31720)
-    lay.box(MET2, x(1645) - 160, -31870, join("sign_lower", 1, -31720) + 160, -31570)
-    lay.label(code5, MET2, x(1900), -31720)
-    via1(lay, x(2075), -31170)
-    lay.box(MET2, join("sign_lower", -1, -31170) - 160, -31320, x(2075) + 160, -31020)
+        # clock and clock_b from the pads under the dacp columns to their tracks
+        for strip, clock_y, dump_y in ((steer, 3565, 3005), (low, 1965, 1405), (two, 1965, 1405)):
+            for net, y in (("clock", clock_y), (n("clock_b", side), dump_y)):
+                for px, _ in strip.pins[net]:
+                    via1(lay, px, y)
+        xs = sorted(p[0] for p in steer.pins["clock"])
+        inner = xs[-1] if side < 0 else xs[0]
+        track = at(-2325, side)
+        lay.box(MET1, min(inner, track) - 130, 3400, max(inner, track) + 130, 3730)
+        lay.box(MET2, xs[0] - 160, 3465, xs[-1] + 160, 3665)
+        lay.box(MET2, min(xs[0], at(-5890, side)) - 160, 2905, max(xs[-1], at(-5890, side)) + 160, 3105)
+        straight(lay, at(-5890, side), 400, 3005)
+        for y in (400, 1405, 3005):
+            via1(lay, at(-5890, side), y)
+        via1(lay, track, 1965)
+        bar(lay, 1965, [], extent=[at(-8985, side), track])
+        bar(lay, 1405, [], extent=[at(-8985, side), at(-5890, side)])
 
-    # vss tap along the bottom, on to the centre line
-    tap(lay, "p", x(-24000) - 545, -34670, x(23735), [p for strip in decaps for p in strip.pins["vss"]]
-        + inverter_n.pins["vss"])
+        # dacp of the lower strips up the track beside the mux
+        bar(lay, 3450, [pin(low, n("dacp", side)), pin(two, n("dacp", side))], extent=[at(-6305, side)])
+        via1(lay, at(-6305, side), 3450)
+        lay.box(MET2, min(at(-6305, side), at(-6705, side)), 3300, max(at(-6305, side), at(-6705, side)), 3600)
+        vdd_pins += steer.pins["vdd"] + low.pins["vdd"] + two.pins["vdd"]
+
+        # steering nodes down to their mirrors
+        mirrors = {}
+        for bit, (width, length, left, enable_w, out_u) in BITS.items():
+            columns = ["lower_steer%d" % bit, "lower_source%d" % bit]
+            if bit != 3:
+                columns = columns[::-1]
+            source = columns.index("lower_source%d" % bit)
+            mirrors[bit] = half.mos("n", side, left, MIRROR_TOP, width, length, columns, ["bias"],
+                                    down={source}, pads={0: ("t", 0, source)}, align="top")
+            bias_pins += mirrors[bit].pins["bias"]
+        node = lambda bit: n("lower_steer%d" % bit, side)
+        bar(lay, 2450, steer.pins[node(4)] + [pin(mirrors[4], node(4))])
+        straight(lay, pin(steer, node(3))[0], pin(mirrors[3], node(3))[1], pin(steer, node(3))[1])
+        straight(lay, pin(two, node(2))[0], pin(mirrors[2], node(2))[1], pin(two, node(2))[1])
+        bar(lay, -900, [pin(low, node(0)), pin(mirrors[0], node(0))])
+        bar(lay, -1350, [pin(low, node(1)), pin(mirrors[1], node(1))])
+
+        # enables under the mirrors' sources, their gates' decode below the vss tap
+        for bit, (width, length, left, enable_w, out_u) in BITS.items():
+            source_net = n("lower_source%d" % bit, side)
+            source = pin(mirrors[bit], source_net)
+            source_u = source[0] - half.axis if side < 0 else half.axis - source[0]
+            enable = half.mos("n", side, source_u - 575, ENABLE_Y, enable_w, 0.15,
+                              ["vss", "lower_source%d" % bit], ["lower_enable%d" % bit], down={0},
+                              pads={0: ("b", 0, 1)})
+            straight(lay, source[0], pin(enable, source_net)[1], source[1])
+            vss_pins.extend(enable.pins["vss"])
+            gate = pin(enable, n("lower_enable%d" % bit, side))
+            out = at(out_u, side)
+            via1(lay, gate[0], gate[1] + 165)
+            lay.box(MET2, min(gate[0], out) - 160, gate[1] + 15, max(gate[0], out) + 160, gate[1] + 315)
+            riser(lay, out, OUT_Y, gate[1] + 165)
+            via1(lay, out, OUT_Y)
+
+            # nand and inverter, nfets over pfets
+            c0 = out_u - 1990
+            enable_b = "lower_enable_b%d" % bit
+            nand_n = half.mos("n", side, c0 - 145, DECODE_N, 0.42, 0.15, [enable_b, None, "vss"],
+                              ["code%d" % bit, "sign_lower"], down={0}, pads={0: ("t", 0, 0), 1: ("t", 1, 1)},
+                              align="top")
+            nand_p = half.mos("p", side, c0 - 145, DECODE_P, 0.42, 0.15, ["vdd", enable_b, "vdd"],
+                              ["code%d" % bit, "sign_lower"], down={0, 2}, pads={0: None, 1: None}, align="top")
+            inv_n = half.mos("n", side, out_u - 575, DECODE_N, 0.42, 0.15, ["vss", "lower_enable%d" % bit],
+                             [enable_b], down={1}, pads={0: None}, align="top")
+            inv_p = half.mos("p", side, out_u - 575, DECODE_P, 0.84, 0.15, ["vdd", "lower_enable%d" % bit],
+                             [enable_b], down={0}, pads={0: None}, align="top")
+            for upper, lower in ((nand_n, nand_p), (inv_n, inv_p)):
+                gate_pair(lay, upper, lower)
+            vss_pins.extend(nand_n.pins["vss"] + inv_n.pins["vss"])
+            vdd_pins.extend(nand_p.pins["vdd"] + inv_p.pins["vdd"])
+            enable = n("lower_enable%d" % bit, side)
+            straight(lay, out, pin(inv_p, enable)[1], pin(inv_n, enable)[1])
+            inverter_gate = at(out_u - 430, side)
+            contact(lay, inverter_gate, LB_Y, inv_n.gx[0], inv_n.l)
+            bar(lay, LB_Y, [pin(nand_n, n(enable_b, side)), pin(nand_p, n(enable_b, side)), (inverter_gate, LB_Y)])
+
+            # code down to its bar under the decode, sign along the pads
+            code = pin(nand_n, half.code + str(bit))
+            stack(lay, code[0], code[1] - 165)
+            riser(lay, code[0], code_y[bit], code[1] - 165)
+            lay.box(MET2, at(c0, -1) - 160, code_y[bit] - 100, at(c0, 1) + 160, code_y[bit] + 100)
+            bar(lay, sign_y, [pin(nand_n, n("sign_lower", side))], extent=[at(-320, side)])
+    for bit, y in code_y.items():
+        lay.label(half.code + str(bit), MET2, x(0), y)
+    lay.label(half.code + "5", MET2, x(2000), sign_y)
+
+    # sign inverter on the centre line, sign_b to the a side, code5 from the b side
+    sign_b = n("sign_lower")
+    inverter_n = Strip(lay, "n", x(-465), DECODE_N - 420, 0.42, 0.15, [sign_b, "vss"], [half.code + "5"],
+                       down={0}, pads={0: None})
+    inverter_p = Strip(lay, "p", x(-465), DECODE_P - 840, 0.84, 0.15, [sign_b, "vdd"], [half.code + "5"],
+                       down={1}, pads={0: None})
+    gate_pair(lay, inverter_n, inverter_p)
+    straight(lay, x(-320), inverter_p.pins[sign_b][0][1], inverter_n.pins[sign_b][0][1])
+    stack(lay, x(-320), OUT_Y)
+    riser(lay, x(-320), OUT_Y, sign_y)
+    contact(lay, x(320), LB_Y, inverter_n.gx[0], inverter_n.l)
+    stack(lay, x(320), LB_Y)
+    riser(lay, x(320), LB_Y, sign_y)
+    vss_pins += inverter_n.pins["vss"]
+    vdd_pins += inverter_p.pins["vdd"]
+
+    # clock inverter past bit 0, clock from the tail's bar and clock_b up to its bar
+    clock_b = n("clock_b")
+    clock_n = Strip(lay, "n", x(-18750), DECODE_N - 1680, 1.68, 0.15, ["vss", clock_b], ["clock"], down={1},
+                    pads={0: None})
+    clock_p = Strip(lay, "p", x(-18750), DECODE_P - 3360, 3.36, 0.15, ["vdd", clock_b], ["clock"], down={0},
+                    pads={0: None})
+    gate_pair(lay, clock_n, clock_p)
+    straight(lay, x(-18175), clock_p.pins[clock_b][0][1], clock_n.pins[clock_b][0][1])
+    contact(lay, x(-18905), -23340, clock_n.gx[0], clock_n.l)
+    for u, top in ((-18905, -435), (-18175, 400)):
+        stack(lay, x(u), -23340)
+        riser(lay, x(u), -23340, top)
+    bar(lay, 400, [], extent=[x(-18175), x(5740)])
+    vss_pins += clock_n.pins["vss"]
+    vdd_pins += clock_p.pins["vdd"]
+
+    # bias decap in two halves, one a side, and the bias bar over the mirrors to the centre line
     for side in (-1, 1):
-        stack(lay, join("vss", side, -34465), -34465)
-    lay.label("vss", MET1, x(-23500), -34465)
+        decap = half.mos("n", side, -16050, -6300, 4, 8, ["vss", "vss"], ["bias"], down={0, 1},
+                         pads={0: ("t", 0, 0)}, align="top")
+        bias_pins += decap.pins["bias"]
+        vss_pins += decap.pins["vss"]
+    bar(lay, MIRROR_TOP + 435, bias_pins, extent=[x(-24000)])
+    lay.label("bias", MET2, x(-24000) + 500, MIRROR_TOP + 435)
 
-    # summing node down from the switch, vss up to the tail's tap
-    for side in (-1, 1):
-        stack(lay, join("vss", side, -1395), -1395)
-        top = x(risers["sum_lower"] * -side)
-        stack(lay, top, -2100)
-        reach[("sum_lower", side)].append(-2100)
-    for (net, side), ys in reach.items():
-        u = risers[net] if side < 0 else -risers[net]
-        riser(lay, x(u), min(ys), max(ys))
-        for y in ys:
-            via2(lay, x(u), y)
+    # vss tap under the enables, joined to the tail's tap, the b side's riser and across the centre line
+    tap(lay, "p", x(-24000) - 545, DAC_TAP, x(17300), vss_pins)
+    # The centre riser starts above the tap, clear of the sign risers' ends.
+    stack(lay, x(0), -1395)
+    straight(lay, x(0), DAC_TAP + 200, -19000)
+    stack(lay, x(0), -19000)
+    stack(lay, x(6800), DAC_TAP + 205)
+    riser(lay, x(0), -19000, -1395)
+    lay.label("vss", MET1, x(-23500), DAC_TAP + 205)
+
+    # vdd: the dump drains' bar up to the vdd tap, the decode's tap up to the bar
+    tap(lay, "n", x(-19150), DECODE_TAP, x(17300), [p for p in vdd_pins if p[1] < DECODE_N])
+    lay.box(NWELL, x(-19450), DECODE_TAP - 250, x(17600), DECODE_P + 200)
+    bar(lay, 850, [p for p in vdd_pins if p[1] > 0], extent=[x(8450)])
+    riser(lay, x(5300), 850, 18605)
+    stack(lay, x(5300), 18605)
+    riser(lay, x(8450), DECODE_TAP + 205, 850)
+    stack(lay, x(8450), DECODE_TAP + 205)
 
 
 def draw_pair():
     lay = Layout()
     half = Half(lay, COLUMN_X, "minus_", "mcode")
-    draw_slicer(half, 5.25)
-    draw_dac(half)
+    draw_dac(half, draw_slicer(half, 5.25))
 
     # the plus half, mirrored about the centre line
     def rename(net):
