@@ -308,7 +308,7 @@ def draw_slicer(half, tail_w):
         return [p for strip in strips for p in strip.pins.get(net, [])]
 
     # clock under the tail, on to the spine on the centre line
-    tracks = [(x(u * side), 3565) for u in (-2325,) for side in (-1, 1)]
+    tracks = [(x(-2325), 3565), (x(2325), 3565)]
     bar(lay, -435, pins("clock", "tail") + tracks, extent=[0, x(3600)])
 
     # tail, then the inputs on met3 over both halves
@@ -318,9 +318,8 @@ def draw_slicer(half, tail_w):
     bar(lay, 2900, pins("inn", "pair"), extent=inputs, layer=MET3)
 
     # dacp and dacn bars of equal length
-    span = [x(-6155), x(6155)]
-    bar(lay, 6500, pins(n("dacp"), "pair", "steer", "latch_n") + [(x(-6305), 3450)], extent=span)
-    bar(lay, 7400, pins(n("dacn"), "pair", "steer", "latch_n") + [(x(6305), 3450)], extent=span)
+    bar(lay, 6500, pins(n("dacp"), "pair", "steer", "latch_n") + [(x(-6305), 3450)])
+    bar(lay, 7400, pins(n("dacn"), "pair", "steer", "latch_n") + [(x(6305), 3450)], extent=[x(-1905)])
     for side in (-1, 1):
         start = d["pre_dac", side].pins[n("dacp", side)][0]
         bar(lay, 13600, [start])
@@ -453,6 +452,7 @@ def draw_dac(half, d):
         # dacp of the lower strips up the track beside the mux
         bar(lay, 3450, [pin(low, n("dacp", side)), pin(two, n("dacp", side))], extent=[at(-6305, side)])
         via1(lay, at(-6305, side), 3450)
+        # fill the notch between the two vias
         lay.box(MET2, min(at(-6305, side), at(-6705, side)), 3300, max(at(-6305, side), at(-6705, side)), 3600)
         vdd_pins += steer.pins["vdd"] + low.pins["vdd"] + two.pins["vdd"]
 
