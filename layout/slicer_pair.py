@@ -318,8 +318,9 @@ def draw_slicer(half, tail_w):
     bar(lay, 2900, pins("inn", "pair"), extent=inputs, layer=MET3)
 
     # dacp and dacn bars of equal length
-    bar(lay, 6500, pins(n("dacp"), "pair", "steer", "latch_n") + [(x(-6305), 3450)])
-    bar(lay, 7400, pins(n("dacn"), "pair", "steer", "latch_n") + [(x(6305), 3450)], extent=[x(-1905)])
+    span = [x(-6155), x(6155)]
+    bar(lay, 6500, pins(n("dacp"), "pair", "steer", "latch_n") + [(x(-6305), 3450)], extent=span)
+    bar(lay, 7400, pins(n("dacn"), "pair", "steer", "latch_n") + [(x(6305), 3450)], extent=span)
     for side in (-1, 1):
         start = d["pre_dac", side].pins[n("dacp", side)][0]
         bar(lay, 13600, [start])
