@@ -94,7 +94,12 @@ class Strip:
             self.gate(lay, self.gates[0], 0, len(self.gates) - 1, *next(iter(pads.values()), ("t", 0, None)))
             return
         for index, net in enumerate(self.gates):
-            self.gate(lay, net, index, index, *pads.get(index, ("t", index % 2, None)))
+            spec = pads.get(index, ("t", index % 2, None))
+            if spec is None:
+                # contacted elsewhere, through poly shared with another strip
+                lay.box(POLY, self.gx[index] - self.l // 2, self.y0 - 130, self.gx[index] + self.l // 2, self.y1 + 130)
+                continue
+            self.gate(lay, net, index, index, *spec)
 
     def gate(self, lay, net, first, last, side, level, at):
         left = self.gx[first] - self.l // 2
@@ -178,19 +183,6 @@ def tap(lay, kind, x0, y0, x1, pins=()):
         lay.box(MET1, x - 130, start, x + 130, y0 + 200)
 
 
-def vertical_tap(lay, x, y0, y1):
-    """Substrate tap 0.41 um wide centred on x, from y0 up to y1."""
-    lay.box(TAP, x - 205, y0, x + 205, y1)
-    lay.box(PSDM, x - 330, y0 - 125, x + 330, y1 + 125)
-    for index in range((y1 - y0 - 410) // 340 + 1):
-        y = y0 + 120 + index * 340
-        lay.box(LICON, x - 85, y, x + 85, y + 170)
-        if index % 2 == 0:
-            lay.box(MCON, x - 85, y, x + 85, y + 170)
-    lay.box(LI, x - 165, y0 - 250, x + 165, y1 - 40)
-    lay.box(MET1, x - 145, y0 - 250, x + 145, y1 - 60)
-
-
 def stack(lay, x, y):
     via1(lay, x, y)
     via2(lay, x, y)
@@ -205,7 +197,7 @@ def straight(lay, x, y0, y1):
 # strongarm_n, outn, the set side, the lower sinks) at u < 0 facing the centre line. The b side
 # is its mirror image with the names swapped. The other half is the mirror image of this one.
 SWAP = {"dacp": "dacn", "sa_n": "sa_p", "buffer_n": "buffer_p", "outn": "outp", "q": "qb",
-        "sum_lower": "sum_raise", "sign_lower": "sign_raise"}
+        "sign_lower": "sign_raise"}
 SWAP.update({value: key for key, value in SWAP.items()})
 SHARED = {"inp", "inn", "clock", "bias", "vdd", "vss"}
 
@@ -246,8 +238,8 @@ class Half:
             last = len(columns) - 1
             columns, gates = columns[::-1], gates[::-1]
             down = {last - index for index in down}
-            pads = {len(gates) - 1 - index: (s, level, None if at is None else last - at)
-                    for index, (s, level, at) in pads.items()}
+            pads = {len(gates) - 1 - index: spec and (spec[0], spec[1], None if spec[2] is None else last - spec[2])
+                    for index, spec in pads.items()}
         return Strip(self.lay, kind, self.x(u0), y0, w, l, columns, gates, down, pads, align, join)
 
 
@@ -262,22 +254,31 @@ def draw_slicer(half, tail_w):
         for u in (-2050 - 330, -700 + 330):
             u = u if side < 0 else -u
             lay.box(POLY, x(u) - 125, 3870, x(u) + 125, 6130)
-        # summing switch and its reset beside the drains
-        d["switch", side] = half.mos("n", side, -3470, 4000, 1.5, 0.15, ["sum_lower", "dacp"], ["clock"],
-                                     down={0}, pads={0: ("b", 0, 1)})
-        d["reset", side] = half.mos("p", side, -5400, 4000, 1, 0.15, ["vdd", "sum_lower"], ["clock"],
-                                    down={1}, pads={0: ("b", 0, 0)})
+        # the DAC's steer and dump switches beside the drains, every pad under a dacp column
+        # Bits 4 and 3 share one strip at 1.2 um (bit 4 as two fingers), bits 2, 1 and 0 sit lower
+        # and further out, below the mux's tap.
+        d["steer", side] = half.mos("n", side, -5620, 4000, 1.2, 0.15,
+                                    ["vdd", "lower_steer4", "dacp", "lower_steer4", "vdd", "lower_steer3", "dacp"],
+                                    ["clock_b", "clock", "clock", "clock_b", "clock_b", "clock"],
+                                    down={0, 1, 3, 4, 5}, pads={0: ("b", 1, 2), 1: ("b", 0, 2), 2: ("b", 0, 2),
+                                                                3: ("b", 1, 6), 4: ("b", 1, 6), 5: ("b", 0, 6)})
+        d["steer_low", side] = half.mos("n", side, -9990, 2400, 0.42, 0.15,
+                                        ["vdd", "lower_steer1", "dacp", "lower_steer0", "vdd"],
+                                        ["clock_b", "clock", "clock", "clock_b"], down={0, 1, 3, 4},
+                                        pads={0: ("b", 1, 2), 1: ("b", 0, 2), 2: ("b", 0, 2), 3: ("b", 1, 2)})
+        d["steer_two", side] = half.mos("n", side, -7710, 2400, 0.6, 0.15, ["vdd", "lower_steer2", "dacp"],
+                                        ["clock_b", "clock"], down={0, 1}, pads={0: ("b", 1, 2), 1: ("b", 0, 2)})
         # StrongARM and buffer nfets, tops aligned
         d["latch_n", side] = half.mos("n", side, -1600, 10600, 2, 0.15, ["dacp", "sa_n"], ["sa_p"], down={0},
                                       pads={0: ("t", 0, 0)}, align="top")
         d["first_n", side] = half.mos("n", side, -3700, 10600, 0.42, 0.15, ["vss", "buffer_n"], ["sa_n"],
                                       down={0}, pads={0: ("t", 0, 0)}, align="top")
-        d["second_n", side] = half.mos("n", side, -5000, 10600, 1.26, 0.15, ["vss", "outn"], ["buffer_n"],
+        d["second_n", side] = half.mos("n", side, -5000, 10600, 2, 0.15, ["vss", "outn"], ["buffer_n"],
                                        down={0}, pads={0: ("t", 0, 0)}, align="top")
         # pfets, each drain straight above its nfet's
         # The latch pfet sits a column inboard of its nfet, so that their gates, joined by the bar,
         # run beside the drain only partly.
-        d["latch_p", side] = half.mos("p", side, -1170, 14700, 2, 0.15, ["sa_n", "vdd"], ["sa_p"], down={0},
+        d["latch_p", side] = half.mos("p", side, -1170, 14700, 1, 0.15, ["sa_n", "vdd"], ["sa_p"], down={0},
                                       pads={0: ("b", 0, 1)})
         d["pre_out", side] = half.mos("p", side, -2600, 14700, 1, 0.15, ["vdd", "sa_n"], ["clock"], down={1},
                                       pads={0: ("t", 0, 1)})
@@ -307,7 +308,8 @@ def draw_slicer(half, tail_w):
         return [p for strip in strips for p in strip.pins.get(net, [])]
 
     # clock under the tail, on to the spine on the centre line
-    bar(lay, -435, pins("clock", "tail", "switch", "reset"), extent=[0])
+    tracks = [(x(-2325), 3565), (x(2325), 3565)]
+    bar(lay, -435, pins("clock", "tail") + tracks, extent=[0, x(3600)])
 
     # tail, then the inputs on met3 over both halves
     bar(lay, 2300, pins(n("tail"), "tail", "pair"))
@@ -315,18 +317,10 @@ def draw_slicer(half, tail_w):
     bar(lay, 3565, pins("inp", "pair"), extent=inputs, layer=MET3)
     bar(lay, 2900, pins("inn", "pair"), extent=inputs, layer=MET3)
 
-    # summing node from the reset to the switch, then down to the sinks
-    for side in (-1, 1):
-        reset = d["reset", side].pins[n("sum_lower", side)][0]
-        switch = d["switch", side].pins[n("sum_lower", side)][0]
-        lay.box(MET1, reset[0] - 130, 3070, reset[0] + 130, reset[1])
-        lay.box(MET1, min(reset[0], switch[0]) - 130, 3070, max(reset[0], switch[0]) + 130, 3330)
-        lay.box(MET1, switch[0] - 130, -2000, switch[0] + 130, switch[1])
-
     # dacp and dacn bars of equal length
     span = [x(-6155), x(6155)]
-    bar(lay, 6500, pins(n("dacp"), "pair", "switch", "latch_n"), extent=span)
-    bar(lay, 7400, pins(n("dacn"), "pair", "switch", "latch_n"), extent=span)
+    bar(lay, 6500, pins(n("dacp"), "pair", "steer", "latch_n") + [(x(-6305), 3450)], extent=span)
+    bar(lay, 7400, pins(n("dacn"), "pair", "steer", "latch_n") + [(x(6305), 3450)], extent=span)
     for side in (-1, 1):
         start = d["pre_dac", side].pins[n("dacp", side)][0]
         bar(lay, 13600, [start])
@@ -346,11 +340,13 @@ def draw_slicer(half, tail_w):
             (x1, y1), = [p for p in d[key + "_p", side].pins[net]]
             assert x0 == x1, (key, net)
             straight(lay, x0, y0, y1)
+    # Each bar ends at its own last pin, so that the two overlap only across the latch.
     for name, y in (("sa_n", 11800), ("sa_p", 13000)):
-        for x0, y0 in pins(n(name), "latch_n", "first_n", "pre_out", "latch_p"):
+        group = pins(n(name), "latch_n", "first_n", "pre_out", "latch_p")
+        for x0, y0 in group:
             via1(lay, x0, y)
             straight(lay, x0, y0, y)
-        lay.box(MET2, x(-3555) - 160, y - 150, x(3555) + 160, y + 150)
+        lay.box(MET2, min(p[0] for p in group) - 160, y - 150, max(p[0] for p in group) + 160, y + 150)
     for side in (-1, 1):
         bar(lay, 12400, d["first_n", side].pins[n("buffer_n", side)] + d["second_n", side].pins[n("buffer_n", side)])
 
@@ -365,12 +361,6 @@ def draw_slicer(half, tail_w):
     riser(lay, x(3600), -435, 17800)
     tap(lay, "n", x(-24000) - 545, 18400, x(6000), pins("vdd", "latch_p", "pre_out", "first_p", "second_p", "pre_dac",
                                                  "set_input", "set_hold"))
-    for side in (-1, 1):
-        vdd = d["reset", side].pins["vdd"][0]
-        tap(lay, "n", vdd[0] - 400, 5600, vdd[0] + 400, [vdd])
-        stack(lay, vdd[0], 5805)
-        stack(lay, vdd[0], 18605)
-        lay.box(MET3, vdd[0] - 170, 5805, vdd[0] + 170, 18605)
 
     # SR latch: q and qb low in the channel, the inputs above them
     for name, y in (("q", 22600), ("qb", 23200)):
@@ -388,7 +378,7 @@ def draw_slicer(half, tail_w):
     tap(lay, "p", x(-7000), 27400, x(7000), pins("vss", "set_n"))
 
     # vss taps joined by met3 at the column's edges, clear of the input trunks
-    for u, bottom in ((-6800, 7905), (6800, TIER_Y[0] - 1700)):
+    for u, bottom in ((-6800, 7905), (6800, DAC_TAP + 205)):
         stack(lay, x(u), 7905)
         stack(lay, x(u), 27605)
         via2(lay, x(u), bottom)
@@ -399,167 +389,205 @@ def draw_slicer(half, tail_w):
 
 
 # trim DAC under its slicer
-# Four tiers of unit sinks a side. Each tier has a strip of mirror fingers over its strip of code
-# and sign switches, whose stacks share their vss columns in pairs.
-MIRROR_TIERS = [[4] * 8, [4] * 8, [3] * 8, [2, 2, 2, 2, 1, 1, 0]]
-TIER_Y = [-3900, -10700, -17500, -24300]
+# Rows from the top: the steering nodes' mirrors (tops aligned), the enables (bottoms aligned) over
+# the vss tap, then the enable decode in two rows whose nfet and pfet gates share their poly, over
+# the vdd tap and the code bars. Each bit's mirror, enable and decode sit in one column under its
+# steering node's line, bit 4's decode half a column inboard, clear of the b side's vss riser.
+MIRROR_TOP, ENABLE_Y, DAC_TAP, DECODE_N, DECODE_P, DECODE_TAP = -2700, -18300, -19900, -21300, -23700, -27800
+LB_Y, OUT_Y = -22120, -22720
+# bit: (mirror width, mirror length, mirror left edge, enable width, decode output column)
+BITS = {3: (5.04, 1.85, -3470, 2.52, -1195), 4: (10.08, 1.85, -6460, 5.04, -5815),
+        2: (2.52, 1.85, -9410, 1.26, -9265), 1: (1.26, 1.85, -12130, 0.63, -11985),
+        0: (0.63, 2.2, -15200, 0.42, -15055)}
 
 
-def unit_switches(half, side, u0, y0, bit, units):
-    """Code and sign switches of one bit, units in pairs back to back on one strip."""
-    if units == 1:
-        columns, gates = ["c", "s", "vss"], ["code", "sign_lower"]
-    else:
-        columns = ["c"] + ["s", "vss", "s", "c"] * (units // 2)
-        gates = ["code", "sign_lower", "sign_lower", "code"] * (units // 2)
-    columns = [name if name == "vss" else "lower_%s%d" % (name, bit) for name in columns]
-    gates = [name if name != "code" else "code%d" % bit for name in gates]
-    pads = {index: ("b", 0 if gate.startswith("code") else 1, None) for index, gate in enumerate(gates)}
-    strip = half.mos("n", side, u0, y0, 0.63, 0.15, columns, gates, pads=pads)
-    lay = half.lay
-
-    # pads of one net joined on poly and li
-    for level, prefix in ((0, "code"), (1, "sign")):
-        pad = strip.y0 - 350 - level * 560 - 170
-        xs = [strip.gx[index] for index, gate in enumerate(strip.gates)
-              if (gate.startswith(half.code) and gate != half.code + "5") == (level == 0)]
-        for a, b in zip(xs, xs[1:]):
-            if b - a < 500:
-                lay.box(POLY, a, pad - 80, b, pad + 250)
-        lay.box(LI, min(xs) - 85, pad - 80, max(xs) + 85, pad + 250)
-
-    # the stack nodes of a bit joined on li above the strip
-    stack_x = [strip.cx[index] for index, net in enumerate(strip.columns) if net and net.endswith("_s%d" % bit)]
-    if len(stack_x) > 1:
-        lay.box(LI, min(stack_x) - 85, strip.y1 + 190, max(stack_x) + 85, strip.y1 + 360)
-        for sx in stack_x:
-            lay.box(LI, sx - 85, strip.y1, sx + 85, strip.y1 + 360)
-    return strip
+def contact(lay, x, y, gate_x, length):
+    """Poly contact at x beside a gate whose poly runs through y."""
+    lay.box(POLY, min(x - 135, gate_x - length // 2), y - 165, max(x + 135, gate_x + length // 2), y + 165)
+    lay.box(LICON, x - 85, y - 85, x + 85, y + 85)
+    lay.box(NPC, x - 185, y - 185, x + 185, y + 185)
+    lay.box(LI, x - 85, y - 165, x + 85, y + 165)
+    lay.box(MCON, x - 85, y - 85, x + 85, y + 85)
+    lay.box(MET1, x - 130, y - 165, x + 130, y + 165)
 
 
-def draw_dac(half):
+def gate_pair(lay, n_strip, p_strip):
+    """Poly from each nfet gate down to the pfet gate below it."""
+    for gx in n_strip.gx:
+        lay.box(POLY, gx - n_strip.l // 2, p_strip.y1, gx + n_strip.l // 2, n_strip.y0)
+
+
+def draw_dac(half, d):
     lay, x, n = half.lay, half.x, half.net
-    risers = {"bias": -22885, "vss": -1500, "sign_lower": -2300, "sum_lower": -3325}
-    reach = {}
 
-    def join(net, side, y):
-        u = risers[net] if side < 0 else -risers[net]
-        reach.setdefault((net, side), []).append(y)
-        return x(u)
+    def at(u, side):
+        return x(u if side < 0 else -u)
 
-    strips_by_side = {}
-    for tier, bits in enumerate(MIRROR_TIERS):
-        ym = TIER_Y[tier]
-        fingers = len(bits)
-        u0 = -23030
-        columns = ["sum_lower"]
-        for finger, bit in enumerate(bits):
-            columns.append("lower_c%d" % bit if columns[-1] == "sum_lower" else "sum_lower")
-        for side in (-1, 1):
-            mirror = half.mos("n", side, u0, ym, 0.42, 2.5, columns, ["bias"] * fingers,
-                              down=set(range(1, len(columns), 2)), pads={0: ("b", 0, 0)}, join=True)
-            pad = mirror.pins["bias"][0]
-            stack(lay, pad[0], pad[1] + 165)
-            reach.setdefault(("bias", side), []).append(pad[1] + 165)
+    def pin(strip, net):
+        return strip.pins[net][0]
 
-            # switch strips under their bits
-            groups = {}
-            for bit in bits:
-                groups[bit] = groups.get(bit, 0) + 1
-            strips = []
-            if len(groups) == 1:
-                bit, units = next(iter(groups.items()))
-                strips.append((bit, unit_switches(half, side, -500 - (290 + 2 * units * 430),
-                                                               ym - 2830, bit, units)))
-            else:
-                for bit, start in ((2, -19000), (1, -8000), (0, -2400)):
-                    strips.append((bit, unit_switches(half, side, start, ym - 2830, bit, 2 ** bit)))
-
-            strips_by_side[side] = strips[0][1]
-
-            # sum, unit nodes and vss between the strips
-            sum_net = n("sum_lower", side)
-            bar(lay, ym + 920, mirror.pins[sum_net], extent=[join("sum_lower", side, ym + 920)])
-            for bit, strip in strips:
-                node = [key for key in strip.pins if key.endswith("_c%d" % bit)][0]
-                bar(lay, ym - 1100, mirror.pins.get(node, []) + strip.pins[node])
-                bar(lay, ym - 1700, strip.pins["vss"], extent=[join("vss", side, ym - 1700), x(0), x(6800 * side)])
-                via1(lay, x(0), ym - 1700)
-                code = half.code + str(bit)
-                sign = n("sign_lower", side)
-                y0 = strip.y0
-                levels = {0: y0 - 1500 - 500 * (2 - bit if tier == 3 else 0), 1: y0 - 2000 - (1000 if tier == 3 else 0)}
-                bar(lay, levels[0], [strip.pins[code][0]], extent=[x(0)])
-                bar(lay, levels[1], [strip.pins[sign][0]], extent=[join("sign_lower", side, levels[1])])
-                if side < 0:
-                    lay.label(code, MET2, x(0), levels[0])
-        if tier == 1:
-            riser(lay, x(0), y0 - 1500, TIER_Y[0] - 2830 - 1500)
-
-            # the sixteen units of the top bit span two tiers
-            for side in (-1, 1):
-                strip = strips_by_side[side]
-                node, inner = strip.cx[0 if side < 0 else -1], strip.cx[7 if side < 0 else -8]
-                riser(lay, node, TIER_Y[1] - 1100, TIER_Y[0] - 1100)
-                for ym_top in TIER_Y[:2]:
-                    stack(lay, inner, ym_top - 2830 + 315)
-                riser(lay, inner, TIER_Y[1] - 2830 + 315, TIER_Y[0] - 2830 + 315)
-
-    # substrate taps along both ends of the tiers, down to the bottom tap
-    for u in (-23530, 0, 23530):
-        vertical_tap(lay, x(u), -37290, TIER_Y[0] + 1000)
-
-    # bias decap in two halves, one a side
-    decaps = [half.mos("n", side, -21000, -36500, 4, 8, ["vss", "vss"], ["bias"], down={0, 1},
-                       pads={0: ("t", 0, None)}) for side in (-1, 1)]
-    bar(lay, -31500, [strip.pins["bias"][0] for strip in decaps], extent=[x(-24000), x(22885)])
+    vss_pins, vdd_pins, bias_pins = [], [], []
+    code_y = {bit: DECODE_TAP - 800 - 600 * bit for bit in range(5)}
+    sign_y = DECODE_N + 995
     for side in (-1, 1):
-        join("bias", side, -31500)
-    lay.label("bias", MET2, x(-24000), -31500)
+        steer, low, two = d["steer", side], d["steer_low", side], d["steer_two", side]
 
-    # sign inverter
-    code5, sign_b = half.code + "5", n("sign_lower")
-    inverter_p = Strip(lay, "p", x(1500), -34000, 0.84, 0.15, ["vdd", sign_b], [code5], down={1},
-                       pads={0: ("b", 0, 0)})
-    inverter_n = Strip(lay, "n", x(1500), -36000, 0.42, 0.15, ["vss", sign_b], [code5], down={0},
-                       pads={0: ("t", 0, 0)})
-    for net in (code5, sign_b):
-        straight(lay, inverter_n.pins[net][0][0], inverter_n.pins[net][0][1], inverter_p.pins[net][0][1])
-    tap(lay, "n", x(1300), -32800, x(2500), inverter_p.pins["vdd"])
-    via1(lay, x(1800), -32595)
-    lay.box(MET2, x(1800) - 160, -32745, x(5255) + 160, -32445)
-    riser(lay, x(5255), -32595, 5805)
-    via1(lay, x(1645), -34750)
-    lay.box(MET2, x(1645) - 160, -34900, join("sign_lower", 1, -34750) + 160, -34600)
-    lay.label(code5, MET2, x(1900), -34750)
-    via1(lay, x(2075), -34200)
-    lay.box(MET2, join("sign_lower", -1, -34200) - 160, -34350, x(2075) + 160, -34050)
+        # clock and clock_b from the pads under the dacp columns to their tracks
+        for strip, clock_y, dump_y in ((steer, 3565, 3005), (low, 1965, 1405), (two, 1965, 1405)):
+            for net, y in (("clock", clock_y), (n("clock_b", side), dump_y)):
+                for px, _ in strip.pins[net]:
+                    via1(lay, px, y)
+        xs = sorted(p[0] for p in steer.pins["clock"])
+        inner = xs[-1] if side < 0 else xs[0]
+        track = at(-2325, side)
+        lay.box(MET1, min(inner, track) - 130, 3400, max(inner, track) + 130, 3730)
+        lay.box(MET2, xs[0] - 160, 3465, xs[-1] + 160, 3665)
+        lay.box(MET2, min(xs[0], at(-5890, side)) - 160, 2905, max(xs[-1], at(-5890, side)) + 160, 3105)
+        straight(lay, at(-5890, side), 400, 3005)
+        for y in (400, 1405, 3005):
+            via1(lay, at(-5890, side), y)
+        via1(lay, track, 1965)
+        bar(lay, 1965, [], extent=[at(-8985, side), track])
+        bar(lay, 1405, [], extent=[at(-8985, side), at(-5890, side)])
 
-    # vss tap along the bottom, on to the centre line
-    tap(lay, "p", x(-24000) - 545, -37700, x(23735), [p for strip in decaps for p in strip.pins["vss"]]
-        + inverter_n.pins["vss"])
+        # dacp of the lower strips up the track beside the mux
+        bar(lay, 3450, [pin(low, n("dacp", side)), pin(two, n("dacp", side))], extent=[at(-6305, side)])
+        via1(lay, at(-6305, side), 3450)
+        # fill the notch between the two vias
+        lay.box(MET2, min(at(-6305, side), at(-6705, side)), 3300, max(at(-6305, side), at(-6705, side)), 3600)
+        vdd_pins += steer.pins["vdd"] + low.pins["vdd"] + two.pins["vdd"]
+
+        # steering nodes down to their mirrors
+        mirrors = {}
+        for bit, (width, length, left, enable_w, out_u) in BITS.items():
+            columns = ["lower_steer%d" % bit, "lower_source%d" % bit]
+            if bit != 3:
+                columns = columns[::-1]
+            source = columns.index("lower_source%d" % bit)
+            mirrors[bit] = half.mos("n", side, left, MIRROR_TOP, width, length, columns, ["bias"],
+                                    down={source}, pads={0: ("t", 0, source)}, align="top")
+            bias_pins += mirrors[bit].pins["bias"]
+        node = lambda bit: n("lower_steer%d" % bit, side)
+        bar(lay, 2450, steer.pins[node(4)] + [pin(mirrors[4], node(4))])
+        straight(lay, pin(steer, node(3))[0], pin(mirrors[3], node(3))[1], pin(steer, node(3))[1])
+        straight(lay, pin(two, node(2))[0], pin(mirrors[2], node(2))[1], pin(two, node(2))[1])
+        bar(lay, -900, [pin(low, node(0)), pin(mirrors[0], node(0))])
+        bar(lay, -1350, [pin(low, node(1)), pin(mirrors[1], node(1))])
+
+        # enables under the mirrors' sources, their gates' decode below the vss tap
+        for bit, (width, length, left, enable_w, out_u) in BITS.items():
+            source_net = n("lower_source%d" % bit, side)
+            source = pin(mirrors[bit], source_net)
+            source_u = source[0] - half.axis if side < 0 else half.axis - source[0]
+            enable = half.mos("n", side, source_u - 575, ENABLE_Y, enable_w, 0.15,
+                              ["vss", "lower_source%d" % bit], ["lower_enable%d" % bit], down={0},
+                              pads={0: ("b", 0, 1)})
+            straight(lay, source[0], pin(enable, source_net)[1], source[1])
+            vss_pins.extend(enable.pins["vss"])
+            gate = pin(enable, n("lower_enable%d" % bit, side))
+            out = at(out_u, side)
+            via1(lay, gate[0], gate[1] + 165)
+            lay.box(MET2, min(gate[0], out) - 160, gate[1] + 15, max(gate[0], out) + 160, gate[1] + 315)
+            riser(lay, out, OUT_Y, gate[1] + 165)
+            via1(lay, out, OUT_Y)
+
+            # nand and inverter, nfets over pfets
+            c0 = out_u - 1990
+            enable_b = "lower_enable_b%d" % bit
+            nand_n = half.mos("n", side, c0 - 145, DECODE_N, 0.42, 0.15, [enable_b, None, "vss"],
+                              ["code%d" % bit, "sign_lower"], down={0}, pads={0: ("t", 0, 0), 1: ("t", 1, 1)},
+                              align="top")
+            nand_p = half.mos("p", side, c0 - 145, DECODE_P, 0.42, 0.15, ["vdd", enable_b, "vdd"],
+                              ["code%d" % bit, "sign_lower"], down={0, 2}, pads={0: None, 1: None}, align="top")
+            inv_n = half.mos("n", side, out_u - 575, DECODE_N, 0.42, 0.15, ["vss", "lower_enable%d" % bit],
+                             [enable_b], down={1}, pads={0: None}, align="top")
+            inv_p = half.mos("p", side, out_u - 575, DECODE_P, 0.84, 0.15, ["vdd", "lower_enable%d" % bit],
+                             [enable_b], down={0}, pads={0: None}, align="top")
+            for upper, lower in ((nand_n, nand_p), (inv_n, inv_p)):
+                gate_pair(lay, upper, lower)
+            vss_pins.extend(nand_n.pins["vss"] + inv_n.pins["vss"])
+            vdd_pins.extend(nand_p.pins["vdd"] + inv_p.pins["vdd"])
+            enable = n("lower_enable%d" % bit, side)
+            straight(lay, out, pin(inv_p, enable)[1], pin(inv_n, enable)[1])
+            inverter_gate = at(out_u - 430, side)
+            contact(lay, inverter_gate, LB_Y, inv_n.gx[0], inv_n.l)
+            bar(lay, LB_Y, [pin(nand_n, n(enable_b, side)), pin(nand_p, n(enable_b, side)), (inverter_gate, LB_Y)])
+
+            # code down to its bar under the decode, sign along the pads
+            code = pin(nand_n, half.code + str(bit))
+            stack(lay, code[0], code[1] - 165)
+            riser(lay, code[0], code_y[bit], code[1] - 165)
+            lay.box(MET2, at(c0, -1) - 160, code_y[bit] - 100, at(c0, 1) + 160, code_y[bit] + 100)
+            bar(lay, sign_y, [pin(nand_n, n("sign_lower", side))], extent=[at(-320, side)])
+    for bit, y in code_y.items():
+        lay.label(half.code + str(bit), MET2, x(0), y)
+    lay.label(half.code + "5", MET2, x(2000), sign_y)
+
+    # sign inverter on the centre line, sign_b to the a side, code5 from the b side
+    sign_b = n("sign_lower")
+    inverter_n = Strip(lay, "n", x(-465), DECODE_N - 420, 0.42, 0.15, [sign_b, "vss"], [half.code + "5"],
+                       down={0}, pads={0: None})
+    inverter_p = Strip(lay, "p", x(-465), DECODE_P - 840, 0.84, 0.15, [sign_b, "vdd"], [half.code + "5"],
+                       down={1}, pads={0: None})
+    gate_pair(lay, inverter_n, inverter_p)
+    straight(lay, x(-320), inverter_p.pins[sign_b][0][1], inverter_n.pins[sign_b][0][1])
+    stack(lay, x(-320), OUT_Y)
+    riser(lay, x(-320), OUT_Y, sign_y)
+    contact(lay, x(320), LB_Y, inverter_n.gx[0], inverter_n.l)
+    stack(lay, x(320), LB_Y)
+    riser(lay, x(320), LB_Y, sign_y)
+    vss_pins += inverter_n.pins["vss"]
+    vdd_pins += inverter_p.pins["vdd"]
+
+    # clock inverter past bit 0, clock from the tail's bar and clock_b up to its bar
+    clock_b = n("clock_b")
+    clock_n = Strip(lay, "n", x(-18750), DECODE_N - 1680, 1.68, 0.15, ["vss", clock_b], ["clock"], down={1},
+                    pads={0: None})
+    clock_p = Strip(lay, "p", x(-18750), DECODE_P - 3360, 3.36, 0.15, ["vdd", clock_b], ["clock"], down={0},
+                    pads={0: None})
+    gate_pair(lay, clock_n, clock_p)
+    straight(lay, x(-18175), clock_p.pins[clock_b][0][1], clock_n.pins[clock_b][0][1])
+    contact(lay, x(-18905), -23340, clock_n.gx[0], clock_n.l)
+    for u, top in ((-18905, -435), (-18175, 400)):
+        stack(lay, x(u), -23340)
+        riser(lay, x(u), -23340, top)
+    bar(lay, 400, [], extent=[x(-18175), x(5740)])
+    vss_pins += clock_n.pins["vss"]
+    vdd_pins += clock_p.pins["vdd"]
+
+    # bias decap in two halves, one a side, and the bias bar over the mirrors to the centre line
     for side in (-1, 1):
-        stack(lay, join("vss", side, -37495), -37495)
-    lay.label("vss", MET1, x(-23500), -37495)
+        decap = half.mos("n", side, -16050, -6300, 4, 8, ["vss", "vss"], ["bias"], down={0, 1},
+                         pads={0: ("t", 0, 0)}, align="top")
+        bias_pins += decap.pins["bias"]
+        vss_pins += decap.pins["vss"]
+    bar(lay, MIRROR_TOP + 435, bias_pins, extent=[x(-24000)])
+    lay.label("bias", MET2, x(-24000) + 500, MIRROR_TOP + 435)
 
-    # summing node down from the switch, vss up to the tail's tap
-    for side in (-1, 1):
-        stack(lay, join("vss", side, -1395), -1395)
-        top = x(risers["sum_lower"] * -side)
-        stack(lay, top, -2100)
-        reach[("sum_lower", side)].append(-2100)
-    for (net, side), ys in reach.items():
-        u = risers[net] if side < 0 else -risers[net]
-        riser(lay, x(u), min(ys), max(ys))
-        for y in ys:
-            via2(lay, x(u), y)
+    # vss tap under the enables, joined to the tail's tap, the b side's riser and across the centre line
+    tap(lay, "p", x(-24000) - 545, DAC_TAP, x(17300), vss_pins)
+    # The centre riser starts above the tap, clear of the sign risers' ends.
+    stack(lay, x(0), -1395)
+    straight(lay, x(0), DAC_TAP + 200, -19000)
+    stack(lay, x(0), -19000)
+    stack(lay, x(6800), DAC_TAP + 205)
+    riser(lay, x(0), -19000, -1395)
+    lay.label("vss", MET1, x(-23500), DAC_TAP + 205)
+
+    # vdd: the dump drains' bar up to the vdd tap, the decode's tap up to the bar
+    tap(lay, "n", x(-19150), DECODE_TAP, x(17300), [p for p in vdd_pins if p[1] < DECODE_N])
+    lay.box(NWELL, x(-19450), DECODE_TAP - 250, x(17600), DECODE_P + 200)
+    bar(lay, 850, [p for p in vdd_pins if p[1] > 0], extent=[x(8450)])
+    riser(lay, x(5300), 850, 18605)
+    stack(lay, x(5300), 18605)
+    riser(lay, x(8450), DECODE_TAP + 205, 850)
+    stack(lay, x(8450), DECODE_TAP + 205)
 
 
 def draw_pair():
     lay = Layout()
     half = Half(lay, COLUMN_X, "minus_", "mcode")
-    draw_slicer(half, 3.5)
-    draw_dac(half)
+    draw_dac(half, draw_slicer(half, 5.25))
 
     # the plus half, mirrored about the centre line
     def rename(net):
@@ -577,143 +605,118 @@ def draw_pair():
 
 
 # select mux between the columns
-# Rows: vss tap, nfets (tops aligned), the gate channel, pfets, the channel to the vdd tap. An
-# inverter's gate and output run straight across the gate channel. Slots are shared by nets
-# of the nand gates (left), the override (middle) and the select latch (right).
+# Rows: vss tap, nfets (tops aligned), the gate channel, pfets, the vdd tap. The nand and output
+# gates sit on the left, the select latch and its override to their right, so that sel and sel_b
+# reach the nand gates in a few microns. A net shared by both rows runs straight across the
+# channel. A gate whose strip has every column in the channel takes its pad past the strip's end.
 MUX_N, MUX_P = 7800, 13900
 SLOT = [9400, 9900, 10400, 10900, 11400, 11900, 12400]
-UPPER = [16800, 17300, 17800]
-LOWER = 6000
 
 
 def draw_mux(lay):
     n = lambda name: "mux_" + name
     pg, mg, out, sel, sel_b = n("plus_gated"), n("minus_gated"), "out", n("sel"), n("sel_b")
-    fsb, fvb, ln, latched, lb = n("force_select_b"), n("force_value_b"), n("latch_node"), n("latched"), n("latch_b")
-    fs, fv, clock_b = "force_select", "force_value", n("clock_b")
+    fs, fsb, fv, clock_b, latch_input = "force_select", n("force_select_b"), "force_value", n("clock_b"), n("latch_input")
     decision = {"plus": "plus_q", "minus": "minus_q"}
 
-    def pair(x0, n_w, p_w, n_cols, p_cols, gates, n_pads, p_pads, n_down=(0,), p_down=(0,), l=0.15, p_gates=None):
-        lower = Strip(lay, "n", x0, MUX_N, n_w, l, n_cols, gates, down=n_down, pads=n_pads, align="top")
-        upper = Strip(lay, "p", x0, MUX_P, p_w, l, p_cols, p_gates or gates, down=p_down, pads=p_pads)
-        return lower, upper
-
-    def inverter(x0, n_w, p_w, gate, output):
-        return pair(x0, n_w, p_w, ["vss", output], ["vdd", output], [gate], {0: ("t", 0, 0)}, {0: ("b", 0, 0)},
-                    p_down=(1,))
-
     # nand gates, the output gate's two stack nodes joined on li under it
-    plus_n = Strip(lay, "n", -3500, MUX_N, 2.5, 0.15, ["vss", None, pg], [sel, decision["plus"]], down=(0,),
+    plus_n = Strip(lay, "n", -3500, MUX_N, 3, 0.15, ["vss", None, pg], [sel, decision["plus"]], down=(0,),
                    pads={0: ("t", 0, 0), 1: ("t", 1, 1)}, align="top")
-    plus_sel = Strip(lay, "p", -3500, MUX_P, 2.5, 0.15, ["vdd", pg], [sel], down=(1,), pads={0: ("b", 0, 0)})
-    plus_input = Strip(lay, "p", -4800, MUX_P, 2.5, 0.15, ["vdd", pg], [decision["plus"]], down=(1,),
+    plus_sel = Strip(lay, "p", -3500, MUX_P, 4, 0.15, ["vdd", pg], [sel], down=(1,), pads={0: ("b", 0, 0)})
+    plus_input = Strip(lay, "p", -4800, MUX_P, 4, 0.15, ["vdd", pg], [decision["plus"]], down=(1,),
                        pads={0: ("b", 0, 0)})
-    minus_n = Strip(lay, "n", 2350, MUX_N, 2.5, 0.15, [mg, None, "vss"], [decision["minus"], sel_b], down=(2,),
+    minus_n = Strip(lay, "n", 2350, MUX_N, 3, 0.15, [mg, None, "vss"], [decision["minus"], sel_b], down=(2,),
                     pads={0: ("t", 1, 1), 1: ("t", 0, 2)}, align="top")
-    minus_sel = Strip(lay, "p", 2780, MUX_P, 2.5, 0.15, [mg, "vdd"], [sel_b], down=(0,), pads={0: ("b", 0, 1)})
-    minus_input = Strip(lay, "p", 4080, MUX_P, 2.5, 0.15, [mg, "vdd"], [decision["minus"]], down=(0,),
+    minus_sel = Strip(lay, "p", 2780, MUX_P, 4, 0.15, [mg, "vdd"], [sel_b], down=(0,), pads={0: ("b", 0, 1)})
+    minus_input = Strip(lay, "p", 4080, MUX_P, 4, 0.15, [mg, "vdd"], [decision["minus"]], down=(0,),
                         pads={0: ("b", 0, 1)})
     out_n = Strip(lay, "n", -1005, MUX_N, 2.5, 0.15, ["vss", None, out, None, "vss"], [mg, pg, pg, mg],
                   down=(0, 4), pads={0: ("t", 0, 0), 1: ("t", 1, 1), 2: ("t", 1, 3), 3: ("t", 0, 4)}, align="top")
     lay.box(LI, out_n.cx[1] - 85, out_n.y0 - 360, out_n.cx[3] + 85, out_n.y0 - 190)
     for index in (1, 3):
         lay.box(LI, out_n.cx[index] - 85, out_n.y0 - 360, out_n.cx[index] + 85, out_n.y0 + 100)
-    out_plus = Strip(lay, "p", -2000, MUX_P, 2.5, 0.15, [out, "vdd", out], [pg, pg], down=(0, 2),
+    out_plus = Strip(lay, "p", -2000, MUX_P, 4, 0.15, [out, "vdd", out], [pg, pg], down=(0, 2),
                      pads={0: ("b", 0, 1)}, join=True)
-    out_minus = Strip(lay, "p", 850, MUX_P, 2.5, 0.15, [out, "vdd", out], [mg, mg], down=(0, 2),
+    out_minus = Strip(lay, "p", 850, MUX_P, 4, 0.15, [out, "vdd", out], [mg, mg], down=(0, 2),
                       pads={0: ("b", 0, 1)}, join=True)
     straight(lay, plus_n.pins[sel][0][0], plus_n.pins[sel][0][1], plus_sel.pins[sel][0][1])
     straight(lay, minus_n.pins[sel_b][0][0], minus_n.pins[sel_b][0][1], minus_sel.pins[sel_b][0][1])
 
-    # override: transmission gates, then the two inverters
-    sel_b_gate = pair(5300, 1.26, 2.52, [lb, sel_b, fvb], [fvb, sel_b, lb], [fsb, fs],
-                      {0: ("t", 0, 0), 1: ("t", 0, 2)}, {0: ("b", 0, 0), 1: ("b", 0, 2)}, n_down=(0, 2), p_down=(1,))
-    sel_gate = pair(7000, 1.26, 2.52, [latched, sel, fv], [fv, sel, latched], [fsb, fs],
-                    {0: ("t", 0, 0), 1: ("t", 0, 2)}, {0: ("b", 0, 0), 1: ("b", 0, 2)}, n_down=(0, 2), p_down=(1,))
-    fs_inverter = inverter(8450, 0.42, 0.84, fs, fsb)
-    fv_inverter = inverter(9450, 0.84, 1.68, fv, fvb)
+    def pair(x0, n_w, p_w, n_cols, p_cols, n_gates, p_gates, n_pads, p_pads, n_down=(), p_down=(), join=False):
+        lower = Strip(lay, "n", x0, MUX_N, n_w, 0.15, n_cols, n_gates, down=n_down, pads=n_pads, align="top",
+                      join=join)
+        upper = Strip(lay, "p", x0, MUX_P, p_w, 0.15, p_cols, p_gates, down=p_down, pads=p_pads, join=join)
+        return lower, upper
 
-    # select latch
-    clock_inverter = inverter(10450, 0.84, 1.68, "clock", clock_b)
-    passgate = pair(11450, 0.84, 1.68, ["select", ln], ["select", ln], ["clock"], {0: ("t", 0, 0)},
-                    {0: ("b", 0, 0)}, p_gates=[clock_b])
-    hold = pair(13050, 0.42, 0.42, [latched, ln], [latched, ln], [clock_b], {0: ("t", 0, 0)},
-                {0: ("b", 0, (0, -700))}, p_gates=["clock"])
-    latch_inverter = pair(14050, 1, 2, ["vss", lb, "vss"], ["vdd", lb, "vdd"], [ln, ln],
-                          {0: ("t", 0, 0), 1: ("t", 0, 2)}, {0: ("b", 0, 0), 1: ("b", 0, 2)}, n_down=(0, 2),
-                          p_down=(1,))
-    latch_true = inverter(15480, 1.26, 2.52, lb, latched)
+    # clock inverter, keeper and latch inverter
+    clock_inverter = pair(5300, 1, 2, ["vss", clock_b, "vss"], ["vdd", clock_b, "vdd"], ["clock"] * 2,
+                          ["clock"] * 2, {0: ("t", 0, 0)}, {0: ("b", 0, 0)}, n_down=(0, 2), p_down=(1,), join=True)
+    keeper = pair(6865, 0.42, 0.84, [sel, None, "vss"], [sel, None, "vdd"], [clock_b, sel_b], ["clock", sel_b],
+                  {0: ("t", 1, 1), 1: ("t", 0, 2)}, {0: ("b", 0, (0, -500)), 1: ("b", 0, 2)}, n_down=(2,),
+                  p_down=(0,))
+    latch_inverter = pair(8515, 1.5, 3, ["vss", sel_b, "vss"], ["vdd", sel_b, "vdd"], [sel] * 2, [sel] * 2,
+                          {0: ("t", 0, 0)}, {0: ("b", 0, 0)}, n_down=(0, 2), p_down=(1,), join=True)
+
+    # latch pass gate and the two override gates in front of it
+    passgate = pair(10375, 2, 4, [latch_input, sel, latch_input], [latch_input, sel, latch_input], ["clock"] * 2,
+                    [clock_b] * 2, {0: ("t", 0, (0, -500))}, {0: ("b", 0, (2, 500))}, p_down=(0, 1, 2), join=True)
+    select_gate = pair(12655, 2, 4, ["select", latch_input, "select"], ["select", latch_input, "select"],
+                       [fsb] * 2, [fs] * 2, {0: ("t", 0, (0, -500))}, {0: ("b", 0, (2, 500))}, p_down=(0, 1, 2),
+                       join=True)
+    force_gate = pair(14515, 2, 4, [fv, latch_input], [fv, latch_input], [fs], [fsb], {0: ("t", 0, (0, -500))},
+                      {0: ("b", 0, (1, 500))}, p_down=(0, 1))
+    fs_inverter = pair(15945, 0.42, 0.84, ["vss", fsb], ["vdd", fsb], [fs], [fs], {0: ("t", 0, 0)},
+                       {0: ("b", 0, 0)}, n_down=(0,), p_down=(1,))
+    cells = (clock_inverter, keeper, latch_inverter, passgate, select_gate, force_gate, fs_inverter)
 
     # straight nets across the gate channel
+    # The latch input crosses once, at the pass gate's outer column. Its other columns and the
+    # pass gate's sel column stop at bars near their own row, clear of their neighbours' columns.
     lines = {}
-    for lower, upper in (sel_b_gate, sel_gate, fs_inverter, fv_inverter, clock_inverter, latch_inverter,
-                         latch_true):
-        for net in set(lower.columns[1:2] + lower.gates) - {"vss"}:
-            for (x0, y0) in lower.pins.get(net, []):
-                match = [p for p in upper.pins.get(net, []) if p[0] == x0]
-                if match:
+    split = {latch_input: passgate[0].pins[latch_input][1:] + select_gate[0].pins[latch_input]
+             + force_gate[0].pins[latch_input], sel: passgate[0].pins[sel]}
+    for lower, upper in cells:
+        for net, ends in lower.pins.items():
+            for x0, y0 in ends:
+                match = [p for p in upper.pins.get(net, []) if p[0] == x0 and net not in ("vss", "vdd")]
+                if match and (x0, y0) not in split.get(net, []):
                     straight(lay, x0, y0, match[0][1])
                     lines.setdefault(net, []).append(x0)
-    for lower, upper in (passgate, hold):
-        x0, y0 = lower.pins[ln][0]
-        straight(lay, x0, y0, upper.pins[ln][0][1])
-        lines.setdefault(ln, []).append(x0)
+    (x0, y0), = force_gate[0].pins[fs]
+    assert x0 == select_gate[1].pins[fs][0][0]
+    straight(lay, x0, y0, select_gate[1].pins[fs][0][1])
+    lines[fs].append(x0)
 
     def slot(net, y, stubs=(), extent=()):
         for x0 in lines.get(net, []):
             via1(lay, x0, y)
-        xs = lines.get(net, []) + list(extent)
-        bar(lay, y, list(stubs), extent=xs)
+        bar(lay, y, list(stubs), extent=lines.get(net, []) + list(extent))
 
     # gate channel slots
-    slot("clock", SLOT[0], [passgate[0].pins["clock"][0], hold[1].pins["clock"][0]], extent=[0])
+    slot("clock", SLOT[0], [keeper[1].pins["clock"][0], passgate[0].pins["clock"][0]], extent=[0])
     via1(lay, plus_n.pins[sel][0][0], SLOT[1])
-    slot(sel, SLOT[1], extent=[plus_n.pins[sel][0][0]])
+    slot(sel, SLOT[1], split[sel], extent=[plus_n.pins[sel][0][0]])
+    via1(lay, latch_inverter[0].pins[sel][0][0], SLOT[5])
+    bar(lay, SLOT[5], passgate[1].pins[sel], extent=[latch_inverter[0].pins[sel][0][0]])
     via1(lay, minus_n.pins[sel_b][0][0], SLOT[2])
     slot(sel_b, SLOT[2], extent=[minus_n.pins[sel_b][0][0]])
     for strips, name in (((plus_n, plus_input), "plus"), ((minus_n, minus_input), "minus")):
         bar(lay, SLOT[3], [strip.pins[decision[name]][0] for strip in strips],
             extent=[4400 if name == "minus" else -4400])
+    slot(clock_b, SLOT[3], [keeper[0].pins[clock_b][0], passgate[1].pins[clock_b][0]])
     slot(fs, SLOT[3])
-    slot(clock_b, SLOT[3], [passgate[1].pins[clock_b][0], hold[0].pins[clock_b][0]])
+    slot(latch_input, SLOT[0], split[latch_input])
+    slot(latch_input, SLOT[6], [p for p in passgate[1].pins[latch_input] + select_gate[1].pins[latch_input]
+                                + force_gate[1].pins[latch_input] if p[0] not in lines[latch_input]])
     slot(mg, SLOT[4], out_n.pins[mg] + out_minus.pins[mg] + minus_n.pins[mg] + minus_sel.pins[mg] + minus_input.pins[mg])
-    slot(fsb, SLOT[4])
-    slot(ln, SLOT[4])
     slot(pg, SLOT[5], out_n.pins[pg] + out_plus.pins[pg] + plus_n.pins[pg] + plus_sel.pins[pg] + plus_input.pins[pg])
-    slot(fv, SLOT[5], extent=[sel_gate[0].pins[fv][0][0]])
-    slot(latched, SLOT[5], extent=[hold[0].pins[latched][0][0]])
+    slot(fsb, SLOT[5], [select_gate[0].pins[fsb][0], force_gate[1].pins[fsb][0]])
     slot(out, SLOT[6], out_n.pins[out] + out_plus.pins[out] + out_minus.pins[out])
-    slot(fvb, SLOT[6], extent=[sel_b_gate[0].pins[fvb][0][0]])
-    slot(lb, SLOT[6], extent=[15340])
+    slot("select", SLOT[2])
     lay.label("out", MET2, 0, SLOT[6])
+    lay.label("select", MET2, select_gate[0].pins["select"][0][0], SLOT[2])
     lay.label("force_select", MET2, fs_inverter[0].pins[fs][0][0], SLOT[3])
-    lay.label("force_value", MET2, fv_inverter[0].pins[fv][0][0], SLOT[5])
-
-    # transmission gate ends and the latch's columns through the rows on met3
-    def through_rows(strip, net, stops):
-        x0, y0 = strip.pins[net][0]
-        straight(lay, x0, y0, LOWER)
-        stack(lay, x0, LOWER)
-        riser(lay, x0, LOWER, max(stops))
-        for y in stops:
-            via2(lay, x0, y)
-
-    through_rows(sel_b_gate[0], lb, [UPPER[1]])
-    through_rows(sel_b_gate[0], fvb, [SLOT[6], UPPER[2]])
-    through_rows(sel_gate[0], latched, [UPPER[0]])
-    through_rows(sel_gate[0], fv, [SLOT[5], UPPER[2]])
-    through_rows(hold[0], latched, [SLOT[5], UPPER[0]])
-    through_rows(passgate[0], "select", [UPPER[2]])
-    riser(lay, 15340, SLOT[6], UPPER[1])
-    for strip, net, y in ((sel_b_gate[1], fvb, UPPER[2]), (sel_b_gate[1], lb, UPPER[1]), (sel_gate[1], fv, UPPER[2]),
-                          (sel_gate[1], latched, UPPER[0]), (hold[1], latched, UPPER[0]),
-                          (passgate[1], "select", UPPER[2])):
-        bar(lay, y, strip.pins[net][:1])
-    bar(lay, UPPER[0], [], extent=[sel_gate[0].pins[latched][0][0], hold[0].pins[latched][0][0]])
-    bar(lay, UPPER[1], [], extent=[sel_b_gate[0].pins[lb][0][0], 15340])
-    bar(lay, UPPER[2], [], extent=[sel_b_gate[0].pins[fvb][0][0], sel_b_gate[1].pins[fvb][0][0]])
-    bar(lay, UPPER[2], [], extent=[sel_gate[0].pins[fv][0][0], sel_gate[1].pins[fv][0][0]])
-    lay.label("select", MET3, passgate[0].pins["select"][0][0], (LOWER + UPPER[2]) // 2)
+    lay.label("force_value", MET1, force_gate[0].pins[fv][0][0], SLOT[3])
 
     # decisions from the SR latches, the clock spine and the supplies
     for sign, name in ((-1, "plus"), (1, "minus")):
@@ -722,12 +725,10 @@ def draw_mux(lay):
         riser(lay, sign * 4400, SLOT[3], 22600)
     lay.box(MET2, -160, -585, 160, SLOT[0])
     lay.label("clock", MET2, 0, 2000)
-    strips = [plus_n, minus_n, out_n] + [pair_[0] for pair_ in (sel_b_gate, sel_gate, fs_inverter, fv_inverter,
-                                                                  clock_inverter, latch_inverter, latch_true)]
-    tap(lay, "p", -5000, 3800, 17400, [p for strip in strips for p in strip.pins.get("vss", [])])
+    lowers = [plus_n, minus_n, out_n] + [cell[0] for cell in cells]
+    tap(lay, "p", -5000, 3800, 17400, [p for strip in lowers for p in strip.pins.get("vss", [])])
     lay.box(MET1, 17020, 3900, 17280, 8005)
-    uppers = [plus_sel, plus_input, minus_sel, minus_input, out_plus, out_minus] + [pair_[1] for pair_ in (
-        sel_b_gate, sel_gate, fs_inverter, fv_inverter, clock_inverter, passgate, hold, latch_inverter, latch_true)]
+    uppers = [plus_sel, plus_input, minus_sel, minus_input, out_plus, out_minus] + [cell[1] for cell in cells]
     for strip in uppers:
         for x0, y0 in strip.pins.get("vdd", []):
             straight(lay, x0, y0, 18600)
