@@ -18,17 +18,17 @@ setup:
 model-build: setup
 	$(PYTHON) scripts/model_run.py --build-once
 
-lane: setup slicer-gds model-build
+lane: setup model-build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-model: setup slicer-gds model-build
+model: setup model-build
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # train and wake run the logic on the model with the parameter file that the model bench's last run at tt
 # wrote, and run that bench first when there is none
 MODEL_PARAMS = build/signoff/rx.sim.model/spec/model/tt/model_params.txt
 
-$(MODEL_PARAMS): | slicer-gds model-build
+$(MODEL_PARAMS): | model-build
 	signoff sim $(CONFIG) model --corner tt
 
 train: setup $(MODEL_PARAMS)
@@ -53,8 +53,8 @@ signoff: slicer-gds model-build
 	exit $$status
 
 # drawn slicer pair
-# The GDS is built here and never committed. Every rx run reads its extraction for both pairs.
-# LVS reads the pair's cells without their wire estimates, which only the edge slicers keep.
+# The GDS is built here and never committed. LVS reads the pair's cells without their wire
+# estimates, which the schematic runs of the lane keep until the extraction replaces them.
 LVS_CELLS = slicer_pair slicer trim_dac sr_latch select_mux
 
 slicer-gds: setup
@@ -68,7 +68,7 @@ layout-plot: slicer-gds
 slicer-layout: setup slicer-gds layout-plot
 	signoff run $(PAIR_CONFIG) --only drc,lvs,pex
 	signoff extract $(PAIR_CONFIG) slicer_pair
-	signoff sim $(CONFIG) lane --corner tt
+	signoff sim $(CONFIG) lane --corner tt -D pair_layout=$(PAIR_GDS)
 	$(PYTHON) scripts/layout_summary.py build/signoff/slicer_pair/report.json build/signoff/rx.sim.lane/spec/values.csv
 
 # crossed corners, outside CI
@@ -77,7 +77,7 @@ slicer-layout: setup slicer-gds layout-plot
 CROSSED_CORNERS ?= ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,sf,fs
 CROSSED_BENCHES ?= frontend_ac termination_precharge slicer_memory slicer_path pi model
 
-crossed: setup slicer-gds
+crossed: setup
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 1 --out build/crossed
 	signoff sim benches/crossed.toml offset --corner $(CROSSED_CORNERS) --samples 3 -j 1 --out build/crossed_offset
 
