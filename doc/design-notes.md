@@ -2065,3 +2065,37 @@ the charge that its steering nodes share with the integration nodes at every edg
 summing node needs either an auxiliary trim input pair driven by a static voltage DAC, or a charge DAC whose
 capacitance is sized on purpose. The hand-drawn pair places the ten steering switches of each side beside the
 input pair's drains instead.
+
+### Hand-placed layout
+
+The layout script had grown into a channel router (track assignment for 135 nets over 18 channels) and a device
+generator, and its rows and channels put 11 to 12 fF on the select latch nets and 21 to 23 um columns on the DAC's
+steering nodes. It was written again as a script for this block alone, with a strip drawer (series and parallel
+fingers on one diffusion), bars, via stacks, taps and labels, and explicit coordinates for every device and route.
+Each slicer is one column at +-24 um from the centre line: the tail, the ABBA input pair with end dummies, the DAC's
+ten steering and dump switches beside the pair's drains, the StrongARM and buffer nfets with their pfets directly
+above, and the SR latch on top. Each trim DAC's mirrors sit under their steering-node lines with the enables,
+decode, sign and clock inverters and the bias decap below them. The select mux sits between the columns, and a
+clock spine on the centre line feeds both tails on mirrored routes. The script is 771 lines against 1029.
+
+The extraction of the drawn pair (signoff run signoff/slicer_pair.toml --only drc,lvs,pex, and signoff extract,
+on 724bc6d) gave the following wiring, summed over every capacitor on each net.
+
+| net | first drawing (10c7e78 circuits) | hand-placed (724bc6d) |
+| --- | --- | --- |
+| dacp / dacn (fF) | 10.33 / 10.33 | 7.75 to 8.00 / 8.35 |
+| steering nodes, all 20 in the pair (fF) | about 110 | 50.1 |
+| strongarm_p / strongarm_n (fF) | 5.03 / 4.95 | 4.99 / 5.01 |
+| tail (fF) | 4.63 | 3.91 |
+| select latch node (fF) | 12.08 | 12.05 (latch input), 11.39 (sel) |
+| decision, plus / minus (fF) | 8.53 | 9.12 / 9.44 |
+| clock (fF) | 59.1 | 51.26 |
+| wiring of the pair (fF) | 1006.4 | 531.9 |
+| area (um2) | 7593.8 | 4917 |
+
+On that extraction slicer_path at ss gave resolve_ps 882.0, select_ps 350.12, select_setup_ps 119.0 and hold_ps
+342.3, with no late capture, against 533.1, 285.0, 468.1 and 191.6 on the schematic of the same circuits. Ending the
+dacp and dacn bars at their own pins saved about 0.8 fF on each but resolved 14 ps later (896.1 ps), so it was
+undone. The StrongARM of the extraction decides about 450 ps after the clock edge, against about 165 ps on the
+schematic, and the wiring above does not account for it. Drawings of the two single-switch DACs were made on the
+way (summing nodes of 16.5 and then 12.4 fF a side) and went with those circuits.
