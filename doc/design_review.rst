@@ -267,34 +267,44 @@ held-out model run added DR41.
        late (select 1005.6 ps). Captured in time, select to out is still 374 to 427 ps extracted.
      - Select latch with its keeper driven from its own inverted output through a clocked inverter, a stronger
        pass gate, and the calibration override at the latch input.
-     - Not yet run. KLU's stop in the trip decks came from source corners 3 fs from the clock corners, not
-       from the latch (design notes, Trip decks on KLU), so the latch is redesigned with the slicer pair's
-       redraw. Schematic at ss: resolve 560.84 ps, select 301.36 ps (CI run of 2fc0054); extracted: 856.3 ps,
-       pending as slicer_pair:spec:resolve_ss.
+     - slicer_path, which now prints select_setup_ps and fails a late capture. Schematic at ss: select
+       285.0 ps, setup margin 468.1 ps, and hold 88.8 ps at ff (`signoff sim` on 617a473). Hand-drawn pair
+       extracted at ss: select 350.12 ps, setup margin 119.0 ps, no late capture (724bc6d); select_ss and
+       resolve_ss are met on the schematic only, and latch plus select to out (288.7 ps) stays in
+       signoff/pending as select-to-out (design notes, Select latch that captured a period late).
    * - DR27
      - high
      - The trim DAC's five steering nodes a side hang on the integration nodes for the whole evaluation. Without
        them the StrongARM decides 100 ps sooner at ss.
      - One summing node a side, joined to the integration node through a single switch beside the input pair.
-     - Not yet run. The DAC is redrawn with the slicer pair's compact column.
+     - Trip decks at tt, ss and ff on two single-switch forms, neither kept: charge sharing with steps of
+       1.5 to 16.7 mV and 4.3 mV of memory, then a current DAC with a 1.8 mV step (design notes, Trim DAC
+       behind one summing node, first cut, and Trim DAC as a current DAC). The steering-switch DAC stays, with
+       its switches drawn beside the input pair. Open as trim-dac-summing-node in signoff/pending.
    * - DR28
      - high
      - Without wiring the StrongARM decides 20 mV in 208 to 231 ps at ss, and a following 400 mV bit adds 70 ps
        on the extraction.
      - Wider tail, smaller first buffer stage, compact StrongARM nodes.
-     - Not yet run. Part of the slicer pair's redraw.
+     - slicer_path on the schematic: tail 5.25 um, 1 um latch pfets and 2 um second buffer nfets took resolve
+       at ss from 531.8 to 481.0 ps (design notes, Slicer resized for resolve). On the hand-drawn extraction
+       resolve is 882.0 ps at ss, pending as slicer_pair:spec:resolve_ss.
    * - DR29
      - high
      - The layout script has grown into a channel router and a device generator, whose channels load the select
        latch nets with 11 to 12 fF and the steering nodes with 21 to 23 um columns.
      - A short script for this block alone, placed by hand as one compact column a slicer.
-     - Not yet run. layout-slicer-pair stays in signoff/pending.
+     - make slicer-layout: the script is written again by hand (771 lines, no router or generator), DRC clean
+       and LVS matched, 531.9 fF of wiring against 1006.4 (design notes, Hand-placed layout). Its extraction
+       misses resolve_ss, so layout-slicer-pair stays in signoff/pending.
    * - DR30
      - medium
      - slicer_path loads the pair's output with less than the next stage and its route, and a capture a
        period late prints as a 1 ns delay instead of failing.
      - The bench loads out with the next stage and the route's estimate, and fails a late capture.
-     - Not yet run. Part of the slicer pair's redraw.
+     - slicer_path: 15 fF of route on each out in the bench and a late capture printed as 1e6 ps; the
+       route's estimate in the lane sits on the deserialiser's data inputs. The fault entry fault-circuit on
+       the new latch gave one late capture at ff and fails select_hold_ff.
    * - DR31
      - high
      - With the far end stopped for 20 us while tracking and no idle command, trained returns while the loop
@@ -331,20 +341,26 @@ held-out model run added DR41.
        is 22.96 mV at tt.
      - A reference that tracks the slicer's gain, or a seventh bit, with the upper bits built from matched
        unit devices.
-     - Not yet run. trim-dac-reach-crossed stays in signoff/pending.
+     - One-DAC trip decks at nine corners with a reference from a replica of the input pair: the step's
+       spread fell from 1.62 to 1.39 times against 1.17 needed, and it was not kept (design notes, DAC
+       reference that follows the slicer's gain). trim-dac-reach-crossed stays in signoff/pending.
    * - DR36
      - medium
      - slicer_memory runs away from the lane's common mode and source resistance, and at the lane's point a
        stir of the CTLE's largest output gives 7.8 mV of memory at tt.
      - The bench drives the slicers as the lane does, and the node that keeps the history is reset in the
        precharge phase.
-     - Not yet run. slicer-memory-crossed and slicer-memory-full-scale stay in signoff/pending.
+     - slicer_memory now runs from the real bias block and a copy of the CTLE at each corner, with stirs to
+       270 mV (design notes, Memory bench at the lane's operating point). It ran only on the single-switch DAC
+       that was not kept, so slicer-memory-crossed and slicer-memory-full-scale stay in signoff/pending.
    * - DR37
      - medium
      - The pi benches load each interpolator output with 9.3 fF a trim DAC clock pin, while the pin draws 22.9
        to 24.7 fF of charge over an edge.
      - Real trim DACs with tied codes, or their measured charge, on every interpolator output.
-     - Not yet run. pi-dac-clock-load stays in signoff/pending.
+     - pi and pi_glitch load every interpolator output with real slicer pairs and edge slicers; deser_check
+       meters the deserialiser's stand-ins against its real pins (design notes, Interpolator loads from the
+       real cells).
    * - DR38
      - medium
      - The precharge divider drew 62 mA at tt and 81 mA at ff through the whole of calibration.
