@@ -2015,6 +2015,10 @@ CTLE's range, 86 mV after a 470 mV input), and it dominates the bands beyond the
 at ff trips near 321 mV, so a stir of 270 mV about zero cannot set its decision there, and the bench prints its
 band as failed.
 
+The bench has not run on the steering-switch DAC that the project returned to. Two runs at tt and ss on 617a473
+stopped at signoff's 30-minute limit on a loaded machine, so the bench now has 45 minutes, and the open rows
+slicer-memory-crossed and slicer-memory-full-scale keep the figures of the old bench.
+
 ### Interpolator loads from the real cells
 
 The pi and pi_glitch benches loaded each interpolator output with 9.3 fF for each trim DAC clock pin, while the
