@@ -2103,3 +2103,35 @@ dacp and dacn bars at their own pins saved about 0.8 fF on each but resolved 14 
 undone. The StrongARM of the extraction decides about 450 ps after the clock edge, against about 165 ps on the
 schematic, and the wiring above does not account for it. Drawings of the two single-switch DACs were made on the
 way (summing nodes of 16.5 and then 12.4 fF a side) and went with those circuits.
+
+### Extraction slower than the schematic (open)
+
+The hand-drawn pair's extraction resolves 20 mV at ss in 882.0 ps, against 492.9 ps for the schematic without its
+wire estimates and 533.1 ps with them. The devices are not the cause. A comparison of the flattened schematic and
+the extraction found all 291 device groups equal in type, terminal nets, length and total width, every bulk on its
+rail, and no diffusion larger than the schematic's, and the extraction with every capacitor removed resolves in
+495.2 ps. The wiring is the cause, in two parts.
+
+| node, 50% crossing after the edge, one 20 mV decision at ss (ps) | schematic | extracted |
+| --- | --- | --- |
+| dacp / dacn | 59 / 62 | 86 / 92 |
+| StrongARM output, decisions of 1 | 172 to 188 | 252 to 266 |
+| StrongARM output, decisions of 0 | 168 to 178 | 329 to 374 |
+| SR latch output | 301 to 348 | 467 to 687 |
+| pair output | 441 to 493 | 662 to 882 |
+
+First, the extracted slicer has an input offset of -14.1 mV (0.0 mV on the schematic, from a bisection on a
+constant input), so a 20 mV input acts as 6 mV in one direction. The dacp and dacn bars and the two StrongARM
+bars do not see the same neighbours: dacn has 1.17 fF to vdd against 0.58 fF on dacp and 3.04 fF to vss against
+2.62 fF, because its bar runs just under the buffer nfets' vss tap, and the clock couples 0.23 fF to strongarm_p
+against 0.10 fF to strongarm_n. On an edited copy of the extraction, mirror-symmetric capacitance on those four
+nets took the offset to +0.2 mV and resolve to 774.0 ps. Second, the wiring itself is two to three times the
+leaves' estimates. On the symmetric copy, removing the StrongARM output wiring gave 681.1 ps, the SR latch, select
+latch and mux wiring 666.3 ps, the buffer and output wiring 715.2 ps, and the dacp and dacn wiring 734.6 ps, and
+moving the couplings between signal nets to ground (1.60 fF between the StrongARM outputs, 1.27 fF between dacp
+and dacn) gave 724.7 ps. A late output of one pair also lands in the other pair's select latch while it is
+transparent and drags its select node to 0.94 V, which slows that pair's next output.
+
+These runs used a shortened copy of the slicer_path deck (first transient to 7.6 ns), which gave the same 882.03
+and 492.89 ps as the full bench, on the layout of 724bc6d at ss. The leaves' wire estimates are lower than the
+extraction finds and were not raised.
