@@ -132,9 +132,9 @@ extraction stand in signoff/pending.
 | extracted wiring capacitance (fF) | | 531.9 | | `signoff run signoff/slicer_pair.toml --only drc,lvs,pex` on 724bc6d |
 | DRC errors (KLayout deck, Magic full rules) / LVS | | 0 / matched | 0 / match | same |
 
-The extracted StrongARM decides about 450 ps after the clock edge at ss, against about 165 ps on the schematic,
-which its extracted wiring (dacp and dacn 7.8 to 8.4 fF, StrongARM nodes 5.0 fF, tail 3.9 fF) does not explain.
-The lane was not run on this extraction. The pair's leaves keep their wire estimates for the schematic runs and
+The extraction has -14.1 mV of input offset, because the dacp, dacn and StrongARM bars do not see the same
+neighbours, and its wiring is two to three times the leaves' estimates (design notes, Extraction slower than the
+schematic). The lane was not run on this extraction. The pair's leaves keep their wire estimates for the schematic runs and
 the edge slicers. LVS reads copies of its cells without the estimate capacitors, which `make slicer-gds` writes
 into build/lvs/.
 
