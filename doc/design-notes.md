@@ -2100,8 +2100,8 @@ on 724bc6d) gave the following wiring, summed over every capacitor on each net.
 On that extraction slicer_path at ss gave resolve_ps 882.0, select_ps 350.12, select_setup_ps 119.0 and hold_ps
 342.3, with no late capture, against 533.1, 285.0, 468.1 and 191.6 on the schematic of the same circuits. Ending the
 dacp and dacn bars at their own pins saved about 0.8 fF on each but resolved 14 ps later (896.1 ps), so it was
-undone. The StrongARM of the extraction decides about 450 ps after the clock edge, against about 165 ps on the
-schematic, and the wiring above does not account for it. Drawings of the two single-switch DACs were made on the
+undone. The extraction resolves late because its differential bars are not symmetric and its wiring exceeds the
+leaves' estimates (next section). Drawings of the two single-switch DACs were made on the
 way (summing nodes of 16.5 and then 12.4 fF a side) and went with those circuits.
 
 ### Extraction slower than the schematic (open)
