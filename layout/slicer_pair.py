@@ -273,12 +273,12 @@ def draw_slicer(half, tail_w):
                                       pads={0: ("t", 0, 0)}, align="top")
         d["first_n", side] = half.mos("n", side, -3700, 10600, 0.42, 0.15, ["vss", "buffer_n"], ["sa_n"],
                                       down={0}, pads={0: ("t", 0, 0)}, align="top")
-        d["second_n", side] = half.mos("n", side, -5000, 10600, 2, 0.15, ["vss", "outn"], ["buffer_n"],
+        d["second_n", side] = half.mos("n", side, -5000, 10600, 1.26, 0.15, ["vss", "outn"], ["buffer_n"],
                                        down={0}, pads={0: ("t", 0, 0)}, align="top")
         # pfets, each drain straight above its nfet's
         # The latch pfet sits a column inboard of its nfet, so that their gates, joined by the bar,
         # run beside the drain only partly.
-        d["latch_p", side] = half.mos("p", side, -1170, 14700, 1, 0.15, ["sa_n", "vdd"], ["sa_p"], down={0},
+        d["latch_p", side] = half.mos("p", side, -1170, 14700, 2, 0.15, ["sa_n", "vdd"], ["sa_p"], down={0},
                                       pads={0: ("b", 0, 1)})
         d["pre_out", side] = half.mos("p", side, -2600, 14700, 1, 0.15, ["vdd", "sa_n"], ["clock"], down={1},
                                       pads={0: ("t", 0, 1)})
@@ -587,7 +587,7 @@ def draw_dac(half, d):
 def draw_pair():
     lay = Layout()
     half = Half(lay, COLUMN_X, "minus_", "mcode")
-    draw_dac(half, draw_slicer(half, 5.25))
+    draw_dac(half, draw_slicer(half, 3.5))
 
     # the plus half, mirrored about the centre line
     def rename(net):
