@@ -1945,7 +1945,7 @@ force_select instead of the mux in front (select 310 ps at ss, because the gated
 later). The fault entry fault-circuit now swaps the clock phases of the new pass gate and keeper. On a copy at ff
 the select departure was -101.4 ps and one capture came a period late, so select_hold_ff fails.
 
-### Slicer resized for resolve
+### Slicer resized for resolve (not kept)
 
 The tail grew from 3.5 to 5.25 um (-28 ps at ss), the cross-coupled pfets shrank from 2 to 1 um (about -15 ps),
 and the second buffer nfets grew from 1.26 to 2 um (about -10 ps). On the schematic with the old mux, resolve_ps
@@ -1959,6 +1959,15 @@ than the DAC's summing nodes within the CTLE's range.
 The leaves' wire estimates were set to what one compact column gives, about 0.1 fF per um of metal 1 and 2 with
 their vias. They stay in the leaves because the edge slicers are not drawn, and make slicer-gds strips them from
 the copies that LVS reads.
+
+The resized slicer was not kept. With the steering-switch DAC and the new select latch, the offset bench in a
+fresh-clone CI run of 856dbc4 left a worst residual of 13.28 mV at ss (sample 5, odd_plus at code -4) and
+12.65 mV at ff (sample 5, odd_plus), against the 12 mV row, while tt stayed at 8.61 mV. Every residual of that
+run was negative, and the trips after a stir above and below differed by 4.4 to 5.9 mV in every slicer of the
+failing ss sample. The smaller latch pfets raise the latch's offset and the wider tail shortens the integration
+that divides it, so the search works further from code 0 and nearer its noise. The run was stopped once the
+offset row had failed, and the slicer and its drawing went back to the 3.5 um tail, 2 um latch pfets, 1.26 um
+second buffer nfets and the old wire estimates.
 
 ### Trim DAC behind one summing node, first cut
 
