@@ -1964,8 +1964,8 @@ The resized slicer was not kept. With the steering-switch DAC and the new select
 fresh-clone CI run of 856dbc4 left a worst residual of 13.28 mV at ss (sample 5, odd_plus at code -4) and
 12.65 mV at ff (sample 5, odd_plus), against the 12 mV row, while tt stayed at 8.61 mV. Every residual of that
 run was negative, and the trips after a stir above and below differed by 4.4 to 5.9 mV in every slicer of the
-failing ss sample. The smaller latch pfets raise the latch's offset and the wider tail shortens the integration
-that divides it, so the search works further from code 0 and nearer its noise. The run was stopped once the
+failing ss sample. The three size changes were not tried apart, so which of them moved the residuals is not
+known. The run was stopped once the
 offset row had failed, and the slicer and its drawing went back to the 3.5 um tail, 2 um latch pfets, 1.26 um
 second buffer nfets and the old wire estimates.
 
