@@ -287,8 +287,9 @@ held-out model run added DR41.
        on the extraction.
      - Wider tail, smaller first buffer stage, compact StrongARM nodes.
      - slicer_path on the schematic: tail 5.25 um, 1 um latch pfets and 2 um second buffer nfets took resolve
-       at ss from 531.8 to 481.0 ps (design notes, Slicer resized for resolve). On the hand-drawn extraction
-       resolve is 882.0 ps at ss, pending as slicer_pair:spec:resolve_ss.
+       at ss from 531.8 to 481.0 ps, but the offset row then failed at ss and ff (13.28 and 12.65 mV in the
+       CI run of 856dbc4), so the sizes were returned (design notes, Slicer resized for resolve). The
+       extraction's resolve stays pending as slicer_pair:spec:resolve_ss.
    * - DR29
      - high
      - The layout script has grown into a channel router and a device generator, whose channels load the select
