@@ -202,6 +202,14 @@ SWAP.update({value: key for key, value in SWAP.items()})
 SHARED = {"inp", "inn", "clock", "bias", "vdd", "vss"}
 
 
+def mirror(at, last):
+    if at is None:
+        return None
+    if isinstance(at, int):
+        return last - at
+    return last - at[0], -at[1]
+
+
 class Half:
     def __init__(self, lay, axis, prefix, code):
         self.lay, self.axis, self.prefix, self.code = lay, axis, prefix, code
@@ -238,7 +246,7 @@ class Half:
             last = len(columns) - 1
             columns, gates = columns[::-1], gates[::-1]
             down = {last - index for index in down}
-            pads = {len(gates) - 1 - index: spec and (spec[0], spec[1], None if spec[2] is None else last - spec[2])
+            pads = {len(gates) - 1 - index: spec and (spec[0], spec[1], mirror(spec[2], last))
                     for index, spec in pads.items()}
         return Strip(self.lay, kind, self.x(u0), y0, w, l, columns, gates, down, pads, align, join)
 
@@ -271,8 +279,10 @@ def draw_slicer(half, tail_w):
         # StrongARM and buffer nfets, tops aligned
         d["latch_n", side] = half.mos("n", side, -1600, 10600, 2, 0.15, ["dacp", "sa_n"], ["sa_p"], down={0},
                                       pads={0: ("t", 0, 0)}, align="top")
+        # The first inverter's gate pads sit outboard of its vss and vdd columns, away from its
+        # own output.
         d["first_n", side] = half.mos("n", side, -3700, 10600, 0.42, 0.15, ["vss", "buffer_n"], ["sa_n"],
-                                      down={0}, pads={0: ("t", 0, 0)}, align="top")
+                                      down={0}, pads={0: ("t", 0, (0, -330))}, align="top")
         d["second_n", side] = half.mos("n", side, -5000, 10600, 2, 0.15, ["vss", "outn"], ["buffer_n"],
                                        down={0}, pads={0: ("t", 0, 0)}, align="top")
         # pfets, each drain straight above its nfet's
@@ -283,7 +293,7 @@ def draw_slicer(half, tail_w):
         d["pre_out", side] = half.mos("p", side, -2600, 14700, 1, 0.15, ["vdd", "sa_n"], ["clock"], down={1},
                                       pads={0: ("t", 0, 1)})
         d["first_p", side] = half.mos("p", side, -3700, 14700, 2.5, 0.15, ["vdd", "buffer_n"], ["sa_n"],
-                                      down={1}, pads={0: ("b", 0, 0)})
+                                      down={1}, pads={0: ("b", 0, (0, -330))})
         d["second_p", side] = half.mos("p", side, -5000, 14700, 0.84, 0.15, ["vdd", "outn"], ["buffer_n"],
                                        down={1}, pads={0: ("b", 0, 0)})
         d["pre_dac", side] = half.mos("p", side, -6300, 14700, 2, 0.15, ["dacp", "vdd"], ["clock"], down={0},
@@ -309,22 +319,34 @@ def draw_slicer(half, tail_w):
 
     # clock under the tail, on to the spine on the centre line
     tracks = [(x(-2325), 3565), (x(2325), 3565)]
-    bar(lay, -435, pins("clock", "tail") + tracks, extent=[0, x(3600)])
+    bar(lay, -435, pins("clock", "tail") + tracks, extent=[0, x(11500)])
 
     # tail, then the inputs on met3 over both halves
     bar(lay, 2300, pins(n("tail"), "tail", "pair"))
-    inputs = [x(-1905), x(1905), 0]
+    # Both trunks run on past the b side's DAC strips, so that they pass the same dacp and dacn
+    # wiring that they cross on the a side on their way from the centre line.
+    inputs = [x(-1905), x(9900), 0]
     bar(lay, 3565, pins("inp", "pair"), extent=inputs, layer=MET3)
     bar(lay, 2900, pins("inn", "pair"), extent=inputs, layer=MET3)
 
-    # dacp and dacn bars of equal length
-    span = [x(-6155), x(6155)]
-    bar(lay, 6500, pins(n("dacp"), "pair", "steer", "latch_n") + [(x(-6305), 3450)], extent=span)
-    bar(lay, 7400, pins(n("dacn"), "pair", "steer", "latch_n") + [(x(6305), 3450)], extent=span)
+    # dacp and dacn bars, each on the lower track on its own side
+    # They swap tracks on the axis, dacn down on met1 and dacp over it on met2, so that each sees
+    # the same neighbours: the upper track runs under the buffers' vss taps.
+    for name, sign in (("dacp", -1), ("dacn", 1)):
+        group = pins(n(name), "pair", "steer", "latch_n") + [(x(6305 * sign), 3450)]
+        for side, y in ((sign, 6500), (-sign, 7400)):
+            inner = 0 if name == "dacn" else 600
+            bar(lay, y, [p for p in group if (p[0] - half.axis) * side > 0], extent=[x(6155 * side), x(inner * side)])
+    for y in (6500, 7400):
+        via1(lay, x(0), y)
+    straight(lay, x(0), 6500, 7400)
+    lay.box(MET2, x(-700), 6400, x(-500), 7050)
+    lay.box(MET2, x(-700), 6850, x(700), 7050)
+    lay.box(MET2, x(500), 6850, x(700), 7400)
     for side in (-1, 1):
         start = d["pre_dac", side].pins[n("dacp", side)][0]
         bar(lay, 13600, [start])
-        riser(lay, start[0], 6500 if side < 0 else 7400, 13600)
+        riser(lay, start[0], 6500, 13600)
 
     # buffer nfet sources
     for side in (-1, 1):
@@ -356,9 +378,10 @@ def draw_slicer(half, tail_w):
         stack(lay, out, 13600)
         riser(lay, out, 13600, 23800)
 
-    # clock up the b side from the tail's bar, clear of the input trunks, then the vdd tap
-    bar(lay, 17800, pins("clock", "pre_out", "pre_dac"), extent=[x(3600)])
-    riser(lay, x(3600), -435, 17800)
+    # clock up outside the column, clear of the input trunks, then the vdd tap
+    # Inside the column the riser ran beside only the b side's nets.
+    bar(lay, 17800, pins("clock", "pre_out", "pre_dac"), extent=[x(11500)])
+    riser(lay, x(11500), -435, 17800)
     tap(lay, "n", x(-24000) - 545, 18400, x(6000), pins("vdd", "latch_p", "pre_out", "first_p", "second_p", "pre_dac",
                                                  "set_input", "set_hold"))
 
@@ -378,11 +401,13 @@ def draw_slicer(half, tail_w):
     tap(lay, "p", x(-7000), 27400, x(7000), pins("vss", "set_n"))
 
     # vss taps joined by met3 at the column's edges, clear of the input trunks
-    for u, bottom in ((-6800, 7905), (6800, DAC_TAP + 205)):
+    for u in (-6800, 6800):
         stack(lay, x(u), 7905)
         stack(lay, x(u), 27605)
-        via2(lay, x(u), bottom)
-        lay.box(MET3, x(u) - 170, bottom, x(u) + 170, 27605)
+        lay.box(MET3, x(u) - 170, 7905, x(u) + 170, 27605)
+    # The b side's drop to the DAC's tap steps outboard, clear of the dacn track and the input trunks.
+    lay.box(MET3, x(6800) - 170, 7740, x(10800) + 170, 8070)
+    riser(lay, x(10800), DAC_TAP + 205, 7905)
     lay.label("inp", MET3, 0, 3565)
     lay.label("inn", MET3, 0, 2900)
     return d
@@ -570,18 +595,20 @@ def draw_dac(half, d):
     stack(lay, x(0), -1395)
     straight(lay, x(0), DAC_TAP + 200, -19000)
     stack(lay, x(0), -19000)
-    stack(lay, x(6800), DAC_TAP + 205)
+    stack(lay, x(10800), DAC_TAP + 205)
     riser(lay, x(0), -19000, -1395)
     lay.label("vss", MET1, x(-23500), DAC_TAP + 205)
 
     # vdd: the dump drains' bar up to the vdd tap, the decode's tap up to the bar
     tap(lay, "n", x(-19150), DECODE_TAP, x(17300), [p for p in vdd_pins if p[1] < DECODE_N])
     lay.box(NWELL, x(-19450), DECODE_TAP - 250, x(17600), DECODE_P + 200)
-    bar(lay, 850, [p for p in vdd_pins if p[1] > 0], extent=[x(8450)])
-    riser(lay, x(5300), 850, 18605)
-    stack(lay, x(5300), 18605)
+    bar(lay, 850, [p for p in vdd_pins if p[1] > 0], extent=[x(12200)])
+    # The riser stays outside the column, clear of the b side's dacn wiring.
+    riser(lay, x(12200), 850, 18605)
     riser(lay, x(8450), DECODE_TAP + 205, 850)
     stack(lay, x(8450), DECODE_TAP + 205)
+    bar(lay, 18605, [], extent=[x(5300), x(12200)])
+    via1(lay, x(5300), 18605)
 
 
 def draw_pair():
