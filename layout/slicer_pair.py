@@ -637,7 +637,7 @@ def draw_pair():
 # reach the nand gates in a few microns. A net shared by both rows runs straight across the
 # channel. A gate whose strip has every column in the channel takes its pad past the strip's end.
 MUX_N, MUX_P = 7800, 13900
-SLOT = [9400, 9900, 10400, 10900, 11400, 11900, 12400]
+SLOT = [9400, 9900, 10900, 10400, 11400, 11900, 12400]
 
 
 def draw_mux(lay):
