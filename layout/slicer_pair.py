@@ -277,8 +277,9 @@ def draw_slicer(half, tail_w):
         d["steer_two", side] = half.mos("n", side, -7710, 2400, 0.6, 0.15, ["vdd", "lower_steer2", "dacp"],
                                         ["clock_b", "clock"], down={0, 1}, pads={0: ("b", 1, 2), 1: ("b", 0, 2)})
         # StrongARM and buffer nfets, tops aligned
+        # The latch gates' pads stand off from the drain line between them.
         d["latch_n", side] = half.mos("n", side, -1600, 10600, 2, 0.15, ["dacp", "sa_n"], ["sa_p"], down={0},
-                                      pads={0: ("t", 0, 0)}, align="top")
+                                      pads={0: ("t", 0, (0, -150))}, align="top")
         # The first inverter's gate pads sit outboard of its vss and vdd columns, away from its
         # own output.
         d["first_n", side] = half.mos("n", side, -3700, 10600, 0.42, 0.15, ["vss", "buffer_n"], ["sa_n"],
@@ -289,7 +290,7 @@ def draw_slicer(half, tail_w):
         # The latch pfet sits a column inboard of its nfet, so that their gates, joined by the bar,
         # run beside the drain only partly.
         d["latch_p", side] = half.mos("p", side, -1170, 14700, 1, 0.15, ["sa_n", "vdd"], ["sa_p"], down={0},
-                                      pads={0: ("b", 0, 1)})
+                                      pads={0: ("b", 0, (1, 300))})
         d["pre_out", side] = half.mos("p", side, -2600, 14700, 1, 0.15, ["vdd", "sa_n"], ["clock"], down={1},
                                       pads={0: ("t", 0, 1)})
         d["first_p", side] = half.mos("p", side, -3700, 14700, 2.5, 0.15, ["vdd", "buffer_n"], ["sa_n"],
@@ -330,19 +331,19 @@ def draw_slicer(half, tail_w):
     bar(lay, 2900, pins("inn", "pair"), extent=inputs, layer=MET3)
 
     # dacp and dacn bars, each on the lower track on its own side
-    # They swap tracks on the axis, dacn down on met1 and dacp over it on met2, so that each sees
+    # They swap tracks on the axis, dacn down on met2 and dacp over it on met3, so that each sees
     # the same neighbours: the upper track runs under the buffers' vss taps.
     for name, sign in (("dacp", -1), ("dacn", 1)):
         group = pins(n(name), "pair", "steer", "latch_n") + [(x(6305 * sign), 3450)]
         for side, y in ((sign, 6500), (-sign, 7400)):
             inner = 0 if name == "dacn" else 600
             bar(lay, y, [p for p in group if (p[0] - half.axis) * side > 0], extent=[x(6155 * side), x(inner * side)])
-    for y in (6500, 7400):
-        via1(lay, x(0), y)
-    straight(lay, x(0), 6500, 7400)
-    lay.box(MET2, x(-700), 6400, x(-500), 7050)
-    lay.box(MET2, x(-700), 6850, x(700), 7050)
-    lay.box(MET2, x(500), 6850, x(700), 7400)
+    lay.box(MET2, x(-100), 6500, x(100), 7400)
+    via2(lay, x(-600), 6500)
+    via2(lay, x(600), 7400)
+    lay.box(MET3, x(-770), 6500, x(-430), 7120)
+    lay.box(MET3, x(-770), 6780, x(770), 7120)
+    lay.box(MET3, x(430), 6780, x(770), 7400)
     for side in (-1, 1):
         start = d["pre_dac", side].pins[n("dacp", side)][0]
         bar(lay, 13600, [start])
@@ -657,8 +658,10 @@ def draw_mux(lay):
     minus_sel = Strip(lay, "p", 2780, MUX_P, 4, 0.15, [mg, "vdd"], [sel_b], down=(0,), pads={0: ("b", 0, 1)})
     minus_input = Strip(lay, "p", 4080, MUX_P, 4, 0.15, [mg, "vdd"], [decision["minus"]], down=(0,),
                         pads={0: ("b", 0, 1)})
+    # Its gate pads stand off from the output line between them.
     out_n = Strip(lay, "n", -1005, MUX_N, 2.5, 0.15, ["vss", None, out, None, "vss"], [mg, pg, pg, mg],
-                  down=(0, 4), pads={0: ("t", 0, 0), 1: ("t", 1, 1), 2: ("t", 1, 3), 3: ("t", 0, 4)}, align="top")
+                  down=(0, 4), pads={0: ("t", 0, (0, -200)), 1: ("t", 1, (1, -170)), 2: ("t", 1, (3, 170)),
+                                     3: ("t", 0, (4, 200))}, align="top")
     lay.box(LI, out_n.cx[1] - 85, out_n.y0 - 360, out_n.cx[3] + 85, out_n.y0 - 190)
     for index in (1, 3):
         lay.box(LI, out_n.cx[index] - 85, out_n.y0 - 360, out_n.cx[index] + 85, out_n.y0 + 100)
