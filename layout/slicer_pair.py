@@ -345,9 +345,10 @@ def draw_slicer(half, tail_w):
     lay.box(MET3, x(-770), 6780, x(770), 7120)
     lay.box(MET3, x(430), 6780, x(770), 7400)
     for side in (-1, 1):
+        # The riser stands inboard of the pfet, away from the mux beside the minus column.
         start = d["pre_dac", side].pins[n("dacp", side)][0]
-        bar(lay, 13600, [start])
-        riser(lay, start[0], 6500, 13600)
+        bar(lay, 13600, [start], extent=[x(5600 * side)])
+        riser(lay, x(5600 * side), 6500, 13600)
 
     # buffer nfet sources
     for side in (-1, 1):
