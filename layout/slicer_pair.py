@@ -202,6 +202,14 @@ SWAP.update({value: key for key, value in SWAP.items()})
 SHARED = {"inp", "inn", "clock", "bias", "vdd", "vss"}
 
 
+def mirror(at, last):
+    if at is None:
+        return None
+    if isinstance(at, int):
+        return last - at
+    return last - at[0], -at[1]
+
+
 class Half:
     def __init__(self, lay, axis, prefix, code):
         self.lay, self.axis, self.prefix, self.code = lay, axis, prefix, code
@@ -238,7 +246,7 @@ class Half:
             last = len(columns) - 1
             columns, gates = columns[::-1], gates[::-1]
             down = {last - index for index in down}
-            pads = {len(gates) - 1 - index: spec and (spec[0], spec[1], None if spec[2] is None else last - spec[2])
+            pads = {len(gates) - 1 - index: spec and (spec[0], spec[1], mirror(spec[2], last))
                     for index, spec in pads.items()}
         return Strip(self.lay, kind, self.x(u0), y0, w, l, columns, gates, down, pads, align, join)
 
@@ -269,21 +277,24 @@ def draw_slicer(half, tail_w):
         d["steer_two", side] = half.mos("n", side, -7710, 2400, 0.6, 0.15, ["vdd", "lower_steer2", "dacp"],
                                         ["clock_b", "clock"], down={0, 1}, pads={0: ("b", 1, 2), 1: ("b", 0, 2)})
         # StrongARM and buffer nfets, tops aligned
+        # The latch gates' pads stand off from the drain line between them.
         d["latch_n", side] = half.mos("n", side, -1600, 10600, 2, 0.15, ["dacp", "sa_n"], ["sa_p"], down={0},
-                                      pads={0: ("t", 0, 0)}, align="top")
+                                      pads={0: ("t", 0, (0, -150))}, align="top")
+        # The first inverter's gate pads sit outboard of its vss and vdd columns, away from its
+        # own output.
         d["first_n", side] = half.mos("n", side, -3700, 10600, 0.42, 0.15, ["vss", "buffer_n"], ["sa_n"],
-                                      down={0}, pads={0: ("t", 0, 0)}, align="top")
+                                      down={0}, pads={0: ("t", 0, (0, -330))}, align="top")
         d["second_n", side] = half.mos("n", side, -5000, 10600, 1.26, 0.15, ["vss", "outn"], ["buffer_n"],
                                        down={0}, pads={0: ("t", 0, 0)}, align="top")
         # pfets, each drain straight above its nfet's
         # The latch pfet sits a column inboard of its nfet, so that their gates, joined by the bar,
         # run beside the drain only partly.
         d["latch_p", side] = half.mos("p", side, -1170, 14700, 2, 0.15, ["sa_n", "vdd"], ["sa_p"], down={0},
-                                      pads={0: ("b", 0, 1)})
+                                      pads={0: ("b", 0, (1, 300))})
         d["pre_out", side] = half.mos("p", side, -2600, 14700, 1, 0.15, ["vdd", "sa_n"], ["clock"], down={1},
                                       pads={0: ("t", 0, 1)})
         d["first_p", side] = half.mos("p", side, -3700, 14700, 2.5, 0.15, ["vdd", "buffer_n"], ["sa_n"],
-                                      down={1}, pads={0: ("b", 0, 0)})
+                                      down={1}, pads={0: ("b", 0, (0, -330))})
         d["second_p", side] = half.mos("p", side, -5000, 14700, 0.84, 0.15, ["vdd", "outn"], ["buffer_n"],
                                        down={1}, pads={0: ("b", 0, 0)})
         d["pre_dac", side] = half.mos("p", side, -6300, 14700, 2, 0.15, ["dacp", "vdd"], ["clock"], down={0},
@@ -309,22 +320,35 @@ def draw_slicer(half, tail_w):
 
     # clock under the tail, on to the spine on the centre line
     tracks = [(x(-2325), 3565), (x(2325), 3565)]
-    bar(lay, -435, pins("clock", "tail") + tracks, extent=[0, x(3600)])
+    bar(lay, -435, pins("clock", "tail") + tracks, extent=[0, x(11500)])
 
     # tail, then the inputs on met3 over both halves
     bar(lay, 2300, pins(n("tail"), "tail", "pair"))
-    inputs = [x(-1905), x(1905), 0]
+    # Both trunks run on past the b side's DAC strips, so that they pass the same dacp and dacn
+    # wiring that they cross on the a side on their way from the centre line.
+    inputs = [x(-1905), x(9900), 0]
     bar(lay, 3565, pins("inp", "pair"), extent=inputs, layer=MET3)
     bar(lay, 2900, pins("inn", "pair"), extent=inputs, layer=MET3)
 
-    # dacp and dacn bars of equal length
-    span = [x(-6155), x(6155)]
-    bar(lay, 6500, pins(n("dacp"), "pair", "steer", "latch_n") + [(x(-6305), 3450)], extent=span)
-    bar(lay, 7400, pins(n("dacn"), "pair", "steer", "latch_n") + [(x(6305), 3450)], extent=span)
+    # dacp and dacn bars, each on the lower track on its own side
+    # They swap tracks on the axis, dacn down on met2 and dacp over it on met3, so that each sees
+    # the same neighbours: the upper track runs under the buffers' vss taps.
+    for name, sign in (("dacp", -1), ("dacn", 1)):
+        group = pins(n(name), "pair", "steer", "latch_n") + [(x(6305 * sign), 3450)]
+        for side, y in ((sign, 6500), (-sign, 7400)):
+            inner = 0 if name == "dacn" else 600
+            bar(lay, y, [p for p in group if (p[0] - half.axis) * side > 0], extent=[x(6155 * side), x(inner * side)])
+    lay.box(MET2, x(-100), 6500, x(100), 7400)
+    via2(lay, x(-600), 6500)
+    via2(lay, x(600), 7400)
+    lay.box(MET3, x(-770), 6500, x(-430), 7120)
+    lay.box(MET3, x(-770), 6780, x(770), 7120)
+    lay.box(MET3, x(430), 6780, x(770), 7400)
     for side in (-1, 1):
+        # The riser stands inboard of the pfet, away from the mux beside the minus column.
         start = d["pre_dac", side].pins[n("dacp", side)][0]
-        bar(lay, 13600, [start])
-        riser(lay, start[0], 6500 if side < 0 else 7400, 13600)
+        bar(lay, 13600, [start], extent=[x(5600 * side)])
+        riser(lay, x(5600 * side), 6500, 13600)
 
     # buffer nfet sources
     for side in (-1, 1):
@@ -356,9 +380,10 @@ def draw_slicer(half, tail_w):
         stack(lay, out, 13600)
         riser(lay, out, 13600, 23800)
 
-    # clock up the b side from the tail's bar, clear of the input trunks, then the vdd tap
-    bar(lay, 17800, pins("clock", "pre_out", "pre_dac"), extent=[x(3600)])
-    riser(lay, x(3600), -435, 17800)
+    # clock up outside the column, clear of the input trunks, then the vdd tap
+    # Inside the column the riser ran beside only the b side's nets.
+    bar(lay, 17800, pins("clock", "pre_out", "pre_dac"), extent=[x(11500)])
+    riser(lay, x(11500), -435, 17800)
     tap(lay, "n", x(-24000) - 545, 18400, x(6000), pins("vdd", "latch_p", "pre_out", "first_p", "second_p", "pre_dac",
                                                  "set_input", "set_hold"))
 
@@ -378,11 +403,13 @@ def draw_slicer(half, tail_w):
     tap(lay, "p", x(-7000), 27400, x(7000), pins("vss", "set_n"))
 
     # vss taps joined by met3 at the column's edges, clear of the input trunks
-    for u, bottom in ((-6800, 7905), (6800, DAC_TAP + 205)):
+    for u in (-6800, 6800):
         stack(lay, x(u), 7905)
         stack(lay, x(u), 27605)
-        via2(lay, x(u), bottom)
-        lay.box(MET3, x(u) - 170, bottom, x(u) + 170, 27605)
+        lay.box(MET3, x(u) - 170, 7905, x(u) + 170, 27605)
+    # The b side's drop to the DAC's tap steps outboard, clear of the dacn track and the input trunks.
+    lay.box(MET3, x(6800) - 170, 7740, x(10800) + 170, 8070)
+    riser(lay, x(10800), DAC_TAP + 205, 7905)
     lay.label("inp", MET3, 0, 3565)
     lay.label("inn", MET3, 0, 2900)
     return d
@@ -570,18 +597,20 @@ def draw_dac(half, d):
     stack(lay, x(0), -1395)
     straight(lay, x(0), DAC_TAP + 200, -19000)
     stack(lay, x(0), -19000)
-    stack(lay, x(6800), DAC_TAP + 205)
+    stack(lay, x(10800), DAC_TAP + 205)
     riser(lay, x(0), -19000, -1395)
     lay.label("vss", MET1, x(-23500), DAC_TAP + 205)
 
     # vdd: the dump drains' bar up to the vdd tap, the decode's tap up to the bar
     tap(lay, "n", x(-19150), DECODE_TAP, x(17300), [p for p in vdd_pins if p[1] < DECODE_N])
     lay.box(NWELL, x(-19450), DECODE_TAP - 250, x(17600), DECODE_P + 200)
-    bar(lay, 850, [p for p in vdd_pins if p[1] > 0], extent=[x(8450)])
-    riser(lay, x(5300), 850, 18605)
-    stack(lay, x(5300), 18605)
+    bar(lay, 850, [p for p in vdd_pins if p[1] > 0], extent=[x(12200)])
+    # The riser stays outside the column, clear of the b side's dacn wiring.
+    riser(lay, x(12200), 850, 18605)
     riser(lay, x(8450), DECODE_TAP + 205, 850)
     stack(lay, x(8450), DECODE_TAP + 205)
+    bar(lay, 18605, [], extent=[x(5300), x(12200)])
+    via1(lay, x(5300), 18605)
 
 
 def draw_pair():
@@ -610,7 +639,7 @@ def draw_pair():
 # reach the nand gates in a few microns. A net shared by both rows runs straight across the
 # channel. A gate whose strip has every column in the channel takes its pad past the strip's end.
 MUX_N, MUX_P = 7800, 13900
-SLOT = [9400, 9900, 10400, 10900, 11400, 11900, 12400]
+SLOT = [9400, 9900, 10900, 10400, 11400, 11900, 12400]
 
 
 def draw_mux(lay):
@@ -630,8 +659,10 @@ def draw_mux(lay):
     minus_sel = Strip(lay, "p", 2780, MUX_P, 4, 0.15, [mg, "vdd"], [sel_b], down=(0,), pads={0: ("b", 0, 1)})
     minus_input = Strip(lay, "p", 4080, MUX_P, 4, 0.15, [mg, "vdd"], [decision["minus"]], down=(0,),
                         pads={0: ("b", 0, 1)})
+    # Its gate pads stand off from the output line between them.
     out_n = Strip(lay, "n", -1005, MUX_N, 2.5, 0.15, ["vss", None, out, None, "vss"], [mg, pg, pg, mg],
-                  down=(0, 4), pads={0: ("t", 0, 0), 1: ("t", 1, 1), 2: ("t", 1, 3), 3: ("t", 0, 4)}, align="top")
+                  down=(0, 4), pads={0: ("t", 0, (0, -200)), 1: ("t", 1, (1, -170)), 2: ("t", 1, (3, 170)),
+                                     3: ("t", 0, (4, 200))}, align="top")
     lay.box(LI, out_n.cx[1] - 85, out_n.y0 - 360, out_n.cx[3] + 85, out_n.y0 - 190)
     for index in (1, 3):
         lay.box(LI, out_n.cx[index] - 85, out_n.y0 - 360, out_n.cx[index] + 85, out_n.y0 + 100)
