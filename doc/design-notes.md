@@ -2144,3 +2144,30 @@ transparent and drags its select node to 0.94 V, which slows that pair's next ou
 These runs used a shortened copy of the slicer_path deck (first transient to 7.6 ns), which gave the same 882.03
 and 492.89 ps as the full bench, on the layout of 724bc6d at ss. The leaves' wire estimates are lower than the
 extraction finds and were not raised.
+
+### Symmetric routes of the drawn pair
+
+The dacp and dacn bars now swap tracks on the column axis, so each is on the lower track on its own side and
+under the vss tap on the other. The clock, vdd and one vss riser left the column, the input trunks run on past
+both halves of the DAC, the mux's sel and sel_b no longer run side by side, and the latch and mux output gates'
+pads stand off from the drain lines between them. With the resized slicer of the section above, the extraction
+(signoff sim signoff/slicer_pair.toml slicer_path at ss, one run after each change) moved as follows.
+
+| layout | resolve_ps | select_ps | select_setup_ps | hold_ps |
+| --- | --- | --- | --- | --- |
+| 724bc6d | 882.03 | 350.12 | 118.95 | 342.31 |
+| dacp and dacn tracks swapped, risers moved (cd689a1) | 781.93 | 350.32 | 219.10 | 342.66 |
+| sel and sel_b apart (b554e60) | 781.73 | 348.96 | 219.31 | 341.72 |
+| crossover on met3, pads stood off (763098c) | 774.83 | 348.88 | 226.20 | 339.78 |
+| precharge drains inboard (acb3b57) | 774.38 | 348.86 | 226.65 | 339.55 |
+
+dacp and dacn of the plus half now carry 7.94 and 7.84 fF, with 0.55 and 0.54 fF to vdd and 2.67 and 2.60 fF to
+vss, against 0.58 and 1.17 fF and 2.62 and 3.03 fF before. The coupling between them rose from 1.27 to 1.51 fF
+at the crossover, and the StrongARM outputs still couple by 1.47 fF, which spreading their bars did not change.
+The worst edges left are even_out's falls with the plus slicer selected (774 and 754 ps), and their cause was not
+found. The minus half's dacp still carries 0.33 fF more than its dacn, from the mux beside it.
+
+With the slicer returned to its 3.5 um tail, 2 um latch pfets and 1.26 um second buffer nfets, the same layout
+(f4bdc88, `signoff run signoff/slicer_pair.toml`) is DRC clean and LVS matched and its fault is caught, but its
+extracted slicer path at ss captures one edge a period late (late_captures 1, select_setup_ps 76.6), so
+resolve_ss has no value.
