@@ -295,7 +295,7 @@ held-out model run added DR41.
      - The layout script has grown into a channel router and a device generator, whose channels load the select
        latch nets with 11 to 12 fF and the steering nodes with 21 to 23 um columns.
      - A short script for this block alone, placed by hand as one compact column a slicer.
-     - make slicer-layout: the script is written again by hand (771 lines, no router or generator), DRC clean
+     - make slicer-layout: the script is written again by hand (803 lines, no router or generator), DRC clean
        and LVS matched, 531.9 fF of wiring against 1006.4 (design notes, Hand-placed layout). Its extraction
        misses resolve_ss, so layout-slicer-pair stays in signoff/pending.
    * - DR30

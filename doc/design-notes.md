@@ -2089,7 +2089,7 @@ Each slicer is one column at +-24 um from the centre line: the tail, the ABBA in
 ten steering and dump switches beside the pair's drains, the StrongARM and buffer nfets with their pfets directly
 above, and the SR latch on top. Each trim DAC's mirrors sit under their steering-node lines with the enables,
 decode, sign and clock inverters and the bias decap below them. The select mux sits between the columns, and a
-clock spine on the centre line feeds both tails on mirrored routes. The script is 771 lines against 1029.
+clock spine on the centre line feeds both tails on mirrored routes. The script is 803 lines against 1029.
 
 The extraction of the drawn pair (signoff run signoff/slicer_pair.toml --only drc,lvs,pex, and signoff extract,
 on 724bc6d) gave the following wiring, summed over every capacitor on each net.
