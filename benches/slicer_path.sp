@@ -63,10 +63,6 @@ Xeven_load_p even_load even_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf
 Xodd_load_n odd_load odd_out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xodd_load_p odd_load odd_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
-* routes to the deserializer and the other pair's select, outside the drawn pair
-Croute_even even_out 0 15f
-Croute_odd odd_out 0 15f
-
 .control
 set num_threads=1
 let flop_hold = 20e-12

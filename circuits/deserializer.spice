@@ -154,12 +154,6 @@ Xword_edge7 even_edge1 word_clock edge7 vdd vss deserializer_output_flop
 Xword_edge8 odd_edge0 word_clock edge8 vdd vss deserializer_output_flop
 Xword_edge9 even_edge0 word_clock edge9 vdd vss deserializer_output_flop
 
-* input routes from the slicer pairs
-* The route to this block and to the other pair's select input lies outside the drawn pair,
-* so its estimate sits here rather than in the pair's extraction.
-Cwire_even_data even_data vss 15f $ wire estimate
-Cwire_odd_data odd_data vss 15f $ wire estimate
-
 * output wires
 Cwire_data9 data9 vss 10f $ wire estimate
 Cwire_data8 data8 vss 10f $ wire estimate
