@@ -115,28 +115,26 @@ before it, the CI run of 421b333 gave 52.42, 53.42 and 55.56 us of training and 
 ### Drawn slicer pair
 
 The even-phase slicer pair (two StrongARM slicers with their buffers, two trim DACs, two SR latches and the
-select mux) is drawn by hand in layout/slicer_pair.py, one column per slicer over its trim DAC with the ten
-steering switches of each side beside the input pair's drains, the select mux between the columns, and the two
-halves mirrored about the centre line. The odd pair is the same cell. Its extraction does not yet meet the slicer
-path at ss, so the sign-off runs of the lane still use the pair's schematic, and the rows below that name the
-extraction stand in signoff/pending.
+select mux) is drawn by layout/slicer_pair.py. The odd pair is the same cell. Its extraction does not yet meet
+the slicer path at ss, so the sign-off runs of the lane still use the pair's schematic, and the rows below that
+name the extraction stand in signoff/pending.
 
 | figure | schematic | extracted | limit | run |
 | --- | --- | --- | --- | --- |
-| 20 mV resolved into the selected output at ss (ps) | 533.1 | 882.0 | at most 750 | schematic: `signoff sim signoff/rx.toml slicer_path --corner ss,ff,tt` on 617a473; extracted: `signoff sim signoff/slicer_pair.toml slicer_path --corner ss` on 724bc6d |
-| mux-to-mux select delay at ss (ps) | 285.0 | 350.12 | at most 350 | same |
-| select latch setup margin at ss (ps) | 468.1 | 119.0 | at least 60 (architecture) | same |
-| hold margin at ff (ps) | 88.8 | not run | at least 0 | schematic, same |
-| the same resolve at tt (ps) | 394.1 | not run | | schematic, same |
-| area (um2) | | 4917 | | bounding box of the layout of 724bc6d |
-| extracted wiring capacitance (fF) | | 531.9 | | `signoff run signoff/slicer_pair.toml --only drc,lvs,pex` on 724bc6d |
-| DRC errors (KLayout deck, Magic full rules) / LVS | | 0 / matched | 0 / match | same |
+| 20 mV resolved into the selected output at ss (ps) | 560.8 | 856.3 | at most 750 | schematic: CI run of 421b333; extracted: `signoff run signoff/slicer_pair.toml` on 36d43bc |
+| mux-to-mux select delay at ss (ps) | 301.4 | 1005.6 | at most 350 | schematic: CI run of 421b333; extracted: `signoff run signoff/slicer_pair.toml` on 36d43bc |
+| the same resolve at tt (ps) | 362.6 | 565.9 | | `signoff sim` slicer_path at tt on 6b2e8fc (schematic without the pair's wire estimates) and on 3f1e0b9 |
+| DFE-corrected eye at ss (mV) | 240.6 | not run | at least 80 | schematic: CI run of 421b333 |
+| lane at tt: errors in 140 bits, eye (mV), energy (pJ/bit) | 0, 239.4, 9.50 | 0, 230.2, 10.08 (first drawn pair, layout of 82ecba4) | 0, at least 80 at ss, at most 25 | schematic: CI run of 421b333; extracted: `signoff sim` lane at tt with `-D pair_layout` |
+| area (um2) | | 7593.8 | | `signoff run signoff/slicer_pair.toml` on 36d43bc |
+| extracted wiring capacitance (fF) | | 1006.4 | | same |
+| DRC errors (KLayout deck, Magic full rules) / LVS | | 0 / matched, 298 devices | 0 / match | same |
 
-The extraction has -14.1 mV of input offset, because the dacp, dacn and StrongARM bars do not see the same
-neighbours, and its wiring is two to three times the leaves' estimates (design notes, Extraction slower than the
-schematic). The lane was not run on this extraction. The pair's leaves keep their wire estimates for the schematic runs and
-the edge slicers. LVS reads copies of its cells without the estimate capacitors, which `make slicer-gds` writes
-into build/lvs/.
+A hand-placed drawing of the pair, with a redesigned select latch and a resized slicer, was built and checked
+(DRC clean and LVS matched, 531.9 fF of wiring, 774.38 ps at ss at best) but is not in the tree, because the new
+latch moved the offset bench's mismatch draws and the offset row then failed at ff (design notes, Slicer pair,
+second drawing). The pair's schematic keeps its wire estimates for the lane's schematic runs. LVS reads copies of its cells
+without the estimate capacitors, which `make slicer-gds` writes into build/lvs/.
 
 ![Slicer pair layout](doc/figures/slicer_pair_layout.png)
 

@@ -1910,7 +1910,7 @@ The first drawn pair resolved 20 mV in 856 ps at ss on its extraction, and its o
 period late. The circuits had too little margin for any layout, so the select latch, the slicer and the trim DAC
 were changed first, and the pair was then drawn again by hand as one compact column per slicer.
 
-### Select latch that captured a period late
+### Select latch that captured a period late (not in the tree)
 
 On the extraction of the first drawn pair at ss the select input reached mid-rail 59 ps before the odd latch
 closed. The minimum keeper, gated by the clock behind a transmission gate, held the latch node near mid-rail for
@@ -2046,7 +2046,9 @@ ss, 8.65 and 3.04 fF at ff, with crossings moved by under 0.6 ps.
 | theta, real cells, deserialiser stand-in | 0.35/0.42 | 0.48/0.56 | 0.21/0.24 |
 | edge output, 9.3 fF a DAC pin | 1.02/0.52 | 1.31/0.87 | 0.84/0.31 |
 
-The shifts come from a probe deck driven through copies of the interpolator's last two stages, on the schematic.
+These pin figures were measured on the single-switch DAC. The steering-switch DAC that the tree holds draws 22.9
+to 24.7 fF a pin, and the real cells in the benches now carry that load as it is. The shifts come from a probe deck
+driven through copies of the interpolator's last two stages, on the schematic.
 `signoff sim signoff/rx.toml pi --corner tt` gave a data INL of 3.100 degrees (3.135 before), an edge INL of 3.288
 (3.092), smallest steps of 4.477 and 3.890 degrees (4.388 and 4.339), and 696 CPU s (674). pi_glitch at tt had no
 runt before or after, and cost 1549 CPU s (1590). pi and pi_glitch were not run at ss and ff with these loads.
@@ -2079,7 +2081,7 @@ summing node needs either an auxiliary trim input pair driven by a static voltag
 capacitance is sized on purpose. The hand-drawn pair places the ten steering switches of each side beside the
 input pair's drains instead.
 
-### Hand-placed layout
+### Hand-placed layout (not in the tree)
 
 The layout script had grown into a channel router (track assignment for 135 nets over 18 channels) and a device
 generator, and its rows and channels put 11 to 12 fF on the select latch nets and 21 to 23 um columns on the DAC's
@@ -2145,7 +2147,7 @@ These runs used a shortened copy of the slicer_path deck (first transient to 7.6
 and 492.89 ps as the full bench, on the layout of 724bc6d at ss. The leaves' wire estimates are lower than the
 extraction finds and were not raised.
 
-### Symmetric routes of the drawn pair
+### Symmetric routes of the drawn pair (not in the tree)
 
 The dacp and dacn bars now swap tracks on the column axis, so each is on the lower track on its own side and
 under the vss tap on the other. The clock, vdd and one vss riser left the column, the input trunks run on past
@@ -2171,3 +2173,24 @@ With the slicer returned to its 3.5 um tail, 2 um latch pfets and 1.26 um second
 (f4bdc88, `signoff run signoff/slicer_pair.toml`) is DRC clean and LVS matched and its fault is caught, but its
 extracted slicer path at ss captures one edge a period late (late_captures 1, select_setup_ps 76.6), so
 resolve_ss has no value.
+
+### Offset samples with the new select latch (open)
+
+The redesigned select latch, the hand-placed drawing and the symmetric routes are not in the tree. With the
+slicer returned and the steering-switch DAC, a fresh-clone CI run of eee506a met every offset sample at tt and ss
+(worst 11.80 and 11.78 mV) and nine at ff (worst 11.95 mV), but ff sample 7 stopped the bench: after its trim the
+even edge slicer did not cross its trip within 64 mV at the driver (20 mV at the CTLE output, whose gain is 0.314
+there), so the row had no value for that sample and fails. The edge slicers' circuits were those of the landed
+run, where that sample passed. The offset deck places both pairs ahead of the edge slicers, and the kit draws each
+device's mismatch in netlist order, so the new latch's other device count gave the odd pair and both edge slicers
+new draws. The offset row therefore held in the landed run for its own draws, with a worst residual of 11.18 mV,
+and the new draws of this run came to 11.95 mV and one failed sample. The CI run was stopped there, with the lane
+rows met at tt and ss (0 errors in 140 bits, eye 247.6 and 250.2 mV, agreement 4.6 and 1.3%), and the select
+mux, the deserialiser's route estimate and the drawing went back to their landed form so that the netlist, and
+with it every draw, is the landed one. The slicer path bench keeps its late-capture check and setup margin, and
+the pi benches keep their real loads.
+
+What made the failed sample's trim end so far from its trip was not found in the time left. The open items that
+bear on it are offset-vote-length (the bench votes 3 decisions a step where the logic votes 16 words),
+trim-dac-largest-step (a 22.96 mV step at -16 to -15) and the trip-guard-settling item. They stand in
+signoff/pending with offset-draws.
