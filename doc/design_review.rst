@@ -267,11 +267,11 @@ held-out model run added DR41.
        late (select 1005.6 ps). Captured in time, select to out is still 374 to 427 ps extracted.
      - Select latch with its keeper driven from its own inverted output through a clocked inverter, a stronger
        pass gate, and the calibration override at the latch input.
-     - slicer_path, which now prints select_setup_ps and fails a late capture. Schematic at ss: select
-       285.0 ps, setup margin 468.1 ps, and hold 88.8 ps at ff (`signoff sim` on 617a473). Hand-drawn pair
-       extracted at ss: select 350.12 ps, setup margin 119.0 ps, no late capture (724bc6d); select_ss and
-       resolve_ss are met on the schematic only, and latch plus select to out (288.7 ps) stays in
-       signoff/pending as select-to-out (design notes, Select latch that captured a period late).
+     - slicer_path, which now prints select_setup_ps and fails a late capture. The redesigned latch gave
+       285.0 ps of select and 468.1 ps of setup margin at ss on the schematic and 350.12 and 119.0 ps on a
+       hand-drawn extraction (724bc6d), but it is not in the tree: its device count moved the offset
+       samples' mismatch draws and one ff sample failed (design notes, Offset samples with the new select
+       latch). Open as select-to-out and offset-draws in signoff/pending.
    * - DR27
      - high
      - The trim DAC's five steering nodes a side hang on the integration nodes for the whole evaluation. Without
@@ -280,7 +280,7 @@ held-out model run added DR41.
      - Trip decks at tt, ss and ff on two single-switch forms, neither kept: charge sharing with steps of
        1.5 to 16.7 mV and 4.3 mV of memory, then a current DAC with a 1.8 mV step (design notes, Trim DAC
        behind one summing node, first cut, and Trim DAC as a current DAC). The steering-switch DAC stays, with
-       its switches drawn beside the input pair. Open as trim-dac-summing-node in signoff/pending.
+       its old drawing. Open as trim-dac-summing-node in signoff/pending.
    * - DR28
      - high
      - Without wiring the StrongARM decides 20 mV in 208 to 231 ps at ss, and a following 400 mV bit adds 70 ps
@@ -295,17 +295,17 @@ held-out model run added DR41.
      - The layout script has grown into a channel router and a device generator, whose channels load the select
        latch nets with 11 to 12 fF and the steering nodes with 21 to 23 um columns.
      - A short script for this block alone, placed by hand as one compact column a slicer.
-     - make slicer-layout: the script is written again by hand (803 lines, no router or generator), DRC clean
-       and LVS matched, 531.9 fF of wiring against 1006.4 (design notes, Hand-placed layout). Its extraction
-       misses resolve_ss, so layout-slicer-pair stays in signoff/pending.
+     - A hand-placed script (803 lines, no router or generator) was DRC clean and LVS matched with 531.9 fF of
+       wiring against 1006.4 and 774.38 ps at best at ss (design notes, Hand-placed layout), but it draws the
+       new select latch and is not in the tree. layout-slicer-pair stays in signoff/pending.
    * - DR30
      - medium
      - slicer_path loads the pair's output with less than the next stage and its route, and a capture a
        period late prints as a 1 ns delay instead of failing.
      - The bench loads out with the next stage and the route's estimate, and fails a late capture.
-     - slicer_path: 15 fF of route on each out in the bench and a late capture printed as 1e6 ps; the
-       route's estimate in the lane sits on the deserialiser's data inputs. The fault entry fault-circuit on
-       the new latch gave one late capture at ff and fails select_hold_ff.
+     - slicer_path: a late capture now prints 1e6 ps and the select latch's setup margin is printed. The
+       route's load stays in the mux's own estimate, which the extraction does not carry (slicer-path-route
+       in signoff/pending).
    * - DR31
      - high
      - With the far end stopped for 20 us while tracking and no idle command, trained returns while the loop
