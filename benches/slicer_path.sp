@@ -44,10 +44,10 @@ Vminus1 minus1 0 {hmode*vdd}
 Vminus0 minus0 0 0
 
 * calibration override
-* With hmode=1 the even mux is forced. Its force value passes the even select latch, so it
-* moves at 3.3 and 4.3 ns, late in the even clock's high phase, and the even output reaches the
-* odd select while the odd latch is transparent (select delay). From 4.3 ns it selects the even
-* plus slicer, which follows the a3 bits (select latch hold).
+* With hmode=1 the even mux is forced. Its force value moves at 3.3 and 4.3 ns, late in the even
+* clock's high phase, and the even output reaches the odd select while the odd latch is
+* transparent (select delay). From 4.3 ns it selects the even plus slicer, which follows the a3
+* bits (select latch hold).
 Vforce_select_even force_select_even 0 {hmode*vdd}
 Vforce_value_even force_value_even 0 pwl(0 {hmode*vdd} 3.275n {hmode*vdd} 3.325n 0 4.275n 0 4.325n {hmode*vdd})
 Vforce_select_odd force_select_odd 0 0
