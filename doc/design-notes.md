@@ -1908,7 +1908,9 @@ termination_precharge, slicer_memory, slicer_path, pi and offset but not the mod
 
 The first drawn pair resolved 20 mV in 856 ps at ss on its extraction, and its odd select latch captured a whole
 period late. The circuits had too little margin for any layout, so the select latch, the slicer and the trim DAC
-were changed first, and the pair was then drawn again by hand as one compact column per slicer.
+were changed first, and the pair was then drawn again by hand as one compact column per slicer. The circuits and
+the drawing went back to their landed form at the end of the round (Offset samples with the new select latch),
+and what stays in the tree are the bench changes.
 
 ### Select latch that captured a period late (not in the tree)
 
