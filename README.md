@@ -131,7 +131,8 @@ name the extraction stand in signoff/pending.
 | DRC errors (KLayout deck, Magic full rules) / LVS | | 0 / matched, 298 devices | 0 / match | same |
 
 A hand-placed drawing of the pair, with a redesigned select latch and a resized slicer, was built and checked
-(DRC clean and LVS matched, 531.9 fF of wiring, 774.38 ps at ss at best) but is not in the tree, because the new
+(DRC clean and LVS matched, 531.9 fF of extracted wiring, and 774.38 ps to resolve 20 mV at ss at best on its
+extraction, `signoff sim signoff/slicer_pair.toml slicer_path` on acb3b57) but is not in the tree, because the new
 latch moved the offset bench's mismatch draws and the offset row then failed at ff (design notes, Slicer pair,
 second drawing). The pair's schematic keeps its wire estimates for the lane's schematic runs. LVS reads copies of its cells
 without the estimate capacitors, which `make slicer-gds` writes into build/lvs/.
