@@ -25,7 +25,6 @@ module h1_search #(
   logic       downward;
   logic       settling;
   logic [7:0] cycle_count;
-  logic       seen;
 
   // Next code outward, and whether any slicer's trim would leave -31 to 31
   logic signed [6:0] next_h1;
@@ -55,7 +54,6 @@ module h1_search #(
       downward    <= 1'b0;
       settling    <= 1'b1;
       cycle_count <= '0;
-      seen        <= 1'b0;
     end else if (start) begin
       busy        <= 1'b1;
       done        <= 1'b0;
@@ -69,46 +67,45 @@ module h1_search #(
       downward    <= 1'b0;
       settling    <= 1'b1;
       cycle_count <= '0;
-      seen        <= 1'b0;
     end else if (busy) begin
       if (settling) begin
         // Let the checker see only bits sliced at this code
         if (cycle_count == 8'(SETTLE_CYCLES - 1)) begin
           settling    <= 1'b0;
           cycle_count <= '0;
-          seen        <= 1'b0;
         end else begin
           cycle_count <= cycle_count + 8'd1;
         end
-      end else if (cycle_count != dwell_cycles - 8'd1) begin
+      end else if ((cycle_count != dwell_cycles - 8'd1) && !errors) begin
+        // A code with errors ends its dwell on the first word in error: at a code past the eye's edge most
+        // decisions are wrong, and a whole dwell of them walked the CDR off the data at ff
         cycle_count <= cycle_count + 8'd1;
-        seen        <= seen | errors;
       end else begin
         cycle_count <= '0;
         settling    <= 1'b1;
-        if (!(seen || errors) && !next_out_of_reach) begin
+        if (!errors && !next_out_of_reach) begin
           // Step outward from a clean code
           h1 <= 6'(next_h1);
         end else begin
           // Mark the first code with errors, or the last code within reach, and flag a side that ended
           // on the DAC's reach
           if (!downward) begin
-            upper       <= (seen || errors) ? h1 : 6'(next_h1);
-            upper_reach <= !(seen || errors);
+            upper       <= errors ? h1 : 6'(next_h1);
+            upper_reach <= !errors;
             downward    <= 1'b1;
             h1          <= -6'sd1;
-            if ((seen || errors) && (h1 == 6'sd0)) begin
+            if (errors && (h1 == 6'sd0)) begin
               fault <= 1'b1;
               busy  <= 1'b0;
               done  <= 1'b1;
               h1    <= '0;
             end
           end else begin
-            lower       <= (seen || errors) ? h1 : 6'(next_h1);
-            lower_reach <= !(seen || errors);
-            h1          <= 6'((7'(upper) + 7'((seen || errors) ? h1 : 6'(next_h1))) >>> 1);
+            lower       <= errors ? h1 : 6'(next_h1);
+            lower_reach <= !errors;
+            h1          <= 6'((7'(upper) + 7'(errors ? h1 : 6'(next_h1))) >>> 1);
             // neither side saw errors, so the middle says nothing about h1
-            unbounded   <= upper_reach && !(seen || errors);
+            unbounded   <= upper_reach && !errors;
             busy        <= 1'b0;
             done        <= 1'b1;
           end

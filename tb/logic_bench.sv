@@ -87,6 +87,19 @@ module logic_bench;
   int     calibration_fault_flagged = 0;
   string  case_name = "cold_plus";
 
+  // Logic-clock cycles that the h1 search stays at a code after a word in error there, read on the falling
+  // edge where the search's registers are settled. A dwell past the first error feeds the CDR wrong decisions.
+  int h1_dwell_after_error = 0;
+  bit h1_code_errored = 1'b0;
+  always @(negedge logic_clock) begin
+    if (!dut.search.busy || dut.search.settling) begin
+      h1_code_errored = 1'b0;
+    end else begin
+      if (h1_code_errored) h1_dwell_after_error++;
+      if (dut.search.errors) h1_code_errored = 1'b1;
+    end
+  end
+
   task automatic check(string name, bit condition, string detail);
     if (condition) begin
       $display("check %-24s pass  %s", name, detail);
@@ -457,6 +470,8 @@ module logic_bench;
     check_trims($signed(codes[13:8]));
     check("h1_code", $signed(codes[13:8]) >= 5 && $signed(codes[13:8]) <= 11,
           $sformatf("h1 code %0d", $signed(codes[13:8])));
+    check("h1_dwell_after_error", h1_dwell_after_error == 0,
+          $sformatf("%0d cycles at codes already in error", h1_dwell_after_error));
     check_bits("tracking_bits", 0, TRACK_BITS);
   endtask
 

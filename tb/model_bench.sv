@@ -143,10 +143,12 @@ module model_bench;
     if (dut.search.start) begin
       h1_upper_errors = 0;
       h1_lower_errors = 0;
-    end else if (dut.search.busy && !dut.search.settling && dut.search.cycle_count == dut.search.dwell_cycles - 8'd1
-                 && (dut.search.seen || dut.search.errors || dut.search.next_out_of_reach)) begin
-      if (!dut.search.downward) h1_upper_errors = dut.search.seen || dut.search.errors;
-      else h1_lower_errors = dut.search.seen || dut.search.errors;
+    end else if (dut.search.busy && !dut.search.settling
+                 && (dut.search.errors || (dut.search.cycle_count == dut.search.dwell_cycles - 8'd1
+                                           && dut.search.next_out_of_reach))) begin
+      // a dwell ends on its first word in error, or at its last cycle when the next code is out of reach
+      if (!dut.search.downward) h1_upper_errors = dut.search.errors;
+      else h1_lower_errors = dut.search.errors;
     end
   end
 

@@ -263,7 +263,7 @@ locked again, as at the end of a wake, with no time-out.
 | 0x03 | activity_timeout_us | 15:0 | 1000 | RW |
 | 0x04 | acquire_us, h1_timeout_us | 7:0, 15:8 | 3, 100 | RW |
 | 0x05 | wake_timeout_us | 15:0 | 200 | RW |
-| 0x06 | vote_cycles, dwell_cycles | 7:0, 15:8 | 16, 100 | RW |
+| 0x06 | vote_cycles, dwell_cycles (the h1 search's dwell at a clean code; a code ends on its first word in error) | 7:0, 15:8 | 16, 100 | RW |
 | 0x07 | h1_initial (signed) | 5:0 | 6 | RW |
 | 0x10 | state, fault_code | 3:0, 7:4 | 0 | RO |
 | 0x10 | trained, locked, hold, narrow, calibration fault | 8 to 12 | 0 | RO |

@@ -2055,6 +2055,32 @@ driven through copies of the interpolator's last two stages, on the schematic.
 (3.092), smallest steps of 4.477 and 3.890 degrees (4.388 and 4.339), and 696 CPU s (674). pi_glitch at tt had no
 runt before or after, and cost 1549 CPU s (1590). pi and pi_glitch were not run at ss and ff with these loads.
 
+### Model at ff with the real interpolator loads
+
+With the real slicer pairs and edge slicers on the pi deck's outputs, the model bench at ff stopped in fault 7
+(errors in the confirm step) 55.66 us after reset, so train, wake and ber had no value at ff in the CI run of
+bd9facf. The block runs were sound: the new phase tables at ff have steps of 8.3 to 24.7 ps (data) and 6.4 to
+21.5 ps (edge), all 64 codes monotonic. The cause was in the h1 search. It dwelt the whole 100 cycles at a code
+with errors before it stepped on, and at ff the step from code -16 to -15 is 29.4 mV (DAC table of that run:
+-132.14 and -102.70 mV), so code -16 put the +h1 thresholds well past the lower edge of their eye and most of its
+decisions were wrong. The CDR's phase detector reads the same decisions, and over the dwell the loop walked off
+the data (trace of `model_bench +trace`: the sample offset went from -7.6 to -228 ps in 0.65 us, and lock was
+lost just as the confirm step began). The landed tables had passed the same dwell by a margin.
+
+A code now ends its dwell on its first word in error (rtl/h1_search.sv), so the loop sees at most one word of
+wrong decisions at each edge of the search; a clean code still dwells the full dwell_cycles. The logic bench's
+cold training cases check that the search stays no cycle at a code already in error: the landed logic stayed
+114 cycles in cold_plus, the new logic none. Figures of this change, schematic block runs:
+
+| corner | train_us | wake_us | ber errors / bits | source |
+| --- | --- | --- | --- | --- |
+| tt | 52.53 | 0.032 | 0 / 1e6 | `signoff sim signoff/rx.toml model --corner tt` |
+| ss | 52.42 | 0.062 | 0 / 1e6 | `signoff sim signoff/rx.toml model --corner ss` |
+| ff | 55.60 | 0.007 | 0 / 1e6 | the new model bench on the ff parameter file of the failed run, whose block runs this change does not touch |
+
+The ber figures are estimates of the model with 2 ps rms jitter and its noise. The 29.4 mV step itself is the
+trim-dac-largest-step item.
+
 ### Trim DAC as a current DAC (not kept)
 
 The second attempt kept the single-switch form and made its sinks true current sources: units of w=0.42 l=0.35
