@@ -2065,7 +2065,7 @@ with errors before it stepped on, and at ff the step from code -16 to -15 is 29.
 -132.14 and -102.70 mV), so code -16 put the +h1 thresholds well past the lower edge of their eye and most of its
 decisions were wrong. The CDR's phase detector reads the same decisions, and over the dwell the loop walked off
 the data (trace of `model_bench +trace`: the sample offset went from -7.6 to -228 ps in 0.65 us, and lock was
-lost just as the confirm step began). The landed tables had passed the same dwell by a margin.
+lost just as the confirm step began). With the landed tables and the same dwell, the model had trained at ff (57.67 us in the CI run of 2fc0054).
 
 A code now ends its dwell on its first word in error (rtl/h1_search.sv), so the loop sees at most one word of
 wrong decisions at each edge of the search; a clean code still dwells the full dwell_cycles. The logic bench's
