@@ -44,13 +44,17 @@ HALF_SPAN = 0.010
 HALF_SPAN_PER_CODE = 0.002
 STIR_BEYOND = 0.02
 TRIP_GROUPS = ("even", "odd", "even_edge", "odd_edge")
+# The model takes one DAC table for all six slicers, through the codes below, and the edge slicers' shifts run
+# about 10% above the data slicers' at large codes. So the codes of the h1 search's range, 15, 16 and 24, are
+# measured on data slicers, and 15 and 16, whose step is the table's largest, on the same ones; the edge slicers
+# carry the small codes that their offset trims use.
 TRIP_RUNS = {
     "zero": [{"even_plus": 0, "odd_plus": 0, "even_edge": 0, "odd_edge": 0},
              {"even_minus": 0, "odd_minus": 0, "even_edge": 1, "odd_edge": -1}],
-    "weights": [{"even_plus": 2, "odd_plus": -2, "even_edge": 4, "odd_edge": -4},
-                {"even_minus": 8, "odd_minus": -8, "even_edge": 16, "odd_edge": -16}],
+    "weights": [{"even_plus": 24, "odd_plus": -24, "even_edge": 2, "odd_edge": -2},
+                {"even_minus": 16, "odd_minus": -16, "even_edge": 4, "odd_edge": -4}],
     "full": [{"even_plus": 31, "odd_plus": -31, "even_edge": 31, "odd_edge": -31},
-             {"even_minus": 15, "odd_minus": -15, "even_edge": 24, "odd_edge": -24}],
+             {"even_minus": 15, "odd_minus": -15, "even_edge": 8, "odd_edge": -8}],
 }
 
 # Noise band. Offset calibration removes drift slower than the longest model run, the ber run with its

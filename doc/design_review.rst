@@ -344,7 +344,10 @@ held-out model run added DR41.
        unit devices.
      - One-DAC trip decks at nine corners with a reference from a replica of the input pair: the step's
        spread fell from 1.62 to 1.39 times against 1.17 needed, and it was not kept (design notes, DAC
-       reference that follows the slicer's gain). trim-dac-reach-crossed stays in signoff/pending.
+       reference that follows the slicer's gain). Measured on one slicer, the landed DAC's step from 15 to 16
+       is 16.6 to 18.7 mV at ff, and the model's table had mixed two slicers; three matched-unit DACs cut it to
+       about 12 mV at ff and were not kept (design notes, The DAC table's largest step, measured on one slicer).
+       trim-dac-reach-crossed and trim-dac-largest-step stay in signoff/pending.
    * - DR36
      - medium
      - slicer_memory runs away from the lane's common mode and source resistance, and at the lane's point a

@@ -8,7 +8,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import model_blocks  # noqa: E402
 from scripts.measure import MeasurementError  # noqa: E402
 
-SEARCHES = model_blocks.TRIP_RUNS["weights"]
+# Two searches of four slicers each, the codes spread over the DAC's range; the tests judge the run's search
+# and its mirrored second run, not the bench's own plan of codes.
+SEARCHES = [{"even_plus": 2, "odd_plus": -2, "even_edge": 4, "odd_edge": -4},
+            {"even_minus": 8, "odd_minus": -8, "even_edge": 16, "odd_edge": -16}]
 
 
 def ideal_decisions(trip, centre, half_span):

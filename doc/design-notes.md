@@ -2059,11 +2059,11 @@ runt before or after, and cost 1549 CPU s (1590). pi and pi_glitch were not run 
 
 With the real slicer pairs and edge slicers on the pi deck's outputs, the model bench at ff stopped in fault 7
 (errors in the confirm step) 55.66 us after reset, so train, wake and ber had no value at ff in the CI run of
-bd9facf. The block runs were sound: the new phase tables at ff have steps of 8.3 to 24.7 ps (data) and 6.4 to
+bd9facf. The new phase tables at ff have steps of 8.3 to 24.7 ps (data) and 6.4 to
 21.5 ps (edge), all 64 codes monotonic. The cause was in the h1 search. It dwelt the whole 100 cycles at a code
-with errors before it stepped on, and at ff the step from code -16 to -15 is 29.4 mV (DAC table of that run:
--132.14 and -102.70 mV), so code -16 put the +h1 thresholds well past the lower edge of their eye and most of its
-decisions were wrong. The CDR's phase detector reads the same decisions, and over the dwell the loop walked off
+with errors before it stepped on, and at ff the model's DAC table stepped by 29.4 mV from code -15 to -16
+(-102.70 and -132.14 mV in that run; a table that mixed two slicers, as the next section finds), so code -16 put
+the +h1 thresholds well past the lower edge of their eye and most of its decisions were wrong. The CDR's phase detector reads the same decisions, and over the dwell the loop walked off
 the data (trace of `model_bench +trace`: the sample offset went from -7.6 to -228 ps in 0.65 us, and lock was
 lost just as the confirm step began). With the landed tables and the same dwell, the model had trained at ff (57.67 us in the CI run of 2fc0054).
 
@@ -2080,6 +2080,45 @@ cold training cases check that the search stays no cycle at a code already in er
 
 The ber figures are estimates of the model with 2 ps rms jitter and its noise. The 29.4 mV step itself is the
 trim-dac-largest-step item.
+
+### The DAC table's largest step, measured on one slicer
+
+The model's DAC table runs through the shifts of codes 1, 2, 4, 8, 15, 16, 24 and 31, and each trip run searches
+four slicers at once, so the codes fell on different slicers: 16 and 24 on the edge slicers, 15 and 8 on the -h1
+slicers. The edge slicers' shifts run about 10% above the data slicers' at large codes, so the table's step from
+15 to 16, the figure behind trim-dac-largest-step, mixed two slicers. A scratch trip run (the model bench's
+trip_run with codes 15 and 16 swapped between the -h1 and the edge slicers, on the cells and header of the CI
+run of bd9facf at ff, schematic) measured the step on one slicer:
+
+| step from 15 to 16 at ff (mV) | -h1 slicer | edge slicer | model's table |
+| --- | --- | --- | --- |
+| landed DAC | 16.6 (102.70 to 119.30) | 18.7 (112.66 to 131.39) | 29.4 |
+| matched units, trial 3 below | 11.8 (105.8 to 117.7) | 11.7 (116.4 to 128.1) | 22.1 |
+
+So the landed DAC's same-slicer step at ff is 17 to 19 mV, not 29.4 mV, and still above the architecture's
+10 mV. The trip runs now measure 15, 16 and 24 on data slicers, and 15 and 16 on the same ones, while the edge
+slicers carry the small codes 1, 2, 4 and 8 that their offset trims use (benches/model_blocks.py, TRIP_RUNS); the
+runs and their cost are as before. With that plan the landed DAC's table steps from 15 to 16 by 14.6 and 16.1 mV
+at tt (the two signs), 19.7 mV at ss and 14.8 and 17.7 mV at ff (`signoff sim` model runs at ss and ff and the
+lane run's block runs at tt, schematic), and the model trained in 52.03 us at ss and 57.82 us at ff.
+
+Three trim DACs built from matched units, `mult=N m=N` copies of one w=0.63 sink in the same model bin, were run
+through the model bench (not kept):
+
+| trial | sinks | step 15 to 16 of the model's table, tt / ss / ff (mV) | table at +31, tt (mV) | train tt / ss / ff (us) |
+| --- | --- | --- | --- | --- |
+| landed | single devices of 0.63 to 10.08 um, bit 0 l=2.2 | 18.6 / 24.5 / 29.4 | 255.6 | 52.53 / 52.42 / 55.60 |
+| 1 | units l=1.85, bit 0 l=1.85 | 7.95 / not run / not run | 219.3 | 57.79 / not run / not run |
+| 2 | units l=1.6, bit 0 l=1.95 | 12.8 / 16.1 / 25.9 | 255.1 | 53.54 / 54.65 / 53.7 |
+| 3 | units l=1.85, bit 0 l=2.2, reference resistor l=52 instead of 62 | 10.26 / 16.12 / 22.05 | 239.0 | not run |
+
+The landed row and trials 1 and 2 are whole model bench runs (`signoff sim`, schematic, on the earlier trip plan,
+with the h1 search of the section before); trial 3 ran only the three trip runs in scratch. Units remove most of bit 4's excess: on one slicer at ff the step falls from 17 to
+19 mV to 12 mV. What is left is the shift's growth with current, about 10 mV a code between 16 and 24 at ff
+against 7 mV near zero, so a 6-bit DAC that reaches 250 mV has local steps near 10 mV at its upper codes. Trial 1
+meets 10 mV at tt but loses 14% of the full scale, which the crossed corners cannot spare (trim-dac-reach-crossed).
+None was kept: none meets 10 mV at every corner, and none was taken through the offset, lane and layout runs,
+where a changed DAC moves every trim.
 
 ### Trim DAC as a current DAC (not kept)
 
