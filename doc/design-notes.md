@@ -2117,8 +2117,34 @@ with the h1 search of the section before); trial 3 ran only the three trip runs 
 19 mV to 12 mV. What is left is the shift's growth with current, about 10 mV a code between 16 and 24 at ff
 against 7 mV near zero, so a 6-bit DAC that reaches 250 mV has local steps near 10 mV at its upper codes. Trial 1
 meets 10 mV at tt but loses 14% of the full scale, which the crossed corners cannot spare (trim-dac-reach-crossed).
-None was kept: none meets 10 mV at every corner, and none was taken through the offset, lane and layout runs,
-where a changed DAC moves every trim.
+None was kept: none meets 10 mV at every corner, and none was taken through the lane and layout runs in time
+for this change's CI run, where a changed DAC moves every trim.
+
+After that CI run, trial 3 went through the offset bench at all three corners (`signoff sim signoff/rx.toml offset`
+on a scratch branch of a31b5fd with trial 3's trim_dac and bias, schematic, 10 samples each). The sinks keep their
+device count, so the mismatch draws are the landed ones, and the row held at every corner:
+
+| worst residual of 10 samples (mV) | tt | ss | ff |
+| --- | --- | --- | --- |
+| landed DAC (CI run of a31b5fd) | 10.53 | 11.18 | 10.21 |
+| trial 3 | 10.59 (sample 5) | 11.07 (sample 10) | 8.95 (sample 1) |
+
+The same branch ran the lane bench at each corner and slicer_path at ss (`signoff sim`, schematic, the trip plan
+of a31b5fd). The model's table steps from 15 to 16 by 7.76 and 11.60 mV at tt, 11.26 and 11.91 mV at ss and 10.63
+and 10.01 mV at ff (the two signs), against 14.6 to 19.7 mV for the landed DAC on the same plan, so trial 3 still
+misses 10 mV by 1.9 mV at ss, and no step reaches 2 LSB.
+
+| figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| lane errors / edge errors in 140 bits | 0 / 0 | 0 / 0 | 0 / 0 |
+| lane eye (mV), trial 3 / landed DAC in the CI run of a31b5fd | 261.3 / 247.3 | 257.0 / 260.1 | 259.1 / 253.8 |
+| model agreement (%), trial 3 / landed | 4.3 / 4.1 | 3.2 / 4.5 | 5.0 / 6.1 |
+| energy (pJ/bit), trial 3 / landed | 9.51 / 9.46 | 7.66 / 7.65 | 11.83 / 11.87 |
+| slicer_path resolve_ps at ss, trial 3 / landed | | 565.73 / 560.84 | |
+
+Trial 3 is not in the tree: it still misses 10 mV, has no fresh-clone CI run, and the drawn pair's script
+(layout/slicer_pair.py, DAC_MIRRORS) still draws the landed sinks, so the drawing does not follow trial 3's
+schematic; DRC, LVS and extraction were not run on trial 3.
 
 ### Trim DAC as a current DAC (not kept)
 
