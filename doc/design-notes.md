@@ -2112,8 +2112,10 @@ through the model bench (not kept):
 | 2 | units l=1.6, bit 0 l=1.95 | 12.8 / 16.1 / 25.9 | 255.1 | 53.54 / 54.65 / 53.7 |
 | 3 | units l=1.85, bit 0 l=2.2, reference resistor l=52 instead of 62 | 10.26 / 16.12 / 22.05 | 239.0 | not run |
 
-The landed row and trials 1 and 2 are whole model bench runs (`signoff sim`, schematic, on the earlier trip plan,
-with the h1 search of the section before); trial 3 ran only the three trip runs in scratch. Units remove most of bit 4's excess: on one slicer at ff the step falls from 17 to
+Trials 1 and 2 and the landed row at tt and ss are whole model bench runs (`signoff sim`, schematic, on the earlier
+trip plan, with the h1 search of the section before); the landed row at ff takes its step from the failed CI run
+of bd9facf and its train figure from the new model bench on that run's parameter file; trial 3 ran only the three
+trip runs in scratch. Units remove most of bit 4's excess: on one slicer at ff the step falls from 17 to
 19 mV to 12 mV. What is left is the shift's growth with current, about 10 mV a code between 16 and 24 at ff
 against 7 mV near zero, so a 6-bit DAC that reaches 250 mV has local steps near 10 mV at its upper codes. Trial 1
 meets 10 mV at tt but loses 14% of the full scale, which the crossed corners cannot spare (trim-dac-reach-crossed).
@@ -2132,7 +2134,7 @@ device count, so the mismatch draws are the landed ones, and the row held at eve
 The same branch ran the lane bench at each corner and slicer_path at ss (`signoff sim`, schematic, the trip plan
 of a31b5fd). The model's table steps from 15 to 16 by 7.76 and 11.60 mV at tt, 11.26 and 11.91 mV at ss and 10.63
 and 10.01 mV at ff (the two signs), against 14.6 to 19.7 mV for the landed DAC on the same plan, so trial 3 still
-misses 10 mV by 1.9 mV at ss, and no step reaches 2 LSB.
+misses 10 mV by 1.9 mV at ss, and no step reaches 2 LSB (14.7 mV at ss, from the table's mean step over +-31).
 
 | figure | tt | ss | ff |
 | --- | --- | --- | --- |
