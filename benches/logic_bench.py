@@ -43,6 +43,8 @@ CASES = [
     ("calibration_trips", "logic_trips.txt"),
     ("h1_reach", "logic_h1_reach.txt"),
     ("h1_unbounded", "logic_h1_unbounded.txt"),
+    ("h1_dac_end", "logic_h1_dac_end.txt"),
+    ("h1_dac_end_trims", "logic_h1_dac_end_trims.txt"),
     ("shift_through", "logic_typical.txt"),
     ("cold_phases_zero", "logic_typical.txt"),
     ("cold_phases_plus50", "logic_typical.txt"),
@@ -72,7 +74,20 @@ PARAMETER_SETS = {
     # the odd +h1 trim near -30 as well, so the search reaches the DAC's end one code down too
     "logic_h1_unbounded.txt": ("+h1 slicers trimmed near both ends of the DAC", [-178.0, -9.0, 178.0, -12.0, 10.0, -5.0],
                                None, None),
+    # a DAC that ends below the +h1 eye's upper edge, every trip at zero, so the search's upper side steps clean
+    # to code +31 with every trim at 0
+    "logic_h1_dac_end.txt": ("DAC ending below the +h1 eye's upper edge, trips at zero", [0.0] * 6, "short_dac",
+                             None),
+    # the same DAC with the +h1 trips one step up and the -h1 trips one step down, so the +h1 trims come out at
+    # -1 and the -h1 trims at +1, and the reach test alone would let the upper side step to +32
+    "logic_h1_dac_end_trims.txt": ("DAC ending below the +h1 eye's upper edge, +h1 trims -1, -h1 trims +1", None,
+                                   "short_dac_trims", None),
 }
+
+# DAC shift at code +31 of the short-DAC sets. On the typical pulse the h1 search meets its first errors near
+# +140 mV and -61 mV (a DAC ending at 145 mV, errors at codes +30 and -13), so a DAC ending at 120 mV reaches the
+# lower edge and not the upper one.
+SHORT_DAC_MV = 120.0
 
 # Cursors of the transistor lane's pulse run at ff (main 148.3 mV, h1 20.4 mV), the smallest h1 of the corners
 WAKE_NOISE_MAIN_MV = 148.3
@@ -177,6 +192,7 @@ def write_cases():
     typical = os.path.join(ROOT, CASES_FOLDER, TYPICAL)
     records = read_records(typical)
     dac = dict(records)["dac_mv"][1:]
+    short_dac = [value * SHORT_DAC_MV / dac[-1] for value in dac]
     for name, (title, offsets, special, leak) in PARAMETER_SETS.items():
         lines = ["# lane model parameters for the logic bench",
                  f"# written by benches/logic_bench.py --write-cases from {TYPICAL}: {title}"]
@@ -186,6 +202,9 @@ def write_cases():
                 if special == "boundary":
                     # the SAR decision at trim 2 flips where trip + dac(2) = 0
                     trips[4] = -dac[31 + 2] + 0.5
+                elif special == "short_dac_trims":
+                    # trip + dac(-1) = 0 on the +h1 slicers and trip + dac(+1) = 0 on the -h1 slicers
+                    trips = [short_dac[31 + 1], -short_dac[31 + 1], short_dac[31 + 1], -short_dac[31 + 1], 0.0, 0.0]
                 values = [6] + trips
             elif record == "noise_mv":
                 values = [6] + [WAKE_NOISE_MV if special == "wake_noise" else 1.0] * 6
@@ -194,6 +213,8 @@ def write_cases():
                 values = [pulse.size] + list(pulse)
             elif record == "mute_leak" and leak is not None:
                 values = [leak]
+            elif record == "dac_mv" and special in ("short_dac", "short_dac_trims"):
+                values = [len(short_dac)] + short_dac
             if len(values) == 1:
                 lines.append(f"{record} {format_value(values[0])}")
             else:

@@ -656,6 +656,54 @@ module logic_bench;
             $sformatf("state %0d, reach flags upper %0d lower %0d", status[3:0], status[13], status[14]));
   endtask
 
+  // h1 search whose upper side steps clean to the DAC's last code
+  // The DAC ends below the +h1 eye's upper edge. The upper side must be marked at +31, the last code within
+  // reach, with its flag set, and the middle taken between +31 and the first code with errors below. With
+  // shifted trips the +h1 trims sit at -1 and the -h1 trims at +1, where every slicer's trim would still be
+  // within reach one code past +31.
+  task automatic h1_dac_end(bit shifted);
+    bit reached;
+    logic [15:0] status, codes, range, even_trims, odd_trims;
+    int plus_trim, minus_trim, h1_code, upper, lower;
+    ppm = 1000.0;
+    pattern = PATTERN_PRBS7;
+    start_ps = DATA_START_US * US;
+    reached = 0;
+    while (now_us() < 100.0 && !reached) begin
+      @(negedge logic_clock);
+      reached = (state() == TRACK) || (state() == FAULT);
+    end
+    read_register(STATUS, status);
+    read_register(CODES, codes);
+    read_register(H1_RANGE, range);
+    read_register(EVEN_TRIMS, even_trims);
+    read_register(ODD_TRIMS, odd_trims);
+    h1_code = $signed(codes[13:8]);
+    upper = $signed(range[5:0]);
+    lower = $signed(range[13:8]);
+    $display("logic bench: state %0d, fault %0d, h1 code %0d, upper %0d, lower %0d, reach flags upper %0d lower %0d",
+             status[3:0], status[7:4], h1_code, upper, lower, status[13], status[14]);
+    // the calibrated trims, read through the applied codes less the h1 code
+    plus_trim = shifted ? -1 : 0;
+    minus_trim = shifted ? 1 : 0;
+    check("h1_end_trims", trim_value(even_trims[5:0]) - h1_code == plus_trim
+          && trim_value(odd_trims[5:0]) - h1_code == plus_trim
+          && trim_value(even_trims[13:8]) + h1_code == minus_trim
+          && trim_value(odd_trims[13:8]) + h1_code == minus_trim,
+          $sformatf("+h1 trims %0d %0d, -h1 trims %0d %0d, wanted %0d and %0d",
+                    trim_value(even_trims[5:0]) - h1_code, trim_value(odd_trims[5:0]) - h1_code,
+                    trim_value(even_trims[13:8]) + h1_code, trim_value(odd_trims[13:8]) + h1_code,
+                    plus_trim, minus_trim));
+    check("h1_end_upper_mark", upper == 31 && status[13] && !status[14],
+          $sformatf("upper %0d, reach flags upper %0d lower %0d", upper, status[13], status[14]));
+    check("h1_end_middle", lower < 0 && h1_code == ((31 + lower) >>> 1),
+          $sformatf("h1 code %0d, lower %0d", h1_code, lower));
+    check("h1_end_trained", reached && state() == TRACK && logic_trained,
+          $sformatf("state %0d, fault %0d at %.2f us", status[3:0], status[7:4], now_us()));
+    if (reached && state() == TRACK)
+      check_bits("h1_end_tracking_bits", 0, TRACK_BITS);
+  endtask
+
   // Bits and errors through the gear shift
   // The far end's phase steps back by 150 ps 0.1 us before acquisition ends, so the wide gear's frequency
   // register swings while the shift takes its mean. Every bit from 2 us before the step to the start of the
@@ -969,6 +1017,8 @@ module logic_bench;
       "calibration_trips": calibration_only(0);
       "h1_reach":    h1_reach(0);
       "h1_unbounded": h1_reach(1);
+      "h1_dac_end":  h1_dac_end(0);
+      "h1_dac_end_trims": h1_dac_end(1);
       "shift_through": shift_through();
       "cold_phases_zero":    cold_phases(0.0);
       "cold_phases_plus50":  cold_phases(50.0);

@@ -135,3 +135,24 @@ def test_trip_and_reach_sets_match_their_generator():
     assert -dac[-2] < -unbounded["trip_mv"][3] < -dac[-3]
     assert ("calibration_trips", "logic_trips.txt") in logic_bench.CASES
     assert ("h1_unbounded", "logic_h1_unbounded.txt") in logic_bench.CASES
+
+
+def test_dac_end_sets_match_their_generator():
+    print("checking the h1_dac_end sets' DAC and trips against the typical set")
+    typical = dict(logic_bench.read_records(os.path.join(ROOT, "tests", "cases", "model_typical.txt")))
+    end = dict(logic_bench.read_records(os.path.join(ROOT, "tests", "cases", "logic_h1_dac_end.txt")))
+    trims = dict(logic_bench.read_records(os.path.join(ROOT, "tests", "cases", "logic_h1_dac_end_trims.txt")))
+    dac = typical["dac_mv"][1:]
+    short = end["dac_mv"][1:]
+    assert len(short) == 63 and trims["dac_mv"] == end["dac_mv"]
+    # the typical table scaled to end at SHORT_DAC_MV, with the same sign at each end
+    assert short[-1] == pytest.approx(logic_bench.SHORT_DAC_MV, abs=1e-3)
+    assert short[0] == pytest.approx(-logic_bench.SHORT_DAC_MV, abs=1e-3)
+    assert short[40] == pytest.approx(dac[40] * logic_bench.SHORT_DAC_MV / dac[-1], rel=1e-5)
+    assert end["trip_mv"][1:] == [0.0] * 6
+    # +h1 trips at -dac(-1), -h1 trips at -dac(+1), edge trips at zero
+    step = short[32]
+    assert step > 0
+    assert trims["trip_mv"][1:] == pytest.approx([step, -step, step, -step, 0.0, 0.0], abs=1e-4)
+    assert ("h1_dac_end", "logic_h1_dac_end.txt") in logic_bench.CASES
+    assert ("h1_dac_end_trims", "logic_h1_dac_end_trims.txt") in logic_bench.CASES
