@@ -395,3 +395,8 @@ held-out model run added DR41.
      - Logic bench cases cold_phases_zero, cold_phases_plus50 and cold_phases_minus50: all 30 starts trained in
        54.4 to 56.6 us, where the landed logic stayed waiting at -250 and -200 ps at 0 ppm. The model's
        handover at tt with the clock phase moved by +300 and +800 ps trained at both.
+   * - DR42
+     - high
+     - A search walking clean to +31 marked +32, held as -32, and ended in fault 7.
+     - Steps stop at +-31; a side is marked where it ends.
+     - Logic bench cases h1_dac_end and h1_dac_end_trims.

@@ -26,7 +26,7 @@ module h1_search #(
   logic       settling;
   logic [7:0] cycle_count;
 
-  // Next code outward, and whether any slicer's trim would leave -31 to 31
+  // Next code outward, and whether it or any slicer's trim would leave -31 to 31
   logic signed [6:0] next_h1;
   logic              next_out_of_reach;
 
@@ -37,7 +37,9 @@ module h1_search #(
   endfunction
 
   assign next_h1 = downward ? 7'(h1) - 7'sd1 : 7'(h1) + 7'sd1;
-  assign next_out_of_reach = reach(even_plus, next_h1) || reach(odd_plus, next_h1) ||
+  // The h1 code itself ends at +-31, so that a side never steps to a code that the 6-bit register wraps
+  assign next_out_of_reach = (next_h1 > 7'sd31) || (next_h1 < -7'sd31) ||
+                             reach(even_plus, next_h1) || reach(odd_plus, next_h1) ||
                              reach(even_minus, -next_h1) || reach(odd_minus, -next_h1);
 
   always_ff @(posedge logic_clock or negedge logic_reset_n) begin
@@ -87,10 +89,10 @@ module h1_search #(
           // Step outward from a clean code
           h1 <= 6'(next_h1);
         end else begin
-          // Mark the first code with errors, or the last code within reach, and flag a side that ended
-          // on the DAC's reach
+          // Mark the side at this code: the first code with errors, or the last code within reach, and flag
+          // a side that ended on the DAC's reach
           if (!downward) begin
-            upper       <= errors ? h1 : 6'(next_h1);
+            upper       <= h1;
             upper_reach <= !errors;
             downward    <= 1'b1;
             h1          <= -6'sd1;
@@ -101,9 +103,9 @@ module h1_search #(
               h1    <= '0;
             end
           end else begin
-            lower       <= errors ? h1 : 6'(next_h1);
+            lower       <= h1;
             lower_reach <= !errors;
-            h1          <= 6'((7'(upper) + 7'(errors ? h1 : 6'(next_h1))) >>> 1);
+            h1          <= 6'((7'(upper) + 7'(h1)) >>> 1);
             // neither side saw errors, so the middle says nothing about h1
             unbounded   <= upper_reach && !errors;
             busy        <= 1'b0;

@@ -91,7 +91,7 @@ figures give the bits simulated.
 | figure | value | limit | source and run |
 | --- | --- | --- | --- |
 | failed checks of the logic bench | 0 | 0 | model, typical set and its case variants, `signoff sim` logic |
-| bits checked by the logic bench | 131610 | | same |
+| bits checked by the logic bench | 139636 | | same |
 | calibration fault flagged (slicer beyond the DAC's reach) | 1 | at least 1 | same |
 | unknown outputs after reset | 0 | 0 | Icarus, `signoff sim` reset |
 | cold training at +-1000 ppm (worse sign) | 56.59 us | at most 100 us | model, typical set, `scripts/model_run.py` |
@@ -187,7 +187,7 @@ to 2 times the CPU seconds that it takes alone, so a quieter machine gives lower
 | pi | 3 | 681 to 997 (one interpolator sweep, `signoff sim` at tt, ss and ff on a loaded machine, as the deck prints no rusage line) | 2.3 GB |
 | pi_glitch, frontend_ac, termination_precharge, slicer_memory | 0: the sign-off runs only the benches that a row reads, and none reads these, so they run by `signoff sim` alone | pi_glitch 1482 to 1777 a corner (one interpolator, 419.6 ns of code steps, `signoff sim` at tt, ss and ff on fee06d7; design notes, Code steps against the moving register edge) | not measured |
 | slicer_path | 2, and 1 for the circuit fault | 229 at ss and 248 at ff (2 ps maximum step, `signoff sim` on a loaded machine) | 0.7 GB |
-| logic (Verilator build and twenty-one cases) | 1, and 1 for the logic fault | 247, and 232 in the fault's copy (the bench's own line for its children) | 1.0 GB |
+| logic (Verilator build and twenty-three cases) | 1, and 1 for the logic fault | 247, and 232 in the fault's copy, with twenty-one cases (the bench's own line for its children); 80.9 with twenty-three on a quiet machine (`signoff sim` logic) | 1.0 GB |
 | reset, channel | 1 each | under a minute of wall time | |
 | slicer pair configuration (DRC, LVS, extraction, slicer_path at ss on the extraction, layout fault), beside the lane configuration | 1 | spec 544 s wall | 0.7 GB |
 | model build (`make model-build`, once before the sign-off run) | 1 | about 70 | 0.4 GB |
@@ -243,8 +243,9 @@ more at the code above its result and keeps the code whose share of ones lies ne
 then waits for activity, with the edge slicers parked at the +h1 threshold beside the +h1 slicers so that the
 far end is seen at two instants half a UI apart, acquires in the wide gear, shifts to the narrow gear with the
 64-cycle mean frequency, searches h1 outward from code 0 to the first errors on each side, confirms and tracks.
-A side of the h1 search that ends on the DAC's reach instead of errors is flagged in status, and a search in
-which neither side saw errors ends in a fault. Idle is told
+A side of the h1 search that ends on the DAC's reach instead of errors (a slicer's trim, or the h1 code itself,
+would leave -31 to +31 one code further out) is marked at its last code within reach and flagged in status, and
+a search in which neither side saw errors ends in a fault. Idle is told
 by amplitude: a word read through the +h1 slicers alone holds no more than three ones (slicer noise) while the
 far end is idle, and still alternates, five ones a word, on D10.2 data. The filter holds its votes after 16 such
 words running and restarts its Kp steps at every idle word and at the first word after a hold, so a wake ends
@@ -274,7 +275,7 @@ locked again, as at the end of a wake, with no time-out.
 | 0x13 | epcode, emcode | 5:0, 13:8 | 0 | RO |
 | 0x14 | opcode, omcode | 5:0, 13:8 | 0 | RO |
 | 0x15 | eecode, oecode | 5:0, 13:8 | 0 | RO |
-| 0x16 | h1 upper and lower edges (signed) | 5:0, 13:8 | 0 | RO |
+| 0x16 | h1 search's upper and lower marks (signed): the first code with errors, or the last code within reach where the side's reach flag is set | 5:0, 13:8 | 0 | RO |
 | 0x17 | phase register | 15:0 | 0 | RO |
 | 0x18 | frequency register bits 17:2 (2^-12 codes a cycle) | 15:0 | 0 | RO |
 | 0x19 | PRBS error count (saturating) | 15:0 | 0 | RO |

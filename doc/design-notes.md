@@ -1346,11 +1346,31 @@ A side of the h1 search that stepped to the end of the DAC's reach without error
 edge and flagged nothing, so a search with a +h1 slicer trimmed near full scale trained on a wrong h1. The
 search now flags each side that ends on reach (status bits 13 and 14), and when neither side saw errors it ends
 in fault 9 instead of taking a middle that says nothing about h1. The logic bench case h1_reach puts the even +h1
-trip at -178 mV (trim +30), so the search reaches the DAC's end at h1 code 2. The landed logic trained with h1
-code -4 (-24 mV) and no flag, and the present logic trains with the same code and the upper side flagged. The
-case h1_unbounded also puts the odd +h1 trip at +178 mV, so both sides end on reach at codes 2 and -2. The
-landed logic trained with h1 code 0, and the present logic stops in fault 9 with both sides flagged (logic bench,
-typical set with those trips, landed logic in a scratch copy).
+trip at -178 mV (trim +30), so the search reaches the DAC's end one code past h1 code 1. The logic before the
+flag trained with h1 code -4 (-24 mV) and no flag; the present logic marks the upper side at code 1, its last
+code within reach, flags it, and trains with h1 code -5. The case h1_unbounded also puts the odd +h1 trip at
++178 mV, so both sides end on reach. The logic before the flag trained with h1 code 0, and the present logic
+stops in fault 9 with both sides flagged, marked at 1 and -1 (logic bench, typical set with those trips).
+
+### h1 search that walks clean to code +31
+
+Where the DAC's last code lies below the +h1 eye's upper edge, the upper side of the search stepped clean to
+h1 = +31 and then marked the side with the next code, +32, which the 6-bit signed mark holds as -32, so the
+middle was taken from -32. With the +h1 trims at -1 and the -h1 trims at +1 the reach test still passed at +32,
+so h1 itself wrapped to -32 and the side ended on errors there. Either way cold training ended in fault 7.
+
+The logic bench cases h1_dac_end and h1_dac_end_trims run the typical set with its DAC table scaled to end at
+120 mV (the typical pulse meets errors near +140 and -61 mV), with every trip at zero in the first and the
++h1 trips at -dac(-1), the -h1 trips at -dac(+1) in the second. The landed search ended both in fault 7 with the
+upper mark at -32, the lower at -16 and h1 taken at -24. The search now counts a step past +-31 as out of reach,
+and marks a side at the code where it ends: the first code with errors, or the last code within reach. Both
+cases now mark the upper side at +31 with its flag, the lower at -16, take h1 code 7, train and carry 4013 bits of
+PRBS7 without errors. The cases' trims, marks and middles are checks of their own (`signoff sim
+signoff/rx.toml logic` on the change, model, 23 cases, 0 failures, 139636 bits).
+
+A side that ends on reach was marked before by its first code out of reach, so h1_reach's middle moves by half a
+code, from -4 to -5. Where both sides end on errors the marks and the middle are as before, so the model bench's
+h1 search, whose sides ended on errors at tt, ss and ff in the CI run of 3e3960d, takes the same codes there.
 
 ### Precharge on its own enable
 
