@@ -163,11 +163,11 @@ def handover_codes(handover):
     return codes, values
 
 
-def applied_thresholds(corner, values, common_mode):
-    """Thresholds of the six slicers at their applied codes, measured in one trip run."""
+def applied_thresholds(corner, values, common_mode, clocks):
+    """Thresholds of the six slicers at their applied codes, measured in one trip run on the bench's clock run."""
     searches = [{slicer: values[slicer] for slicer in ("even_plus", "odd_plus", "even_edge", "odd_edge")},
                 {slicer: values[slicer] for slicer in ("even_minus", "odd_minus", "even_edge", "odd_edge")}]
-    trips = model_blocks.trip_run(corner, "applied", searches, common_mode)
+    trips = model_blocks.trip_run(corner, "applied", searches, common_mode, clocks)
     return {slicer: trips[(slicer, values[slicer])] for slicer in SLICERS}
 
 
@@ -207,9 +207,8 @@ def h1_lines(figures, table):
     for name in ("h1_lower", "h1_code", "h1_upper"):
         code = figures[name]
         lines.append(f"{name} = {code}")
-        # the reach bound lies one code outside the table, which has no shift to give
-        if abs(code) <= slicer_model.FULL_SCALE:
-            lines.append(f"{name}_mv = {slicer_model.applied_shift(table, code) * 1e3:.1f}")
+        # every mark and middle lies within the table's codes
+        lines.append(f"{name}_mv = {slicer_model.applied_shift(table, code) * 1e3:.1f}")
     lines += [f"h1_upper_errors = {figures['h1_upper_errors']}", f"h1_lower_errors = {figures['h1_lower_errors']}"]
     return lines
 
@@ -246,6 +245,7 @@ def model_bench(corner):
         print(f"train_us_plus = {figures['train_us_+1000']:.2f}")
         print(f"train_us_minus = {figures['train_us_-1000']:.2f}")
         print("\n".join(h1_lines(figures, blocks["dac"])))
+        print(f"h1_sides_on_errors = {figures['h1_sides_on_errors']}")
     if "wake" in results:
         figures = results["wake"]
         print(f"wake_us = {figures['wake_us']:.3f}")
@@ -289,7 +289,7 @@ def lane_bench(corner):
     stop = settle + WORD_LATENCY + COMPARED_BITS * UI
     sent = prbs7(int(np.ceil((stop - launch) / UI)) + 4, seed=PRBS_SEED)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        threshold_job = pool.submit(applied_thresholds, corner, values, cursors["common_mode"])
+        threshold_job = pool.submit(applied_thresholds, corner, values, cursors["common_mode"], blocks["clocks"])
         lane_job = pool.submit(lane_run, corner, codes, sent, launch, stop)
         thresholds = threshold_job.result()
         table, lane_folder, lane_cpu, lane_peak_mb, counts = lane_job.result()

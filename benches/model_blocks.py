@@ -1,6 +1,7 @@
 """Block runs for the lane model"""
 
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -32,29 +33,48 @@ GROUPS = {"even_plus": "even", "even_minus": "even", "odd_plus": "odd", "odd_min
 CLOCKS = {0.0: "ck0", 0.25: "ck90", 0.5: "ck180", 0.75: "ck270"}
 
 # Trip searches. Each run holds the lane's six slicers on one bias block, and each search forces the pairs'
-# muxes to one slicer. A search is centred on the code's nominal shift and reaches a step of 6 to 10 mV a
-# code. Each of its steps takes a stir cycle and two cycles at the level, and the decisions are read while
-# every phase holds a decision at the level.
+# muxes to one slicer. A search first decides at zero input, which tells the side of zero on which the slicer
+# trips, and then searches about the code's nominal shift on that side, a range that reaches a step of 4 to
+# 10 mV a code. Each step takes a stir cycle and two cycles at the
+# level, and the decisions are read while every phase holds a decision at the level.
 SEARCH_STEPS = 8
 SEARCH_GUARD = 8
+# The slicers are clocked as rx_lane clocks them. A trim code's shift depends on the top of the slicer's clock
+# edge: at tt the pulse sources alone gave the data slicers 252 to 259 mV at code 31, the lane's clock 157 to 163
+# mV before the interpolators' output stages were resized. A clock run records the first output inverter of
+# each interpolator, driven by the bench's quadrature clocks, with the slicers, the divider and the deserializer
+# as loads. The trip decks replay those four waveforms into the interpolators' real output stages, which drive
+# the slicers, the divider and the deserializer as in rx_lane.
+TRIP_DATA_CODE = 39
+TRIP_EDGE_CODE = TRIP_DATA_CODE + 16
+CLOCK_NODES = {"theta": "xdata_pi.out_stage1", "thetab": "xdata_pi.outb_stage1", "etheta": "xedge_pi.out_stage1",
+               "ethetab": "xedge_pi.outb_stage1"}
+# periods of the clock run, the last of which is recorded after the code registers have loaded
+CLOCK_RUN_PERIODS = 6
+CLOCK_GRID = 2e-12
+# periods before the first search, for the shared DAC bias line, which moved the even edge slicer's trip at code 4
+# by 4.5 mV between 12 and 30 periods (scratch decks at tt)
+TRIP_SETTLE = 30
 STEP_CYCLES = 3
 READ_AFTER = 2.7
-NOMINAL_STEP = 0.008
+NOMINAL_STEP = 0.007
 HALF_SPAN = 0.010
-HALF_SPAN_PER_CODE = 0.002
+HALF_SPAN_PER_CODE = 0.003
 STIR_BEYOND = 0.02
 TRIP_GROUPS = ("even", "odd", "even_edge", "odd_edge")
 # The model takes one DAC table for all six slicers, through the codes below, and the edge slicers' shifts run
-# about 10% above the data slicers' at large codes. So the codes of the h1 search's range, 15, 16 and 24, are
-# measured on data slicers, and 15 and 16, whose step is the table's largest, on the same ones; the edge slicers
-# carry the small codes that their offset trims use.
+# above the data slicers' at large codes (on the lane's clock at tt before its output stage was resized, 220
+# against 160 mV at code 31, because an edge interpolator carries one slicer and a data interpolator a pair). So
+# the codes of the h1 search's range, 15, 16, 24 and 31, are measured on data slicers, and 15 and 16, whose step
+# is the table's largest, on the same ones; the edge slicers carry the small codes that their offset trims use.
+# Two decks of three searches each run side by side, each deck's searches after the one settling time.
 TRIP_RUNS = {
     "zero": [{"even_plus": 0, "odd_plus": 0, "even_edge": 0, "odd_edge": 0},
-             {"even_minus": 0, "odd_minus": 0, "even_edge": 1, "odd_edge": -1}],
-    "weights": [{"even_plus": 24, "odd_plus": -24, "even_edge": 2, "odd_edge": -2},
-                {"even_minus": 16, "odd_minus": -16, "even_edge": 4, "odd_edge": -4}],
-    "full": [{"even_plus": 31, "odd_plus": -31, "even_edge": 31, "odd_edge": -31},
-             {"even_minus": 15, "odd_minus": -15, "even_edge": 8, "odd_edge": -8}],
+             {"even_minus": 0, "odd_minus": 0, "even_edge": 1, "odd_edge": -1},
+             {"even_plus": 31, "odd_plus": -31, "even_edge": 2, "odd_edge": -2}],
+    "weights": [{"even_plus": 24, "odd_plus": -24, "even_edge": 4, "odd_edge": -4},
+                {"even_minus": 16, "odd_minus": -16, "even_edge": 8, "odd_edge": -8},
+                {"even_minus": 15, "odd_minus": -15, "even_edge": 2, "odd_edge": -2}],
 }
 
 # Noise band. Offset calibration removes drift slower than the longest model run, the ber run with its
@@ -64,8 +84,12 @@ NOISE_INPUT = 0.005
 
 # at most two ngspice runs at once, a whole lane deck holds several GB
 SIMULATORS = threading.BoundedSemaphore(2)
-# peak memory of the interpolator sweep (2238 MB at tt, ss and ff, schematic)
-INTERPOLATOR_MB = 2300
+# peak memory of the interpolator sweep (2766 MB at tt and ff, schematic)
+INTERPOLATOR_MB = 2800
+# peak memory of the clock run, with the two interpolators and the real deserializer (3569 MB at tt, ss and ff)
+CLOCK_RUN_MB = 3600
+# peak memory of a trip deck with the four output stages, the divider and the deserializer (2017 to 2039 MB)
+TRIP_MB = 2100
 
 
 def log(message):
@@ -119,7 +143,9 @@ def simulate(folder, name, text, expected_mb=0):
         with open(log_path, "w") as output:
             with memory.Admission(expected_mb, lambda message: log(f"{name}: {message}")) as admission:
                 log(f"{name} run started")
-                child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
+                # Line-buffered output: with the default block buffering ngspice's stop messages on stderr landed
+                # inside an echoed decision line in the shared log.
+                child = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
                                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
                 admission.grown(child.pid)
             # wait on this child alone, so its rusage is its own
@@ -210,6 +236,95 @@ def clock_lines(vdd):
         lines += [f"Vck{phase} cksrc{phase} 0 PULSE({low} {high} {CLOCK_START + delay:.4e} {CLOCK_EDGE:.4e} "
                   f"{CLOCK_EDGE:.4e} {PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})",
                   f"Rck{phase} cksrc{phase} ck{phase} 50"]
+    return lines
+
+
+def lane_clock_lines(vdd):
+    """The slicers' clocks as rx_lane makes them: the bench clocks through the data and edge interpolators.
+
+    theta and thetab carry the data slicer pairs, etheta and ethetab the edge slicers, and the codes stay at
+    TRIP_DATA_CODE and TRIP_EDGE_CODE.
+    """
+    lines = clock_lines(vdd)
+    for name, code in (("dcode", TRIP_DATA_CODE), ("ecode", TRIP_EDGE_CODE)):
+        bits = lane_codes.pin_bits(code)
+        lines += [f"V{name}{5 - index} {name}{5 - index} 0 {bit * vdd}" for index, bit in enumerate(bits)]
+    pins = {name: " ".join(f"{name}{bit}" for bit in range(5, -1, -1)) for name in ("dcode", "ecode")}
+    return lines + [f"Xdata_pi ck0 ck90 ck180 ck270 {pins['dcode']} theta thetab vdd 0 interpolator",
+                    f"Xedge_pi ck0 ck90 ck180 ck270 {pins['ecode']} etheta ethetab vdd 0 interpolator"]
+
+
+def lane_clock_loads():
+    """The divider and the deserializer on the slicers' clocks and outputs, as rx_lane wires them."""
+    words = " ".join(f"word_data{bit}" for bit in range(9, -1, -1)) + " " + " ".join(
+        f"word_edge{bit}" for bit in range(9, -1, -1))
+    return ["Xdivider thetab word_clock vdd 0 divider",
+            f"Xdeserializer out_even out_odd out_even_edge out_odd_edge theta thetab word_clock {words} vdd 0 "
+            "deserializer"]
+
+
+def lane_clock_run(corner, common_mode):
+    """One period of each interpolator's first output inverter, on the interpolators with the lane's loads.
+
+    Returns the period of each node of CLOCK_NODES on a CLOCK_GRID grid, starting half a period before theta's
+    rising crossing of vdd / 2, and that crossing's place in the period.
+    """
+    zeros = " ".join(["0"] * 6)
+    stop = CLOCK_START + CLOCK_RUN_PERIODS * PERIOD
+    lines = corner.preamble("lane slicer clocks", ["circuits/edge_slicer.spice"], klu=False)
+    lines += supply_lines(corner.vdd) + lane_clock_lines(corner.vdd)
+    lines += ["Xbias bias_ctle bias_dac vdd 0 bias", f"Vinp inp 0 {common_mode + 0.01:.4f}",
+              f"Vinn inn 0 {common_mode - 0.01:.4f}",
+              f"Xeven inp inn theta {zeros} {zeros} out_odd 0 0 bias_dac out_even vdd 0 slicer_pair",
+              f"Xodd inp inn thetab {zeros} {zeros} out_even 0 0 bias_dac out_odd vdd 0 slicer_pair",
+              f"Xeven_edge inp inn etheta {zeros} bias_dac out_even_edge vdd 0 edge_slicer",
+              f"Xodd_edge inp inn ethetab {zeros} bias_dac out_odd_edge vdd 0 edge_slicer"]
+    lines += lane_clock_loads()
+    vectors = ["v(theta)"] + [f"v({node})" for node in CLOCK_NODES.values()]
+    lines += control(f"tran 2p {stop:.4e} 0 5p", vectors, "clocks.txt")
+    folder, _, _ = run_deck(corner, "clocks", lines, CLOCK_RUN_MB)
+    table = read_vectors(os.path.join(folder, "clocks.txt"), len(vectors))
+    waves = {name: table[:, index + 2] for index, name in enumerate(CLOCK_NODES)}
+    return clock_period(table[:, 0], table[:, 1], waves, corner.vdd)
+
+
+def clock_period(time, theta, waves, vdd):
+    """The last whole period of each wave on CLOCK_GRID, from half a period before theta's last full rise."""
+    rises = measure.crossings(time, theta, vdd / 2)
+    rises = rises[(rises - PERIOD / 2 >= time[0]) & (rises + PERIOD / 2 <= time[-1])]
+    if rises.size < 2:
+        raise measure.MeasurementError("the clock run holds no whole period of theta")
+    if abs(rises[-1] - rises[-2] - PERIOD) > 1e-12:
+        raise measure.MeasurementError(f"theta's period is {(rises[-1] - rises[-2]) * 1e12:.2f} ps, not "
+                                       f"{PERIOD * 1e12:.0f} ps")
+    start = rises[-1] - PERIOD / 2
+    grid = start + np.arange(int(round(PERIOD / CLOCK_GRID))) * CLOCK_GRID
+    period = {}
+    for name, wave in waves.items():
+        values = measure.sample(time, wave, grid)
+        if values.max() - values.min() < 0.8 * vdd:
+            raise measure.MeasurementError(f"{name}'s first output inverter swings only "
+                                           f"{values.max() - values.min():.3f} V")
+        period[name] = values
+    return {"waves": period, "rise": PERIOD / 2}
+
+
+def replay_lines(clocks):
+    """The interpolators' output stages on the recorded first-inverter waveforms, repeated every period so that
+    theta rises where ck0 rises in clock_lines.
+
+    B sources take the points without the breakpoints that a PWL source would set at every one of them.
+    """
+    offset = CLOCK_START + CLOCK_EDGE / 2 - clocks["rise"]
+    lines = []
+    for name in CLOCK_NODES:
+        values = clocks["waves"][name]
+        times = np.arange(values.size + 1) * CLOCK_GRID
+        points = ", ".join(f"{time * 1e12:.4g}p, {value:.5g}"
+                           for time, value in zip(times, list(values) + [values[0]]))
+        phase = f"(time - {offset:.6e}) - {PERIOD:.1e} * floor((time - {offset:.6e}) / {PERIOD:.1e})"
+        lines += [f"Bfirst_{name} first_{name} 0 V=pwl({phase}, {points})",
+                  f"Xdrive_{name} first_{name} {name} vdd 0 interpolator_output"]
     return lines
 
 
@@ -383,16 +498,32 @@ def trip_plan(name, searches):
     return plan
 
 
-def trip_deck(corner, name, searches, plan, common_mode):
-    """Run the searches of one trip run over the ranges of plan; returns its folder and each search's decisions.
+# one echoed decision: search, step, group and the output's voltage, alone on its line and closed by "end"
+DECISION_LINE = re.compile(r"^trip_search (\d+) (\d+) (\w+) ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?) end$")
+
+
+def decision_line(line, vdd):
+    """Search, step, group and decision (1 for an output above vdd / 2) of one echoed decision line."""
+    match = DECISION_LINE.match(line.rstrip("\n"))
+    if not match:
+        raise measure.MeasurementError(f"garbled decision line: {line!r}")
+    return int(match.group(1)), int(match.group(2)), match.group(3), int(float(match.group(4)) > vdd / 2)
+
+
+def trip_deck(corner, name, searches, plan, common_mode, clocks, signed=True):
+    """Run the searches of one trip run over the ranges of plan; returns its folder, each search's decisions and
+    the centre that each search took.
 
     The control block stops the transient at each read, moves each input's level by the decision, and resumes.
-    The decisions map (search, group) to the decision of each step, 1 for an input above the trip.
+    The decisions map (search, group) to the decision of each step after the sign step, 1 for an input above the
+    trip. Without signed, the sign step still runs and every search keeps the centre of plan.
     """
     groups = TRIP_GROUPS
-    search_cycles = SEARCH_GUARD + STEP_CYCLES * SEARCH_STEPS
-    starts = [CLOCK_START + (4 + index * search_cycles) * PERIOD for index in range(len(searches))]
-    reads = [[start + (SEARCH_GUARD + STEP_CYCLES * step + READ_AFTER) * PERIOD for step in range(SEARCH_STEPS)]
+    # step 0 of each search is its sign step at zero input
+    steps = SEARCH_STEPS + 1
+    search_cycles = SEARCH_GUARD + STEP_CYCLES * steps
+    starts = [CLOCK_START + (TRIP_SETTLE + index * search_cycles) * PERIOD for index in range(len(searches))]
+    reads = [[start + (SEARCH_GUARD + STEP_CYCLES * step + READ_AFTER) * PERIOD for step in range(steps)]
              for start in starts]
     stop = reads[-1][-1] + 0.2 * PERIOD
 
@@ -403,7 +534,7 @@ def trip_deck(corner, name, searches, plan, common_mode):
     # KLU stalled this deck with a collapsed time step at a clock edge, so it runs the default solver
     lines = corner.preamble(f"lane slicer trips {name}", ["circuits/edge_slicer.spice"],
                             klu=False)
-    lines += supply_lines(corner.vdd) + clock_lines(corner.vdd)
+    lines += supply_lines(corner.vdd) + replay_lines(clocks)
     lines += ["Xbias bias_ctle bias_dac vdd 0 bias", f"Vforce_select force_select 0 {corner.vdd}"]
 
     # force the pairs to their +h1 slicers in searches that hold one, to -h1 otherwise
@@ -416,11 +547,10 @@ def trip_deck(corner, name, searches, plan, common_mode):
         changes = []
         for index, (_, _, centre, half_span) in enumerate(plan[group]):
             stir = 2 * half_span + STIR_BEYOND
-            for step in range(SEARCH_STEPS):
+            for step in range(steps):
                 begin = starts[index] + (SEARCH_GUARD + STEP_CYCLES * step + phase) * PERIOD
                 changes += [(begin - PERIOD / 4, stir if step % 2 == 0 else -stir), (begin + PERIOD / 2, 0.0)]
-        centre = plan[group][0][2]
-        lines += [f"Vlevel_{group} level_{group} 0 dc {centre:.6g}",
+        lines += [f"Vlevel_{group} level_{group} 0 dc 0",
                   f"Rlevel_{group} level_{group} smooth_{group} 1k",
                   f"Clevel_{group} smooth_{group} 0 20f",
                   f"Vstir_{group} stir_{group} 0 PWL({pwl_text(stepped(changes, 0.0))})",
@@ -432,62 +562,84 @@ def trip_deck(corner, name, searches, plan, common_mode):
     for slicer in SLICERS:
         sources, pins[slicer] = code_pins(slicer, codes[slicer], [0.0] + starts[1:], corner.vdd)
         lines += sources
-    lines += [f"Xeven inp_even inn_even ck0 {pins['even_plus']} {pins['even_minus']} 0 force_select force_value "
-              "bias_dac out_even vdd 0 slicer_pair",
-              f"Xodd inp_odd inn_odd ck180 {pins['odd_plus']} {pins['odd_minus']} 0 force_select force_value "
-              "bias_dac out_odd vdd 0 slicer_pair",
-              f"Xeven_edge inp_even_edge inn_even_edge ck90 {pins['even_edge']} bias_dac out_even_edge vdd 0 "
+    lines += [f"Xeven inp_even inn_even theta {pins['even_plus']} {pins['even_minus']} out_odd force_select "
+              "force_value bias_dac out_even vdd 0 slicer_pair",
+              f"Xodd inp_odd inn_odd thetab {pins['odd_plus']} {pins['odd_minus']} out_even force_select "
+              "force_value bias_dac out_odd vdd 0 slicer_pair",
+              f"Xeven_edge inp_even_edge inn_even_edge etheta {pins['even_edge']} bias_dac out_even_edge vdd 0 "
               "edge_slicer",
-              f"Xodd_edge inp_odd_edge inn_odd_edge ck270 {pins['odd_edge']} bias_dac out_odd_edge vdd 0 "
+              f"Xodd_edge inp_odd_edge inn_odd_edge ethetab {pins['odd_edge']} bias_dac out_odd_edge vdd 0 "
               "edge_slicer"]
+    lines += lane_clock_loads()
 
     # stop at each read, step each level by its decision and resume
     control_lines = [".control", "set num_threads=1", "save " + " ".join(f"v(out_{group})" for group in groups)]
     first = True
     for index, search_reads in enumerate(reads):
-        for group in groups:
-            _, _, centre, half_span = plan[group][index]
-            control_lines += [f"let level_{group} = {centre:.9g}", f"let step_{group} = {half_span / 2:.9g}"]
-            if not first:
-                control_lines.append(f"alter vlevel_{group} dc = level_{group}")
+        if not first:
+            control_lines += [f"alter vlevel_{group} dc = 0" for group in groups]
         for step, read in enumerate(search_reads):
             control_lines += ["delete all", f"stop when time > {read:.9e}"]
             control_lines.append(f"tran 10p {stop:.9e} 0 20p" if first else "resume")
             first = False
             for group in groups:
+                _, _, centre, half_span = plan[group][index]
                 control_lines += [f"let decisions = v(out_{group})",
                                   f"let decision = decisions[length(decisions) - 1]",
-                                  f"echo trip_search {index} {step} {group} $&decision",
-                                  f"if decision > {corner.vdd / 2:.4g}",
-                                  f"let level_{group} = level_{group} - step_{group}",
-                                  "else",
-                                  f"let level_{group} = level_{group} + step_{group}",
-                                  "end",
-                                  f"let step_{group} = step_{group} / 2",
-                                  f"alter vlevel_{group} dc = level_{group}"]
+                                  f"echo trip_search {index} {step} {group} $&decision end"]
+                if step == 0:
+                    # the side of zero on which the slicer trips sets the centre, as signed_centre() reads it
+                    shifted = signed_centre(centre, half_span, 1) if signed else centre
+                    kept = signed_centre(centre, half_span, 0) if signed else centre
+                    control_lines += [f"if decision > {corner.vdd / 2:.4g}", f"let level_{group} = {shifted:.9g}",
+                                      "else", f"let level_{group} = {kept:.9g}", "end",
+                                      f"let step_{group} = {half_span / 2:.9g}"]
+                else:
+                    control_lines += [f"if decision > {corner.vdd / 2:.4g}",
+                                      f"let level_{group} = level_{group} - step_{group}",
+                                      "else",
+                                      f"let level_{group} = level_{group} + step_{group}",
+                                      "end",
+                                      f"let step_{group} = step_{group} / 2"]
+                control_lines.append(f"alter vlevel_{group} dc = level_{group}")
     control_lines += ["delete all", "resume", "quit", ".endc"]
-    folder, _, _ = run_deck(corner, f"trips_{name}", lines + control_lines)
+    folder, _, _ = run_deck(corner, f"trips_{name}", lines + control_lines, TRIP_MB)
 
     # decisions of each search from the log
     decisions = {}
     with open(os.path.join(folder, "ngspice.log")) as handle:
         for line in handle:
-            fields = line.split()
-            if len(fields) == 5 and fields[0] == "trip_search":
-                try:
-                    key = (int(fields[1]), fields[3])
-                    decisions.setdefault(key, []).append((int(fields[2]), float(fields[4]) > corner.vdd / 2))
-                except ValueError as error:
-                    raise measure.MeasurementError(f"trip run {name} printed a garbled line: {line!r}") from error
+            if not line.startswith("trip_search"):
+                continue
+            try:
+                index, step, group, decision = decision_line(line, corner.vdd)
+            except measure.MeasurementError as error:
+                raise measure.MeasurementError(f"trip run {name}: {error}") from error
+            decisions.setdefault((index, group), []).append((step, decision))
     result = {}
+    centres = {}
     for group in groups:
-        for index, (slicer, _, _, _) in enumerate(plan[group]):
+        for index, (slicer, _, centre, half_span) in enumerate(plan[group]):
             found = decisions.get((index, group), [])
-            if [step for step, _ in found] != list(range(SEARCH_STEPS)):
-                raise measure.MeasurementError(f"trip run {name} printed {len(found)} of {SEARCH_STEPS} decisions "
+            if [step for step, _ in found] != list(range(steps)):
+                raise measure.MeasurementError(f"trip run {name} printed {len(found)} of {steps} decisions "
                                                f"of search {index} for {slicer}")
-            result[(index, group)] = [int(value) for _, value in found]
-    return folder, result
+            centres[(index, group)] = signed_centre(centre, half_span, int(found[0][1])) if signed else centre
+            result[(index, group)] = [int(value) for _, value in found[1:]]
+    return folder, result, centres
+
+
+def signed_centre(centre, half_span, above):
+    """Centre of a search after its sign step.
+
+    above is the sign step's decision at zero input, 1 where zero lies above the trip. The range is centred on
+    the side of zero where the slicer trips, with its span kept.
+    """
+    if above not in (0, 1):
+        raise measure.MeasurementError(f"sign step decision {above!r} is not 0 or 1")
+    if not half_span > 0:
+        raise measure.MeasurementError("the search range must be positive")
+    return -abs(centre) if above else abs(centre)
 
 
 def search_trip(name, slicer, code, centre, half_span, decisions):
@@ -497,21 +649,22 @@ def search_trip(name, slicer, code, centre, half_span, decisions):
         raise measure.MeasurementError(f"trip run {name}, {slicer} at code {code:+d}: {error}") from error
 
 
-def trip_run(corner, name, searches, common_mode):
+def trip_run(corner, name, searches, common_mode, clocks):
     """Trip points of the lane's six slicers at the codes of each search, by successive approximation.
 
     Each search maps the slicers it measures to their codes, at most one of each pair, and searches each code's
     range about its nominal shift. Returns a mapping from (slicer, code) to the trip in volts.
     """
     plan = trip_plan(name, searches)
-    folder, decisions = trip_deck(corner, name, searches, plan, common_mode)
+    folder, decisions, centres = trip_deck(corner, name, searches, plan, common_mode, clocks)
 
     # take each trip found in its range, and mirror the range of a trip that lay across zero from it
     trips = {}
     mirrored = {}
     for group in TRIP_GROUPS:
-        for index, (slicer, code, centre, half_span) in enumerate(plan[group]):
+        for index, (slicer, code, _, half_span) in enumerate(plan[group]):
             found = decisions[(index, group)]
+            centre = centres[(index, group)]
             side = slicer_model.search_side(found)
             other = slicer_model.mirrored_range(centre, half_span, side)
             if other is None:
@@ -527,7 +680,7 @@ def trip_run(corner, name, searches, common_mode):
         again = {group: [(slicer, code, *mirrored.get((index, group), (centre, half_span)))
                          for index, (slicer, code, centre, half_span) in enumerate(entries)]
                  for group, entries in plan.items()}
-        _, decisions = trip_deck(corner, f"{name}_mirrored", searches, again, common_mode)
+        _, decisions, _ = trip_deck(corner, f"{name}_mirrored", searches, again, common_mode, clocks, signed=False)
         for (index, group), (centre, half_span) in mirrored.items():
             slicer, code = again[group][index][:2]
             trips[(slicer, code)] = search_trip(f"{name}_mirrored", slicer, code, centre, half_span,
@@ -539,10 +692,11 @@ def trip_run(corner, name, searches, common_mode):
     return trips
 
 
-def trims(corner, common_mode):
+def trims(corner, common_mode, clocks):
     """Trip points at code 0 and the DAC table of codes -31 to 31, from the runs of TRIP_RUNS."""
     with ThreadPoolExecutor(max_workers=len(TRIP_RUNS)) as pool:
-        jobs = [pool.submit(trip_run, corner, name, searches, common_mode) for name, searches in TRIP_RUNS.items()]
+        jobs = [pool.submit(trip_run, corner, name, searches, common_mode, clocks)
+                for name, searches in TRIP_RUNS.items()]
         trips = {}
         for job in jobs:
             trips.update(job.result())
@@ -607,14 +761,15 @@ def block_runs(corner):
         common_mode = cursors["common_mode"]
         aperture_job = pool.submit(aperture_run, corner, common_mode)
         noise_job = pool.submit(noise_run, corner, common_mode)
-        trim_job = pool.submit(trims, corner, common_mode)
+        clocks = lane_clock_run(corner, common_mode)
+        trim_job = pool.submit(trims, corner, common_mode, clocks)
         aperture = aperture_job.result()
         noise = noise_job.result()
         zero, table, weights, expansion, measured = trim_job.result()
         tables, clock_lag = table_job.result()
     return {"cursors": cursors, "pulse_time": time, "pulse": response, "tables": tables, "clock_lag": clock_lag,
             "aperture": aperture, "trips": zero, "dac": table, "weights": weights, "expansion": expansion,
-            "shifts": measured,
+            "shifts": measured, "clocks": clocks,
             "noise": noise}
 
 

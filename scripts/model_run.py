@@ -151,8 +151,24 @@ def run_scenario(binary, params, scenario, folder, names, **plusargs):
 H1_FIGURES = ["h1_code", "h1_upper", "h1_lower", "h1_upper_errors", "h1_lower_errors"]
 
 
+def sides_on_errors(results):
+    """Fewest sides of the h1 search, of two, that ended on errors rather than on the DAC's reach, over the runs."""
+    counts = []
+    for key, figures in results.items():
+        flags = [figures[name] for name in ("h1_upper_errors", "h1_lower_errors")]
+        if any(flag not in (0, 1) for flag in flags):
+            raise MeasurementError(f"run {key}: h1 side flags {flags} are not 0 or 1")
+        counts.append(int(sum(flags)))
+    if not counts:
+        raise MeasurementError("no training run to read the h1 search from")
+    return min(counts)
+
+
 def train(params, folder, binary=None):
-    """Cold training at both frequency offsets; train_us is the worse, with that run's h1 search."""
+    """Cold training at both frequency offsets; train_us is the worse, with that run's h1 search.
+
+    h1_sides_on_errors counts the sides of the h1 search that ended on errors, the fewer of the two runs.
+    """
     binary = binary or build(folder)
     results = {ppm: run_scenario(binary, params, "train", folder, ["train_us", *H1_FIGURES], ppm=ppm)
                for ppm in TRAIN_PPM}
@@ -160,6 +176,7 @@ def train(params, folder, binary=None):
     figures = {"train_us": value, "train_worst_ppm": ppm}
     figures.update({f"train_us_{ppm:+.0f}": results[ppm]["train_us"] for ppm in TRAIN_PPM})
     figures.update({name: int(results[ppm][name]) for name in H1_FIGURES})
+    figures["h1_sides_on_errors"] = sides_on_errors(results)
     return figures
 
 

@@ -10,7 +10,7 @@ from scripts import model_run  # noqa: E402
 from scripts.measure import MeasurementError  # noqa: E402
 
 TRAINED = {"train_us": 52.42, "train_us_+1000": 52.18, "train_us_-1000": 52.42, "h1_code": 3, "h1_upper": 19,
-           "h1_lower": -12, "h1_upper_errors": 1, "h1_lower_errors": 1}
+           "h1_lower": -12, "h1_upper_errors": 1, "h1_lower_errors": 1, "h1_sides_on_errors": 1}
 
 
 class Done:
@@ -51,6 +51,7 @@ def test_trained_logic_prints_its_own_figures(bench, capsys):
     lane.model_bench(None)
     output = capsys.readouterr().out
     assert "train_us = 52.42" in output
+    assert "h1_sides_on_errors = 1" in output
     assert "wake_us = 0.037" in output
 
 

@@ -130,3 +130,28 @@ def test_training_stops_at_the_calibration_fault_of_a_reversed_dac(tmp_path):
             as caught:
         model_run.run_scenario(binary, str(path), "train", str(tmp_path), ["train_us"], ppm=1000.0)
     assert caught.value.limit_us == pytest.approx(200.0)
+
+
+# sides of the h1 search that ended on errors
+
+def test_sides_on_errors_known_answer():
+    both = {"h1_upper_errors": 1, "h1_lower_errors": 1}
+    assert model_run.sides_on_errors({1000.0: both, -1000.0: both}) == 2
+
+
+def test_sides_on_errors_takes_the_fewer_in_either_order():
+    both = {"h1_upper_errors": 1, "h1_lower_errors": 1}
+    upper_reach = {"h1_upper_errors": 0, "h1_lower_errors": 1}
+    assert model_run.sides_on_errors({1000.0: both, -1000.0: upper_reach}) == 1
+    assert model_run.sides_on_errors({1000.0: upper_reach, -1000.0: both}) == 1
+    neither = {"h1_upper_errors": 0, "h1_lower_errors": 0}
+    assert model_run.sides_on_errors({1000.0: neither, -1000.0: upper_reach}) == 0
+
+
+def test_sides_on_errors_garbled_or_missing_fails():
+    with pytest.raises(MeasurementError):
+        model_run.sides_on_errors({1000.0: {"h1_upper_errors": 2, "h1_lower_errors": 1}})
+    with pytest.raises(MeasurementError):
+        model_run.sides_on_errors({})
+    with pytest.raises(KeyError):
+        model_run.sides_on_errors({1000.0: {"h1_upper_errors": 1}})

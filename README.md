@@ -305,9 +305,16 @@ six trims to the corner's whole transistor lane. The two benches share no files.
 | --- | --- |
 | pulse_mv | one bit through channel, termination and CTLE, with the six slicers as loads |
 | data_table_ps, edge_table_ps | the pi bench's code sweep, plus the slicer aperture from a stepped-input run |
-| trip_mv | the six slicers on one bias block at code 0, each trip found by successive approximation |
-| dac_mv | mean trips at the bit weights +-1 to +-16 and at +-15, +-24 and +-31, linear between the measured codes of each sign, in the direction the circuit gives |
+| trip_mv | the six slicers on one bias block at code 0, each trip found by successive approximation after a decision at zero input that tells its side |
+| dac_mv | mean trips at the bit weights +-1 to +-16 and at +-15, +-24 and +-31, linear between the measured codes of each sign, in the direction the circuit gives; 15, 16, 24 and 31, the h1 search's range, on data slicers only |
 | noise_mv | .noise of the slicer biased as in its integration, from 1/(0.7 ms) to 1/(2 T_int) |
+
+The trip runs clock the slicers as rx_lane does. A clock run drives both interpolators from the bench clocks, with
+the slicer pairs, the edge slicers, the divider and the deserializer as loads, and records one period of each
+interpolator's first output inverter; each trip deck replays those waveforms into the interpolators' real output
+stages (circuits/interpolator_output.spice), which drive the slicers, the divider and the deserializer, and waits
+30 periods for the DAC bias line before its first search. A trim code's shift depends on the top of the slicer's
+clock edge, so trips on the bench's own pulse sources would not be the lane's.
 
 A model bench run in which the logic does not train (a calibration fault, or no training within 200 us) prints
 train_us as that 200 us limit, so the train row fails on its value, and prints no wake or ber figures. Any
