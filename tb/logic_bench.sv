@@ -627,12 +627,9 @@ module logic_bench;
     check("tracking_after_each_wake", late == 0, $sformatf("%0d of 10 wakes not trained within 5 us", late));
   endtask
 
-  // h1 search against a slicer trimmed near the end of the DAC
-  // With one side ending on the DAC's reach the lane trains with that side flagged. With neither side
-  // seeing errors the search must end in a fault.
-  task automatic h1_reach(bit both);
-    bit reached;
-    logic [15:0] status, codes, range;
+  // Cold start at +1000 ppm until track or a fault, at most 100 us, and the h1 search's registers
+  task automatic h1_train(output bit reached, output logic [15:0] status, output logic [15:0] codes,
+                          output logic [15:0] range);
     ppm = 1000.0;
     pattern = PATTERN_PRBS7;
     start_ps = DATA_START_US * US;
@@ -647,6 +644,15 @@ module logic_bench;
     $display("logic bench: state %0d, fault %0d, h1 code %0d, upper %0d, lower %0d, reach flags upper %0d lower %0d",
              status[3:0], status[7:4], $signed(codes[13:8]), $signed(range[5:0]), $signed(range[13:8]), status[13],
              status[14]);
+  endtask
+
+  // h1 search against a slicer trimmed near the end of the DAC
+  // With one side ending on the DAC's reach the lane trains with that side flagged. With neither side
+  // seeing errors the search must end in a fault.
+  task automatic h1_reach(bit both);
+    bit reached;
+    logic [15:0] status, codes, range;
+    h1_train(reached, status, codes, range);
     if (both)
       check("h1_unbounded_fault", reached && status[3:0] == 4'(FAULT) && status[7:4] == 4'd9 && status[13]
             && status[14] && !logic_trained,
@@ -665,24 +671,12 @@ module logic_bench;
     bit reached;
     logic [15:0] status, codes, range, even_trims, odd_trims;
     int plus_trim, minus_trim, h1_code, upper, lower;
-    ppm = 1000.0;
-    pattern = PATTERN_PRBS7;
-    start_ps = DATA_START_US * US;
-    reached = 0;
-    while (now_us() < 100.0 && !reached) begin
-      @(negedge logic_clock);
-      reached = (state() == TRACK) || (state() == FAULT);
-    end
-    read_register(STATUS, status);
-    read_register(CODES, codes);
-    read_register(H1_RANGE, range);
+    h1_train(reached, status, codes, range);
     read_register(EVEN_TRIMS, even_trims);
     read_register(ODD_TRIMS, odd_trims);
     h1_code = $signed(codes[13:8]);
     upper = $signed(range[5:0]);
     lower = $signed(range[13:8]);
-    $display("logic bench: state %0d, fault %0d, h1 code %0d, upper %0d, lower %0d, reach flags upper %0d lower %0d",
-             status[3:0], status[7:4], h1_code, upper, lower, status[13], status[14]);
     // the calibrated trims, read through the applied codes less the h1 code
     plus_trim = shifted ? -1 : 0;
     minus_trim = shifted ? 1 : 0;
