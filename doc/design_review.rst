@@ -400,3 +400,9 @@ held-out model run added DR41.
      - A search walking clean to +31 marked +32, held as -32, and ended in fault 7.
      - Steps stop at +-31; a side is marked where it ends.
      - Logic bench cases h1_dac_end and h1_dac_end_trims.
+   * - DR43
+     - high
+     - Trip runs clocked the slicers from ideal pulses; on the lane's clock code 31 reached 142 mV, below the
+       +h1 eye.
+     - Trip runs through the interpolators' output stages; last stage tripled.
+     - Row h1_sides_on_errors at tt, ss and ff.

@@ -54,7 +54,7 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 | model eye against the transistor eye (%) | 4.6 | 1.3 | 4.5 | at most 20 | same |
 | the same samples against the offset threshold alone (mV) | 188.6 | 188.2 | 216.5 | at tt 20% below the eye | same |
 | CTLE pulse main cursor / h1 (mV) | 155.6 / 38.0 | 166.9 / 46.6 | 156.7 / 29.0 | | schematic, lane pulse run (CI run of 3e3960d) |
-| h1 search on the model: first codes with errors, and the middle taken (mV) | -100.6 / 180.3, 31.3 | -100.7 / 185.2, 30.6 | -132.1 / 171.0, 13.3 | | model, lane handover (CI run of 3e3960d) |
+| h1 search in the model's cold training: first errors below, upper mark, middle taken (mV) | -96.4 / 165.0, 28.5 | -94.4 / 187.5, 39.0 | -112.1 / 174.0, 16.1 | | model, `signoff sim` model on the tripled output stage (design notes, Trim DAC reach on the lane's clock) |
 | energy per bit, clock buffers included (pJ) | 9.46 | 7.58 | 11.85 | at most 25 at tt | schematic, lane (CI run of 3e3960d) |
 | CPU s a bit / peak memory of the lane deck (MB) | 6.86 / 3592 | 6.63 / 3592 | 8.14 / 3593 | | same, on a machine loaded by the whole sign-off run |
 | time points / Newton iterations of the lane deck | 7256 / 33925 | 7029 / 31740 | 7650 / 39121 | | same |
@@ -64,8 +64,8 @@ run that made each figure is named beside it. `signoff sim` runs are `signoff si
 | 20 mV resolved into the selected output (ps) | | 560.8 | 311.3 | at most 750 at ss | schematic, `signoff sim` slicer_path on 8a61125 |
 | mux-to-mux select delay (ps) | | 301.4 | 174.5 | at most 350 at ss | same |
 | hold margin of the selected output (ps) | | 224.2 | 120.8 | at least 0 at ff | same |
-| data / edge interpolator INL (degrees) | 3.08 / 3.54 | 3.26 / 3.08 | 4.59 / 4.55 | at most 15 | schematic, `signoff sim` pi |
-| smallest phase step, data / edge (degrees) | 4.48 / 3.92 | 4.29 / 4.39 | 3.50 / 2.46 | at least 0 | same |
+| data / edge interpolator INL (degrees) | 3.57 / 3.68 | 2.70 / 2.86 | 4.21 / 4.27 | at most 15 | schematic, `signoff sim` pi on the tripled output stage |
+| smallest phase step, data / edge (degrees) | 3.68 / 3.95 | 3.76 / 3.77 | 3.63 / 2.70 | at least 0 | same |
 | interpolator runts in one-code Gray steps | 0 | 0 | 0 | | schematic, pi_glitch (45 minute limit) |
 | largest code step within 100 ps of the interpolator register's sampling instant (ps) | 20.0 | 20.0 | 20.1 | at most 25 (the bench fails above) | schematic, `signoff sim` pi_glitch |
 | the same against the nearest output edge (ps) | 21.7 | 20.7 | 22.0 | at most 25 (the bench fails above) | same |
@@ -100,17 +100,17 @@ figures give the bits simulated.
 | errors in 1e6 bits at 1000 ppm, narrow gear | 0 | 0 | same, an estimate with 2 ps rms jitter and 1 mV rms slicer noise |
 
 The figures above come from the model's hand-written typical parameter set (tests/cases/model_typical.txt).
-The model rows of the specification run in the model bench on each corner's block runs (CI run of 3e3960d).
+The model rows of the specification run in the model bench on each corner's block runs (`signoff sim` model at
+tt, ss and ff on the tripled interpolator output stage, design notes, Trim DAC reach on the lane's clock).
 
 | model bench | tt | ss | ff | limit |
 | --- | --- | --- | --- | --- |
-| cold training at +-1000 ppm, worse sign (us) | 54.43 | 53.35 | 57.67 | at most 100 |
-| wake, worst of eight phases and both far-end returns (us) | 0.077 | 0.062 | 0.057 | at most 2 (stretch 0.5) |
+| cold training at +-1000 ppm, worse sign (us) | 53.84 | 57.95 | 52.45 | at most 100 |
+| sides of the h1 search that end on errors, fewer of the two trainings | 2 | 2 | 2 | at least 2 |
+| trim DAC's code +31 / -31 in the model's table, on the lane's clock (mV) | 223.4 / -247.5 | 220.9 / -204.3 | 271.6 / -230.1 | |
+| wake, worst of eight phases and both far-end returns (us) | 0.097 | 0.067 | 0.082 | at most 2 (stretch 0.5) |
 | errors in 1e6 bits at 1000 ppm, an estimate with 2 ps rms jitter | 0 | 0 | 0 | 0 |
 | slicer noise from the block runs (mV rms) | 0.521 | 0.566 | 0.514 | |
-
-The table comes from the present logic, with the 2:1 pair registered on the logic clock. With the landed logic
-before it, the CI run of 421b333 gave 52.42, 53.42 and 55.56 us of training and 0.037, 0.127 and 0.047 us of wake.
 
 ### Drawn slicer pair
 

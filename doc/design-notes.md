@@ -2309,3 +2309,109 @@ What made the failed sample's trim end so far from its trip was not found in the
 bear on it are offset-vote-length (the bench votes 3 decisions a step where the logic votes 16 words),
 trim-dac-largest-step (a 22.96 mV step at -16 to -15) and the trip-guard-settling item. They stand in
 signoff/pending with offset-draws.
+
+## Trim DAC reach on the lane's clock
+
+### Trip runs on the bench's pulse sources
+
+The model's trip runs clocked the slicers straight from the bench's ck0 to ck270 pulse sources through 50 ohm,
+a clock that no slicer in the lane sees. The lane clocks them from the interpolators, whose output stage drove
+theta's load (a slicer pair, the divider and the deserializer) with one 14/7 um inverter. On that clock the trim
+DAC's code 31 moved the data slicers far less. A scratch trip deck at tt (the model bench's trip_deck with the
+two interpolators in the deck, data code 39, the real divider and deserializer, one search at +-31) gave 163.5 and
+-157.2 mV on the +h1 slicers, and 220.0 and -213.7 mV on the edge slicers, each of which is the only load of its
+interpolator output. The model's table on the pulse sources gave 252 to 259 mV at +31. The model bench's h1
+search met the +h1 eye's upper edge near 170 to 185 mV, so on the lane's own clock its upper side could end on
+the DAC's reach.
+
+### The DAC's shift against the clock edge
+
+One edge slicer at code 31 with its own bias block, its input ramped by 0.9 mV a period (scratch deck at tt),
+tripped at these differential inputs:
+
+| clock | trip at code 31 (mV) |
+| --- | --- |
+| 50 ohm source, linear ramps of 30 / 60 / 83 / 110 / 150 / 200 ps | 265.5 / 270.8 / 265.5 / 238.5 / 187.4 / 141.6 |
+| the 83 ps source through two inverters, nfet 2 / 4 / 8 / 16 um, pfet twice that | 141.6 / 211.6 / 243.9 / 249.3 |
+
+Waveforms at tt show why. The DAC's nfet steering switches have their source on the steering node, which the
+dump switch holds near 0.73 V, so they conduct only once the clock stands about 0.65 V above it, near 1.4 V. The
+slicer's tail conducts from about 0.5 V, and on a 60 ps edge the integration nodes fall from 1.8 to 0.35 V within
+about 50 ps. On a 200 ps edge they were already falling when the clock reached 1.4 V, so the DAC's charge came
+late in the integration and moved the trip less.
+
+Two changes inside the DAC were tried on the same deck and not kept. An nfet-heavy clock inverter (3.36/0.84 um)
+released the dump switches earlier and raised the trip on a 150 ps edge from 187.4 to 222.4 mV, but on a 60 ps
+edge from 270.8 to 313.9 mV too, so the offset bench's step, measured on pulse sources, would have grown with it.
+Steering gates on a buffered clock left the trip at 7.0 to 50.1 mV on every edge: the steering opened while the
+precharge still held the integration nodes, and the DAC's charge was lost.
+
+### Interpolator output stage for the slicers' clock edge
+
+The interpolators' output stages after the first inverter are now their own cell, circuits/interpolator_output.spice,
+with three of the 14/7 um inverters in the last stage and two of the 5/2.5 um inverters before it. On the scratch
+trip deck at tt the +h1 slicers' trips at +31 and -31 rose to 265.3 and -247.5 mV and the edge slicers' to 231.8
+and -231.8 mV, and theta's rise from 20 to 80% of the supply took 30.7 ps at tt, 38.0 at ss and 26.2 at ff (56.1,
+65.9 and 48.9 ps before; scratch decks with the lane's loads). The trim DAC, its layout, the slicers and the
+offset bench, which clocks the slicers from the pulse sources, are unchanged. The pi bench on the resized stage
+(`signoff sim signoff/rx.toml pi` at tt, ss and ff, schematic) gave INL of 3.57 / 3.68, 2.70 / 2.86 and 4.21 /
+4.27 degrees (data / edge) and smallest steps of 3.68 / 3.95, 3.76 / 3.77 and 3.63 / 2.70 degrees.
+
+### Trip runs on the lane's clock
+
+The trip runs now clock the slicers through the interpolators' real output stages with the lane's loads
+(benches/model_blocks.py). A clock run per bench drives both interpolators from the bench clocks at fixed codes,
+with the slicer pairs, the edge slicers, the divider and the deserializer as loads, and records one period of
+each interpolator's first output inverter. Each trip deck replays those four waveforms into four
+interpolator_output cells, which drive the slicers, the divider and the deserializer as in rx_lane, and settles
+30 periods for the DAC bias line before its first search. The codes of the h1 search's range, 31 among them, are
+now measured on data slicers only, since the model takes one table for all six slicers and the edge slicers'
+lighter clock load gives them larger shifts.
+
+A new specification row, h1_sides_on_errors, counts the sides of the model's h1 search that end on errors, the
+fewer of the two cold trainings, and must be 2 at every corner.
+
+The model bench on the two stages (`signoff sim signoff/rx.toml model`, schematic; the landed stage at tt and ff
+on the tree of f9cbe86, the resized stage at tt, ss and ff on the same trip runs with ranges of 8 mV a code, three
+searches a deck and a sign step that moved only ranges that exclude zero):
+
+| stage | corner | code +31 / -31 in the model's table (mV) | h1 search: first errors below, upper mark, middle (mV) | sides on errors | train (us) |
+| --- | --- | --- | --- | --- | --- |
+| one 14/7 um inverter | tt | 142.2 / -149.0 | -99.3, 142.2 at code 31 without errors, 44.2 | 1 | 70.75 |
+| one 14/7 um inverter | ff | 178.7 / -176.3 | -114.5, 156.3 at code 28, 35.1 | 2 | 67.01 |
+| three 14/7 um inverters | tt | 223.4 / -247.5 | -96.4, 165.0 at code 21, 28.5 | 2 | 53.84 |
+| three 14/7 um inverters | ss | 220.9 / -204.3 | -94.4, 187.5 at code 24, 39.0 | 2 | 57.95 |
+| three 14/7 um inverters | ff | 271.6 / -230.1 | -112.1, 174.0 at code 19, 16.1 | 2 | 52.45 |
+
+On the landed stage the row failed at tt, as the search's upper side walked clean to +31, and held at ff with three
+codes to spare; ss was not run on it. With the resized stage every corner ends both sides on errors, with 5 to 12
+codes to spare on the upper side; a lane whose +h1 trims sit a few codes positive keeps fewer. Wake was 0.097 /
+0.067 / 0.082 us and the ber runs counted 0 errors in 1e6 bits at each corner, a model estimate with 2 ps rms
+jitter. The table's largest step, 15 to 16, is 14.7 and 20.7 mV at tt, 21.7 and 19.5 mV at ss and 20.6 and 14.2 mV
+at ff (positive and negative codes), against 14.6 to 19.7 mV on the pulse sources (trim-dac-largest-step).
+
+### Trip decks with the whole interpolators, and with ideal clocks (not kept)
+
+With both whole interpolators in every trip deck, a deck of two searches took 717 to 992 CPU s and 3.5 GB (4.2 to
+4.5 GB with the real deserializer), so the sign-off run could not have ended inside CI's limit. Replaying the four
+clocks themselves from ideal sources cost 51 to 65 CPU s a deck, but its trips differed from the whole-interpolator
+decks by up to 24.8 mV at code 31, because an ideal source does not sag under the slicers' current as the output
+stage does. Replaying the first inverter into the real output stages keeps that sag. Against the whole
+interpolators, one search at +-31 at tt moved by 5 to 11 mV on the landed stage (169.8 / -168.7 / 213.7 / -208.5
+against 163.5 / -157.2 / 220.0 / -213.7 mV on the even +h1, odd +h1, even edge and odd edge slicers) and by up to 33
+mV on the resized one (231.8 / -255.9 / 262.1 / -244.3 against 265.3 / -247.5 / 231.8 / -231.8 mV), where the
+whole-interpolator deck sampled 131 ps after the stir schedule's clock instant; at code 31 the slicer's two
+conditional trips differ by 22.7 mV (slicer-memory-full-scale), so a search's result there depends on the decision
+that came before it.
+
+### Sign step, and decisions cut by other output
+
+The model circuit fault, whose trim DAC has its sign swapped, used to rerun every trip deck with its range
+mirrored. Each search now decides once at zero input first and takes its range on the side where the slicer trips, so a
+reversed DAC is measured in the same deck; a trip that still lies outside its range is searched again about the
+mirrored shift as before. The ranges were widened to 7 mV a code plus 10 mV and 3 mV a code either side, so that
+they reach 4 to 10 mV a code: on the landed stage code 31 lay below the old range of 248 +- 72 mV.
+
+In one run ngspice's stop message, written unbuffered to stderr, landed inside an echoed decision line that the
+block-buffered stdout had cut, so the run found 8 of 9 decisions. ngspice now runs under `stdbuf -oL`, each
+decision line ends in "end", and a line that does not match in full fails the run.
