@@ -94,7 +94,7 @@ figures give the bits simulated.
 | bits checked by the logic bench | 139636 | | same |
 | calibration fault flagged (slicer beyond the DAC's reach) | 1 | at least 1 | same |
 | unknown outputs after reset | 0 | 0 | Icarus, `signoff sim` reset |
-| cold training at +-1000 ppm (worse sign) | 56.59 us | at most 100 us | model, typical set, `scripts/model_run.py` |
+| cold training at +-1000 ppm (worse sign), far end idle for the first 12 us | 56.59 us | at most 100 us | model, typical set, `scripts/model_run.py` |
 | wake from the worst of eight phases, far end back 10 us after the command | 0.142 us | at most 2 us (stretch 0.5) | same |
 | the same wake with 10 mV rms of noise on every slicer | 0.177 us | | model, tests/cases/model_noise_10mv.txt, `scripts/model_run.py` |
 | errors in 1e6 bits at 1000 ppm, narrow gear | 0 | 0 | same, an estimate with 2 ps rms jitter and 1 mV rms slicer noise |
@@ -105,7 +105,7 @@ tt, ss and ff on the tripled interpolator output stage, design notes, Trim DAC r
 
 | model bench | tt | ss | ff | limit |
 | --- | --- | --- | --- | --- |
-| cold training at +-1000 ppm, worse sign (us) | 53.84 | 57.95 | 52.45 | at most 100 |
+| cold training at +-1000 ppm, worse sign, far end idle for the first 12 us (us) | 53.84 | 57.95 | 52.45 | at most 100 |
 | sides of the h1 search that end on errors, fewer of the two trainings | 2 | 2 | 2 | at least 2 |
 | trim DAC's code +31 / -31 in the model's table, on the lane's clock (mV) | 223.4 / -247.5 | 220.9 / -204.3 | 271.6 / -230.1 | |
 | wake, worst of eight phases and both far-end returns (us) | 0.097 | 0.067 | 0.082 | at most 2 (stretch 0.5) |
@@ -239,8 +239,10 @@ word clock. Each domain has its own reset, asserted asynchronously and released 
 The sequencer holds mute and precharge for the precharge time, drops precharge, and calibrates the six slicers
 with mute alone by successive approximation (the edge slicers first, then the +h1 and the -h1 pairs with the
 select forced, one slicer parked 8 codes off as the activity watch). The last step of each search votes once
-more at the code above its result and keeps the code whose share of ones lies nearer one half. The sequencer
-then waits for activity, with the edge slicers parked at the +h1 threshold beside the +h1 slicers so that the
+more at the code above its result and keeps the code whose share of ones lies nearer one half. A cold start needs
+the far end idle (no transitions) until calibration has ended, 12 us after reset in the model runs, because the
+mute does not hold off an active far end. A far end that sends during calibration ends it in fault 2. The
+sequencer then waits for activity, with the edge slicers parked at the +h1 threshold beside the +h1 slicers so that the
 far end is seen at two instants half a UI apart, acquires in the wide gear, shifts to the narrow gear with the
 64-cycle mean frequency, searches h1 outward from code 0 to the first errors on each side, confirms and tracks.
 A side of the h1 search that ends on the DAC's reach instead of errors (a slicer's trim, or the h1 code itself,
